@@ -1,0 +1,183 @@
+"""The main job: netlists, NLDM clock-to-Q tables and one Liberty a cell, for one change set."""
+from __future__ import annotations
+
+import json
+import os
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import CODE_VERSION, cells as cellmod, changes as changemod, kit, netlist
+from .jobs import BuildError, Outcome, run_all
+from .measure import Thresholds
+from .ngspice import ngspice_version
+from .nldm import clock_to_q as c2q
+from .nldm.liberty import CellView, TimingGroup, write
+
+MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+@dataclass
+class CellReport:
+    cell: str
+    transients: int = 0
+    cpu_s: float = 0.0
+    jobs: int = 0
+    hits: int = 0
+    peak_rss_kb: int = 0
+    slews: int = 0
+    loads: int = 0
+    between: list = field(default_factory=list)   # worst between-point error per table kind
+    refine: list = field(default_factory=list)    # what each refinement round added
+
+    def add(self, outs: list[Outcome]) -> None:
+        for o in outs:
+            self.jobs += 1
+            self.hits += o.hit
+            if not o.hit:
+                self.transients += o.transients
+                self.cpu_s += o.cpu_s
+            self.peak_rss_kb = max(self.peak_rss_kb, o.peak_rss_kb)
+
+
+def models_path() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise kit.KitError("PDK_ROOT is not set")
+    p = Path(root) / MODELS
+    if not p.is_file():
+        raise kit.KitError(f"no device models at {p}")
+    return p
+
+
+def spec_limits(root: Path) -> dict:
+    """The specification's arc bounds, from the locked limits file (never typed in here)."""
+    path = root / "signoff" / "escarp.limits.toml"
+    try:
+        lim = tomllib.loads(path.read_text())["limits"]
+        return {"arc_error_pct": float(lim["arc_error_pct"]), "arc_error_ps": float(lim["arc_error_ps"])}
+    except (FileNotFoundError, KeyError, ValueError, tomllib.TOMLDecodeError) as exc:
+        raise BuildError(f"{path}: no arc_error_pct / arc_error_ps under [limits] ({exc!r})") from exc
+
+
+def make_netlist(cell: cellmod.Cell, build_dir: Path) -> Path:
+    out = build_dir / "netlists" / f"{cell.name}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    if cell.netlist == "extracted":
+        netlist.extract(cell.kit, cell.name, out, build_dir / "magic" / cell.name)
+    else:
+        netlist.plain(cell.kit, cell.name, out)
+    netlist.check_node(out, cell.name, cell.x)
+    return out
+
+
+def characterise_arc(setup: c2q.Setup, header, build_dir: Path, jobs: int | None, rep: CellReport):
+    """Grid rows and centres, then up to REFINE_ROUNDS rounds of added rows or columns."""
+    slews, loads = c2q.axes(setup.cell, header)
+    points: dict = {}
+    centres: dict = {}
+    new_rows, new_cols = list(slews), []
+    for rnd in range(c2q.REFINE_ROUNDS + 1):
+        specs = []
+        for sl in new_rows:                        # a new row: every load
+            specs.append(c2q.job(setup, f"row_{c2q.slew_tag(sl)}", sl, loads))
+        for cl in new_cols:                        # a new column: every old slew (new rows have it)
+            old = [s for s in slews if s not in new_rows]
+            for sl in old:
+                specs.append(c2q.job(setup, f"col_{c2q.slew_tag(sl)}_c{cl * 1e15:.4g}fF".replace(".", "p"), sl, [cl]))
+        mids_l = [(a + b) / 2 for a, b in zip(loads, loads[1:])]
+        for a, b in zip(slews, slews[1:]):
+            sm = (a + b) / 2
+            want = [cl for cl in mids_l if (sm, cl) not in centres]
+            if want:
+                specs.append(c2q.job(setup, f"mid_{c2q.slew_tag(sm)}_{rnd}", sm, want))
+        outs = run_all(specs, build_dir, jobs, label=f"{setup.cell.short} {setup.arc.label} round {rnd}")
+        rep.add(outs)
+        got = c2q.collect(specs, [o.measures for o in outs])
+        for (sl, cl), m in got.items():
+            is_grid = sl in slews and cl in loads
+            (points if is_grid else centres)[(sl, cl)] = m
+        tabs = c2q.tables(points, slews, loads)
+        live = {k: v for k, v in centres.items()
+                if k[0] in [(a + b) / 2 for a, b in zip(slews, slews[1:])]
+                and k[1] in [(a + b) / 2 for a, b in zip(loads, loads[1:])]}
+        errs = c2q.between_errors(tabs, live)
+        bad = [e for e in errs if not c2q.within(e["err"], e["sim"], c2q.REFINE_PCT, c2q.REFINE_PS)]
+        if not bad or rnd == c2q.REFINE_ROUNDS:
+            break
+        new_rows, new_cols = [], []
+        for e in bad:
+            axis = c2q.refine_axis(tabs[e["kind"]], e["slew"], e["load"])
+            if axis == "slew" and e["slew"] not in new_rows:
+                new_rows.append(e["slew"])
+            elif axis == "load" and e["load"] not in new_cols:
+                new_cols.append(e["load"])
+        rep.refine.append({"round": rnd + 1, "rows_ps": [round(s * 1e12, 3) for s in sorted(new_rows)],
+                           "cols_ff": [round(c * 1e15, 4) for c in sorted(new_cols)], "failing": len(bad)})
+        # A centre that falls on the new grid (both its axes added) becomes a grid point.
+        slews = sorted(set(slews) | set(new_rows))
+        loads = sorted(set(loads) | set(new_cols))
+        for key in list(centres):
+            if key[0] in slews and key[1] in loads:
+                points[key] = centres.pop(key)
+    worst = {}
+    for e in errs:
+        pct = 100.0 * e["err"] / e["sim"] if e["sim"] else float("inf")
+        cur = worst.get(e["kind"])
+        if cur is None or abs(e["err"]) > abs(cur["err_ps"]) * 1e-12:
+            worst[e["kind"]] = {"err_ps": e["err"] * 1e12, "pct": pct, "slew_ps": e["slew"] * 1e12,
+                                "load_ff": e["load"] * 1e15}
+    rep.between.append({"arc": setup.arc.label, "worst": worst, "misses": len(bad)})
+    rep.slews, rep.loads = len(slews), len(loads)
+    return tabs, bad
+
+
+def run(root: Path, change_file: Path, cell_names: list[str] | None, build_dir: Path,
+        jobs: int | None = None) -> dict:
+    t0 = time.time()
+    change = changemod.load(change_file)
+    all_cells = cellmod.load_all(root / "cells", cell_names)
+    corner = change.corner
+    models = models_path()
+    limits = spec_limits(root)
+    out_dir = build_dir / "out" / corner
+    out_dir.mkdir(parents=True, exist_ok=True)
+    summary = {"corner": corner, "change_set": change.name, "ngspice": ngspice_version(),
+               "code_version": CODE_VERSION, "cells": {}}
+    for cell in all_cells:
+        header = kit.header_for(cell.kit, change.process, change.vdd, change.temp)
+        thr = Thresholds.from_header(header, change.vdd)
+        net = make_netlist(cell, build_dir)
+        ports = tuple(netlist.kit_ports(cell.kit, cell.name))
+        rep = CellReport(cell.name)
+        view = CellView(cell.name, kit.cell_area_um2(cell.kit, cell.name), cell.pins, cell.pg_pins,
+                        cell.groups)
+        misses = []
+        for arc in cell.arcs:
+            # Relative to the run folder build/runs/<job>/, so that a copied project's decks hash alike (DR1).
+            setup = c2q.Setup(cell, arc, ports, Path('../../netlists') / net.name, models, change.process, change.temp,
+                              change.vdd, change.reltol, change.method, change.maxstep_ps * 1e-12, thr)
+            tabs, _ = characterise_arc(setup, header, build_dir, jobs, rep)
+            for kind, w in rep.between[-1]["worst"].items():
+                if abs(w["pct"]) > limits["arc_error_pct"] and abs(w["err_ps"]) > limits["arc_error_ps"]:
+                    misses.append(f"{arc.label} {kind} between points: {w['err_ps']:+.2f} ps "
+                                  f"({w['pct']:+.2f}%) at slew {w['slew_ps']:.4g} ps, load {w['load_ff']:.4g} fF")
+            view.timing.append(TimingGroup(arc.related_pin, arc.pin, arc.timing_type, arc.timing_sense,
+                                           arc.when, tabs))
+        prov = [f"{cell.name} at {corner}: NLDM from escarp's own ngspice runs (change set {change.name}).",
+                f"Generated by escarp.build (escarp {CODE_VERSION}, {ngspice_version()}); do not edit.",
+                f"Netlist: {cell.netlist} ({net.relative_to(build_dir.parent) if net.is_relative_to(build_dir.parent) else net}).",
+                f"Header thresholds, slew_derate_from_library and units as read from {header.source.name}."]
+        lib = out_dir / f"{cell.name}.lib"
+        if misses:
+            # A cell whose model misses the specification's bound is left out of the written library.
+            lib.unlink(missing_ok=True)
+            for m in misses:
+                print(f"left out: {cell.name} {corner}: {m}")
+        else:
+            lib.write_text(write(view, header, corner, change.process, change.vdd, change.temp, prov))
+        summary["cells"][cell.name] = rep.__dict__ | {"misses": misses, "written": not misses}
+    summary["wall_s"] = round(time.time() - t0, 1)
+    (out_dir / "summary.json").write_text(json.dumps(summary, indent=1, default=float) + "\n")
+    return summary

@@ -1,0 +1,58 @@
+"""escarp command line: `escarp build` (the main job), `escarp netlists`."""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import build, cells as cellmod, changes as changemod
+from .cells import CellError
+from .changes import ChangeError
+from .jobs import BuildError
+from .kit import KitError
+from .measure import MeasureError
+from .netlist import NetlistError
+
+ERRORS = (BuildError, CellError, ChangeError, KitError, MeasureError, NetlistError)
+
+
+def _common(p: argparse.ArgumentParser) -> None:
+    p.add_argument("--root", type=Path, default=Path("."), help="project root (cells/, changes/, signoff/)")
+    p.add_argument("--build", type=Path, default=Path("build"), help="build folder")
+    p.add_argument("--change", type=Path, default=Path("changes/reference.toml"), help="change set")
+    p.add_argument("--cells", nargs="*", default=None, help="cell names (default: every cells/*.toml)")
+    p.add_argument("-j", "--jobs", type=int, default=None, help="parallel ngspice jobs (default: cores, memory)")
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="escarp", description=__doc__)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    _common(sub.add_parser("build", help="netlists, NLDM tables and Liberty of the cells at one change set"))
+    _common(sub.add_parser("netlists", help="only the netlist step"))
+    args = ap.parse_args(argv)
+    try:
+        if args.cmd == "netlists":
+            for cell in cellmod.load_all(args.root / "cells", args.cells):
+                print(build.make_netlist(cell, args.build))
+            return 0
+        summary = build.run(args.root, args.change, args.cells, args.build, args.jobs)
+    except ERRORS as exc:
+        print(f"escarp: {exc}", file=sys.stderr)
+        return 1
+    corner = summary["corner"]
+    print(f"corner {corner}, change set {summary['change_set']}, {summary['ngspice']}, wall {summary['wall_s']} s")
+    print(f"{'cell':28} {'transients':>10} {'cpu_s':>8} {'jobs':>5} {'hits':>5} {'grid':>6}  written")
+    left_out = 0
+    for name, c in summary["cells"].items():
+        print(f"{name:28} {c['transients']:>10} {c['cpu_s']:>8.1f} {c['jobs']:>5} {c['hits']:>5} "
+              f"{c['slews']}x{c['loads']:<4}  {'yes' if c['written'] else 'no: left out'}")
+        left_out += not c["written"]
+        for b in c["between"]:
+            for kind, w in b["worst"].items():
+                print(f"  between points {b['arc']} {kind}: worst {w['err_ps']:+.2f} ps ({w['pct']:+.2f}%)"
+                      f" at slew {w['slew_ps']:.4g} ps, load {w['load_ff']:.4g} fF")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

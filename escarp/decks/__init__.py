@@ -1,0 +1,39 @@
+"""SPICE deck templates. A template holds {name} placeholders; every one must be given, and no
+value may be left over, so that a misspelt placeholder fails the render rather than the run.
+A SPICE brace expression is written doubled, {{h+tr}}, and rendered as {h+tr}."""
+from __future__ import annotations
+
+import re
+from importlib import resources
+
+_TOKEN = re.compile(r"\{\{|\}\}|\{([a-z_][a-z0-9_]*)\}")
+
+
+class DeckError(Exception):
+    pass
+
+
+def template(name: str) -> str:
+    try:
+        return resources.files(__package__).joinpath(f"{name}.sp").read_text()
+    except FileNotFoundError as exc:
+        raise DeckError(f"no deck template {name}.sp") from exc
+
+
+def render_text(text: str, values: dict[str, object], name: str = "deck") -> str:
+    wanted = {m.group(1) for m in _TOKEN.finditer(text) if m.group(1)}
+    missing = wanted - values.keys()
+    extra = values.keys() - wanted
+    if missing or extra:
+        raise DeckError(f"{name}: placeholders missing {sorted(missing)}, unused {sorted(extra)}")
+    def sub(m: re.Match) -> str:
+        tok = m.group(0)
+        if tok in ("{{", "}}"):
+            return tok[0]
+        return str(values[m.group(1)])
+
+    return _TOKEN.sub(sub, text)
+
+
+def render(name: str, **values: object) -> str:
+    return render_text(template(name), values, name)

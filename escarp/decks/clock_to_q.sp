@@ -1,0 +1,22 @@
+* escarp deck clock_to_q: {cell} {related}->{pin}, one input slew, the loads of one row
+* Written by escarp.nldm.clock_to_q from escarp/decks/clock_to_q.sp; {job}
+.lib {models} {section}
+.include {netlist}
+.temp {temp}
+.option reltol={reltol} method={method}
+* The related pin's ramps and the side pins' levels are fixed for the row; only the load cl moves.
+.param cl={cl0}
+Vvpwr VPWR 0 {vdd}
+Vvgnd VGND 0 0
+Vvpb VPB 0 {vdd}
+Vvnb VNB 0 0
+{sources}
+Xdut {ports} {cell}
+Cload {pin} 0 {{cl}}
+.control
+set wr_singlescale
+set wr_vecnames
+save {saves}
+{points}
+.endc
+.end

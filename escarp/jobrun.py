@@ -1,0 +1,66 @@
+"""One cached job: render the deck, key it (DR1), return the cached measures or run and measure it.
+
+A failed run, a failed measure or inputs that changed under the run write no cache entry.
+escarp.jobs maps run_cached over a pool.
+"""
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+from escarp import cache, ngspice
+
+
+@dataclass(frozen=True)
+class JobResult:
+    measures: dict
+    hit: bool
+    cpu_s: float  # of this call's ngspice process, s; 0.0 on a hit (no process)
+    peak_rss_kb: int  # of this call's ngspice process, kB; 0 on a hit (no process)
+    meta: dict = field(default_factory=dict)  # the entry's meta.json: on a hit, the recorded run's cost
+
+
+_JOB_RE = re.compile(r"^[A-Za-z0-9_][A-Za-z0-9_.-]*$")
+
+
+def run_cached(
+    job_name: str,
+    deck_text: str,
+    expects: dict[str, int | None],
+    measure: Callable[[Path], dict],
+    build_dir: Path,
+    code_version: str,
+    timeout_s: float = 1800,
+) -> JobResult:
+    if not _JOB_RE.match(job_name):
+        raise ValueError(f"job name {job_name!r}: letters, digits, _ . - only")
+    ngspice.check_expects(expects)
+    build_dir = Path(build_dir)
+    run_dir = build_dir / "runs" / job_name
+    deck = ngspice.prepare(deck_text, run_dir)
+    k = cache.key(deck, run_dir, code_version)
+    store = cache.Cache(build_dir / "cache")
+    cached = store.get(k)
+    if cached is not None:
+        return JobResult(measures=cached, hit=True, cpu_s=0.0, peak_rss_kb=0, meta=store.meta(k) or {})
+
+    result = ngspice.run(deck_text, run_dir, expects, timeout_s=timeout_s)
+    measures = measure(result.run_dir)
+    if not isinstance(measures, dict) or not measures:
+        raise ngspice.JobError(deck, [f"measure returned {type(measures).__name__} {measures!r:.80}, not a non-empty dict"])
+    # An include rewritten while ngspice ran would file these measures under inputs they did not come from.
+    if cache.key(deck, run_dir, code_version) != k:
+        raise ngspice.JobError(deck, ["an input file changed during the run; nothing cached"])
+    meta = {
+        "job": job_name,
+        "cpu_s": result.cpu_s,
+        "peak_rss_kb": result.peak_rss_kb,
+        "ngspice_version": ngspice.ngspice_version(),
+        "code_version": code_version,
+        "rows": result.rows,
+    }
+    store.put(k, measures, meta)
+    return JobResult(measures=measures, hit=False, cpu_s=result.cpu_s, peak_rss_kb=result.peak_rss_kb, meta=meta)

@@ -1,0 +1,182 @@
+"""Liberty writer: one library holding one cell, at one corner, with the shipped header's
+thresholds, derate and units written back unchanged (architecture §2, §3)."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from ..table import Table
+
+TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+class LibertyError(Exception):
+    pass
+
+
+@dataclass
+class TimingGroup:
+    related_pin: str
+    pin: str
+    timing_type: str
+    timing_sense: str
+    when: str
+    tables: dict[str, Table]          # TABLE_KINDS -> Table in seconds, index in s and F
+
+
+@dataclass
+class CellView:
+    name: str
+    area_um2: float
+    pins: list[dict]
+    pg_pins: list[dict]
+    groups: dict
+    timing: list[TimingGroup] = field(default_factory=list)
+
+
+def _num(x: float) -> str:
+    return f"{x:.10f}" if abs(x) >= 1e-4 or x == 0 else f"{x:.6e}"
+
+
+def _row(values) -> str:
+    return '"' + ", ".join(_num(v) for v in values) + '"'
+
+
+def _quoted(v) -> str:
+    if isinstance(v, bool):
+        return "true" if v else "false"
+    if isinstance(v, (int, float)):
+        return _num(float(v))
+    return f'"{v}"'
+
+
+class _Writer:
+    def __init__(self) -> None:
+        self.lines: list[str] = []
+        self.depth = 0
+
+    def line(self, text: str) -> None:
+        self.lines.append("  " * self.depth + text)
+
+    def attr(self, name: str, value) -> None:
+        self.line(f"{name} : {_quoted(value)} ;")
+
+    def open(self, head: str) -> None:
+        self.line(head + " {")
+        self.depth += 1
+
+    def close(self) -> None:
+        self.depth -= 1
+        self.line("}")
+
+
+def _table(w: _Writer, kind: str, template: str, t: Table, time_unit: float, cap_unit: float) -> None:
+    w.open(f"{kind} ({template})")
+    w.line(f"index_1 ({_row([s / time_unit for s in t.index_1])}) ;")
+    w.line(f"index_2 ({_row([c / cap_unit for c in t.index_2])}) ;")
+    rows = [_row([v / time_unit for v in r]) for r in t.values]
+    w.line("values ( \\")
+    for i, r in enumerate(rows):
+        w.line(f"  {r}{', ' if i < len(rows) - 1 else ''}\\")
+    w.line(") ;")
+    w.close()
+
+
+def write(view: CellView, header, corner: str, process: str, vdd: float, temp: float,
+          provenance: list[str]) -> str:
+    """Liberty text. `header` is an escarp.kit.Header; its attributes are written back as read."""
+    for tg in view.timing:
+        missing = [k for k in TABLE_KINDS if k not in tg.tables]
+        if missing:
+            raise LibertyError(f"{view.name} {tg.related_pin}->{tg.pin}: no {', '.join(missing)}")
+    tu, cu = header.time_unit_s, header.cap_unit_f
+    w = _Writer()
+    w.line("/*")
+    for p in provenance:
+        w.line(f" * {p}")
+    w.line(" */")
+    w.open(f'library ("{view.name}__{corner}")')
+    w.line('technology ("cmos") ;')
+    w.attr("delay_model", "table_lookup")
+    for text in header.liberty_lines():
+        w.line(text)
+    w.attr("nom_process", 1.0)
+    w.attr("nom_temperature", float(temp))
+    w.attr("nom_voltage", float(vdd))
+    rails = {"primary_power": vdd, "nwell": vdd, "primary_ground": 0.0, "pwell": 0.0}
+    for pg in view.pg_pins:
+        w.line(f'voltage_map ("{pg["name"]}", {_num(rails[pg["pg_type"]])}) ;')
+    w.open(f'operating_conditions ("{corner}")')
+    w.attr("process", 1.0)
+    w.attr("temperature", float(temp))
+    w.attr("voltage", float(vdd))
+    w.close()
+    w.attr("default_operating_conditions", corner)
+    templates: dict[tuple[int, int], str] = {}
+    for tg in view.timing:
+        for t in tg.tables.values():
+            templates.setdefault((len(t.index_1), len(t.index_2)), "")
+    for n1, n2 in sorted(templates):
+        name = f"escarp_delay_{n1}x{n2}"
+        templates[(n1, n2)] = name
+        w.open(f"lu_table_template ({name})")
+        w.attr("variable_1", "input_net_transition")
+        w.attr("variable_2", "total_output_net_capacitance")
+        w.line(f'index_1 ("{", ".join(str(i + 1) for i in range(n1))}") ;')
+        w.line(f'index_2 ("{", ".join(str(i + 1) for i in range(n2))}") ;')
+        w.close()
+
+    w.open(f'cell ("{view.name}")')
+    w.attr("area", view.area_um2)
+    if "clock_gating_integrated_cell" in view.groups:
+        w.attr("clock_gating_integrated_cell", view.groups["clock_gating_integrated_cell"])
+    power = next(p["name"] for p in view.pg_pins if p["pg_type"] == "primary_power")
+    ground = next(p["name"] for p in view.pg_pins if p["pg_type"] == "primary_ground")
+    for pg in view.pg_pins:
+        w.open(f'pg_pin ("{pg["name"]}")')
+        w.attr("pg_type", pg["pg_type"])
+        w.attr("voltage_name", pg["name"])
+        w.close()
+    if "ff" in view.groups:
+        ff = view.groups["ff"]
+        w.open(f'ff ("{ff["names"][0]}", "{ff["names"][1]}")')
+        w.attr("clocked_on", ff["clocked_on"])
+        w.attr("next_state", ff["next_state"])
+        w.close()
+    if "latch" in view.groups:
+        la = view.groups["latch"]
+        w.open(f'latch ("{la["names"][0]}", "{la["names"][1]}")')
+        w.attr("enable", la["enable"])
+        w.attr("data_in", la["data_in"])
+        w.close()
+    if "statetable" in view.groups:
+        st = view.groups["statetable"]
+        w.open(f'statetable ("{" ".join(st["inputs"])}", "{" ".join(st["internal"])}")')
+        w.attr("table", st["table"])
+        w.close()
+    for p in view.pins:
+        w.open(f'pin ("{p["name"]}")')
+        w.attr("direction", p["direction"])
+        for key in ("clock", "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin",
+                    "function", "state_function", "internal_node"):
+            if key in p:
+                w.attr(key, p[key])
+        if p["direction"] != "internal":
+            w.attr("related_power_pin", power)
+            w.attr("related_ground_pin", ground)
+        for tg in view.timing:
+            if tg.pin != p["name"]:
+                continue
+            w.open("timing ()")
+            w.attr("related_pin", tg.related_pin)
+            w.attr("timing_type", tg.timing_type)
+            w.attr("timing_sense", tg.timing_sense)
+            if tg.when:
+                w.attr("when", tg.when)
+            for kind in TABLE_KINDS:
+                t = tg.tables[kind]
+                _table(w, kind, templates[(len(t.index_1), len(t.index_2))], t, tu, cu)
+            w.close()
+        w.close()
+    w.close()
+    w.close()
+    return "\n".join(w.lines) + "\n"
