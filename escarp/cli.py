@@ -5,7 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import build, cells as cellmod, changes as changemod
+from . import build, cells as cellmod, changes as changemod, pending
 from .cells import CellError
 from .changes import ChangeError
 from .jobs import BuildError
@@ -29,7 +29,17 @@ def main(argv: list[str] | None = None) -> int:
     sub = ap.add_subparsers(dest="cmd", required=True)
     _common(sub.add_parser("build", help="netlists, NLDM tables and Liberty of the cells at one change set"))
     _common(sub.add_parser("netlists", help="only the netlist step"))
+    pp = sub.add_parser("pending", help="print signoff/pending; exit 1 if an accuracy gate stands on it")
+    pp.add_argument("path", type=Path, nargs="?", default=Path("signoff/pending"))
     args = ap.parse_args(argv)
+    if args.cmd == "pending":
+        try:
+            text, ok = pending.report(args.path)
+        except pending.PendingError as exc:
+            print(f"escarp: {exc}", file=sys.stderr)
+            return 1
+        print(text)
+        return 0 if ok else 1
     try:
         if args.cmd == "netlists":
             for cell in cellmod.load_all(args.root / "cells", args.cells):

@@ -1,0 +1,47 @@
+# escarp-bench
+
+A regression bench for current-source models (CSM) of sky130_fd_sc_hd sequential cells. It
+characterises each cell from its transistor netlist in ngspice and writes, per cell and corner, an
+NLDM Liberty (today), then a CLK-to-Q CSM, its ngspice playback subcircuit and a drift report (see
+`signoff/pending` for what is not built yet). Every number comes from the project's own ngspice runs.
+
+## Two commands
+
+```
+make run     # the main job on the embedded default: every cells/*.toml at changes/reference.toml
+make test    # unit tests, the main job, `signoff run signoff/escarp.toml` whole, then signoff/pending
+```
+
+Both create the venv `.venv` (Python 3.11; numpy, scipy, liberty-parser, tqdm; pytest for tests) on
+first use. `.ci/run` runs `make test`.
+
+## What the machine must have
+
+| tool | used for |
+|---|---|
+| ngspice 45 | every simulation (one process a job, `OMP_NUM_THREADS=1`) |
+| Magic with the sky130A tech | C-only extraction of the cells from the kit's layout |
+| the sky130A kit under `$PDK_ROOT` | netlists, layouts, `libs.tech/combined` device models, the shipped Liberty header |
+| OpenSTA (`sta`), Yosys | read by signoff, and by the tests that read the written Liberty |
+| `signoff` | the project's sign-off: only a last line of `SIGNOFF PASS` is signed off |
+
+`signoff run signoff/escarp.toml` judges what `make run` wrote: Liberty read by OpenSTA and Yosys,
+logic, delay and slew on and between grid points against fresh ngspice runs, the kit median, the
+locked limits. `signoff/escarp.limits.toml` is the specification's locked copy; never edit it.
+
+## Layout
+
+| path | what |
+|---|---|
+| `cells/<cell>.toml` | pins, ff / statetable groups, arcs with their side states, node x, netlist source |
+| `changes/<name>.toml` | process section, temperature, supply, reltol, method, maxstep |
+| `escarp/` | the package: `kit` (shipped header), `netlist` (Magic), `decks/` (SPICE templates), `ngspice`, `cache`, `jobrun`, `jobs`, `measure`, `table`, `nldm/` |
+| `build/` | netlists, run folders, cache, `out/<corner>/<cell>.lib` (not committed) |
+| `signoff/` | `escarp.toml` (CI sample), the locked limits, `pending` |
+| `docs/review.md` | each finding of the design review with its test or run and status |
+| `reports/` | short reports, each figure naming the run that made it |
+
+## Options
+
+`escarp build --change changes/reference.toml --cells sky130_fd_sc_hd__dfxtp_1 -j 4 --build build`.
+`-j` defaults to min(cores, available memory / the peak RSS recorded for a job).
