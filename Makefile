@@ -32,8 +32,8 @@ pending: venv
 # Unit tests, the main job, signoff whole, then the list of what is unmet or not built; the list
 # is printed even when signoff fails, and an accuracy gate standing on it fails the target.
 test: unit run
-	signoff run signoff/escarp.toml; s=$$?; $(BIN)/escarp pending signoff/pending; p=$$?; \
-	test $$s -eq 0 -a $$p -eq 0
+	signoff run signoff/escarp.toml; s=$$?; $(BIN)/escarp medians; \
+	$(BIN)/escarp pending signoff/pending; p=$$?; test $$s -eq 0 -a $$p -eq 0
 
 clean:
 	rm -rf build

@@ -121,16 +121,38 @@ def characterise_arc(setup: c2q.Setup, header, build_dir: Path, jobs: int | None
         for key in list(centres):
             if key[0] in slews and key[1] in loads:
                 points[key] = centres.pop(key)
-    worst = {}
-    for e in errs:
-        pct = 100.0 * e["err"] / e["sim"] if e["sim"] else float("inf")
-        cur = worst.get(e["kind"])
-        if cur is None or abs(e["err"]) > abs(cur["err_ps"]) * 1e-12:
-            worst[e["kind"]] = {"err_ps": e["err"] * 1e12, "pct": pct, "slew_ps": e["slew"] * 1e12,
-                                "load_ff": e["load"] * 1e15}
-    rep.between.append({"arc": setup.arc.label, "worst": worst, "misses": len(bad)})
+    rep.between.append({"arc": setup.arc.label, "worst": worst_by_kind(errs, c2q.REFINE_PCT, c2q.REFINE_PS),
+                        "refine_misses": len(bad)})
     rep.slews, rep.loads = len(slews), len(loads)
-    return tabs, bad
+    return tabs, errs
+
+
+def share(e: dict, pct: float, ps: float) -> float:
+    """|error| as a share of the bound max(pct of the simulated value, ps); 1 is on the bound."""
+    return abs(e["err"]) / max(abs(e["sim"]) * pct / 100.0, ps * 1e-12)
+
+
+def worst_by_kind(errs: list[dict], pct: float, ps: float) -> dict:
+    """Per table kind, the centre whose error is the largest share of the bound."""
+    worst: dict = {}
+    for e in errs:
+        cur = worst.get(e["kind"])
+        if cur is None or share(e, pct, ps) > cur["share"]:
+            worst[e["kind"]] = {"share": share(e, pct, ps), "err_ps": e["err"] * 1e12,
+                                "pct": 100.0 * e["err"] / e["sim"] if e["sim"] else float("inf"),
+                                "slew_ps": e["slew"] * 1e12, "load_ff": e["load"] * 1e15}
+    return worst
+
+
+def misses(label: str, errs: list[dict], limits: dict) -> list[str]:
+    """Every centre whose interpolation error misses the specification's arc bound."""
+    out = []
+    for e in errs:
+        if not c2q.within(e["err"], e["sim"], limits["arc_error_pct"], limits["arc_error_ps"]):
+            out.append(f"{label} {e['kind']} between points: {e['err'] * 1e12:+.2f} ps "
+                       f"({100.0 * e['err'] / e['sim']:+.2f}%) at slew {e['slew'] * 1e12:.4g} ps, "
+                       f"load {e['load'] * 1e15:.4g} fF")
+    return out
 
 
 def run(root: Path, change_file: Path, cell_names: list[str] | None, build_dir: Path,
@@ -153,16 +175,15 @@ def run(root: Path, change_file: Path, cell_names: list[str] | None, build_dir: 
         rep = CellReport(cell.name)
         view = CellView(cell.name, kit.cell_area_um2(cell.kit, cell.name), cell.pins, cell.pg_pins,
                         cell.groups)
-        misses = []
+        missed: list[str] = []
         for arc in cell.arcs:
             # Relative to the run folder build/runs/<job>/, so that a copied project's decks hash alike (DR1).
             setup = c2q.Setup(cell, arc, ports, Path('../../netlists') / net.name, models, change.process, change.temp,
                               change.vdd, change.reltol, change.method, change.maxstep_ps * 1e-12, thr)
-            tabs, _ = characterise_arc(setup, header, build_dir, jobs, rep)
-            for kind, w in rep.between[-1]["worst"].items():
-                if abs(w["pct"]) > limits["arc_error_pct"] and abs(w["err_ps"]) > limits["arc_error_ps"]:
-                    misses.append(f"{arc.label} {kind} between points: {w['err_ps']:+.2f} ps "
-                                  f"({w['pct']:+.2f}%) at slew {w['slew_ps']:.4g} ps, load {w['load_ff']:.4g} fF")
+            tabs, errs = characterise_arc(setup, header, build_dir, jobs, rep)
+            missed += misses(arc.label, errs, limits)
+            # Reported as a share of the specification's bound, which is what signoff holds it to.
+            rep.between[-1]["worst"] = worst_by_kind(errs, limits["arc_error_pct"], limits["arc_error_ps"])
             view.timing.append(TimingGroup(arc.related_pin, arc.pin, arc.timing_type, arc.timing_sense,
                                            arc.when, tabs))
         prov = [f"{cell.name} at {corner}: NLDM from escarp's own ngspice runs (change set {change.name}).",
@@ -170,14 +191,14 @@ def run(root: Path, change_file: Path, cell_names: list[str] | None, build_dir: 
                 f"Netlist: {cell.netlist} ({net.relative_to(build_dir.parent) if net.is_relative_to(build_dir.parent) else net}).",
                 f"Header thresholds, slew_derate_from_library and units as read from {header.source.name}."]
         lib = out_dir / f"{cell.name}.lib"
-        if misses:
+        if missed:
             # A cell whose model misses the specification's bound is left out of the written library.
             lib.unlink(missing_ok=True)
-            for m in misses:
+            for m in missed:
                 print(f"left out: {cell.name} {corner}: {m}")
         else:
             lib.write_text(write(view, header, corner, change.process, change.vdd, change.temp, prov))
-        summary["cells"][cell.name] = rep.__dict__ | {"misses": misses, "written": not misses}
+        summary["cells"][cell.name] = rep.__dict__ | {"misses": missed, "written": not missed}
     summary["wall_s"] = round(time.time() - t0, 1)
     (out_dir / "summary.json").write_text(json.dumps(summary, indent=1, default=float) + "\n")
     return summary

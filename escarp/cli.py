@@ -5,7 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import build, cells as cellmod, changes as changemod, pending
+from . import build, cells as cellmod, changes as changemod, pending, report
 from .cells import CellError
 from .changes import ChangeError
 from .jobs import BuildError
@@ -31,7 +31,35 @@ def main(argv: list[str] | None = None) -> int:
     _common(sub.add_parser("netlists", help="only the netlist step"))
     pp = sub.add_parser("pending", help="print signoff/pending; exit 1 if an accuracy gate stands on it")
     pp.add_argument("path", type=Path, nargs="?", default=Path("signoff/pending"))
+    rp = sub.add_parser("report", help="write reports/<corner>.md from a build, signoff's output and a CI log")
+    rp.add_argument("--build", type=Path, default=Path("build"))
+    rp.add_argument("--corner", default="tt_027C_1v80")
+    rp.add_argument("--run", required=True, help="the run that made the figures, named in the report")
+    rp.add_argument("--ci-log", type=Path, default=None, help="output of .ci/run on a clean clone")
+    rp.add_argument("--ci-run", default=None, help="that CI run, named in the report")
+    rp.add_argument("--out", type=Path, default=None)
+    mp = sub.add_parser("medians", help="print the kit median per cell from signoff's reference CSV")
+    mp.add_argument("--build", type=Path, default=Path("build"))
+    mp.add_argument("--corner", default="tt_027C_1v80")
     args = ap.parse_args(argv)
+    if args.cmd == "medians":
+        try:
+            med = report.kit_median_by_cell(args.build / "signoff" / "escarp" / "models" / f"reference.{args.corner}.csv")
+        except report.ReportError as exc:
+            print(f"escarp: {exc}", file=sys.stderr)
+            return 1
+        for cell, (m, n) in med.items():
+            print(f"kit median {args.corner} {cell}: {m:.2f}% over {n} entries")
+        return 0
+    if args.cmd == "report":
+        try:
+            path = report.write(args.build, args.corner, args.out or Path("reports") / f"{args.corner}.md",
+                                args.run, args.ci_log, args.ci_run)
+        except report.ReportError as exc:
+            print(f"escarp: {exc}", file=sys.stderr)
+            return 1
+        print(path)
+        return 0
     if args.cmd == "pending":
         try:
             text, ok = pending.report(args.path)
@@ -59,8 +87,10 @@ def main(argv: list[str] | None = None) -> int:
         left_out += not c["written"]
         for b in c["between"]:
             for kind, w in b["worst"].items():
-                print(f"  between points {b['arc']} {kind}: worst {w['err_ps']:+.2f} ps ({w['pct']:+.2f}%)"
+                print(f"  between points {b['arc']} {kind}: worst {w['share']:.2f} of the bound, {w['err_ps']:+.2f} ps ({w['pct']:+.2f}%)"
                       f" at slew {w['slew_ps']:.4g} ps, load {w['load_ff']:.4g} fF")
+    if left_out:
+        print(f"{left_out} cell(s) left out of the written library (see `left out:` above)")
     return 0
 
 

@@ -1,0 +1,78 @@
+"""The build's own judgement: between-point errors against the specification's bound, and a cell
+that misses it left out of the written library (second review of the plan, case 1)."""
+import shutil
+from pathlib import Path
+
+import pytest
+
+from escarp import build
+from escarp.jobs import BuildError
+from escarp.table import Table
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = {"arc_error_pct": 5.0, "arc_error_ps": 2.0}
+
+
+def err(sim_ps, err_ps, kind="cell_rise"):
+    return {"slew": 50e-12, "load": 10e-15, "kind": kind, "sim": sim_ps * 1e-12,
+            "interp": (sim_ps + err_ps) * 1e-12, "err": err_ps * 1e-12}
+
+
+@pytest.mark.parametrize("sim, e, ok", [
+    (300, 14.99, True), (300, 15.01, False), (300, -15.01, False),   # 5% of 300 ps = 15 ps
+    (20, 1.99, True), (20, 2.01, False), (20, -2.01, False),         # 2 ps > 5% of 20 ps
+])
+def test_misses_just_past_each_limit(sim, e, ok):
+    assert (build.misses("CLK->Q", [err(sim, e)], LIMITS) == []) is ok
+
+
+def test_worst_by_kind_both_orders():
+    a, b = err(300, 6.0), err(20, 1.5)          # shares 0.4 and 0.75: b is worse though smaller in ps
+    for errs in ([a, b], [b, a]):
+        w = build.worst_by_kind(errs, 5.0, 2.0)["cell_rise"]
+        assert w["err_ps"] == pytest.approx(1.5) and w["share"] == pytest.approx(0.75)
+
+
+def test_spec_limits_read_from_locked_file(tmp_path):
+    assert build.spec_limits(ROOT) == LIMITS
+    (tmp_path / "signoff").mkdir()
+    with pytest.raises(BuildError):
+        build.spec_limits(tmp_path)                       # missing
+    (tmp_path / "signoff" / "escarp.limits.toml").write_text("[limits]\narc_error_pct = 'five'\n")
+    with pytest.raises(BuildError):
+        build.spec_limits(tmp_path)                       # garbled
+
+
+def fake_tables():
+    t = Table([10e-12, 100e-12], [1e-15, 10e-15], [[300e-12, 310e-12], [320e-12, 335e-12]])
+    return {k: t for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+
+
+@pytest.mark.parametrize("miss", [False, True])
+def test_cell_that_misses_is_left_out(tmp_path, monkeypatch, capsys, miss):
+    root = tmp_path / "proj"
+    (root / "cells").mkdir(parents=True)
+    shutil.copy(ROOT / "cells" / "sky130_fd_sc_hd__dfxtp_1.toml", root / "cells")
+    shutil.copytree(ROOT / "signoff", root / "signoff")
+    shutil.copytree(ROOT / "changes", root / "changes")
+    netl = tmp_path / "build" / "netlists" / "sky130_fd_sc_hd__dfxtp_1.spice"
+
+    def fake_netlist(cell, build_dir):
+        netl.parent.mkdir(parents=True, exist_ok=True)
+        netl.write_text("* stand-in\n")
+        return netl
+
+    def fake_arc(setup, header, build_dir, jobs, rep):
+        rep.between.append({"arc": setup.arc.label, "worst": {}, "refine_misses": 0})
+        rep.slews = rep.loads = 2
+        return fake_tables(), [err(300, 16.0 if miss else 1.0)]
+
+    monkeypatch.setattr(build, "make_netlist", fake_netlist)
+    monkeypatch.setattr(build, "characterise_arc", fake_arc)
+    summary = build.run(root, root / "changes" / "reference.toml", None, tmp_path / "build")
+    lib = tmp_path / "build" / "out" / "tt_027C_1v80" / "sky130_fd_sc_hd__dfxtp_1.lib"
+    out = capsys.readouterr().out
+    assert lib.exists() is (not miss)
+    assert summary["cells"]["sky130_fd_sc_hd__dfxtp_1"]["written"] is (not miss)
+    if miss:
+        assert "left out: sky130_fd_sc_hd__dfxtp_1 tt_027C_1v80: CLK->Q cell_rise between points: +16.00 ps" in out
