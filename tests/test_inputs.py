@@ -1,0 +1,142 @@
+"""escarp.cells and escarp.changes: the loaders of cells/*.toml and changes/*.toml.
+
+Bad files are the committed ones with one thing changed, written under tmp_path (a cell file's
+name must equal its stem, so the copy keeps the name).
+"""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from escarp import cells, changes
+from escarp.cells import CellError
+from escarp.changes import ChangeError, ChangeSet
+
+ROOT = Path(__file__).resolve().parents[1]
+DFXTP = ROOT / "cells" / "sky130_fd_sc_hd__dfxtp_1.toml"
+REFERENCE = ROOT / "changes" / "reference.toml"
+
+
+def mutate(tmp_path: Path, src: Path, old: str, new: str) -> Path:
+    text = src.read_text()
+    assert text.count(old) == 1, f"{old!r} not once in {src.name}"
+    out = tmp_path / src.name
+    out.write_text(text.replace(old, new))
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# cells
+
+def test_committed_cells_load():
+    got = cells.load_all(ROOT / "cells")
+    assert [c.short for c in got] == ["dfxtp_1", "dlclkp_2"]
+    d = cells.load(DFXTP)
+    assert d.x == "a_1059_315#" and d.netlist == "extracted"
+    arc = d.arcs[0]
+    assert arc.label == "CLK->Q"
+    assert arc.rise.related_edge == "rise" and arc.rise.state == {"D": 1}
+    assert arc.fall.related_edge == "rise" and arc.fall.state == {"D": 0}
+
+
+def test_cell_missing_file(tmp_path):
+    with pytest.raises(CellError, match="no cell file"):
+        cells.load(tmp_path / "sky130_fd_sc_hd__dfxtp_1.toml")
+
+
+def test_cell_garbled_toml(tmp_path):
+    p = mutate(tmp_path, DFXTP, 'csm_clock = "CLK"', 'csm_clock = "CLK')
+    with pytest.raises(CellError, match=r"sky130_fd_sc_hd__dfxtp_1\.toml: .*line 6"):
+        cells.load(p)
+
+
+def test_cell_missing_key(tmp_path):
+    p = mutate(tmp_path, DFXTP, 'x = "a_1059_315#"', "")
+    with pytest.raises(CellError, match="missing 'x'"):
+        cells.load(p)
+
+
+def test_cell_state_level_2(tmp_path):
+    p = mutate(tmp_path, DFXTP, "state = { D = 1 }", "state = { D = 2 }")
+    with pytest.raises(CellError, match="a state level must be 0 or 1"):
+        cells.load(p)
+
+
+def test_cell_related_edge_up(tmp_path):
+    p = mutate(tmp_path, DFXTP, '[arc.fall]\nrelated_edge = "rise"', '[arc.fall]\nrelated_edge = "up"')
+    with pytest.raises(CellError, match="related_edge must be rise or fall, not 'up'"):
+        cells.load(p)
+
+
+def test_cell_name_differs_from_file(tmp_path):
+    p = tmp_path / "sky130_fd_sc_hd__dfxtp_2.toml"
+    p.write_text(DFXTP.read_text())
+    with pytest.raises(CellError, match="differs from the file name"):
+        cells.load(p)
+
+
+def test_cell_unknown_pin_in_state(tmp_path):
+    p = mutate(tmp_path, DFXTP, "state = { D = 1 }", "state = { DE = 1 }")
+    with pytest.raises(CellError, match="arc names pin DE, which the cell lacks"):
+        cells.load(p)
+
+
+def test_load_all_unknown_name():
+    with pytest.raises(CellError, match="no cell file for nokit_1"):
+        cells.load_all(ROOT / "cells", ["dfxtp_1", "nokit_1"])
+
+
+# ---------------------------------------------------------------------------------------------
+# changes
+
+def test_reference_change_set():
+    cs = changes.load(REFERENCE)
+    assert (cs.process, cs.temp, cs.vdd, cs.reltol, cs.method, cs.maxstep_ps) == ("tt", 27.0, 1.8, 1e-3, "trap", 10.0)
+    assert cs.corner == "tt_027C_1v80"
+
+
+def test_change_missing_file(tmp_path):
+    with pytest.raises(ChangeError, match="no change set"):
+        changes.load(tmp_path / "reference.toml")
+
+
+def test_change_garbled_toml(tmp_path):
+    p = mutate(tmp_path, REFERENCE, 'method = "trap"', 'method = "trap')
+    with pytest.raises(ChangeError, match="TOMLDecodeError"):
+        changes.load(p)
+
+
+def test_change_missing_key(tmp_path):
+    p = mutate(tmp_path, REFERENCE, "\nreltol = 1e-3\n", "\n")
+    with pytest.raises(ChangeError, match="KeyError\\('reltol'\\)"):
+        changes.load(p)
+
+
+def test_change_unknown_process(tmp_path):
+    p = mutate(tmp_path, REFERENCE, 'process = "tt"', 'process = "xx"')
+    with pytest.raises(ChangeError, match="process 'xx' is not one of"):
+        changes.load(p)
+
+
+def test_change_unknown_method(tmp_path):
+    p = mutate(tmp_path, REFERENCE, 'method = "trap"', 'method = "euler"')
+    with pytest.raises(ChangeError, match="method 'euler' is not one of"):
+        changes.load(p)
+
+
+@pytest.mark.parametrize("old, new", [("\nreltol = 1e-3", "\nreltol = 0.1"), ("maxstep_ps = 10", "maxstep_ps = 0"),
+                                      ("vdd = 1.80", "vdd = -1.8")])
+def test_change_out_of_range(tmp_path, old, new):
+    with pytest.raises(ChangeError, match="must be positive"):
+        changes.load(mutate(tmp_path, REFERENCE, old, new))
+
+
+@pytest.mark.parametrize("process, temp, vdd, corner", [
+    ("tt", 27, 1.8, "tt_027C_1v80"),
+    ("ss", -40, 1.6, "ss_n40C_1v60"),
+    ("ff", 125, 1.95, "ff_125C_1v95"),
+])
+def test_corner_spelling(process, temp, vdd, corner):
+    assert ChangeSet("c", process, float(temp), vdd, 1e-3, "trap", 10.0).corner == corner
