@@ -13,7 +13,8 @@ from .jobs import BuildError, Outcome, run_all
 from .measure import Thresholds
 from .ngspice import ngspice_version
 from .nldm import clock_to_q as c2q
-from .nldm.liberty import CellView, TimingGroup, write
+from .nldm import constraints as cons, pins as pinmod, power
+from .nldm.liberty import CellView, ConstraintGroup, TimingGroup, write
 
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 
@@ -29,6 +30,8 @@ class CellReport:
     slews: int = 0
     loads: int = 0
     between: list = field(default_factory=list)   # worst between-point error per table kind
+    constraints: list = field(default_factory=list)  # each search: transients, CPU s, resolution
+    pins: dict = field(default_factory=dict)         # capacitance, leakage by state, their CPU s
     refine: list = field(default_factory=list)    # what each refinement round added
 
     def add(self, outs: list[Outcome]) -> None:
@@ -124,7 +127,7 @@ def characterise_arc(setup: c2q.Setup, header, build_dir: Path, jobs: int | None
     rep.between.append({"arc": setup.arc.label, "worst": worst_by_kind(errs, c2q.REFINE_PCT, c2q.REFINE_PS),
                         "refine_misses": len(bad)})
     rep.slews, rep.loads = len(slews), len(loads)
-    return tabs, errs
+    return tabs, errs, {k: v for k, v in points.items() if k[0] in slews and k[1] in loads}, slews, loads
 
 
 def share(e: dict, pct: float, ps: float) -> float:
@@ -155,6 +158,77 @@ def misses(label: str, errs: list[dict], limits: dict) -> list[str]:
     return out
 
 
+@dataclass
+class Prepared:
+    cell: cellmod.Cell
+    header: object
+    net: Path
+    setups: list
+    rep: CellReport
+
+
+def prepare(all_cells, change, models, build_dir: Path) -> dict[str, Prepared]:
+    prep = {}
+    for cell in all_cells:
+        header = kit.header_for(cell.kit, change.process, change.vdd, change.temp)
+        thr = Thresholds.from_header(header, change.vdd)
+        net = make_netlist(cell, build_dir)
+        ports = tuple(netlist.kit_ports(cell.kit, cell.name))
+        # Relative to the run folder build/runs/<job>/, so that a copied project's decks hash alike (DR1).
+        setups = [c2q.Setup(cell, arc, ports, Path("../../netlists") / net.name, models, change.process,
+                            change.temp, change.vdd, change.reltol, change.method,
+                            change.maxstep_ps * 1e-12, thr) for arc in cell.arcs]
+        prep[cell.name] = Prepared(cell, header, net, setups, CellReport(cell.name))
+    return prep
+
+
+def side_figures(prep: dict[str, Prepared], change, build_dir: Path, jobs: int | None):
+    """Constraint searches, pin capacitance, leakage and input energy of every cell, in one pool
+    (they are few and long). Returns constraint tables and pin figures per cell."""
+    cspecs, cmeta, pspecs = [], [], []
+    for name, pp in prep.items():
+        cell, s0 = pp.cell, pp.setups[0]
+        if cell.constraints:
+            pct = kit.violation_delay_degrade_pct(cell.kit, change.process, change.vdd, change.temp, name)
+            cs = cons.CSetup(s0, cell.constraint_setup["output"],
+                             float(cell.constraint_setup["load_ff"]) * 1e-15, pct)
+            slews = cons.axis(cell, pp.header)
+            for srch in cons.searches(cell):
+                cspecs.append(cons.job(cs, srch, slews))
+                cmeta.append((name, srch, slews, pct))
+        nets = power.cell_nets(pp.net, name, s0.ports)
+        slews, _ = c2q.axes(cell, pp.header)
+        pspecs += [power.leakage_job(s0, nets), pinmod.cap_job(s0, [pinmod.cap_slew(cell, pp.header)]),
+                   power.energy_job(s0, slews)]
+    allouts = run_all(cspecs + pspecs, build_dir, jobs, label="constraints, pins and power")
+    couts, pouts = allouts[:len(cspecs)], allouts[len(cspecs):]
+    pinfig: dict[str, dict] = {}
+    for k, (name, pp) in enumerate(prep.items()):
+        lo, co, eo = pouts[3 * k: 3 * k + 3]
+        pp.rep.add([lo, co, eo])
+        leak = power.leakage(lo.measures)
+        power.check_states(pp.cell, leak)
+        pinfig[name] = {"leakage": leak, "capacitance": pinmod.capacitances(co.measures),
+                        "input_power": power.input_power(eo.measures, leak)}
+        pp.rep.pins = {
+            "gmin_s": leak["gmin_s"], "cell_leakage_power_pw": leak["cell_leakage_power"] * 1e12,
+            "leakage_pw": {g["when"]: g["value"] * 1e12 for g in leak["leakage_power"]},
+            "capacitance_ff": {p: {k: v * 1e15 for k, v in c.items() if k.endswith("capacitance")}
+                               for p, c in pinfig[name]["capacitance"].items()},
+            "transients": lo.transients + co.transients + eo.transients,
+            "cpu_s": lo.cpu_s + co.cpu_s + eo.cpu_s}
+    ctables: dict[str, dict] = {name: {} for name in prep}
+    for (name, srch, slews, pct), o in zip(cmeta, couts):
+        rep = prep[name].rep
+        rep.add([o])
+        rep.constraints.append({"label": srch.label, "criterion": srch.criterion, "degrade_pct": pct,
+                                "transients": o.transients, "cpu_s": o.cpu_s, "hit": o.hit,
+                                "worst_resolution_ps": max(v["resolution"] for v in o.measures.values()) * 1e12,
+                                "values_ps": {g: round(v["value"] * 1e12, 3) for g, v in o.measures.items()}})
+        ctables[name][(srch.pin, srch.related_pin, srch.timing_type, srch.edge)] = cons.table(o.measures, slews)
+    return ctables, pinfig
+
+
 def run(root: Path, change_file: Path, cell_names: list[str] | None, build_dir: Path,
         jobs: int | None = None) -> dict:
     t0 = time.time()
@@ -167,29 +241,38 @@ def run(root: Path, change_file: Path, cell_names: list[str] | None, build_dir: 
     out_dir.mkdir(parents=True, exist_ok=True)
     summary = {"corner": corner, "change_set": change.name, "ngspice": ngspice_version(),
                "code_version": CODE_VERSION, "cells": {}}
+    prep = prepare(all_cells, change, models, build_dir)
+    ctables, pinfig = side_figures(prep, change, build_dir, jobs)
     for cell in all_cells:
-        header = kit.header_for(cell.kit, change.process, change.vdd, change.temp)
-        thr = Thresholds.from_header(header, change.vdd)
-        net = make_netlist(cell, build_dir)
-        ports = tuple(netlist.kit_ports(cell.kit, cell.name))
-        rep = CellReport(cell.name)
+        pp = prep[cell.name]
+        header, net, rep = pp.header, pp.net, pp.rep
+        pf = pinfig[cell.name]
         view = CellView(cell.name, kit.cell_area_um2(cell.kit, cell.name), cell.pins, cell.pg_pins,
-                        cell.groups)
+                        cell.groups, capacitance=pf["capacitance"], leakage=pf["leakage"],
+                        input_power={p: {k: v for k, v in d.items() if k.endswith("_power")}
+                                     for p, d in pf["input_power"].items()})
+        for c in cell.constraints:
+            key = (c["pin"], c["related_pin"], c["timing_type"])
+            t = ctables[cell.name]
+            view.constraints.append(ConstraintGroup(c["pin"], c["related_pin"], c["timing_type"],
+                                                    t[key + ("rise",)], t[key + ("fall",)]))
         missed: list[str] = []
-        for arc in cell.arcs:
-            # Relative to the run folder build/runs/<job>/, so that a copied project's decks hash alike (DR1).
-            setup = c2q.Setup(cell, arc, ports, Path('../../netlists') / net.name, models, change.process, change.temp,
-                              change.vdd, change.reltol, change.method, change.maxstep_ps * 1e-12, thr)
-            tabs, errs = characterise_arc(setup, header, build_dir, jobs, rep)
+        for setup in pp.setups:
+            arc = setup.arc
+            tabs, errs, pts, slews, loads = characterise_arc(setup, header, build_dir, jobs, rep)
+            view.output_power.append((arc.pin, arc.related_pin, c2q.energy_tables(
+                pts, slews, loads, pf["leakage"]["cell_leakage_power"], change.vdd)))
             missed += misses(arc.label, errs, limits)
             # Reported as a share of the specification's bound, which is what signoff holds it to.
             rep.between[-1]["worst"] = worst_by_kind(errs, limits["arc_error_pct"], limits["arc_error_ps"])
             view.timing.append(TimingGroup(arc.related_pin, arc.pin, arc.timing_type, arc.timing_sense,
                                            arc.when, tabs))
         prov = [f"{cell.name} at {corner}: NLDM from escarp's own ngspice runs (change set {change.name}).",
-                f"Generated by escarp.build (escarp {CODE_VERSION}, {ngspice_version()}); do not edit.",
-                f"Netlist: {cell.netlist} ({net.relative_to(build_dir.parent) if net.is_relative_to(build_dir.parent) else net}).",
-                f"Header thresholds, slew_derate_from_library and units as read from {header.source.name}."]
+                f"Generated by escarp.build (escarp {CODE_VERSION}, ngspice {ngspice_version()}); do not edit.",
+                f"Netlist: {cell.netlist} (build/netlists/{net.name}).",
+                f"Header thresholds, slew_derate_from_library and units as read from {header.source.name}.",
+                f"leakage_power: op at gmin {pf['leakage']['gmin_s']:g} S; internal_power of inputs with the "
+                f"other inputs at " + "; ".join(f"{p}: {d['when']}" for p, d in pf["input_power"].items()) + "."]
         lib = out_dir / f"{cell.name}.lib"
         if missed:
             # A cell whose model misses the specification's bound is left out of the written library.

@@ -6,6 +6,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 
+# Constraint criteria (architecture §7, DR8).
+CRITERIA = ("push-out", "glitch", "pulse")
+
+
 class CellError(Exception):
     pass
 
@@ -43,6 +47,8 @@ class Cell:
     pg_pins: list[dict]
     arcs: list[Arc]
     groups: dict = field(default_factory=dict)   # ff / latch / statetable / clock gate attributes
+    constraint_setup: dict = field(default_factory=dict)   # [constraints]: output, load_ff, slews
+    constraints: list[dict] = field(default_factory=list)  # [[constraint]]: pin, related_pin, timing_type, rise, fall
     path: Path | None = None
 
     @property
@@ -102,9 +108,24 @@ def load(path: Path) -> Cell:
         for k in ("slew_min_ps", "slews", "load_min_ff", "load_max_ff", "loads"):
             if not float(grid[k]) > 0:
                 raise CellError(f"{path}: grid.{k} must be positive")
+        cons = [dict(c) for c in raw.get("constraint", [])]
+        for c in cons:
+            if c["timing_type"] not in ("setup_rising", "hold_rising"):
+                raise CellError(f"{path}: constraint timing_type {c['timing_type']!r} is not setup_rising or hold_rising")
+            for edge in ("rise", "fall"):
+                if c[edge] not in CRITERIA:
+                    raise CellError(f"{path}: constraint {c['pin']} {c['timing_type']} {edge}: criterion "
+                                    f"{c[edge]!r} is not one of {CRITERIA}")
+            for p in (c["pin"], c["related_pin"]):
+                if p not in pin_names:
+                    raise CellError(f"{path}: constraint names pin {p}, which the cell lacks")
+            float(c["guess_ps"])
+        csetup = dict(raw.get("constraints", {}))
+        if cons and not {"output", "load_ff", "slews"} <= csetup.keys():
+            raise CellError(f"{path}: [constraints] needs output, load_ff and slews")
         return Cell(name=name, kit=raw["kit"], netlist=raw["netlist"], x=raw["x"],
                     csm_clock=raw["csm_clock"], grid=grid, pins=pins, pg_pins=list(raw["pg_pin"]),
-                    arcs=arcs, groups=groups, path=path)
+                    arcs=arcs, groups=groups, constraint_setup=csetup, constraints=cons, path=path)
     except KeyError as exc:
         raise CellError(f"{path}: missing {exc}") from exc
 

@@ -289,6 +289,59 @@ def header_for(kit: str, process: str, vdd: float, temp: float) -> Header:
     return read_header(shipped_liberty(kit, process, vdd, temp))
 
 
+def _cell_text(path: Path, cell: str) -> str:
+    """One cell's group of a shipped Liberty, wrapped in a library group for liberty-parser."""
+    head = re.compile(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)')
+    lines: list[str] = []
+    depth = 0
+    with path.open(encoding="utf-8") as f:
+        for line in f:
+            if not lines and not head.match(line):
+                continue
+            lines.append(line)
+            depth += line.count("{") - line.count("}")
+            if depth <= 0 and "}" in line:
+                break
+    if not lines:
+        raise KitError(f"{path}: no cell ({cell}) group")
+    if depth != 0:
+        raise KitError(f"{path}: cell ({cell}) group is not closed")
+    return "library (cell_of_kit) {\n" + "".join(lines) + "}\n"
+
+
+def violation_delay_degrade_pct(kit: str, process: str, vdd: float, temp: float, cell: str) -> float:
+    """The push-out share of a constraint search: the violation_delay_degrade_pct of the cell's
+    setup_rising/hold_rising timing groups in the shipped Liberty (it is not in the header, DR8).
+    Every such group must give one and the same value."""
+    path = shipped_liberty(kit, process, vdd, temp)
+    try:
+        lib = liberty.parser.parse_liberty(_cell_text(path, cell))
+    except KitError:
+        raise
+    except Exception as e:  # liberty-parser raises assorted types
+        raise KitError(f"{path}: liberty-parser failed on cell ({cell}): {e}") from e
+    values = set()
+    for g in lib.get_groups("cell")[0].get_groups("pin"):
+        for t in g.get_groups("timing"):
+            if str(t["timing_type"]).strip('"') in ("setup_rising", "hold_rising"):
+                v = t["violation_delay_degrade_pct"]
+                if v is None:
+                    raise KitError(f"{path}: cell {cell} pin {g.args[0]}: a constraint group without "
+                                   "violation_delay_degrade_pct")
+                try:
+                    values.add(float(str(v).strip('"')))
+                except ValueError as e:
+                    raise KitError(f"{path}: cell {cell}: violation_delay_degrade_pct {v!r} is not a number") from e
+    if not values:
+        raise KitError(f"{path}: cell {cell} has no setup_rising/hold_rising group")
+    if len(values) > 1:
+        raise KitError(f"{path}: cell {cell} gives violation_delay_degrade_pct {sorted(values)}")
+    pct = values.pop()
+    if not 0 < pct < 100:
+        raise KitError(f"{path}: cell {cell}: violation_delay_degrade_pct {pct} is not within 0..100")
+    return pct
+
+
 # ---------------------------------------------------------------------------------------------
 # LEF
 

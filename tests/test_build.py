@@ -65,8 +65,19 @@ def test_cell_that_misses_is_left_out(tmp_path, monkeypatch, capsys, miss):
     def fake_arc(setup, header, build_dir, jobs, rep):
         rep.between.append({"arc": setup.arc.label, "worst": {}, "refine_misses": 0})
         rep.slews = rep.loads = 2
-        return fake_tables(), [err(300, 16.0 if miss else 1.0)]
+        return fake_tables(), [err(300, 16.0 if miss else 1.0)], {}, [], []
 
+    def fake_side(prep, change, build_dir, jobs):
+        leak = {"cell_leakage_power": 1e-11, "leakage_power": [{"when": "!CLK", "value": 1e-11}], "gmin_s": 1e-15}
+        ct = {n: {(c["pin"], c["related_pin"], c["timing_type"], e): fake_tables()["cell_rise"]
+                  for c in pp.cell.constraints for e in ("rise", "fall")} for n, pp in prep.items()}
+        return ct, {n: {"leakage": leak, "capacitance": {}, "input_power": {}} for n in prep}
+
+    def fake_energy(points, slews, loads, leak_w, vdd):
+        return {"rise_power": fake_tables()["cell_rise"], "fall_power": fake_tables()["cell_rise"]}
+
+    monkeypatch.setattr(build, "side_figures", fake_side)
+    monkeypatch.setattr(build.c2q, "energy_tables", fake_energy)
     monkeypatch.setattr(build, "make_netlist", fake_netlist)
     monkeypatch.setattr(build, "characterise_arc", fake_arc)
     summary = build.run(root, root / "changes" / "reference.toml", None, tmp_path / "build")

@@ -5,6 +5,7 @@ import os
 import time
 import re
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -229,3 +230,24 @@ def test_file_ref_in_included_file_is_a_miss(tree):
     before = k(tree)
     flip(tree / "net" / "tab.txt", "0 1", "0 2")
     assert k(tree) != before
+
+
+def test_code_version_follows_measure_code(tmp_path):
+    """One byte changed in a measurement module changes the version every cache key holds (DR1)."""
+    import shutil
+    import escarp
+    base = Path(escarp.__file__).resolve().parent
+    copy = tmp_path / "escarp"
+    shutil.copytree(base, copy, ignore=shutil.ignore_patterns("__pycache__"))
+    v0 = escarp.code_version(copy)
+    assert v0 == escarp.code_version(base)
+    p = copy / "nldm" / "constraints.py"
+    p.write_bytes(p.read_bytes() + b" ")
+    assert escarp.code_version(copy) != v0
+    p = copy / "cli.py"                          # not measurement code: no change
+    p.write_bytes(p.read_bytes() + b" ")
+    shutil.copy(base / "nldm" / "constraints.py", copy / "nldm" / "constraints.py")
+    assert escarp.code_version(copy) == v0
+    (copy / "measure.py").unlink()
+    with pytest.raises(FileNotFoundError):
+        escarp.code_version(copy)

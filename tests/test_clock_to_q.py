@@ -500,12 +500,20 @@ def test_measure_job(tmp_path):
     t = np.arange(0, 8e-9 + 1e-15, 1e-12)
     clk = np.interp(t, [0, 1e-9, 1.1e-9, 3e-9, 3.1e-9, 5e-9, 5.1e-9], [0, 0, VDD, VDD, 0, 0, VDD])
     q = np.interp(t, [0, 1.2e-9, 1.4e-9, 5.3e-9, 5.7e-9], [0, 0, VDD, VDD, 0])
+    # supply current pulses (triangles): 1 mA peak over 100 ps on the rise, 2 mA on the fall, drawn
+    # from VPWR (negative branch current); 1 uA steady from VPB
+    ipwr = np.interp(t, [0, 1.0e-9, 1.05e-9, 1.1e-9, 5.0e-9, 5.05e-9, 5.1e-9], [0, 0, -1e-3, 0, 0, -2e-3, 0])
+    ipb = np.full_like(t, -1e-6)
     with open(tmp_path / "p0.dat", "w") as f:
-        f.write(" time v(clk) v(q)\n")
-        for row in zip(t, clk, q):
+        f.write(" time v(clk) v(q) i(vvpwr) i(vvpb)\n")
+        for row in zip(t, clk, q, ipwr, ipb):
             f.write(" ".join(f"{x:.12e}" for x in row) + "\n")
     got = c2q.measure_job(tmp_path, related="CLK", pin="Q", n=1, windows={"rise": (0.9e-9, 2.9e-9),
-                          "fall": (4.9e-9, 7e-9)}, rise_in="rise", fall_in="rise", thr=thr)["p0"]
+                          "fall": (4.9e-9, 7e-9)}, rise_in="rise", fall_in="rise", thr=thr, vdd=VDD)["p0"]
+    # hand calculation: VDD x (triangle charge + 1 uA x window)
+    assert got["rise_energy"] == pytest.approx(VDD * (0.5 * 1e-3 * 0.1e-9 + 1e-6 * 2.0e-9), rel=1e-6)
+    assert got["fall_energy"] == pytest.approx(VDD * (0.5 * 2e-3 * 0.1e-9 + 1e-6 * 2.1e-9), rel=1e-6)
+    assert (got["rise_window"], got["fall_window"]) == (pytest.approx(2.0e-9), pytest.approx(2.1e-9))
     # input 40 % of a 1 ns + 100 ps ramp; output rise 45 %, fall 55 %; slews x derate 0.5
     assert got["cell_rise"] == pytest.approx((1.2e-9 + 0.45 * 0.2e-9) - (1e-9 + 0.4 * 0.1e-9), abs=1e-15)
     assert got["cell_fall"] == pytest.approx((5.3e-9 + 0.45 * 0.4e-9) - (5e-9 + 0.4 * 0.1e-9), abs=1e-15)
@@ -515,6 +523,18 @@ def test_measure_job(tmp_path):
 
 # ---------------------------------------------------------------------------------------------
 # escarp.build.characterise_arc: the refinement loop on analytic measures
+
+def test_energy_tables_hand_calculation():
+    """rise_power: supply energy less leakage over the window less C*VDD^2; fall_power: less leakage."""
+    sl, cl = [10e-12, 100e-12], [1e-15, 10e-15]
+    pts = {(a, b): {"rise_energy": 50e-15 + 1e3 * a + b * VDD * VDD, "fall_energy": 30e-15 + 2e3 * a + 1e-3 * b,
+                    "rise_window": 2e-9, "fall_window": 3e-9} for a in sl for b in cl}
+    t = c2q.energy_tables(pts, sl, cl, leak_w=1e-6, vdd=VDD)
+    assert t["rise_power"].lookup(10e-12, 10e-15) == pytest.approx(50e-15 + 1e3 * 10e-12 - 2e-15)
+    assert t["fall_power"].lookup(100e-12, 1e-15) == pytest.approx(30e-15 + 2e3 * 100e-12 + 1e-18 - 3e-15)
+    with pytest.raises(KeyError):
+        c2q.energy_tables({}, sl, cl, 0.0, VDD)
+
 
 def _fake_run_all(f, log):
     def run_all(specs, build_dir, jobs=None, label="jobs"):
@@ -539,8 +559,11 @@ def test_characterise_arc_refines(monkeypatch, tmp_path, bend, added):
     monkeypatch.setattr(build, "run_all", _fake_run_all(f, log))
     s = setup_for(DFXTP, HEADERS["even"])
     rep = build.CellReport(s.cell.name)
-    tabs, errs = build.characterise_arc(s, HEADERS["even"], tmp_path, 1, rep)
+    tabs, errs, pts, slews, loads = build.characterise_arc(s, HEADERS["even"], tmp_path, 1, rep)
     assert errs
+    # the returned points are exactly the final grid
+    assert set(pts) == {(a, b) for a in slews for b in loads}
+    assert list(tabs["cell_rise"].index_1) == slews and list(tabs["cell_rise"].index_2) == loads
     worst = max(errs, key=lambda e: abs(e["err"]) / max(abs(e["sim"]) * c2q.REFINE_PCT / 100, c2q.REFINE_PS * 1e-12))
     assert c2q.within(worst["err"], worst["sim"], c2q.REFINE_PCT, c2q.REFINE_PS), worst
     t = tabs["cell_rise"]

@@ -14,6 +14,8 @@ Vvnb VNB 0 0
 Xdut {ports} {cell}
 Cload {pin} 0 {{cl}}
 .control
+* 13 significant digits: a step near a breakpoint can be 1e-17 s at 15 ns
+set numdgt=12
 set wr_singlescale
 set wr_vecnames
 save {saves}

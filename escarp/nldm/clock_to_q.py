@@ -161,7 +161,7 @@ def point_id(i: int) -> str:
 def job_deck(s: Setup, job: str, slew: float, loads: list[float]) -> tuple[str, dict, dict]:
     sources, windows, tstop = stimulus(s, slew, loads)
     rel, pin = s.arc.related_pin.lower(), s.arc.pin.lower()
-    saves = f"v({rel}) v({pin})"
+    saves = f"v({rel}) v({pin}) i(vvpwr) i(vvpb)"
     points = []
     for i, cl in enumerate(loads):
         points.append(decks.render("clock_to_q_point", cl=f"{cl:.6e}", tstep="1p",
@@ -176,18 +176,34 @@ def job_deck(s: Setup, job: str, slew: float, loads: list[float]) -> tuple[str, 
     return deck, expects, windows
 
 
+def window_integral(t: np.ndarray, y: np.ndarray, t0: float, t1: float) -> float:
+    """Trapezoidal integral of y over [t0, t1], the ends interpolated."""
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(f"window {t0:.4e}..{t1:.4e} s outside the run {t[0]:.4e}..{t[-1]:.4e} s")
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inside], [t1]))
+    yy = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
+    return float(np.sum((tt[1:] - tt[:-1]) * (yy[1:] + yy[:-1]) / 2))
+
+
 def measure_job(run_dir: Path, *, related: str, pin: str, n: int, windows: dict,
-                rise_in: str, fall_in: str, thr: Thresholds) -> dict:
+                rise_in: str, fall_in: str, thr: Thresholds, vdd: float) -> dict:
     """cell_rise, rise_transition, cell_fall, fall_transition (s) of each point of a job."""
     out = {}
     rel, q = f"v({related.lower()})", f"v({pin.lower()})"
     for i in range(n):
         pid = point_id(i)
-        w = read_wrdata(run_dir / f"{pid}.dat", ["time", rel, q])
+        w = read_wrdata(run_dir / f"{pid}.dat", ["time", rel, q, "i(vvpwr)", "i(vvpb)"])
         t, vin, vout = w["time"], w[rel], w[q]
+        supply = -(w["i(vvpwr)"] + w["i(vvpb)"])       # current the supplies deliver
         r0, r1 = windows["rise"]
         f0, f1 = windows["fall"]
         out[pid] = {
+            # Energy from VPWR and VPB over each window (J); leakage and the load's CV^2 come off later.
+            "rise_energy": vdd * window_integral(t, supply, r0, r1),
+            "fall_energy": vdd * window_integral(t, supply, f0, f1),
+            "rise_window": r1 - r0,
+            "fall_window": f1 - f0,
             "cell_rise": delay(t, vin, vout, DIR[rise_in], RISE, thr, r0, r1, in_name=rel, out_name=q),
             "rise_transition": transition(t, vout, RISE, thr, r0, r1, name=q),
             "cell_fall": delay(t, vin, vout, DIR[fall_in], FALL, thr, f0, f1, in_name=rel, out_name=q),
@@ -210,7 +226,7 @@ def job(s: Setup, tag: str, slew: float, loads: list[float]) -> JobSpec:
     deck, expects, windows = job_deck(s, name, slew, loads)
     m = functools.partial(measure_job, related=s.arc.related_pin, pin=s.arc.pin, n=len(loads),
                           windows=windows, rise_in=s.arc.rise.related_edge,
-                          fall_in=s.arc.fall.related_edge, thr=s.thr)
+                          fall_in=s.arc.fall.related_edge, thr=s.thr, vdd=s.vdd)
     return JobSpec(name, deck, expects, m, tuple((slew, cl) for cl in loads))
 
 
@@ -236,13 +252,34 @@ def collect(specs: list[JobSpec], results: list[dict]) -> dict[tuple[float, floa
     return pts
 
 
-def tables(points: dict, slews: list[float], loads: list[float]) -> dict[str, Table]:
+def tables(points: dict, slews: list[float], loads: list[float],
+           kinds=("cell_rise", "rise_transition", "cell_fall", "fall_transition")) -> dict[str, Table]:
     out = {}
-    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+    for kind in kinds:
         try:
             vals = [[points[(sl, cl)][kind] for cl in loads] for sl in slews]
         except KeyError as exc:
             raise MeasureError(f"no measured point {exc} for {kind}") from exc
+        out[kind] = Table(slews, loads, vals)
+    return out
+
+
+def energy_tables(points: dict, slews: list[float], loads: list[float], leak_w: float,
+                  vdd: float) -> dict[str, Table]:
+    """rise_power / fall_power of the output (J): supply energy of each window less leakage over
+    the window, and on the rise less the load's C*VDD^2, which the supply delivers to the load."""
+    out = {}
+    for kind, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+        vals = []
+        for sl in slews:
+            row = []
+            for cl in loads:
+                m = points[(sl, cl)]
+                e = m[f"{edge}_energy"] - leak_w * m[f"{edge}_window"]
+                if edge == "rise":
+                    e -= cl * vdd * vdd
+                row.append(e)
+            vals.append(row)
         out[kind] = Table(slews, loads, vals)
     return out
 

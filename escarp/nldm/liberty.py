@@ -24,6 +24,15 @@ class TimingGroup:
 
 
 @dataclass
+class ConstraintGroup:
+    pin: str
+    related_pin: str
+    timing_type: str                  # setup_rising | hold_rising
+    rise: Table                       # rise_constraint: index_1 related, index_2 constrained transition (s)
+    fall: Table                       # fall_constraint
+
+
+@dataclass
 class CellView:
     name: str
     area_um2: float
@@ -31,6 +40,11 @@ class CellView:
     pg_pins: list[dict]
     groups: dict
     timing: list[TimingGroup] = field(default_factory=list)
+    constraints: list[ConstraintGroup] = field(default_factory=list)
+    capacitance: dict = field(default_factory=dict)     # pin -> capacitance, rise_/fall_capacitance (F)
+    leakage: dict | None = None                          # cell_leakage_power (W), leakage_power [{when, value}]
+    input_power: dict = field(default_factory=dict)      # pin -> rise_power / fall_power: 1-D (index s, values J)
+    output_power: list = field(default_factory=list)     # (pin, related_pin, {rise_power, fall_power: Table J})
 
 
 def _num(x: float) -> str:
@@ -70,10 +84,16 @@ class _Writer:
 
 
 def _table(w: _Writer, kind: str, template: str, t: Table, time_unit: float, cap_unit: float) -> None:
+    """A 2-D time table; index_2 is divided by cap_unit (a load) or, for a constraint, by time_unit."""
+    _values_table(w, kind, template, t, time_unit, cap_unit, time_unit)
+
+
+def _values_table(w: _Writer, kind: str, template: str, t: Table, time_unit: float, cap_unit: float,
+                  value_unit: float) -> None:
     w.open(f"{kind} ({template})")
     w.line(f"index_1 ({_row([s / time_unit for s in t.index_1])}) ;")
     w.line(f"index_2 ({_row([c / cap_unit for c in t.index_2])}) ;")
-    rows = [_row([v / time_unit for v in r]) for r in t.values]
+    rows = [_row([v / value_unit for v in r]) for r in t.values]
     w.line("values ( \\")
     for i, r in enumerate(rows):
         w.line(f"  {r}{', ' if i < len(rows) - 1 else ''}\\")
@@ -125,10 +145,51 @@ def write(view: CellView, header, corner: str, process: str, vdd: float, temp: f
         w.line(f'index_2 ("{", ".join(str(i + 1) for i in range(n2))}") ;')
         w.close()
 
+    ptemplates: dict[tuple, str] = {}
+    for pw in view.input_power.values():
+        for k in ("rise_power", "fall_power"):
+            ptemplates.setdefault((len(pw[k].index_1),), "")
+    for _, _, tabs in view.output_power:
+        for t in tabs.values():
+            ptemplates.setdefault((len(t.index_1), len(t.index_2)), "")
+    for dims in sorted(ptemplates, key=lambda d: (len(d), d)):
+        name = "escarp_power_" + "x".join(str(n) for n in dims)
+        ptemplates[dims] = name
+        w.open(f"power_lut_template ({name})")
+        w.attr("variable_1", "input_transition_time")
+        if len(dims) == 2:
+            w.attr("variable_2", "total_output_net_capacitance")
+        for k, n in enumerate(dims):
+            w.line(f'index_{k + 1} ("{", ".join(str(i + 1) for i in range(n))}") ;')
+        w.close()
+    energy_unit = header.voltage_unit_v ** 2 * cu          # Liberty energy: voltage_unit^2 x capacitive_load_unit
+
+    ctemplates: dict[tuple[int, int], str] = {}
+    for cg in view.constraints:
+        for t in (cg.rise, cg.fall):
+            ctemplates.setdefault((len(t.index_1), len(t.index_2)), "")
+    for n1, n2 in sorted(ctemplates):
+        name = f"escarp_constraint_{n1}x{n2}"
+        ctemplates[(n1, n2)] = name
+        w.open(f"lu_table_template ({name})")
+        w.attr("variable_1", "related_pin_transition")
+        w.attr("variable_2", "constrained_pin_transition")
+        w.line(f'index_1 ("{", ".join(str(i + 1) for i in range(n1))}") ;')
+        w.line(f'index_2 ("{", ".join(str(i + 1) for i in range(n2))}") ;')
+        w.close()
+
     w.open(f'cell ("{view.name}")')
     w.attr("area", view.area_um2)
     if "clock_gating_integrated_cell" in view.groups:
         w.attr("clock_gating_integrated_cell", view.groups["clock_gating_integrated_cell"])
+    if view.leakage is not None:
+        lu = header.leakage_power_unit_w
+        w.attr("cell_leakage_power", view.leakage["cell_leakage_power"] / lu)
+        for g in view.leakage["leakage_power"]:
+            w.open("leakage_power ()")
+            w.attr("when", g["when"])
+            w.attr("value", g["value"] / lu)
+            w.close()
     power = next(p["name"] for p in view.pg_pins if p["pg_type"] == "primary_power")
     ground = next(p["name"] for p in view.pg_pins if p["pg_type"] == "primary_ground")
     for pg in view.pg_pins:
@@ -163,6 +224,37 @@ def write(view: CellView, header, corner: str, process: str, vdd: float, temp: f
         if p["direction"] != "internal":
             w.attr("related_power_pin", power)
             w.attr("related_ground_pin", ground)
+        for key, val in view.capacitance.get(p["name"], {}).items():
+            if key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                w.attr(key, val / cu)
+        if p["name"] in view.input_power:
+            pw = view.input_power[p["name"]]
+            w.open("internal_power ()")
+            for k in ("rise_power", "fall_power"):
+                t = pw[k]
+                w.open(f"{k} ({ptemplates[(len(t.index_1),)]})")
+                w.line(f"index_1 ({_row([x / tu for x in t.index_1])}) ;")
+                w.line(f"values ({_row([v / energy_unit for v in t.values])}) ;")
+                w.close()
+            w.close()
+        for pin, related, tabs in view.output_power:
+            if pin != p["name"]:
+                continue
+            w.open("internal_power ()")
+            w.attr("related_pin", related)
+            for k in ("rise_power", "fall_power"):
+                t = tabs[k]
+                _values_table(w, k, ptemplates[(len(t.index_1), len(t.index_2))], t, tu, cu, energy_unit)
+            w.close()
+        for cg in view.constraints:
+            if cg.pin != p["name"]:
+                continue
+            w.open("timing ()")
+            w.attr("related_pin", cg.related_pin)
+            w.attr("timing_type", cg.timing_type)
+            for kind, t in (("rise_constraint", cg.rise), ("fall_constraint", cg.fall)):
+                _table(w, kind, ctemplates[(len(t.index_1), len(t.index_2))], t, tu, tu)
+            w.close()
         for tg in view.timing:
             if tg.pin != p["name"]:
                 continue

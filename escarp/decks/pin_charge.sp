@@ -1,0 +1,20 @@
+* escarp deck pin_charge: {cell}, one instance an input pin ({pins}), each toggling once per slew
+* Written by escarp.nldm.pins from escarp/decks/pin_charge.sp; {job}
+.lib {models} {section}
+.include {netlist}
+.temp {temp}
+.option reltol={reltol} method={method}
+{circuit}
+.control
+* 13 significant digits: a step near a breakpoint can be 1e-17 s at 15 ns (clock_to_q.sp)
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+save {saves}
+tran {tstep} {tstop} 0 {maxstep}
+let n = length(time)
+wrdata q0.dat {columns}
+echo ESCARP_END q0 $&n
+destroy all
+.endc
+.end

@@ -1,0 +1,363 @@
+"""setup_rising / hold_rising searches (architecture §7, DR8).
+
+One job is one constrained pin, timing type and edge over its related x constrained transition grid,
+one ngspice process: the search runs in the deck's .control script (prove a passing offset, then a
+failing one, widening 4x, then halve), each grid point seeded from its neighbour's result, stopped
+by a count of steps. Every step writes its waveforms; Python measures each step again by the
+header's levels, refuses a step whose verdict differs from ngspice's, and takes the constraint as
+the smallest passing offset with every tested offset below it failing (the resolution is the gap to
+the largest failing one).
+
+Offset x: setup = related 50% time minus constrained 50% time; hold = constrained minus related.
+A larger x is always the easier case. Criteria, named per constraint in cells/<cell>.toml:
+- push-out: the output reaches the captured level, its 50% crossing no later than (1 + p/100) times
+  the reference delay after the related edge (p = violation_delay_degrade_pct of the shipped cell),
+  and it stands past the far slew threshold at the end of the window;
+- glitch: an output that must not switch stays within the slew_lower threshold of its rail;
+- pulse: the output pulse that the related edge starts is not cut before the related pin returns
+  (it stays past 50% from the push-out limit to the end of the window).
+"""
+from __future__ import annotations
+
+import functools
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .. import decks
+from ..cells import Cell, CellError
+from ..measure import FALL, RISE, MeasureError, Thresholds, edge_time, ramp_full_time, read_wrdata
+from ..table import Table
+from . import clock_to_q as c2q
+
+FIRST_STEPS = 10          # the first row: from the cell's guess or the left neighbour
+FIRST_HALF_S = 100e-12
+ROW_HALF_S = 50e-12       # row 0 and column 0: from one neighbour, +-ROW_HALF
+SEEDED_STEPS = 8          # the other points: from their neighbours' results, +-SEEDED_HALF
+SEEDED_HALF_S = 10e-12
+MARGIN_S = 0.2e-9         # keeps the constrained edge clear of the other edges and the window end
+
+
+@dataclass(frozen=True)
+class Search:
+    pin: str
+    related_pin: str
+    timing_type: str       # setup_rising | hold_rising
+    edge: str              # rise | fall of the constrained pin (rise_constraint / fall_constraint)
+    criterion: str         # push-out | glitch | pulse
+    guess_s: float
+
+    @property
+    def kind(self) -> str:
+        return self.timing_type.split("_")[0]
+
+    @property
+    def captured(self) -> int:
+        """The level the related edge must capture: after the edge for setup, before it for hold."""
+        after = 1 if self.edge == "rise" else 0
+        return after if self.kind == "setup" else 1 - after
+
+    @property
+    def label(self) -> str:
+        return f"{self.pin}/{self.related_pin} {self.timing_type} {self.edge}"
+
+
+def searches(cell: Cell) -> list[Search]:
+    out = []
+    for c in cell.constraints:
+        for edge in ("rise", "fall"):
+            out.append(Search(c["pin"], c["related_pin"], c["timing_type"], edge, c[edge],
+                              float(c["guess_ps"]) * 1e-12))
+    return out
+
+
+@dataclass(frozen=True)
+class CSetup:
+    base: c2q.Setup        # netlist, models, corner, options, thresholds (its arc is unused here)
+    output: str
+    load: float
+    degrade_pct: float
+
+
+def axis(cell: Cell, header) -> list[float]:
+    slews, _ = c2q.axes(cell, header)
+    return c2q.log_axis(slews[0], slews[-1], int(cell.constraint_setup["slews"]))
+
+
+def _levels(thr: Thresholds):
+    lo_r, hi_r = thr.slew_levels(RISE)
+    hi_f, lo_f = thr.slew_levels(FALL)[1], thr.slew_levels(FALL)[0]
+    return lo_r, hi_r, lo_f, hi_f
+
+
+@dataclass(frozen=True)
+class Frame:
+    """Times of one job (s); every grid point shares them so that one deck serves the search."""
+    h: float
+    t_init: float
+    t_test: float
+    t_end: float
+    tstop: float
+
+
+def frame(cs: CSetup, slews: list[float]) -> Frame:
+    """The times of one grid point, from its related and constrained transitions."""
+    thr = cs.base.thr
+    tr = max(ramp_full_time(s, d, thr) for s in slews for d in (RISE, FALL))
+    h = 2.5 * tr + c2q.SETTLE_BASE_S + c2q.SETTLE_PER_F * cs.load + 2 * MARGIN_S
+    # Edge times a third of a maximum step off the step lattice (see clock_to_q.off_dyadic).
+    step = cs.base.maxstep_s
+    h = (math.ceil(h / step) + 1 / 3) * step
+    t_test = 3 * h
+    t_end = t_test + h - MARGIN_S
+    return Frame(h, h, t_test, t_end, (math.ceil((t_test + h + tr) / step) + 2 / 3) * step)
+
+
+def x_range(s: Search, fr: Frame, trc: float, trd: float) -> tuple[float, float]:
+    """Offsets that keep every PWL point in order and the constrained edge inside the window."""
+    tc50 = fr.t_test + trc / 2
+    # The first capture (related edge at h) has settled by 1.5h, and while the related pin is high
+    # the constrained pin is not looked at (flop master, clock gate latch): it may move from there.
+    if s.kind == "setup":
+        earliest = 1.5 * fr.h + MARGIN_S
+        xmax = tc50 - trd / 2 - earliest
+        xmin = tc50 + trd / 2 - fr.t_end
+    else:
+        earliest = 1.5 * fr.h + trd + MARGIN_S          # after the pre-edge level is set
+        xmin = earliest - tc50 + trd / 2
+        xmax = fr.t_end - trd / 2 - tc50
+    if not xmin < xmax:
+        raise CellError(f"{s.label}: no room for the constrained edge (h {fr.h:.3e} s)")
+    return xmin, xmax
+
+
+def sources(cs: CSetup, s: Search) -> str:
+    """PWL sources in the params h (time between related edges), trc, trd and x; levels 0/1 x vdd.
+    Related edges start at h (capture of 1-c), 2h (return), 3h (the test edge) and 4h."""
+    v = cs.base.vdd
+    rel = (f"V{s.related_pin} {s.related_pin} 0 pwl(0 0 {{h}} 0 {{h+trc}} {v:g} {{2*h}} {v:g} "
+           f"{{2*h+trc}} 0 {{3*h}} 0 {{3*h+trc}} {v:g} {{4*h}} {v:g} {{4*h+trc}} 0)")
+    c = s.captured
+    pre = (1 - c) if s.kind == "setup" else c            # the level just before the test edge
+    post = 1 - pre
+    start = "3*h+trc/2-x-trd/2" if s.kind == "setup" else "3*h+trc/2+x-trd/2"
+    pts = [f"0 {(1 - c) * v:g}"]
+    if s.kind == "hold":                                  # init captured 1-c; now set c early
+        pts += [f"{{1.5*h}} {(1 - c) * v:g}", f"{{1.5*h+trd}} {pre * v:g}"]
+    pts += [f"{{{start}}} {pre * v:g}", f"{{{start}+trd}} {post * v:g}"]
+    side = [p for p in cs.base.cell.pins if p["direction"] == "input" and p["name"] not in (s.pin, s.related_pin)]
+    if side:
+        raise CellError(f"{cs.base.cell.name}: inputs {[p['name'] for p in side]} need a level for {s.label}")
+    return rel + "\n" + f"V{s.pin} {s.pin} 0 pwl(" + " ".join(pts) + ")"
+
+
+def out_target(cs: CSetup, s: Search) -> int:
+    """The output's level after a good capture (flop: Q; clock gate: CLK & M0 while CLK is high)."""
+    return s.captured
+
+
+def check_text(cs: CSetup, s: Search, fr: Frame) -> str:
+    thr = cs.base.thr
+    out = cs.output.lower()
+    lo_r, hi_r, lo_f, hi_f = _levels(thr)
+    target = out_target(cs, s)
+    if s.criterion == "push-out":
+        v50 = thr.output_level(RISE if target else FALL)
+        far = hi_r if target else lo_f
+        rel = "gt" if target else "lt"
+        return (f"meas tran vq find v({out}) at=$&tlim\n"
+                f"meas tran ve find v({out}) at={fr.t_end:.12e}\n"
+                f"let okv = (vq {rel} {v50:.6g}) and (ve {rel} {far:.6g})")
+    if s.criterion == "glitch":
+        if target:                                  # held high: stays above the fall edge's slew_lower level
+            return (f"meas tran vx min v({out}) from={fr.t_test:.12e} to={fr.t_end:.12e}\n"
+                    f"let okv = vx gt {cs.base.vdd - lo_f:.6g}")
+        return (f"meas tran vx max v({out}) from={fr.t_test:.12e} to={fr.t_end:.12e}\n"
+                f"let okv = vx lt {lo_r:.6g}")
+    if s.criterion == "pulse":
+        if not target:
+            raise CellError(f"{s.label}: a pulse criterion needs an output that goes high")
+        v50 = thr.output_level(RISE)
+        return (f"meas tran vq find v({out}) at=$&tlim\n"
+                f"meas tran vx min v({out}) from=$&tlim to={fr.t_end:.12e}\n"
+                f"let okv = (vq gt {v50:.6g}) and (vx gt {v50:.6g})")
+    raise CellError(f"{s.label}: unknown criterion {s.criterion}")
+
+
+def grid_order(slews: list[float]) -> list[tuple[int, int]]:
+    """Row by row from the fastest related transition; see plan() for each point's start."""
+    return [(i, j) for i in range(len(slews)) for j in range(len(slews))]
+
+
+def gid(i: int, j: int) -> str:
+    return f"g{i}{j}"
+
+
+def plan(i: int, j: int) -> tuple[str, float, int]:
+    """(seed expression, half bracket s, steps) of a grid point's search. The first point starts
+    from the cell's guess, the rest of row 0 from the left neighbour, column 0 from the point
+    above, and every other point from its left neighbour shifted by the step the row above took
+    between the same two columns."""
+    if i == 0 and j == 0:
+        return "guess", FIRST_HALF_S, FIRST_STEPS
+    if i == 0:
+        return f"r0c{j - 1}", ROW_HALF_S, FIRST_STEPS
+    if j == 0:
+        return f"r{i - 1}c0", ROW_HALF_S, FIRST_STEPS
+    return f"r{i}c{j - 1} + r{i - 1}c{j} - r{i - 1}c{j - 1}", SEEDED_HALF_S, SEEDED_STEPS
+
+
+def job(cs: CSetup, s: Search, slews: list[float]) -> c2q.JobSpec:
+    thr, b = cs.base.thr, cs.base
+    saves = f"v({s.related_pin.lower()}) v({s.pin.lower()}) v({cs.output.lower()})"
+    needs_ref = s.criterion in ("push-out", "pulse")
+    target = out_target(cs, s)
+    out_edge = "rise" if target else "fall"
+    v50 = thr.output_level(RISE if target else FALL)
+    expects: dict[str, int | None] = {}
+    points = []
+    frames = {}
+    last_i = None
+    push = 1 + cs.degrade_pct / 100.0
+    for i, j in grid_order(slews):
+        trc = ramp_full_time(slews[i], RISE, thr)
+        trd = ramp_full_time(slews[j], RISE if s.edge == "rise" else FALL, thr)
+        fr = frame(cs, [slews[i], slews[j]])
+        xmin, xmax = x_range(s, fr, trc, trd)
+        tc50 = fr.t_test + trc / 2
+        g = gid(i, j)
+        frames[g] = fr
+        timing = dict(tstep="1p", tstop=f"{fr.tstop:.12e}", maxstep=f"{b.maxstep_s:.6e}", saves=saves)
+        ref = ""
+        if needs_ref and i != last_i:       # the output delay depends on the related transition only
+            rid = f"{g}ref"
+            expects[rid] = None
+            ref = decks.render("constraint_ref", xref=f"{xmax:.6e}", id=rid, output=cs.output.lower(),
+                               v50=f"{v50:.6g}", out_edge=out_edge, t_test=f"{fr.t_test:.12e}",
+                               tc50=f"{tc50:.12e}", **timing).rstrip()
+        last_i = i
+        seed, half, nsteps = plan(i, j)
+        steps = []
+        for k in range(nsteps):
+            sid = f"{g}s{k}"
+            expects[sid] = None
+            steps.append(decks.render("constraint_step", id=sid, tc50=f"{tc50:.12e}", push=f"{push:.6g}",
+                                      check=check_text(cs, s, fr), **timing).rstrip())
+        points.append(decks.render("constraint_point", gid=g, trc_ps=f"{trc * 1e12:.4g}",
+                                   trd_ps=f"{trd * 1e12:.4g}", h=f"{fr.h:.12e}", trc=f"{trc:.6e}",
+                                   trd=f"{trd:.6e}", xmin=f"{xmin:.6e}", xmax=f"{xmax:.6e}", d0=f"{half:.6e}",
+                                   seed=seed, seed_out=f"r{i}c{j}", ref=ref, steps="\n".join(steps)).rstrip())
+    name = f"{b.cell.short}__{s.pin}-{s.related_pin}__{s.timing_type}_{s.edge}"
+    fr0 = frames[gid(0, 0)]
+    trc0 = ramp_full_time(slews[0], RISE, thr)
+    deck = decks.render(
+        "constraint", cell=b.cell.name, pin=s.pin, timing_type=s.timing_type, edge=s.edge,
+        criterion=s.criterion, job=name, models=b.models, section=b.section, netlist=b.netlist,
+        temp=b.temp, reltol=f"{b.reltol:g}", method=b.method, h0=f"{fr0.h:.12e}", trc0=f"{trc0:.6e}",
+        trd0=f"{trc0:.6e}", x0=f"{s.guess_s:.6e}", vdd=f"{b.vdd:g}", sources=sources(cs, s),
+        ports=" ".join(b.ports), output=cs.output, load=f"{cs.load:.6e}", saves=saves,
+        seed=f"{s.guess_s:.6e}", points="\n".join(points))
+    m = functools.partial(measure_job, search=s, frames=frames, thr=thr, vdd=b.vdd, output=cs.output,
+                          push=push, related=s.related_pin, order=tuple(grid_order(slews)))
+    return c2q.JobSpec(name, deck, expects, m, tuple((slews[i], slews[j]) for i, j in grid_order(slews)))
+
+
+_STEP = re.compile(r"^ESCARP_STEP (g\d+s\d+) (\S+) (\S+)\s*$", re.M)
+_REF = re.compile(r"^ESCARP_REF (g\d+ref) (\S+)\s*$", re.M)
+
+
+def verdict(search: Search, t, vrel, vpin, vout, fr: Frame, thr: Thresholds, vdd: float,
+            push: float, dref: float | None) -> tuple[float, bool]:
+    """Realised offset (from the waveforms) and the criterion's verdict on one step."""
+    tc50 = edge_time(t, vrel, thr.input_level(RISE), RISE, fr.t_test, fr.t_end, name="related")
+    pdir = RISE if search.edge == "rise" else FALL
+    tp50 = edge_time(t, vpin, thr.input_level(pdir), pdir, 2 * fr.h, fr.t_end, name=search.pin)
+    x = tc50 - tp50 if search.kind == "setup" else tp50 - tc50
+    lo_r, hi_r, lo_f, hi_f = _levels(thr)
+    target = search.captured
+    window = (t >= fr.t_test) & (t <= fr.t_end)
+    if search.criterion == "glitch":
+        if target:
+            return x, float(np.min(vout[window])) > vdd - lo_f
+        return x, float(np.max(vout[window])) < lo_r
+    if dref is None:
+        raise MeasureError(f"{search.label}: no reference delay for a {search.criterion} verdict")
+    tlim = tc50 + push * dref
+    if search.criterion == "push-out":
+        v50 = thr.output_level(RISE if target else FALL)
+        vq = float(np.interp(tlim, t, vout))
+        ve = float(np.interp(fr.t_end, t, vout))
+        if target:
+            return x, vq > v50 and ve > hi_r
+        return x, vq < v50 and ve < lo_f
+    if search.criterion == "pulse":
+        w = (t >= tlim) & (t <= fr.t_end)
+        return x, float(np.min(np.concatenate(([np.interp(tlim, t, vout)], vout[w])))) > thr.output_level(RISE)
+    raise MeasureError(f"{search.label}: unknown criterion {search.criterion}")
+
+
+def settle(steps: list[tuple[float, bool]], label: str) -> tuple[float, float]:
+    """(constraint, resolution): the smallest passing offset, every tested offset below it failing."""
+    passing = [x for x, ok in steps if ok]
+    failing = [x for x, ok in steps if not ok]
+    if not passing or not failing:
+        raise MeasureError(f"{label}: no bracket after {len(steps)} steps "
+                           f"({len(passing)} passing, {len(failing)} failing)")
+    hi = min(passing)
+    below = [x for x in failing if x < hi]
+    if not below:
+        raise MeasureError(f"{label}: no failing offset below the smallest passing one {hi:.4e} s")
+    lo = max(below)
+    above = [x for x in failing if x > hi]
+    if above:
+        raise MeasureError(f"{label}: offset {min(above):.4e} s fails above the passing {hi:.4e} s "
+                           "(the criterion is not monotonic here)")
+    return hi, hi - lo
+
+
+def measure_job(run_dir: Path, *, search: Search, frames: dict, thr: Thresholds, vdd: float,
+                output: str, push: float, related: str, order: tuple) -> dict:
+    log = (Path(run_dir) / "ngspice.log").read_text(errors="replace")
+    ng_steps = {m[1]: (float(m[2]), int(float(m[3]))) for m in _STEP.finditer(log)}
+    names = ["time", f"v({related.lower()})", f"v({search.pin.lower()})", f"v({output.lower()})"]
+    out = {}
+    dref = None
+    for i, j in order:
+        g = gid(i, j)
+        fr = frames[g]
+        rid = f"{g}ref"
+        if (Path(run_dir) / f"{rid}.dat").exists():
+            w = read_wrdata(Path(run_dir) / f"{rid}.dat", names)
+            tc50 = edge_time(w["time"], w[names[1]], thr.input_level(RISE), RISE, fr.t_test, fr.t_end,
+                             name="related")
+            odir = RISE if search.captured else FALL
+            tq = edge_time(w["time"], w[names[3]], thr.output_level(odir), odir, fr.t_test, fr.t_end,
+                           name=output)
+            dref = tq - tc50
+        steps = []
+        k = 0
+        while (Path(run_dir) / f"{g}s{k}.dat").exists():
+            sid = f"{g}s{k}"
+            w = read_wrdata(Path(run_dir) / f"{sid}.dat", names)
+            x, ok = verdict(search, w["time"], w[names[1]], w[names[2]], w[names[3]], fr, thr, vdd, push, dref)
+            if sid not in ng_steps:
+                raise MeasureError(f"{sid}: no ESCARP_STEP line in the log")
+            x_ng, ok_ng = ng_steps[sid]
+            if abs(x - x_ng) > 0.5e-12:
+                raise MeasureError(f"{sid}: realised offset {x:.5e} s, ngspice set {x_ng:.5e} s")
+            if ok != bool(ok_ng):
+                raise MeasureError(f"{sid}: Python's verdict {ok} differs from ngspice's {bool(ok_ng)} at x = {x:.5e} s")
+            steps.append((x, ok))
+            k += 1
+        value, res = settle(steps, f"{search.label} {g}")
+        out[g] = {"value": value, "resolution": res, "steps": len(steps), "dref": dref}
+    return out
+
+
+def table(result: dict, slews: list[float]) -> Table:
+    """index_1 related_pin_transition, index_2 constrained_pin_transition, values the constraint (s)."""
+    vals = [[result[gid(i, j)]["value"] for j in range(len(slews))] for i in range(len(slews))]
+    return Table(slews, slews, vals)

@@ -1,0 +1,147 @@
+"""Input pin capacitance as charge over swing: capacitance, rise_capacitance, fall_capacitance (F).
+
+One instance of the cell per input pin in one transient (escarp.nldm.power: Probe, circuit). The
+instance's state is reached first (Machine.path_to), then the pin makes one conditioning 0 -> 1 -> 0
+cycle and one measured cycle per slew, each a straight ramp of that Liberty transition (the header's
+slew thresholds and derate, as the CLK->Q runs). The charge of an edge is the integral of the pin's
+own source current (an integrator node in the circuit, escarp.nldm.power.integrator) from EDGE_PRE_S
+before its ramp to CAP_SETTLE_S after it; C = |Q| / VDD.
+`capacitance` is the mean of rise and fall.
+
+- Slew: the middle point of the CLK->Q slew axis (cap_slew). The charge a ramp delivers is the
+  change of the pin's charge between two rest states, which with charge-conserving device models does
+  not depend on the ramp's length; the middle point keeps the ramp well resolved by the maximum step
+  and the window short. tests/test_pins.py holds it against the slowest slew of the axis.
+- Side state (cap_side): a pin's `side_state` in cells/<cell>.toml where given; else the first
+  arc's rise.state, the arc's related pin at its level before its edge, every other input low. The
+  stored bit is chosen so that the cycle repeats itself and, where possible, leaves the outputs still
+  (Machine.cycle); dlclkp_2's CLK with GATE = 1 moves GCLK, and its charge includes that.
+- Output load: the cell's lightest grid load (grid.load_min_ff).
+"""
+from __future__ import annotations
+
+import functools
+import math
+from pathlib import Path
+
+import numpy as np
+
+from .. import decks
+from ..cells import Cell
+from ..measure import MeasureError, read_wrdata
+from . import clock_to_q as c2q
+from .clock_to_q import JobSpec, Setup
+from .power import Machine, circuit, integrator, node, toggle, window_charge
+
+CAP_SETTLE_S = 1e-9          # s after a ramp's end: the pin's charge has long stopped moving
+CAP_TAIL_PCT = 0.5           # the window's last quarter of its settle may carry at most this % of Q
+TAIL_SHARE = 0.25
+
+
+def cap_slew(cell: Cell, header) -> float:
+    """The middle point of the CLK->Q slew axis (s)."""
+    slews, _ = c2q.axes(cell, header)
+    return slews[len(slews) // 2]
+
+
+def cap_side(cell: Cell, pin: str) -> dict[str, int]:
+    """The other inputs' levels while `pin` toggles for its capacitance (module docstring)."""
+    p = cell.pin(pin)
+    if "side_state" in p:
+        return {k: int(v) for k, v in p["side_state"].items()}
+    arc = cell.arcs[0]
+    side = {k: v for k, v in arc.rise.state.items() if k != pin}
+    if arc.related_pin != pin and arc.related_pin not in side:
+        side[arc.related_pin] = 0 if arc.rise.related_edge == "rise" else 1
+    for q in Machine(cell).inputs:
+        if q != pin:
+            side.setdefault(q, 0)
+    return side
+
+
+def cap_job(s: Setup, slews: list[float], pins: list[str] | None = None, *,
+            tag: str = "pin_cap") -> JobSpec:
+    """One job: an instance per input pin, each cycling once per slew. Transients: 1."""
+    m = Machine(s.cell)
+    pins = list(pins or m.inputs)
+    if not slews or list(slews) != sorted(set(slews)):
+        raise ValueError(f"slews {slews}: not a rising list")
+    toggles = [toggle(s, m, f"p{k}", pin, cap_side(s.cell, pin), slews, CAP_SETTLE_S, quiet=False)
+               for k, pin in enumerate(pins)]
+    load = s.cell.grid["load_min_ff"] * 1e-15
+    text, tstop = circuit(s, [tg.probe for tg in toggles], load)
+    cols = []
+    for tg in toggles:
+        n = node(tg.pin, tg.probe.tag)
+        text += "\n" + integrator(f"qin_{tg.probe.tag}", [f"v{n}"])
+        cols += [f"v(qin_{tg.probe.tag})", f"v({n})"]
+    name = f"{s.cell.short}__{tag}"
+    deck = decks.render(
+        "pin_charge", cell=s.cell.name, job=name, pins=" ".join(pins), models=s.models,
+        section=s.section, netlist=s.netlist, temp=s.temp, reltol=f"{s.reltol:g}", method=s.method,
+        circuit=text, saves=" ".join(cols), tstep="1p", tstop=f"{tstop:.12e}",
+        maxstep=f"{s.maxstep_s:.6e}", columns=" ".join(cols))
+    meas = functools.partial(
+        measure_charge, toggles=[{"tag": tg.probe.tag, "pin": tg.pin, "windows": list(tg.windows),
+                                  "state": tg.before.when} for tg in toggles],
+        vdd=s.vdd, settle=CAP_SETTLE_S)
+    return JobSpec(name, deck, {"q0": None}, meas, tuple((sl, load) for _ in toggles for sl in slews))
+
+
+def measure_charge(run_dir: Path, *, toggles: list[dict], vdd: float, settle: float) -> dict:
+    """Per pin and window: the charge into the pin (C) and the capacitance it gives (F)."""
+    cols = []
+    for tg in toggles:
+        cols += [f"v(qin_{tg['tag']})", f"v({node(tg['pin'], tg['tag'])})"]
+    w = read_wrdata(Path(run_dir) / "q0.dat", ["time"] + cols)
+    t = w["time"]
+    out = {}
+    for tg in toggles:
+        qin = w[f"v(qin_{tg['tag']})"]
+        recs = []
+        for win in tg["windows"]:
+            label = f"{tg['pin']} {win['edge']} at {win['slew'] * 1e12:.4g} ps"
+            q = window_charge(t, qin, win["t0"], win["t1"], label)
+            sign = 1 if win["edge"] == "rise" else -1
+            if not q * sign > 0:
+                raise MeasureError(f"{label}: charge {q:.4g} C into the pin has the wrong sign for a {win['edge']}")
+            tail0 = win["t1"] - TAIL_SHARE * settle
+            q_tail = window_charge(t, qin, tail0, win["t1"], label)
+            if abs(q_tail) > CAP_TAIL_PCT / 100.0 * abs(q):
+                raise MeasureError(f"{label}: {q_tail:.4g} C in the window's last {win['t1'] - tail0:.3g} s, "
+                                   f"more than {CAP_TAIL_PCT:g}% of {q:.4g} C: not settled")
+            recs.append({**win, "charge_c": q, "tail_c": q_tail, "cap_f": abs(q) / vdd})
+        out[tg["pin"]] = {"state": tg["state"], "windows": recs}
+    return out
+
+
+def capacitances(measures: dict, slew: float | None = None) -> dict[str, dict]:
+    """Per input pin: rise_capacitance, fall_capacitance and capacitance (their mean), in F, at
+    `slew` (default: the job's only slew), and the state the cycle starts from."""
+    out = {}
+    for pin, got in measures.items():
+        try:
+            recs = got["windows"]
+            slews = sorted({r["slew"] for r in recs})
+        except (KeyError, TypeError) as exc:
+            raise MeasureError(f"{pin}: charge measures without windows/slew: {exc!r}") from exc
+        if slew is None:
+            if len(slews) != 1:
+                raise MeasureError(f"{pin}: measured at {len(slews)} slews; name the one wanted")
+            at = slews[0]
+        else:
+            near = [x for x in slews if math.isclose(x, slew, rel_tol=1e-9)]
+            if not near:
+                raise MeasureError(f"{pin}: no window at {slew * 1e12:.4g} ps")
+            at = near[0]
+        caps = {}
+        for edge in ("rise", "fall"):
+            got_e = [r["cap_f"] for r in recs if r["edge"] == edge and r["slew"] == at]
+            if len(got_e) != 1:
+                raise MeasureError(f"{pin}: {len(got_e)} {edge} windows at {at * 1e12:.4g} ps, not 1")
+            caps[f"{edge}_capacitance"] = float(got_e[0])
+        caps["capacitance"] = float(np.mean([caps["rise_capacitance"], caps["fall_capacitance"]]))
+        if not all(math.isfinite(v) and v > 0 for v in caps.values()):
+            raise MeasureError(f"{pin}: capacitance not > 0: {caps}")
+        out[pin] = {**caps, "slew": at, "state": got.get("state")}
+    return out
