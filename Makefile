@@ -6,7 +6,7 @@ JOBS    ?=
 J       := $(if $(JOBS),-j $(JOBS),)
 export OMP_NUM_THREADS := 1
 
-.PHONY: venv run test unit signoff pending clean
+.PHONY: venv run test unit signoff pending samples clean
 
 $(BIN)/escarp: pyproject.toml
 	$(PY) -m venv $(VENV)
@@ -20,8 +20,9 @@ venv: $(BIN)/escarp
 run: venv
 	$(BIN)/escarp build --change changes/reference.toml $(J)
 
+# Unit tests; those that read a build (-m built) run after it, in `test`.
 unit: venv
-	$(BIN)/python -m pytest -q
+	$(BIN)/python -m pytest -q -m "not built"
 
 signoff: run
 	signoff run signoff/escarp.toml
@@ -33,7 +34,26 @@ pending: venv
 # is printed even when signoff fails, and an accuracy gate standing on it fails the target.
 test: unit run
 	signoff run signoff/escarp.toml; s=$$?; $(BIN)/escarp medians; \
-	$(BIN)/escarp pending signoff/pending; p=$$?; test $$s -eq 0 -a $$p -eq 0
+	$(BIN)/escarp pending signoff/pending; p=$$?; \
+	$(MAKE) --no-print-directory synth; y=$$?; $(BIN)/python -m pytest -q -m built; t=$$?; \
+	echo "make test: signoff $$s, pending $$p, synth $$y, built-library tests $$t"; \
+	test $$s -eq 0 -a $$p -eq 0 -a $$y -eq 0 -a $$t -eq 0
+
+# Commit these after a build: small Liberty samples that signoff's [[rebuilt]] holds to the fresh build.
+samples: run
+	mkdir -p lib/tt_027C_1v80
+	cp build/out/tt_027C_1v80/*.lib lib/tt_027C_1v80/
 
 clean:
 	rm -rf build
+
+# Yosys maps synth/gated_shift.v with the Liberty files `make run` wrote (architecture §6), then
+# synth/check_mapped.py fails on any cell not of those files. -e '.*': every Yosys warning is an error.
+.PHONY: synth
+synth: run
+	rm -f build/synth/gated_shift.mapped.v build/synth/gated_shift.mapped.json build/synth/stat.txt
+	mkdir -p build/synth
+	yosys -q -e '.*' -l build/synth/yosys.log -p "tcl synth/map.tcl build/out/tt_027C_1v80 build/synth"
+	$(BIN)/python synth/check_mapped.py build/synth/gated_shift.mapped.json \
+	  --liberty build/out/tt_027C_1v80/sky130_fd_sc_hd__dfxtp_1.lib \
+	  --liberty build/out/tt_027C_1v80/sky130_fd_sc_hd__dlclkp_2.lib

@@ -7,9 +7,9 @@ from pathlib import Path
 RELEASE = "0.1.0"
 
 # The code that turns a job's ngspice output into measures. Its bytes are part of every cache key
-# (DR1): a changed measurement must never be served a result that the old one computed.
-MEASURE_CODE = ("measure.py", "table.py", "ngspice.py", "jobrun.py",
-                "nldm/clock_to_q.py", "nldm/constraints.py", "nldm/pins.py", "nldm/power.py")
+# (DR1): a changed measurement must never be served a result that the old one computed. Each job
+# adds the module of its own measure function (escarp.jobs.job_code_version).
+MEASURE_CODE = ("measure.py", "table.py", "ngspice.py", "jobrun.py")
 
 
 def code_version(base: Path | None = None, files: tuple[str, ...] = MEASURE_CODE) -> str:
@@ -20,4 +20,5 @@ def code_version(base: Path | None = None, files: tuple[str, ...] = MEASURE_CODE
     return f"{RELEASE}+{h.hexdigest()[:16]}"
 
 
-CODE_VERSION = code_version()
+CODE_VERSION = code_version(files=MEASURE_CODE + ("nldm/clock_to_q.py", "nldm/constraints.py",
+                                                  "nldm/pins.py", "nldm/power.py"))

@@ -14,7 +14,7 @@ from .measure import Thresholds
 from .ngspice import ngspice_version
 from .nldm import clock_to_q as c2q
 from .nldm import constraints as cons, pins as pinmod, power
-from .nldm.liberty import CellView, ConstraintGroup, TimingGroup, write
+from .nldm.liberty import CellView, ConstraintGroup, PulseWidthGroup, TimingGroup, write
 
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 
@@ -225,7 +225,11 @@ def side_figures(prep: dict[str, Prepared], change, build_dir: Path, jobs: int |
                                 "transients": o.transients, "cpu_s": o.cpu_s, "hit": o.hit,
                                 "worst_resolution_ps": max(v["resolution"] for v in o.measures.values()) * 1e12,
                                 "values_ps": {g: round(v["value"] * 1e12, 3) for g, v in o.measures.items()}})
-        ctables[name][(srch.pin, srch.related_pin, srch.timing_type, srch.edge)] = cons.table(o.measures, slews)
+        if srch.kind == "mpw":
+            ctables[name].setdefault(("mpw", srch.pin, srch.edge), []).append(o.measures)
+        else:
+            ctables[name][(srch.pin, srch.related_pin, srch.timing_type, srch.edge)] = cons.table(o.measures, slews)
+        ctables[name].setdefault("slews", slews)
     return ctables, pinfig
 
 
@@ -256,6 +260,11 @@ def run(root: Path, change_file: Path, cell_names: list[str] | None, build_dir: 
             t = ctables[cell.name]
             view.constraints.append(ConstraintGroup(c["pin"], c["related_pin"], c["timing_type"],
                                                     t[key + ("rise",)], t[key + ("fall",)]))
+        for m in cell.pulse_widths:
+            t = ctables[cell.name]
+            view.pulse_widths.append(PulseWidthGroup(
+                m["pin"], cons.pulse_width(t[("mpw", m["pin"], "rise")], t["slews"]),
+                cons.pulse_width(t[("mpw", m["pin"], "fall")], t["slews"])))
         missed: list[str] = []
         for setup in pp.setups:
             arc = setup.arc

@@ -7,7 +7,7 @@ from pathlib import Path
 
 
 # Constraint criteria (architecture §7, DR8).
-CRITERIA = ("push-out", "glitch", "pulse")
+CRITERIA = ("push-out", "glitch", "pulse", "swing")
 
 
 class CellError(Exception):
@@ -49,6 +49,7 @@ class Cell:
     groups: dict = field(default_factory=dict)   # ff / latch / statetable / clock gate attributes
     constraint_setup: dict = field(default_factory=dict)   # [constraints]: output, load_ff, slews
     constraints: list[dict] = field(default_factory=list)  # [[constraint]]: pin, related_pin, timing_type, rise, fall
+    pulse_widths: list[dict] = field(default_factory=list)  # [[min_pulse_width]]: pin, data_pin, high, low
     path: Path | None = None
 
     @property
@@ -120,12 +121,24 @@ def load(path: Path) -> Cell:
                 if p not in pin_names:
                     raise CellError(f"{path}: constraint names pin {p}, which the cell lacks")
             float(c["guess_ps"])
+        mpws = [dict(m) for m in raw.get("min_pulse_width", [])]
+        for m in mpws:
+            for p in (m["pin"], m["data_pin"]):
+                if p not in pin_names:
+                    raise CellError(f"{path}: min_pulse_width names pin {p}, which the cell lacks")
+            for pulse in ("high", "low"):
+                for data, crit in m[pulse].items():
+                    if data not in ("0", "1") or crit not in CRITERIA:
+                        raise CellError(f"{path}: min_pulse_width {pulse}: {data!r} = {crit!r} is not "
+                                        f"a data level 0/1 with a criterion of {CRITERIA}")
+            float(m["guess_ps"])
         csetup = dict(raw.get("constraints", {}))
         if cons and not {"output", "load_ff", "slews"} <= csetup.keys():
             raise CellError(f"{path}: [constraints] needs output, load_ff and slews")
         return Cell(name=name, kit=raw["kit"], netlist=raw["netlist"], x=raw["x"],
                     csm_clock=raw["csm_clock"], grid=grid, pins=pins, pg_pins=list(raw["pg_pin"]),
-                    arcs=arcs, groups=groups, constraint_setup=csetup, constraints=cons, path=path)
+                    arcs=arcs, groups=groups, constraint_setup=csetup, constraints=cons,
+                    pulse_widths=mpws, path=path)
     except KeyError as exc:
         raise CellError(f"{path}: missing {exc}") from exc
 

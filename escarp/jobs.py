@@ -5,6 +5,7 @@ ngspice process in its own run folder, cached by the key of its expanded deck.
 """
 from __future__ import annotations
 
+import hashlib
 import json
 import os
 import sys
@@ -14,7 +15,7 @@ from pathlib import Path
 
 from tqdm import tqdm
 
-from . import CODE_VERSION
+import escarp
 from .jobrun import run_cached
 
 # Until a job has been measured here: one dfxtp_1 process with one transient peaks at ~80 MB
@@ -57,9 +58,21 @@ def default_jobs(build_dir: Path) -> int:
     return max(1, min(cores, _available_kb() // max(peak, 1)))
 
 
+def job_code_version(measure) -> str:
+    """The shared measurement code plus the module that holds this job's measure function."""
+    func = getattr(measure, "func", measure)
+    path = Path(sys.modules[func.__module__].__file__).resolve()
+    base = Path(escarp.__file__).resolve().parent
+    if path.is_relative_to(base):
+        return escarp.code_version(files=escarp.MEASURE_CODE + (path.relative_to(base).as_posix(),))
+    # A measure function from outside the package (a test's): its own file's bytes stand in.
+    return escarp.code_version(files=escarp.MEASURE_CODE) + "+" + hashlib.sha256(path.read_bytes()).hexdigest()[:16]
+
+
 def _one(spec, build_dir: str) -> Outcome:
     try:
-        r = run_cached(spec.name, spec.deck, spec.expects, spec.measure, Path(build_dir), CODE_VERSION)
+        r = run_cached(spec.name, spec.deck, spec.expects, spec.measure, Path(build_dir),
+                       job_code_version(spec.measure))
     except Exception as exc:
         # The pool pickles exceptions back to the parent; the message is what matters.
         raise BuildError(f"{type(exc).__name__}: {exc}") from None

@@ -74,6 +74,33 @@ def render(summary: dict, medians: dict, run_name: str, signoff_line: str,
                        else "over") + f" (CLK->Q tables only; constraints and power not built yet)"
         out.append(f"| {name} | {c['transients']} | {c['cpu_s']:.0f} | {cpu_min:.1f} | {c['jobs']} | "
                    f"{c['hits']} | {c['slews']} x {c['loads']} | {verdict} |")
+    out += ["", "## Cost by part (transients run / CPU s; cached jobs count zero)", "",
+            "| cell | CLK->Q tables | constraints and pulse widths | pins and power | all |",
+            "|---|---|---|---|---|"]
+    for name, c in summary["cells"].items():
+        ct = sum(x["transients"] for x in c.get("constraints", []) if not x["hit"])
+        cc = sum(x["cpu_s"] for x in c.get("constraints", []) if not x["hit"])
+        pt, pc = c.get("pins", {}).get("transients", 0), c.get("pins", {}).get("cpu_s", 0.0)
+        out.append(f"| {name} | {c['transients'] - ct - pt} / {c['cpu_s'] - cc - pc:.0f} | {ct} / {cc:.0f} | "
+                   f"{pt} / {pc:.0f} | {c['transients']} / {c['cpu_s']:.0f} |")
+    out += ["", "## Constraint searches (value at the fastest and slowest transitions; worst resolution reached)", "",
+            "| cell | search | criterion | push-out % | transients | CPU s | values ps (g00 .. last) | worst resolution ps |",
+            "|---|---|---|---|---|---|---|---|"]
+    for name, c in summary["cells"].items():
+        for x in c.get("constraints", []):
+            vals = list(x["values_ps"].values())
+            out.append(f"| {name} | {x['label']} | {x['criterion']} | {x['degrade_pct']:g} | {x['transients']} | "
+                       f"{x['cpu_s']:.0f} | {vals[0]:.1f} .. {vals[-1]:.1f} | {x['worst_resolution_ps']:.2f} |")
+    out += ["", "## Pin capacitance and leakage", ""]
+    for name, c in summary["cells"].items():
+        pins = c.get("pins")
+        if not pins:
+            continue
+        caps = ", ".join(f"{p} {v['rise_capacitance']:.3f}/{v['fall_capacitance']:.3f} fF (rise/fall)"
+                         for p, v in pins["capacitance_ff"].items())
+        out.append(f"- {name}: {caps}; cell_leakage_power {pins['cell_leakage_power_pw']:.2f} pW (op, gmin "
+                   f"{pins['gmin_s']:g} S), states " + ", ".join(f"{w} {v:.2f}" for w, v in pins["leakage_pw"].items())
+                   + " pW")
     out += ["", "## Between-point error (own check: bilinear interpolation at every grid cell's centre against ngspice there)",
             "",
             "| cell | arc | table | worst share of max(5%, 2 ps) | error ps | error % | at slew ps | at load fF |",

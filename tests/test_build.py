@@ -71,6 +71,11 @@ def test_cell_that_misses_is_left_out(tmp_path, monkeypatch, capsys, miss):
         leak = {"cell_leakage_power": 1e-11, "leakage_power": [{"when": "!CLK", "value": 1e-11}], "gmin_s": 1e-15}
         ct = {n: {(c["pin"], c["related_pin"], c["timing_type"], e): fake_tables()["cell_rise"]
                   for c in pp.cell.constraints for e in ("rise", "fall")} for n, pp in prep.items()}
+        one = {"g00": {"value": 1e-10}, "g10": {"value": 2e-10}}
+        for n, pp in prep.items():
+            ct[n]["slews"] = [1e-11, 1e-10]
+            for m in pp.cell.pulse_widths:
+                ct[n][("mpw", m["pin"], "rise")] = ct[n][("mpw", m["pin"], "fall")] = [one]
         return ct, {n: {"leakage": leak, "capacitance": {}, "input_power": {}} for n in prep}
 
     def fake_energy(points, slews, loads, leak_w, vdd):

@@ -239,15 +239,33 @@ def test_code_version_follows_measure_code(tmp_path):
     base = Path(escarp.__file__).resolve().parent
     copy = tmp_path / "escarp"
     shutil.copytree(base, copy, ignore=shutil.ignore_patterns("__pycache__"))
-    v0 = escarp.code_version(copy)
-    assert v0 == escarp.code_version(base)
+    files = escarp.MEASURE_CODE + ("nldm/constraints.py",)
+    v0 = escarp.code_version(copy, files)
+    assert v0 == escarp.code_version(base, files)
     p = copy / "nldm" / "constraints.py"
     p.write_bytes(p.read_bytes() + b" ")
-    assert escarp.code_version(copy) != v0
+    assert escarp.code_version(copy, files) != v0
     p = copy / "cli.py"                          # not measurement code: no change
     p.write_bytes(p.read_bytes() + b" ")
     shutil.copy(base / "nldm" / "constraints.py", copy / "nldm" / "constraints.py")
-    assert escarp.code_version(copy) == v0
-    (copy / "measure.py").unlink()
+    assert escarp.code_version(copy, files) == v0
+    p = copy / "measure.py"                      # shared measurement code: a change
+    p.write_bytes(p.read_bytes() + b" ")
+    assert escarp.code_version(copy, files) != v0
+    p.unlink()
     with pytest.raises(FileNotFoundError):
-        escarp.code_version(copy)
+        escarp.code_version(copy, files)
+
+
+def test_job_code_version_names_the_measure_module():
+    import functools
+    from escarp import jobs
+    from escarp.nldm import clock_to_q, constraints
+    a = jobs.job_code_version(functools.partial(clock_to_q.measure_job, n=1))
+    b = jobs.job_code_version(constraints.measure_job)
+    assert a != b and a.startswith(escarp_release()) and b.startswith(escarp_release())
+
+
+def escarp_release():
+    import escarp
+    return escarp.RELEASE + "+"

@@ -162,13 +162,16 @@ def test_sta_warning_is_seen(tmp_path, text):
     assert len(_complaints(sta_read(tmp_path, [p]))) == 1
 
 
+@pytest.mark.built
 @pytest.mark.parametrize("cell", BUILT_CELLS)
 def test_built_library_parses(cell):
     path = BUILT / f"{cell}.lib"
     assert path.is_file(), f"{path} missing: run `escarp build` first"
     lib = liberty.parser.parse_liberty(path.read_text())
     c = lib.get_group("cell", cell)
-    timing = [t for p in c.get_groups("pin") for t in p.get_groups("timing")]
+    # the delay groups: constraints and pulse widths carry other tables
+    timing = [t for p in c.get_groups("pin") for t in p.get_groups("timing")
+              if str(t["timing_type"]).strip('"') in ("rising_edge", "combinational")]
     assert timing
     for t in timing:
         for k in TABLE_KINDS:
@@ -178,6 +181,7 @@ def test_built_library_parses(cell):
             assert np.all(vals > 0)
 
 
+@pytest.mark.built
 def test_built_libraries_read_by_sta(tmp_path):
     paths = [BUILT / f"{c}.lib" for c in BUILT_CELLS]
     for p in paths:

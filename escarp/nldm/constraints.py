@@ -38,30 +38,39 @@ FIRST_HALF_S = 100e-12
 ROW_HALF_S = 50e-12       # row 0 and column 0: from one neighbour, +-ROW_HALF
 SEEDED_STEPS = 8          # the other points: from their neighbours' results, +-SEEDED_HALF
 SEEDED_HALF_S = 10e-12
+# A step whose Python margin is within this of the limit may get the other verdict from ngspice,
+# which computes its check time from 6-digit printed values (about 0.01 ps at 4 ns).
+TIE_V = 5e-3
 MARGIN_S = 0.2e-9         # keeps the constrained edge clear of the other edges and the window end
 
 
 @dataclass(frozen=True)
 class Search:
-    pin: str
+    pin: str               # the constrained pin; for min_pulse_width the clock pin itself
     related_pin: str
-    timing_type: str       # setup_rising | hold_rising
-    edge: str              # rise | fall of the constrained pin (rise_constraint / fall_constraint)
-    criterion: str         # push-out | glitch | pulse
+    timing_type: str       # setup_rising | hold_rising | min_pulse_width
+    edge: str              # rise | fall: rise_constraint / fall_constraint (a high / low pulse)
+    criterion: str         # push-out | glitch | pulse | swing
     guess_s: float
+    data_pin: str = ""     # min_pulse_width: the input whose level the pulse captures
+    data: int = 0          # min_pulse_width: that level
 
     @property
     def kind(self) -> str:
-        return self.timing_type.split("_")[0]
+        return {"setup_rising": "setup", "hold_rising": "hold", "min_pulse_width": "mpw"}[self.timing_type]
 
     @property
     def captured(self) -> int:
         """The level the related edge must capture: after the edge for setup, before it for hold."""
+        if self.kind == "mpw":
+            return self.data
         after = 1 if self.edge == "rise" else 0
         return after if self.kind == "setup" else 1 - after
 
     @property
     def label(self) -> str:
+        if self.kind == "mpw":
+            return f"{self.pin} min_pulse_width {'high' if self.edge == 'rise' else 'low'} {self.data_pin}={self.data}"
         return f"{self.pin}/{self.related_pin} {self.timing_type} {self.edge}"
 
 
@@ -71,6 +80,11 @@ def searches(cell: Cell) -> list[Search]:
         for edge in ("rise", "fall"):
             out.append(Search(c["pin"], c["related_pin"], c["timing_type"], edge, c[edge],
                               float(c["guess_ps"]) * 1e-12))
+    for m in cell.pulse_widths:
+        for pulse, edge in (("high", "rise"), ("low", "fall")):
+            for data, crit in sorted(m[pulse].items()):
+                out.append(Search(m["pin"], m["pin"], "min_pulse_width", edge, crit,
+                                  float(m["guess_ps"]) * 1e-12, m["data_pin"], int(data)))
     return out
 
 
@@ -119,6 +133,16 @@ def frame(cs: CSetup, slews: list[float]) -> Frame:
 def x_range(s: Search, fr: Frame, trc: float, trd: float) -> tuple[float, float]:
     """Offsets that keep every PWL point in order and the constrained edge inside the window."""
     tc50 = fr.t_test + trc / 2
+    if s.kind == "mpw":
+        # x is the pulse's 50% width; below trc/2 a pulse of two trc ramps no longer crosses 50%.
+        xmin = trc / 2 + 1e-12
+        if s.edge == "rise":                            # high pulse from 3h: its fall must end in the window
+            xmax = fr.t_end - trc - fr.t_test
+        else:                                           # low pulse ending at 3h: after the data change at 1.5h
+            xmax = fr.t_test - (1.5 * fr.h + trc + MARGIN_S)
+        if not xmin < xmax:
+            raise CellError(f"{s.label}: no room for the pulse (h {fr.h:.3e} s)")
+        return xmin, xmax
     # The first capture (related edge at h) has settled by 1.5h, and while the related pin is high
     # the constrained pin is not looked at (flop master, clock gate latch): it may move from there.
     if s.kind == "setup":
@@ -134,9 +158,35 @@ def x_range(s: Search, fr: Frame, trc: float, trd: float) -> tuple[float, float]
     return xmin, xmax
 
 
+def mpw_sources(cs: CSetup, s: Search) -> str:
+    """Clock with a high pulse from 3h (or a low pulse ending at 3h) of 50% width x, made of two
+    trc ramps (a trapezoid below full swing when x < trc); the data pin captured by the edge at h
+    is 1-c, then c: set at 2.5h for a high pulse (clock low), at 1.5h for a low pulse (clock high)."""
+    v = cs.base.vdd
+    clk, d, c = s.pin, s.data_pin, s.captured
+    if s.edge == "rise":
+        rel = (f"V{clk} {clk} 0 pwl(0 0 {{h}} 0 {{h+trc}} {v:g} {{2*h}} {v:g} {{2*h+trc}} 0 {{3*h}} 0 "
+               f"{{3*h+min(x,trc)}} {{{v:g}*min(x,trc)/trc}} {{3*h+max(x,trc)}} {{{v:g}*min(x,trc)/trc}} "
+               f"{{3*h+x+trc}} 0)")
+        t_data = "2.5*h"
+    else:
+        rel = (f"V{clk} {clk} 0 pwl(0 0 {{h}} 0 {{h+trc}} {v:g} {{3*h-x}} {v:g} "
+               f"{{3*h-x+min(x,trc)}} {{{v:g}-{v:g}*min(x,trc)/trc}} {{3*h-x+max(x,trc)}} "
+               f"{{{v:g}-{v:g}*min(x,trc)/trc}} {{3*h+trc}} {v:g} {{4*h}} {v:g} {{4*h+trc}} 0)")
+        t_data = "1.5*h"
+    data = (f"V{d} {d} 0 pwl(0 {(1 - c) * v:g} {{{t_data}}} {(1 - c) * v:g} "
+            f"{{{t_data}+trc}} {c * v:g})")
+    side = [p for p in cs.base.cell.pins if p["direction"] == "input" and p["name"] not in (clk, d)]
+    if side:
+        raise CellError(f"{cs.base.cell.name}: inputs {[p['name'] for p in side]} need a level for {s.label}")
+    return rel + "\n" + data
+
+
 def sources(cs: CSetup, s: Search) -> str:
     """PWL sources in the params h (time between related edges), trc, trd and x; levels 0/1 x vdd.
     Related edges start at h (capture of 1-c), 2h (return), 3h (the test edge) and 4h."""
+    if s.kind == "mpw":
+        return mpw_sources(cs, s)
     v = cs.base.vdd
     rel = (f"V{s.related_pin} {s.related_pin} 0 pwl(0 0 {{h}} 0 {{h+trc}} {v:g} {{2*h}} {v:g} "
            f"{{2*h+trc}} 0 {{3*h}} 0 {{3*h+trc}} {v:g} {{4*h}} {v:g} {{4*h+trc}} 0)")
@@ -172,7 +222,7 @@ def check_text(cs: CSetup, s: Search, fr: Frame) -> str:
                 f"meas tran ve find v({out}) at={fr.t_end:.12e}\n"
                 f"let okv = (vq {rel} {v50:.6g}) and (ve {rel} {far:.6g})")
     if s.criterion == "glitch":
-        if target:                                  # held high: stays above the fall edge's slew_lower level
+        if target:                                  # held high: within slew_lower_fall of the VDD rail
             return (f"meas tran vx min v({out}) from={fr.t_test:.12e} to={fr.t_end:.12e}\n"
                     f"let okv = vx gt {cs.base.vdd - lo_f:.6g}")
         return (f"meas tran vx max v({out}) from={fr.t_test:.12e} to={fr.t_end:.12e}\n"
@@ -184,6 +234,11 @@ def check_text(cs: CSetup, s: Search, fr: Frame) -> str:
         return (f"meas tran vq find v({out}) at=$&tlim\n"
                 f"meas tran vx min v({out}) from=$&tlim to={fr.t_end:.12e}\n"
                 f"let okv = (vq gt {v50:.6g}) and (vx gt {v50:.6g})")
+    if s.criterion == "swing":
+        if not target:
+            raise CellError(f"{s.label}: a swing criterion needs an output pulse that goes high")
+        return (f"meas tran vx max v({out}) from={fr.t_test:.12e} to={fr.t_end:.12e}\n"
+                f"let okv = vx gt {hi_r:.6g}")
     raise CellError(f"{s.label}: unknown criterion {s.criterion}")
 
 
@@ -210,9 +265,21 @@ def plan(i: int, j: int) -> tuple[str, float, int]:
     return f"r{i}c{j - 1} + r{i - 1}c{j} - r{i - 1}c{j - 1}", SEEDED_HALF_S, SEEDED_STEPS
 
 
+def watched(s: Search) -> str:
+    """The input saved beside the related pin: the constrained pin, or a pulse's data pin."""
+    return s.data_pin if s.kind == "mpw" else s.pin
+
+
+def points_of(s: Search, slews: list[float]) -> list[tuple[int, int]]:
+    """A pulse width has one axis (the clock's transition); setup and hold have two."""
+    if s.kind == "mpw":
+        return [(i, 0) for i in range(len(slews))]
+    return grid_order(slews)
+
+
 def job(cs: CSetup, s: Search, slews: list[float]) -> c2q.JobSpec:
     thr, b = cs.base.thr, cs.base
-    saves = f"v({s.related_pin.lower()}) v({s.pin.lower()}) v({cs.output.lower()})"
+    saves = f"v({s.related_pin.lower()}) v({watched(s).lower()}) v({cs.output.lower()})"
     needs_ref = s.criterion in ("push-out", "pulse")
     target = out_target(cs, s)
     out_edge = "rise" if target else "fall"
@@ -220,16 +287,21 @@ def job(cs: CSetup, s: Search, slews: list[float]) -> c2q.JobSpec:
     expects: dict[str, int | None] = {}
     points = []
     frames = {}
+    floors = {}
+    steps_of = {}
     last_i = None
     push = 1 + cs.degrade_pct / 100.0
-    for i, j in grid_order(slews):
+    order = points_of(s, slews)
+    for i, j in order:
         trc = ramp_full_time(slews[i], RISE, thr)
-        trd = ramp_full_time(slews[j], RISE if s.edge == "rise" else FALL, thr)
+        trd = trc if s.kind == "mpw" else ramp_full_time(slews[j], RISE if s.edge == "rise" else FALL, thr)
         fr = frame(cs, [slews[i], slews[j]])
         xmin, xmax = x_range(s, fr, trc, trd)
         tc50 = fr.t_test + trc / 2
         g = gid(i, j)
         frames[g] = fr
+        if s.kind == "mpw":
+            floors[g] = float(f"{xmin:.6e}")
         timing = dict(tstep="1p", tstop=f"{fr.tstop:.12e}", maxstep=f"{b.maxstep_s:.6e}", saves=saves)
         ref = ""
         if needs_ref and i != last_i:       # the output delay depends on the related transition only
@@ -240,6 +312,7 @@ def job(cs: CSetup, s: Search, slews: list[float]) -> c2q.JobSpec:
                                tc50=f"{tc50:.12e}", **timing).rstrip()
         last_i = i
         seed, half, nsteps = plan(i, j)
+        steps_of[g] = nsteps
         steps = []
         for k in range(nsteps):
             sid = f"{g}s{k}"
@@ -251,6 +324,8 @@ def job(cs: CSetup, s: Search, slews: list[float]) -> c2q.JobSpec:
                                    trd=f"{trd:.6e}", xmin=f"{xmin:.6e}", xmax=f"{xmax:.6e}", d0=f"{half:.6e}",
                                    seed=seed, seed_out=f"r{i}c{j}", ref=ref, steps="\n".join(steps)).rstrip())
     name = f"{b.cell.short}__{s.pin}-{s.related_pin}__{s.timing_type}_{s.edge}"
+    if s.kind == "mpw":
+        name += f"_{s.data_pin}{s.data}"
     fr0 = frames[gid(0, 0)]
     trc0 = ramp_full_time(slews[0], RISE, thr)
     deck = decks.render(
@@ -261,8 +336,9 @@ def job(cs: CSetup, s: Search, slews: list[float]) -> c2q.JobSpec:
         ports=" ".join(b.ports), output=cs.output, load=f"{cs.load:.6e}", saves=saves,
         seed=f"{s.guess_s:.6e}", points="\n".join(points))
     m = functools.partial(measure_job, search=s, frames=frames, thr=thr, vdd=b.vdd, output=cs.output,
-                          push=push, related=s.related_pin, order=tuple(grid_order(slews)))
-    return c2q.JobSpec(name, deck, expects, m, tuple((slews[i], slews[j]) for i, j in grid_order(slews)))
+                          push=push, related=s.related_pin, order=tuple(order), floors=floors,
+                          steps_of=steps_of, refs=tuple(k for k in expects if k.endswith("ref")))
+    return c2q.JobSpec(name, deck, expects, m, tuple((slews[i], slews[j]) for i, j in order))
 
 
 _STEP = re.compile(r"^ESCARP_STEP (g\d+s\d+) (\S+) (\S+)\s*$", re.M)
@@ -270,39 +346,57 @@ _REF = re.compile(r"^ESCARP_REF (g\d+ref) (\S+)\s*$", re.M)
 
 
 def verdict(search: Search, t, vrel, vpin, vout, fr: Frame, thr: Thresholds, vdd: float,
-            push: float, dref: float | None) -> tuple[float, bool]:
-    """Realised offset (from the waveforms) and the criterion's verdict on one step."""
+            push: float, dref: float | None) -> tuple[float, float]:
+    """Realised offset (from the waveforms) and the criterion's margin on one step (V, > 0 passes)."""
     tc50 = edge_time(t, vrel, thr.input_level(RISE), RISE, fr.t_test, fr.t_end, name="related")
-    pdir = RISE if search.edge == "rise" else FALL
-    tp50 = edge_time(t, vpin, thr.input_level(pdir), pdir, 2 * fr.h, fr.t_end, name=search.pin)
-    x = tc50 - tp50 if search.kind == "setup" else tp50 - tc50
+    if search.kind == "mpw":
+        if search.edge == "rise":       # high pulse: its fall's 50% after the rise at 3h
+            x = edge_time(t, vrel, thr.input_level(FALL), FALL, fr.t_test, fr.t_end, name="related") - tc50
+        else:                           # low pulse: from its fall's 50% to the rise at 3h
+            x = tc50 - edge_time(t, vrel, thr.input_level(FALL), FALL, 1.5 * fr.h, fr.t_test + 1e-15,
+                                 name="related")
+    else:
+        pdir = RISE if search.edge == "rise" else FALL
+        # From 1.5h, where x_range lets the edge start; a hold's earlier pre-level change goes the other way.
+        tp50 = edge_time(t, vpin, thr.input_level(pdir), pdir, 1.5 * fr.h, fr.t_end, name=search.pin)
+        x = tc50 - tp50 if search.kind == "setup" else tp50 - tc50
+    return x, margin(search, t, vout, fr, thr, vdd, tc50 + push * dref if dref is not None else None)
+
+
+def margin(search: Search, t, vout, fr: Frame, thr: Thresholds, vdd: float, tlim: float | None) -> float:
+    """How far (V) the step is from its criterion's limit: > 0 passes, < 0 fails."""
     lo_r, hi_r, lo_f, hi_f = _levels(thr)
     target = search.captured
     window = (t >= fr.t_test) & (t <= fr.t_end)
+    if search.criterion == "swing":
+        return float(np.max(vout[window])) - hi_r
     if search.criterion == "glitch":
         if target:
-            return x, float(np.min(vout[window])) > vdd - lo_f
-        return x, float(np.max(vout[window])) < lo_r
-    if dref is None:
+            return float(np.min(vout[window])) - (vdd - lo_f)
+        return lo_r - float(np.max(vout[window]))
+    if tlim is None:
         raise MeasureError(f"{search.label}: no reference delay for a {search.criterion} verdict")
-    tlim = tc50 + push * dref
     if search.criterion == "push-out":
         v50 = thr.output_level(RISE if target else FALL)
         vq = float(np.interp(tlim, t, vout))
         ve = float(np.interp(fr.t_end, t, vout))
         if target:
-            return x, vq > v50 and ve > hi_r
-        return x, vq < v50 and ve < lo_f
+            return min(vq - v50, ve - hi_r)
+        return min(v50 - vq, lo_f - ve)
     if search.criterion == "pulse":
         w = (t >= tlim) & (t <= fr.t_end)
-        return x, float(np.min(np.concatenate(([np.interp(tlim, t, vout)], vout[w])))) > thr.output_level(RISE)
+        return float(np.min(np.concatenate(([np.interp(tlim, t, vout)], vout[w])))) - thr.output_level(RISE)
     raise MeasureError(f"{search.label}: unknown criterion {search.criterion}")
 
 
-def settle(steps: list[tuple[float, bool]], label: str) -> tuple[float, float]:
-    """(constraint, resolution): the smallest passing offset, every tested offset below it failing."""
+def settle(steps: list[tuple[float, bool]], label: str, floor: float | None = None) -> tuple[float, float]:
+    """(constraint, resolution): the smallest passing offset, every tested offset below it failing.
+    `floor`: for a pulse width, the narrowest pulse that still has a 50% width at this ramp; when it
+    passes, nothing narrower can be formed and it is the value, with resolution 0."""
     passing = [x for x, ok in steps if ok]
     failing = [x for x, ok in steps if not ok]
+    if floor is not None and passing and not failing and min(passing) <= floor + 1e-12:
+        return min(passing), 0.0
     if not passing or not failing:
         raise MeasureError(f"{label}: no bracket after {len(steps)} steps "
                            f"({len(passing)} passing, {len(failing)} failing)")
@@ -319,17 +413,18 @@ def settle(steps: list[tuple[float, bool]], label: str) -> tuple[float, float]:
 
 
 def measure_job(run_dir: Path, *, search: Search, frames: dict, thr: Thresholds, vdd: float,
-                output: str, push: float, related: str, order: tuple) -> dict:
+                output: str, push: float, related: str, order: tuple, floors: dict,
+                steps_of: dict, refs: tuple) -> dict:
     log = (Path(run_dir) / "ngspice.log").read_text(errors="replace")
     ng_steps = {m[1]: (float(m[2]), int(float(m[3]))) for m in _STEP.finditer(log)}
-    names = ["time", f"v({related.lower()})", f"v({search.pin.lower()})", f"v({output.lower()})"]
+    names = ["time", f"v({related.lower()})", f"v({watched(search).lower()})", f"v({output.lower()})"]
     out = {}
     dref = None
     for i, j in order:
         g = gid(i, j)
         fr = frames[g]
         rid = f"{g}ref"
-        if (Path(run_dir) / f"{rid}.dat").exists():
+        if rid in refs:                     # every row that needs one has its reference run
             w = read_wrdata(Path(run_dir) / f"{rid}.dat", names)
             tc50 = edge_time(w["time"], w[names[1]], thr.input_level(RISE), RISE, fr.t_test, fr.t_end,
                              name="related")
@@ -338,23 +433,38 @@ def measure_job(run_dir: Path, *, search: Search, frames: dict, thr: Thresholds,
                            name=output)
             dref = tq - tc50
         steps = []
-        k = 0
-        while (Path(run_dir) / f"{g}s{k}.dat").exists():
+        for k in range(steps_of[g]):        # every step the deck ran, none skipped
             sid = f"{g}s{k}"
             w = read_wrdata(Path(run_dir) / f"{sid}.dat", names)
-            x, ok = verdict(search, w["time"], w[names[1]], w[names[2]], w[names[3]], fr, thr, vdd, push, dref)
+            x, mv = verdict(search, w["time"], w[names[1]], w[names[2]], w[names[3]], fr, thr, vdd, push, dref)
+            ok = mv > 0
             if sid not in ng_steps:
                 raise MeasureError(f"{sid}: no ESCARP_STEP line in the log")
             x_ng, ok_ng = ng_steps[sid]
             if abs(x - x_ng) > 0.5e-12:
                 raise MeasureError(f"{sid}: realised offset {x:.5e} s, ngspice set {x_ng:.5e} s")
-            if ok != bool(ok_ng):
-                raise MeasureError(f"{sid}: Python's verdict {ok} differs from ngspice's {bool(ok_ng)} at x = {x:.5e} s")
+            # ngspice decides from times printed to 6 digits; on a tie the full-precision verdict stands.
+            if ok != bool(ok_ng) and abs(mv) > TIE_V:
+                raise MeasureError(f"{sid}: Python's verdict {ok} (margin {mv * 1e3:+.2f} mV) differs from "
+                                   f"ngspice's {bool(ok_ng)} at x = {x:.5e} s")
             steps.append((x, ok))
-            k += 1
-        value, res = settle(steps, f"{search.label} {g}")
-        out[g] = {"value": value, "resolution": res, "steps": len(steps), "dref": dref}
+        value, res = settle(steps, f"{search.label} {g}", floors.get(g))
+        out[g] = {"value": value, "resolution": res, "steps": len(steps), "dref": dref,
+                  "at_floor": g in floors and res == 0.0}
     return out
+
+
+def pulse_width(results: list[dict], slews: list[float]) -> tuple[list[float], list[float]]:
+    """min_pulse_width per clock transition: the largest over the data levels searched (s)."""
+    if not results:
+        raise MeasureError("no min_pulse_width search to take a value from")
+    vals = []
+    for i in range(len(slews)):
+        try:
+            vals.append(max(r[gid(i, 0)]["value"] for r in results))
+        except KeyError as exc:
+            raise MeasureError(f"min_pulse_width: no result for grid point {exc}") from exc
+    return list(slews), vals
 
 
 def table(result: dict, slews: list[float]) -> Table:

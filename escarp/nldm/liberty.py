@@ -33,6 +33,13 @@ class ConstraintGroup:
 
 
 @dataclass
+class PulseWidthGroup:
+    pin: str
+    high: tuple[list[float], list[float]]   # rise_constraint: (related_pin_transition s, width s)
+    low: tuple[list[float], list[float]]    # fall_constraint
+
+
+@dataclass
 class CellView:
     name: str
     area_um2: float
@@ -41,6 +48,7 @@ class CellView:
     groups: dict
     timing: list[TimingGroup] = field(default_factory=list)
     constraints: list[ConstraintGroup] = field(default_factory=list)
+    pulse_widths: list[PulseWidthGroup] = field(default_factory=list)
     capacitance: dict = field(default_factory=dict)     # pin -> capacitance, rise_/fall_capacitance (F)
     leakage: dict | None = None                          # cell_leakage_power (W), leakage_power [{when, value}]
     input_power: dict = field(default_factory=dict)      # pin -> rise_power / fall_power: 1-D (index s, values J)
@@ -178,6 +186,18 @@ def write(view: CellView, header, corner: str, process: str, vdd: float, temp: f
         w.line(f'index_2 ("{", ".join(str(i + 1) for i in range(n2))}") ;')
         w.close()
 
+    mtemplates: dict[int, str] = {}
+    for pw in view.pulse_widths:
+        for idx, _ in (pw.high, pw.low):
+            mtemplates.setdefault(len(idx), "")
+    for n in sorted(mtemplates):
+        name = f"escarp_pulse_{n}"
+        mtemplates[n] = name
+        w.open(f"lu_table_template ({name})")
+        w.attr("variable_1", "related_pin_transition")
+        w.line(f'index_1 ("{", ".join(str(i + 1) for i in range(n))}") ;')
+        w.close()
+
     w.open(f'cell ("{view.name}")')
     w.attr("area", view.area_um2)
     if "clock_gating_integrated_cell" in view.groups:
@@ -245,6 +265,18 @@ def write(view: CellView, header, corner: str, process: str, vdd: float, temp: f
             for k in ("rise_power", "fall_power"):
                 t = tabs[k]
                 _values_table(w, k, ptemplates[(len(t.index_1), len(t.index_2))], t, tu, cu, energy_unit)
+            w.close()
+        for pw in view.pulse_widths:
+            if pw.pin != p["name"]:
+                continue
+            w.open("timing ()")
+            w.attr("related_pin", pw.pin)
+            w.attr("timing_type", "min_pulse_width")
+            for kind, (idx, vals) in (("rise_constraint", pw.high), ("fall_constraint", pw.low)):
+                w.open(f"{kind} ({mtemplates[len(idx)]})")
+                w.line(f"index_1 ({_row([x / tu for x in idx])}) ;")
+                w.line(f"values ({_row([v / tu for v in vals])}) ;")
+                w.close()
             w.close()
         for cg in view.constraints:
             if cg.pin != p["name"]:
