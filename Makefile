@@ -6,7 +6,7 @@ JOBS    ?=
 J       := $(if $(JOBS),-j $(JOBS),)
 export OMP_NUM_THREADS := 1
 
-.PHONY: venv run test unit signoff pending samples clean
+.PHONY: venv run test unit signoff pending samples cases clean
 
 $(BIN)/escarp: pyproject.toml
 	$(PY) -m venv $(VENV)
@@ -38,6 +38,10 @@ test: unit run
 	$(MAKE) --no-print-directory synth; y=$$?; $(BIN)/python -m pytest -q -m built; t=$$?; \
 	echo "make test: signoff $$s, pending $$p, synth $$y, built-library tests $$t"; \
 	test $$s -eq 0 -a $$p -eq 0 -a $$y -eq 0 -a $$t -eq 0
+
+# Unseen waveforms of the CSM bench, rendered per corner under tests/cases/<corner>/ (git-ignored, DR7).
+cases: venv
+	$(BIN)/escarp cases --change changes/reference.toml
 
 # Commit these after a build: small Liberty samples that signoff's [[rebuilt]] holds to the fresh build.
 samples: run

@@ -1,4 +1,4 @@
-"""escarp command line: `escarp build` (the main job), `escarp netlists`."""
+"""escarp command line: build (the main job), netlists, cases, pending, medians, report."""
 from __future__ import annotations
 
 import argparse
@@ -38,10 +38,27 @@ def main(argv: list[str] | None = None) -> int:
     rp.add_argument("--ci-log", type=Path, default=None, help="output of .ci/run on a clean clone")
     rp.add_argument("--ci-run", default=None, help="that CI run, named in the report")
     rp.add_argument("--out", type=Path, default=None)
+    cp = sub.add_parser("cases", help="render tests/cases/wave_*.toml as PWL at the change set's corner")
+    cp.add_argument("--root", type=Path, default=Path("."), help="project root (tests/cases/)")
+    cp.add_argument("--build", type=Path, default=Path("build"), help="build folder (clkbuf_4 run, cache)")
+    cp.add_argument("--change", type=Path, default=Path("changes/reference.toml"), help="change set")
     mp = sub.add_parser("medians", help="print the kit median per cell from signoff's reference CSV")
     mp.add_argument("--build", type=Path, default=Path("build"))
     mp.add_argument("--corner", default="tt_027C_1v80")
     args = ap.parse_args(argv)
+    if args.cmd == "cases":
+        from . import waveforms
+        try:
+            change = changemod.load(args.change)
+            folder = args.root / "tests" / "cases"
+            written = waveforms.write_cases(waveforms.load_all(folder), change, folder, args.build)
+        except ERRORS + (waveforms.WaveformError,) as exc:
+            print(f"escarp: {exc}", file=sys.stderr)
+            return 1
+        print(f"corner {change.corner}, {change.vdd:.2f} V: {len(written)} cases in {folder / change.corner}")
+        for c in written:
+            print(f"{c.name:40} {c.sha256}  {c.points:5d} points")
+        return 0
     if args.cmd == "medians":
         try:
             med = report.kit_median_by_cell(args.build / "signoff" / "escarp" / "models" / f"reference.{args.corner}.csv")
