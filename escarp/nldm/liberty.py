@@ -109,6 +109,22 @@ def _values_table(w: _Writer, kind: str, template: str, t: Table, time_unit: flo
     w.close()
 
 
+def _templates(w: _Writer, group: str, prefix: str, variables: tuple[str, ...],
+               shapes: set[tuple[int, ...]]) -> dict[tuple[int, ...], str]:
+    """One template group per table shape; returns shape -> template name."""
+    names = {}
+    for shape in sorted(shapes, key=lambda d: (len(d), d)):
+        name = f"{prefix}_" + "x".join(str(n) for n in shape)
+        names[shape] = name
+        w.open(f"{group} ({name})")
+        for k in range(len(shape)):
+            w.attr(f"variable_{k + 1}", variables[k])
+        for k, n in enumerate(shape):
+            w.line(f'index_{k + 1} ("{", ".join(str(i + 1) for i in range(n))}") ;')
+        w.close()
+    return names
+
+
 def write(view: CellView, header, corner: str, process: str, vdd: float, temp: float,
           provenance: list[str]) -> str:
     """Liberty text. `header` is an escarp.kit.Header; its attributes are written back as read."""
@@ -139,64 +155,22 @@ def write(view: CellView, header, corner: str, process: str, vdd: float, temp: f
     w.attr("voltage", float(vdd))
     w.close()
     w.attr("default_operating_conditions", corner)
-    templates: dict[tuple[int, int], str] = {}
-    for tg in view.timing:
-        for t in tg.tables.values():
-            templates.setdefault((len(t.index_1), len(t.index_2)), "")
-    for n1, n2 in sorted(templates):
-        name = f"escarp_delay_{n1}x{n2}"
-        templates[(n1, n2)] = name
-        w.open(f"lu_table_template ({name})")
-        w.attr("variable_1", "input_net_transition")
-        w.attr("variable_2", "total_output_net_capacitance")
-        w.line(f'index_1 ("{", ".join(str(i + 1) for i in range(n1))}") ;')
-        w.line(f'index_2 ("{", ".join(str(i + 1) for i in range(n2))}") ;')
-        w.close()
+    def dims(t) -> tuple[int, ...]:
+        return (len(t.index_1), len(t.index_2)) if hasattr(t, "index_2") else (len(t.index_1),)
 
-    ptemplates: dict[tuple, str] = {}
-    for pw in view.input_power.values():
-        for k in ("rise_power", "fall_power"):
-            ptemplates.setdefault((len(pw[k].index_1),), "")
-    for _, _, tabs in view.output_power:
-        for t in tabs.values():
-            ptemplates.setdefault((len(t.index_1), len(t.index_2)), "")
-    for dims in sorted(ptemplates, key=lambda d: (len(d), d)):
-        name = "escarp_power_" + "x".join(str(n) for n in dims)
-        ptemplates[dims] = name
-        w.open(f"power_lut_template ({name})")
-        w.attr("variable_1", "input_transition_time")
-        if len(dims) == 2:
-            w.attr("variable_2", "total_output_net_capacitance")
-        for k, n in enumerate(dims):
-            w.line(f'index_{k + 1} ("{", ".join(str(i + 1) for i in range(n))}") ;')
-        w.close()
+    delay = _templates(w, "lu_table_template", "escarp_delay",
+                       ("input_net_transition", "total_output_net_capacitance"),
+                       {dims(t) for tg in view.timing for t in tg.tables.values()})
+    powers = _templates(w, "power_lut_template", "escarp_power",
+                        ("input_transition_time", "total_output_net_capacitance"),
+                        {dims(pw[k]) for pw in view.input_power.values() for k in ("rise_power", "fall_power")}
+                        | {dims(t) for _, _, tabs in view.output_power for t in tabs.values()})
     energy_unit = header.voltage_unit_v ** 2 * cu          # Liberty energy: voltage_unit^2 x capacitive_load_unit
-
-    ctemplates: dict[tuple[int, int], str] = {}
-    for cg in view.constraints:
-        for t in (cg.rise, cg.fall):
-            ctemplates.setdefault((len(t.index_1), len(t.index_2)), "")
-    for n1, n2 in sorted(ctemplates):
-        name = f"escarp_constraint_{n1}x{n2}"
-        ctemplates[(n1, n2)] = name
-        w.open(f"lu_table_template ({name})")
-        w.attr("variable_1", "related_pin_transition")
-        w.attr("variable_2", "constrained_pin_transition")
-        w.line(f'index_1 ("{", ".join(str(i + 1) for i in range(n1))}") ;')
-        w.line(f'index_2 ("{", ".join(str(i + 1) for i in range(n2))}") ;')
-        w.close()
-
-    mtemplates: dict[int, str] = {}
-    for pw in view.pulse_widths:
-        for idx, _ in (pw.high, pw.low):
-            mtemplates.setdefault(len(idx), "")
-    for n in sorted(mtemplates):
-        name = f"escarp_pulse_{n}"
-        mtemplates[n] = name
-        w.open(f"lu_table_template ({name})")
-        w.attr("variable_1", "related_pin_transition")
-        w.line(f'index_1 ("{", ".join(str(i + 1) for i in range(n))}") ;')
-        w.close()
+    checks = _templates(w, "lu_table_template", "escarp_constraint",
+                        ("related_pin_transition", "constrained_pin_transition"),
+                        {dims(t) for cg in view.constraints for t in (cg.rise, cg.fall)})
+    pulses = _templates(w, "lu_table_template", "escarp_pulse", ("related_pin_transition",),
+                        {(len(idx),) for pw in view.pulse_widths for idx, _ in (pw.high, pw.low)})
 
     w.open(f'cell ("{view.name}")')
     w.attr("area", view.area_um2)
@@ -252,7 +226,7 @@ def write(view: CellView, header, corner: str, process: str, vdd: float, temp: f
             w.open("internal_power ()")
             for k in ("rise_power", "fall_power"):
                 t = pw[k]
-                w.open(f"{k} ({ptemplates[(len(t.index_1),)]})")
+                w.open(f"{k} ({powers[(len(t.index_1),)]})")
                 w.line(f"index_1 ({_row([x / tu for x in t.index_1])}) ;")
                 w.line(f"values ({_row([v / energy_unit for v in t.values])}) ;")
                 w.close()
@@ -264,7 +238,7 @@ def write(view: CellView, header, corner: str, process: str, vdd: float, temp: f
             w.attr("related_pin", related)
             for k in ("rise_power", "fall_power"):
                 t = tabs[k]
-                _values_table(w, k, ptemplates[(len(t.index_1), len(t.index_2))], t, tu, cu, energy_unit)
+                _values_table(w, k, powers[(len(t.index_1), len(t.index_2))], t, tu, cu, energy_unit)
             w.close()
         for pw in view.pulse_widths:
             if pw.pin != p["name"]:
@@ -273,7 +247,7 @@ def write(view: CellView, header, corner: str, process: str, vdd: float, temp: f
             w.attr("related_pin", pw.pin)
             w.attr("timing_type", "min_pulse_width")
             for kind, (idx, vals) in (("rise_constraint", pw.high), ("fall_constraint", pw.low)):
-                w.open(f"{kind} ({mtemplates[len(idx)]})")
+                w.open(f"{kind} ({pulses[(len(idx),)]})")
                 w.line(f"index_1 ({_row([x / tu for x in idx])}) ;")
                 w.line(f"values ({_row([v / tu for v in vals])}) ;")
                 w.close()
@@ -285,7 +259,7 @@ def write(view: CellView, header, corner: str, process: str, vdd: float, temp: f
             w.attr("related_pin", cg.related_pin)
             w.attr("timing_type", cg.timing_type)
             for kind, t in (("rise_constraint", cg.rise), ("fall_constraint", cg.fall)):
-                _table(w, kind, ctemplates[(len(t.index_1), len(t.index_2))], t, tu, tu)
+                _table(w, kind, checks[(len(t.index_1), len(t.index_2))], t, tu, tu)
             w.close()
         for tg in view.timing:
             if tg.pin != p["name"]:
@@ -298,7 +272,7 @@ def write(view: CellView, header, corner: str, process: str, vdd: float, temp: f
                 w.attr("when", tg.when)
             for kind in TABLE_KINDS:
                 t = tg.tables[kind]
-                _table(w, kind, templates[(len(t.index_1), len(t.index_2))], t, tu, cu)
+                _table(w, kind, delay[(len(t.index_1), len(t.index_2))], t, tu, cu)
             w.close()
         w.close()
     w.close()
