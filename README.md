@@ -2,14 +2,18 @@
 
 A regression bench for current-source models (CSM) of sky130_fd_sc_hd sequential cells. It
 characterises each cell from its transistor netlist in ngspice and writes, per cell and corner, an
-NLDM Liberty (today), then a CLK-to-Q CSM, its ngspice playback subcircuit and a drift report (see
-`signoff/pending` for what is not built yet). Every number comes from the project's own ngspice runs.
+NLDM Liberty: CLK-to-Q `cell_rise`/`cell_fall`/`rise_transition`/`fall_transition`,
+`setup_rising`/`hold_rising`, `min_pulse_width`, pin `capacitance`, `leakage_power` by state and
+`internal_power`. The CLK-to-Q CSM, its ngspice playback subcircuit and the drift report are being
+built; `signoff/pending` lists what is not built yet. Every number comes from the project's own
+ngspice runs.
 
 ## Two commands
 
 ```
 make run     # the main job on the embedded default: every cells/*.toml at changes/reference.toml
-make test    # unit tests, the main job, `signoff run signoff/escarp.toml` whole, then signoff/pending
+make test    # unit tests, the main job, `signoff run signoff/escarp.toml` whole, signoff/pending,
+             # then the Yosys mapping (`make synth`) and the tests that read the build
 ```
 
 Both create the venv `.venv` (Python 3.11; numpy, scipy, liberty-parser, tqdm; pytest for tests) on
@@ -38,6 +42,9 @@ locked limits. `signoff/escarp.limits.toml` is the specification's locked copy; 
 | `escarp/` | the package: `kit` (shipped header), `netlist` (Magic), `decks/` (SPICE templates), `ngspice`, `cache`, `jobrun`, `jobs`, `measure`, `table`, `nldm/` |
 | `build/` | netlists, run folders, cache, `out/<corner>/<cell>.lib` (not committed) |
 | `signoff/` | `escarp.toml` (CI sample), the locked limits, `pending` |
+| `synth/` | a gated shift register that Yosys maps with the written cells, and its check |
+| `lib/<corner>/` | committed Liberty samples (`make samples`), held to a fresh build by signoff [[rebuilt]] |
+| `tests/cases/` | test inputs the project writes, among them the CSM bench's waveform recipes (`make cases`) |
 | `docs/review.md` | each finding of the design review with its test or run and status |
 | `reports/` | short reports, each figure naming the run that made it |
 
