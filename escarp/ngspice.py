@@ -41,7 +41,9 @@ FAIL_PATTERNS: tuple[str, ...] = (
     "error:",
 )
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+# num_threads: this ngspice 45 build runs two threads whatever OMP_NUM_THREADS says (seen here:
+# user time above wall time); one thread an ngspice run.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 DECK_NAME = "deck.sp"
 LOG_NAME = "ngspice.log"
 SENTINEL = "ESCARP_END"

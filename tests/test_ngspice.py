@@ -90,7 +90,7 @@ def test_clean_rc_passes(tmp_path):
     assert res.rows["tr"] == dat_rows(tmp_path / "run" / "tr.dat") > 100
     assert res.peak_rss_kb > 1000
     assert res.cpu_s > 0
-    assert (tmp_path / "run" / ".spiceinit").read_text() == "set ngbehavior=hsa\nset ng_nomodcheck\n"
+    assert (tmp_path / "run" / ".spiceinit").read_text() == "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
     assert "ESCARP_END dc 19" in res.log
 
 
