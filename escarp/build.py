@@ -22,8 +22,10 @@ MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 @dataclass
 class CellReport:
     cell: str
-    transients: int = 0
+    transients: int = 0           # run in this build
     cpu_s: float = 0.0
+    cost_transients: int = 0      # all the cell's jobs, run now or earlier (cache meta)
+    cost_cpu_s: float = 0.0
     jobs: int = 0
     hits: int = 0
     peak_rss_kb: int = 0
@@ -41,6 +43,9 @@ class CellReport:
             if not o.hit:
                 self.transients += o.transients
                 self.cpu_s += o.cpu_s
+            # The cell's own cost, whether this build ran a job or found it cached.
+            self.cost_transients += o.transients
+            self.cost_cpu_s += o.recorded_cpu_s
             self.peak_rss_kb = max(self.peak_rss_kb, o.peak_rss_kb)
 
 
@@ -216,13 +221,13 @@ def side_figures(prep: dict[str, Prepared], change, build_dir: Path, jobs: int |
             "capacitance_ff": {p: {k: v * 1e15 for k, v in c.items() if k.endswith("capacitance")}
                                for p, c in pinfig[name]["capacitance"].items()},
             "transients": lo.transients + co.transients + eo.transients,
-            "cpu_s": lo.cpu_s + co.cpu_s + eo.cpu_s}
+            "cpu_s": lo.recorded_cpu_s + co.recorded_cpu_s + eo.recorded_cpu_s}
     ctables: dict[str, dict] = {name: {} for name in prep}
     for (name, srch, slews, pct), o in zip(cmeta, couts):
         rep = prep[name].rep
         rep.add([o])
         rep.constraints.append({"label": srch.label, "criterion": srch.criterion, "degrade_pct": pct,
-                                "transients": o.transients, "cpu_s": o.cpu_s, "hit": o.hit,
+                                "transients": o.transients, "cpu_s": o.recorded_cpu_s, "hit": o.hit,
                                 "worst_resolution_ps": max(v["resolution"] for v in o.measures.values()) * 1e12,
                                 "values_ps": {g: round(v["value"] * 1e12, 3) for g, v in o.measures.items()}})
         if srch.kind == "mpw":

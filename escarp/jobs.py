@@ -32,9 +32,10 @@ class Outcome:
     name: str
     measures: dict
     hit: bool
-    cpu_s: float
+    cpu_s: float            # of this call's process; 0 on a cache hit
     peak_rss_kb: int
     transients: int
+    recorded_cpu_s: float = 0.0   # the job's own cost: this call's, or the cached run's (its meta.json)
 
 
 def _available_kb() -> int:
@@ -76,7 +77,8 @@ def _one(spec, build_dir: str) -> Outcome:
     except Exception as exc:
         # The pool pickles exceptions back to the parent; the message is what matters.
         raise BuildError(f"{type(exc).__name__}: {exc}") from None
-    return Outcome(spec.name, r.measures, r.hit, r.cpu_s, r.peak_rss_kb, len(spec.expects))
+    recorded = r.cpu_s if not r.hit else float(r.meta.get("cpu_s", float("nan")))
+    return Outcome(spec.name, r.measures, r.hit, r.cpu_s, r.peak_rss_kb, len(spec.expects), recorded)
 
 
 def run_all(specs: list, build_dir: Path, jobs: int | None = None, label: str = "jobs") -> list[Outcome]:
