@@ -93,8 +93,6 @@ def test_ramps_off_the_nldm_slew_axis():
                     assert not _near(x, slews) and not _near(x, full), (cell.name, t, x)
 
 
-@pytest.mark.xfail(strict=True, raises=ModuleNotFoundError,
-                   reason="escarp/csm/training.py (the training slews) is not written yet")
 def test_ramps_off_the_training_slews():
     training = importlib.import_module("escarp.csm.training")
 
