@@ -50,6 +50,7 @@ class Cell:
     constraint_setup: dict = field(default_factory=dict)   # [constraints]: output, load_ff, slews
     constraints: list[dict] = field(default_factory=list)  # [[constraint]]: pin, related_pin, timing_type, rise, fall
     pulse_widths: list[dict] = field(default_factory=list)  # [[min_pulse_width]]: pin, data_pin, high, low
+    csm_tau: bool = True         # the CSM folds stages between CLK and x into a transport delay
     path: Path | None = None
 
     @property
@@ -138,7 +139,7 @@ def load(path: Path) -> Cell:
         return Cell(name=name, kit=raw["kit"], netlist=raw["netlist"], x=raw["x"],
                     csm_clock=raw["csm_clock"], grid=grid, pins=pins, pg_pins=list(raw["pg_pin"]),
                     arcs=arcs, groups=groups, constraint_setup=csetup, constraints=cons,
-                    pulse_widths=mpws, path=path)
+                    pulse_widths=mpws, csm_tau=bool(raw.get("csm_tau", True)), path=path)
     except KeyError as exc:
         raise CellError(f"{path}: missing {exc}") from exc
 

@@ -42,6 +42,7 @@ def main(argv: list[str] | None = None) -> int:
     cp.add_argument("--root", type=Path, default=Path("."), help="project root (tests/cases/)")
     cp.add_argument("--build", type=Path, default=Path("build"), help="build folder (clkbuf_4 run, cache)")
     cp.add_argument("--change", type=Path, default=Path("changes/reference.toml"), help="change set")
+    _common(sub.add_parser("csm", help="the CLK-to-Q CSM of the cells: tables, fits, tau, .csm.json and .csm.sp"))
     mp = sub.add_parser("medians", help="print the kit median per cell from signoff's reference CSV")
     mp.add_argument("--build", type=Path, default=Path("build"))
     mp.add_argument("--corner", default="tt_027C_1v80")
@@ -58,6 +59,23 @@ def main(argv: list[str] | None = None) -> int:
         print(f"corner {change.corner}, {change.vdd:.2f} V: {len(written)} cases in {folder / change.corner}")
         for c in written:
             print(f"{c.name:40} {c.sha256}  {c.points:5d} points")
+        return 0
+    if args.cmd == "csm":
+        from .csm import model as csmmodel
+        try:
+            change = changemod.load(args.change)
+            cells_ = cellmod.load_all(args.root / "cells", args.cells)
+            prep = build.prepare(cells_, change, build.models_path(), args.build)
+            out_dir = args.build / "out" / change.corner
+            for cell in cells_:
+                pp = prep[cell.name]
+                got = csmmodel.build(cell, pp.setups[0], pp.net, args.build, out_dir, args.jobs,
+                                     {"corner": change.corner, "change_set": change.name})
+                print(f"{cell.name}: tau {got['tau_ps']} ps; caps {got['caps_ff']} fF; Cm1 {got['cm1']}; "
+                      f"{got['json']}, {got['sp']}")
+        except ERRORS + (csmmodel.ModelError,) as exc:
+            print(f"escarp: {exc}", file=sys.stderr)
+            return 1
         return 0
     if args.cmd == "medians":
         try:

@@ -1,0 +1,279 @@
+"""The CSM bench: the playback subcircuit against the transistor netlist on unseen waveforms.
+
+Every rendered case of tests/cases/<corner>/ (escarp cases) drives the arc's related pin, for each
+output edge whose related edge the case has, into the case's load; one ngspice run holds every
+transistor instance, another every playback instance. Delay (input threshold to output threshold,
+last crossings: a non-monotonic edge's time is its last crossing) and transition by the shipped
+header's thresholds. Each error is a share of max(5%, 2 ps) of the transistor figure (the
+specification's arc bound, read from the locked limits file); the bench prints, as `name = number`:
+
+    csm_playback      worst share over every case, delay and transition
+    csm_fast_edges    worst share over the cases whose input 20-80% time is below FAST_S
+    csm_worst_ps, csm_worst_pct   the worst case's error
+
+and a comment line naming that case. It refuses a case whose rendered hash is a training hash
+(escarp.csm.training) and exits non-zero when a simulation or a measurement fails.
+
+The transistor instances reach the output's level before the edge by an earlier capture (as the
+NLDM decks do); the playback instances start there by .nodeset of x and the output.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .. import build as buildmod, cells as cellmod, changes as changemod, kit, netlist, waveforms
+from ..measure import FALL, RISE, MeasureError, Thresholds, delay, read_wrdata, transition
+from ..ngspice import JobError, run as ng_run
+from ..nldm.clock_to_q import off_dyadic
+from . import playback, training
+
+FAST_S = 50e-12              # a case whose input 20-80% time is below this is a fast edge
+INIT_RAMP_S = 50e-12         # the synthetic edges that set the output's level before the case
+SIDE_RAMP_S = 20e-12
+SETTLE_BASE_S = 1.0e-9
+SETTLE_PER_F = 25e3          # s/F, as the NLDM decks
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Inst:
+    k: int
+    recipe: waveforms.Recipe
+    points: tuple                # the case, (s, V), from t = 0
+    out_edge: str                # rise | fall of the output
+    related_edge: str            # rise | fall of the case
+
+    @property
+    def label(self) -> str:
+        return f"{self.recipe.name} -> {self.out_edge}"
+
+
+def instances(cell: cellmod.Cell, recipes: list, pwls: dict) -> list[Inst]:
+    arc = cell.arcs[0]
+    out = []
+    for r in recipes:
+        for out_edge in ("rise", "fall"):
+            rel = getattr(arc, out_edge).related_edge
+            if r.edge == rel:
+                out.append(Inst(len(out), r, tuple(pwls[r.name]), out_edge, rel))
+    return out
+
+
+def _load_lines(i: Inst, node: str) -> list[str]:
+    ld = i.recipe.load
+    if ld.kind == "c":
+        return [f"Cl{i.k} {node} 0 {ld.values['c_ff'] * 1e-15:.6e}"]
+    return [f"Cl{i.k}a {node} 0 {ld.values['c1_ff'] * 1e-15:.6e}",
+            f"Rl{i.k} {node} far{i.k} {ld.values['r_ohm']:.6g}",
+            f"Cl{i.k}b far{i.k} 0 {ld.values['c2_ff'] * 1e-15:.6e}"]
+
+
+@dataclass(frozen=True)
+class Frame:
+    h: float
+    t_case: float
+    tstop: float
+
+
+def frame(insts: list[Inst]) -> Frame:
+    dur = max(p[-1][0] for p in (i.points for i in insts))
+    load = max(i.recipe.load.total_f for i in insts)
+    h = SETTLE_BASE_S + SETTLE_PER_F * load + dur
+    t_case = 3 * h
+    return Frame(h, t_case, t_case + h)
+
+
+def sources(cell: cellmod.Cell, i: Inst, fr: Frame, vdd: float, init: bool) -> dict[str, list]:
+    """PWL points of the related pin and the side pins of one instance (V, s)."""
+    arc = cell.arcs[0]
+    this = getattr(arc, i.out_edge)
+    other = getattr(arc, "fall" if i.out_edge == "rise" else "rise")
+    l0 = 0.0 if i.related_edge == "rise" else vdd          # the case's starting level
+    l1 = vdd - l0
+    rel = [(0.0, l0)]
+    sides = {p: [(0.0, (other.state if init else this.state)[p] * vdd)] for p in this.state}
+    if init:
+        # an edge like the case's with the other edge's state (sets the output), then back
+        rel += [(fr.h, l0), (fr.h + INIT_RAMP_S, l1), (2 * fr.h, l1), (2 * fr.h + INIT_RAMP_S, l0)]
+        for p, lv in this.state.items():
+            if lv != other.state[p]:
+                sides[p] += [(2.5 * fr.h, other.state[p] * vdd), (2.5 * fr.h + SIDE_RAMP_S, lv * vdd)]
+    rel += [(fr.t_case + t, v) for t, v in i.points]
+    return {"rel": rel, **{f"side_{p}": pts for p, pts in sides.items()}}
+
+
+def _pwl(pts) -> str:
+    return "pwl(" + " ".join(f"{t:.12e} {v:.9g}" for t, v in pts) + ")"
+
+
+def deck(cell: cellmod.Cell, insts: list[Inst], fr: Frame, vdd: float, maxstep: float, *,
+         transistor: bool, header: str, netlist_inc: str, subckts: dict, ports: list[str]) -> str:
+    arc = cell.arcs[0]
+    lines = [f"* escarp CSM bench: {cell.name}, {'transistor netlist' if transistor else 'playback'}",
+             f"* Written by escarp.csm.bench; {len(insts)} instances, one per case and output edge"]
+    lines += header
+    lines.append(f".include {netlist_inc}")
+    lines += [f"Vvpwr VPWR 0 {vdd:g}", "Vvgnd VGND 0 0", f"Vvpb VPB 0 {vdd:g}", "Vvnb VNB 0 0"]
+    saves, nodesets = [], []
+    for i in insts:
+        src = sources(cell, i, fr, vdd, init=transistor)
+        src, _ = off_dyadic(src, fr.tstop, maxstep)
+        rel_node, out_node = f"r{i.k}", f"o{i.k}"
+        lines.append(f"Vr{i.k} {rel_node} 0 {_pwl(src['rel'])}")
+        nodes = {arc.related_pin: rel_node, arc.pin: out_node,
+                 "VPWR": "VPWR", "VGND": "VGND", "VPB": "VPB", "VNB": "VNB"}
+        for key, pts in src.items():
+            if key.startswith("side_"):
+                p = key[5:]
+                nodes[p] = f"s{i.k}_{p}"
+                lines.append(f"Vs{i.k}_{p} {nodes[p]} 0 {_pwl(pts)}")
+        for p in ports:
+            if p not in nodes:
+                raise BenchError(f"{cell.name}: port {p} has no node in the bench")
+        name = cell.name if transistor else subckts[i.out_edge]
+        lines.append(f"X{i.k} {' '.join(nodes[p] for p in ports)} {name}")
+        lines += _load_lines(i, out_node)
+        saves += [f"v({rel_node})", f"v({out_node})"]
+        if not transistor:
+            pre_out = 0.0 if i.out_edge == "rise" else vdd
+            nodesets += [f"v({out_node})={pre_out:g}", f"v(x{i.k}.{playback.X_NODE})={vdd - pre_out:g}"]
+    if nodesets:
+        lines.append(".nodeset " + " ".join(nodesets))
+    lines += [".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
+              "save " + " ".join(saves),
+              f"tran 1p {fr.tstop:.12e} 0 {maxstep:.6e}",
+              "let n = length(time)",
+              "wrdata bench.dat " + " ".join(saves),
+              "echo ESCARP_END bench $&n", "destroy all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure(run_dir: Path, insts: list[Inst], fr: Frame, thr: Thresholds) -> dict[int, dict]:
+    names = ["time"] + [n for i in insts for n in (f"v(r{i.k})", f"v(o{i.k})")]
+    w = read_wrdata(run_dir / "bench.dat", names)
+    t = w["time"]
+    out = {}
+    for i in insts:
+        vin, vout = w[f"v(r{i.k})"], w[f"v(o{i.k})"]
+        idir = RISE if i.related_edge == "rise" else FALL
+        odir = RISE if i.out_edge == "rise" else FALL
+        start, stop = fr.t_case, fr.tstop
+        out[i.k] = {"delay": delay(t, vin, vout, idir, odir, thr, start, stop,
+                                   in_name=f"r{i.k}", out_name=f"o{i.k}"),
+                    "transition": transition(t, vout, odir, thr, start, stop, name=f"o{i.k}")}
+    return out
+
+
+def share(err: float, ref: float, pct: float, ps: float) -> float:
+    return abs(err) / max(abs(ref) * pct / 100.0, ps * 1e-12)
+
+
+def compare(insts: list[Inst], tr: dict, pb: dict, vdd: float, limits: dict) -> list[dict]:
+    rows = []
+    for i in insts:
+        direction = RISE if i.related_edge == "rise" else FALL
+        fast = waveforms.share_time(list(i.points), vdd, direction) < FAST_S
+        for fig in ("delay", "transition"):
+            ref, got = tr[i.k][fig], pb[i.k][fig]
+            rows.append({"case": i.label, "figure": fig, "fast": fast, "transistor_s": ref, "playback_s": got,
+                         "err_s": got - ref, "pct": 100.0 * (got - ref) / ref,
+                         "share": share(got - ref, ref, limits["arc_error_pct"], limits["arc_error_ps"])})
+    return rows
+
+
+def run(root: Path, cell_name: str, build_dir: Path, change_file: Path, work: Path,
+        header_file: str | None, netlist_file: str | None) -> list[dict]:
+    cell = cellmod.load(root / "cells" / f"{cell_name}.toml")
+    change = changemod.load(change_file)
+    vdd = float(os.environ.get("SIGNOFF_VDD", change.vdd))
+    corner = os.environ.get("SIGNOFF_CORNER", change.corner)
+    header = kit.header_for(cell.kit, change.process, vdd, change.temp)
+    thr = Thresholds.from_header(header, vdd)
+    limits = buildmod.spec_limits(root)
+    out_dir = build_dir / "out" / corner
+    model = playback.load_model(out_dir / f"{cell.name}.csm.json")
+    sp = out_dir / f"{cell.name}.csm.sp"
+    if not sp.is_file():
+        raise BenchError(f"no playback subcircuit {sp}")
+    cases_dir = root / "tests" / "cases" / corner
+    recipes = waveforms.load_all(root / "tests" / "cases")
+    if not all((cases_dir / f"{r.name}.pwl").is_file() for r in recipes):
+        waveforms.write_cases(recipes, change, root / "tests" / "cases", build_dir)
+    pwls = {r.name: waveforms.read_pwl(cases_dir / f"{r.name}.pwl") for r in recipes}
+    trained = set(model.provenance.get("training_hashes", {}).values()) | set(training.hashes(vdd, thr).values())
+    for r in recipes:
+        if waveforms.digest(waveforms.pwl_text(pwls[r.name])) in trained:
+            raise BenchError(f"case {r.name} is a training waveform: refused")
+    insts = instances(cell, recipes, pwls)
+    if not insts:
+        raise BenchError(f"{cell.name}: no case applies")
+    fr = frame(insts)
+    maxstep = change.maxstep_ps * 1e-12
+    ports = netlist.kit_ports(cell.kit, cell.name)
+    if header_file:
+        head = [f".include {header_file}", f".option reltol={change.reltol:g} method={change.method}"]
+    else:
+        head = [f".lib {buildmod.models_path()} {change.process}", f".temp {change.temp:g}",
+                f".option reltol={change.reltol:g} method={change.method}"]
+    net = netlist_file or str((build_dir / "netlists" / f"{cell.name}.spice").resolve())
+    subckts = {e: playback.subckt_name(model, e) for e in ("rise", "fall")}
+    results = {}
+    for transistor in (True, False):
+        d = deck(cell, insts, fr, vdd, maxstep, transistor=transistor,
+                 header=head if transistor else [f".option reltol={change.reltol:g} method={change.method}"],
+                 netlist_inc=net if transistor else str(sp.resolve()), subckts=subckts, ports=ports)
+        rd = work / ("transistor" if transistor else "playback")
+        r = ng_run(d, rd, {"bench": None})
+        results[transistor] = (measure(rd, insts, fr, thr), r.cpu_s)
+    rows = compare(insts, results[True][0], results[False][0], vdd, limits)
+    return rows, results[True][1], results[False][1]
+
+
+def report(rows: list[dict], cpu_t: float, cpu_p: float) -> str:
+    worst = max(rows, key=lambda r: r["share"])
+    fast = [r for r in rows if r["fast"]]
+    lines = [f"csm_playback = {worst['share']:.6g}",
+             f"csm_fast_edges = {max(r['share'] for r in fast):.6g}" if fast else "",
+             f"csm_worst_ps = {worst['err_s'] * 1e12:.6g}",
+             f"csm_worst_pct = {worst['pct']:.6g}",
+             f"csm_cpu_transistor_s = {cpu_t:.6g}",
+             f"csm_cpu_playback_s = {cpu_p:.6g}",
+             f"* worst case: {worst['case']} {worst['figure']}: transistor {worst['transistor_s'] * 1e12:.2f} ps, "
+             f"playback {worst['playback_s'] * 1e12:.2f} ps"]
+    return "\n".join(x for x in lines if x)
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m escarp.csm.bench", description=__doc__.splitlines()[0])
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--root", type=Path, default=Path("."))
+    ap.add_argument("--build", type=Path, default=Path("build"))
+    ap.add_argument("--change", type=Path, default=Path("changes/reference.toml"))
+    ap.add_argument("--rows", type=Path, default=None, help="write every case's figures here (JSON)")
+    args = ap.parse_args(argv)
+    work = Path(os.environ.get("SIGNOFF_DIR", args.build / "csm_bench" / args.cell))
+    try:
+        rows, ct, cp = run(args.root, args.cell, args.build, args.change, work,
+                           os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
+    except (BenchError, JobError, MeasureError, playback.CsmError, waveforms.WaveformError,
+            cellmod.CellError, kit.KitError) as exc:
+        print(f"csm bench: {exc}", file=sys.stderr)
+        return 1
+    if args.rows:
+        args.rows.write_text(json.dumps(rows, indent=1) + "\n")
+    print(report(rows, ct, cp))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

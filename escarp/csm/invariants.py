@@ -1,0 +1,353 @@
+"""Invariants of a CSM surface, judged on the closed form as written (architecture §5, §6; DR9).
+
+The surface is evaluated from its B-source text by the small evaluator below, which reads exactly
+what escarp.csm.fit.closed_form writes (numbers, v(node[,node]), + - * /, abs, uramp, parentheses)
+and refuses anything else; escarp.csm.playback's tests hold ngspice's own value at chosen points to it.
+
+Checks, on a grid finer than the table (the table's step / REFINE in both axes):
+
+| check        | figure                                                        | limit |
+|--------------|---------------------------------------------------------------|-------|
+| monotonic    | worst step of I against the sense along vin, as a share of    | 1     |
+|              | the solve floor abstol + reltol*max(|I_a|, |I_b|) of its pair |       |
+| zero contour | worst input-referred offset (V) from a DC transfer point      | 1 mV  |
+|              | (vin, vout) to the nearest zero of I along vin at that vout   |       |
+| equilibrium  | worst |I| at an equilibrium, as a share of abstol + reltol*|I| | 1     |
+
+Each returns a Check with the worst figure and where it sits; `require` raises past a limit.
+A zero of I along vin is a sign change (refined by bisection on the text) or a grid point where |I|
+is within abstol + reltol*|I| of 0: a current the DC solve cannot tell from zero.
+"""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass
+
+import numpy as np
+
+from .fit import ABSTOL_A, RELTOL, Fit, closed_form
+
+REFINE = 8                   # fine grid: the table's step / REFINE
+ZERO_LIMIT_V = 1e-3          # zero contour to the DC transfer point (architecture §5)
+BISECT_STEPS = 60
+
+
+class ExprError(ValueError):
+    pass
+
+
+class InvariantError(AssertionError):
+    pass
+
+
+# ---------------------------------------------------------------------------------------------
+# The evaluator.
+
+_TOKEN = re.compile(
+    r"\s*(?:(?P<num>(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)|(?P<name>[A-Za-z_][A-Za-z0-9_#.:]*)|(?P<op>[-+*/(),]))")
+
+
+def _tokens(text: str) -> list[tuple[str, str]]:
+    out, pos, text = [], 0, text.rstrip()
+    while pos < len(text):
+        m = _TOKEN.match(text, pos)
+        if not m or m.end() == pos:
+            raise ExprError(f"cannot read {text[pos:pos + 20]!r} at {pos}")
+        kind = m.lastgroup
+        out.append((kind, m.group(kind)))
+        pos = m.end()
+    return out
+
+
+class Expr:
+    """A parsed expression: call it with {node: voltage array} to get its value."""
+
+    def __init__(self, text: str):
+        self.text = text
+        self._t = _tokens(text)
+        self._i = 0
+        self.nodes: set[str] = set()
+        self._f = self._sum()
+        if self._i != len(self._t):
+            raise ExprError(f"trailing {self._t[self._i][1]!r} in {text[:60]!r}")
+
+    def __call__(self, volts: dict):
+        return self._f(volts)
+
+    def _peek(self):
+        return self._t[self._i] if self._i < len(self._t) else (None, None)
+
+    def _take(self, want: str | None = None):
+        kind, val = self._peek()
+        if kind is None or (want is not None and val != want):
+            raise ExprError(f"expected {want or 'more'} in {self.text[:60]!r}")
+        self._i += 1
+        return kind, val
+
+    def _sum(self):
+        f = self._product()
+        while self._peek()[1] in ("+", "-"):
+            op = self._take()[1]
+            g = self._product()
+            f = (lambda a, b: lambda e: a(e) + b(e))(f, g) if op == "+" else (lambda a, b: lambda e: a(e) - b(e))(f, g)
+        return f
+
+    def _product(self):
+        f = self._unary()
+        while self._peek()[1] in ("*", "/"):
+            op = self._take()[1]
+            g = self._unary()
+            f = (lambda a, b: lambda e: a(e) * b(e))(f, g) if op == "*" else (lambda a, b: lambda e: a(e) / b(e))(f, g)
+        return f
+
+    def _unary(self):
+        if self._peek()[1] == "-":
+            self._take()
+            f = self._unary()
+            return lambda e: -f(e)
+        if self._peek()[1] == "+":
+            self._take()
+            return self._unary()
+        return self._atom()
+
+    def _atom(self):
+        kind, val = self._take()
+        if kind == "num":
+            x = float(val)
+            return lambda e: x
+        if val == "(":
+            f = self._sum()
+            self._take(")")
+            return f
+        if kind == "name" and val.lower() in ("abs", "uramp"):
+            self._take("(")
+            f = self._sum()
+            self._take(")")
+            if val.lower() == "abs":
+                return lambda e: np.abs(f(e))
+            return lambda e: (lambda y: np.where(y > 0, y, 0.0))(f(e))
+        if kind == "name" and val.lower() == "v":
+            self._take("(")
+            a = self._take()
+            if a[0] != "name":
+                raise ExprError(f"v() of {a[1]!r}")
+            b = None
+            if self._peek()[1] == ",":
+                self._take()
+                b = self._take()
+                if b[0] != "name":
+                    raise ExprError(f"v(, {b[1]!r})")
+            self._take(")")
+            na = a[1].lower()
+            nb = b[1].lower() if b else None
+            self.nodes.update({na} | ({nb} if nb else set()))
+            if nb is None:
+                return lambda e: e[na]
+            return lambda e: e[na] - e[nb]
+        raise ExprError(f"{val!r} is not read by this evaluator (numbers, v(), + - * /, abs, uramp only)")
+
+
+@dataclass(frozen=True)
+class BSource:
+    name: str
+    plus: str
+    minus: str
+    kind: str                  # V or I
+    expr: Expr
+
+
+_B_LINE = re.compile(r"^\s*(B\S*)\s+(\S+)\s+(\S+)\s+([VI])\s*=\s*(.*)$", re.I | re.S)
+
+
+def b_sources(netlist: str) -> list[BSource]:
+    """Every B element of a netlist text, continuation lines joined as ngspice joins them."""
+    lines: list[str] = []
+    for raw in netlist.splitlines():
+        if raw.startswith("+"):
+            if not lines:
+                raise ExprError("continuation line before any element")
+            lines[-1] += " " + raw[1:]
+        elif raw.strip() and not raw.lstrip().startswith("*"):
+            lines.append(raw)
+    out = []
+    for ln in lines:
+        if not ln.lstrip()[:1] in ("B", "b"):
+            continue
+        m = _B_LINE.match(ln)
+        if not m:
+            raise ExprError(f"B element not read: {ln[:80]!r}")
+        out.append(BSource(m.group(1), m.group(2).lower(), m.group(3).lower(), m.group(4).upper(), Expr(m.group(5))))
+    return out
+
+
+class Surface:
+    """I(vin, vout) (A) into `target` from B-sources: the V sources fill their nodes in order, then
+    the I sources that touch target add up. vin and vout name the nodes the caller drives; ref is 0."""
+
+    def __init__(self, sources: list[BSource], vin: str, vout: str, ref: str, target: str):
+        self.vin, self.vout, self.ref, self.target = vin.lower(), vout.lower(), ref.lower(), target.lower()
+        self.currents = [s for s in sources if s.kind == "I" and self.target in (s.plus, s.minus)]
+        if not self.currents:
+            raise ExprError(f"no current source into {target}")
+        for s in self.currents:
+            if {s.plus, s.minus} != {self.ref, self.target}:
+                raise ExprError(f"{s.name} must lie between {ref} and {target}")
+        given = {self.vin, self.vout, self.ref}
+        by_node = {s.plus: s for s in sources if s.kind == "V"}
+        # the V sources the currents need, back to the driven nodes; the netlist's other ones stay out
+        need, todo = set(), set().union(*(s.expr.nodes for s in self.currents)) - given
+        while todo:
+            n = todo.pop()
+            if n not in by_node:
+                raise ExprError(f"node {n} is read but neither driven nor defined by a V source")
+            need.add(n)
+            todo |= by_node[n].expr.nodes - given - need
+        known = set(given)
+        self.steps: list[BSource] = []
+        for s in sources:
+            if s.kind == "V" and s.plus in need:
+                missing = s.expr.nodes - known
+                if missing:
+                    raise ExprError(f"{s.name} reads {sorted(missing)} before they are defined")
+                if s.minus != self.ref:
+                    raise ExprError(f"{s.name}: auxiliary sources must be referred to {ref}")
+                self.steps.append(s)
+                known.add(s.plus)
+
+    def __call__(self, vin, vout) -> np.ndarray:
+        vin, vout = np.broadcast_arrays(np.asarray(vin, dtype=float), np.asarray(vout, dtype=float))
+        env = {self.vin: vin, self.vout: vout, self.ref: np.zeros_like(vin)}
+        for s in self.steps:
+            env[s.plus] = env[self.ref] + s.expr(env) * np.ones_like(vin)
+        total = np.zeros_like(vin)
+        for s in self.currents:
+            val = s.expr(env) * np.ones_like(vin)
+            total = total + (val if s.minus == self.target else -val)
+        return total
+
+
+def surface_of_fit(fit: Fit) -> Surface:
+    """The fit's closed form, written as B-source text and read back by the evaluator."""
+    text = "\n".join(f"B{s.name} {s.plus} {s.minus} {s.kind}={s.expr}"
+                     for s in closed_form(fit, "vin", "vout", "ref", "out", "f_"))
+    return Surface(b_sources(text), "vin", "vout", "ref", "out")
+
+
+# ---------------------------------------------------------------------------------------------
+# The checks.
+
+@dataclass(frozen=True)
+class Check:
+    name: str
+    worst: float
+    limit: float
+    unit: str
+    where: tuple               # (vin, vout) V of the worst, () if none
+    detail: str = ""
+
+    @property
+    def ok(self) -> bool:
+        return math.isfinite(self.worst) and self.worst <= self.limit
+
+    def line(self) -> str:
+        return f"{self.name} = {self.worst:.6g}"
+
+
+def require(*checks: Check) -> None:
+    bad = [c for c in checks if not c.ok]
+    if bad:
+        raise InvariantError("; ".join(
+            f"{c.name} {c.worst:.4g} {c.unit} past {c.limit:g} at {tuple(round(v, 6) for v in c.where)} {c.detail}"
+            for c in bad))
+
+
+def fine_axis(axis, refine: int = REFINE) -> np.ndarray:
+    """Every step of a table axis cut into `refine`."""
+    a = np.asarray(axis, dtype=float)
+    if a.ndim != 1 or a.size < 2 or refine < 1:
+        raise ValueError("an axis of at least 2 points and refine >= 1")
+    parts = [np.linspace(a[k], a[k + 1], refine + 1)[:-1] for k in range(a.size - 1)]
+    return np.concatenate(parts + [a[-1:]])
+
+
+def _floor(i):
+    return ABSTOL_A + RELTOL * np.abs(i)
+
+
+def monotonic(surface, vin_axis, vout_axis, sign: int, span: tuple[float, float] | None = None,
+              refine: int = REFINE) -> Check:
+    """No step of I against `sign` along vin above its solve floor, on vout within span."""
+    if sign not in (1, -1):
+        raise ValueError("sign: +1 or -1")
+    vi = fine_axis(vin_axis, refine)
+    vo = fine_axis(vout_axis, refine)
+    if span is not None:
+        vo = vo[(vo >= span[0] - 1e-12) & (vo <= span[1] + 1e-12)]
+    VI, VO = np.meshgrid(vi, vo, indexing="ij")
+    cur = surface(VI, VO)
+    di = np.diff(cur, axis=0)
+    floor = _floor(np.maximum(np.abs(cur[:-1]), np.abs(cur[1:])))
+    share = np.where(sign * di < 0, np.abs(di) / floor, 0.0)
+    k = np.unravel_index(int(np.argmax(share)), share.shape)
+    worst = float(share[k])
+    return Check("monotonic", worst, 1.0, "of the solve floor",
+                 (float(vi[k[0]]), float(vo[k[1]])) if worst > 0 else (),
+                 f"(step {float(di[k]):.3g} A, {vi.size}x{vo.size} points)")
+
+
+def zero_contour(surface, points, vin_axis, limit_v: float = ZERO_LIMIT_V, refine: int = REFINE) -> Check:
+    """Input-referred offset of the zero of I along vin from each DC transfer point (vin, vout)."""
+    pts = np.array([(float(a), float(b)) for a, b in points]).reshape(-1, 2)
+    if pts.shape[0] == 0:
+        raise ValueError("no transfer points to check")
+    vi = fine_axis(vin_axis, refine)
+    # one row a point: the fine vin grid with the point's own vin put in
+    grid = np.sort(np.concatenate([np.broadcast_to(vi, (len(pts), vi.size)), pts[:, :1]], axis=1), axis=1)
+    vo = np.broadcast_to(pts[:, 1:2], grid.shape)
+    cur = surface(grid, vo)
+    dist = np.abs(grid - pts[:, :1])
+    best = np.where(np.abs(cur) <= _floor(cur), dist, np.inf).min(axis=1)
+    # sign changes: bisect every bracket that could beat the best so far, all at once
+    r, k = np.nonzero(np.sign(cur[:, :-1]) * np.sign(cur[:, 1:]) < 0)
+    a, b, fa = grid[r, k], grid[r, k + 1], cur[r, k]
+    near = np.where((a <= pts[r, 0]) & (pts[r, 0] <= b), 0.0,
+                    np.minimum(np.abs(a - pts[r, 0]), np.abs(b - pts[r, 0])))
+    keep = near < best[r]
+    r, a, b, fa = r[keep], a[keep], b[keep], fa[keep]
+    for _ in range(BISECT_STEPS if r.size else 0):
+        m = 0.5 * (a + b)
+        fm = surface(m, pts[r, 1])
+        left = np.sign(fm) == np.sign(fa)
+        a, fa = np.where(left, m, a), np.where(left, fm, fa)
+        b = np.where(left, b, m)
+    if r.size:
+        np.minimum.at(best, r, np.abs(0.5 * (a + b) - pts[r, 0]))
+    k = int(np.argmax(best))
+    return Check("zero_contour", float(best[k]), limit_v, "V", tuple(float(v) for v in pts[k]),
+                 f"({len(pts)} points; inf: no zero along vin)")
+
+
+def equilibrium(surface, points, ref_current=None) -> Check:
+    """|I| at each equilibrium against abstol + reltol*|I_ref|; I_ref (A, one a point) is the current
+    through the node's drivers where the caller has it (the instance's supply current), else |I|."""
+    pts = np.array([(float(a), float(b)) for a, b in points])
+    if pts.size == 0:
+        raise ValueError("no equilibria to check")
+    pts = pts.reshape(-1, 2)
+    cur = np.abs(surface(pts[:, 0], pts[:, 1]))
+    ref = cur if ref_current is None else np.abs(np.asarray(ref_current, dtype=float))
+    share = cur / _floor(ref)
+    k = int(np.argmax(share))
+    return Check("equilibrium", float(share[k]), 1.0, "of the solve floor", tuple(pts[k]),
+                 f"(|I| {cur[k]:.3g} A, {len(pts)} points)")
+
+
+def check_fit(fit: Fit, vin_axis, vout_axis, transfer, equilibria=None, surface=None) -> list[Check]:
+    """The three checks of a fit on its closed form: transfer points for the zero contour,
+    equilibria (default: the transfer points) for the current."""
+    surface = surface if surface is not None else surface_of_fit(fit)
+    eq = transfer if equilibria is None else equilibria
+    return [monotonic(surface, vin_axis, vout_axis, fit.sign, fit.span),
+            zero_contour(surface, transfer, vin_axis),
+            equilibrium(surface, eq)]

@@ -1,0 +1,99 @@
+"""Analytic DC tables for the CSM fit, playback and invariant tests (tests/test_csm_*.py).
+
+Every table is I(vin, vout) in A INTO the driven node, on -0.2 .. 2.0 V (VDD = 1.8 V), like the
+tables escarp.csm.dc writes; none comes from a simulator or a shipped file.
+
+- biquadratic: quadratic in each axis, falling in vin, corners all different: the fit's basis
+  holds it exactly.
+- square_law: a CMOS inverter output stage of square-law devices (k_n 400 uA/V^2, V_tn 0.45 V,
+  k_p 300 uA/V^2, |V_tp| 0.5 V, lambda 0.1 /V), each conducting backwards below 0 V (nMOS) or above
+  VDD (pMOS); its DC transfer points by brentq to 1e-15 V.
+- latch: (1 - w(vclk)) * H(vx) - w(vclk) * G * vx, w rising linearly over the sweep, H a cubic
+  with zeros at 0, 0.9 and 1.8 V (positive feedback, like dfxtp_1's slave latch at CLK low):
+  three zeros a row up to vclk = 0.044 V, one (vx = 0) above; falling in vclk everywhere.
+- follower / inverter: G*(vin - vout) and G*(VDD - vin - vout), exact in the basis.
+"""
+from __future__ import annotations
+
+import numpy as np
+from scipy.optimize import brentq
+
+VDD = 1.8
+LO, HI = -0.2, VDD + 0.2
+
+
+def axis(step: float) -> np.ndarray:
+    n = int(round((HI - LO) / step))
+    return LO + step * np.arange(n + 1)
+
+
+def biquadratic(vin, vout):
+    vin, vout = np.asarray(vin, float), np.asarray(vout, float)
+    return 1e-4 * (1.0 - 0.9 * vin - 0.5 * vout + 0.1 * vin * vout - 0.05 * vin ** 2
+                   + 0.07 * vout ** 2 + 0.02 * vin * vout ** 2)
+
+
+def _mos(vg, vd, k, vt, lam=0.1):
+    """Drain current (A) of a square-law device with its source at 0 V; backwards below vd = 0."""
+    vg, vd = np.broadcast_arrays(np.asarray(vg, float), np.asarray(vd, float))
+
+    def fwd(vgs, vds):
+        vov = np.maximum(vgs - vt, 0.0)
+        return k * np.where(vds < vov, vov * vds - 0.5 * vds ** 2, 0.5 * vov ** 2) * (1 + lam * vds)
+
+    return np.where(vd >= 0, fwd(vg, np.maximum(vd, 0.0)), -fwd(vg - vd, np.maximum(-vd, 0.0)))
+
+
+def square_law(vin, vout):
+    return _mos(VDD - np.asarray(vin, float), VDD - np.asarray(vout, float), 3e-4, 0.5) \
+        - _mos(vin, vout, 4e-4, 0.45)
+
+
+def square_law_table(step: float = 0.05):
+    a = axis(step)
+    vi, vo = np.meshgrid(a, a, indexing="ij")
+    eq = []
+    for v in a:
+        f = lambda x: float(square_law(v, x))
+        if f(LO) * f(HI) < 0:
+            eq.append((float(v), brentq(f, LO, HI, xtol=1e-15)))
+    return a, square_law(vi, vo), eq
+
+
+LATCH_A = 1e-4               # A/V^3
+LATCH_G = 1.62 * LATCH_A     # A/V: H + G*vx = a*vx^2*(2.7 - vx) >= 0, so I falls in vclk
+
+
+def latch(vclk, vx):
+    vclk, vx = np.asarray(vclk, float), np.asarray(vx, float)
+    w = (vclk - LO) / (HI - LO)
+    h = LATCH_A * vx * (vx - 0.9) * (1.8 - vx)
+    return (1 - w) * h - w * LATCH_G * vx
+
+
+def latch_zeros(vclk: float) -> list[float]:
+    w = (vclk - LO) / (HI - LO)
+    out = [0.0]
+    if w >= 1:
+        return out
+    # vx^2 - 2.7 vx + 1.62 + w G / ((1 - w) a) = 0
+    c = 1.62 + w * LATCH_G / ((1 - w) * LATCH_A)
+    disc = 2.7 ** 2 - 4 * c
+    if disc >= 0:
+        out += [(2.7 - disc ** 0.5) / 2, (2.7 + disc ** 0.5) / 2]
+    return [x for x in out if LO <= x <= HI]
+
+
+def latch_table(step: float = 0.1):
+    a = axis(step)
+    vi, vo = np.meshgrid(a, a, indexing="ij")
+    eq = [(float(v), z) for v in a for z in latch_zeros(float(v))]
+    return a, latch(vi, vo), eq
+
+
+def follower(vin, vout, g):
+    return g * (np.asarray(vin, float) - np.asarray(vout, float))
+
+
+def inverter(vin, vout, g):
+    return g * (VDD - np.asarray(vin, float) - np.asarray(vout, float))

@@ -1,0 +1,141 @@
+"""escarp.csm.bench: which cases apply, the stimulus, the comparison and its report."""
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from escarp import cells, waveforms
+from escarp.csm import bench
+from escarp.measure import MeasureError, Thresholds
+
+ROOT = Path(__file__).resolve().parents[1]
+VDD = 1.8
+DFX = cells.load(ROOT / "cells" / "sky130_fd_sc_hd__dfxtp_1.toml")
+ICG = cells.load(ROOT / "cells" / "sky130_fd_sc_hd__dlclkp_2.toml")
+LIMITS = {"arc_error_pct": 5.0, "arc_error_ps": 2.0}
+
+
+class Header:
+    derate = 1.0
+
+    def pct(self, name):
+        return {"input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
+                "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
+                "slew_lower_threshold_pct_rise": 20, "slew_lower_threshold_pct_fall": 20,
+                "slew_upper_threshold_pct_rise": 80, "slew_upper_threshold_pct_fall": 80}[name]
+
+
+THR = Thresholds.from_header(Header(), VDD)
+
+
+def recipe(name, edge, ramp_ps=100.0, c_ff=5.0):
+    return waveforms.recipe_from_dict(name, {"kind": "ramp", "edge": edge, "ramp_ps": ramp_ps,
+                                             "load": {"kind": "c", "c_ff": c_ff}})
+
+
+RECIPES = [recipe("wave_a_rise", "rise"), recipe("wave_b_fall", "fall"), recipe("wave_c_rise", "rise", 20.0)]
+PWLS = {r.name: waveforms.render(r, VDD) for r in RECIPES}
+
+
+def test_instances_flop_takes_rising_clock_cases_for_both_output_edges():
+    got = [(i.recipe.name, i.out_edge) for i in bench.instances(DFX, RECIPES, PWLS)]
+    assert got == [("wave_a_rise", "rise"), ("wave_a_rise", "fall"), ("wave_c_rise", "rise"), ("wave_c_rise", "fall")]
+
+
+def test_instances_clock_gate_follows_the_clock_edge():
+    got = [(i.recipe.name, i.out_edge) for i in bench.instances(ICG, RECIPES, PWLS)]
+    assert got == [("wave_a_rise", "rise"), ("wave_b_fall", "fall"), ("wave_c_rise", "rise")]
+
+
+@pytest.mark.parametrize("cell", [DFX, ICG], ids=["dfxtp_1", "dlclkp_2"])
+@pytest.mark.parametrize("init", [True, False])
+def test_sources_in_time_order_and_the_case_last(cell, init):
+    insts = bench.instances(cell, RECIPES, PWLS)
+    fr = bench.frame(insts)
+    for i in insts:
+        src = bench.sources(cell, i, fr, VDD, init)
+        for pts in src.values():
+            t = [p[0] for p in pts]
+            assert all(b > a for a, b in zip(t, t[1:]))
+            assert t[-1] <= fr.tstop
+        # the case is the last part of the related pin's waveform, from t_case on
+        tail = [(t - fr.t_case, v) for t, v in src["rel"] if t >= fr.t_case]
+        assert tail == [(pytest.approx(t), pytest.approx(v)) for t, v in i.points]
+
+
+def test_flop_sides_set_the_other_state_first_then_this_one():
+    i = bench.instances(DFX, RECIPES, PWLS)[0]           # Q rise: D = 1 at the case
+    fr = bench.frame([i])
+    src = bench.sources(DFX, i, fr, VDD, init=True)
+    d = src["side_D"]
+    assert d[0][1] == 0.0 and d[-1][1] == pytest.approx(VDD)
+    assert fr.h < d[-1][0] < fr.t_case                    # after the first capture, before the case
+    assert bench.sources(DFX, i, fr, VDD, init=False)["side_D"] == [(0.0, VDD)]
+
+
+@pytest.mark.parametrize("err_ps, ref_ps, want", [
+    (14.99, 300, 14.99 / 15), (15.01, 300, 15.01 / 15),   # 5% of 300 ps = 15 ps
+    (1.99, 20, 1.99 / 2), (-2.01, 20, 2.01 / 2),          # 2 ps > 5% of 20 ps
+])
+def test_share_just_past_each_limit(err_ps, ref_ps, want):
+    assert bench.share(err_ps * 1e-12, ref_ps * 1e-12, 5.0, 2.0) == pytest.approx(want)
+
+
+def rows(shares, fast):
+    return [{"case": f"c{k}", "figure": "delay", "fast": f, "transistor_s": 100e-12, "playback_s": 100e-12,
+             "err_s": s * 5e-12, "pct": s * 5.0, "share": s} for k, (s, f) in enumerate(zip(shares, fast))]
+
+
+def test_report_worst_in_both_orders():
+    pairs = [(0.4, True), (1.2, False), (0.9, True)]
+    for order in (pairs, pairs[::-1]):
+        text = bench.report(rows([s for s, _ in order], [f for _, f in order]), 10.0, 1.0)
+        assert "csm_playback = 1.2\n" in text + "\n"
+        assert "csm_fast_edges = 0.9\n" in text + "\n"
+
+
+def test_report_without_fast_cases_has_no_fast_figure():
+    assert "csm_fast_edges" not in bench.report(rows([0.5], [False]), 1.0, 1.0)
+
+
+def write_dat(path, t, cols):
+    with open(path, "w") as f:
+        f.write(" time " + " ".join(cols) + "\n")
+        for k in range(len(t)):
+            f.write(" ".join(f"{x:.12e}" for x in [t[k]] + [cols[c][k] for c in cols]) + "\n")
+
+
+def test_measure_hand_case(tmp_path):
+    insts = bench.instances(ICG, [RECIPES[0]], PWLS)      # one instance: CLK rise -> GCLK rise
+    fr = bench.frame(insts)
+    t = np.linspace(0, fr.tstop, 20001)
+    t0 = fr.t_case + 200e-12
+    vin = np.interp(t, [0, t0, t0 + 100e-12], [0, 0, VDD])         # 50% at t0 + 50 ps
+    vout = np.interp(t, [0, t0 + 300e-12, t0 + 400e-12], [0, 0, VDD])  # 50% at t0 + 350 ps, 20-80% 60 ps
+    write_dat(tmp_path / "bench.dat", t, {"v(r0)": vin, "v(o0)": vout})
+    got = bench.measure(tmp_path, insts, fr, THR)[0]
+    assert got["delay"] == pytest.approx(300e-12, abs=0.05e-12)
+    assert got["transition"] == pytest.approx(60e-12, abs=0.05e-12)
+
+
+def test_measure_missing_or_garbled_file_fails(tmp_path):
+    insts = bench.instances(ICG, [RECIPES[0]], PWLS)
+    fr = bench.frame(insts)
+    with pytest.raises(MeasureError):
+        bench.measure(tmp_path, insts, fr, THR)
+    (tmp_path / "bench.dat").write_text(" time v(r0) v(o0)\n 0 0 x\n")
+    with pytest.raises(MeasureError):
+        bench.measure(tmp_path, insts, fr, THR)
+
+
+def test_playback_deck_starts_x_and_the_output_at_their_pre_edge_levels():
+    insts = bench.instances(DFX, RECIPES[:1], PWLS)
+    fr = bench.frame(insts)
+    ports = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
+    text = bench.deck(DFX, insts, fr, VDD, 10e-12, transistor=False, header=[], netlist_inc="pb.sp",
+                      subckts={"rise": "csm_r", "fall": "csm_f"}, ports=ports)
+    assert ".nodeset v(o0)=0 v(x0.x)=1.8 v(o1)=1.8 v(x1.x)=0" in text
+    assert "X0 r0 s0_D VGND VNB VPB VPWR o0 csm_r" in text and "X1 r1 s1_D VGND VNB VPB VPWR o1 csm_f" in text
+    with pytest.raises(bench.BenchError):
+        bench.deck(DFX, insts, fr, VDD, 10e-12, transistor=True, header=[], netlist_inc="n.sp",
+                   subckts={}, ports=ports + ["EXTRA"])
