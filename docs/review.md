@@ -16,9 +16,9 @@ will cover it; that part stands on signoff/pending until built.
 | DR6 | memory taken from one transient | decks `save` only the related pin and the output and `destroy all` after each transient; each job records its peak RSS (`os.wait4`), `-j` = min(cores, available memory ÷ recorded peak) in `escarp/jobs.py` | done; fault builds with -j 1 come with the first [[fault]] (issue 4) |
 | DR7 | rendered waveforms committed; a tt edge is wrong at ss/ff | recipes `tests/cases/wave_*.toml` (ramps, RC edges, clkbuf_4 far-end edges through a pi load, plateaus) rendered per corner by `escarp cases` into the git-ignored `tests/cases/<corner>/`, the clkbuf_4 edge from a transistor run at that corner; tests/test_waveforms.py `test_same_recipe_differs_at_ss` (every case hashes differently at ss_n40C_1v60; clkbuf 20–80% times 1.4–1.8x those at tt) | recipes and rendering done; the bench that uses them comes with the CSM (issue 4) |
 | DR8 | dlclkp_2's GATE constraints need other criteria; the push-out share is in the cells' groups | each `[[constraint]]` and `[[min_pulse_width]]` in cells/*.toml names its criterion per edge (push-out, glitch, pulse, swing); `escarp.kit.violation_delay_degrade_pct` reads the push-out share from the cell's setup/hold groups of the shipped Liberty (10% for both cells) and fails if they disagree or lack it; searches in `escarp/nldm/constraints.py`, each step re-measured in Python against ngspice's verdict; tests/test_constraints.py | done, except that the pulse criterion is a stricter stand-in (GCLK must stand until CLK falls) until the output's min pulse width is measured: pending row `brief:constraints:pulse-criterion-min-width` |
-| DR9 | invariants at 1 nA fail on a correct model; three equilibria | not yet: constrained fit and invariants (issue 4) | not yet |
+| DR9 | invariants at 1 nA fail on a correct model; three equilibria | `escarp.csm.fit`: quadratic-spline tensor surface, monotone in the driving voltage between the rails by Bezier-ordinate inequalities, equilibria and Vds = 0 rail points as exact equalities (null space, then a non-negative least-squares dual); `escarp.csm.dc` finds dfxtp_1's three CLK-low zeros of Ix at the transistor level and confirms the two stable ones by `.nodeset` ops; `escarp.csm.invariants` checks monotonicity above the solve floor, the zero contour within 1 mV and the current at each equilibrium; tests/test_csm_fit.py, tests/test_csm_invariants.py, tests/test_csm_dc.py | built and tested on analytic tables and on the cells' DC tables; not yet run on the cells' fits in the build (pending `brief:csm:invariants`) |
 | DR10 | an output-driver change moves every arc ending at Q | not yet: drift report ranked by size and the dfrtp_4 fault (issue 5) | not yet |
-| DR11 | the Miller pass mark was circular | not yet: Q_M from the forced complementary ramps against 2·Cm2·VDD (issue 4) | not yet |
+| DR11 | the Miller pass mark was circular | Cm2 comes from the held-node charge runs (`escarp.csm.charge`); the forced complementary-ramp case on the playback gives Q_M = ±7.2000 fC against 2·Cm2·VDD = 7.2 fC on linear capacitors (tests/test_csm_playback.py) | the transistor side and the per-cell pass marks not yet (pending `brief:csm:miller-mark`) |
 
 ## Second review of the plan (cases read from the plan; simulated where a part exists)
 
