@@ -6,7 +6,7 @@ JOBS    ?=
 J       := $(if $(JOBS),-j $(JOBS),)
 export OMP_NUM_THREADS := 1
 
-.PHONY: venv run test unit signoff pending samples cases clean
+.PHONY: venv run test unit signoff pending samples cases csm clean
 
 $(BIN)/escarp: pyproject.toml
 	$(PY) -m venv $(VENV)
@@ -38,6 +38,10 @@ test: unit run
 	$(MAKE) --no-print-directory synth; y=$$?; $(BIN)/python -m pytest -q -m built; t=$$?; \
 	echo "make test: signoff $$s, pending $$p, synth $$y, built-library tests $$t"; \
 	test $$s -eq 0 -a $$p -eq 0 -a $$y -eq 0 -a $$t -eq 0
+
+# The CLK-to-Q CSM of every cell (tables, fits, tau, .csm.json, .csm.sp); not yet part of `run`.
+csm: venv
+	$(BIN)/escarp csm --change changes/reference.toml $(J)
 
 # Unseen waveforms of the CSM bench, rendered per corner under tests/cases/<corner>/ (git-ignored, DR7).
 cases: venv
