@@ -136,8 +136,8 @@ def characterise_arc(setup: c2q.Setup, header, build_dir: Path, jobs: int | None
 
 
 def share(e: dict, pct: float, ps: float) -> float:
-    """|error| as a share of the bound max(pct of the simulated value, ps); 1 is on the bound."""
-    return abs(e["err"]) / max(abs(e["sim"]) * pct / 100.0, ps * 1e-12)
+    """A centre's interpolation error as a share of the bound (clock_to_q.share)."""
+    return c2q.share(e["err"], e["sim"], pct, ps)
 
 
 def worst_by_kind(errs: list[dict], pct: float, ps: float) -> dict:

@@ -77,7 +77,10 @@ def _one(spec, build_dir: str) -> Outcome:
     except Exception as exc:
         # The pool pickles exceptions back to the parent; the message is what matters.
         raise BuildError(f"{type(exc).__name__}: {exc}") from None
-    recorded = r.cpu_s if not r.hit else float(r.meta.get("cpu_s", float("nan")))
+    try:
+        recorded = r.cpu_s if not r.hit else float(r.meta["cpu_s"])
+    except (KeyError, TypeError, ValueError):
+        raise BuildError(f"{spec.name}: cached entry without its cpu_s record") from None
     return Outcome(spec.name, r.measures, r.hit, r.cpu_s, r.peak_rss_kb, len(spec.expects), recorded)
 
 

@@ -307,6 +307,18 @@ def transition(
     return (t2 - t1) * thr.derate
 
 
+def window_integral(t, y, t0: float, t1: float, *, name: str = "signal") -> float:
+    """Trapezoidal integral of samples (t, y) over [t0, t1], the ends interpolated."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(f"{name}: window {t0:.6g}..{t1:.6g} s outside the run {t[0]:.6g}..{t[-1]:.6g} s")
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inside], [t1]))
+    yy = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
+    return float(np.sum((tt[1:] - tt[:-1]) * (yy[1:] + yy[:-1]) / 2))
+
+
 def ramp_full_time(index_transition: float, direction: int, thr: Thresholds) -> float:
     """0-100 % time of a linear ramp whose Liberty transition is `index_transition`."""
     if not (math.isfinite(index_transition) and index_transition > 0):

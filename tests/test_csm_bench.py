@@ -94,6 +94,19 @@ def test_report_worst_in_both_orders():
         assert "csm_fast_edges = 0.9\n" in text + "\n"
 
 
+def test_fast_edges_by_the_header_slew_thresholds():
+    """A 100 ps 0-100% ramp is 60 ps at 20-80% (slow) but 20 ps at 40-60% (fast)."""
+    class Narrow(Header):
+        def pct(self, name):
+            return {"slew_lower_threshold_pct_rise": 40, "slew_upper_threshold_pct_rise": 60,
+                    "slew_lower_threshold_pct_fall": 40, "slew_upper_threshold_pct_fall": 60}.get(name, super().pct(name))
+    insts = bench.instances(ICG, [RECIPES[0]], PWLS)
+    res = {0: {"delay": 100e-12, "transition": 50e-12}}
+    wide = bench.compare(insts, res, res, VDD, LIMITS, THR)
+    narrow = bench.compare(insts, res, res, VDD, LIMITS, Thresholds.from_header(Narrow(), VDD))
+    assert [r["fast"] for r in wide] == [False, False] and [r["fast"] for r in narrow] == [True, True]
+
+
 def test_report_without_fast_cases_has_no_fast_figure():
     assert "csm_fast_edges" not in bench.report(rows([0.5], [False]), 1.0, 1.0)
 

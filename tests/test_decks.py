@@ -103,6 +103,19 @@ def test_run_all_clean(tmp_path):
     assert again[0].hit and again[0].measures == outs[0].measures
 
 
+def test_run_all_cost_of_a_hit_is_the_recorded_one(tmp_path):
+    import json
+    first = run_all([spec("rc_a", CLEAN)], tmp_path, jobs=1)[0]
+    again = run_all([spec("rc_a", CLEAN)], tmp_path, jobs=1)[0]
+    assert again.hit and again.cpu_s == 0 and again.recorded_cpu_s == pytest.approx(first.cpu_s)
+    (meta,) = (tmp_path / "cache").glob("*/meta.json")
+    m = json.loads(meta.read_text())
+    del m["cpu_s"]
+    meta.write_text(json.dumps(m))
+    with pytest.raises(BuildError, match="without its cpu_s record"):
+        run_all([spec("rc_a", CLEAN)], tmp_path, jobs=1)
+
+
 def test_run_all_names_the_failed_job(tmp_path):
     with pytest.raises(BuildError) as e:
         run_all([spec("rc_clean", CLEAN), spec("rc_abort", ABORT)], tmp_path, jobs=2)

@@ -503,3 +503,16 @@ def test_rc_ramp_against_closed_form(request, direction, source):
     assert not _agrees(lambda: transition(t, vout, o, good), SLEW_2080)
     assert not _agrees(lambda: transition(t, vout, d, swapped), SLEW_2080)
     assert not _agrees(lambda: transition(t, vout, d, thr(derate=0.5)), SLEW_2080)
+
+
+def test_window_integral_hand_case_and_bounds():
+    """A triangle of 2 mA peak over 100 ps is 1e-13 C; the window's ends fall between samples."""
+    from escarp.measure import window_integral
+    t = np.array([0.0, 1e-10, 1.5e-10, 2e-10, 4e-10])
+    y = np.array([0.0, 0.0, 2e-3, 0.0, 0.0])
+    assert window_integral(t, y, 0.5e-10, 3e-10) == pytest.approx(0.5 * 2e-3 * 1e-10, rel=1e-12)
+    # half-way into the rising side: 1/8 of the triangle
+    assert window_integral(t, y, 0.0, 1.25e-10) == pytest.approx(0.125 * 1e-13, rel=1e-12)
+    for t0, t1 in ((-1e-12, 1e-10), (1e-10, 5e-10), (2e-10, 2e-10)):
+        with pytest.raises(MeasureError):
+            window_integral(t, y, t0, t1)

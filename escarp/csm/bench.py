@@ -31,10 +31,10 @@ import numpy as np
 from .. import build as buildmod, cells as cellmod, changes as changemod, kit, netlist, waveforms
 from ..measure import FALL, RISE, MeasureError, Thresholds, delay, read_wrdata, transition
 from ..ngspice import JobError, run as ng_run
-from ..nldm.clock_to_q import off_dyadic
+from ..nldm.clock_to_q import off_dyadic, share as c2q_share
 from . import playback, training
 
-FAST_S = 50e-12              # a case whose input 20-80% time is below this is a fast edge
+FAST_S = 50e-12              # a case whose input slew-threshold time is below this is a fast edge
 INIT_RAMP_S = 50e-12         # the synthetic edges that set the output's level before the case
 SIDE_RAMP_S = 20e-12
 SETTLE_BASE_S = 1.0e-9
@@ -174,15 +174,15 @@ def measure(run_dir: Path, insts: list[Inst], fr: Frame, thr: Thresholds) -> dic
     return out
 
 
-def share(err: float, ref: float, pct: float, ps: float) -> float:
-    return abs(err) / max(abs(ref) * pct / 100.0, ps * 1e-12)
+share = c2q_share
 
 
-def compare(insts: list[Inst], tr: dict, pb: dict, vdd: float, limits: dict) -> list[dict]:
+def compare(insts: list[Inst], tr: dict, pb: dict, vdd: float, limits: dict, thr: Thresholds) -> list[dict]:
     rows = []
     for i in insts:
         direction = RISE if i.related_edge == "rise" else FALL
-        fast = waveforms.share_time(list(i.points), vdd, direction) < FAST_S
+        lo, hi = thr.slew_pct(direction)          # the header's slew thresholds, not typed in
+        fast = waveforms.share_time(list(i.points), vdd, direction, lo / 100.0, hi / 100.0) < FAST_S
         for fig in ("delay", "transition"):
             ref, got = tr[i.k][fig], pb[i.k][fig]
             rows.append({"case": i.label, "figure": fig, "fast": fast, "transistor_s": ref, "playback_s": got,
@@ -235,7 +235,7 @@ def run(root: Path, cell_name: str, build_dir: Path, change_file: Path, work: Pa
         rd = work / ("transistor" if transistor else "playback")
         r = ng_run(d, rd, {"bench": None})
         results[transistor] = (measure(rd, insts, fr, thr), r.cpu_s)
-    rows = compare(insts, results[True][0], results[False][0], vdd, limits)
+    rows = compare(insts, results[True][0], results[False][0], vdd, limits, thr)
     return rows, results[True][1], results[False][1]
 
 

@@ -50,7 +50,7 @@ from pathlib import Path
 import numpy as np
 
 from ..measure import MeasureError, read_wrdata
-from ..nldm.clock_to_q import window_integral
+from ..measure import window_integral
 from ..nldm.power import Q_SCALE
 
 # 0-100% ramp of every node. A linear capacitor's charge does not depend on it (tests); dfxtp_1's Cx

@@ -18,7 +18,8 @@ import numpy as np
 
 from .. import decks
 from ..cells import Arc, Cell, CellError
-from ..measure import FALL, RISE, MeasureError, Thresholds, delay, ramp_full_time, read_wrdata, transition
+from ..measure import (FALL, RISE, MeasureError, Thresholds, delay, ramp_full_time, read_wrdata, transition,
+                       window_integral)
 from ..table import Table
 
 DIR = {"rise": RISE, "fall": FALL}
@@ -176,16 +177,6 @@ def job_deck(s: Setup, job: str, slew: float, loads: list[float]) -> tuple[str, 
     return deck, expects, windows
 
 
-def window_integral(t: np.ndarray, y: np.ndarray, t0: float, t1: float) -> float:
-    """Trapezoidal integral of y over [t0, t1], the ends interpolated."""
-    if not (t[0] <= t0 < t1 <= t[-1]):
-        raise MeasureError(f"window {t0:.4e}..{t1:.4e} s outside the run {t[0]:.4e}..{t[-1]:.4e} s")
-    inside = (t > t0) & (t < t1)
-    tt = np.concatenate(([t0], t[inside], [t1]))
-    yy = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
-    return float(np.sum((tt[1:] - tt[:-1]) * (yy[1:] + yy[:-1]) / 2))
-
-
 def measure_job(run_dir: Path, *, related: str, pin: str, n: int, windows: dict,
                 rise_in: str, fall_in: str, thr: Thresholds, vdd: float) -> dict:
     """cell_rise, rise_transition, cell_fall, fall_transition (s) of each point of a job."""
@@ -200,8 +191,8 @@ def measure_job(run_dir: Path, *, related: str, pin: str, n: int, windows: dict,
         f0, f1 = windows["fall"]
         out[pid] = {
             # Energy from VPWR and VPB over each window (J); leakage and the load's CV^2 come off later.
-            "rise_energy": vdd * window_integral(t, supply, r0, r1),
-            "fall_energy": vdd * window_integral(t, supply, f0, f1),
+            "rise_energy": vdd * window_integral(t, supply, r0, r1, name=f"{pid} supply"),
+            "fall_energy": vdd * window_integral(t, supply, f0, f1, name=f"{pid} supply"),
             "rise_window": r1 - r0,
             "fall_window": f1 - f0,
             "cell_rise": delay(t, vin, vout, DIR[rise_in], RISE, thr, r0, r1, in_name=rel, out_name=q),
@@ -252,10 +243,9 @@ def collect(specs: list[JobSpec], results: list[dict]) -> dict[tuple[float, floa
     return pts
 
 
-def tables(points: dict, slews: list[float], loads: list[float],
-           kinds=("cell_rise", "rise_transition", "cell_fall", "fall_transition")) -> dict[str, Table]:
+def tables(points: dict, slews: list[float], loads: list[float]) -> dict[str, Table]:
     out = {}
-    for kind in kinds:
+    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         try:
             vals = [[points[(sl, cl)][kind] for cl in loads] for sl in slews]
         except KeyError as exc:
@@ -282,6 +272,11 @@ def energy_tables(points: dict, slews: list[float], loads: list[float], leak_w: 
             vals.append(row)
         out[kind] = Table(slews, loads, vals)
     return out
+
+
+def share(err_s: float, ref_s: float, pct: float, ps: float) -> float:
+    """|error| as a share of the bound max(pct of the reference, ps); 1 is on the bound."""
+    return abs(err_s) / max(abs(ref_s) * pct / 100.0, ps * 1e-12)
 
 
 def within(err_s: float, ref_s: float, pct: float, ps: float) -> bool:

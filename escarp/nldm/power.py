@@ -45,7 +45,7 @@ import numpy as np
 
 from .. import decks, netlist as netmod
 from ..cells import Cell, CellError
-from ..measure import MeasureError, Thresholds, ramp_full_time, read_wrdata
+from ..measure import MeasureError, Thresholds, ramp_full_time, read_wrdata, window_integral
 from . import clock_to_q as c2q
 from .clock_to_q import JobSpec, Setup
 
@@ -471,16 +471,6 @@ def window_charge(t: np.ndarray, q: np.ndarray, t0: float, t1: float, name: str)
     return float(np.interp(t1, t, q) - np.interp(t0, t, q)) * Q_SCALE
 
 
-def _integral(t: np.ndarray, y: np.ndarray, t0: float, t1: float, name: str) -> float:
-    """Trapezoidal integral of samples (t, y) over [t0, t1], the ends interpolated."""
-    if not (t[0] <= t0 < t1 <= t[-1]):
-        raise MeasureError(f"{name}: window {t0:.6g}..{t1:.6g} s outside the run {t[0]:.6g}..{t[-1]:.6g} s")
-    inside = (t > t0) & (t < t1)
-    tt = np.concatenate(([t0], t[inside], [t1]))
-    yy = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
-    return float(np.trapezoid(yy, tt))
-
-
 def _level(v: float, vdd: float, share: float) -> int | None:
     """0 or 1 where v lies within share * vdd of that rail, else None."""
     if abs(v) <= share * vdd:
@@ -591,7 +581,7 @@ def measure_leakage(run_dir: Path, *, tags: list[str], whens: list[str], outputs
             t1 = float(t[-1])
             t0 = t1 - hold_s / 2
             i_sum = sum(tr[f"i(v{node(p, tag)})"] for p in supplies)
-            rec["power_tran_avg_w"] = -vdd * _integral(t, i_sum, t0, t1, f"state {when}") / (t1 - t0)
+            rec["power_tran_avg_w"] = -vdd * window_integral(t, i_sum, t0, t1, name=f"state {when}") / (t1 - t0)
             rec["tran_avg_window_s"] = [t0, t1]
         states[tag] = rec
     return {"states": states, "gmin_s": gmin, "abstol_a": abstol}
