@@ -28,13 +28,13 @@ signoff: run
 	signoff run signoff/escarp.toml
 
 pending: venv
-	$(BIN)/escarp pending signoff/pending
+	$(BIN)/escarp pending signoff/pending --root .
 
 # Unit tests, the main job, signoff whole, then the list of what is unmet or not built; the list
 # is printed even when signoff fails, and an accuracy gate standing on it fails the target.
 test: unit run
 	signoff run signoff/escarp.toml; s=$$?; $(BIN)/escarp medians; \
-	$(BIN)/escarp pending signoff/pending; p=$$?; \
+	$(BIN)/escarp pending signoff/pending --root .; p=$$?; \
 	$(MAKE) --no-print-directory synth; y=$$?; $(BIN)/python -m pytest -q -m built; t=$$?; \
 	echo "make test: signoff $$s, pending $$p, synth $$y, built-library tests $$t"; \
 	test $$s -eq 0 -a $$p -eq 0 -a $$y -eq 0 -a $$t -eq 0

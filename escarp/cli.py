@@ -31,6 +31,8 @@ def main(argv: list[str] | None = None) -> int:
     _common(sub.add_parser("netlists", help="only the netlist step"))
     pp = sub.add_parser("pending", help="print signoff/pending; exit 1 if an accuracy gate stands on it")
     pp.add_argument("path", type=Path, nargs="?", default=Path("signoff/pending"))
+    pp.add_argument("--root", type=Path, default=None,
+                    help="project root whose tests/ strict xfails must each stand on the list")
     rp = sub.add_parser("report", help="write reports/<corner>.md from a build, signoff's output and a CI log")
     rp.add_argument("--build", type=Path, default=Path("build"))
     rp.add_argument("--corner", default="tt_027C_1v80")
@@ -97,7 +99,7 @@ def main(argv: list[str] | None = None) -> int:
         return 0
     if args.cmd == "pending":
         try:
-            text, ok = pending.report(args.path)
+            text, ok = pending.report(args.path, args.root)
         except pending.PendingError as exc:
             print(f"escarp: {exc}", file=sys.stderr)
             return 1

@@ -1,20 +1,27 @@
-"""signoff/pending: the one list of figures not yet met and parts of the brief not yet built.
-
-A row is `KEY reason`. Keys of signoff's own checks are NAME:CHECK[:ITEM]; the project's own rows
-start with `brief:`. An accuracy gate (kit median, delay and slew tables, CSM playback, timed paths)
-may never stand here: such a row fails the check, as does a row without a reason.
-"""
+"""Pending list check"""
 from __future__ import annotations
 
+import ast
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
+# Signoff keys of the accuracy gates: kit median, delay and slew tables, CSM playback, timed paths
 ACCURACY = (
     re.compile(r":reference(:|$)"),
     re.compile(r":arcs:\S*/(delay|slew)(/|$)"),
     re.compile(r":spec:(csm|path)"),
 )
+
+# Project rows that name a gate instead of a part, or report a gate's measured miss
+GATE_KEY = re.compile(r"(^|[:/_-])(reference|median|kit-median|unseen|csm_playback|playback-errors?|"
+                      r"playback-bench|csm_fast_edges|fast-edges|paths|timed-paths?|path-errors?)([:/_-]|$)", re.I)
+GATE_WORDS = re.compile(r"kit median|median error|unseen (case|point|waveform)s?|playback (error|miss|delay)|"
+                        r"csm_playback|csm_fast_edges|timed paths?|path error|between[- ]points?", re.I)
+MEASURED = re.compile(r"\d(\.\d+)?\s*(%|ps\b|ns\b|fs\b)|share of (its |the )?bound|of max\(", re.I)
+LEFT_OUT = "brief:left-out:"
+XFAIL = "brief:xfail:"
+
 _ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 
 
@@ -30,7 +37,13 @@ class Row:
 
     @property
     def accuracy(self) -> bool:
-        return any(p.search(self.key) for p in ACCURACY)
+        if any(p.search(self.key) for p in ACCURACY):
+            return True
+        if not self.key.startswith("brief:") or self.key.startswith((LEFT_OUT, XFAIL)):
+            return False
+        if GATE_KEY.search(self.key.split(":", 2)[-1]):
+            return True
+        return bool(GATE_WORDS.search(self.reason) and MEASURED.search(self.reason))
 
 
 def read(path: Path) -> list[Row]:
@@ -49,8 +62,70 @@ def read(path: Path) -> list[Row]:
     return rows
 
 
-def report(path: Path) -> tuple[str, bool]:
-    """The printed list and whether it is acceptable (no accuracy gate on it)."""
+def _param_id(node: ast.Call) -> str | None:
+    """The pytest id of a pytest.param(...) of constants, or its explicit id=."""
+    for kw in node.keywords:
+        if kw.arg == "id" and isinstance(kw.value, ast.Constant):
+            return str(kw.value.value)
+    parts = []
+    for arg in node.args:
+        if not isinstance(arg, ast.Constant):
+            return None
+        parts.append(str(arg.value))
+    return "-".join(parts)
+
+
+def _is_strict_xfail(node: ast.AST) -> bool:
+    return (isinstance(node, ast.Call) and isinstance(node.func, ast.Attribute) and node.func.attr == "xfail"
+            and any(kw.arg == "strict" and isinstance(kw.value, ast.Constant) and kw.value.value is True
+                    for kw in node.keywords))
+
+
+def strict_xfails(root: Path) -> set[str]:
+    """Node ids of every strict xfail under root/tests: whole functions and pytest.param cases."""
+    root = Path(root)
+    if not (root / "tests").is_dir():
+        raise PendingError(f"no tests folder under {root}")
+    found = set()
+    for path in sorted((root / "tests").glob("test_*.py")):
+        rel = path.relative_to(root).as_posix()
+        try:
+            tree = ast.parse(path.read_text(), filename=str(path))
+        except SyntaxError as exc:
+            raise PendingError(f"{rel}: does not parse: {exc}") from exc
+        for fn in ast.walk(tree):
+            if not isinstance(fn, ast.FunctionDef) or not fn.name.startswith("test_"):
+                continue
+
+            # Mark on the whole test
+            if any(_is_strict_xfail(d) for d in fn.decorator_list):
+                found.add(f"{rel}::{fn.name}")
+
+            # Marks on single cases of a parametrize
+            for call in (n for d in fn.decorator_list for n in ast.walk(d)):
+                if (isinstance(call, ast.Call) and isinstance(call.func, ast.Attribute)
+                        and call.func.attr == "param"
+                        and any(kw.arg == "marks" and any(_is_strict_xfail(m) for m in ast.walk(kw.value))
+                                for kw in call.keywords)):
+                    pid = _param_id(call)
+                    if pid is None:
+                        raise PendingError(f"{rel}::{fn.name}: a strict xfail case without a plain id "
+                                           "(give pytest.param an id=)")
+                    found.add(f"{rel}::{fn.name}[{pid}]")
+    return found
+
+
+def xfail_mismatch(rows: list[Row], root: Path) -> list[str]:
+    """Strict xfails missing from the list, and listed ones that no longer exist."""
+    tree = strict_xfails(root)
+    listed = {r.key[len(XFAIL):] for r in rows if r.key.startswith(XFAIL)}
+    out = [f"strict xfail not on the list: {n}" for n in sorted(tree - listed)]
+    out += [f"listed xfail not in the tests: {n}" for n in sorted(listed - tree)]
+    return out
+
+
+def report(path: Path, root: Path | None = None) -> tuple[str, bool]:
+    """The printed list and whether it is acceptable: no accuracy gate, every strict xfail listed."""
     rows = read(path)
     out = [f"signoff/pending: {len(rows)} row(s)"]
     bad = [r for r in rows if r.accuracy]
@@ -60,4 +135,6 @@ def report(path: Path) -> tuple[str, bool]:
     if bad:
         out.append(f"pending: {len(bad)} accuracy gate(s) stand on the list; they must pass instead: "
                    + ", ".join(r.key for r in bad))
-    return "\n".join(out), not bad
+    missing = xfail_mismatch(rows, root) if root is not None else []
+    out += [f"pending: {m}" for m in missing]
+    return "\n".join(out), not bad and not missing

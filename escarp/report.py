@@ -52,6 +52,13 @@ def ci_wall(log: Path) -> tuple[int, int, int]:
     return tuple(int(x) for x in m[-1].groups())
 
 
+def _need(cell: dict, name: str, key: str):
+    """A section of one cell's summary; a missing one fails with the cell named."""
+    if key not in cell:
+        raise ReportError(f"summary.json: cell {name} has no `{key}` section")
+    return cell[key]
+
+
 def render(summary: dict, medians: dict, run_name: str, signoff_line: str,
            ci: tuple[int, int, int] | None, ci_run: str | None) -> str:
     corner = summary["corner"]
@@ -76,24 +83,23 @@ def render(summary: dict, medians: dict, run_name: str, signoff_line: str,
             "| cell | CLK->Q tables | constraints and pulse widths | pins and power | all |",
             "|---|---|---|---|---|"]
     for name, c in summary["cells"].items():
-        ct = sum(x["transients"] for x in c.get("constraints", []))
-        cc = sum(x["cpu_s"] for x in c.get("constraints", []))
-        pt, pc = c.get("pins", {}).get("transients", 0), c.get("pins", {}).get("cpu_s", 0.0)
+        cons, pins = _need(c, name, "constraints"), _need(c, name, "pins")
+        ct = sum(x["transients"] for x in cons)
+        cc = sum(x["cpu_s"] for x in cons)
+        pt, pc = _need(pins, name, "transients"), _need(pins, name, "cpu_s")
         out.append(f"| {name} | {c['cost_transients'] - ct - pt} / {c['cost_cpu_s'] - cc - pc:.0f} | "
                    f"{ct} / {cc:.0f} | {pt} / {pc:.0f} | {c['cost_transients']} / {c['cost_cpu_s']:.0f} |")
     out += ["", "## Constraint searches (value at the fastest and slowest transitions; worst resolution reached)", "",
             "| cell | search | criterion | push-out % | transients | CPU s | values ps (g00 .. last) | worst resolution ps |",
             "|---|---|---|---|---|---|---|---|"]
     for name, c in summary["cells"].items():
-        for x in c.get("constraints", []):
+        for x in _need(c, name, "constraints"):
             vals = list(x["values_ps"].values())
             out.append(f"| {name} | {x['label']} | {x['criterion']} | {x['degrade_pct']:g} | {x['transients']} | "
                        f"{x['cpu_s']:.0f} | {vals[0]:.1f} .. {vals[-1]:.1f} | {x['worst_resolution_ps']:.2f} |")
     out += ["", "## Pin capacitance and leakage", ""]
     for name, c in summary["cells"].items():
-        pins = c.get("pins")
-        if not pins:
-            continue
+        pins = _need(c, name, "pins")
         caps = ", ".join(f"{p} {v['rise_capacitance']:.3f}/{v['fall_capacitance']:.3f} fF (rise/fall)"
                          for p, v in pins["capacitance_ff"].items())
         out.append(f"- {name}: {caps}; cell_leakage_power {pins['cell_leakage_power_pw']:.2f} pW (op, gmin "
@@ -141,5 +147,9 @@ def write(build_dir: Path, corner: str, out: Path, run_name: str, ci_log: Path |
         raise ReportError(f"{sdir / 'report.json'}: no verdict or kit median ({exc!r})") from exc
     ci = ci_wall(ci_log) if ci_log else None
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(render(summary, medians, run_name, line, ci, ci_run))
+    try:
+        text = render(summary, medians, run_name, line, ci, ci_run)
+    except KeyError as exc:
+        raise ReportError(f"{summary_path}: no {exc} entry") from exc
+    out.write_text(text)
     return out

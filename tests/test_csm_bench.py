@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from escarp import cells, waveforms
+from escarp import cells, changes, waveforms
 from escarp.csm import bench
 from escarp.measure import MeasureError, Thresholds
 
@@ -107,6 +107,16 @@ def test_fast_edges_by_the_header_slew_thresholds():
     assert [r["fast"] for r in wide] == [False, False] and [r["fast"] for r in narrow] == [True, True]
 
 
+@pytest.mark.parametrize("share, fast", [(0.998, True), (1.002, False)])
+def test_fast_edge_limit_just_past(share, fast):
+    """A 0-100% ramp whose 20-80% time is 49.9 ps is fast, 50.1 ps is not."""
+    ramp_ps = share * bench.FAST_S / 0.6 * 1e12
+    r = recipe("wave_edge_rise", "rise", ramp_ps)
+    insts = bench.instances(ICG, [r], {r.name: waveforms.render(r, VDD)})
+    res = {0: {"delay": 100e-12, "transition": 50e-12}}
+    assert [row["fast"] for row in bench.compare(insts, res, res, VDD, LIMITS, THR)] == [fast, fast]
+
+
 def test_report_without_fast_cases_has_no_fast_figure():
     assert "csm_fast_edges" not in bench.report(rows([0.5], [False]), 1.0, 1.0)
 
@@ -152,3 +162,57 @@ def test_playback_deck_starts_x_and_the_output_at_their_pre_edge_levels():
     with pytest.raises(bench.BenchError):
         bench.deck(DFX, insts, fr, VDD, 10e-12, transistor=True, header=[], netlist_inc="n.sp",
                    subckts={}, ports=ports + ["EXTRA"])
+
+
+# The corner, whole from one place
+
+CHANGE = changes.load(ROOT / "changes" / "reference.toml")
+SS = {"SIGNOFF_CORNER": "ss_n40C_1v60", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "1.6", "SIGNOFF_TEMP": "-40"}
+
+
+def test_corner_of_change_set_without_signoff():
+    assert bench.corner_of(CHANGE, {}) == CHANGE
+
+
+def test_corner_of_signoff_takes_every_part_and_the_second_corners_header():
+    at = bench.corner_of(CHANGE, SS)
+    assert (at.process, at.vdd, at.temp, at.corner) == ("ss", 1.6, -40.0, "ss_n40C_1v60")
+    assert (at.reltol, at.method, at.maxstep_ps) == (CHANGE.reltol, CHANGE.method, CHANGE.maxstep_ps)
+    header, thr = bench.header_of(ICG, at)
+    assert header.source.name == "sky130_fd_sc_hd__ss_n40C_1v60.lib"
+    assert thr.v_high == pytest.approx(1.6) and thr.input_level(1) == pytest.approx(0.8)
+    tt_header, _ = bench.header_of(ICG, CHANGE)
+    assert tt_header.source.name == "sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+
+@pytest.mark.parametrize("drop", bench.CORNER_VARS)
+def test_corner_of_incomplete_signoff_corner_fails(drop):
+    env = {k: v for k, v in SS.items() if k != drop}
+    with pytest.raises(bench.BenchError, match=f"{drop} unset"):
+        bench.corner_of(CHANGE, env)
+
+
+@pytest.mark.parametrize("key, value, says", [
+    ("SIGNOFF_VDD", "1v6", "could not convert"),
+    ("SIGNOFF_PROCESS", "nokit", "is not one of"),
+    ("SIGNOFF_CORNER", "tt_027C_1v80", "does not name"),
+])
+def test_corner_of_garbled_signoff_corner_fails(key, value, says):
+    with pytest.raises(bench.BenchError, match=says):
+        bench.corner_of(CHANGE, {**SS, key: value})
+
+
+# A CSM file without the hashes of what it was fitted on
+
+@pytest.mark.parametrize("provenance, says", [
+    ({"run": "x"}, "no training_hashes"),
+    ({"training_hashes": {}}, "no training_hashes"),
+    ({"training_hashes": {"ramp_40ps_rise": "ab"}}, "no playback subcircuit"),
+])
+def test_bench_needs_training_hashes(tmp_path, monkeypatch, provenance, says):
+    from types import SimpleNamespace
+    monkeypatch.setattr(bench.playback, "load_model", lambda path: SimpleNamespace(provenance=provenance))
+    for k in bench.CORNER_VARS:
+        monkeypatch.delenv(k, raising=False)
+    with pytest.raises(bench.BenchError, match=says):
+        bench.run(ROOT, ICG.name, tmp_path, ROOT / "changes" / "reference.toml", tmp_path / "work", None, None)

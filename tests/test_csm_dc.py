@@ -225,6 +225,37 @@ def test_table_refuses(tmp_path, kind):
         dc._table(tmp_path, "f1_r", COLS, g, "F1")
 
 
+@pytest.mark.parametrize("share, ok", [(0.99, True), (1.01, False)])
+def test_table_axis_tolerance_just_past(tmp_path, share, ok):
+    g = dc.grid(VDD, 0.05)
+    _write_table(tmp_path / "f1_r.dat", g, off=share * dc.AXIS_TOL_V)
+    if ok:
+        assert dc._table(tmp_path, "f1_r", COLS, g, "F1")[2] == pytest.approx(share * dc.AXIS_TOL_V, rel=1e-6)
+    else:
+        with pytest.raises(MeasureError, match="off its grid point"):
+            dc._table(tmp_path, "f1_r", COLS, g, "F1")
+
+
+@pytest.mark.parametrize("share, ok", [(0.99, True), (1.01, False)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_nodeset_agreement_just_past(share, ok, sign):
+    refined = [{"vx": 0.0}, {"vx": 0.9}, {"vx": 1.8}]
+    eq = {"lo": 0.0 + share * dc.AGREE_V, "hi": 1.8 - sign * share * dc.AGREE_V}
+    if ok:
+        got = dc.nodeset_agreement(refined, eq, "case")
+        assert got["lo"]["zero_vx"] == 0.0 and got["hi"]["zero_vx"] == 1.8
+        assert got["hi"]["off_v"] == pytest.approx(-sign * share * dc.AGREE_V, rel=1e-9)
+    else:
+        with pytest.raises(MeasureError, match="from the nearest zero"):
+            dc.nodeset_agreement(refined, eq, "case")
+
+
+def test_nodeset_agreement_takes_the_nearest_zero_in_either_order():
+    eq = {"hi": 0.9004}
+    for refined in ([{"vx": 0.9}, {"vx": 1.8}], [{"vx": 1.8}, {"vx": 0.9}]):
+        assert dc.nodeset_agreement(refined, eq, "case")["hi"]["zero_vx"] == 0.9
+
+
 # ---------------------------------------------------------------------------------------------
 # With ngspice: the stand-in
 
@@ -253,31 +284,63 @@ def test_standin_tables_are_the_known_currents(standin):
     assert m["axis_dev_v"] < 1e-6
 
 
+def _hand_zero(vc: float, d: int) -> float:
+    """Ix = 0: D = 1: Vx = G1 (VDD - Vc) / (G1 - K1 Vc); D = 0: Vx = G1 Vc / (G1 - K1 Vc)."""
+    return G1 * ((VDD - vc) if d else vc) / (G1 - K1 * vc)
+
+
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason=(
-    "the zeros come out ~2.2e-9 V from the hand solution (VCLK = -0.125 V, D = 1: 1.9211822638 V "
-    "against 1.9211822660 V): the dc solution's current at x carries a residual of ~3e-13 A (the "
-    "1 mOhm in front of x adds 1e3 S to x's row: 2.2e-16 x 1e3 S x 2 V = 4.4e-13 A) and the "
-    "slope is 1e-4 A/V; the 1e-9 V bound was set before that was known"))
-def test_standin_equilibria_are_the_hand_solution(standin):
-    """Ix = 0: D = 1: Vx = G1 (VDD - Vc) / (G1 - K1 Vc); D = 0: Vx = G1 Vc / (G1 - K1 Vc); one per
-    row where it falls inside the sweep (the stand-in has no latch)."""
+@pytest.mark.parametrize("edge, d", [("rise", 1), ("fall", 0)])
+def test_standin_zero_counts(standin, edge, d):
+    """One stable zero a row where the hand solution falls inside the sweep, none elsewhere."""
     _, m, _ = standin
     g = np.array(m["grid_v"])
-    for edge, d in (("rise", 1), ("fall", 0)):
-        for vc, row in zip(g, m["f1_zeros"][edge]):
-            want = G1 * ((VDD - vc) if d else vc) / (G1 - K1 * vc)
-            inside = g[0] <= want <= g[-1]
-            assert len(row) == int(inside), (edge, vc, row)
-            if inside:
-                assert row[0]["v"] == pytest.approx(want, abs=1e-9) and row[0]["kind"] == "stable"
-        h = m["hold"][edge]
-        want = VDD if d else 0.0
-        assert h["vclk"] == 0.0 and len(h["refined"]) == 1
-        assert h["refined"][0]["vx"] == pytest.approx(want, abs=1e-9)
-        assert abs(h["refined"][0]["ix"]) <= h["refined"][0]["floor"]
-        for rail in ("hi", "lo"):
-            assert h["nodeset"][rail]["vx"] == pytest.approx(want, abs=1e-9)
+    for vc, row in zip(g, m["f1_zeros"][edge]):
+        inside = g[0] <= _hand_zero(vc, d) <= g[-1]
+        assert len(row) == int(inside), (edge, vc, row)
+        assert all(z["kind"] == "stable" for z in row)
+
+
+RESIDUAL_REASON = (
+    "the dc solution's current at x carries a residual of ~3e-13 A (the 1 mOhm in front of x adds "
+    "1e3 S to x's row: 2.2e-16 x 1e3 S x 2 V = 4.4e-13 A) and the slope is 1e-4 A/V, so a zero sits "
+    "a few nV off; the 1e-9 V bound was set before that was known")
+
+
+@pytest.mark.parametrize("edge, d", [
+    pytest.param("rise", 1, marks=pytest.mark.xfail(strict=True, reason=(
+        "worst zero 2.34e-9 V from the hand solution (VCLK = -0.125 V, D = 1: 1.9211822638 V against "
+        "1.9211822660 V): " + RESIDUAL_REASON))),
+    pytest.param("fall", 0, marks=pytest.mark.xfail(strict=True, reason=(
+        "worst zero 2.78e-9 V from the hand solution: " + RESIDUAL_REASON))),
+])
+@pytest.mark.ngspice
+def test_standin_zeros_at_hand_solution(standin, edge, d):
+    _, m, _ = standin
+    g = np.array(m["grid_v"])
+    worst = 0.0
+    for vc, row in zip(g, m["f1_zeros"][edge]):
+        for z in row:
+            worst = max(worst, abs(z["v"] - _hand_zero(vc, d)))
+    print(f"stand-in {edge}: worst zero {worst:.3e} V from the hand solution (bound 1e-9 V)")
+    assert worst <= 1e-9
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("edge, want", [
+    pytest.param("rise", VDD, id="rise", marks=pytest.mark.xfail(strict=True, reason=(
+        "refined zero at 1.799999998858 V, 1.14e-9 V from the hand solution: " + RESIDUAL_REASON))),
+    pytest.param("fall", 0.0, id="fall"),
+])
+def test_standin_hold_row_at_hand_solution(standin, edge, want):
+    """The CLK = 0 V row: one refined zero and both nodeset ops at the hand solution within 1e-9 V."""
+    _, m, _ = standin
+    h = m["hold"][edge]
+    assert h["vclk"] == 0.0 and len(h["refined"]) == 1
+    assert h["refined"][0]["vx"] == pytest.approx(want, abs=1e-9)
+    assert abs(h["refined"][0]["ix"]) <= h["refined"][0]["floor"]
+    for rail in ("hi", "lo"):
+        assert h["nodeset"][rail]["vx"] == pytest.approx(want, abs=1e-9)
 
 
 @pytest.mark.ngspice
@@ -317,13 +380,13 @@ def _spec(tmp_path):
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("damage, says", [
-    ("truncated", r"analysis 'f1_r': 7565 rows, expected 7921"),
-    ("missing", r"analysis 'f2': f2\.dat missing"),
-    pytest.param("garbled", r"analysis 'f2': f2\.dat line \d+: not 4 numbers", marks=pytest.mark.xfail(
+    pytest.param("truncated", r"analysis 'f1_r': 7565 rows, expected 7921", id="truncated"),
+    pytest.param("missing", r"analysis 'f2': f2\.dat missing", id="missing"),
+    pytest.param("garbled", r"analysis 'f2': f2\.dat line \d+: not 4 numbers", id="garbled", marks=pytest.mark.xfail(
         strict=True, reason="a defect of the test: ngspice's `shell echo ... >> f2.dat` printed the line to "
                             "the log and left f2.dat whole, so the job passed; the case `garbled echo` "
                             "appends with ngspice's own echo")),
-    ("garbled echo", r"analysis 'f2': f2\.dat line \d+: not 4 numbers"),
+    pytest.param("garbled echo", r"analysis 'f2': f2\.dat line \d+: not 4 numbers", id="garbled-echo"),
 ])
 def test_damaged_job_fails(tmp_path, damage, says):
     spec = _spec(tmp_path)

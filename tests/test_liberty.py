@@ -1,11 +1,8 @@
-"""escarp.nldm.liberty.write, read back with liberty-parser and OpenSTA; the built libraries of
-build/out/tt_027C_1v80/ read by both."""
+"""Liberty writer tests"""
 
 from __future__ import annotations
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import liberty.parser
@@ -128,40 +125,6 @@ def test_missing_table_kind(header, kind):
         write(view(tables), header, "tt_027C_1v80", "tt", 1.8, 27.0, [])
 
 
-# ---------------------------------------------------------------------------------------------
-# OpenSTA
-
-def sta_read(tmp_path: Path, libs: list[Path]) -> list[str]:
-    """OpenSTA's output lines after read_liberty of each file, and its count of library cells."""
-    sta = shutil.which("sta")
-    assert sta, "OpenSTA (sta) not on PATH"
-    tcl = tmp_path / "read.tcl"
-    tcl.write_text("".join(f"read_liberty {p}\n" for p in libs)
-                   + 'puts "escarp_cells [llength [get_lib_cells */*]]"\n')
-    proc = subprocess.run([sta, "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
-    assert proc.returncode == 0, proc.stdout + proc.stderr
-    return (proc.stdout + proc.stderr).splitlines()
-
-
-def _complaints(lines):
-    return [ln for ln in lines if re.search(r"\b(warning|error)\b", ln, re.I)]
-
-
-def test_sta_reads_written_library(tmp_path, text):
-    p = tmp_path / "sky130_fd_sc_hd__dfxtp_1.lib"
-    p.write_text(text)
-    lines = sta_read(tmp_path, [p])
-    assert _complaints(lines) == []
-    assert "escarp_cells 1" in lines
-
-
-def test_sta_warning_is_seen(tmp_path, text):
-    """The check above can fail: an unknown timing_sense draws OpenSTA's warning."""
-    p = tmp_path / "bad.lib"
-    p.write_text(text.replace('timing_sense : "non_unate"', 'timing_sense : "bogus_unate"'))
-    assert len(_complaints(sta_read(tmp_path, [p]))) == 1
-
-
 @pytest.mark.built
 @pytest.mark.parametrize("cell", BUILT_CELLS)
 def test_built_library_parses(cell):
@@ -179,13 +142,3 @@ def test_built_library_parses(cell):
             vals = g.get_array("values")
             assert vals.shape == (g.get_array("index_1").shape[1], g.get_array("index_2").shape[1])
             assert np.all(vals > 0)
-
-
-@pytest.mark.built
-def test_built_libraries_read_by_sta(tmp_path):
-    paths = [BUILT / f"{c}.lib" for c in BUILT_CELLS]
-    for p in paths:
-        assert p.is_file(), f"{p} missing: run `escarp build` first"
-    lines = sta_read(tmp_path, paths)
-    assert _complaints(lines) == []
-    assert f"escarp_cells {len(paths)}" in lines

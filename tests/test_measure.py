@@ -5,7 +5,7 @@ The analytic case: a linear ramp 0 -> V in Tr into R-C (tau = RC), for t <= Tr
 and after it
     v_out(t) = V - V*tau/Tr * (exp(Tr/tau) - 1) * exp(-t/tau),
 solved with brentq, against the same form sampled at 1 ps and against ngspice on
-tests/cases/wrdata_rc_ramp.sp (which also generated tests/fixtures/wrdata_rc_ramp.dat).
+tests/cases/wrdata_rc_ramp.sp (which also generated tests/cases/wrdata_rc_ramp.dat).
 """
 
 import os
@@ -33,7 +33,7 @@ from escarp.measure import (
 )
 
 HERE = Path(__file__).parent
-FIXTURE = HERE / "fixtures" / "wrdata_rc_ramp.dat"
+FIXTURE = HERE / "cases" / "wrdata_rc_ramp.dat"
 DECK = HERE / "cases" / "wrdata_rc_ramp.sp"
 COLUMNS = ["time", "v(inr)", "v(outr)", "v(inf)", "v(outf)"]
 FIXTURE_ROWS = 411  # ngspice 45: "No. of Data Rows : 411"

@@ -1,5 +1,6 @@
 """escarp.ngspice: the pass rules of one job (architecture §4, design review DR2). Small RC decks only."""
 
+import os
 import time
 
 import pytest
@@ -182,6 +183,32 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("NGSPICE", str(tmp_path / "nokit" / "ngspice"))
     with pytest.raises(JobError, match="ngspice not found"):
         run(rc(), tmp_path / "run", {"tr": None, "dc": 19})
+
+
+def test_ngspice_from_a_second_path(tmp_path, monkeypatch):
+    """$NGSPICE names the simulator: a symlink to the same ngspice runs, resolves to the same binary
+    and so gives the same cache key; a name on PATH works alike."""
+    default = ngspice.ngspice_binary()
+    link = tmp_path / "bin" / "ngspice-second"
+    link.parent.mkdir()
+    link.symlink_to(default)
+    monkeypatch.setenv("NGSPICE", str(link))
+    assert ngspice.ngspice_binary() == default
+    assert ngspice.ngspice_version() == "45"
+    result = run(rc(), tmp_path / "run", {"tr": None, "dc": 19})
+    assert result.rows["dc"] == 19
+    monkeypatch.setenv("PATH", f"{link.parent}:{os.environ['PATH']}")
+    monkeypatch.setenv("NGSPICE", "ngspice-second")
+    assert ngspice.ngspice_binary() == default
+
+
+def test_ngspice_second_path_that_is_not_ngspice_fails(tmp_path, monkeypatch):
+    fake = tmp_path / "nokit-ngspice"
+    fake.write_text("#!/bin/sh\necho not a simulator\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("NGSPICE", str(fake))
+    with pytest.raises(JobError, match="gave no version"):
+        ngspice.ngspice_version()
 
 
 def test_version():

@@ -39,3 +39,47 @@ def test_ci_wall(tmp_path):
     log.write_text("ci: make test exited\n")
     with pytest.raises(report.ReportError):
         report.ci_wall(log)
+
+
+def summary():
+    cell = {"transients": 100, "cost_cpu_s": 600.0, "cost_transients": 500, "jobs": 20, "hits": 3, "slews": 7, "loads": 7,
+            "constraints": [{"label": "D/CLK setup_rising rise", "criterion": "push-out", "degrade_pct": 10.0,
+                             "transients": 80, "cpu_s": 120.0, "values_ps": {"g00": 60.0, "g22": 140.0},
+                             "worst_resolution_ps": 1.5}],
+            "pins": {"transients": 12, "cpu_s": 30.0, "capacitance_ff": {"D": {"rise_capacitance": 1.7,
+                                                                               "fall_capacitance": 1.7}},
+                     "cell_leakage_power_pw": 10.0, "gmin_s": 1e-15, "leakage_pw": {"D&Q": 9.0, "!D&!Q": 11.0}},
+            "between": [], "refine": [], "misses": []}
+    return {"corner": "tt_027C_1v80", "change_set": "reference", "ngspice": "45", "code_version": "abc",
+            "wall_s": 100, "cells": {"sky130_fd_sc_hd__dfxtp_1": cell}}
+
+
+def test_render_whole_summary():
+    text = report.render(summary(), {"sky130_fd_sc_hd__dfxtp_1": (6.0, 40)}, "run", "PASS", None, None)
+    assert "| sky130_fd_sc_hd__dfxtp_1 | 408 / 450 | 80 / 120 | 12 / 30 | 500 / 600 |" in text
+
+
+@pytest.mark.parametrize("path", [("constraints",), ("pins",), ("pins", "transients"), ("pins", "cpu_s")])
+def test_render_missing_section_fails(path):
+    s = summary()
+    part = s["cells"]["sky130_fd_sc_hd__dfxtp_1"]
+    for key in path[:-1]:
+        part = part[key]
+    del part[path[-1]]
+    with pytest.raises(report.ReportError, match=f"cell sky130_fd_sc_hd__dfxtp_1 has no `{path[-1]}` section"):
+        report.render(s, {}, "run", "PASS", None, None)
+
+
+def test_write_missing_entry_fails(tmp_path):
+    s = summary()
+    del s["cells"]["sky130_fd_sc_hd__dfxtp_1"]["pins"]["capacitance_ff"]
+    out = tmp_path / "build" / "out" / "tt_027C_1v80"
+    out.mkdir(parents=True)
+    (out / "summary.json").write_text(__import__("json").dumps(s))
+    sdir = tmp_path / "build" / "signoff" / "escarp"
+    (sdir / "models").mkdir(parents=True)
+    csv_file(sdir / "models", [("sky130_fd_sc_hd__dfxtp_1", 105, 100)])
+    (sdir / "report.json").write_text('{"verdict": "PASS", "figures": '
+                                      '{"kit_median_error_tt_027C_1v80_extracted_pct": 5.0}}')
+    with pytest.raises(report.ReportError, match="no 'capacitance_ff' entry"):
+        report.write(tmp_path / "build", "tt_027C_1v80", tmp_path / "r.md", "run", None, None)

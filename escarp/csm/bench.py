@@ -20,6 +20,7 @@ NLDM decks do); the playback instances start there by .nodeset of x and the outp
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import json
 import os
 import sys
@@ -41,8 +42,39 @@ SETTLE_BASE_S = 1.0e-9
 SETTLE_PER_F = 25e3          # s/F, as the NLDM decks
 
 
+CORNER_VARS = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+
+
 class BenchError(Exception):
     pass
+
+
+def corner_of(change: changemod.ChangeSet, environ) -> changemod.ChangeSet:
+    """The change set at signoff's corner when signoff runs the bench, else the change set whole."""
+    have = [v for v in CORNER_VARS if v in environ]
+    if not have:
+        return change
+    missing = [v for v in CORNER_VARS if v not in environ]
+    if missing:
+        raise BenchError(f"signoff's corner is incomplete: {', '.join(missing)} unset beside {', '.join(have)}")
+    process = environ["SIGNOFF_PROCESS"]
+    if process not in changemod.PROCESSES:
+        raise BenchError(f"SIGNOFF_PROCESS={process!r} is not one of {changemod.PROCESSES}")
+    try:
+        vdd, temp = float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_TEMP"])
+    except ValueError as exc:
+        raise BenchError(f"signoff's corner: {exc}") from exc
+    at = dataclasses.replace(change, process=process, vdd=vdd, temp=temp)
+    if at.corner != environ["SIGNOFF_CORNER"]:
+        raise BenchError(f"SIGNOFF_CORNER={environ['SIGNOFF_CORNER']} does not name process {process}, "
+                         f"{temp:g} C, {vdd:g} V ({at.corner})")
+    return at
+
+
+def header_of(cell: cellmod.Cell, at: changemod.ChangeSet) -> tuple[kit.Header, Thresholds]:
+    """The shipped header and its thresholds at the bench's corner."""
+    header = kit.header_for(cell.kit, at.process, at.vdd, at.temp)
+    return header, Thresholds.from_header(header, at.vdd)
 
 
 @dataclass(frozen=True)
@@ -194,14 +226,14 @@ def compare(insts: list[Inst], tr: dict, pb: dict, vdd: float, limits: dict, thr
 def run(root: Path, cell_name: str, build_dir: Path, change_file: Path, work: Path,
         header_file: str | None, netlist_file: str | None) -> list[dict]:
     cell = cellmod.load(root / "cells" / f"{cell_name}.toml")
-    change = changemod.load(change_file)
-    vdd = float(os.environ.get("SIGNOFF_VDD", change.vdd))
-    corner = os.environ.get("SIGNOFF_CORNER", change.corner)
-    header = kit.header_for(cell.kit, change.process, vdd, change.temp)
-    thr = Thresholds.from_header(header, vdd)
+    change = corner_of(changemod.load(change_file), os.environ)
+    vdd, corner = change.vdd, change.corner
+    _, thr = header_of(cell, change)
     limits = buildmod.spec_limits(root)
     out_dir = build_dir / "out" / corner
     model = playback.load_model(out_dir / f"{cell.name}.csm.json")
+    if not isinstance(model.provenance.get("training_hashes"), dict) or not model.provenance["training_hashes"]:
+        raise BenchError(f"{out_dir / f'{cell.name}.csm.json'}: no training_hashes in its provenance")
     sp = out_dir / f"{cell.name}.csm.sp"
     if not sp.is_file():
         raise BenchError(f"no playback subcircuit {sp}")
@@ -210,7 +242,7 @@ def run(root: Path, cell_name: str, build_dir: Path, change_file: Path, work: Pa
     if not all((cases_dir / f"{r.name}.pwl").is_file() for r in recipes):
         waveforms.write_cases(recipes, change, root / "tests" / "cases", build_dir)
     pwls = {r.name: waveforms.read_pwl(cases_dir / f"{r.name}.pwl") for r in recipes}
-    trained = set(model.provenance.get("training_hashes", {}).values()) | set(training.hashes(vdd, thr).values())
+    trained = set(model.provenance["training_hashes"].values()) | set(training.hashes(vdd, thr).values())
     for r in recipes:
         if waveforms.digest(waveforms.pwl_text(pwls[r.name])) in trained:
             raise BenchError(f"case {r.name} is a training waveform: refused")
@@ -266,7 +298,7 @@ def main(argv: list[str] | None = None) -> int:
         rows, ct, cp = run(args.root, args.cell, args.build, args.change, work,
                            os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
     except (BenchError, JobError, MeasureError, playback.CsmError, waveforms.WaveformError,
-            cellmod.CellError, kit.KitError) as exc:
+            cellmod.CellError, changemod.ChangeError, kit.KitError) as exc:
         print(f"csm bench: {exc}", file=sys.stderr)
         return 1
     if args.rows:

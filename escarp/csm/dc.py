@@ -546,14 +546,20 @@ def hold(run_dir: Path, p: dict, e: str, d: dict, g: np.ndarray, f1: np.ndarray,
         refined.append({"vx": vz, "ix": iz, "i_supply": i_sup, "floor": floor, "below_floor": abs(iz) <= floor,
                         "slope": slope, "kind": "stable" if slope < 0 else "metastable",
                         "coarse_vx": coarse[k - 1]["v"], "fine_vx": fine[k - 1]["v"]})
+    return {"vclk": cb, "coarse": coarse, "fine": fine, "refined": refined,
+            "nodeset": nodeset_agreement(refined, eq, label)}
+
+
+def nodeset_agreement(refined: list[dict], eq: dict[str, float], label: str) -> dict:
+    """Each nodeset op's x against the nearest refined zero, within AGREE_V."""
     nodeset = {}
     for rail, v in eq.items():
         near = min(refined, key=lambda r: abs(r["vx"] - v))
-        if abs(near["vx"] - v) > AGREE_V:
+        if not abs(near["vx"] - v) <= AGREE_V:
             raise MeasureError(f"{label}: the op with x's nodeset at the {rail} rail lands at {v:.6g} V, "
                                f"{abs(near['vx'] - v) * 1e3:.3g} mV from the nearest zero {near['vx']:.6g} V")
         nodeset[rail] = {"vx": v, "zero_vx": near["vx"], "off_v": v - near["vx"]}
-    return {"vclk": cb, "coarse": coarse, "fine": fine, "refined": refined, "nodeset": nodeset}
+    return nodeset
 
 
 def supplies_of(p: dict, t: str) -> list[str]:

@@ -8,9 +8,8 @@ playback delay at tau = 0. A negative mean is not a transport delay: the build f
 Cells whose CLK reaches x through one stage (dlclkp_2's NAND) keep tau = 0 (cells/<cell>.toml
 `csm_tau = false`).
 
-Cm1 (CLK to x) is kept where it is larger than CM1_FLOOR_F and otherwise set to 0: below that the
-charge runs measure no coupling (dfxtp_1: -0.035 and -0.012 fF, aF of noise); the model file
-records which it judged.
+Cm1 (CLK to x) is kept where it is larger than CM1_FLOOR_F and otherwise set to 0, because below
+that the charge runs resolve no coupling; the model file records which it judged.
 """
 from __future__ import annotations
 

@@ -1,4 +1,4 @@
-* Generator of tests/fixtures/wrdata_rc_ramp.dat (ngspice 45: OMP_NUM_THREADS=1 ngspice -b wrdata_rc_ramp.sp, in its own run folder).
+* Generator of tests/cases/wrdata_rc_ramp.dat beside it (ngspice 45: OMP_NUM_THREADS=1 ngspice -b wrdata_rc_ramp.sp, in its own run folder).
 * Linear ramps 0 <-> 1.8 V in 100 ps into R = 10 kOhm, C = 10 fF (tau = 100 ps); no device models.
 * tests/test_measure.py reruns this deck, checks the fresh file against the fixture and
 * measures both edges against the closed form.

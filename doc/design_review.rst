@@ -1,0 +1,431 @@
+=============
+Design review
+=============
+
+The tables below hold every finding made against the escarp-bench design, each with its failing
+case, its severity, the fix or the reason for none, and the test or run that covers it. A status of
+"done" means the fix is built and its test is in the suite, "partly done" and "not built yet" name
+the signoff/pending row that stands for the missing part until it is built, and "open" means that
+no fix has been chosen yet. The figures in the failing cases of DR1 to DR19, and in the planned
+fixes of DR12 to DR19, are those of the design review of the architecture, and every other figure
+names the test, run or file it comes from.
+
+Design review of the architecture
+=================================
+
+DR12 to DR19 come from its section "Change of §5 after the first tables", and none of them is built
+yet. Their status says what the code already holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 25 20 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - DR1
+     - The cache key hashed the rendered deck but not the files it includes. A Cm-dropped fault
+       changes only the included ``.csm.sp``, so it would hit the clean cached result and pass.
+     - high
+     - ``escarp/cache.py`` ``expand`` and ``key`` hash the expanded deck. The code version is the
+       bytes of the shared measurement modules plus the module of the job's own measure function
+       (``escarp.jobs.job_code_version``). Decks name the netlist by a path relative to their run
+       folder, so that a copied project hashes alike.
+     - ``tests/test_cache.py``: one byte changed in a file reached through ``.lib`` and then
+       ``.include`` is a miss, a change in ``.spiceinit``, in a ``file=`` file or in the code version
+       is a miss, and a missing include fails. The same file tests the code version (one byte in a
+       measurement module changes it, one in ``cli.py`` does not).
+     - partly done. Done for NLDM, constraint, pin and power jobs. Playback runs (not cached) come
+       with the CSM (``brief:csm:model-in-build``).
+   * - DR2
+     - ngspice 45 goes on past an aborted analysis or a failed measure and exits 0. A nested ``dc``
+       that stops partway leaves a truncated table that would be cached for good.
+     - high
+     - ``escarp/ngspice.py`` ``check_run`` requires every sentinel ``ESCARP_END <id> <rows>`` once,
+       with rows equal to the ``.dat`` and to N×M where given, and none of ``aborted``,
+       ``failed!``, ``Timestep too small``, ``singular``, ``Error`` in the log.
+     - ``tests/test_ngspice.py`` (an aborting tran and an aborting nested dc that exit 0 fail their
+       job) and ``tests/test_jobrun.py`` (a failed job writes no cache entry).
+     - done
+   * - DR3
+     - One process a cell and corner cannot meet the budget. dfxtp_1 needs about 540 transients
+       (about 16 CPU-min) against the 400 and 3 CPU-min of the plan.
+     - medium
+     - NLDM jobs are one input slew each (one grid row, at most 9 transients) or one column of added
+       points. Each constraint search (one pin, timing type and edge over its 3x3 grid, at most 85
+       transients) and each pulse-width search is its own job. Pin and power figures are three jobs
+       a cell.
+     - The counts in ``reports/tt_027C_1v80.md``.
+     - done. The per-cell total is still over the target (``brief:constraints:cost``).
+   * - DR4
+     - The dfrtp_4 drift fault characterises dfrtp_4 from scratch twice, about 70 min for one trial.
+     - medium
+     - dfrtp_4 and the drift-only job, in the next release.
+     - None until dfrtp_4 is built.
+     - not built yet (``brief:cell:sky130_fd_sc_hd__dfrtp_4``,
+       ``brief:fault:dfrtp_4-pulldown-length``)
+   * - DR5
+     - The option matrix repeated the full characterisation for every option set, about 285 CPU-h.
+     - medium
+     - Option sets rerun only what drift compares.
+     - None until the option matrix is built.
+     - not built yet (``brief:drift:option-matrix``)
+   * - DR6
+     - Memory was taken from one transient. Each retained plot adds about 5.6 MB, so with -j equal
+       to the core count and fault trials side by side 24 GiB is exceeded.
+     - medium
+     - Decks ``save`` only the related pin and the output and ``destroy all`` after each transient.
+       Each job records its peak RSS (``os.wait4``), and ``escarp/jobs.py`` sets -j to
+       min(cores, available memory ÷ recorded peak).
+     - ``tests/test_ngspice.py`` and ``tests/test_jobrun.py`` check that a run records its peak
+       RSS. The -j rule has no test.
+     - partly done. Fault builds with -j 1 come with the first ``[[fault]]`` (``brief:fault:``
+       rows).
+   * - DR7
+     - The plan committed rendered waveforms (a clkbuf_4 edge is about 8,000 PWL points), and a tt
+       clkbuf_4 edge is wrong at ss and ff (0.2 V over the rail of a 1.60 V cell).
+     - high
+     - Recipes ``tests/cases/wave_*.toml`` (ramps, RC edges, clkbuf_4 far-end edges through a pi
+       load, plateaus) are rendered per corner by ``escarp cases`` into the git-ignored
+       ``tests/cases/<corner>/``, the clkbuf_4 edge from a transistor run at that corner.
+     - ``tests/test_waveforms.py`` ``test_same_recipe_differs_at_ss``: every case hashes differently
+       at ss_n40C_1v60, and the clkbuf 20–80% times are 1.4–1.8x those at tt.
+     - partly done. Recipes and rendering are done, and the bench that uses them comes with the CSM
+       (``brief:csm:bench-entry``).
+   * - DR8
+     - dlclkp_2's GATE constraints have no CLK to x edge to push out, and its hold fall makes a runt
+       GCLK pulse that a push-out criterion calls met. The push-out share is not in the shipped
+       header but in the cells' setup and hold groups.
+     - high
+     - Each ``[[constraint]]`` and ``[[min_pulse_width]]`` in ``cells/*.toml`` names its criterion
+       per edge (push-out, glitch, pulse, swing). ``escarp.kit.violation_delay_degrade_pct`` reads
+       the push-out share from the cell's setup and hold groups of the shipped Liberty (10% for both
+       cells) and fails if they disagree or lack it. The searches in
+       ``escarp/nldm/constraints.py`` re-measure each step in Python against the verdict of ngspice.
+     - ``tests/test_constraints.py``
+     - partly done. The pulse criterion is a stricter stand-in (GCLK must stand until CLK falls)
+       until the min pulse width of the output is measured
+       (``brief:constraints:pulse-criterion-min-width``).
+   * - DR9
+     - Invariants judged at 1 nA fail on a correct model, because the DC solve resolves only about
+       50 nA and a free least-squares surface ripples around zero. dfxtp_1's F1 at CLK low has three
+       equilibria, and a ``dc`` sweep returns one.
+     - high
+     - ``escarp.csm.fit`` fits a quadratic-spline tensor surface, monotone in the driving voltage
+       between the rails by Bezier-ordinate inequalities, with equilibria and Vds = 0 rail points as
+       exact equalities (null space, then a non-negative least-squares dual). ``escarp.csm.dc``
+       finds the three CLK-low zeros of Ix of dfxtp_1 at the transistor level and confirms the two
+       stable ones by ``.nodeset`` ops. ``escarp.csm.invariants`` checks monotonicity above the
+       solve floor, the zero contour within 1 mV and the current at each equilibrium.
+     - ``tests/test_csm_fit.py``, ``tests/test_csm_invariants.py``, ``tests/test_csm_dc.py``
+     - partly done. Built and tested on analytic tables and on the DC tables of the cells, but not
+       yet run on the fits of the cells in the build (``brief:csm:invariants``).
+   * - DR10
+     - Doubling L of the output pull-down of dfrtp_4 moves every arc ending at Q (CLK->Q fall
+       +56 ps, CLK->x +26 ps), so constraints judged at x are not immune. The expected text of the
+       fault matched either edge.
+     - high
+     - The drift report ranked by size and the dfrtp_4 fault.
+     - None until the drift report is built.
+     - not built yet (``brief:drift:report``, ``brief:fault:dfrtp_4-pulldown-length``)
+   * - DR11
+     - The Miller pass mark was circular. With Cm2 taken from the same charges the check is an
+       identity, and a halved or doubled Cm in the playback passes.
+     - high
+     - Cm2 comes from the held-node charge runs (``escarp.csm.charge``), a different experiment from
+       the forced complementary ramps.
+     - The forced complementary-ramp case on the playback gives Q_M = ±7.2000 fC against
+       2·Cm2·VDD = 7.2 fC on linear capacitors (``tests/test_csm_playback.py``).
+     - partly done. The transistor side and the per-cell pass marks are not built yet
+       (``brief:csm:miller-mark``).
+   * - DR12
+     - The master latch stays bistable, so rows of the F1 sweeps switched between −295 µA and 0 and
+       needed nodesets carried from a transient.
+     - high
+     - The data-side node that feeds the stage before x (dfxtp_1: ``a_634_159#``) is held at its
+       settled level of the arc and named in ``cells/<cell>.toml``. F1 then needs no nodesets.
+     - The table with and without the held node agrees within the solve floor away from the
+       switching rows. DR12 (addendum) replaces this with a transient.
+     - not built yet (``brief:csm:held-node-tables``). ``escarp/csm/dc.py`` still sets a
+       ``.nodeset`` on every internal net from the end of the job's transient, and no cell file
+       names a held node.
+   * - DR13
+     - The clock inverters switch F1 within 8 mV, inside one 25 mV step. A monotone spline with
+       25 mV knots missed F1 rise by 48.6% at (0.825 V, 1.8 V), on the path of every real edge, and
+       0.1 V knots along x left 116 µA (38%) at the balance point of the slave.
+     - high
+     - The clock axis is refined where neighbouring points differ by more than a set share of
+       max|I|, down to 1 mV, and the knots follow the table points. The x axis is 25 mV.
+     - A synthetic table with a 1 mV step is fitted within the bound at the step. The slow-edge
+       cases of the bench.
+     - not built yet (``brief:csm:model-in-build``). ``escarp/csm/fit.py`` takes uniform axes only,
+       with a knot at every table point along the clock and knots about 0.1 V apart along x. F1 is
+       swept in 25 mV steps (``escarp/csm/dc.py``). The ramp cases of the bench are 16, 110 and
+       700 ps.
+   * - DR14
+     - The dual NNLS of the fit did not finish F1 (89×89, 171 equalities) in 900 s. F2 missed by
+       6.0% because zeros a few µV above the rail sit inside a knot interval. F1 fall reverses
+       against the sense by up to 194.5 µA at the clock handover, a band that real edges never
+       enter.
+     - high
+     - A sparse quadratic programme with a maintained solver, judged by the invariant checks at the
+       solve floor. Zeros within the solve floor of a rail are held at the rail point. Points of a
+       reversing band leave the least squares while the surface stays monotone through them, and
+       the band, its count and the worst reversal of the table are recorded and reported. A fit
+       takes at most 60 s CPU, and a time-out is a failure.
+     - A table with a planted reversal band is fitted monotone and the band is reported. A zero
+       5 µV above the rail on a steep row.
+     - not built yet (``brief:csm:model-in-build``, ``brief:plan:monotone-span``).
+       ``escarp/csm/fit.py`` solves the dual by its own Lawson and Hanson NNLS and records the
+       number of table reversals above the solve floor and the worst one, but not the band. No time
+       limit is set.
+   * - DR15
+     - A constant tau in front of a DC table cannot follow the clock path of dfxtp_1, because x
+       leaves its rail 197 to 433 ps after CLK crosses 0.81 V as the ramp slows from 67 to 1500 ps.
+       Q rise missed by +42.6 ps to −194.8 ps against bounds of 16 to 24 ps, and the dipping plateau
+       ``plateau_p55dip10`` was 135.7 ps off.
+     - high
+     - A clock receiver stage with its own node where the clock path has buffers of its own
+       (dfxtp_1: ``a_27_47#``, F0 with Cck and Cm0) drives F1, and tau covers the rest. The tau fit
+       prints its spread over the training ramps and fails the model where the spread exceeds the
+       bound.
+     - Ramps of 67 to 1500 ps and the dipping plateau against a plain ramp, in the bench.
+     - not built yet (``brief:csm:model-in-build``, ``brief:csm:bench-entry``).
+       ``escarp/csm/model.py`` fits one tau an output edge as the mean over the training
+       transitions of 40 and 250 ps and neither prints nor judges its spread. The playback has no
+       receiver node. The bench holds ``plateau_p55dip10`` but no 67 ps or 1.5 ns ramp.
+   * - DR16
+     - Exact equilibria and a fit monotone through the reversing band cannot both hold. The middle
+       equilibrium of the slave in F1 fall moves from Vx 0.784 V to 0.814 V, where kept rows read
+       +67.8 µA and +102.2 µA, so the fit either misses by 28% or gains two spurious zeros and fails
+       the 1 mV zero-contour check.
+     - high
+     - The equilibria stay exact. The monotone rows are lifted inside the band where the table of
+       the cell itself reverses above the solve floor. The band is recorded in the CSM file and
+       reported by the monotone invariant as an exception that stands on signoff/pending with its
+       figures.
+     - Each fitted CLK-low row has one interior zero within 1 mV of the zero of the table.
+     - not built yet (``brief:plan:monotone-span``, ``brief:csm:invariants``).
+       ``escarp/csm/fit.py`` holds the equilibria as exact equalities and every row monotone between
+       the rails, with no band. The 1 mV zero-contour check is in ``escarp/csm/invariants.py`` and
+       has not been run on the fits of the cells.
+   * - DR17
+     - With a 25 mV x axis (88×88 knot intervals) the sparse solver took 631 s (F1 rise) and 1975 s
+       (F1 fall), 10 to 33 times the 60 s budget, and the fall fit held its zeros only to 25.5
+       times the solve floor. DC 134.8 s plus three 60 s fits is already over 5 CPU-min.
+     - medium
+     - The equalities are substituted out of the coefficient vector, so the zeros hold to rounding
+       at any solver tolerance. Knots along the driven axis go only where the table needs them. Fit
+       and DC time are measured again on the refined grid before §9 of the architecture is
+       restated.
+     - A run that measures fit and DC CPU time on the refined grid.
+     - not built yet (``brief:csm:model-in-build``). ``escarp/csm/fit.py`` already solves on the
+       null space of the zero rows, and ``tests/test_csm_fit.py``
+       ``test_zero_points_hold_to_1e_15_A`` holds its zeros. The knots are uniform.
+   * - DR12 (addendum)
+     - Holding ``a_634_159#`` shortens CLK->Q in a transient by 39.9 to 41.7 ps (Q rise) and 14.3
+       to 14.7 ps (Q fall), which a DC comparison cannot see. The spread is at most 1.8 ps over
+       ramps of 67 to 700 ps and loads of 2.2 to 75 fF, so tau absorbs it.
+     - high
+     - The test of DR12 becomes a transient.
+     - The held and the free cell over the training ramps, with the spread within the bound.
+     - not built yet (``brief:csm:held-node-tables``). No node is held yet.
+   * - DR18
+     - dlclkp_2 holds its delays within max(5%, 2 ps) only with Cx per edge (one Cx puts the fall
+       delays at 67 and 110 ps 5.22% and 5.09% off). Even then the GCLK fall transition is 10.7 to
+       13.5% slow, because the stack node of the NAND charges through x. A DC sweep with the latch
+       left free lost its state through gmin stepping.
+     - high
+     - Capacitances per edge, at the bias and trajectory of the edge, and Q(V) per edge from
+       held-node runs along the edge where a constant C misses. The latch output is held in every
+       DC sweep (as in DR12), and the fit is held to about 0.5 µA near the switching point.
+     - The transition rows of the bench on the fall edge. A synthetic stack-node case.
+     - not built yet (``brief:csm:bench-entry``, ``brief:csm:model-in-build``).
+       ``escarp/csm/charge.py`` measures Cin, Cm1, Cx, Cm2 and Cout per output edge as constants.
+       There is no Q(V), no held latch output and no stack-node case. ``escarp/csm/bench.py``
+       compares transition as well as delay, but the build writes no model for it yet.
+   * - DR19
+     - With ``a_27_47#`` alone as the receiver node, Q fall on the 1.5 ns ramp missed by −25.5 ps
+       (bound 24.05 ps), because clkp follows clkn by 92 to 157 ps. Folding both inverters into one
+       table missed by up to 177 ps. Cm1 read on the side of x came out at −22.1 to +22.5 fF, against
+       0.035 to 0.060 fF read on the clock side.
+     - high
+     - The clock buffers of dfxtp_1 become model stages, one node each (F0(CLK, clkn),
+       F0'(clkn, clkp), Cclkn, Cclkp, Cnp), with F1 behind clkp. A Miller coupling is read on the
+       side with no hidden stage between the ramped node and the measured source.
+     - The 1.5 ns ramp and the dipping plateau of the bench. A coupling read from both sides on a
+       linear-capacitor circuit agrees.
+     - not built yet (``brief:csm:model-in-build``, ``brief:csm:bench-entry``). The playback has
+       one node x behind a delayed CLK. ``escarp/csm/charge.py`` reads Cm1 both ways, and the model
+       takes the value from the CLK ramp, read on the side of x. ``tests/test_csm_charge.py``
+       ``test_standin_capacitances_within_1pct`` holds both readings within 1% of the capacitor on a
+       stand-in of B-sources and linear capacitors.
+
+Second review of the plan
+=========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 25 20 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - Case 1
+     - The architecture, §6, last paragraph, lets a measured reason widen the accuracy bound of a
+       class to twice its value, so a model 8% off could ship with nothing listed.
+     - high
+     - No bound is ever widened. ``signoff/escarp.toml`` has no ``[models] wider``. ``escarp build``
+       reads the arc bound from the locked ``escarp.limits.toml`` and leaves a cell whose
+       between-point error misses it out of the written library, printing ``left out:`` with the
+       measured error.
+     - ``tests/test_config.py`` fails on a ``wider`` key in any signoff configuration.
+       ``tests/test_build.py``
+     - done
+   * - Case 2
+     - Constraint drift is checked only at the reference value ±1 ps (the architecture, §7 and
+       §10). The re-check shows that a constraint moved, but the size of the move is never measured.
+     - high
+     - Where a re-check shows a move, the full search reruns from the reference value under the
+       changed set and the measured difference is reported.
+     - None until the drift report is built.
+     - not built yet (``brief:drift:constraint-moves``)
+
+Review of the first landing
+===========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 25 20 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - R1
+     - The review table is not in the required place.
+     - low
+     - The table moved from ``docs/review.md`` to ``doc/design_review.rst`` (this file), one table
+       per review; README points here.
+     - This file; ``README.md`` layout table.
+     - done
+   * - R2
+     - No test covers what signoff checks, such as OpenSTA reading the written Liberty.
+     - medium
+     - The OpenSTA tests of ``tests/test_liberty.py`` (``test_sta_reads_written_library``,
+       ``test_sta_warning_is_seen``, ``test_built_libraries_read_by_sta``) are deleted, because
+       reading the Liberty is the ``liberty`` check of signoff. The liberty-parser tests of the
+       writer stay.
+     - ``tests/test_liberty.py`` (liberty-parser only); ``signoff run signoff/escarp.toml``.
+     - done
+   * - R3
+     - Strict xfails are not listed on signoff/pending.
+     - medium
+     - Every strict xfail stands on signoff/pending as ``brief:xfail:<node id>`` with its measured
+       miss. ``escarp pending --root .`` (run by ``make test``) scans ``tests/test_*.py`` and fails
+       on a strict xfail missing from the list or a listed one that is gone. The stand-in zero test
+       of ``tests/test_csm_dc.py`` is split, so the zero counts, the fall edge and the hold row run
+       on their own; the split showed that the fall edge (2.78e-9 V) and the rise hold row (1.14e-9
+       V) miss the 1e-9 V bound as well, and both are listed.
+     - ``tests/test_pending.py`` (``test_unlisted_xfail_fails``,
+       ``test_listed_xfail_that_is_gone_fails``, ``test_project_xfails_all_listed``, a garbled test
+       file and a case without a plain id fail); ``tests/test_csm_dc.py``
+       ``test_standin_zero_counts``, ``test_standin_zeros_at_hand_solution``,
+       ``test_standin_hold_row_at_hand_solution``.
+     - done
+   * - R4
+     - The limits ``FAST_S``, ``AGREE_V`` and ``AXIS_TOL_V`` are not tested just past their values.
+     - medium
+     - Each limit gets a case at 0.99 and 1.01 of its value (``FAST_S`` at 49.9 ps and 50.1 ps of
+       the header's slew span). The nodeset agreement moved into ``escarp.csm.dc.nodeset_agreement``
+       so that it can be tested without a run.
+     - ``tests/test_csm_bench.py`` ``test_fast_edge_limit_just_past``; ``tests/test_csm_dc.py``
+       ``test_table_axis_tolerance_just_past``, ``test_nodeset_agreement_just_past`` (both signs),
+       ``test_nodeset_agreement_takes_the_nearest_zero_in_either_order``.
+     - done
+   * - R5
+     - A missing report section or missing CSM ``training_hashes`` passes silently.
+     - high
+     - ``escarp/report.py`` fails with the cell and the section named when ``constraints``, ``pins``
+       or a part of them is missing, and with the entry named for any other missing key. The CSM
+       bench refuses a CSM file whose provenance has no ``training_hashes`` (or an empty set) before
+       it renders any case.
+     - ``tests/test_report.py`` ``test_render_missing_section_fails``,
+       ``test_write_missing_entry_fails``, ``test_render_whole_summary``;
+       ``tests/test_csm_bench.py`` ``test_bench_needs_training_hashes``.
+     - done
+   * - R6
+     - The CSM bench takes VDD and corner from the environment of signoff but process and
+       temperature from the change set, so its header and thresholds can belong to another corner.
+     - high
+     - ``escarp.csm.bench.corner_of`` takes the corner whole: all four of ``SIGNOFF_CORNER``,
+       ``_PROCESS``, ``_VDD`` and ``_TEMP`` when signoff runs the bench, else the change set. A
+       partial or garbled set, or a corner name that does not spell the process, temperature and
+       supply, fails. The header and thresholds come from that corner only (``header_of``).
+     - ``tests/test_csm_bench.py``
+       ``test_corner_of_signoff_takes_every_part_and_the_second_corners_header`` (ss_n40C_1v60
+       header at 1.60 V), ``test_corner_of_incomplete_signoff_corner_fails``,
+       ``test_corner_of_garbled_signoff_corner_fails``.
+     - done
+   * - R7
+     - Setup fall, hold, min_pulse_width, output internal power and tau have no second simulation
+       that checks them.
+     - medium
+     - Each figure is compared at the first grid point (5 ps transitions, Q at 0.5 fF) with a
+       separate ngspice run of plain ramps off the 10 ps lattice: a transistor copy at the found
+       value must meet the push-out criterion, one 2 ps (or the search's resolution, if larger) on
+       the failing side must miss it, and the other edge or pulse is run at the same offset to catch
+       a swap. Q's internal energy is integrated over a 2650 ps window against the product's 1053.5
+       ps one, with the load's charge and the leakage taken out, within 1 %, and rise and fall must
+       differ by more than 2 % (they differ by 9 %). tau has no model to compare yet, so its second
+       simulation stands on signoff/pending.
+     - ``tests/test_second_simulation.py`` (setup fall, hold rise and fall, both pulse widths, the
+       output energy); ``tests/test_constraints.py`` ``test_setup_value_second_simulation`` (setup
+       rise).
+     - done, except tau (``brief:csm:tau-second-simulation``)
+   * - R8
+     - Figures in signoff/pending and in ``escarp/csm/model.py`` do not name the run that made them.
+     - low
+     - Figures without a run are dropped: the probe figures of ``brief:csm:model-in-build`` give way
+       to the design review's DR14, the DC CPU figures leave the row that is now ``brief:csm:held-
+       node-tables``, the fit residuals leave ``brief:plan:monotone-span``, and the Cm1 figures
+       leave the opening of ``escarp/csm/model.py``. Figures come back with the report of the CSM
+       build, each naming its run.
+     - signoff/pending; ``escarp/csm/model.py``.
+     - done
+   * - R9
+     - A generated fixture is kept in ``tests/fixtures``.
+     - low
+     - ``wrdata_rc_ramp.dat`` moved to ``tests/cases/`` beside its generator ``wrdata_rc_ramp.sp``,
+       with ``wrdata_rc_ramp.dat.README`` saying that ngspice wrote it.
+     - ``tests/test_measure.py`` reruns the deck and holds the fresh file to the committed one.
+     - done
+   * - R10
+     - The ``NGSPICE`` variable is not documented, and no test runs it with a real second path.
+     - medium
+     - README documents ``NGSPICE`` (a path or a name on ``PATH``; the cache key holds the binary's
+       bytes).
+     - ``tests/test_ngspice.py`` ``test_ngspice_from_a_second_path`` (a symlink to the same ngspice
+       runs a job, resolves to the same binary, and a name on ``PATH`` works alike),
+       ``test_ngspice_second_path_that_is_not_ngspice_fails``, ``test_missing_ngspice_fails``.
+     - done
+   * - R11
+     - A ``brief:`` row that reports a measured miss of an accuracy gate passes ``escarp pending``.
+     - high
+     - A ``brief:`` row fails ``escarp pending`` like a signoff key when its key names a gate
+       (reference, median, unseen, ``csm_playback``, ``csm_fast_edges``, playback error, timed
+       paths, path error) or its reason reports a gate's measured figure (a gate phrase with a
+       figure in %, ps or a share of the bound). Rows of parts not built name the part
+       (``brief:csm:bench-entry``, ``brief:sta:path-netlist``, ``brief:csm:speed-ratio``). A model
+       left out of the written library stands as ``brief:left-out:<cell>`` with its measured error.
+     - ``tests/test_pending.py`` ``test_brief_row_of_a_gate_fails``,
+       ``test_brief_row_of_a_part_passes``, ``test_accuracy_gate_fails``.
+     - done

@@ -45,10 +45,15 @@ locked limits. `signoff/escarp.limits.toml` is the specification's locked copy; 
 | `synth/` | a gated shift register that Yosys maps with the written cells, and its check |
 | `lib/<corner>/` | committed Liberty samples (`make samples`), held to a fresh build by signoff [[rebuilt]] |
 | `tests/cases/` | test inputs the project writes, among them the CSM bench's waveform recipes (`make cases`) |
-| `docs/review.md` | each finding of the design review with its test or run and status |
+| `doc/design_review.rst` | the review table: each finding, its severity, the fix and the test or run that covers it |
 | `reports/` | short reports, each figure naming the run that made it |
 
 ## Options
 
 `escarp build --change changes/reference.toml --cells sky130_fd_sc_hd__dfxtp_1 -j 4 --build build`.
 `-j` defaults to min(cores, available memory / the peak RSS recorded for a job).
+
+`NGSPICE` picks the simulator: a path or a name on `PATH` (default `ngspice`). The cache key holds
+the binary's bytes, so a build with another ngspice reruns every job. Give such a build its own
+`--build` folder to keep both sets of results. A path that does not run, or does not print
+an ngspice version, fails the build.
