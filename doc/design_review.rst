@@ -429,3 +429,83 @@ Review of the first landing
      - ``tests/test_pending.py`` ``test_brief_row_of_a_gate_fails``,
        ``test_brief_row_of_a_part_passes``, ``test_accuracy_gate_fails``.
      - done
+
+Trial of the command line under faults
+======================================
+
+The command line was run as a new user would, with bad input and faults, on a built clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 25 20 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - F1
+     - Two ``escarp build`` runs into one folder (-j 2 each) both failed after about 137 s with ``no
+       sentinel for analysis 'p4'``, because ``ngspice.prepare`` of one emptied a run folder that
+       the other's ngspice was running in.
+     - high
+     - ``escarp.folder.locked`` takes an exclusive ``flock`` on ``<build>/.lock`` for the whole of
+       ``build``, ``netlists``, ``cases`` and ``csm``; a second command fails at once with ``build
+       folder <build> in use by pid N``.
+     - ``tests/test_folder.py`` ``test_second_build_on_a_locked_folder_fails_and_touches_nothing``
+       (another process holds the lock; the build fails within 5 s and no file of the folder
+       changes), ``test_other_writers_take_the_lock``, ``test_lock_is_free_after_its_holder_ends``.
+     - done
+   * - F2
+     - After SIGTERM on the build, both pool workers lived on as orphans with their ngspice; one
+       started a new ngspice 3 s later.
+     - high
+     - ``escarp.jobs.run_all`` turns SIGTERM into an exception while the pool runs, and on it or on
+       SIGINT terminates every worker. A worker kills its running ngspice and exits at once on
+       SIGTERM, so it never takes a queued job; it ignores SIGINT, and gets SIGTERM when the build
+       dies (``PR_SET_PDEATHSIG``). Each ngspice gets SIGKILL when its worker dies.
+     - ``tests/test_decks.py`` ``test_stopped_build_leaves_no_process_and_keeps_finished_jobs``
+       (SIGTERM and SIGINT with two jobs done and a third running: no process below the build is
+       left, and the rerun reports two cache hits). The test fails on the code before the fix.
+     - done
+   * - F3
+     - A change set with ``temperature = 125`` in place of ``temp`` ran a full 27 C build and exited
+       0.
+     - high
+     - ``escarp.inputs.refuse_unknown``: the change set, the cell file (every table), the case
+       recipe (its load by kind) and the CSM file (every object it reads) refuse a key they do not
+       know, naming the file, the key and the accepted keys.
+     - ``tests/test_inputs.py`` (``tests/cases/change_unknown_key.toml`` and one unknown key in each
+       table of a cell file), ``tests/test_waveforms.py``, ``tests/test_csm_playback.py``.
+     - done
+   * - F4
+     - A truncated ``meta.json`` made every later build fail with ``cached entry without its cpu_s
+       record``, naming no entry.
+     - medium
+     - ``Cache.usable`` takes an entry whose measures or meta do not parse, or whose ``cpu_s`` is
+       not a number, as a miss; the job reruns and rewrites it, and the build prints ``escarp:
+       replaced cache entry <key> of job <name>: <why>``.
+     - ``tests/test_decks.py`` ``test_run_all_damaged_record_is_rerun_and_named`` (truncated meta,
+       meta missing, truncated measures, ``cpu_s`` as text),
+       ``test_run_all_cost_of_a_hit_is_the_recorded_one``.
+     - done
+   * - F5
+     - ngspice missing from ``PATH``, a pin without ``direction``, a pending list with a non-UTF-8
+       byte and ``-j -1`` each ended in a Python traceback.
+     - medium
+     - Each ends in one line naming the file or option and the cause, with exit code 1: ``JobError``
+       joins the errors the command line reports, the cell loader requires ``name`` and a
+       ``direction`` of input, output or internal on each pin, the pending reader refuses bytes that
+       are not UTF-8, and ``-j`` below 1 is refused before any work.
+     - ``tests/test_cli.py``.
+     - done
+   * - F6
+     - A kill while writing could leave half a Liberty, CSM or summary file.
+     - medium
+     - ``escarp.folder.write_atomic`` writes beside the target, syncs and renames; Liberty, summary,
+       CSM, playback, netlist, case and peak-RSS files use it.
+     - ``tests/test_folder.py`` ``test_write_atomic_cut_short_leaves_the_old_file``,
+       ``test_write_atomic_cut_short_leaves_no_file``, ``test_outputs_are_written_atomically`` (no
+       plain ``write_text`` in the writing modules).
+     - done

@@ -15,6 +15,7 @@ from .ngspice import ngspice_version
 from .nldm import clock_to_q as c2q
 from .nldm import constraints as cons, pins as pinmod, power
 from .nldm.liberty import CellView, ConstraintGroup, PulseWidthGroup, TimingGroup, write
+from .folder import write_atomic
 
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 
@@ -294,8 +295,8 @@ def run(root: Path, change_file: Path, cell_names: list[str] | None, build_dir: 
             for m in missed:
                 print(f"left out: {cell.name} {corner}: {m}")
         else:
-            lib.write_text(write(view, header, corner, change.process, change.vdd, change.temp, prov))
+            write_atomic(lib, write(view, header, corner, change.process, change.vdd, change.temp, prov))
         summary["cells"][cell.name] = rep.__dict__ | {"misses": missed, "written": not missed}
     summary["wall_s"] = round(time.time() - t0, 1)
-    (out_dir / "summary.json").write_text(json.dumps(summary, indent=1, default=float) + "\n")
+    write_atomic(out_dir / "summary.json", json.dumps(summary, indent=1, default=float) + "\n")
     return summary

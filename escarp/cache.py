@@ -12,10 +12,10 @@ import hashlib
 import json
 import os
 import re
-import tempfile
 import time
 from pathlib import Path
 
+from escarp.folder import write_atomic
 from escarp.ngspice import ngspice_binary
 
 
@@ -274,6 +274,20 @@ class Cache:
             return None
         return value if isinstance(value, dict) else None
 
+    def usable(self, k: str) -> tuple[dict | None, dict | None, str]:
+        """(measures, meta, why not) of an entry: a hit needs both records and the meta's cpu_s."""
+        if not self._dir(k).is_dir():
+            return None, None, ""
+        measures, meta = self.get(k), self.meta(k)
+        if measures is None:
+            return None, None, "measures.json missing or unreadable"
+        if meta is None:
+            return None, None, "meta.json missing or unreadable"
+        cpu = meta.get("cpu_s")
+        if isinstance(cpu, bool) or not isinstance(cpu, (int, float)) or not cpu >= 0:
+            return None, None, f"meta.json without a cpu_s record ({cpu!r})"
+        return measures, meta, ""
+
     def put(self, k: str, measures: dict, meta: dict) -> None:
         if not isinstance(measures, dict):
             raise TypeError("measures must be a dict")
@@ -282,21 +296,5 @@ class Cache:
         meta_text = json.dumps(meta, indent=1, sort_keys=True, allow_nan=False)
         d = self._dir(k)
         d.mkdir(parents=True, exist_ok=True)
-        _write_atomic(d / "meta.json", meta_text)
-        _write_atomic(d / "measures.json", measures_text)
-
-
-def _write_atomic(path: Path, text: str) -> None:
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    try:
-        with os.fdopen(fd, "w") as f:
-            f.write(text)
-            f.flush()
-            os.fsync(f.fileno())
-        os.replace(tmp, path)
-    except BaseException:
-        try:
-            os.unlink(tmp)
-        except FileNotFoundError:
-            pass
-        raise
+        write_atomic(d / "meta.json", meta_text)
+        write_atomic(d / "measures.json", measures_text)

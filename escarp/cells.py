@@ -5,9 +5,32 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .inputs import refuse_unknown
+
 
 # Constraint criteria (architecture §7, DR8).
 CRITERIA = ("push-out", "glitch", "pulse", "swing")
+
+# Accepted keys by table
+TOP_KEYS = ("name", "kit", "netlist", "x", "csm_clock", "csm_tau", "clock_gating_integrated_cell", "grid",
+            "ff", "latch", "statetable", "pin", "pg_pin", "arc", "constraints", "constraint", "min_pulse_width")
+GRID_KEYS = ("slew_min_ps", "slews", "load_min_ff", "load_max_ff", "loads")
+GROUP_KEYS = {
+    "ff": ("names", "clocked_on", "next_state", "clear", "preset"),
+    "latch": ("names", "enable", "data_in"),
+    "statetable": ("inputs", "internal", "table"),
+}
+PIN_KEYS = ("name", "direction", "function", "state_function", "internal_node", "clock", "clock_gate_clock_pin",
+            "clock_gate_enable_pin", "clock_gate_out_pin", "side_state")
+PG_PIN_KEYS = ("name", "pg_type")
+ARC_KEYS = ("related_pin", "pin", "timing_type", "timing_sense", "when", "rise", "fall")
+EDGE_KEYS = ("related_edge", "state")
+CONSTRAINTS_KEYS = ("output", "load_ff", "slews")
+CONSTRAINT_KEYS = ("pin", "related_pin", "timing_type", "guess_ps", "rise", "fall")
+PULSE_WIDTH_KEYS = ("pin", "data_pin", "guess_ps", "high", "low")
+
+
+DIRECTIONS = ("input", "output", "internal")
 
 
 class CellError(Exception):
@@ -64,13 +87,22 @@ class Cell:
         raise CellError(f"{self.name}: no pin {name}")
 
 
-def _edge(cell: str, raw: dict, which: str) -> Edge:
+def _tables(where: str, raw: object, accepted: tuple[str, ...]) -> list[dict]:
+    if not isinstance(raw, list):
+        raise CellError(f"{where}: {raw!r} is not an array of tables")
+    for number, entry in enumerate(raw, start=1):
+        refuse_unknown(f"{where} {number}", entry, accepted, CellError)
+    return list(raw)
+
+
+def _edge(cell: str, raw: dict, which: str, where: str) -> Edge:
     try:
         e = raw[which]
         edge = Edge(related_edge=e["related_edge"], state={k: int(v) for k, v in e["state"].items()})
     except (KeyError, TypeError, ValueError) as exc:
         raise CellError(f"{cell}: arc {raw.get('related_pin')}->{raw.get('pin')} needs [{which}] "
                         f"with related_edge and state ({exc})") from exc
+    refuse_unknown(f"{where} [arc.{which}]", e, EDGE_KEYS, CellError)
     if edge.related_edge not in ("rise", "fall"):
         raise CellError(f"{cell}: related_edge must be rise or fall, not {edge.related_edge!r}")
     if any(v not in (0, 1) for v in edge.state.values()):
@@ -87,30 +119,52 @@ def load(path: Path) -> Cell:
     except tomllib.TOMLDecodeError as exc:
         raise CellError(f"{path}: {exc}") from exc
     try:
+        refuse_unknown(str(path), raw, TOP_KEYS, CellError)
         name = raw["name"]
         if path.stem != name:
             raise CellError(f"{path}: name {name!r} differs from the file name")
         if raw["netlist"] not in ("plain", "extracted"):
             raise CellError(f"{path}: netlist must be plain or extracted")
-        pins = list(raw["pin"])
+        pins = _tables(f"{path} [[pin]]", raw["pin"], PIN_KEYS)
+        for number, p in enumerate(pins, start=1):
+            for key in ("name", "direction"):
+                if key not in p:
+                    raise CellError(f"{path}: [[pin]] number {number} has no {key}")
+            if p["direction"] not in DIRECTIONS:
+                raise CellError(f"{path}: pin {p['name']}: direction {p['direction']!r} is not one of {DIRECTIONS}")
         pin_names = {p["name"] for p in pins}
+
+        # Side states name the other inputs only
+        inputs = [p["name"] for p in pins if p.get("direction") == "input"]
+        for number, p in enumerate(pins, start=1):
+            if "side_state" in p:
+                refuse_unknown(f"{path} [[pin]] {number} side_state", p["side_state"],
+                               [q for q in inputs if q != p["name"]], CellError)
+
         arcs = []
-        for a in raw["arc"]:
+        for number, a in enumerate(_tables(f"{path} [[arc]]", raw["arc"], ARC_KEYS), start=1):
+            where = f"{path} [[arc]] {number}"
             arc = Arc(related_pin=a["related_pin"], pin=a["pin"], timing_type=a["timing_type"],
                       timing_sense=a["timing_sense"], when=a.get("when", ""),
-                      rise=_edge(name, a, "rise"), fall=_edge(name, a, "fall"))
+                      rise=_edge(name, a, "rise", where), fall=_edge(name, a, "fall", where))
             for p in (arc.related_pin, arc.pin, *arc.rise.state, *arc.fall.state):
                 if p not in pin_names:
                     raise CellError(f"{path}: arc names pin {p}, which the cell lacks")
             arcs.append(arc)
         groups = {k: raw[k] for k in ("ff", "latch", "statetable") if k in raw}
+        for k, group in groups.items():
+            refuse_unknown(f"{path} [{k}]", group, GROUP_KEYS[k], CellError)
         if "clock_gating_integrated_cell" in raw:
+            if not isinstance(raw["clock_gating_integrated_cell"], str):
+                raise CellError(f"{path}: clock_gating_integrated_cell must be a string (latch_posedge)")
             groups["clock_gating_integrated_cell"] = raw["clock_gating_integrated_cell"]
+
+        refuse_unknown(f"{path} [grid]", raw["grid"], GRID_KEYS, CellError)
         grid = dict(raw["grid"])
         for k in ("slew_min_ps", "slews", "load_min_ff", "load_max_ff", "loads"):
             if not float(grid[k]) > 0:
                 raise CellError(f"{path}: grid.{k} must be positive")
-        cons = [dict(c) for c in raw.get("constraint", [])]
+        cons = [dict(c) for c in _tables(f"{path} [[constraint]]", raw.get("constraint", []), CONSTRAINT_KEYS)]
         for c in cons:
             if c["timing_type"] not in ("setup_rising", "hold_rising"):
                 raise CellError(f"{path}: constraint timing_type {c['timing_type']!r} is not setup_rising or hold_rising")
@@ -122,7 +176,8 @@ def load(path: Path) -> Cell:
                 if p not in pin_names:
                     raise CellError(f"{path}: constraint names pin {p}, which the cell lacks")
             float(c["guess_ps"])
-        mpws = [dict(m) for m in raw.get("min_pulse_width", [])]
+        mpws = [dict(m) for m in _tables(f"{path} [[min_pulse_width]]", raw.get("min_pulse_width", []),
+                                         PULSE_WIDTH_KEYS)]
         for m in mpws:
             for p in (m["pin"], m["data_pin"]):
                 if p not in pin_names:
@@ -133,11 +188,13 @@ def load(path: Path) -> Cell:
                         raise CellError(f"{path}: min_pulse_width {pulse}: {data!r} = {crit!r} is not "
                                         f"a data level 0/1 with a criterion of {CRITERIA}")
             float(m["guess_ps"])
+        refuse_unknown(f"{path} [constraints]", raw.get("constraints", {}), CONSTRAINTS_KEYS, CellError)
         csetup = dict(raw.get("constraints", {}))
         if cons and not {"output", "load_ff", "slews"} <= csetup.keys():
             raise CellError(f"{path}: [constraints] needs output, load_ff and slews")
         return Cell(name=name, kit=raw["kit"], netlist=raw["netlist"], x=raw["x"],
-                    csm_clock=raw["csm_clock"], grid=grid, pins=pins, pg_pins=list(raw["pg_pin"]),
+                    csm_clock=raw["csm_clock"], grid=grid, pins=pins,
+                    pg_pins=_tables(f"{path} [[pg_pin]]", raw["pg_pin"], PG_PIN_KEYS),
                     arcs=arcs, groups=groups, constraint_setup=csetup, constraints=cons,
                     pulse_widths=mpws, csm_tau=bool(raw.get("csm_tau", True)), path=path)
     except KeyError as exc:

@@ -2,8 +2,10 @@
 from __future__ import annotations
 
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 from pathlib import Path
+
+from .inputs import refuse_unknown
 
 PROCESSES = ("tt", "ss", "ff")
 METHODS = ("trap", "gear")
@@ -32,16 +34,26 @@ class ChangeSet:
         return f"{self.process}_{ts}C_{mv // 100}v{mv % 100:02d}"
 
 
+KEYS = tuple(f.name for f in fields(ChangeSet))
+
+
 def load(path: Path) -> ChangeSet:
     path = Path(path)
     if not path.is_file():
         raise ChangeError(f"no change set {path}")
     try:
         raw = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as exc:
+        raise ChangeError(f"{path}: {exc!r}") from exc
+
+    # Refuse keys the loader does not read
+    refuse_unknown(str(path), raw, KEYS, ChangeError)
+
+    try:
         cs = ChangeSet(name=raw["name"], process=raw["process"], temp=float(raw["temp"]),
                        vdd=float(raw["vdd"]), reltol=float(raw["reltol"]), method=raw["method"],
                        maxstep_ps=float(raw["maxstep_ps"]))
-    except (KeyError, ValueError, TypeError, tomllib.TOMLDecodeError) as exc:
+    except (KeyError, ValueError, TypeError) as exc:
         raise ChangeError(f"{path}: {exc!r}") from exc
     if cs.process not in PROCESSES:
         raise ChangeError(f"{path}: process {cs.process!r} is not one of {PROCESSES}")

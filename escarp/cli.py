@@ -5,15 +5,17 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import build, cells as cellmod, changes as changemod, pending, report
+from . import build, cells as cellmod, changes as changemod, folder, pending, report
 from .cells import CellError
 from .changes import ChangeError
 from .jobs import BuildError
 from .kit import KitError
 from .measure import MeasureError
 from .netlist import NetlistError
+from .ngspice import JobError
 
-ERRORS = (BuildError, CellError, ChangeError, KitError, MeasureError, NetlistError)
+ERRORS = (BuildError, CellError, ChangeError, JobError, KitError, MeasureError, NetlistError)
+WRITERS = ("build", "netlists", "cases", "csm")      # commands that write into the build folder
 
 
 def _common(p: argparse.ArgumentParser) -> None:
@@ -25,6 +27,24 @@ def _common(p: argparse.ArgumentParser) -> None:
 
 
 def main(argv: list[str] | None = None) -> int:
+    args = _parser().parse_args(argv)
+    if getattr(args, "jobs", None) is not None and args.jobs < 1:
+        print(f"escarp: -j {args.jobs}: the number of parallel jobs must be 1 or more", file=sys.stderr)
+        return 1
+    try:
+        if args.cmd not in WRITERS:
+            return _command(args)
+        with folder.locked(args.build):
+            return _command(args)
+    except folder.FolderError as exc:
+        print(f"escarp: {exc}", file=sys.stderr)
+        return 1
+    except KeyboardInterrupt:
+        print("escarp: stopped by SIGINT; finished jobs are cached", file=sys.stderr)
+        return 130
+
+
+def _parser() -> argparse.ArgumentParser:
     ap = argparse.ArgumentParser(prog="escarp", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
     _common(sub.add_parser("build", help="netlists, NLDM tables and Liberty of the cells at one change set"))
@@ -48,7 +68,10 @@ def main(argv: list[str] | None = None) -> int:
     mp = sub.add_parser("medians", help="print the kit median per cell from signoff's reference CSV")
     mp.add_argument("--build", type=Path, default=Path("build"))
     mp.add_argument("--corner", default="tt_027C_1v80")
-    args = ap.parse_args(argv)
+    return ap
+
+
+def _command(args) -> int:
     if args.cmd == "cases":
         from . import waveforms
         try:

@@ -21,6 +21,7 @@ class JobResult:
     cpu_s: float  # of this call's ngspice process, s; 0.0 on a hit (no process)
     peak_rss_kb: int  # of this call's ngspice process, kB; 0 on a hit (no process)
     meta: dict = field(default_factory=dict)  # the entry's meta.json: on a hit, the recorded run's cost
+    replaced: str = ""  # a damaged entry that this run replaced, and why
 
 
 _JOB_RE = re.compile(r"^[A-Za-z0-9_][A-Za-z0-9_.-]*$")
@@ -43,9 +44,10 @@ def run_cached(
     deck = ngspice.prepare(deck_text, run_dir)
     k = cache.key(deck, run_dir, code_version)
     store = cache.Cache(build_dir / "cache")
-    cached = store.get(k)
+    cached, cached_meta, damage = store.usable(k)
     if cached is not None:
-        return JobResult(measures=cached, hit=True, cpu_s=0.0, peak_rss_kb=0, meta=store.meta(k) or {})
+        return JobResult(measures=cached, hit=True, cpu_s=0.0, peak_rss_kb=0, meta=cached_meta)
+    replaced = f"cache entry {k} of job {job_name}: {damage}" if damage else ""
 
     result = ngspice.run(deck_text, run_dir, expects, timeout_s=timeout_s)
     measures = measure(result.run_dir)
@@ -63,4 +65,5 @@ def run_cached(
         "rows": result.rows,
     }
     store.put(k, measures, meta)
-    return JobResult(measures=measures, hit=False, cpu_s=result.cpu_s, peak_rss_kb=result.peak_rss_kb, meta=meta)
+    return JobResult(measures=measures, hit=False, cpu_s=result.cpu_s, peak_rss_kb=result.peak_rss_kb, meta=meta,
+                     replaced=replaced)

@@ -8,7 +8,9 @@ from __future__ import annotations
 import hashlib
 import json
 import os
+import signal
 import sys
+import threading
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,6 +19,8 @@ from tqdm import tqdm
 
 import escarp
 from .jobrun import run_cached
+from .ngspice import die_with_parent, kill_current
+from .folder import write_atomic
 
 # Until a job has been measured here: one dfxtp_1 process with one transient peaks at ~80 MB
 # (architecture §9); the record below replaces it after the first run.
@@ -25,6 +29,10 @@ FIRST_PEAK_KB = 200_000
 
 class BuildError(Exception):
     pass
+
+
+class Stopped(BuildError):
+    """SIGTERM or SIGINT reached the build; every worker and ngspice of it has been ended."""
 
 
 @dataclass
@@ -36,6 +44,7 @@ class Outcome:
     peak_rss_kb: int
     transients: int
     recorded_cpu_s: float = 0.0   # the job's own cost: this call's, or the cached run's (its meta.json)
+    replaced: str = ""            # a damaged cache entry that this run replaced
 
 
 def _available_kb() -> int:
@@ -77,11 +86,41 @@ def _one(spec, build_dir: str) -> Outcome:
     except Exception as exc:
         # The pool pickles exceptions back to the parent; the message is what matters.
         raise BuildError(f"{type(exc).__name__}: {exc}") from None
-    try:
-        recorded = r.cpu_s if not r.hit else float(r.meta["cpu_s"])
-    except (KeyError, TypeError, ValueError):
-        raise BuildError(f"{spec.name}: cached entry without its cpu_s record") from None
-    return Outcome(spec.name, r.measures, r.hit, r.cpu_s, r.peak_rss_kb, len(spec.expects), recorded)
+    recorded = float(r.meta["cpu_s"]) if r.hit else r.cpu_s
+    return Outcome(spec.name, r.measures, r.hit, r.cpu_s, r.peak_rss_kb, len(spec.expects), recorded, r.replaced)
+
+
+def _worker_init(parent: int) -> None:
+    # The build ends its workers: SIGINT is left to the build, SIGTERM kills the running ngspice and
+    # exits at once, and the death of the build sends SIGTERM. A worker must not go on to a queued job.
+    die_with_parent(signal.SIGTERM)
+    if os.getppid() != parent:
+        os._exit(1)
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, _worker_stop)
+
+
+def _worker_stop(signum, frame):
+    kill_current()
+    os._exit(128 + signum)
+
+
+def _raise_stop(signum, frame):
+    raise Stopped(signal.Signals(signum).name)
+
+
+def _end_workers(pool: ProcessPoolExecutor) -> None:
+    """Terminate every worker (each kills its ngspice on the way out), then reap them."""
+    procs = list((getattr(pool, "_processes", None) or {}).values())
+    for p in procs:
+        if p.is_alive():
+            p.terminate()
+    for p in procs:
+        p.join(5)
+        if p.is_alive():
+            p.kill()
+            p.join(5)
+    pool.shutdown(wait=False, cancel_futures=True)
 
 
 def run_all(specs: list, build_dir: Path, jobs: int | None = None, label: str = "jobs") -> list[Outcome]:
@@ -91,18 +130,39 @@ def run_all(specs: list, build_dir: Path, jobs: int | None = None, label: str = 
     names = [s.name for s in specs]
     if len(set(names)) != len(names):
         raise BuildError("two jobs share a run folder name")
-    jobs = jobs or default_jobs(build_dir)
+    jobs = default_jobs(build_dir) if jobs is None else jobs
     results: dict[str, Outcome] = {}
     failures: list[str] = []
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
+    if not isinstance(jobs, int) or jobs < 1:
+        raise BuildError(f"-j {jobs}: the number of parallel jobs must be 1 or more")
+
+    # Turn SIGTERM into an exception while the pool runs, so that the workers are ended with it
+    main = threading.current_thread() is threading.main_thread()
+    old_term = signal.signal(signal.SIGTERM, _raise_stop) if main else None
+    pool = ProcessPoolExecutor(max_workers=jobs, initializer=_worker_init, initargs=(os.getpid(),))
+    try:
         futs = {pool.submit(_one, s, str(build_dir)): s for s in specs}
-        for fut in tqdm(as_completed(futs), total=len(futs), desc=label, unit="job",
-                        file=sys.stderr, disable=None):
+        bar = tqdm(as_completed(futs), total=len(futs), desc=label, unit="job", file=sys.stderr, disable=None)
+        for fut in bar:
             spec = futs[fut]
             try:
                 results[spec.name] = fut.result()
             except Exception as exc:  # every failure is reported, none becomes a number
                 failures.append(f"job {spec.name} failed (deck {build_dir / 'runs' / spec.name / 'deck.sp'}):\n{exc}")
+                continue
+            if results[spec.name].replaced:
+                bar.write(f"escarp: replaced {results[spec.name].replaced}", file=sys.stderr)
+    except BaseException as exc:
+        _end_workers(pool)
+        if isinstance(exc, (KeyboardInterrupt, Stopped)):
+            how = "SIGINT" if isinstance(exc, KeyboardInterrupt) else exc.args[0]
+            raise Stopped(f"stopped by {how}: every worker and ngspice ended, finished jobs cached") from None
+        raise
+    else:
+        pool.shutdown(wait=True)
+    finally:
+        if main:
+            signal.signal(signal.SIGTERM, old_term)
     if failures:
         raise BuildError("\n".join(failures))
     peak = max(o.peak_rss_kb for o in results.values())
@@ -114,5 +174,5 @@ def run_all(specs: list, build_dir: Path, jobs: int | None = None, label: str = 
             old = int(json.loads(rec.read_text())["peak_rss_kb"])
         except (FileNotFoundError, KeyError, ValueError):
             pass
-        rec.write_text(json.dumps({"peak_rss_kb": max(old, peak)}) + "\n")
+        write_atomic(rec, json.dumps({"peak_rss_kb": max(old, peak)}) + "\n")
     return [results[n] for n in names]

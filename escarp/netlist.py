@@ -14,6 +14,7 @@ import subprocess
 from pathlib import Path
 
 from escarp.kit import PDK, kit_dir
+from .folder import write_atomic
 
 
 class NetlistError(Exception):
@@ -89,7 +90,7 @@ def plain(kit: str, cell: str, out: Path) -> Path:
             + "".join(l if l.endswith("\n") else l + "\n" for l in lines[first:last + 1]))
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text, encoding="utf-8")
+    write_atomic(out, text)
     return out
 
 
@@ -251,7 +252,7 @@ def extract(kit: str, cell: str, out: Path, workdir: Path) -> Path:
     log = workdir / "magic.log"
     raw.unlink(missing_ok=True)  # an earlier run's output must not pass for this one's
     script = workdir / "extract.tcl"
-    script.write_text(_MAGIC_SCRIPT.format(cell=cell, workdir=workdir, raw=raw), encoding="utf-8")
+    write_atomic(script, _MAGIC_SCRIPT.format(cell=cell, workdir=workdir, raw=raw))
     cmd = [magic, "-dnull", "-noconsole", "-rcfile", str(rc), script.name]
     # cwd = workdir: ext2spice reads the .ext from the current folder, not from `extract path`;
     # elsewhere it writes nothing and still exits 0.
@@ -285,5 +286,5 @@ def extract(kit: str, cell: str, out: Path, workdir: Path) -> Path:
     )
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(header + text, encoding="utf-8")
+    write_atomic(out, header + text)
     return out

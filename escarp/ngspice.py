@@ -13,6 +13,7 @@ status alone proves nothing.
 
 from __future__ import annotations
 
+import ctypes
 import math
 import os
 import re
@@ -162,6 +163,26 @@ def _wait(pid: int, deadline: float) -> tuple[int, object] | None:
         delay = min(delay * 2, 0.05)
 
 
+_current: subprocess.Popen | None = None     # the ngspice this process runs now
+
+
+def die_with_parent(sig: int = signal.SIGKILL) -> None:
+    """Ask Linux to send sig to this process when its parent ends (prctl PR_SET_PDEATHSIG)."""
+    libc = ctypes.CDLL(None, use_errno=True)
+    if libc.prctl(1, int(sig), 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+
+
+def kill_current() -> None:
+    """Kill the ngspice that this process runs now, if any (from a signal handler)."""
+    proc = _current
+    if proc is not None and proc.returncode is None:
+        try:
+            os.killpg(proc.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+
+
 def _kill_and_reap(proc: subprocess.Popen) -> tuple[int, object]:
     try:
         os.killpg(proc.pid, signal.SIGKILL)  # its own session: the group is this child and its children
@@ -179,6 +200,7 @@ def run(
     timeout_s: float = 1800,
 ) -> RunResult:
     """Run one deck in its own run folder; raise JobError unless every check of the module passes."""
+    global _current
     check_expects(expects)
     run_dir = Path(run_dir).resolve()
     deck = prepare(deck_text, run_dir)
@@ -194,9 +216,11 @@ def run(
                 stdout=log_file,
                 stderr=subprocess.STDOUT,
                 start_new_session=True,
+                preexec_fn=die_with_parent,
             )
         except OSError as exc:
             raise JobError(deck, [f"ngspice did not start: {exc}"]) from exc
+        _current = proc
         timed_out = False
         try:
             reaped = _wait(proc.pid, time.monotonic() + timeout_s)
@@ -210,6 +234,8 @@ def run(
             if proc.returncode is None:
                 _kill_and_reap(proc)
             raise
+        finally:
+            _current = None
     log = log_path.read_bytes().decode("utf-8", errors="replace")
     cpu_s = ru.ru_utime + ru.ru_stime
     if timed_out:

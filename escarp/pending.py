@@ -50,8 +50,12 @@ def read(path: Path) -> list[Row]:
     path = Path(path)
     if not path.is_file():
         raise PendingError(f"no pending list at {path}")
+    try:
+        text = path.read_text(encoding="utf-8")
+    except UnicodeDecodeError as exc:
+        raise PendingError(f"{path}: not UTF-8 text (byte {exc.start})") from None
     rows = []
-    for n, raw in enumerate(path.read_text().splitlines(), start=1):
+    for n, raw in enumerate(text.splitlines(), start=1):
         line = raw.strip()
         if not line or line.startswith("#"):
             continue
@@ -90,8 +94,8 @@ def strict_xfails(root: Path) -> set[str]:
     for path in sorted((root / "tests").glob("test_*.py")):
         rel = path.relative_to(root).as_posix()
         try:
-            tree = ast.parse(path.read_text(), filename=str(path))
-        except SyntaxError as exc:
+            tree = ast.parse(path.read_text(encoding="utf-8"), filename=str(path))
+        except (SyntaxError, UnicodeDecodeError) as exc:
             raise PendingError(f"{rel}: does not parse: {exc}") from exc
         for fn in ast.walk(tree):
             if not isinstance(fn, ast.FunctionDef) or not fn.name.startswith("test_"):

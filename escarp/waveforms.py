@@ -31,8 +31,10 @@ from pathlib import Path
 import numpy as np
 
 from . import decks, netlist
+from .inputs import refuse_unknown
 from .measure import FALL, RISE, MeasureError, edge_time, read_wrdata
 from .nldm.clock_to_q import JobSpec, off_dyadic
+from .folder import write_atomic
 
 KINDS = {
     "ramp": {"ramp_ps": "time"},
@@ -93,10 +95,7 @@ def _fields(where: str, raw: dict, wanted: dict[str, str]) -> dict[str, float]:
     missing = [k for k in wanted if k not in raw]
     if missing:
         raise WaveformError(f"{where}: missing field(s) {', '.join(missing)}")
-    extra = sorted(set(raw) - set(wanted))
-    if extra:
-        raise WaveformError(f"{where}: unknown field(s) {', '.join(extra)}; "
-                            f"expected {', '.join(wanted)}")
+    refuse_unknown(where, raw, wanted, WaveformError)
     return {k: _checked(where, k, unit, raw[k]) for k, unit in wanted.items()}
 
 
@@ -158,11 +157,13 @@ def recipe_from_dict(name: str, raw: dict, where: str = "") -> Recipe:
     kind, edge, load = raw["kind"], raw["edge"], raw["load"]
     if not isinstance(kind, str) or kind not in KINDS:
         raise WaveformError(f"{where}: unknown kind {kind!r}; one of {', '.join(KINDS)}")
+    refuse_unknown(where, raw, ("kind", "edge", "load", *KINDS[kind]), WaveformError)
     if not isinstance(load, dict) or "kind" not in load:
         raise WaveformError(f"{where}: load = {load!r} is not a table with a kind")
     lk = load["kind"]
     if not isinstance(lk, str) or lk not in LOADS:
         raise WaveformError(f"{where}: load kind {lk!r} is not one of {', '.join(LOADS)}")
+    refuse_unknown(f"{where} load", load, ("kind", *LOADS[lk]), WaveformError)
     lvals = {k: v for k, v in load.items() if k != "kind"}
     lf = _fields(f"{where} load", lvals, {k: "cap" if k != "r_ohm" else "res" for k in LOADS[lk]})
     params = {k: v for k, v in raw.items() if k not in ("kind", "edge", "load")}
@@ -326,8 +327,8 @@ def write_case(recipe: Recipe, points: list[tuple[float, float]], out_dir: Path)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     pwl = out_dir / f"{recipe.name}.pwl"
-    pwl.write_text(text, encoding="ascii")
-    pwl.with_suffix(".sha256").write_text(f"{h}  {pwl.name}\n", encoding="ascii")
+    write_atomic(pwl, text)
+    write_atomic(pwl.with_suffix(".sha256"), f"{h}  {pwl.name}\n")
     return Case(recipe.name, pwl, h, len(points))
 
 

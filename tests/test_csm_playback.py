@@ -344,6 +344,40 @@ def test_garbled_csm_file_fails_on_load(hand_model, tmp_path, how):
         P.load_model(path)
 
 
+FIT_ACCEPTED = "kind, version, basis, vin, vout, sign, monotone_vout, coef, zeros, terms, restore_s, report"
+UNKNOWN_IN_CSM = {
+    "top": ((), "cell_name", "",
+            "kind, version, cell, ports, clock, output, ground, vdd, edges, provenance"),
+    "edges": (("edges",), "both", "edges: ", "rise, fall"),
+    "edge": (("edges", "rise"), "tau_ps", "edge 'rise': ", "tau_s, caps_f, f1, f2"),
+    "caps_f": (("edges", "rise", "caps_f"), "cgnd", "edge 'rise' caps_f: ", "cin, cm1, cx, cm2, cout"),
+    "fit": (("edges", "fall", "f2"), "knots", "edge 'fall' f2: ", FIT_ACCEPTED),
+    "axis": (("edges", "fall", "f1", "vin"), "step", "edge 'fall' f1 vin: ", "lo, hi, intervals, shoulder_v"),
+}
+
+
+@pytest.mark.parametrize("case", list(UNKNOWN_IN_CSM))
+def test_unknown_key_in_csm_file_fails_on_load(hand_model, tmp_path, case):
+    inside, key, label, accepted = UNKNOWN_IN_CSM[case]
+    d = copy.deepcopy(hand_model.to_dict())
+    table = d
+    for k in inside:
+        table = table[k]
+    table[key] = copy.deepcopy(table["rise"]) if case == "edges" else 1
+    path = tmp_path / "cell.csm.json"
+    path.write_text(json.dumps(d))
+    with pytest.raises(P.CsmError) as e:
+        P.load_model(path)
+    assert str(e.value) == f"{path}: {label}unknown key {key!r}; accepted: {accepted}"
+
+
+def test_csm_keys_are_those_save_model_writes(hand_model):
+    d = hand_model.to_dict()
+    edge = d["edges"]["rise"]
+    assert tuple(d) == P.TOP_KEYS and tuple(edge) == P.EDGE_KEYS and tuple(edge["caps_f"]) == P.CAPS
+    assert tuple(edge["f1"]) == P.FIT_KEYS and tuple(edge["f1"]["vin"]) == P.AXIS_KEYS
+
+
 @pytest.mark.parametrize("text", ["", "{", '{"kind": "escarp.csm"', "[1, 2]", "null"])
 def test_unreadable_csm_file_fails_on_load(tmp_path, text):
     path = tmp_path / "cell.csm.json"

@@ -112,8 +112,39 @@ def test_run_all_cost_of_a_hit_is_the_recorded_one(tmp_path):
     m = json.loads(meta.read_text())
     del m["cpu_s"]
     meta.write_text(json.dumps(m))
-    with pytest.raises(BuildError, match="without its cpu_s record"):
-        run_all([spec("rc_a", CLEAN)], tmp_path, jobs=1)
+    rerun = run_all([spec("rc_a", CLEAN)], tmp_path, jobs=1)[0]
+    assert not rerun.hit and "without a cpu_s record" in rerun.replaced and meta.parent.name in rerun.replaced
+    assert json.loads(meta.read_text())["cpu_s"] == pytest.approx(rerun.cpu_s)
+
+
+@pytest.mark.parametrize("damage", ["truncated meta", "meta missing", "truncated measures", "cpu_s text"])
+def test_run_all_damaged_record_is_rerun_and_named(tmp_path, capsys, damage):
+    import json
+    run_all([spec("rc_a", CLEAN)], tmp_path, jobs=1)
+    (entry,) = (tmp_path / "cache").glob("*/meta.json")
+    entry = entry.parent
+    if damage == "truncated meta":
+        (entry / "meta.json").write_text((entry / "meta.json").read_text()[:20])
+    elif damage == "meta missing":
+        (entry / "meta.json").unlink()
+    elif damage == "truncated measures":
+        (entry / "measures.json").write_text((entry / "measures.json").read_text()[:10])
+    else:
+        m = json.loads((entry / "meta.json").read_text())
+        m["cpu_s"] = "1.5"
+        (entry / "meta.json").write_text(json.dumps(m))
+    rerun = run_all([spec("rc_a", CLEAN)], tmp_path, jobs=1)[0]
+    assert not rerun.hit and entry.name in rerun.replaced
+    assert f"escarp: replaced cache entry {entry.name} of job rc_a" in capsys.readouterr().err
+    again = run_all([spec("rc_a", CLEAN)], tmp_path, jobs=1)[0]
+    assert again.hit and not again.replaced
+
+
+@pytest.mark.parametrize("jobs", [0, -1])
+def test_run_all_refuses_jobs_below_one(tmp_path, jobs):
+    with pytest.raises(BuildError, match=f"-j {jobs}: the number of parallel jobs must be 1 or more"):
+        run_all([spec("rc_a", CLEAN)], tmp_path, jobs=jobs)
+    assert not (tmp_path / "runs").exists()
 
 
 def test_run_all_names_the_failed_job(tmp_path):
@@ -130,3 +161,117 @@ def test_run_all_two_jobs_of_one_name(tmp_path):
     with pytest.raises(BuildError, match="two jobs share a run folder name"):
         run_all([spec("rc", CLEAN), spec("rc", CLEAN)], tmp_path, jobs=2)
     assert not (tmp_path / "runs").exists()
+
+
+# A build stopped by SIGTERM or SIGINT
+
+SLOW = """* rc, about 5 s of repeated dc sweeps
+V1 in 0 1
+R1 in out 1k
+R2 out 0 1k
+.control
+set wr_singlescale
+set wr_vecnames
+repeat 10
+dc V1 0 1 1e-5
+destroy all
+end
+tran 1p 20p
+wrdata tr.dat v(out)
+let n = length(time)
+echo ESCARP_END tr $&n
+destroy all
+.endc
+.end
+"""
+
+KILLED = """
+import sys
+from pathlib import Path
+from escarp.jobs import run_all
+from escarp.nldm.clock_to_q import JobSpec
+
+def rows(run_dir):
+    lines = [ln for ln in (Path(run_dir) / "tr.dat").read_text().splitlines() if ln.strip()]
+    return {"tr": {"rows": len(lines) - 1}}
+
+clean, slow = sys.argv[2], sys.argv[3]
+specs = [JobSpec("rc_a", clean, {"tr": None}, rows, ()), JobSpec("rc_b", clean.replace("rc, clean", "rc, clean b"),
+         {"tr": None}, rows, ()), JobSpec("rc_slow", slow, {"tr": None}, rows, ())]
+outs = run_all(specs, Path(sys.argv[1]), 1)
+print("hits", sum(o.hit for o in outs), flush=True)
+"""
+
+
+def _descendants(pid: int) -> set[int]:
+    """Every process below pid, read from /proc."""
+    parent = {}
+    for d in Path("/proc").iterdir():
+        if d.name.isdigit():
+            try:
+                parent[int(d.name)] = int((d / "stat").read_text().rsplit(")", 1)[1].split()[1])
+            except (OSError, IndexError, ValueError):
+                pass
+    out, todo = set(), [pid]
+    while todo:
+        p = todo.pop()
+        kids = [c for c, pp in parent.items() if pp == p]
+        out.update(kids)
+        todo += kids
+    return out
+
+
+def _alive(pid: int) -> bool:
+    try:
+        state = (Path("/proc") / str(pid) / "stat").read_text().rsplit(")", 1)[1].split()[0]
+    except OSError:
+        return False
+    return state != "Z"
+
+
+@pytest.mark.parametrize("sig", ["SIGTERM", "SIGINT"])
+def test_stopped_build_leaves_no_process_and_keeps_finished_jobs(tmp_path, sig):
+    import signal
+    import subprocess
+    import sys
+    import time
+    build = tmp_path / "build"
+    script = tmp_path / "stopped_build.py"
+    script.write_text(KILLED)
+    cmd = [sys.executable, str(script), str(build), CLEAN, SLOW]
+    # A test run started in the background of a shell inherits SIGINT ignored, and Python then keeps
+    # it ignored: give the build the default disposition, as a terminal would.
+    proc = subprocess.Popen(cmd, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                            preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
+
+    # Wait for two finished jobs and the third one's ngspice
+    deadline = time.monotonic() + 60
+    below: set[int] = set()
+    while time.monotonic() < deadline:
+        below = _descendants(proc.pid)
+        done = len(list((build / "cache").glob("*/measures.json"))) if (build / "cache").is_dir() else 0
+        running = any((build / "runs" / "rc_slow" / "deck.sp").is_file() and
+                      (Path("/proc") / str(p) / "comm").read_text().strip() == "ngspice"
+                      for p in below if (Path("/proc") / str(p)).exists())
+        if done == 2 and running:
+            break
+        time.sleep(0.05)
+    else:
+        proc.kill()
+        pytest.fail("the build never reached two finished jobs and a running third")
+    below = _descendants(proc.pid)
+    print(f"\n{sig} to the build (pid {proc.pid}) with processes below it: {sorted(below)}")
+
+    # Stop the build; every process of it must be gone
+    proc.send_signal(getattr(signal, sig))
+    out, err = proc.communicate(timeout=30)
+    time.sleep(0.5)
+    left = [p for p in below if _alive(p)]
+    assert left == [], f"left running: {left}"
+    assert proc.returncode != 0 and f"stopped by {sig}" in err, err
+    assert not (build / "cache").is_dir() or len(list((build / "cache").glob("*/measures.json"))) == 2
+
+    # The rerun takes both finished jobs from the cache
+    again = subprocess.run(cmd, capture_output=True, text=True, timeout=120)
+    assert again.returncode == 0, again.stderr
+    assert "hits 2" in again.stdout

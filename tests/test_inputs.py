@@ -16,6 +16,7 @@ from escarp.changes import ChangeError, ChangeSet
 
 ROOT = Path(__file__).resolve().parents[1]
 DFXTP = ROOT / "cells" / "sky130_fd_sc_hd__dfxtp_1.toml"
+DLCLKP = ROOT / "cells" / "sky130_fd_sc_hd__dlclkp_2.toml"
 REFERENCE = ROOT / "changes" / "reference.toml"
 
 
@@ -88,6 +89,63 @@ def test_load_all_unknown_name():
         cells.load_all(ROOT / "cells", ["dfxtp_1", "nokit_1"])
 
 
+PIN_KEYS = ("name, direction, function, state_function, internal_node, clock, clock_gate_clock_pin, "
+            "clock_gate_enable_pin, clock_gate_out_pin, side_state")
+UNKNOWN_IN_CELL = {
+    "top": (DFXTP, 'x = "a_1059_315#"', 'x = "a_1059_315#"\nnode_x = "a_1059_315#"', "", "node_x",
+            "name, kit, netlist, x, csm_clock, csm_tau, clock_gating_integrated_cell, grid, ff, latch, "
+            "statetable, pin, pg_pin, arc, constraints, constraint, min_pulse_width"),
+    "grid": (DFXTP, "loads = 7", "loads = 7\nload_max_pf = 0.16", " [grid]", "load_max_pf",
+             "slew_min_ps, slews, load_min_ff, load_max_ff, loads"),
+    "ff": (DFXTP, 'next_state = "D"', 'next_state = "D"\nreset = "!RESET_B"', " [ff]", "reset",
+           "names, clocked_on, next_state, clear, preset"),
+    "latch": (DFXTP, 'low = { "0" = "push-out", "1" = "push-out" }\n',
+              'low = { "0" = "push-out", "1" = "push-out" }\n\n[latch]\nnames = ["IQ", "IQ_N"]\n'
+              'enable = "CLK"\ndata_in = "D"\nclear = "D"\n', " [latch]", "clear", "names, enable, data_in"),
+    "statetable": (DLCLKP, 'internal = ["M0"]', 'internal = ["M0"]\noutputs = ["GCLK"]', " [statetable]",
+                   "outputs", "inputs, internal, table"),
+    "pin": (DFXTP, 'name = "D"\ndirection = "input"', 'name = "D"\ndirection = "input"\ncap_ff = 1.7',
+            " [[pin]] 2", "cap_ff", PIN_KEYS),
+    "side_state": (DLCLKP, "clock_gate_clock_pin = true",
+                   "clock_gate_clock_pin = true\nside_state = { GATE = 1, D = 0 }", " [[pin]] 1 side_state", "D",
+                   "GATE"),
+    "pg_pin": (DFXTP, 'pg_type = "primary_ground"', 'pg_type = "primary_ground"\nvoltage = 0', " [[pg_pin]] 1",
+               "voltage", "name, pg_type"),
+    "arc": (DFXTP, 'timing_sense = "non_unate"', 'timing_sense = "non_unate"\nsense = "non_unate"', " [[arc]] 1",
+            "sense", "related_pin, pin, timing_type, timing_sense, when, rise, fall"),
+    "arc.rise": (DFXTP, "state = { D = 1 }", "state = { D = 1 }\nedge = \"rise\"", " [[arc]] 1 [arc.rise]", "edge",
+                 "related_edge, state"),
+    "constraints": (DFXTP, 'output = "Q"', 'output = "Q"\nrelated_pin = "CLK"', " [constraints]", "related_pin",
+                    "output, load_ff, slews"),
+    "constraint": (DFXTP, 'timing_type = "hold_rising"', 'timing_type = "hold_rising"\ncriterion = "push-out"',
+                   " [[constraint]] 2", "criterion", "pin, related_pin, timing_type, guess_ps, rise, fall"),
+    "min_pulse_width": (DFXTP, 'data_pin = "D"', 'data_pin = "D"\nguess = 150', " [[min_pulse_width]] 1", "guess",
+                        "pin, data_pin, guess_ps, high, low"),
+}
+
+
+@pytest.mark.parametrize("case", list(UNKNOWN_IN_CELL))
+def test_cell_unknown_key(tmp_path, case):
+    src, old, new, table, key, accepted = UNKNOWN_IN_CELL[case]
+    p = mutate(tmp_path, src, old, new)
+    with pytest.raises(CellError) as e:
+        cells.load(p)
+    assert str(e.value) == f"{p}{table}: unknown key {key!r}; accepted: {accepted}"
+
+
+def test_cell_side_state_of_other_inputs(tmp_path):
+    p = mutate(tmp_path, DLCLKP, "clock_gate_clock_pin = true",
+               "clock_gate_clock_pin = true\nside_state = { GATE = 1 }")
+    assert cells.load(p).pin("CLK")["side_state"] == {"GATE": 1}
+
+
+def test_cell_clock_gate_not_a_table(tmp_path):
+    p = mutate(tmp_path, DLCLKP, 'clock_gating_integrated_cell = "latch_posedge"',
+               'clock_gating_integrated_cell = { kind = "latch_posedge" }')
+    with pytest.raises(CellError, match="clock_gating_integrated_cell must be a string"):
+        cells.load(p)
+
+
 # ---------------------------------------------------------------------------------------------
 # changes
 
@@ -124,6 +182,14 @@ def test_change_unknown_method(tmp_path):
     p = mutate(tmp_path, REFERENCE, 'method = "trap"', 'method = "euler"')
     with pytest.raises(ChangeError, match="method 'euler' is not one of"):
         changes.load(p)
+
+
+def test_change_unknown_key():
+    path = ROOT / "tests" / "cases" / "change_unknown_key.toml"
+    with pytest.raises(ChangeError) as e:
+        changes.load(path)
+    assert str(e.value) == (f"{path}: unknown key 'temperature'; "
+                            "accepted: name, process, temp, vdd, reltol, method, maxstep_ps")
 
 
 @pytest.mark.parametrize("old, new", [("\nreltol = 1e-3", "\nreltol = 0.1"), ("maxstep_ps = 10", "maxstep_ps = 0"),

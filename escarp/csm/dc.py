@@ -67,6 +67,7 @@ from ..nldm.clock_to_q import JobSpec, Setup, _pwl, off_dyadic
 from ..nldm.power import integrator
 from ..table import Table
 from . import charge
+from ..folder import write_atomic
 
 V_MARGIN = 0.2               # V beyond each rail (architecture §5)
 STEP_V = 0.025               # F1's step: 89 x 89 points at 1.80 V (module docstring: why)
@@ -110,7 +111,7 @@ def csm_netlist(src: Path, cell: str, x: str, out: Path | None = None) -> Path:
     out = Path(out) if out is not None else src.with_name(f"{cell}.csm.spice")
     out.parent.mkdir(parents=True, exist_ok=True)
     if not out.exists() or out.read_text(encoding="utf-8") != text:   # same bytes, same cache key (DR1)
-        out.write_text(text, encoding="utf-8")
+        write_atomic(out, text)
     return out
 
 

@@ -25,6 +25,7 @@ from ..measure import Thresholds
 from ..ngspice import ngspice_version, run as ng_run
 from ..nldm import clock_to_q as c2q
 from . import bench, dc, fit, playback, training
+from ..folder import write_atomic
 
 CM1_FLOOR_F = 0.1e-15
 
@@ -90,7 +91,7 @@ def write(cell, model: playback.CsmModel, out_dir: Path) -> tuple[Path, Path]:
     text = [f"* {cell.name} CLK-to-Q CSM playback, written by escarp.csm.model from {js.name}; do not edit"]
     text += [playback.subcircuit(model, e) for e in sorted(model.edges)]
     sp = out_dir / f"{cell.name}.csm.sp"
-    sp.write_text("\n".join(text) + "\n")
+    write_atomic(sp, "\n".join(text) + "\n")
     return js, sp
 
 

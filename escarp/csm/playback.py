@@ -41,7 +41,9 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..inputs import refuse_unknown
 from .fit import Fit, FitError, closed_form, fit_from_dict, num
+from ..folder import write_atomic
 
 CSM_KIND = "escarp.csm"
 CSM_VERSION = 1
@@ -52,6 +54,13 @@ Z0_OHM = 1e3                 # the delay line's impedance; any value gives the s
 GMIN_S = 1e-12               # x and out to VGND: ngspice's own default gmin (module docstring)
 LINE_CHARS = 100             # continuation lines of a long B-source are cut near this width
 X_NODE = "x"
+
+# Keys of the CSM file, in the order to_dict writes them
+TOP_KEYS = ("kind", "version", "cell", "ports", "clock", "output", "ground", "vdd", "edges", "provenance")
+EDGE_KEYS = ("tau_s", "caps_f", "f1", "f2")
+FIT_KEYS = ("kind", "version", "basis", "vin", "vout", "sign", "monotone_vout", "coef", "zeros", "terms",
+            "restore_s", "report")
+AXIS_KEYS = ("lo", "hi", "intervals", "shoulder_v")
 
 
 class CsmError(ValueError):
@@ -139,22 +148,39 @@ def _no_constant(name: str):
     raise ValueError(f"{name} is not a number JSON may hold")
 
 
+def _refuse_unknown_fit(where: str, raw) -> None:
+    # fit_from_dict refuses these keys too, but its message does not list the accepted ones
+    if isinstance(raw, dict):
+        refuse_unknown(where, raw, FIT_KEYS, CsmError)
+        for axis in ("vin", "vout"):
+            if isinstance(raw.get(axis), dict):
+                refuse_unknown(f"{where} {axis}", raw[axis], AXIS_KEYS, CsmError)
+
+
 def model_from_dict(d) -> CsmModel:
-    want = {"kind", "version", "cell", "ports", "clock", "output", "ground", "vdd", "edges", "provenance"}
     if not isinstance(d, dict):
         raise CsmError(f"a JSON object, not {type(d).__name__}")
-    if set(d) != want:
-        raise CsmError(f"keys missing {sorted(want - set(d))}, unknown {sorted(set(d) - want)}")
+    refuse_unknown("", d, TOP_KEYS, CsmError)
+    missing = sorted(set(TOP_KEYS) - set(d))
+    if missing:
+        raise CsmError(f"keys missing {missing}")
     if d["kind"] != CSM_KIND or d["version"] != CSM_VERSION:
         raise CsmError(f"kind/version {d['kind']!r}/{d['version']!r}, not {CSM_KIND!r}/{CSM_VERSION}")
     if not isinstance(d["ports"], list):
         raise CsmError("ports: a list")
     if not isinstance(d["edges"], dict):
         raise CsmError("edges: an object")
+    refuse_unknown("edges", d["edges"], EDGES, CsmError)
     edges = {}
     for e, raw in d["edges"].items():
-        if not isinstance(raw, dict) or set(raw) != {"tau_s", "caps_f", "f1", "f2"}:
+        if isinstance(raw, dict):
+            refuse_unknown(f"edge {e!r}", raw, EDGE_KEYS, CsmError)
+        if not isinstance(raw, dict) or set(raw) != set(EDGE_KEYS):
             raise CsmError(f"edge {e!r}: tau_s, caps_f, f1, f2")
+        if isinstance(raw["caps_f"], dict):
+            refuse_unknown(f"edge {e!r} caps_f", raw["caps_f"], CAPS, CsmError)
+        for tag in ("f1", "f2"):
+            _refuse_unknown_fit(f"edge {e!r} {tag}", raw[tag])
         try:
             f1, f2 = fit_from_dict(raw["f1"]), fit_from_dict(raw["f2"])
         except FitError as exc:
@@ -187,7 +213,7 @@ def load_model(path) -> CsmModel:
 def save_model(model: CsmModel, path) -> Path:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(model.to_dict(), indent=1, allow_nan=False) + "\n", encoding="utf-8")
+    write_atomic(path, json.dumps(model.to_dict(), indent=1, allow_nan=False) + "\n")
     return path
 
 
@@ -269,5 +295,5 @@ def playback_text(model: CsmModel) -> str:
 def write_playback(model: CsmModel, path) -> Path:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(playback_text(model), encoding="utf-8")
+    write_atomic(path, playback_text(model))
     return path

@@ -26,7 +26,7 @@ first use. `.ci/run` runs `make test`.
 | ngspice 45 | every simulation (one process a job, `OMP_NUM_THREADS=1`) |
 | Magic with the sky130A tech | C-only extraction of the cells from the kit's layout |
 | the sky130A kit under `$PDK_ROOT` | netlists, layouts, `libs.tech/combined` device models, the shipped Liberty header |
-| OpenSTA (`sta`), Yosys | read by signoff, and by the tests that read the written Liberty |
+| OpenSTA (`sta`), Yosys | read the written Liberty in signoff; Yosys also maps `synth/` in `make test` |
 | `signoff` | the project's sign-off: only a last line of `SIGNOFF PASS` is signed off |
 
 `signoff run signoff/escarp.toml` judges what `make run` wrote: Liberty read by OpenSTA and Yosys,
@@ -57,3 +57,21 @@ locked limits. `signoff/escarp.limits.toml` is the specification's locked copy; 
 the binary's bytes, so a build with another ngspice reruns every job. Give such a build its own
 `--build` folder to keep both sets of results. A path that does not run, or does not print
 an ngspice version, fails the build.
+
+Every input file (change set, cell file, case recipe, CSM file) refuses a key it does not know, and
+the message names the file, the key and the keys it accepts.
+
+## Running builds at once, and stopping one
+
+A build folder holds one build at a time. `escarp build`, `netlists`, `cases` and `csm` lock the
+folder for their whole run, and a second command on the same folder fails at once with
+`build folder build in use by pid N`, touching nothing. You can run any number of builds side by side
+in different folders (`--build`), for example one per change set. Each folder keeps its own cache, so
+give each build its own `-j` to share the cores.
+
+To stop a build, press Ctrl-C or send SIGTERM to the `escarp` process. It ends every worker and every
+ngspice of the build before it exits, and says so. Every job that finished before the stop is in the
+cache, so running the same command again goes on from there. Liberty, CSM, netlist, case and summary
+files are written to a temporary name and renamed, so a stop leaves either the previous file or the
+new one, never part of one. A cache record that does not parse is taken as a miss: the job reruns, and
+the build prints which entry it replaced.
