@@ -5,6 +5,9 @@ BIN     := $(VENV)/bin
 JOBS    ?=
 J       := $(if $(JOBS),-j $(JOBS),)
 export OMP_NUM_THREADS := 1
+# The package is run from this folder (python -m), never through the editable install's path, so
+# that a copy of the project (a signoff fault) runs its own, patched code.
+ESCARP  := $(BIN)/python -m escarp.cli
 
 .PHONY: venv run test unit signoff pending samples cases csm clean
 
@@ -18,7 +21,7 @@ venv: $(BIN)/escarp
 
 # The embedded default: every cells/*.toml at changes/reference.toml.
 run: venv
-	$(BIN)/escarp build --change changes/reference.toml $(J)
+	$(ESCARP) build --change changes/reference.toml $(J)
 
 # Unit tests; those that read a build (-m built) run after it, in `test`.
 unit: venv
@@ -28,24 +31,24 @@ signoff: run
 	signoff run signoff/escarp.toml
 
 pending: venv
-	$(BIN)/escarp pending signoff/pending --root .
+	$(ESCARP) pending signoff/pending --root .
 
 # Unit tests, the main job, signoff whole, then the list of what is unmet or not built; the list
 # is printed even when signoff fails, and an accuracy gate standing on it fails the target.
 test: unit run
-	signoff run signoff/escarp.toml; s=$$?; $(BIN)/escarp medians; \
-	$(BIN)/escarp pending signoff/pending --root .; p=$$?; \
+	signoff run signoff/escarp.toml; s=$$?; $(ESCARP) medians; \
+	$(ESCARP) pending signoff/pending --root .; p=$$?; \
 	$(MAKE) --no-print-directory synth; y=$$?; $(BIN)/python -m pytest -q -m built; t=$$?; \
 	echo "make test: signoff $$s, pending $$p, synth $$y, built-library tests $$t"; \
 	test $$s -eq 0 -a $$p -eq 0 -a $$y -eq 0 -a $$t -eq 0
 
 # The CLK-to-Q CSM of every cell (tables, fits, tau, .csm.json, .csm.sp); not yet part of `run`.
 csm: venv
-	$(BIN)/escarp csm --change changes/reference.toml $(J)
+	$(ESCARP) csm --change changes/reference.toml $(J)
 
 # Unseen waveforms of the CSM bench, rendered per corner under tests/cases/<corner>/ (git-ignored, DR7).
 cases: venv
-	$(BIN)/escarp cases --change changes/reference.toml
+	$(ESCARP) cases --change changes/reference.toml
 
 # Commit these after a build: small Liberty samples that signoff's [[rebuilt]] holds to the fresh build.
 samples: run

@@ -93,8 +93,9 @@ yet. Their status says what the code already holds.
        ``tests/cases/<corner>/``, the clkbuf_4 edge from a transistor run at that corner.
      - ``tests/test_waveforms.py`` ``test_same_recipe_differs_at_ss``: every case hashes differently
        at ss_n40C_1v60, and the clkbuf 20–80% times are 1.4–1.8x those at tt.
-     - partly done. Recipes and rendering are done, and the bench that uses them comes with the CSM
-       (``brief:csm:bench-entry``).
+     - done. The build plays every rendered case back against the transistors
+       (escarp.build.csm_step, escarp.csm.bench); the cases now include ramps at the grid's slowest
+       transition (2500 ps, 20-80 % 1.5 ns).
    * - DR8
      - dlclkp_2's GATE constraints have no CLK to x edge to push out, and its hold fall makes a runt
        GCLK pulse that a push-out criterion calls met. The push-out share is not in the shipped
@@ -147,11 +148,12 @@ yet. Their status says what the code already holds.
      - high
      - The data-side node that feeds the stage before x (dfxtp_1: ``a_634_159#``) is held at its
        settled level of the arc and named in ``cells/<cell>.toml``. F1 then needs no nodesets.
-     - The table with and without the held node agrees within the solve floor away from the
-       switching rows. DR12 (addendum) replaces this with a transient.
-     - not built yet (``brief:csm:held-node-tables``). ``escarp/csm/dc.py`` still sets a
-       ``.nodeset`` on every internal net from the end of the job's transient, and no cell file
-       names a held node.
+     - ``tests/test_csm_dc.py``: F1 with and without the held net agrees within the solve floor away
+       from the switching rows, for dlclkp_2 and dfxtp_1; a held net missing from the netlist, or
+       settling far from a rail, fails.
+     - done, except that the first tables job still sets nodesets beside the held net
+       (``brief:csm:f1-nodesets``). ``csm_held`` names ``a_634_159#`` (dfxtp_1) and ``a_643_307#``
+       (dlclkp_2); its level is read from the job's own transient.
    * - DR13
      - The clock inverters switch F1 within 8 mV, inside one 25 mV step. A monotone spline with
        25 mV knots missed F1 rise by 48.6% at (0.825 V, 1.8 V), on the path of every real edge, and
@@ -159,12 +161,13 @@ yet. Their status says what the code already holds.
      - high
      - The clock axis is refined where neighbouring points differ by more than a set share of
        max|I|, down to 1 mV, and the knots follow the table points. The x axis is 25 mV.
-     - A synthetic table with a 1 mV step is fitted within the bound at the step. The slow-edge
-       cases of the bench.
-     - not built yet (``brief:csm:model-in-build``). ``escarp/csm/fit.py`` takes uniform axes only,
-       with a knot at every table point along the clock and knots about 0.1 V apart along x. F1 is
-       swept in 25 mV steps (``escarp/csm/dc.py``). The ramp cases of the bench are 16, 110 and
-       700 ps.
+     - ``tests/test_csm_fit.py`` ``test_one_millivolt_step_fitted_within_its_bound`` (points within
+       1 % of max|I| at the step, midpoint within 0.5 mV),
+       ``test_warped_closed_form_against_the_evaluator``; ``tests/test_csm_dc.py`` refinement on
+       made-up tables and on the stand-in.
+     - done. A second job adds F1 rows where neighbours differ by more than 5 % of max|I|, halving
+       down to 1 mV (dfxtp_1: 124 rows rise, 155 fall; dlclkp_2: none); the fit takes a knot at
+       every row through a C1 warp of the clock axis.
    * - DR14
      - The dual NNLS of the fit did not finish F1 (89×89, 171 equalities) in 900 s. F2 missed by
        6.0% because zeros a few µV above the rail sit inside a knot interval. F1 fall reverses
@@ -176,12 +179,13 @@ yet. Their status says what the code already holds.
        reversing band leave the least squares while the surface stays monotone through them, and
        the band, its count and the worst reversal of the table are recorded and reported. A fit
        takes at most 60 s CPU, and a time-out is a failure.
-     - A table with a planted reversal band is fitted monotone and the band is reported. A zero
-       5 µV above the rail on a steep row.
-     - not built yet (``brief:csm:model-in-build``, ``brief:plan:monotone-span``).
-       ``escarp/csm/fit.py`` solves the dual by its own Lawson and Hanson NNLS and records the
-       number of table reversals above the solve floor and the worst one, but not the band. No time
-       limit is set.
+     - ``tests/test_csm_fit.py``: ``test_reversal_band_is_recorded``,
+       ``test_zero_near_the_rail_on_a_steep_row_is_held_without_flattening`` (held: 8.9e-8 A worst
+       residual against 1.6e-5 A unheld), ``test_solver_short_of_solved_fails``,
+       ``test_fit_past_its_cpu_limit_fails``.
+     - done for the fit (Clarabel, status Solved or fail, 60 s CPU or fail). A rail hold is kept
+       only where it costs no residual: on dlclkp_2's F1 it cost 2.7 µA against 3.1e-8 A and was
+       dropped. dfxtp_1's F1 fits run past the limit (``brief:csm:dfxtp_1-fit-cpu``).
    * - DR15
      - A constant tau in front of a DC table cannot follow the clock path of dfxtp_1, because x
        leaves its rail 197 to 433 ps after CLK crosses 0.81 V as the ramp slows from 67 to 1500 ps.
@@ -207,11 +211,12 @@ yet. Their status says what the code already holds.
        the cell itself reverses above the solve floor. The band is recorded in the CSM file and
        reported by the monotone invariant as an exception that stands on signoff/pending with its
        figures.
-     - Each fitted CLK-low row has one interior zero within 1 mV of the zero of the table.
-     - not built yet (``brief:plan:monotone-span``, ``brief:csm:invariants``).
-       ``escarp/csm/fit.py`` holds the equilibria as exact equalities and every row monotone between
-       the rails, with no band. The 1 mV zero-contour check is in ``escarp/csm/invariants.py`` and
-       has not been run on the fits of the cells.
+     - ``tests/test_csm_fit.py`` ``test_reversal_band_keeps_one_interior_zero_a_row`` on a latch
+       table whose middle zero moves against the sense,
+       ``test_one_point_against_the_sense_becomes_a_band``.
+     - done in the fit: the band is recorded in the CSM file and in the fit report. The monotone
+       invariant's exception on signoff/pending waits for the invariants in the build
+       (``brief:csm:invariants``).
    * - DR17
      - With a 25 mV x axis (88×88 knot intervals) the sparse solver took 631 s (F1 rise) and 1975 s
        (F1 fall), 10 to 33 times the 60 s budget, and the fall fit held its zeros only to 25.5
@@ -221,10 +226,11 @@ yet. Their status says what the code already holds.
        at any solver tolerance. Knots along the driven axis go only where the table needs them. Fit
        and DC time are measured again on the refined grid before §9 of the architecture is
        restated.
-     - A run that measures fit and DC CPU time on the refined grid.
-     - not built yet (``brief:csm:model-in-build``). ``escarp/csm/fit.py`` already solves on the
-       null space of the zero rows, and ``tests/test_csm_fit.py``
-       ``test_zero_points_hold_to_1e_15_A`` holds its zeros. The knots are uniform.
+     - The fit CPU and the residuals in and out of the band of every table, in the build's summary
+       and the report.
+     - done: equalities substituted out through a sparse pivot basis (zeros hold to 1e-14 A on
+       dlclkp_2). dlclkp_2: F1 88 x 44 knots in 11.7 s, F2 44 x 22 in 1.1 s; dfxtp_1 over the limit
+       (``brief:csm:dfxtp_1-fit-cpu``).
    * - DR12 (addendum)
      - Holding ``a_634_159#`` shortens CLK->Q in a transient by 39.9 to 41.7 ps (Q rise) and 14.3
        to 14.7 ps (Q fall), which a DC comparison cannot see. The spread is at most 1.8 ps over
@@ -232,7 +238,8 @@ yet. Their status says what the code already holds.
      - high
      - The test of DR12 becomes a transient.
      - The held and the free cell over the training ramps, with the spread within the bound.
-     - not built yet (``brief:csm:held-node-tables``). No node is held yet.
+     - not built yet: dfxtp_1 has no written model, so no transient of the held and the free cell
+       runs (``brief:csm:dfxtp_1-fit-cpu``).
    * - DR18
      - dlclkp_2 holds its delays within max(5%, 2 ps) only with Cx per edge (one Cx puts the fall
        delays at 67 and 110 ps 5.22% and 5.09% off). Even then the GCLK fall transition is 10.7 to
@@ -240,13 +247,14 @@ yet. Their status says what the code already holds.
        left free lost its state through gmin stepping.
      - high
      - Capacitances per edge, at the bias and trajectory of the edge, and Q(V) per edge from
-       held-node runs along the edge where a constant C misses. The latch output is held in every
-       DC sweep (as in DR12), and the fit is held to about 0.5 µA near the switching point.
+       held-node runs along the edge where a constant C misses. The latch output is held in every DC
+       sweep (as in DR12), and the fit is held to about 0.5 µA near the switching point.
      - The transition rows of the bench on the fall edge. A synthetic stack-node case.
-     - not built yet (``brief:csm:bench-entry``, ``brief:csm:model-in-build``).
-       ``escarp/csm/charge.py`` measures Cin, Cm1, Cx, Cm2 and Cout per output edge as constants.
-       There is no Q(V), no held latch output and no stack-node case. ``escarp/csm/bench.py``
-       compares transition as well as delay, but the build writes no model for it yet.
+     - partly done. Capacitances are per edge and the latch output is held. The model misses on
+       transition (worst 9.01 of the bound, +45.0 % on the 2500 ps light fall ramp) while every
+       delay holds within 0.59 of the bound, so it is left out
+       (``brief:left-out:sky130_fd_sc_hd__dlclkp_2/tt_027C_1v80/csm``,
+       ``brief:csm:charge-based-miller``).
    * - DR19
      - With ``a_27_47#`` alone as the receiver node, Q fall on the 1.5 ns ramp missed by −25.5 ps
        (bound 24.05 ps), because clkp follows clkn by 92 to 157 ps. Folding both inverters into one
@@ -508,4 +516,90 @@ The command line was run as a new user would, with bad input and faults, on a bu
      - ``tests/test_folder.py`` ``test_write_atomic_cut_short_leaves_the_old_file``,
        ``test_write_atomic_cut_short_leaves_no_file``, ``test_outputs_are_written_atomically`` (no
        plain ``write_text`` in the writing modules).
+     - done
+
+Building the changed CSM fit and the first model
+================================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 25 20 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - C1
+     - The QP solved by an interior-point method meets its optimum, its inequalities and an exactly
+       representable table only to the solver's tolerance (2.57e-7 of the largest value on the
+       biquadratic table), where the old active-set fit met them to rounding.
+     - low
+     - Monotonicity is judged as the plan says, by steps against the sense on a grid four times
+       finer than the knots against the solve floor abstol + reltol*|I| (``Fit.reversal_share``), in
+       the fit and when a CSM file is read. The tests that asked for rounding stay as strict xfails
+       on signoff/pending with their measured figures.
+     - ``tests/test_csm_fit.py`` (strict xfails listed on signoff/pending);
+       ``test_square_law_reverses_beyond_the_rails_only``.
+     - done
+   * - C2
+     - Holding every zero within 10 µV of a rail on the rail made dlclkp_2's F1 fit 86 times worse
+       (2.7 µA against 3.1e-8 A): its rows near CLK high have real zeros microvolts above 0 V, and
+       holding some rows but not their neighbours bends the surface.
+     - medium
+     - The fit solves with the held zeros and with the zeros as given, and keeps the hold only where
+       it costs no residual; the choice is in the fit report (``rail_hold``).
+     - ``tests/test_csm_fit.py``
+       ``test_zero_near_the_rail_on_a_steep_row_is_held_without_flattening``; the build's summary.
+     - done
+   * - C3
+     - The playback of dlclkp_2 ran slower than the transistors: its 36 cases in one run over the
+       transistor frame of 41.7 ns had simulated 4 ns after 15 min of CPU, about 2.5 h for the
+       whole run.
+     - medium
+     - Each playback case runs on its own from its pre-edge levels (a 100 ps lead and the case's own
+       settle time), the cases spread over the cores; the transistor side is one cached job. The
+       playback still costs more CPU than the transistors (259 s against 128 s in the build).
+     - ``tests/test_csm_bench.py`` ``test_playback_frame_is_the_instance_own``; the build's summary
+       (``cpu_playback_s``).
+     - partly done (``brief:csm:speed-ratio``)
+   * - C4
+     - A playback output that never makes its edge stopped the bench with a measurement error, so
+       the sign-flip fault would read as a crash.
+     - medium
+     - ``measure_missed`` takes the rest of the window after the input's crossing as the error of
+       such an edge, so it fails as a figure.
+     - ``tests/test_csm_bench.py`` ``test_missed_edge_is_the_rest_of_the_window`` and its
+       neighbours.
+     - done
+   * - C5
+     - dlclkp_2's playback transitions are 20 to 45 % slow at light loads while its delays hold
+       within 0.59 of the bound.
+     - high
+     - None yet: the model is left out of the written files. Probes outside the project, on the 110
+       ps light ramps: with Cm2 halved the fall transition went from 37.1 ps to 28.6 ps (transistors
+       27.8 ps); Cm2 read from the x ramp at the output (1.45 to 1.58 fF) is twice the reading from
+       the output ramp at x (0.79 to 0.87 fF), and a playback that reproduces both readings (a
+       transcapacitance beside the x-side Cm2) left the fall transition at 31.5 ps; with the
+       transistor's own x waveform forced, the playback output's transition came within 5 % of the
+       transistor's, so the miss lies in x's edge; the transistor's x behaves as 4.6 to 7.0 fF of
+       self capacitance along the fall edge. The plan's remedy is charge-based capacitance per edge.
+     - The build's own bench (summary.json, reports/tt_027C_1v80.md).
+     - open (``brief:left-out:sky130_fd_sc_hd__dlclkp_2/tt_027C_1v80/csm``, ``brief:csm:charge-
+       based-miller``)
+   * - C6
+     - The bench's decks ignored the end time that ``off_dyadic`` moves, and one playback case wrote
+       its last time point twice, which the reader refuses.
+     - low
+     - The bench runs to the later of the frame's end and the moved end of every source.
+     - The build's bench over all 40 cases.
+     - done
+   * - C7
+     - The Makefile ran the ``escarp`` script of the venv, whose editable install points at the
+       folder it was installed from, so a copy of the project (a signoff fault) would run the
+       original code rather than its patch.
+     - high
+     - The Makefile runs ``python -m escarp.cli`` from the project folder.
+     - The next fault entry.
      - done

@@ -173,6 +173,45 @@ class Prepared:
     rep: CellReport
 
 
+def csm_step(cell: cellmod.Cell, pp: Prepared, root: Path, change_file: Path, build_dir: Path, out_dir: Path,
+             jobs) -> dict:
+    """The cell's CSM tables and fits; where the cell file asks for its model, the model and playback
+    subcircuit, played back against the transistors on every case. A model that misses the bound on
+    any case, or whose fit fails, is left out and named with its measured error or cause; a failed
+    run fails the build."""
+    from .csm import bench, fit as csmfit, model as csmmodel
+    change = changemod.load(change_file)
+    write = cell.csm == "model"
+    files = (out_dir / f"{cell.name}.csm.json", out_dir / f"{cell.name}.csm.sp")
+    for stale in files:
+        stale.unlink(missing_ok=True)
+    try:
+        got = csmmodel.build(cell, pp.setups[0], pp.net, build_dir, out_dir, jobs,
+                             {"corner": change.corner, "change_set": change.name}, write=write)
+    except (csmfit.FitError, csmmodel.ModelError) as exc:
+        print(f"left out: {cell.name} {change.corner} CSM: {exc}")
+        return {"kind": cell.csm, "written": False, "error": str(exc)}
+    if not write:
+        return {"kind": cell.csm, "written": False, **got}
+
+    # Play the model back on every case; a miss leaves it out
+    rows, cpu_t, cpu_p = bench.run(root, cell.name, build_dir, change_file,
+                                   build_dir / "csm_bench" / cell.name, None, None, jobs)
+    worst = max(rows, key=lambda r: r["share"])
+    played = {"worst_share": worst["share"], "worst_case": f"{worst['case']} {worst['figure']}",
+              "worst_err_ps": worst["err_s"] * 1e12, "worst_pct": worst["pct"],
+              "fast_worst_share": max((r["share"] for r in rows if r["fast"]), default=None),
+              "cpu_transistor_s": cpu_t, "cpu_playback_s": cpu_p, "by_kind": bench.by_kind(rows)}
+    if worst["share"] > 1.0:
+        for f in files:
+            f.unlink(missing_ok=True)
+        print(f"left out: {cell.name} {change.corner} CSM: playback {worst['figure']} off by "
+              f"{worst['err_s'] * 1e12:+.2f} ps ({worst['pct']:+.1f} %), {worst['share']:.2f} of the bound, "
+              f"on {worst['case']}")
+        return {"kind": cell.csm, "written": False, "left_out": True, **got, "playback": played}
+    return {"kind": cell.csm, "written": True, **got, "playback": played}
+
+
 def prepare(all_cells, change, models, build_dir: Path) -> dict[str, Prepared]:
     prep = {}
     for cell in all_cells:
@@ -297,6 +336,8 @@ def run(root: Path, change_file: Path, cell_names: list[str] | None, build_dir: 
         else:
             write_atomic(lib, write(view, header, corner, change.process, change.vdd, change.temp, prov))
         summary["cells"][cell.name] = rep.__dict__ | {"misses": missed, "written": not missed}
+        if cell.csm != "none":
+            summary["cells"][cell.name]["csm"] = csm_step(cell, pp, root, change_file, build_dir, out_dir, jobs)
     summary["wall_s"] = round(time.time() - t0, 1)
     write_atomic(out_dir / "summary.json", json.dumps(summary, indent=1, default=float) + "\n")
     return summary

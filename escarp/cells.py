@@ -10,10 +10,11 @@ from .inputs import refuse_unknown
 
 # Constraint criteria (architecture §7, DR8).
 CRITERIA = ("push-out", "glitch", "pulse", "swing")
+CSM_KINDS = ("none", "tables", "model")
 
 # Accepted keys by table
-TOP_KEYS = ("name", "kit", "netlist", "x", "csm_clock", "csm_tau", "clock_gating_integrated_cell", "grid",
-            "ff", "latch", "statetable", "pin", "pg_pin", "arc", "constraints", "constraint", "min_pulse_width")
+TOP_KEYS = ("name", "kit", "netlist", "x", "csm", "csm_clock", "csm_tau", "csm_held", "clock_gating_integrated_cell",
+            "grid", "ff", "latch", "statetable", "pin", "pg_pin", "arc", "constraints", "constraint", "min_pulse_width")
 GRID_KEYS = ("slew_min_ps", "slews", "load_min_ff", "load_max_ff", "loads")
 GROUP_KEYS = {
     "ff": ("names", "clocked_on", "next_state", "clear", "preset"),
@@ -74,6 +75,8 @@ class Cell:
     constraints: list[dict] = field(default_factory=list)  # [[constraint]]: pin, related_pin, timing_type, rise, fall
     pulse_widths: list[dict] = field(default_factory=list)  # [[min_pulse_width]]: pin, data_pin, high, low
     csm_tau: bool = True         # the CSM folds stages between CLK and x into a transport delay
+    csm_held: str | None = None  # data-side net held at its settled level during the F1 sweeps
+    csm: str = "none"            # what the build makes of the CSM: none, tables (and fits), model
     path: Path | None = None
 
     @property
@@ -192,11 +195,17 @@ def load(path: Path) -> Cell:
         csetup = dict(raw.get("constraints", {}))
         if cons and not {"output", "load_ff", "slews"} <= csetup.keys():
             raise CellError(f"{path}: [constraints] needs output, load_ff and slews")
+        csm = raw.get("csm", "none")
+        if csm not in CSM_KINDS:
+            raise CellError(f"{path}: csm = {csm!r} is not one of {CSM_KINDS}")
+        held = raw.get("csm_held")
+        if held is not None and not (isinstance(held, str) and held):
+            raise CellError(f"{path}: csm_held must be a net name, not {held!r}")
         return Cell(name=name, kit=raw["kit"], netlist=raw["netlist"], x=raw["x"],
                     csm_clock=raw["csm_clock"], grid=grid, pins=pins,
                     pg_pins=_tables(f"{path} [[pg_pin]]", raw["pg_pin"], PG_PIN_KEYS),
                     arcs=arcs, groups=groups, constraint_setup=csetup, constraints=cons,
-                    pulse_widths=mpws, csm_tau=bool(raw.get("csm_tau", True)), path=path)
+                    pulse_widths=mpws, csm_tau=bool(raw.get("csm_tau", True)), csm_held=held, csm=csm, path=path)
     except KeyError as exc:
         raise CellError(f"{path}: missing {exc}") from exc
 

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -86,19 +87,16 @@ def _command(args) -> int:
             print(f"{c.name:40} {c.sha256}  {c.points:5d} points")
         return 0
     if args.cmd == "csm":
-        from .csm import model as csmmodel
         try:
             change = changemod.load(args.change)
-            cells_ = cellmod.load_all(args.root / "cells", args.cells)
+            cells_ = [c for c in cellmod.load_all(args.root / "cells", args.cells) if c.csm != "none"]
             prep = build.prepare(cells_, change, build.models_path(), args.build)
             out_dir = args.build / "out" / change.corner
+            out_dir.mkdir(parents=True, exist_ok=True)
             for cell in cells_:
-                pp = prep[cell.name]
-                got = csmmodel.build(cell, pp.setups[0], pp.net, args.build, out_dir, args.jobs,
-                                     {"corner": change.corner, "change_set": change.name})
-                print(f"{cell.name}: tau {got['tau_ps']} ps; caps {got['caps_ff']} fF; Cm1 {got['cm1']}; "
-                      f"{got['json']}, {got['sp']}")
-        except ERRORS + (csmmodel.ModelError,) as exc:
+                got = build.csm_step(cell, prep[cell.name], args.root, args.change, args.build, out_dir, args.jobs)
+                print(f"{cell.name}: {json.dumps(got, default=float)}")
+        except ERRORS as exc:
             print(f"escarp: {exc}", file=sys.stderr)
             return 1
         return 0

@@ -59,6 +59,56 @@ def _need(cell: dict, name: str, key: str):
     return cell[key]
 
 
+def csm_section(summary: dict) -> list[str]:
+    """Tables, fits and playback of the cells whose file asks for a CSM."""
+    cells = {n: c["csm"] for n, c in summary["cells"].items() if "csm" in c}
+    if not cells:
+        return []
+    out = ["", "## CLK-to-Q CSM: tables and fits", "",
+           "| cell | table | points | rows added | held net (V after the edge) | DC CPU s (all tables) |",
+           "|---|---|---|---|---|---|"]
+    for name, c in cells.items():
+        if "tables" not in c:
+            out.append(f"| {name} | not built: {c.get('error', 'no tables')} | | | | |")
+            continue
+        t = c["tables"]
+        held = t.get("held") or {}
+        held_text = (f"{held.get('net')} ({', '.join(f'{e} {v:.3f}' for e, v in held.get('level_v', {}).items())})"
+                     if held else "none")
+        for table, n in t["points"].items():
+            edge = table.split("_")[-1]
+            added = t["added_rows"].get(edge, "") if table.startswith("f1") else ""
+            out.append(f"| {name} | {table} | {n} | {added} | {held_text} | {t['dc_cpu_s']:.1f} |")
+    out += ["", "| cell | edge | table | knots | solver (iterations) | fit CPU s | worst residual A (share) | "
+            "outside / inside band A | band boxes (rows lifted) | table reversals (worst A) | zeros (held on rail) |",
+            "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name, c in cells.items():
+        for edge, f in c.get("fits", {}).items():
+            if "error" in f:
+                out.append(f"| {name} | {edge} | | | failed: {f['error']} | | | | | | |")
+                continue
+            for table in ("f1", "f2"):
+                r = f[table]
+                out.append(f"| {name} | {edge} | {table.upper()} | {r['knots'][0]} x {r['knots'][1]} | "
+                           f"{r['solver']} ({r['solver_iterations']}) | {r['fit_cpu_s']:.1f} | "
+                           f"{r['max_abs_residual_a']:.3g} ({100 * r['residual_share']:.3f} %) | "
+                           f"{r['max_abs_residual_outside_band_a']:.3g} / {r['max_abs_residual_in_band_a']:.3g} | "
+                           f"{r['band_boxes']} ({r['monotone_rows_lifted']}) | {r['table_reversals']} "
+                           f"({r['worst_table_reversal_a']:.3g}) | {r['zeros']} ({r['zeros_held_on_rail']}) |")
+    for name, c in cells.items():
+        p = c.get("playback")
+        if not p:
+            continue
+        verdict = "written" if c["written"] else "left out of the written library"
+        out += ["", f"### {name}: playback against the transistor netlist ({verdict})", "",
+                f"Worst share of max(5 %, 2 ps): {p['worst_share']:.2f}, {p['worst_case']} "
+                f"({p['worst_err_ps']:+.2f} ps, {p['worst_pct']:+.1f} %); CPU s: transistors "
+                f"{p['cpu_transistor_s']:.0f}, playback {p['cpu_playback_s']:.0f}.", "",
+                "| case kind, load, figure | worst share |", "|---|---|"]
+        out += [f"| {k} | {v:.2f} |" for k, v in p["by_kind"].items()]
+    return out
+
+
 def render(summary: dict, medians: dict, run_name: str, signoff_line: str,
            ci: tuple[int, int, int] | None, ci_run: str | None) -> str:
     corner = summary["corner"]
@@ -121,13 +171,20 @@ def render(summary: dict, medians: dict, run_name: str, signoff_line: str,
             "| cell | median error % | entries |", "|---|---|---|"]
     for cell, (med, n) in medians.items():
         out.append(f"| {cell} | {med:.2f} | {n} |")
+    out += csm_section(summary)
     out += ["", f"signoff: `{signoff_line}`"]
     if ci:
         status, wall, cores = ci
         out += ["", "## CI", "",
                 f"`.ci/run` on a clean clone ({ci_run}): exit {status}, {wall} s wall on {cores} cores."]
     left = [m for c in summary["cells"].values() for m in c["misses"]]
-    out += ["", "## Left out", ""] + ([f"- {m}" for m in left] if left else ["None: every cell met max(5%, 2 ps) between points."])
+    out += ["", "## Left out", ""] + ([f"- {m}" for m in left] if left else ["Liberty: none, every cell met max(5%, 2 ps) between points."])
+    for name, c in summary["cells"].items():
+        csm = c.get("csm", {})
+        if csm.get("kind") == "model" and not csm.get("written"):
+            why = (f"playback {csm['playback']['worst_case']} at {csm['playback']['worst_share']:.2f} of the bound"
+                   if "playback" in csm else csm.get("error", "not written"))
+            out.append(f"- {name}: the CLK-to-Q CSM ({why})")
     return "\n".join(out) + "\n"
 
 

@@ -85,6 +85,7 @@ def test_cell_that_misses_is_left_out(tmp_path, monkeypatch, capsys, miss):
     monkeypatch.setattr(build.c2q, "energy_tables", fake_energy)
     monkeypatch.setattr(build, "make_netlist", fake_netlist)
     monkeypatch.setattr(build, "characterise_arc", fake_arc)
+    monkeypatch.setattr(build, "csm_step", lambda *a, **k: {"kind": "tables", "written": False})
     summary = build.run(root, root / "changes" / "reference.toml", None, tmp_path / "build")
     lib = tmp_path / "build" / "out" / "tt_027C_1v80" / "sky130_fd_sc_hd__dfxtp_1.lib"
     out = capsys.readouterr().out
@@ -92,3 +93,53 @@ def test_cell_that_misses_is_left_out(tmp_path, monkeypatch, capsys, miss):
     assert summary["cells"]["sky130_fd_sc_hd__dfxtp_1"]["written"] is (not miss)
     if miss:
         assert "left out: sky130_fd_sc_hd__dfxtp_1 tt_027C_1v80: CLK->Q cell_rise between points: +16.00 ps" in out
+
+
+# The CSM step: a model that misses on any case, or whose fit fails, is left out
+
+class _Prepared:
+    setups = [None]
+    net = Path("unused.spice")
+
+
+def _csm_case(tmp_path, monkeypatch, shares, fit_error=None):
+    from escarp import cells
+    from escarp.csm import bench, fit as csmfit, model as csmmodel
+    cell = cells.load(ROOT / "cells" / "sky130_fd_sc_hd__dlclkp_2.toml")
+    out = tmp_path / "out"
+    out.mkdir()
+
+    def fake_build(cell, setup, net, build_dir, out_dir, jobs, provenance, write=True):
+        if fit_error:
+            raise csmfit.FitError(fit_error)
+        for suffix in (".csm.json", ".csm.sp"):
+            (out_dir / f"{cell.name}{suffix}").write_text("model\n")
+        return {"tables": {"points": {}}, "fits": {}}
+
+    rows = [{"case": f"wave_ramp_110ps_rise_light -> rise", "figure": f, "fast": False, "share": s,
+             "err_s": s * 2e-12, "pct": s * 5.0} for f, s in zip(("delay", "transition"), shares)]
+    monkeypatch.setattr(csmmodel, "build", fake_build)
+    monkeypatch.setattr(bench, "run", lambda *a, **k: (rows, 1.0, 2.0))
+    got = build.csm_step(cell, _Prepared(), ROOT, ROOT / "changes" / "reference.toml", tmp_path, out, 1)
+    return got, [p.name for p in out.iterdir()]
+
+
+@pytest.mark.parametrize("shares", [(0.99, 0.5), (0.5, 0.99)])
+def test_csm_model_within_its_bound_is_written(tmp_path, monkeypatch, shares):
+    got, files = _csm_case(tmp_path, monkeypatch, shares)
+    assert got["written"] and got["playback"]["worst_share"] == 0.99
+    assert sorted(files) == ["sky130_fd_sc_hd__dlclkp_2.csm.json", "sky130_fd_sc_hd__dlclkp_2.csm.sp"]
+
+
+@pytest.mark.parametrize("shares", [(1.01, 0.5), (0.5, 1.01)])
+def test_csm_model_just_past_its_bound_is_left_out(tmp_path, monkeypatch, capsys, shares):
+    got, files = _csm_case(tmp_path, monkeypatch, shares)
+    assert not got["written"] and got["left_out"] and files == []
+    figure = "delay" if shares[0] > 1 else "transition"
+    assert f"left out: sky130_fd_sc_hd__dlclkp_2 tt_027C_1v80 CSM: playback {figure}" in capsys.readouterr().out
+
+
+def test_csm_fit_that_fails_leaves_the_model_out(tmp_path, monkeypatch, capsys):
+    got, files = _csm_case(tmp_path, monkeypatch, (0.1, 0.1), fit_error="the QP solver stopped")
+    assert not got["written"] and got["error"] == "the QP solver stopped" and files == []
+    assert "CSM: the QP solver stopped" in capsys.readouterr().out

@@ -216,3 +216,103 @@ def test_bench_needs_training_hashes(tmp_path, monkeypatch, provenance, says):
         monkeypatch.delenv(k, raising=False)
     with pytest.raises(bench.BenchError, match=says):
         bench.run(ROOT, ICG.name, tmp_path, ROOT / "changes" / "reference.toml", tmp_path / "work", None, None)
+
+
+# A playback output that makes no edge is a figure
+
+def test_missed_edge_is_the_rest_of_the_window(tmp_path):
+    insts = bench.instances(ICG, [RECIPES[0]], PWLS)
+    fr = bench.playback_frame(insts[0])
+    t = np.linspace(0, fr.tstop, 20001)
+    t0 = fr.t_case + 200e-12
+    vin = np.interp(t, [0, t0, t0 + 100e-12], [0, 0, VDD])
+    write_dat(tmp_path / "bench.dat", t, {"v(r0)": vin, "v(o0)": np.zeros_like(t)})
+    got = bench.measure_missed(tmp_path, insts, fr, THR)[0]
+    assert got["delay"] == pytest.approx(fr.tstop - (t0 + 50e-12), abs=0.05e-12)
+    assert got["transition"] == got["delay"] and "o0" in got["missed"]
+    rows = bench.compare(insts, {0: {"delay": 300e-12, "transition": 60e-12}}, {0: got}, VDD, LIMITS, THR)
+    assert min(r["share"] for r in rows) > 1 and all(r["missed"] for r in rows)
+
+
+def test_missed_edge_keeps_a_good_one(tmp_path):
+    insts = bench.instances(ICG, [RECIPES[0]], PWLS)
+    fr = bench.playback_frame(insts[0])
+    t = np.linspace(0, fr.tstop, 20001)
+    t0 = fr.t_case + 200e-12
+    vin = np.interp(t, [0, t0, t0 + 100e-12], [0, 0, VDD])
+    vout = np.interp(t, [0, t0 + 300e-12, t0 + 400e-12], [0, 0, VDD])
+    write_dat(tmp_path / "bench.dat", t, {"v(r0)": vin, "v(o0)": vout})
+    got = bench.measure_missed(tmp_path, insts, fr, THR)[0]
+    assert got["delay"] == pytest.approx(300e-12, abs=0.05e-12) and got["missed"] == ""
+
+
+def test_missed_edge_without_an_input_edge_fails(tmp_path):
+    insts = bench.instances(ICG, [RECIPES[0]], PWLS)
+    fr = bench.playback_frame(insts[0])
+    t = np.linspace(0, fr.tstop, 2001)
+    write_dat(tmp_path / "bench.dat", t, {"v(r0)": np.zeros_like(t), "v(o0)": np.zeros_like(t)})
+    with pytest.raises(MeasureError):
+        bench.measure_missed(tmp_path, insts, fr, THR)
+
+
+def test_playback_frame_is_the_instance_own():
+    insts = bench.instances(ICG, RECIPES, PWLS)
+    whole = bench.frame(insts)
+    for i in insts:
+        fr = bench.playback_frame(i)
+        assert fr.t_case == bench.PLAYBACK_LEAD_S and fr.tstop == pytest.approx(fr.t_case + bench.frame([i]).h)
+        assert fr.tstop < whole.tstop
+
+
+def test_by_kind_takes_the_worst_in_either_order():
+    rows = [{"case": "wave_ramp_110ps_rise_light -> rise", "figure": "delay", "share": 0.2},
+            {"case": "wave_ramp_700ps_fall_light -> fall", "figure": "delay", "share": 0.7},
+            {"case": "wave_rc_tau020ps_rise_heavy -> rise", "figure": "transition", "share": 0.4}]
+    for order in (rows, rows[::-1]):
+        got = bench.by_kind(order)
+        assert got == {"ramp light delay": 0.7, "rc heavy transition": 0.4}
+
+
+# One played-back delay against the transistor run
+
+@pytest.mark.ngspice
+def test_played_back_delay_against_the_transistors(tmp_path):
+    """dlclkp_2's model, built here from its own tables, on one case for both output edges: each
+    delay within max(5 %, 2 ps) of the transistor run, and the two edges apart by more than twice
+    that, so a factor of 2 or a swapped edge fails."""
+    from escarp import build as buildmod, kit, netlist
+    from escarp.csm import model, playback
+    from escarp.ngspice import run as ng_run
+    change = changes.load(ROOT / "changes" / "reference.toml")
+    bdir = tmp_path / "build"
+    bdir.mkdir()
+    (bdir / "netlists").symlink_to(ROOT / "build" / "netlists")
+    prep = buildmod.prepare([ICG], change, buildmod.models_path(), bdir)[ICG.name]
+    out = tmp_path / "out"
+    out.mkdir()
+    got = model.build(ICG, prep.setups[0], prep.net, bdir, out, 2, {"run": "test"}, write=True)
+    m = playback.load_model(got["json"])
+    _, thr = bench.header_of(ICG, change)
+
+    # The case: a 110 ps ramp into 75 fF, rising and falling (the two edges' delays lie far apart)
+    recipes = [r for r in waveforms.load_all(ROOT / "tests" / "cases")
+               if r.name in ("wave_ramp_110ps_rise_heavy", "wave_ramp_110ps_fall_heavy")]
+    pwls = {r.name: waveforms.render(r, change.vdd) for r in recipes}
+    insts = bench.instances(ICG, recipes, pwls)
+    fr = bench.frame(insts)
+    ports = netlist.kit_ports(ICG.kit, ICG.name)
+    head = [f".lib {buildmod.models_path()} {change.process}", f".temp {change.temp:g}",
+            f".option reltol={change.reltol:g} method={change.method}"]
+    d = bench.deck(ICG, insts, fr, change.vdd, 10e-12, transistor=True, header=head,
+                   netlist_inc=str(prep.net.resolve()), subckts={}, ports=ports)
+    ng_run(d, tmp_path / "transistor", {"bench": None})
+    tr = bench.measure(tmp_path / "transistor", insts, fr, thr)
+    pb, _ = bench.run_playback(ICG, insts, change.vdd, 10e-12, change, Path(got["sp"]),
+                               {e: playback.subckt_name(m, e) for e in ("rise", "fall")}, ports, thr,
+                               tmp_path / "playback", 2)
+    for i in insts:
+        t, p = tr[i.k]["delay"], pb[i.k]["delay"]
+        print(f"\n{i.label}: transistor {t * 1e12:.2f} ps, playback {p * 1e12:.2f} ps")
+        assert abs(p - t) <= max(0.05 * t, 2e-12)
+    bound = max(max(0.05 * tr[i.k]["delay"], 2e-12) for i in insts)
+    assert abs(tr[0]["delay"] - tr[1]["delay"]) > 2 * bound

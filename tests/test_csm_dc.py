@@ -1,18 +1,24 @@
-"""escarp.csm.dc: the CSM netlist with x as a port, the DC tables F1 and F2, their equilibria, the job.
+"""escarp.csm.dc: the CSM netlist with x and the held net as ports, the DC tables F1 and F2, their
+equilibria, the tables job and the job of rows added along VCLK.
 
 Without ngspice: the netlist copy, the grid, zeros of sampled currents, bilinear interpolation on a
-table whose corners all differ (against escarp.table.Table and a hand calculation), and the table
-reader on short, garbled and missing files.
+table whose corners all differ (against escarp.table.Table and a hand calculation), the table
+reader on short, garbled and missing files, the choice of added rows on made-up tables and their
+merge into the result.
 With ngspice (marked):
 - a stand-in cell of B-sources and linear capacitors (tests/cases/csm_standin_dfxtp_1.spice): F1
-  and F2 against the closed forms at every grid point, the equilibria against the hand solution;
+  and F2 against the closed forms at every grid point and at added rows, the equilibria against the
+  hand solution; the same with a held net (tests/cases/csm_standin_held_dfxtp_1.spice), and a held
+  net that settles off the rails;
 - jobs whose dc sweep is cut short, whose .dat is missing or garbled: they fail, nothing is cached;
 - the extracted dfxtp_1 and dlclkp_2 at tt, 27 C, 1.80 V (one job each, shared with
   tests/test_csm_charge.py through the cache): dfxtp_1's three zeros of Ix at CLK low, each below
-  the solve floor, and the nodeset ops on the outer two; dlclkp_2's single zero per row.
+  the solve floor, and the nodeset ops on the outer two; dlclkp_2's single zero per row; F1 with
+  and without the held net; the added rows.
 """
 from __future__ import annotations
 
+import dataclasses
 import re
 import shutil
 from pathlib import Path
@@ -21,7 +27,7 @@ import numpy as np
 import pytest
 
 from escarp import build, kit, netlist
-from escarp.cells import load
+from escarp.cells import CellError, load
 from escarp.csm import charge, dc
 from escarp.jobs import BuildError, run_all
 from escarp.measure import MeasureError, Thresholds
@@ -32,10 +38,12 @@ from escarp.table import Table
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 STANDIN = CASES / "csm_standin_dfxtp_1.spice"
+HELD_STANDIN = CASES / "csm_standin_held_dfxtp_1.spice"
 DFXTP = load(ROOT / "cells" / "sky130_fd_sc_hd__dfxtp_1.toml")
 DLCLKP = load(ROOT / "cells" / "sky130_fd_sc_hd__dlclkp_2.toml")
 CELLS = {"dfxtp_1": DFXTP, "dlclkp_2": DLCLKP}
 VDD = 1.8
+RELTOL = 1e-3
 THR = Thresholds(50, 50, 50, 50, 20, 20, 80, 80, 1.0, 0.0, VDD)
 
 # The stand-in's constants (tests/cases/csm_standin_dfxtp_1.spice)
@@ -54,13 +62,14 @@ def f2_standin(vx, vo):
 
 def csm_setup(cell, csm_file: Path, models: Path, thr: Thresholds = THR) -> c2q.Setup:
     ports = tuple(netlist.kit_ports(cell.kit, cell.name))
-    return c2q.Setup(cell, dc.csm_arc(cell), ports, csm_file, models, "tt", 27.0, VDD, 1e-3, "trap",
+    return c2q.Setup(cell, dc.csm_arc(cell), ports, csm_file, models, "tt", 27.0, VDD, RELTOL, "trap",
                      10e-12, thr)
 
 
-def csm_run(tmp_path_factory, short: str, source: Path | None = None, **kw):
-    """Run (or find in the session's cache) the CSM job of a cell; (spec, measures, outcome).
-    source None: the extracted netlist of build/netlists with the kit's models, else a stand-in."""
+def csm_inputs(tmp_path_factory, short: str, source: Path | None = None, held: bool = True):
+    """(cell, CSM netlist, setup, tag, build folder) of a cell. source None: the extracted netlist of
+    build/netlists with the kit's models, else a stand-in. The cell's held net is left out where
+    `held` is False or the stand-in has no such net (csm_standin_dfxtp_1.spice)."""
     cell = CELLS[short]
     base = tmp_path_factory.getbasetemp() / "csm_build"
     if source is None:
@@ -73,10 +82,29 @@ def csm_run(tmp_path_factory, short: str, source: Path | None = None, **kw):
     else:
         src, models, thr = source, CASES / "no_models.lib", THR
         where = base / "netlists" / source.stem
-    csm = dc.csm_netlist(src, cell.name, cell.x, where / f"{cell.name}.csm.spice")
-    s = csm_setup(cell, csm, models, thr)
-    tag = kw.pop("tag", "csm" if source is None else f"csm_{source.stem}")
-    spec = dc.job(s, csm, tag=tag, **kw)
+    if not held or cell.csm_held not in netlist.subckt_nodes(src, cell.name):
+        cell = dataclasses.replace(cell, csm_held=None)
+    name = f"{cell.name}.csm.spice" if cell.csm_held else f"{cell.name}.noheld.csm.spice"
+    csm = dc.csm_netlist(src, cell.name, cell.x, where / name, held=cell.csm_held)
+    tag = "csm" if source is None else f"csm_{source.stem}"
+    if source is None and not cell.csm_held:
+        tag += "_noheld"
+    return cell, csm, csm_setup(cell, csm, models, thr), tag, base
+
+
+def csm_run(tmp_path_factory, short: str, source: Path | None = None, held: bool = True, **kw):
+    """Run (or find in the session's cache) the CSM job of a cell; (spec, measures, outcome)."""
+    _, csm, s, tag, base = csm_inputs(tmp_path_factory, short, source, held)
+    spec = dc.job(s, csm, tag=kw.pop("tag", tag), **kw)
+    (out,) = run_all([spec], base, jobs=1)
+    return spec, out.measures, out
+
+
+def refine_run(tmp_path_factory, short: str, first: dict, source: Path | None = None, held: bool = True, **kw):
+    """Run (or find) the job of rows added to the tables `first`; (spec, measures, outcome)."""
+    _, csm, s, tag, base = csm_inputs(tmp_path_factory, short, source, held)
+    spec = dc.refine_job(s, csm, first, tag=kw.pop("tag", tag), **kw)
+    assert spec is not None, "no row added"
     (out,) = run_all([spec], base, jobs=1)
     return spec, out.measures, out
 
@@ -106,6 +134,31 @@ def test_csm_netlist_default_path_is_beside_the_source(tmp_path):
     src = tmp_path / f"{DFXTP.name}.spice"
     shutil.copy(STANDIN, src)
     assert dc.csm_netlist(src, DFXTP.name, DFXTP.x) == tmp_path / f"{DFXTP.name}.csm.spice"
+
+
+@pytest.mark.parametrize("short", ["dfxtp_1", "dlclkp_2"])
+def test_csm_netlist_brings_out_the_held_net(tmp_path, short):
+    cell = CELLS[short]
+    src = ROOT / "build" / "netlists" / f"{cell.name}.spice"
+    out = dc.csm_netlist(src, cell.name, cell.x, tmp_path / "v.csm.spice", held=cell.csm_held)
+    head = next(ln for ln in out.read_text().splitlines() if ln.startswith(".subckt"))
+    print(f"{short}: {head}")
+    assert head.split()[-2:] == [cell.x, cell.csm_held]
+    assert netlist.subckt_nodes(out, dc.csm_name(cell.name)) == netlist.subckt_nodes(src, cell.name)
+
+
+@pytest.mark.parametrize("held, match", [("a_634_159#", "a_634_159# is not a net"), ("a_0_0#", "is not a net"),
+                                         ("D", "already a port"), ("a_1059_315#", "x itself")])
+def test_csm_netlist_refuses_a_held_net(tmp_path, held, match):
+    """The first stand-in has no data-side net, so the extracted cell's held net is missing there."""
+    with pytest.raises(NetlistError, match=match):
+        dc.csm_netlist(STANDIN, DFXTP.name, DFXTP.x, tmp_path / "v.csm.spice", held=held)
+
+
+def test_job_refuses_a_csm_netlist_without_the_held_port(tmp_path):
+    csm = dc.csm_netlist(HELD_STANDIN, DFXTP.name, DFXTP.x, tmp_path / "v.csm.spice")
+    with pytest.raises(CellError, match="has ports .* the job needs .* a_1059_315# a_634_159#"):
+        dc.job(csm_setup(DFXTP, csm, CASES / "no_models.lib"), csm)
 
 
 @pytest.mark.parametrize("short, feeds", [("dfxtp_1", True), ("dlclkp_2", False)])
@@ -256,6 +309,132 @@ def test_nodeset_agreement_takes_the_nearest_zero_in_either_order():
         assert dc.nodeset_agreement(refined, eq, "case")["hi"]["zero_vx"] == 0.9
 
 
+@pytest.mark.parametrize("level, ok", [(0.099 * VDD, True), (0.101 * VDD, False), (0.901 * VDD, True),
+                                       (0.899 * VDD, False), (1.099 * VDD, True), (-0.101 * VDD, False)])
+def test_held_level_just_past_a_tenth_of_vdd(level, ok):
+    if ok:
+        assert dc.held_level(level, VDD, "case") == level
+    else:
+        with pytest.raises(MeasureError, match="case: settles at .* from the nearest rail"):
+            dc.held_level(level, VDD, "case")
+
+
+# ---------------------------------------------------------------------------------------------
+# Added rows, on made-up tables
+
+GRID = dc.grid(VDD)
+PROFILE = np.linspace(-1.0, 1.0, 41)           # its middle column is 0
+
+
+def _flat(amp: float = 1e-4) -> np.ndarray:
+    return amp * np.outer(np.ones(GRID.size), PROFILE)
+
+
+def _step(below: int, share: float, amp: float = 1e-4) -> np.ndarray:
+    """Rows above `below` carry share * max|I| more in the middle column; max|I| stays amp."""
+    t = _flat(amp)
+    t[below + 1:, PROFILE.size // 2] += share * amp
+    return t
+
+
+def test_a_step_gets_rows_down_to_1_mv_about_it_and_none_elsewhere():
+    k = 40                                     # between 0.800 and 0.825 V
+    t = _step(k, 0.3)
+    assert dc.split_rows(GRID, t) == [k]
+    rows = dc.refine_rows(GRID, t)
+    axis = dc.merged_axis(GRID, rows)
+    pitch = np.diff(axis[(axis >= GRID[k]) & (axis <= GRID[k + 1])])
+    print(f"step at {GRID[k]:.3f} .. {GRID[k + 1]:.3f} V: {rows.size} rows, pitch {pitch.min() * 1e3:.4f} .. "
+          f"{pitch.max() * 1e3:.4f} mV")
+    assert rows.size == 31 and np.all((rows > GRID[k]) & (rows < GRID[k + 1]))
+    assert pitch.max() <= dc.REFINE_MIN_V and pitch.min() > dc.REFINE_MIN_V / 2
+    assert np.all(np.diff(axis) > 0) and axis.size == GRID.size + 31
+    assert set(GRID.tolist()) <= set(axis.tolist())
+
+
+def test_a_smooth_table_gets_no_rows():
+    vc, vx = np.meshgrid(GRID, GRID, indexing="ij")
+    t = 1e-4 * np.tanh((vc - 0.9) / 1.0) * (1.0 + vx)
+    worst = np.max(np.abs(np.diff(t, axis=0))) / np.max(np.abs(t))
+    print(f"smooth table: neighbouring rows differ by at most {worst * 100:.2f} % of max|I|")
+    assert dc.split_rows(GRID, t) == [] and dc.refine_rows(GRID, t).size == 0
+    assert dc.refine_rows(GRID, _flat()).size == 0
+
+
+@pytest.mark.parametrize("share, rows", [(0.99 * dc.REFINE_SHARE, 0), (1.01 * dc.REFINE_SHARE, 31)])
+def test_refine_share_just_past(share, rows):
+    assert dc.refine_rows(GRID, _step(10, share)).size == rows
+
+
+def test_two_steps_two_intervals():
+    t = _step(10, 0.3)
+    t[61:, 0] += 0.2e-4
+    assert dc.split_rows(GRID, t) == [10, 60]
+    rows = dc.refine_rows(GRID, t)
+    assert rows.size == 62 and np.all(np.diff(rows) > 0)
+
+
+@pytest.mark.parametrize("lo, hi, count, pitch", [(0.0, 0.025, 31, 0.025 / 32), (0.0, 0.002, 1, 0.001),
+                                                  (0.0, 0.001, 0, None), (0.0, 0.0011, 1, 0.00055)])
+def test_added_rows_halve_to_at_most_the_finest_step(lo, hi, count, pitch):
+    rows = dc.added_rows(lo, hi)
+    assert rows.size == count
+    if count:
+        assert np.allclose(np.diff(np.concatenate([[lo], rows, [hi]])), pitch, rtol=0, atol=1e-15)
+
+
+def test_merged_axis_refuses_a_row_on_the_grid():
+    with pytest.raises(MeasureError, match="does not rise strictly"):
+        dc.merged_axis(GRID, [GRID[5]])
+
+
+def test_split_rows_refuses_a_falling_axis():
+    with pytest.raises(ValueError):
+        dc.split_rows(GRID[::-1], _flat())
+
+
+def _measures(table: np.ndarray) -> dict:
+    """A tables job's measures around one F1 on GRID x GRID that serves both edges."""
+    g = GRID.tolist()
+    zs = [dc.zeros(GRID, row) for row in table]
+    caps = {k: 1e-15 for k in charge.CAPS}
+    return {"cell": DFXTP.name, "vdd": VDD, "grid_v": g, "grid_f2_v": g[::2], "f1": {"rise": table.tolist(),
+            "fall": table.tolist()}, "f1_id": {"rise": "f1_r", "fall": "f1_r"},
+            "f1_zeros": {"rise": zs, "fall": zs}, "f2": np.zeros((45, 45)).tolist(), "f2_zeros": [[]] * 45,
+            "hold": {}, "f2_rail_points": {}, "caps": {"rise": {"edge": caps}, "fall": {"edge": caps}}}
+
+
+def test_result_merges_the_added_rows_in_order():
+    vc, vx = np.meshgrid(GRID, GRID, indexing="ij")
+    table = 1e-4 * (vc - vx)
+    first = _measures(table)
+    rows = np.concatenate([dc.added_rows(GRID[40], GRID[41]), dc.added_rows(GRID[3], GRID[4])])
+    added = 1e-4 * (rows[:, None] - GRID[None, :])
+    refined = {"cell": DFXTP.name, "grid_v": first["grid_v"], "rows": {"f1_r": {
+        "vclk": rows.tolist(), "f1": added.tolist(), "zeros": [dc.zeros(GRID, r) for r in added]}}}
+    r = dc.result(first, refined)
+    for edge in ("rise", "fall"):
+        axis = r["f1_vin_v"][edge]
+        assert axis.size == 89 + 62 and np.all(np.diff(axis) > 0)
+        assert r["f1"][edge].shape == (151, 89)
+        assert np.allclose(r["f1"][edge], 1e-4 * (axis[:, None] - GRID[None, :]), rtol=0, atol=1e-18)
+        assert len(r["transfer"][edge]) == 151
+        # each row's zero sits at Vx = VCLK (the last row's on the table's end is not a crossing)
+        got = [(v, row[0][0]) for v, row in zip(axis, r["transfer"][edge]) if row]
+        assert len(got) == 150 and all(z == pytest.approx(v, abs=1e-12) for v, z in got)
+    assert r["added_rows"] == {"rise": 62, "fall": 62}
+    assert dc.points(r) == r["points"] == {"f1_rise": 151 * 89, "f1_fall": 151 * 89, "f2": 45 * 45}
+    assert np.array_equal(r["grid_v"], GRID)
+    plain = dc.result(first)
+    assert plain["added_rows"] == {"rise": 0, "fall": 0} and np.array_equal(plain["f1_vin_v"]["rise"], GRID)
+
+
+def test_result_refuses_rows_of_another_table():
+    first = _measures(_flat())
+    with pytest.raises(MeasureError, match="do not belong"):
+        dc.result(first, {"cell": DLCLKP.name, "grid_v": first["grid_v"], "rows": {}})
+
+
 # ---------------------------------------------------------------------------------------------
 # With ngspice: the stand-in
 
@@ -370,12 +549,112 @@ def test_standin_rail_points(standin):
     assert rp["x_high_out_0"]["row_zeros"][0]["v"] == pytest.approx(0.0, abs=1e-6)
 
 
+# Every interval of the stand-in's F1 is split at this share, because its rows differ by 1.2 % (D = 1)
+# and 1.3 % (D = 0) of max|I| a 25 mV step. Three halvings (min_step 6 mV) give 7 rows an interval.
+STANDIN_SHARE, STANDIN_MIN_STEP = 0.01, 0.006
+
+
+@pytest.fixture(scope="module")
+def standin_refined(tmp_path_factory, standin):
+    return refine_run(tmp_path_factory, "dfxtp_1", standin[1], STANDIN, share=STANDIN_SHARE,
+                      min_step=STANDIN_MIN_STEP)
+
+
+@pytest.mark.ngspice
+def test_standin_added_rows_are_the_known_currents(standin, standin_refined):
+    """F1 at every added row against the closed form (bound as for the grid), one zero a row where
+    the closed form's zero lies inside the sweep, and the rows merged in order."""
+    _, m, _ = standin
+    spec, r, out = standin_refined
+    print(f"stand-in added rows: {len(spec.expects)} sweeps, cpu {out.cpu_s:.1f} s, hit {out.hit}")
+    assert ".nodeset v(x_r)=" in spec.deck and "vhd_" not in spec.deck
+    g = np.array(m["grid_v"])
+    for edge, d in (("rise", 1), ("fall", 0)):
+        rows = r["rows"][m["f1_id"][edge]]
+        vc = np.array(rows["vclk"])
+        assert vc.size == 88 * 7 and rows["below"] == list(range(88))
+        vcg, vxg = np.meshgrid(vc, g, indexing="ij")
+        assert np.max(np.abs(np.array(rows["f1"]) - f1_standin(vcg, vxg, d))) < 1e-10
+        for v, row in zip(vc, rows["zeros"]):
+            assert len(row) == int(g[0] <= _hand_zero(v, d) <= g[-1]), (edge, v, row)
+    res = dc.result(m, r)
+    for edge in ("rise", "fall"):
+        axis = res["f1_vin_v"][edge]
+        assert axis.size == 89 + 616 and np.all(np.diff(axis) > 0)
+        assert res["f1"][edge].shape == (705, 89) and len(res["transfer"][edge]) == 705
+    assert res["added_rows"] == {"rise": 616, "fall": 616}
+    assert r["axis_dev_v"] < 1e-6
+
+
+@pytest.mark.ngspice
+def test_standin_gets_no_rows_at_the_default_share(tmp_path_factory, standin):
+    _, csm, s, _, _ = csm_inputs(tmp_path_factory, "dfxtp_1", STANDIN)
+    assert dc.refine_job(s, csm, standin[1]) is None
+
+
+@pytest.fixture(scope="module")
+def held_standin(tmp_path_factory):
+    return csm_run(tmp_path_factory, "dfxtp_1", HELD_STANDIN)
+
+
+@pytest.mark.ngspice
+def test_held_standin_tables_are_the_known_currents(held_standin):
+    """With a_634_159# held at its level after each edge: F1 and F2 the closed forms, the levels
+    the rails that D sets, and the held net's sources behind 1 mOhm only in the F1 sweeps."""
+    spec, m, _ = held_standin
+    g, g2 = np.array(m["grid_v"]), np.array(m["grid_f2_v"])
+    print(f"held stand-in: levels {m['held']['level_v']}")
+    assert m["held"]["net"] == "a_634_159#"
+    assert m["held"]["level_v"]["rise"] == pytest.approx(VDD, abs=1e-6)
+    assert m["held"]["level_v"]["fall"] == pytest.approx(0.0, abs=1e-6)
+    vc, vx = np.meshgrid(g, g, indexing="ij")
+    for edge, d in (("rise", 1), ("fall", 0)):
+        assert np.max(np.abs(np.array(m["f1"][edge]) - f1_standin(vc, vx, d))) < 1e-10
+    vx2, vo2 = np.meshgrid(g2, g2, indexing="ij")
+    assert np.max(np.abs(np.array(m["f2"]) - f2_standin(vx2, vo2))) < 3e-10
+    deck = spec.deck
+    held_on, f1, held_off, f2 = (deck.index(t) for t in ("alterparam rhd = 0.001", "dc vxs_r ",
+                                                         "alterparam rhd = 1e+15", "dc vq_r "))
+    assert held_on < f1 < deck.index("dc vxs_f ") < held_off < f2
+
+
+@pytest.mark.ngspice
+def test_held_standin_added_rows(tmp_path_factory, held_standin):
+    """The added rows with the held net at the first job's level and no nodesets."""
+    _, m, _ = held_standin
+    spec, r, _ = refine_run(tmp_path_factory, "dfxtp_1", m, HELD_STANDIN, share=STANDIN_SHARE, min_step=0.0125)
+    assert ".nodeset" not in spec.deck and re.search(r"^vhd_r hds_r 0 dc 1\.(8\s|7999)", spec.deck, re.M)
+    g = np.array(m["grid_v"])
+    for edge, d in (("rise", 1), ("fall", 0)):
+        rows = r["rows"][m["f1_id"][edge]]
+        vcg, vxg = np.meshgrid(np.array(rows["vclk"]), g, indexing="ij")
+        assert len(rows["vclk"]) == 88
+        assert np.max(np.abs(np.array(rows["f1"]) - f1_standin(vcg, vxg, d))) < 1e-10
+
+
+@pytest.mark.ngspice
+def test_held_net_off_the_rails_fails_the_job(tmp_path):
+    """A divider puts a_634_159# at VDD / 2 with D high: the rise edge's level is refused."""
+    text = HELD_STANDIN.read_text().replace("Cd a_634_159# VGND 1f\n", "Cd a_634_159# VGND 1f\nRdiv a_634_159# VGND 10k\n")
+    src = tmp_path / HELD_STANDIN.name
+    src.write_text(text)
+    csm = dc.csm_netlist(src, DFXTP.name, DFXTP.x, tmp_path / "netlists" / f"{DFXTP.name}.csm.spice",
+                         held=DFXTP.csm_held)
+    spec = dc.job(csm_setup(DFXTP, csm, CASES / "no_models.lib"), csm, tag="csm_divider")
+    with pytest.raises(BuildError, match=r"rise edge, held net a_634_159#: settles at 0\.9\d* V"):
+        run_all([spec], tmp_path, jobs=1)
+    assert not list((tmp_path / "cache").glob("*/measures.json"))
+
+
 # ---------------------------------------------------------------------------------------------
 # With ngspice: jobs that must fail
 
+NO_HELD = dataclasses.replace(DFXTP, csm_held=None)
+
+
 def _spec(tmp_path):
     csm = dc.csm_netlist(STANDIN, DFXTP.name, DFXTP.x, tmp_path / "netlists" / f"{DFXTP.name}.csm.spice")
-    return dc.job(csm_setup(DFXTP, csm, CASES / "no_models.lib"), csm, tag="csm_bad")
+    return dc.job(csm_setup(NO_HELD, csm, CASES / "no_models.lib"), csm, tag="csm_bad")
 
 
 @pytest.mark.ngspice
@@ -404,6 +683,52 @@ def test_damaged_job_fails(tmp_path, damage, says):
     with pytest.raises(BuildError, match=says):
         run_all([bad], tmp_path, jobs=1)
     assert not list((tmp_path / "cache").glob("*/measures.json"))
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("damage, says", [
+    pytest.param("short", r"analysis 'f1_r_0': 534 rows, expected 623", id="short"),
+    pytest.param("garbled", r"analysis 'f1_f_87': f1_f_87\.dat line \d+: not 4 numbers", id="garbled"),
+])
+def test_damaged_refinement_job_fails(tmp_path, tmp_path_factory, standin, damage, says):
+    """The added rows' outer sweep stopped one row early, or a line of text appended to a table."""
+    _, csm, s, _, _ = csm_inputs(tmp_path_factory, "dfxtp_1", STANDIN)
+    spec = dc.refine_job(s, csm, standin[1], share=STANDIN_SHARE, min_step=STANDIN_MIN_STEP, tag="csm_bad")
+    deck = spec.deck
+    if damage == "short":
+        deck, n = re.subn(r"^(dc vxs_r \S+ \S+ \S+ vclk_r (\S+)) (\S+) (\S+)$",
+                          lambda m_: f"{m_.group(1)} {float(m_.group(3)) - float(m_.group(4)):.12g} {m_.group(4)}",
+                          deck, count=1, flags=re.M)
+    else:
+        deck, n = re.subn(r"^(wrdata f1_f_87\.dat .*)$", r"\1\necho 1.0 garbled >> f1_f_87.dat", deck, flags=re.M)
+    assert n == 1
+    bad = c2q.JobSpec(spec.name, deck, spec.expects, spec.measure, spec.points)
+    with pytest.raises(BuildError, match=says):
+        run_all([bad], tmp_path, jobs=1)
+    assert not list((tmp_path / "cache").glob("*/measures.json"))
+
+
+@pytest.mark.parametrize("kind", ["whole", "short", "garbled"])
+def test_refinement_measure_refuses_a_bad_table(tmp_path, kind):
+    """The measure of the added rows on a written table, whole, one row short, or with a word in a line."""
+    vclk = dc.added_rows(GRID[40], GRID[41], 0.0125).tolist()
+    lines = ["v-sweep v(clk_r) v(x_r) i(vxs_r)"]
+    for a in vclk:
+        lines += [f"{b:.12e} {a:.12e} {b:.12e} {1e-6 * (a - b):.12e}" for b in GRID]
+    if kind == "short":
+        lines = lines[:-1]
+    elif kind == "garbled":
+        lines[7] = lines[7].replace("e", "x", 1)
+    (tmp_path / "f1_r_40.dat").write_text("\n".join(lines) + "\n")
+    p = {"cell": DFXTP.name, "arc": "CLK->Q", "vdd": VDD, "grid": [-0.2, 2.0, 0.025, 89],
+         "refine": {"f1_r": [{"id": "f1_r_40", "below": 40, "vclk": vclk}]}}
+    if kind == "whole":
+        got = dc.measure_refine(tmp_path, plan=p)["rows"]["f1_r"]
+        assert got["vclk"] == vclk and np.array(got["f1"]).shape == (1, 89)
+        assert got["zeros"][0][0]["v"] == pytest.approx(vclk[0], abs=1e-12)
+        return
+    with pytest.raises(MeasureError, match="f1_r_40.dat"):
+        dc.measure_refine(tmp_path, plan=p)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -447,7 +772,7 @@ def test_dfxtp_three_zeros_at_clk_low(dfxtp, edge):
 @pytest.mark.ngspice
 def test_dfxtp_transfer_and_master_state(dfxtp):
     """Three zeros per F1 row while the latch holds, one once CLK has switched; at CLK high every
-    row drives x to the captured D (no row lost to the master's other state, the nodesets' job)."""
+    row drives x to the captured D (no row lost to the master's other state: the held net's job)."""
     _, m, _ = dfxtp
     g = np.array(m["grid_v"])
     i_vdd, i_0 = int(np.argmin(np.abs(g - VDD))), int(np.argmin(np.abs(g)))
@@ -498,6 +823,98 @@ def test_result_shapes(dfxtp):
     r = dc.result(m)
     assert r["grid_v"].shape == (89,) and r["grid_f2_v"].shape == (45,)
     assert r["f1"]["rise"].shape == (89, 89) and r["f1"]["fall"].shape == (89, 89)
+    assert np.array_equal(r["f1_vin_v"]["rise"], r["grid_v"]) and r["added_rows"] == {"rise": 0, "fall": 0}
     assert r["f2"].shape == (45, 45)
     assert len(r["transfer"]["rise"]) == 89 and len(r["f2_zeros"]) == 45
     assert set(r["caps"]["rise"]) == set(charge.CAPS)
+    assert r["held"]["net"] == "a_634_159#"
+
+
+# F1 with and without the held net
+
+def switching_rows(*tables: np.ndarray) -> set[int]:
+    """Rows that differ from a neighbour by more than 10 % of the table's max|I|, and one row each side."""
+    out: set[int] = set()
+    for t in tables:
+        jump = np.max(np.abs(np.diff(t, axis=0)), axis=1) > 0.1 * np.max(np.abs(t))
+        for i in np.nonzero(jump)[0]:
+            out |= {int(i) - 1, int(i), int(i) + 1, int(i) + 2}
+    return out
+
+
+def held_against_free(held: dict, free: dict, edge: str) -> tuple[float, float, list[int]]:
+    """(worst |F1 held - F1 free| over the solve floor, the worst in A, the rows left out) off the
+    switching rows. Floor: abstol + reltol * I, I the larger over the two tables of |Ix| plus the
+    instance's supply current at the point, a bound of the current through x's driver (with x
+    forced, the driver's current comes from x's source as well as from the supply)."""
+    a, b = np.array(held["f1"][edge]), np.array(free["f1"][edge])
+    sup = np.maximum(np.abs(a) + np.array(held["f1_supply"][edge]), np.abs(b) + np.array(free["f1_supply"][edge]))
+    floor = dc.ABSTOL_A + RELTOL * sup
+    skip = sorted(i for i in switching_rows(a, b) if 0 <= i < a.shape[0])
+    keep = np.array([i not in skip for i in range(a.shape[0])])
+    diff = np.abs(a - b)[keep]
+    return float(np.max(diff / floor[keep])), float(np.max(diff)), skip
+
+
+@pytest.fixture(scope="module")
+def dlclkp_free(tmp_path_factory):
+    return csm_run(tmp_path_factory, "dlclkp_2", held=False)
+
+
+@pytest.fixture(scope="module")
+def dfxtp_free(tmp_path_factory):
+    return csm_run(tmp_path_factory, "dfxtp_1", held=False)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("short", ["dlclkp_2", "dfxtp_1"])
+def test_f1_with_and_without_the_held_net(request, short):
+    """Off the switching rows, F1 with the held net agrees with F1 from the nodesets alone within the
+    solve floor; the held net settles at a rail after each edge."""
+    fix = {"dlclkp_2": ("dlclkp", "dlclkp_free"), "dfxtp_1": ("dfxtp", "dfxtp_free")}[short]
+    (_, held, o1), (_, free, o2) = (request.getfixturevalue(f) for f in fix)
+    g = np.array(held["grid_v"])
+    assert free["held"] is None and held["held"]["net"] == CELLS[short].csm_held
+    worst_all = 0.0
+    for edge in ("rise", "fall"):
+        ratio, amps, skip = held_against_free(held, free, edge)
+        level = held["held"]["level_v"][edge]
+        rows = ", ".join(f"{g[i]:.3f}" for i in skip) + " V" if skip else "none"
+        print(f"{short} {edge}: held net at {level:.6f} V; |F1 held - F1 free| <= {amps:.3e} A, "
+              f"{ratio:.3f} of the floor, off {len(skip)} switching rows ({rows}); cpu {o1.recorded_cpu_s:.1f} s "
+              f"held, {o2.recorded_cpu_s:.1f} s free")
+        worst_all = max(worst_all, ratio)
+        assert min(abs(level), abs(level - VDD)) <= 0.1 * VDD
+    assert worst_all <= 1.0
+
+
+# Rows added to the extracted cells' F1
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("short", ["dlclkp_2", "dfxtp_1"])
+def test_extracted_added_rows(tmp_path_factory, request, short):
+    """The rows added where F1's rows jump, their zero counts, and the merged axis."""
+    _, m, o1 = request.getfixturevalue({"dlclkp_2": "dlclkp", "dfxtp_1": "dfxtp"}[short])
+    g = np.array(m["grid_v"])
+    _, csm, s, tag, base = csm_inputs(tmp_path_factory, short)
+    spec = dc.refine_job(s, csm, m, tag=tag)
+    refined, cpu = None, 0.0
+    if spec is not None:
+        (o2,) = run_all([spec], base, jobs=1)
+        refined, cpu = o2.measures, o2.recorded_cpu_s
+    r = dc.result(m, refined)
+    for edge in ("rise", "fall"):
+        split = dc.split_rows(g, m["f1"][edge])
+        axis = r["f1_vin_v"][edge]
+        where = ", ".join(f"{g[i]:.3f}" for i in split) + " V" if split else "none"
+        print(f"{short} {edge}: {r['added_rows'][edge]} rows added in {len(split)} intervals from ({where}); "
+              f"points {dc.points(r)}; cpu {o1.recorded_cpu_s:.1f} s tables, {cpu:.1f} s added rows")
+        assert r["added_rows"][edge] == 31 * len(split)
+        assert np.all(np.diff(axis) > 0) and r["f1"][edge].shape == (axis.size, g.size)
+        assert len(r["transfer"][edge]) == axis.size
+        counts = [len(row) for row in r["transfer"][edge]]
+        if short == "dlclkp_2":
+            assert set(counts) == {1}
+        else:                       # three zeros while the slave holds x, one once CLK has switched
+            first_one = counts.index(1)
+            assert set(counts[:first_one]) == {3} and set(counts[first_one:]) == {1}

@@ -344,7 +344,7 @@ def test_garbled_csm_file_fails_on_load(hand_model, tmp_path, how):
         P.load_model(path)
 
 
-FIT_ACCEPTED = "kind, version, basis, vin, vout, sign, monotone_vout, coef, zeros, terms, restore_s, report"
+FIT_ACCEPTED = "kind, version, basis, vin, vout, sign, monotone_vout, coef, zeros, terms, restore_s, band, report"
 UNKNOWN_IN_CSM = {
     "top": ((), "cell_name", "",
             "kind, version, cell, ports, clock, output, ground, vdd, edges, provenance"),
@@ -352,7 +352,7 @@ UNKNOWN_IN_CSM = {
     "edge": (("edges", "rise"), "tau_ps", "edge 'rise': ", "tau_s, caps_f, f1, f2"),
     "caps_f": (("edges", "rise", "caps_f"), "cgnd", "edge 'rise' caps_f: ", "cin, cm1, cx, cm2, cout"),
     "fit": (("edges", "fall", "f2"), "knots", "edge 'fall' f2: ", FIT_ACCEPTED),
-    "axis": (("edges", "fall", "f1", "vin"), "step", "edge 'fall' f1 vin: ", "lo, hi, intervals, shoulder_v"),
+    "axis": (("edges", "fall", "f1", "vin"), "step", "edge 'fall' f1 vin: ", "lo, hi, intervals, shoulder_v, points"),
 }
 
 

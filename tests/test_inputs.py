@@ -36,6 +36,7 @@ def test_committed_cells_load():
     assert [c.short for c in got] == ["dfxtp_1", "dlclkp_2"]
     d = cells.load(DFXTP)
     assert d.x == "a_1059_315#" and d.netlist == "extracted"
+    assert d.csm_held == "a_634_159#" and cells.load(DLCLKP).csm_held == "a_643_307#"
     arc = d.arcs[0]
     assert arc.label == "CLK->Q"
     assert arc.rise.related_edge == "rise" and arc.rise.state == {"D": 1}
@@ -49,13 +50,25 @@ def test_cell_missing_file(tmp_path):
 
 def test_cell_garbled_toml(tmp_path):
     p = mutate(tmp_path, DFXTP, 'csm_clock = "CLK"', 'csm_clock = "CLK')
-    with pytest.raises(CellError, match=r"sky130_fd_sc_hd__dfxtp_1\.toml: .*line 6"):
+    with pytest.raises(CellError, match=r"sky130_fd_sc_hd__dfxtp_1\.toml: .*line 7"):
         cells.load(p)
 
 
 def test_cell_missing_key(tmp_path):
     p = mutate(tmp_path, DFXTP, 'x = "a_1059_315#"', "")
     with pytest.raises(CellError, match="missing 'x'"):
+        cells.load(p)
+
+
+def test_cell_without_csm_held(tmp_path):
+    p = mutate(tmp_path, DFXTP, 'csm_held = "a_634_159#"', "")
+    assert cells.load(p).csm_held is None
+
+
+@pytest.mark.parametrize("value", ["1", '""', '["a_634_159#"]'])
+def test_cell_csm_held_not_a_net_name(tmp_path, value):
+    p = mutate(tmp_path, DFXTP, 'csm_held = "a_634_159#"', f"csm_held = {value}")
+    with pytest.raises(CellError, match="csm_held must be a net name"):
         cells.load(p)
 
 
@@ -93,7 +106,7 @@ PIN_KEYS = ("name, direction, function, state_function, internal_node, clock, cl
             "clock_gate_enable_pin, clock_gate_out_pin, side_state")
 UNKNOWN_IN_CELL = {
     "top": (DFXTP, 'x = "a_1059_315#"', 'x = "a_1059_315#"\nnode_x = "a_1059_315#"', "", "node_x",
-            "name, kit, netlist, x, csm_clock, csm_tau, clock_gating_integrated_cell, grid, ff, latch, "
+            "name, kit, netlist, x, csm, csm_clock, csm_tau, csm_held, clock_gating_integrated_cell, grid, ff, latch, "
             "statetable, pin, pg_pin, arc, constraints, constraint, min_pulse_width"),
     "grid": (DFXTP, "loads = 7", "loads = 7\nload_max_pf = 0.16", " [grid]", "load_max_pf",
              "slew_min_ps, slews, load_min_ff, load_max_ff, loads"),

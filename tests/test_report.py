@@ -83,3 +83,27 @@ def test_write_missing_entry_fails(tmp_path):
                                       '{"kit_median_error_tt_027C_1v80_extracted_pct": 5.0}}')
     with pytest.raises(report.ReportError, match="no 'capacitance_ff' entry"):
         report.write(tmp_path / "build", "tt_027C_1v80", tmp_path / "r.md", "run", None, None)
+
+
+def test_csm_section_of_a_left_out_model():
+    fitfig = {"knots": [88, 44], "solver": "Solved", "solver_iterations": 11, "fit_cpu_s": 4.5,
+              "max_abs_residual_a": 3.1e-8, "residual_share": 2.7e-4, "max_abs_residual_outside_band_a": 3.1e-8,
+              "max_abs_residual_in_band_a": 0.0, "band_boxes": 0, "monotone_rows_lifted": 0, "table_reversals": 0,
+              "worst_table_reversal_a": 0.0, "zeros": 89, "zeros_held_on_rail": 0}
+    csm = {"kind": "model", "written": False, "left_out": True,
+           "tables": {"points": {"f1_rise": 7921, "f2": 2025}, "added_rows": {"rise": 0},
+                      "held": {"net": "a_643_307#", "level_v": {"rise": 1.8}}, "dc_cpu_s": 66.1},
+           "fits": {"rise": {"f1": fitfig, "f2": fitfig}},
+           "playback": {"worst_share": 7.65, "worst_case": "wave_clkbuf_long_fall_light -> fall transition",
+                        "worst_err_ps": 15.31, "worst_pct": 38.6, "cpu_transistor_s": 131.0, "cpu_playback_s": 228.0,
+                        "by_kind": {"clkbuf light transition": 7.65, "ramp heavy delay": 0.2}}}
+    s = summary()
+    s["cells"]["sky130_fd_sc_hd__dfxtp_1"]["csm"] = csm
+    text = report.render(s, {}, "run", "PASS", None, None)
+    assert "| sky130_fd_sc_hd__dfxtp_1 | f1_rise | 7921 | 0 | a_643_307# (rise 1.800) | 66.1 |" in text
+    assert "| sky130_fd_sc_hd__dfxtp_1 | rise | F1 | 88 x 44 | Solved (11) | 4.5 |" in text
+    assert "left out of the written library" in text and "| clkbuf light transition | 7.65 |" in text
+
+
+def test_csm_section_absent_without_csm():
+    assert "CSM" not in report.render(summary(), {}, "run", "PASS", None, None)

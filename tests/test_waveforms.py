@@ -55,14 +55,14 @@ def monotonic(v: np.ndarray, edge: str) -> bool:
 
 def test_committed_recipes():
     rs = recipes()
-    assert len(rs) == 36
+    assert len(rs) == 40
     assert {r.name for r in rs} == {p.stem for p in CASES.glob("wave_*.toml")}
     by_kind: dict[str, set] = {}
     for r in rs:
         by_kind.setdefault(r.kind, set()).add(tuple(sorted(r.params.items())))
     assert set(by_kind) == set(wf.KINDS)
     assert all(len(v) >= 2 for v in by_kind.values()), by_kind
-    assert len(by_kind["ramp"]) == 3
+    assert len(by_kind["ramp"]) == 4
     # every waveform at a light and a heavy load, for both edges
     for r in rs:
         loads = {x.load.total_f for x in rs if x.kind == r.kind and x.params == r.params and x.edge == r.edge}
@@ -78,11 +78,16 @@ def _near(x: float, axis: list[float], share: float = 0.10) -> list[float]:
 
 def test_ramps_off_the_nldm_slew_axis():
     """No ramp's 0-100 % time nor its Liberty transition lies within 10 % of a point of either
-    cell's NLDM slew axis (as a transition or as that transition's 0-100 % ramp time)."""
+    cell's NLDM slew axis (as a transition or as that transition's 0-100 % ramp time), except the
+    ramps at the grid's slowest transition (the header's default_max_transition), which the CSM
+    bench takes on purpose."""
     change = load_change(REFERENCE)
     header = kit.header_for("sky130_fd_sc_hd", change.process, change.vdd, change.temp)
     thr = Thresholds.from_header(header, change.vdd)
+    slowest = float(header.attrs["default_max_transition"]) * 1e-9 / ramp_transition(1.0, RISE, thr)
     ramps = {r.params["ramp_ps"] * 1e-12 for r in recipes() if r.kind == "ramp"}
+    assert any(abs(t - slowest) <= 1e-15 for t in ramps)
+    ramps = {t for t in ramps if abs(t - slowest) > 1e-15}
     for cell in load_cells(ROOT / "cells", None):
         slews, _ = axes(cell, header)
         full = [s / (ramp_transition(1.0, RISE, thr)) for s in slews]      # 0-100 % time of each slew

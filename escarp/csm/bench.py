@@ -21,23 +21,27 @@ from __future__ import annotations
 
 import argparse
 import dataclasses
+import functools
 import json
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from .. import build as buildmod, cells as cellmod, changes as changemod, kit, netlist, waveforms
-from ..measure import FALL, RISE, MeasureError, Thresholds, delay, read_wrdata, transition
+from ..jobs import BuildError, run_all
+from ..measure import FALL, RISE, MeasureError, Thresholds, delay, edge_time, read_wrdata, transition
 from ..ngspice import JobError, run as ng_run
-from ..nldm.clock_to_q import off_dyadic, share as c2q_share
+from ..nldm.clock_to_q import JobSpec, off_dyadic, share as c2q_share
 from . import playback, training
 
 FAST_S = 50e-12              # a case whose input slew-threshold time is below this is a fast edge
 INIT_RAMP_S = 50e-12         # the synthetic edges that set the output's level before the case
 SIDE_RAMP_S = 20e-12
+PLAYBACK_LEAD_S = 100e-12     # a playback instance's case starts this long after t = 0
 SETTLE_BASE_S = 1.0e-9
 SETTLE_PER_F = 25e3          # s/F, as the NLDM decks
 
@@ -157,9 +161,11 @@ def deck(cell: cellmod.Cell, insts: list[Inst], fr: Frame, vdd: float, maxstep: 
     lines.append(f".include {netlist_inc}")
     lines += [f"Vvpwr VPWR 0 {vdd:g}", "Vvgnd VGND 0 0", f"Vvpb VPB 0 {vdd:g}", "Vvnb VNB 0 0"]
     saves, nodesets = [], []
+    tstop = fr.tstop
     for i in insts:
         src = sources(cell, i, fr, vdd, init=transistor)
-        src, _ = off_dyadic(src, fr.tstop, maxstep)
+        src, t_end = off_dyadic(src, fr.tstop, maxstep)
+        tstop = max(tstop, t_end)
         rel_node, out_node = f"r{i.k}", f"o{i.k}"
         lines.append(f"Vr{i.k} {rel_node} 0 {_pwl(src['rel'])}")
         nodes = {arc.related_pin: rel_node, arc.pin: out_node,
@@ -183,30 +189,87 @@ def deck(cell: cellmod.Cell, insts: list[Inst], fr: Frame, vdd: float, maxstep: 
         lines.append(".nodeset " + " ".join(nodesets))
     lines += [".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(saves),
-              f"tran 1p {fr.tstop:.12e} 0 {maxstep:.6e}",
+              f"tran 1p {tstop:.12e} 0 {maxstep:.6e}",
               "let n = length(time)",
               "wrdata bench.dat " + " ".join(saves),
               "echo ESCARP_END bench $&n", "destroy all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def measure(run_dir: Path, insts: list[Inst], fr: Frame, thr: Thresholds) -> dict[int, dict]:
+def _waves(run_dir: Path, insts: list[Inst]) -> dict:
     names = ["time"] + [n for i in insts for n in (f"v(r{i.k})", f"v(o{i.k})")]
-    w = read_wrdata(run_dir / "bench.dat", names)
-    t = w["time"]
-    out = {}
-    for i in insts:
-        vin, vout = w[f"v(r{i.k})"], w[f"v(o{i.k})"]
-        idir = RISE if i.related_edge == "rise" else FALL
-        odir = RISE if i.out_edge == "rise" else FALL
-        start, stop = fr.t_case, fr.tstop
-        out[i.k] = {"delay": delay(t, vin, vout, idir, odir, thr, start, stop,
-                                   in_name=f"r{i.k}", out_name=f"o{i.k}"),
-                    "transition": transition(t, vout, odir, thr, start, stop, name=f"o{i.k}")}
-    return out
+    return read_wrdata(run_dir / "bench.dat", names)
+
+
+def _figures(w: dict, i: Inst, fr: Frame, thr: Thresholds) -> dict:
+    t, vin, vout = w["time"], w[f"v(r{i.k})"], w[f"v(o{i.k})"]
+    idir = RISE if i.related_edge == "rise" else FALL
+    odir = RISE if i.out_edge == "rise" else FALL
+    return {"delay": delay(t, vin, vout, idir, odir, thr, fr.t_case, fr.tstop, in_name=f"r{i.k}", out_name=f"o{i.k}"),
+            "transition": transition(t, vout, odir, thr, fr.t_case, fr.tstop, name=f"o{i.k}")}
+
+
+def measure(run_dir: Path, insts: list[Inst], fr: Frame, thr: Thresholds) -> dict[int, dict]:
+    w = _waves(run_dir, insts)
+    return {i.k: _figures(w, i, fr, thr) for i in insts}
 
 
 share = c2q_share
+
+
+def playback_frame(i: Inst) -> Frame:
+    """One playback instance's own window: it starts at its pre-edge levels (nodesets), so the case
+    begins after PLAYBACK_LEAD_S and runs as long as the transistor frame gives it."""
+    one = frame([i])
+    return Frame(one.h, PLAYBACK_LEAD_S, PLAYBACK_LEAD_S + one.h)
+
+
+def measure_missed(run_dir: Path, insts: list[Inst], fr: Frame, thr: Thresholds) -> dict[int, dict]:
+    """As measure(), but an output that makes no edge in the window is a figure, not an error: its
+    error is at least the rest of the window after the input's crossing, which stands as its delay
+    and transition (flagged `missed`)."""
+    w = _waves(run_dir, insts)
+    out = {}
+    for i in insts:
+        idir = RISE if i.related_edge == "rise" else FALL
+        t_in = edge_time(w["time"], w[f"v(r{i.k})"], thr.input_level(idir), idir, fr.t_case, fr.tstop,
+                         name=f"r{i.k}")
+        try:
+            out[i.k] = _figures(w, i, fr, thr) | {"missed": ""}
+        except MeasureError as exc:
+            rest = fr.tstop - t_in
+            out[i.k] = {"delay": rest, "transition": rest, "missed": str(exc)}
+    return out
+
+
+def transistor_job(cell, insts, fr, vdd, maxstep, head, net, ports, thr) -> JobSpec:
+    """The transistor side of the bench as one cached job: its deck names nothing of the model."""
+    d = deck(cell, insts, fr, vdd, maxstep, transistor=True, header=head, netlist_inc=net,
+             subckts={}, ports=ports)
+    m = functools.partial(measure_job, insts=tuple(insts), fr=fr, thr=thr)
+    return JobSpec(f"{cell.short}__csm_bench", d, {"bench": None}, m, ())
+
+
+def measure_job(run_dir: Path, *, insts, fr: Frame, thr: Thresholds) -> dict:
+    got = measure(run_dir, list(insts), fr, thr)
+    return {str(k): v for k, v in got.items()}
+
+
+def run_playback(cell, insts, vdd, maxstep, change, sp: Path, subckts, ports, thr, work: Path,
+                 jobs: int) -> tuple[dict, float]:
+    """Every instance on the playback subcircuit in a run of its own, `jobs` at once (not cached:
+    the model changes with each build)."""
+    def one(i: Inst):
+        fr = playback_frame(i)
+        d = deck(cell, [i], fr, vdd, maxstep, transistor=False,
+                 header=[f".option reltol={change.reltol:g} method={change.method}"],
+                 netlist_inc=str(sp.resolve()), subckts=subckts, ports=ports)
+        r = ng_run(d, work / f"case{i.k:02d}", {"bench": None})
+        return i.k, measure_missed(work / f"case{i.k:02d}", [i], fr, thr)[i.k], r.cpu_s
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        done = list(pool.map(one, insts))
+    return {k: v for k, v, _ in done}, sum(c for _, _, c in done)
 
 
 def compare(insts: list[Inst], tr: dict, pb: dict, vdd: float, limits: dict, thr: Thresholds) -> list[dict]:
@@ -219,12 +282,13 @@ def compare(insts: list[Inst], tr: dict, pb: dict, vdd: float, limits: dict, thr
             ref, got = tr[i.k][fig], pb[i.k][fig]
             rows.append({"case": i.label, "figure": fig, "fast": fast, "transistor_s": ref, "playback_s": got,
                          "err_s": got - ref, "pct": 100.0 * (got - ref) / ref,
-                         "share": share(got - ref, ref, limits["arc_error_pct"], limits["arc_error_ps"])})
+                         "share": share(got - ref, ref, limits["arc_error_pct"], limits["arc_error_ps"]),
+                         "missed": pb[i.k].get("missed", "")})
     return rows
 
 
 def run(root: Path, cell_name: str, build_dir: Path, change_file: Path, work: Path,
-        header_file: str | None, netlist_file: str | None) -> list[dict]:
+        header_file: str | None, netlist_file: str | None, jobs: int | None = None) -> list[dict]:
     cell = cellmod.load(root / "cells" / f"{cell_name}.toml")
     change = corner_of(changemod.load(change_file), os.environ)
     vdd, corner = change.vdd, change.corner
@@ -259,16 +323,26 @@ def run(root: Path, cell_name: str, build_dir: Path, change_file: Path, work: Pa
                 f".option reltol={change.reltol:g} method={change.method}"]
     net = netlist_file or str((build_dir / "netlists" / f"{cell.name}.spice").resolve())
     subckts = {e: playback.subckt_name(model, e) for e in ("rise", "fall")}
-    results = {}
-    for transistor in (True, False):
-        d = deck(cell, insts, fr, vdd, maxstep, transistor=transistor,
-                 header=head if transistor else [f".option reltol={change.reltol:g} method={change.method}"],
-                 netlist_inc=net if transistor else str(sp.resolve()), subckts=subckts, ports=ports)
-        rd = work / ("transistor" if transistor else "playback")
-        r = ng_run(d, rd, {"bench": None})
-        results[transistor] = (measure(rd, insts, fr, thr), r.cpu_s)
-    rows = compare(insts, results[True][0], results[False][0], vdd, limits, thr)
-    return rows, results[True][1], results[False][1]
+
+    # Transistors: one cached job; the playback: one run an instance
+    spec = transistor_job(cell, insts, fr, vdd, maxstep, head, net, ports, thr)
+    (o,) = run_all([spec], build_dir, 1, label=f"{cell.short} CSM bench, transistors")
+    tr = {int(k): v for k, v in o.measures.items()}
+    pb, cpu_p = run_playback(cell, insts, vdd, maxstep, change, sp, subckts, ports, thr, work / "playback",
+                             jobs or os.cpu_count() or 1)
+    rows = compare(insts, tr, pb, vdd, limits, thr)
+    return rows, o.recorded_cpu_s, cpu_p
+
+
+def by_kind(rows: list[dict]) -> dict:
+    """Worst share per case kind (ramp, rc, clkbuf, plateau), load (light, heavy) and figure."""
+    out: dict = {}
+    for r in rows:
+        name = r["case"].split(" ->")[0]
+        parts = name.split("_")
+        key = f"{parts[1]} {parts[-1]} {r['figure']}"
+        out[key] = max(out.get(key, 0.0), r["share"])
+    return dict(sorted(out.items()))
 
 
 def report(rows: list[dict], cpu_t: float, cpu_p: float) -> str:
@@ -297,7 +371,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         rows, ct, cp = run(args.root, args.cell, args.build, args.change, work,
                            os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
-    except (BenchError, JobError, MeasureError, playback.CsmError, waveforms.WaveformError,
+    except (BenchError, BuildError, JobError, MeasureError, playback.CsmError, waveforms.WaveformError,
             cellmod.CellError, changemod.ChangeError, kit.KitError) as exc:
         print(f"csm bench: {exc}", file=sys.stderr)
         return 1

@@ -1,13 +1,15 @@
-"""The CSM's DC current tables and their equilibria, and the one ngspice job of a cell and corner
-that makes them together with the held-node charges (architecture §5, DR9; escarp.csm.charge).
+"""The CSM's DC current tables and their equilibria, and the ngspice job of a cell and corner that
+makes them together with the held-node charges (architecture §5, DR9; escarp.csm.charge), followed
+by a second job that adds F1 rows along VCLK where the first table's rows jump.
 
 Tables (A), from -0.2 V to VDD + 0.2 V:
 - F1[edge] = Ix(VCLK, Vx), (N, N), index_1 VCLK, index_2 Vx, step STEP_V: the current the cell
   drives into x (+ charges x), i(Vxs) of x's forcing source, with CLK and x forced, the side inputs
   at the edge's state (dfxtp_1: D = 1 serves Q rise, D = 0 Q fall; dlclkp_2: GATE = 1 serves both
-  edges, one sweep) and out forced at its level after the edge. out is forced, not free, because the
-  same instance serves F2 and the charge runs; at DC nothing leads from out back to x (out meets only
-  the output stage's drains, whose gates are x). In the hold-row analyses below out is free.
+  edges, one sweep), the held net (below) at its level and out forced at its level after the edge.
+  out is forced, not free, because the same instance serves F2 and the charge runs; at DC nothing
+  leads from out back to x (out meets only the output stage's drains, whose gates are x). In the
+  hold-row analyses below out is free.
 - F2 = Iout(Vx, Vout), (M, M), index_1 Vx, index_2 Vout, step STEP_F2_V: the current the cell drives
   into the output (+ charges the load), x and out forced; one sweep (only the output stage reaches out).
 - Each is one nested `dc` (inner Vx resp. Vout, outer VCLK resp. Vx), N x N rows, checked exactly.
@@ -22,13 +24,22 @@ interpolation of every other point of a 25 mV F2 missed the points between by <=
 364 uA), so F2 runs at 50 mV. A point costs ~2.5 ms of one process (two instances in the circuit),
 so the two F1 of dfxtp_1 take ~80 s; see escarp.csm.charge for the transient.
 
-Why the sweeps need nodesets, and the transient before them: ngspice starts every row of a nested
-sweep afresh (MODEINITJCT), and dfxtp_1's master latch holds at CLK high whatever that fresh solve
-picks: without help, rows of F1 at VCLK >= 0.85 V switched between x pulled down (-295 uA at
-Vx = 1.8 V) and no current at all, row by row (probe run, D = 1). Every internal net and x
-therefore gets a `.nodeset` from the end of the job's transient, which leaves each instance in the
-state its edge leads to (the run ends with the edge repeated); ngspice applies nodesets while it
-starts a row. Forcing x breaks the slave latch's loop, not the master's. The hold-row analyses start
+The held net, and the nodesets: ngspice starts every row of a nested sweep afresh (MODEINITJCT),
+and dfxtp_1's master latch holds at CLK high whatever that fresh solve picks: with x alone forced,
+rows of F1 at VCLK >= 0.85 V switched between x pulled down (-295 uA at Vx = 1.8 V) and no current
+at all, row by row (probe run, D = 1). Forcing x breaks the slave latch's loop, not the master's.
+A cell therefore names in `csm_held` the net that feeds x's stage from the data side (dfxtp_1: the
+master's output at the slave gate; dlclkp_2: the latch output M0 at the NAND), brought out as a
+port of the CSM netlist after x. During the F1 sweeps a source behind 1 mOhm (rhd) holds it at its
+level at the end of the job's transient, which leaves each instance in the state its edge leads
+to (the run ends with the edge repeated); in every other analysis rhd frees it. The level must lie
+within RAIL_SHARE of VDD from a rail, else the job fails. No loop is then left in F1.
+
+Every internal net, x and the held net also get a `.nodeset` from the end of the transient, which
+ngspice applies while it starts a row; without a held net these decide F1's state. They stay in
+place during F1 even with a held net, because ngspice has no command that drops a `.nodeset`, and a
+deck with `.if` keeps the kit's unused models, whose undefined params stop the run. The added rows
+(below) run without them where a held net is named. The hold-row analyses start
 from the transient's state just before the edge instead (dlclkp_2's latch holds GATE at CLK high;
 started from the state after its fall edge, CLK low, the fresh solve lost it).
 
@@ -49,6 +60,15 @@ Equilibria (DR9):
 - F2's Vds = 0 rail points: Iout at (Vx = 0, Vout = VDD) and (Vx = VDD, Vout = 0), where the
   conducting output device has no drain-source voltage and the other is off, and the zero of each
   of these two rows along Vout.
+
+Added rows (the second job): where two neighbouring rows of a first F1 differ anywhere by more than
+REFINE_SHARE of its max|I|, the interval between them is halved, and its halves in turn, down to a
+step of at most REFINE_MIN_V (31 rows in a 25 mV interval), and Vx is swept at each added VCLK.
+The rows of one run cannot depend on each other, so a split interval is split all the way. The job
+is rendered from the first job's measures (its tables, and the held net's levels or the nets' ends
+of the transient as literal `.nodeset`s), so both stay cached. Each split interval is one nested
+`dc` whose outer sweep runs over its added rows; their zeros are found as for the uniform rows, and
+result() merges the rows into F1's VCLK axis.
 """
 from __future__ import annotations
 
@@ -68,6 +88,7 @@ from ..nldm.power import integrator
 from ..table import Table
 from . import charge
 from ..folder import write_atomic
+from ..jobs import run_all
 
 V_MARGIN = 0.2               # V beyond each rail (architecture §5)
 STEP_V = 0.025               # F1's step: 89 x 89 points at 1.80 V (module docstring: why)
@@ -82,6 +103,9 @@ AGREE_V = 1e-3               # a nodeset op agrees with a zero within this
 AXIS_TOL_V = 1e-6            # a written node voltage may sit this far from its grid point
 LATCH_ZEROS = 3
 CSM_SUFFIX = "_csm"
+RAIL_SHARE = 0.1             # the held net settles within this share of VDD from a rail
+REFINE_SHARE = 0.05          # neighbouring F1 rows further apart than this share of max|I| are split
+REFINE_MIN_V = 1e-3          # the finest added step is at most this
 
 _MOS = re.compile(r"fet", re.I)
 
@@ -92,21 +116,28 @@ def csm_name(cell: str) -> str:
     return cell + CSM_SUFFIX
 
 
-def csm_netlist(src: Path, cell: str, x: str, out: Path | None = None) -> Path:
-    """A copy of `.subckt <cell>` as `.subckt <cell>_csm <ports> <x>` (x, and nothing else, brought
-    out as the last port), written beside the netlist as <cell>.csm.spice unless `out` is given."""
+def csm_netlist(src: Path, cell: str, x: str, out: Path | None = None, held: str | None = None) -> Path:
+    """A copy of `.subckt <cell>` as `.subckt <cell>_csm <ports> <x> [<held>]` (x and the held net,
+    and nothing else, brought out after the ports), written beside the netlist as <cell>.csm.spice
+    unless `out` is given."""
     src = Path(src)
-    netmod.check_node(src, cell, x)
+    added = [x] + ([held] if held else [])
+    for net in added:
+        netmod.check_node(src, cell, net)
+    if held == x:
+        raise netmod.NetlistError(f"{src}: the held net {held} is x itself")
     lines = src.read_text(encoding="utf-8").splitlines(keepends=True)
     _, ports, block = netmod._block(lines, cell, src)
-    if x in ports:
-        raise netmod.NetlistError(f"{src}: {x} is already a port of .subckt {cell}")
+    for net in added:
+        if net in ports:
+            raise netmod.NetlistError(f"{src}: {net} is already a port of .subckt {cell}")
     head_last = block[0][1]
     ends_first = block[-1][0]
     body = lines[head_last + 1:ends_first]
-    text = (f"* {csm_name(cell)}: .subckt {cell} of {src.name} with its net {x} added as the last port;\n"
+    what = f"its net {x} added as the last port" if not held else f"its nets {x} and {held} added as the last ports"
+    text = (f"* {csm_name(cell)}: .subckt {cell} of {src.name} with {what};\n"
             f"* written by escarp.csm.dc.csm_netlist\n"
-            f".subckt {csm_name(cell)} {' '.join(ports)} {x}\n" + "".join(body)
+            f".subckt {csm_name(cell)} {' '.join(ports + added)}\n" + "".join(body)
             + f".ends {csm_name(cell)}\n")
     out = Path(out) if out is not None else src.with_name(f"{cell}.csm.spice")
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -242,7 +273,13 @@ def plan(s: Setup, csm_file: Path, step: float = STEP_V, step_f2: float = STEP_F
     ports = list(s.ports)
     name = csm_name(s.cell.name)
     outputs = [p["name"] for p in s.cell.pins if p["direction"] == "output"]
-    nets = internal_nets(csm_file, name, ports + [s.cell.x])
+    held = s.cell.csm_held
+    brought_out = [s.cell.x] + ([held] if held else [])
+    got = netmod._block(Path(csm_file).read_text(encoding="utf-8").splitlines(keepends=True), name, csm_file)[1]
+    if got != ports + brought_out:
+        raise CellError(f"{csm_file}: .subckt {name} has ports {' '.join(got)}, the job needs "
+                        f"{' '.join(ports + brought_out)} (csm_netlist with held={held!r})")
+    nets = internal_nets(csm_file, name, ports + brought_out)
     latch = x_feeds_back(csm_file, name, s.cell.x, outputs)
     g = grid(s.vdd, step)
     g2 = grid(s.vdd, step_f2)
@@ -260,13 +297,52 @@ def plan(s: Setup, csm_file: Path, step: float = STEP_V, step_f2: float = STEP_F
             "grid": [float(g[0]), float(g[-1]), step, int(g.size)],
             "grid_f2": [float(g2[0]), float(g2[-1]), step_f2, int(g2.size)], "ramp_s": ramp_s,
             "fine": [float(fg[0]), float(fg[-1]), fine_step, int(fg.size)],
-            "nets": nets, "latch": latch, "edges": edges, "f2": "f2", "f2_tag": edges["rise"]["tag"],
+            "nets": nets, "held": held, "latch": latch, "edges": edges, "f2": "f2", "f2_tag": edges["rise"]["tag"],
             "tr": "tr", "supplies": {d["tag"]: supplies(s, d["tag"]) for d in edges.values()}}
 
 
 def _levels(p: dict, e: str) -> charge.Levels:
     lv = p["edges"][e]["levels"]
     return charge.Levels(e, tuple(lv["clk"]), tuple(lv["x"]), tuple(lv["out"]))
+
+
+# Name the held net's node, source and param
+def held_node(tag: str) -> str:
+    return f"hd_{tag}"
+
+
+def held_source(tag: str) -> str:
+    return f"vhd_{tag}"
+
+
+def held_param(tag: str) -> str:
+    return f"hdv_{tag}"
+
+
+def _grounds(s: Setup) -> list[str]:
+    return [f"V{n} {n} 0 0" for n in sorted({q["name"].lower() for q in s.cell.pg_pins
+                                             if q["pg_type"] in ("primary_ground", "pwell")})]
+
+
+def _instance(s: Setup, p: dict, arc: Arc, d: dict, pwls: dict | None = None) -> list[str]:
+    """One instance with its pins' sources. dc values are the levels after the edge (the state the
+    nodesets carry); the pwl, when given, is the charge run."""
+    t, after = d["tag"], {k: d["levels"][k][1] for k in charge.NODES}
+    conn, side = _port_nodes(s, arc, t, d["state"])
+    if p["held"]:
+        conn.append(held_node(t))
+    lines = [f"Xu_{t} {' '.join(conn)} {csm_name(s.cell.name)}"] + side
+    clk, x, out = (charge.node(k, t) for k in charge.NODES)
+
+    def wave(k: str) -> str:
+        return f" {_pwl(pwls[charge.source(k, t)])}" if pwls else ""
+
+    lines.append(f"{charge.source('clk', t)} {clk} 0 dc {after['clk']:g}{wave('clk')}")
+    lines.append(f"{charge.source('x', t)} xs_{t} 0 dc {after['x']:g}{wave('x')}")
+    lines.append(f"Rxs_{t} xs_{t} {x} {{rxs}}")
+    lines.append(f"{charge.source('out', t)} qs_{t} 0 dc {after['out']:g}{wave('out')}")
+    lines.append(f"Rqs_{t} qs_{t} {out} {{rqs}}")
+    return lines
 
 
 def circuit(s: Setup, p: dict, arc: Arc, maxstep: float):
@@ -279,32 +355,37 @@ def circuit(s: Setup, p: dict, arc: Arc, maxstep: float):
         for k in charge.NODES:
             named[charge.source(k, d["tag"])] = pts[e][k]
     pwls, tstop = off_dyadic(named, tstop, maxstep)
-    lines = [f"V{n} {n} 0 0" for n in sorted({q["name"].lower() for q in s.cell.pg_pins
-                                              if q["pg_type"] in ("primary_ground", "pwell")})]
+    lines = _grounds(s)
     params, nodesets = [], []
-    for e, d in p["edges"].items():
-        t, after = d["tag"], {k: d["levels"][k][1] for k in charge.NODES}
-        conn, side = _port_nodes(s, arc, t, d["state"])
-        lines.append(f"Xu_{t} {' '.join(conn)} {csm_name(s.cell.name)}")
-        lines += side
-        clk, x, out = (charge.node(k, t) for k in charge.NODES)
-        # dc values: the levels after the edge (the state the nodesets carry); pwl: the charge run
-        lines.append(f"{charge.source('clk', t)} {clk} 0 dc {after['clk']:g} {_pwl(pwls[charge.source('clk', t)])}")
-        lines.append(f"{charge.source('x', t)} xs_{t} 0 dc {after['x']:g} {_pwl(pwls[charge.source('x', t)])}")
-        lines.append(f"Rxs_{t} xs_{t} {x} {{rxs}}")
-        lines.append(f"{charge.source('out', t)} qs_{t} 0 dc {after['out']:g} {_pwl(pwls[charge.source('out', t)])}")
-        lines.append(f"Rqs_{t} qs_{t} {out} {{rqs}}")
+    for d in p["edges"].values():
+        t = d["tag"]
+        lines += _instance(s, p, arc, d, pwls)
         for k in charge.NODES:
             lines.append(integrator(charge.integrator_node(k, t), [charge.source(k, t)]))
-        held = [(f"xu_{t}.{n}", f"ns_{t}_{i}") for i, n in enumerate(p["nets"])] + [(x, f"nsx_{t}")]
-        params.append(".param " + " ".join(f"{par}=0" for _, par in held))
-        nodesets.append(".nodeset " + " ".join(f"v({n})={{{par}}}" for n, par in held))
+        carried = _carried(p, t)
+        params.append(".param " + " ".join(f"{par}=0" for _, par in carried))
+        nodesets.append(".nodeset " + " ".join(f"{vec}={{{par}}}" for vec, par in carried))
+        if p["held"]:
+            params.append(f".param {held_param(t)}=0")
+            lines += _held_source(t, f"{{{held_param(t)}}}", "{rhd}")
+    if p["held"]:
+        params.insert(0, f"* rhd: the held net's sources sit behind it, {RXS_FREE_OHM:g} ohm (free) but in F1\n"
+                         f".param rhd={RXS_FREE_OHM:g}")
     return "\n".join(lines), "\n".join(params), "\n".join(nodesets), windows, tstop
 
 
-def _held(p: dict, t: str) -> list[tuple[str, str]]:
-    return [(f"v(xu_{t}.{n})", f"ns_{t}_{i}") for i, n in enumerate(p["nets"])] + \
-           [(f"v({charge.node('x', t)})", f"nsx_{t}")]
+def _held_source(t: str, level: str, r: str) -> list[str]:
+    return [f"{held_source(t)} hds_{t} 0 dc {level}", f"Rhd_{t} hds_{t} {held_node(t)} {r}"]
+
+
+def _carried(p: dict, t: str) -> list[tuple[str, str]]:
+    """(vector, param) of every net whose .nodeset is carried between analyses: the internal nets,
+    x and the held net."""
+    out = [(f"v(xu_{t}.{n})", f"ns_{t}_{i}") for i, n in enumerate(p["nets"])]
+    out.append((f"v({charge.node('x', t)})", f"nsx_{t}"))
+    if p["held"]:
+        out.append((f"v({held_node(t)})", f"nsh_{t}"))
+    return out
 
 
 def _before_edge(p: dict, t_pre: float) -> str:
@@ -313,7 +394,7 @@ def _before_edge(p: dict, t_pre: float) -> str:
     a start from the state after the edge, CLK low, let the fresh solve lose it)."""
     out, keep = [], []
     for d in p["edges"].values():
-        for i, (vec, _) in enumerate(_held(p, d["tag"])):
+        for i, (vec, _) in enumerate(_carried(p, d["tag"])):
             out.append(f"meas tran nsm_{d['tag']}_{i} find {vec} at={t_pre:.12e}")
             keep.append(f"let nsb_{d['tag']}_{i} = tran1.nsm_{d['tag']}_{i}")
     return "\n".join(out + ["setplot const"] + keep)
@@ -321,16 +402,26 @@ def _before_edge(p: dict, t_pre: float) -> str:
 
 def _restore_before_edge(p: dict) -> str:
     return "\n".join(f"alterparam {par} = $&nsb_{d['tag']}_{i}"
-                     for d in p["edges"].values() for i, (_, par) in enumerate(_held(p, d["tag"])))
+                     for d in p["edges"].values() for i, (_, par) in enumerate(_carried(p, d["tag"])))
 
 
 def _carry(p: dict, last: bool) -> str:
     """alterparam of every nodeset param from the current plot's last (tran) or only (op) point."""
     out = []
     for d in p["edges"].values():
-        for vec, par in _held(p, d["tag"]):
+        for vec, par in _carried(p, d["tag"]):
             out += [f"let lv = {vec}[length({vec})-1]" if last else f"let lv = {vec}", f"alterparam {par} = $&lv"]
     return "\n".join(out)
+
+
+# ngspice 45 built with OpenMP runs 2 threads unless told (OMP_NUM_THREADS is not read): the second
+# one doubled the CPU time and saved no wall time here. The thread count is read when the circuit is
+# made, hence the reset.
+THREADS = "set num_threads=1\nreset"
+
+
+def f1_columns(t: str) -> list[str]:
+    return [f"v({charge.node('clk', t)})", f"v({charge.node('x', t)})", f"i({charge.source('x', t)})"]
 
 
 def analyses(s: Setup, p: dict, tstop: float, maxstep: float, t_pre: float) -> tuple[str, dict]:
@@ -340,15 +431,21 @@ def analyses(s: Setup, p: dict, tstop: float, maxstep: float, t_pre: float) -> t
     flo, fhi, fstep, nf = p["fine"]
     edges = p["edges"]
     tags = [d["tag"] for d in edges.values()]
-    held = [vec for t in tags for vec, _ in _held(p, t)]
-    # ngspice 45 built with OpenMP runs 2 threads unless told (OMP_NUM_THREADS is not read): the
-    # second one doubled the CPU time and saved no wall time here. The thread count is read when the
-    # circuit is made, hence the reset.
-    blocks, expects = ["set num_threads=1\nreset"], {}
+    carried = [vec for t in tags for vec, _ in _carried(p, t)]
+    blocks, expects = [THREADS], {}
+
+    # Run the charge transient, carry its end state
     cols = charge.columns(tags)
-    blocks.append(decks.render("csm_tran", saves=" ".join(cols + held), tstep="1p", tstop=f"{tstop:.12e}",
-                               maxstep=f"{maxstep:.6e}", id=p["tr"], columns=" ".join(cols),
-                               after=_carry(p, last=True) + "\n" + _before_edge(p, t_pre)))
+    after = [_carry(p, last=True)]
+    if p["held"]:
+        after += [f"let lv = v({held_node(t)})[length(v({held_node(t)}))-1]\nalterparam {held_param(t)} = $&lv"
+                  for t in tags]
+        after.append(f"alterparam rhd = {RXS_OHM:g}")
+    after.append(_before_edge(p, t_pre))
+    written = cols + [vec for vec in carried if vec not in cols]
+    blocks.append(decks.render("csm_tran", saves=" ".join(written), tstep="1p", tstop=f"{tstop:.12e}",
+                               maxstep=f"{maxstep:.6e}", id=p["tr"], columns=" ".join(written),
+                               after="\n".join(after)))
     expects[p["tr"]] = None
 
     def dc(what, id_, inner, outer, cols_, after="", sweep=(lo, hi, step), rows=n * n):
@@ -366,10 +463,11 @@ def analyses(s: Setup, p: dict, tstop: float, maxstep: float, t_pre: float) -> t
         t = d["tag"]
         if d["f1"] != f"f1_{t}":
             continue                                   # the same side state: one sweep serves both edges
-        clk, x = charge.node("clk", t), charge.node("x", t)
         dc(f"F1 = Ix(VCLK, Vx), side state {d['state']}", d["f1"], charge.source("x", t),
            f" {charge.source('clk', t)} {lo:.12g} {hi:.12g} {step:.12g}",
-           [f"v({clk})", f"v({x})", f"i({charge.source('x', t)})"])
+           f1_columns(t) + [f"i({v})" for v in supplies(s, t)])
+    if p["held"]:
+        blocks.append(f"alterparam rhd = {RXS_FREE_OHM:g}\nreset")
     t2 = p["f2_tag"]
     dc("F2 = Iout(Vx, Vout)", p["f2"], charge.source("out", t2),
        f" {charge.source('x', t2)} {lo2:.12g} {hi2:.12g} {step2:.12g}",
@@ -416,7 +514,7 @@ def analyses(s: Setup, p: dict, tstop: float, maxstep: float, t_pre: float) -> t
                            for d in edges.values())
         forced = "\n".join(f"alter {charge.source('x', t)} dc = {vx:g}" for t in tags)
         op(f"x forced at {vx:g} V, CLK at each edge's level before it: the other nets' nodesets",
-           f"fx_{rail}", ecols + held, before=alters + "\n" + forced, after=_carry(p, last=False))
+           f"fx_{rail}", ecols + carried, before=alters + "\n" + forced, after=_carry(p, last=False))
         blocks.append(f"alterparam rxs = {RXS_FREE_OHM:g}\nreset")
         op(f"x free, .nodeset of x at {vx:g} V", f"eq_{rail}", ecols, before=alters)
         blocks.append(f"alterparam rxs = {RXS_OHM:g}\nreset")
@@ -445,13 +543,14 @@ def job(s: Setup, csm_file: Path, *, step: float = STEP_V, step_f2: float = STEP
 
 # --- measure -----------------------------------------------------------------------------------
 
-def _table(run_dir: Path, id_: str, cols: list[str], g: np.ndarray, what: str):
+def _table(run_dir: Path, id_: str, cols: list[str], g: np.ndarray, what: str, outer_v: np.ndarray | None = None):
     """(values[outer, inner], the inner node's written voltages[outer, inner], the largest distance
-    of a written axis voltage from its grid point)."""
-    n = g.size
-    w = read_wrdata(Path(run_dir) / f"{id_}.dat", cols, rows=n * n)
-    outer, inner, cur = (w[c].reshape(n, n) for c in cols)
-    dev = max(float(np.max(np.abs(outer - g[:, None]))), float(np.max(np.abs(inner - g[None, :]))))
+    of a written axis voltage from its grid point). The outer axis is g unless outer_v is given."""
+    o = g if outer_v is None else np.asarray(outer_v, dtype=float)
+    n, m = o.size, g.size
+    w = read_wrdata(Path(run_dir) / f"{id_}.dat", cols, rows=n * m)
+    outer, inner, cur = (w[c].reshape(n, m) for c in cols)
+    dev = max(float(np.max(np.abs(outer - o[:, None]))), float(np.max(np.abs(inner - g[None, :]))))
     if not dev <= AXIS_TOL_V:
         raise MeasureError(f"{id_}.dat ({what}): a node sits {dev:.3g} V off its grid point, more than {AXIS_TOL_V:g} V")
     return cur, inner, dev
@@ -465,22 +564,38 @@ def measure_job(run_dir: Path, *, plan: dict) -> dict:
         raise MeasureError(f"grids of {g.size} and {g2.size} points, the plan says {p['grid'][3]} and {p['grid_f2'][3]}")
     out: dict = {"cell": p["cell"], "arc": p["arc"], "vdd": p["vdd"], "grid_v": g.tolist(),
                  "grid_f2_v": g2.tolist(), "ramp_s": p["ramp_s"],
-                 "f1": {}, "f1_id": {}, "f1_zeros": {}, "hold": {}, "axis_dev_v": 0.0}
+                 "f1": {}, "f1_id": {}, "f1_zeros": {}, "f1_supply": {}, "hold": {}, "axis_dev_v": 0.0}
+
+    # Read the transient's end state
+    tags = [d["tag"] for d in p["edges"].values()]
+    carried = [vec for t in tags for vec, _ in _carried(p, t)]
+    w = read_wrdata(run_dir / f"{p['tr']}.dat", carried)
+    out["end_state"] = {vec: float(w[vec][-1]) for vec in carried}
+    out["held"] = None
+    if p["held"]:
+        out["held"] = {"net": p["held"], "level_v": {
+            e: held_level(out["end_state"][f"v({held_node(d['tag'])})"], p["vdd"],
+                          f"{p['cell']} {e} edge, held net {p['held']}")
+            for e, d in p["edges"].items()}}
+
+    # Read F1 of each side state
     tabs: dict = {}
     zs: dict = {}
+    sup: dict = {}
     for e, d in p["edges"].items():
         if d["f1"] not in tabs:
             t = d["f1"].split("_", 1)[1]
-            cols = [f"v({charge.node('clk', t)})", f"v({charge.node('x', t)})", f"i({charge.source('x', t)})"]
-            cur, vin, dev = _table(run_dir, d["f1"], cols, g, "F1")
+            cur, vin, dev = _table(run_dir, d["f1"], f1_columns(t), g, "F1")
             # zeros along the written x (R * I off the grid point), not the grid
             tabs[d["f1"]] = cur
             zs[d["f1"]] = [zeros(v, row) for v, row in zip(vin, cur)]
+            sup[d["f1"]] = supply_current(run_dir, d["f1"], supplies_of(p, t), g.size)
             out["axis_dev_v"] = max(out["axis_dev_v"], dev)
         f1 = tabs[d["f1"]]
         out["f1"][e] = f1.tolist()
         out["f1_id"][e] = d["f1"]
         out["f1_zeros"][e] = zs[d["f1"]]
+        out["f1_supply"][e] = sup[d["f1"]].tolist()
     t2 = p["f2_tag"]
     cols = [f"v({charge.node('x', t2)})", f"v({charge.node('out', t2)})", f"i({charge.source('out', t2)})"]
     f2, vout, dev = _table(run_dir, p["f2"], cols, g2, "F2")
@@ -500,6 +615,23 @@ def measure_job(run_dir: Path, *, plan: dict) -> dict:
     out["caps"] = charge.capacitances(run_dir, p["tr"], p["windows"], surf1, surf2,
                                       {e: d["tag"] for e, d in p["edges"].items()})
     return out
+
+
+def held_level(v: float, vdd: float, label: str) -> float:
+    """The held net's settled level, which must lie within RAIL_SHARE of VDD from a rail."""
+    off = min(abs(v), abs(v - vdd))
+    if not off <= RAIL_SHARE * vdd:
+        raise MeasureError(f"{label}: settles at {v:.6g} V after the edge, {off:.4g} V from the nearest rail, "
+                           f"more than {RAIL_SHARE * 100:g} % of VDD = {vdd:g} V; a net off the rails holds "
+                           f"no logic level, so it cannot be held for F1")
+    return v
+
+
+def supply_current(run_dir: Path, id_: str, sources: list[str], n: int) -> np.ndarray:
+    """Sum of |i| of the instance's supplies over a written F1 sweep, (n, n) A."""
+    cols = [f"i({v})" for v in sources]
+    w = read_wrdata(Path(run_dir) / f"{id_}.dat", cols, rows=n * n)
+    return sum(np.abs(w[c]) for c in cols).reshape(n, n)
 
 
 def rail_points(g: np.ndarray, f2: np.ndarray, vout: np.ndarray, vdd: float) -> dict:
@@ -567,25 +699,214 @@ def supplies_of(p: dict, t: str) -> list[str]:
     return p["supplies"][t]
 
 
+# --- the refined driving axis -------------------------------------------------------------------
+
+def split_rows(vin, table, share: float = REFINE_SHARE) -> list[int]:
+    """Index i of every interval vin[i] .. vin[i + 1] whose two rows differ anywhere by more than
+    share * max|I| of the table."""
+    v, t = np.asarray(vin, dtype=float), np.asarray(table, dtype=float)
+    if v.ndim != 1 or v.size < 2 or t.shape != (v.size, t.shape[-1]) or not np.all(np.diff(v) > 0):
+        raise ValueError(f"a table of {t.shape} on an axis of {v.shape}: rows along a rising axis needed")
+    top = float(np.max(np.abs(t)))
+    jump = np.max(np.abs(np.diff(t, axis=0)), axis=1)
+    return [int(i) for i in np.nonzero(jump > share * top)[0]]
+
+
+def added_rows(lo: float, hi: float, min_step: float = REFINE_MIN_V) -> np.ndarray:
+    """The rows inside lo .. hi once the interval is halved, and its halves in turn, until the step
+    is at most min_step."""
+    if not (hi > lo and min_step > 0):
+        raise ValueError(f"interval {lo:g} .. {hi:g} V with a finest step of {min_step:g} V")
+    # Compare with a little slack, so that a step equal to min_step but for rounding (0.025 V / 2
+    # against 12.5 mV) is not split again.
+    parts = 1
+    while (hi - lo) / parts > min_step * (1 + 1e-9):
+        parts *= 2
+    return lo + (hi - lo) * np.arange(1, parts) / parts
+
+
+def refine_rows(vin, table, share: float = REFINE_SHARE, min_step: float = REFINE_MIN_V) -> np.ndarray:
+    """VCLK of every row added to a table, in order. The added rows are swept in one run after the
+    table's own, so none of them can decide about another: a split interval is split all the way."""
+    v = np.asarray(vin, dtype=float)
+    rows = [added_rows(v[i], v[i + 1], min_step) for i in split_rows(v, table, share)]
+    return np.concatenate(rows) if rows else np.empty(0)
+
+
+def merged_axis(vin, added) -> np.ndarray:
+    axis = np.sort(np.concatenate([np.asarray(vin, dtype=float), np.asarray(added, dtype=float)]))
+    if not np.all(np.diff(axis) > 0):
+        raise MeasureError("the added F1 rows fall on a row of the table: the merged VCLK axis does not rise strictly")
+    return axis
+
+
+def refine_plan(s: Setup, csm_file: Path, first: dict, share: float, min_step: float) -> dict:
+    """The first job's plan, its grid read back from its measures, and per F1 sweep the split
+    intervals with their added rows."""
+    g = np.asarray(first["grid_v"], dtype=float)
+    step = float(np.round(g[1] - g[0], 12))
+    p = plan(s, csm_file, step)
+    if first["cell"] != s.cell.name or first["vdd"] != s.vdd or g.size != p["grid"][3] \
+            or not np.allclose(g, grid(s.vdd, step), rtol=0, atol=1e-12):
+        raise MeasureError(f"{s.cell.name}: the tables job's measures are of {first['cell']} at {first['vdd']} V "
+                           f"on {g.size} points, not of this cell and corner")
+    sweeps = {}
+    for e, sid in first["f1_id"].items():
+        if sid in sweeps:
+            continue
+        rows = [{"id": f"{sid}_{i}", "below": i, "vclk": added_rows(g[i], g[i + 1], min_step).tolist()}
+                for i in split_rows(g, first["f1"][e], share)]
+        sweeps[sid] = rows
+    p["refine"] = {sid: rows for sid, rows in sweeps.items() if rows}
+    p["share"], p["min_step"] = share, min_step
+    return p
+
+
+def refine_job(s: Setup, csm_file: Path, first: dict, *, share: float = REFINE_SHARE,
+               min_step: float = REFINE_MIN_V, tag: str = "csm") -> JobSpec | None:
+    """F1 at the rows added along VCLK, rendered from the first job's measures (its tables, the held
+    net's levels or the nets' states at the end of its transient); None where no row is added."""
+    arc = csm_arc(s.cell)
+    p = refine_plan(s, csm_file, first, share, min_step)
+    if not p["refine"]:
+        return None
+    lo, hi, step, n = p["grid"]
+    owners = {d["f1"]: (e, d) for e, d in p["edges"].items() if d["f1"] == f"f1_{d['tag']}"}
+    lines, nodesets = _grounds(s), []
+    blocks, expects = [THREADS], {}
+    for sid, rows in p["refine"].items():
+        e, d = owners[sid]
+        t = d["tag"]
+        lines += _instance(s, p, arc, d)
+
+        # Hold the net at the first job's level, else set nodesets from its transient
+        if p["held"]:
+            lines += _held_source(t, f"{float(first['held']['level_v'][e]):.12g}", f"{RXS_OHM:g}")
+        else:
+            try:
+                values = [(vec, float(first["end_state"][vec])) for vec, _ in _carried(p, t)]
+            except KeyError as exc:
+                raise MeasureError(f"{s.cell.name}: the tables job's measures lack the net {exc} at the end "
+                                   f"of the transient") from None
+            nodesets.append(".nodeset " + " ".join(f"{vec}={v:.12g}" for vec, v in values))
+
+        cols = f1_columns(t)
+        for r in rows:
+            v = r["vclk"]
+            pitch = (v[-1] - v[0]) / (len(v) - 1) if len(v) > 1 else 1.0
+            blocks.append(decks.render(
+                "csm_dc", what=f"F1 rows {v[0]:.6g} .. {v[-1]:.6g} V, side state {d['state']}", saves=" ".join(cols),
+                inner=charge.source("x", t), lo=f"{lo:.12g}", hi=f"{hi:.12g}", step=f"{step:.12g}",
+                outer=f" {charge.source('clk', t)} {v[0]:.12g} {v[-1]:.12g} {pitch:.12g}", first=cols[0],
+                id=r["id"], columns=" ".join(cols), after=""))
+            expects[r["id"]] = len(v) * n
+    name = f"{s.cell.short}__{tag}_refine"
+    deck = decks.render(
+        "csm_refine", cell=s.cell.name, arc=arc.label, job=name, code=_code(), share=f"{share:g}",
+        min_step=f"{min_step:g}", models=s.models, section=s.section, netlist=s.netlist, temp=s.temp,
+        reltol=f"{s.reltol:g}", method=s.method, rxs=f"{RXS_OHM:g}", circuit="\n".join(lines),
+        nodesets="\n".join(nodesets), analyses="\n".join(b.rstrip() for b in blocks))
+    return JobSpec(name, deck, expects, functools.partial(measure_refine, plan=p), ())
+
+
+def measure_refine(run_dir: Path, *, plan: dict) -> dict:
+    p = plan
+    g = grid(p["vdd"], p["grid"][2])
+    out: dict = {"cell": p["cell"], "arc": p["arc"], "vdd": p["vdd"], "grid_v": g.tolist(), "rows": {},
+                 "axis_dev_v": 0.0}
+    for sid, rows in p["refine"].items():
+        t = sid.split("_", 1)[1]
+        got: dict = {"vclk": [], "f1": [], "zeros": [], "below": []}
+        for r in rows:
+            cur, vin, dev = _table(run_dir, r["id"], f1_columns(t), g, "F1, added rows", outer_v=r["vclk"])
+            got["vclk"] += r["vclk"]
+            got["f1"] += cur.tolist()
+            got["zeros"] += [zeros(v, row) for v, row in zip(vin, cur)]
+            got["below"].append(r["below"])
+            out["axis_dev_v"] = max(out["axis_dev_v"], dev)
+        out["rows"][sid] = got
+    return out
+
+
 # --- for the fitter -----------------------------------------------------------------------------
 
-def result(measures: dict) -> dict:
-    """The job's measures as arrays: grid_v (N,) V, F1's axes; f1[edge] (N, N) A over (VCLK, Vx);
-    grid_f2_v (M,) V; f2 (M, M) A over (Vx, Vout); transfer[edge]: per VCLK of grid_v, x's zeros
-    [(V, kind)]; f2_zeros: per Vx of grid_f2_v, out's zeros; hold[edge]: the refined zeros and the
-    nodeset ops; rail_points: F2 at Vds = 0; caps[edge]: cin, cm1, cx, cm2, cout (F); caps_differ."""
+def result(measures: dict, refined: dict | None = None) -> dict:
+    """The tables job's measures, with the refinement job's rows merged in, as arrays.
+
+    | key              | value                                                                  |
+    |------------------|------------------------------------------------------------------------|
+    | grid_v           | (N,) V, the uniform axis: F1's Vx axis and F2's base                   |
+    | f1_vin_v[edge]   | (K,) V, F1's VCLK axis, the grid with the added rows, strictly rising  |
+    | f1[edge]         | (K, N) A over (VCLK, Vx)                                               |
+    | transfer[edge]   | per row of f1_vin_v, x's zeros [(V, kind)]                             |
+    | grid_f2_v, f2    | (M,) V; (M, M) A over (Vx, Vout)                                       |
+    | f2_zeros         | per Vx of grid_f2_v, out's zeros                                       |
+    | hold[edge]       | the refined zeros at the hold level and the nodeset ops                |
+    | rail_points      | F2 at Vds = 0                                                          |
+    | caps[edge]       | cin, cm1, cx, cm2, cout (F); caps_differ: rise against fall             |
+    | held             | the held net and its level per edge (V), or None                       |
+    | added_rows[edge] | rows added along VCLK                                                  |
+    | points           | points per table (points())                                            |
+    """
+    g = np.array(measures["grid_v"])
+    rows = {}
+    if refined is not None:
+        if refined["cell"] != measures["cell"] or refined["grid_v"] != measures["grid_v"]:
+            raise MeasureError(f"added F1 rows of {refined['cell']} do not belong to the tables of {measures['cell']}")
+        rows = refined["rows"]
+    vin, f1, transfer, added = {}, {}, {}, {}
+    for e, sid in measures["f1_id"].items():
+        axis, table, zs = g, np.array(measures["f1"][e]), list(measures["f1_zeros"][e])
+        r = rows.get(sid)
+        if r and r["vclk"]:
+            axis = np.concatenate([g, np.asarray(r["vclk"], dtype=float)])
+            order = np.argsort(axis, kind="stable")
+            table = np.vstack([table, np.asarray(r["f1"], dtype=float).reshape(len(r["vclk"]), g.size)])[order]
+            zs = [(zs + r["zeros"])[k] for k in order]
+            axis = axis[order]
+            if not np.all(np.diff(axis) > 0):
+                raise MeasureError(f"{measures['cell']} {e}: an added F1 row falls on another, the merged VCLK "
+                                   f"axis does not rise strictly")
+        vin[e], f1[e], added[e] = axis, table, axis.size - g.size
+        transfer[e] = [[(z["v"], z["kind"]) for z in row] for row in zs]
+    f2 = np.array(measures["f2"])
     return {
         "vdd": measures["vdd"],
-        "grid_v": np.array(measures["grid_v"]),
+        "grid_v": g,
         "grid_f2_v": np.array(measures["grid_f2_v"]),
-        "f1": {e: np.array(v) for e, v in measures["f1"].items()},
-        "f2": np.array(measures["f2"]),
-        "transfer": {e: [[(z["v"], z["kind"]) for z in row] for row in rows]
-                     for e, rows in measures["f1_zeros"].items()},
+        "f1_vin_v": vin,
+        "f1": f1,
+        "f2": f2,
+        "transfer": transfer,
         "f2_zeros": [[(z["v"], z["kind"]) for z in row] for row in measures["f2_zeros"]],
         "hold": measures["hold"],
         "rail_points": measures["f2_rail_points"],
         "caps": {e: {k: measures["caps"][e]["edge"][k] for k in charge.CAPS}
                  for e in measures["f1"]},
         "caps_differ": measures["caps"].get("differ", {}),
+        "held": measures.get("held"),
+        "added_rows": added,
+        "points": points({"f1": f1, "f2": f2}),
     }
+
+
+def points(res: dict) -> dict[str, int]:
+    """Points per table: f1_<edge> and f2."""
+    return {**{f"f1_{e}": int(np.asarray(t).size) for e, t in res["f1"].items()}, "f2": int(np.asarray(res["f2"]).size)}
+
+
+def tables(setup: Setup, csm_file: Path, build_dir: Path, jobs: int | None, *, tag: str = "csm",
+           share: float = REFINE_SHARE, min_step: float = REFINE_MIN_V) -> tuple[dict, dict]:
+    """The tables job, then the refinement job rendered from its measures: the merged result and the
+    jobs' names and CPU seconds (from their cache records). setup.netlist is the CSM netlist as the
+    decks include it, csm_file the same file, readable here."""
+    (first,) = run_all([job(setup, csm_file, tag=tag)], build_dir, jobs, label=f"{setup.cell.short} CSM tables")
+    outs, refined = [first], None
+    spec = refine_job(setup, csm_file, first.measures, share=share, min_step=min_step, tag=tag)
+    if spec is not None:
+        (second,) = run_all([spec], build_dir, jobs, label=f"{setup.cell.short} CSM rows added")
+        outs.append(second)
+        refined = second.measures
+    cost = {"jobs": [o.name for o in outs], "cpu_s": sum(o.recorded_cpu_s for o in outs),
+            "cpu_s_by_job": {o.name: o.recorded_cpu_s for o in outs}, "hit": {o.name: o.hit for o in outs}}
+    return result(first.measures, refined), cost

@@ -1,80 +1,32 @@
-"""Constrained closed-form fit of one CSM DC table (architecture §5; design review DR9).
-
-A table is I(vin, vout) on a grid: vin the driving voltage (CLK for F1, x for F2), vout the driven
-node (x for F1, out for F2), I the current INTO the driven node (A), current[i, j] = I(vin[i], vout[j]).
-
-Surface: a tensor product of uniform quadratic splines (C1, so Newton sees a continuous Jacobian),
-written with numbers, v(), + - * /, abs and uramp only (uramp(y) = y for y > 0, else 0: ngspice's own
-B-source function), which ngspice and the small evaluator of escarp.csm.invariants read alike:
-
-    I(vin, vout) = sum_j N_j(g(vout)) * (c[0, j] + sum_{i>=1} c[i, j] * S_i(g(vin)))
-
-- S(w) = w*uramp(w)/2 - (w-1)*uramp(w-1) + (w-2)*uramp(w-2)/2: the integral of a quadratic B-spline,
-  0 below w = 0, 1 above w = 2, rising in between, right for every w (Newton may carry w anywhere).
-  uramp rather than abs: y*uramp(y) is pos(y)^2 with y written twice, where abs needs (y*y + y*|y|)/2,
-  three times; on the tests' follower + square-law model `tran 1p 2n` took 6.1 s against 11.9 s
-  (wall, one run each, this machine under load).
-  S_i(v) = S((v - t_i)/h), t_i = lo + (i - 2)*h, i = 1 .. n+1 (n intervals of h over [lo, hi]).
-- N_j(v) = S_j(v) - S_{j+1}(v), j = 0 .. n+1: the quadratic B-splines, >= 0, summing to 1 on [lo, hi].
-- Either axis spans the quadratic splines on its knots (n+2 functions), so a surface quadratic in
-  each axis (a bilinear one, say) is reproduced to rounding. vin has a knot at every table point (the
-  default), so that every row's own zero can be a zero of the fit without bending its neighbours;
-  the one coefficient a row has beyond its points alternates from knot to knot and is unseen at
-  them, and is settled by the least third differences half-way between points (PENALTY; zero on
-  quadratics). vout has knots about KNOT_STEP_V apart, on the rails where it can (default_intervals).
-- Monotone in vin by construction: dI/dvin = sum_i S_i'(vin) * R_i(vout), S_i' >= 0, where R_i is
-  row i's quadratic spline in vout. R_i >= 0 on a knot interval when its three Bezier ordinates
-  (c[i, m] + c[i, m+1])/2, c[i, m+1], (c[i, m+1] + c[i, m+2])/2 have the table's sense: these are
-  the inequalities of the least-squares problem, over every interval that meets the monotone span of
-  vout. The span is the whole table, or the rails [0, VDD]: beyond a rail the output device conducts
-  backwards (out below 0 V: the nMOS's source is out, and more gate drive pushes current INTO out),
-  so the physical sense reverses there and a fit held monotone beyond the rails misses it.
-- Clamp g(v): the identity on [lo, hi] (the sweep, -0.2 V .. VDD+0.2 V), then a C1 quadratic
-  shoulder 2*SHOULDER_V wide to the constant lo - SHOULDER_V (hi + SHOULDER_V): the surface is
-  constant in each input below lo - 2*SHOULDER_V and above hi + 2*SHOULDER_V.
-- Restore: - restore*(vout - g(vout)), zero on the sweep and its shoulders, C1, and a conductance
-  restore = max|I| / (hi - lo) beyond them. A surface that is flat in vout there is a Newton trap:
-  ngspice's first iteration starts every auxiliary node at 0, so the driven node's row holds only
-  gmin and the first step throws the node far outside, where nothing pulls it back and the op falls
-  to gmin stepping. With the restoring slope the next step returns it.
-
-Zero points (the transistor-level equilibria and the Vds = 0 rail points) are equalities, I(p) = 0,
-never weights. One equilibrium given twice (a rail point 10 nV from the transistor's own zero) is
-held once (merge_zeros): held twice it forces dI/dvout to ~0 there (tests: 1.3e-5 S left of a
-1e-4 S stage, and 2.6% residual). Solve: the table's design matrix is the Kronecker product of the two axes' own, so
-its QR is the product of theirs (R = R_in x R_out, no dense table-sized matrix). c = N z over an
-orthonormal null space N of the equality rows (right-hand sides 0: no particular solution needed);
-the inequalities become G N z >= 0; that least-squares problem with linear inequalities (LSI) is
-solved through its dual, a non-negative least-squares problem in the multipliers (Lawson and
-Hanson, Solving Least Squares Problems, ch. 23: their NNLS, here in nnls()). Polish: the
-inequalities at their bound join the equalities and the rest is solved again on their common null
-space, repeated until every inequality holds; equalities and active inequalities then hold to
-rounding (tests: at most 1.1e-17 A at the zeros of the 0.6 mA square-law table). The dual gets a
-ridge (DUAL_RIDGE): its multipliers outnumber the unknowns, so without one its minimum is not
-unique and NNLS wanders between supports of equal cost. Nothing is random: no seed to fix.
-"""
+"""CSM table fit"""
 from __future__ import annotations
 
 import math
+import time
 from dataclasses import dataclass, field
 
+import clarabel
 import numpy as np
-from scipy.linalg import qr, solve_triangular
+import scipy.sparse as sp
 
 BASIS = "uniform quadratic spline S_i(vin) x N_j(vout); + - * / abs uramp; C1"
 FIT_KIND = "escarp.csm.fit"
-FIT_VERSION = 1
-KNOT_STEP_V = 0.1            # target knot spacing: 22 intervals over -0.2 .. 2.0 V
+FIT_VERSION = 2
+KNOT_TABLE_STEPS = 2         # vout knots two table steps apart: every interval holds three points
 SHOULDER_V = 0.01            # the clamp's C1 shoulder is twice this wide
 ABSTOL_A = 1e-12             # solve floor abstol + reltol*|I| (ngspice's current tolerances)
 RELTOL = 1e-3
-DUAL_RIDGE = 1e-12           # share of the largest column weight added to the dual (_lsi)
-KKT_TOL = 1e-10              # NNLS stops when no gradient of a zero multiplier exceeds this share
-ACTIVE_TOL = 1e-9            # an inequality under this share of the largest coefficient is active
+CPU_LIMIT_S = 60.0           # a table's fit, set-up and solve
+MAX_ITER = 200               # Clarabel's iteration count limit
+SOLVER_TOL = 1e-8
+BASIS_FLOOR = 1e-10          # a basis value under this is rounding (see _local)
+RAIL_HOLD_V = 10e-6          # a zero this close to a rail may be solve noise (see on_rail)
+WARP_SMOOTH = 0.25           # a warp bend is smoothed over this share of its shorter step
+REFINE = 4                   # the sense is judged on a grid this much finer than the knots
+PIVOT_DROP = 1e-12           # an entry under this share of its row's largest is rounding
 P_SCALE = 1e6                # V/A of the column nodes P_j (closed_form)
 PENALTY = 1e-6               # weight of the third differences along vin (table normalised to 1)
 MERGE_V = 10e-3              # zeros of one row closer than this in vout are one (merge_zeros)
-SIGN_TOL = 1e-12             # a loaded fit's inequalities may miss by this share (rounding)
 
 
 class FitError(ValueError):
@@ -114,11 +66,14 @@ def _step(w):
 
 @dataclass(frozen=True)
 class Axis:
-    """One input of the surface: the sweep [lo, hi] (V), its clamp and its knot intervals."""
+    """One input of the surface: the sweep [lo, hi] (V), its clamp and its knot intervals. Knots are
+    uniform, or at `points` (every knot, lo first and hi last), reached through a C1 warp that maps
+    them to a uniform index."""
     lo: float
     hi: float
     intervals: int
     shoulder: float = SHOULDER_V
+    points: tuple = ()
 
     def __post_init__(self):
         for k in ("lo", "hi", "shoulder"):
@@ -129,16 +84,26 @@ class Axis:
             raise FitError(f"axis [{self.lo}, {self.hi}]: hi must exceed lo")
         if isinstance(self.intervals, bool) or not isinstance(self.intervals, int) or self.intervals < 1:
             raise FitError(f"axis intervals {self.intervals!r}: a positive int")
-        if not 0 < self.shoulder < self.h:
-            raise FitError(f"shoulder {self.shoulder} V must be inside (0, h = {self.h} V)")
+        if self.points:
+            t = np.array(self.points, dtype=float)
+            if (t.size != self.intervals + 1 or not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0)
+                    or t[0] != self.lo or t[-1] != self.hi):
+                raise FitError("axis points: intervals + 1 increasing knots from lo to hi")
+        if not 0 < self.shoulder < self.min_step:
+            raise FitError(f"shoulder {self.shoulder} V must be inside (0, {self.min_step} V), the finest knot step")
 
     @property
     def h(self) -> float:
-        return (self.hi - self.lo) / self.intervals
+        """The knot step of a uniform axis; the index step (1) of a warped one."""
+        return (self.hi - self.lo) / self.intervals if not self.points else 1.0
 
     @property
     def inv_h(self) -> float:
         return 1.0 / self.h
+
+    @property
+    def min_step(self) -> float:
+        return float(np.min(np.diff(self.points))) if self.points else (self.hi - self.lo) / self.intervals
 
     @property
     def n_rising(self) -> int:
@@ -149,8 +114,48 @@ class Axis:
         return self.intervals + 2
 
     def knot(self, i: int) -> float:
-        """Start of smoothstep i (i = 0 .. n+2): lo + (i - 2)*h."""
-        return self.lo + (i - 2) * self.h
+        """Start of smoothstep i (i = 0 .. n+2) in the coordinate the steps read: lo + (i - 2)*h, or
+        the index i - 2 of a warped axis."""
+        return self.lo + (i - 2) * self.h if not self.points else float(i - 2)
+
+    def knot_v(self, k: int) -> float:
+        """Knot k in volts, extended past the ends by the end steps."""
+        if not self.points:
+            return self.lo + k * self.h
+        t = self.points
+        n = len(t) - 1
+        if k < 0:
+            return t[0] + k * (t[1] - t[0])
+        if k > n:
+            return t[n] + (k - n) * (t[n] - t[n - 1])
+        return t[k]
+
+    def support(self, i: int) -> tuple[float, float]:
+        """Where smoothstep i rises, in volts."""
+        return self.knot_v(i - 2), self.knot_v(i)
+
+    def warp_terms(self) -> list[tuple[float, float, float]]:
+        """(knot, slope change, smoothing) of the warp's bends: w = (g - lo)/step_0 + sum of
+        change*smax(g - knot, smoothing), smax the C1 max of _smax."""
+        if not self.points:
+            return []
+        t = np.array(self.points)
+        slope = 1.0 / np.diff(t)
+        out = []
+        for k in range(1, t.size - 1):
+            change = slope[k] - slope[k - 1]
+            if abs(change) > 1e-9 * max(slope[k], slope[k - 1]):
+                out.append((float(t[k]), float(change), WARP_SMOOTH * float(min(t[k] - t[k - 1], t[k + 1] - t[k]))))
+        return out
+
+    def coord(self, g):
+        """The coordinate the smoothsteps read: g itself, or the warped index."""
+        if not self.points:
+            return g
+        w = (g - self.lo) * (1.0 / (self.points[1] - self.points[0]))
+        for knot, change, smooth in self.warp_terms():
+            w = w + change * _smax(g - knot, smooth)
+        return w
 
     def clamp(self, v):
         d = self.shoulder
@@ -160,7 +165,7 @@ class Axis:
         return b - _smax(b - low, d)
 
     def step(self, i: int, g):
-        return _step((g - self.knot(i)) * self.inv_h)
+        return _step((self.coord(g) - self.knot(i)) * self.inv_h)
 
     def rising(self, v) -> np.ndarray:
         """[len(v), n+2]: the constant 1, then S_1 .. S_{n+1}."""
@@ -173,19 +178,33 @@ class Axis:
         steps = [self.step(j, g) for j in range(self.n_bumps + 1)]
         return np.stack([steps[j] - steps[j + 1] for j in range(self.n_bumps)], axis=-1)
 
+    def fine(self, refine: int) -> np.ndarray:
+        """The knots with `refine` points to each interval."""
+        t = np.array(self.points) if self.points else np.linspace(self.lo, self.hi, self.intervals + 1)
+        inner = [a + (b - a) * np.arange(refine) / refine for a, b in zip(t[:-1], t[1:])]
+        return np.concatenate(inner + [t[-1:]])
+
     def to_dict(self) -> dict:
-        return {"lo": self.lo, "hi": self.hi, "intervals": self.intervals, "shoulder_v": self.shoulder}
+        return {"lo": self.lo, "hi": self.hi, "intervals": self.intervals, "shoulder_v": self.shoulder,
+                "points": [float(x) for x in self.points]}
 
 
-def monotone_rows(vin: Axis, vout: Axis, span: tuple[float, float]) -> np.ndarray:
+def monotone_rows(vin: Axis, vout: Axis, span: tuple[float, float], band=()) -> np.ndarray:
     """[k, vin.n_rising*vout.n_bumps]: rows r with r . vec(coef) of the sense for a surface monotone in vin
     on every vout in span (module docstring: the Bezier ordinates of each row's spline). Intervals
-    m = -1 and n (the clamp shoulders) count where the span reaches the table's end."""
+    m = -1 and n (the clamp shoulders) count where the span reaches the table's end. Rows whose
+    support meets a box of `band` (vin_lo, vin_hi, vout_lo, vout_hi) are lifted."""
+    rows, _ = _monotone(vin, vout, span, band)
+    return rows.toarray()
+
+
+def _monotone(vin: Axis, vout: Axis, span, band=()) -> tuple[sp.csr_matrix, int]:
+    """The monotone rows kept, and the count lifted by the band."""
     lo, hi = span
     P, Q = vin.n_rising, vout.n_bumps
     first = -1 if lo <= vout.lo else 0
     last = vout.intervals if hi >= vout.hi else vout.intervals - 1
-    pairs = set()
+    pairs: dict[tuple, list] = {}
     for m in range(first, last + 1):
         a, b = vout.lo + m * vout.h, vout.lo + (m + 1) * vout.h
         if not (a < hi and b > lo) and not (m in (-1, vout.intervals)):
@@ -193,18 +212,25 @@ def monotone_rows(vin: Axis, vout: Axis, span: tuple[float, float]) -> np.ndarra
         for j, k in ((m, m + 1), (m + 1, m + 1), (m + 1, m + 2)):
             key = tuple(sorted({x for x in (j, k) if 0 <= x < Q}))
             if key:
-                pairs.add(key)
-    # a pair whose two coefficients are bounded on their own is implied by them
+                pairs.setdefault(key, []).append((a, b))
+
+    # Drop a pair whose two coefficients are bounded on their own
     singles = {k[0] for k in pairs if len(k) == 1}
-    pairs = {k for k in pairs if len(k) == 1 or not set(k) <= singles}
-    rows = []
+    pairs = {k: v for k, v in pairs.items() if len(k) == 1 or not set(k) <= singles}
+    ii, jj = [], []
+    n, lifted = 0, 0
     for key in sorted(pairs):
+        v_lo = min(a for a, _ in pairs[key])
+        v_hi = max(b for _, b in pairs[key])
         for i in range(1, P):
-            r = np.zeros(P * Q)
-            for j in key:
-                r[i * Q + j] = 1.0
-            rows.append(r)
-    return np.array(rows).reshape(len(rows), P * Q)
+            i_lo, i_hi = vin.support(i)
+            if any(i_lo < b1 and i_hi > b0 and v_lo < b3 and v_hi > b2 for b0, b1, b2, b3 in band):
+                lifted += 1
+                continue
+            ii += [n] * len(key)
+            jj += [i * Q + j for j in key]
+            n += 1
+    return sp.csr_matrix((np.ones(len(ii)), (ii, jj)), shape=(n, P * Q)), lifted
 
 
 @dataclass(frozen=True)
@@ -217,6 +243,7 @@ class Fit:
     monotone: tuple = ()               # (lo, hi): vout span where the sense holds; () = vout's span
     report: dict = field(default_factory=dict)   # residual, table reversals
     restore: float = 0.0               # S: pulls vout back where its clamp holds (module docstring)
+    band: tuple = ()                   # (vin_lo, vin_hi, vout_lo, vout_hi) boxes where the table reverses
 
     @property
     def span(self) -> tuple[float, float]:
@@ -236,10 +263,29 @@ class Fit:
         return self.vin.rising(vin) @ self.coef @ self.vout.bumps(vout).T - pull[None, :]
 
     def sense_margin(self) -> float:
-        """The most negative inequality, sign*(row . coef), as a share of the largest coefficient (<= 0)."""
-        g = self.sign * monotone_rows(self.vin, self.vout, self.span) @ self.coef.ravel()
-        big = float(np.max(np.abs(self.coef))) or 1.0
-        return min(0.0, float(np.min(g)) / big) if g.size else 0.0
+        """The most negative monotone ordinate, sign*(row . coef), in A (<= 0); reported only."""
+        g = self.sign * (_monotone(self.vin, self.vout, self.span, self.band)[0] @ self.coef.ravel())
+        return min(0.0, float(np.min(g))) if g.size else 0.0
+
+    def reversal_share(self, refine: int = REFINE) -> tuple[float, tuple]:
+        """The worst step of I against the sense along vin, as a share of its solve floor
+        abstol + reltol*|I|, on a grid `refine` times finer than the knots, over the monotone span and
+        outside the supports of the rows lifted by the band; with where it lies (vin, vout)."""
+        vi = self.vin.fine(refine)
+        vo = self.vout.fine(refine)
+        vo = vo[(vo >= self.span[0] - 1e-12) & (vo <= self.span[1] + 1e-12)]
+        cur = self.grid(vi, vo)
+        di = np.diff(cur, axis=0)
+        floor = solve_floor(np.maximum(np.abs(cur[:-1]), np.abs(cur[1:])))
+        share = np.where(self.sign * di < 0, np.abs(di) / floor, 0.0)
+        # Exempt the supports of the lifted rows: two knot steps about each band box
+        ro = 2 * self.vout.h
+        for a, b, c, d in self.band:
+            lo_i = min(self.vin.support(i)[0] for i in range(1, self.vin.n_rising) if self.vin.support(i)[1] > a)
+            hi_i = max(self.vin.support(i)[1] for i in range(1, self.vin.n_rising) if self.vin.support(i)[0] < b)
+            share[((vi[:-1] < hi_i) & (vi[1:] > lo_i))[:, None] & ((vo >= c - ro) & (vo <= d + ro))[None, :]] = 0.0
+        k = np.unravel_index(int(np.argmax(share)), share.shape)
+        return float(share[k]), (float(vi[k[0]]), float(vo[k[1]]))
 
     @property
     def terms(self) -> int:
@@ -258,12 +304,13 @@ class Fit:
             "zeros": [[float(a), float(b)] for a, b in self.zeros],
             "terms": self.terms,
             "restore_s": self.restore,
+            "band": [[float(x) for x in box] for box in self.band],
             "report": dict(self.report),
         }
 
 
 _KEYS = {"kind", "version", "basis", "vin", "vout", "sign", "monotone_vout", "coef", "zeros", "terms",
-         "restore_s", "report"}
+         "restore_s", "band", "report"}
 
 
 def _is_num(x) -> bool:
@@ -283,9 +330,11 @@ def fit_from_dict(d) -> Fit:
     axes = []
     for name in ("vin", "vout"):
         a = d[name]
-        if not isinstance(a, dict) or set(a) != {"lo", "hi", "intervals", "shoulder_v"}:
-            raise FitError(f"fit: axis {name} must hold lo, hi, intervals, shoulder_v")
-        axes.append(Axis(a["lo"], a["hi"], a["intervals"], a["shoulder_v"]))
+        if not isinstance(a, dict) or set(a) != {"lo", "hi", "intervals", "shoulder_v", "points"}:
+            raise FitError(f"fit: axis {name} must hold lo, hi, intervals, shoulder_v, points")
+        if not isinstance(a["points"], list) or not all(_is_num(x) for x in a["points"]):
+            raise FitError(f"fit: axis {name} points must be a list of numbers")
+        axes.append(Axis(a["lo"], a["hi"], a["intervals"], a["shoulder_v"], tuple(float(x) for x in a["points"])))
     vin, vout = axes
     if isinstance(d["sign"], bool) or d["sign"] not in (1, -1):
         raise FitError(f"fit: sign {d['sign']!r}: +1 or -1")
@@ -303,10 +352,17 @@ def fit_from_dict(d) -> Fit:
         raise FitError("fit: report must be a dict")
     if not _is_num(d["restore_s"]) or d["restore_s"] < 0:
         raise FitError(f"fit: restore_s {d['restore_s']!r}: a number >= 0 (S)")
+    band = d["band"]
+    if not isinstance(band, list) or not all(isinstance(b, list) and len(b) == 4 and all(_is_num(x) for x in b)
+                                             for b in band):
+        raise FitError("fit: band must be a list of [vin_lo, vin_hi, vout_lo, vout_hi] boxes")
     fit = Fit(vin, vout, int(d["sign"]), coef, tuple((float(a), float(b)) for a, b in zeros),
-              (float(span[0]), float(span[1])), dict(d["report"]), float(d["restore_s"]))
-    if fit.sense_margin() < -SIGN_TOL:
-        raise FitError(f"fit: coefficients against the sense (margin {fit.sense_margin():.3g}): not monotone")
+              (float(span[0]), float(span[1])), dict(d["report"]), float(d["restore_s"]),
+              tuple(tuple(float(x) for x in b) for b in band))
+    share, at = fit.reversal_share()
+    if share > 1.0:
+        raise FitError(f"fit: not monotone: a step against the sense of {share:.3g} times its solve floor "
+                       f"at ({at[0]:.4g}, {at[1]:.4g}) V")
     if d["terms"] != fit.terms:
         raise FitError(f"fit: terms {d['terms']!r} but {fit.terms} non-zero coefficients")
     return fit
@@ -375,38 +431,39 @@ def _uniform(a: np.ndarray) -> bool:
 
 
 def default_intervals(vin: np.ndarray, vout: np.ndarray, align=()) -> tuple[int, int]:
-    """vin: a knot at every table point (the axis must be uniform). vout: fewer intervals than the
-    table's own (n+2 B-splines need n+2 points), knots at least KNOT_STEP_V/2 apart, the voltages in
-    `align` (the monotone span's ends, the rails) on knots where some such spacing allows it, else
-    about KNOT_STEP_V apart. A rail inside a knot interval drags the sense's bounds past it, where
-    the output device conducts backwards: the square-law table of the tests on 0.1 V fitted to 3.08%
-    of its largest current with 21 intervals, to 0.062% with 11 aligned ones."""
-    if not _uniform(vin):
-        raise FitError("vin axis is not uniform: give the knot intervals")
+    """vin: a knot at every table point. vout: knots KNOT_TABLE_STEPS
+    table steps apart, so that each knot interval holds a point inside it, with the voltages in
+    `align` (the monotone span's ends, the rails) on knots where that spacing allows it. A rail
+    inside a knot interval drags the sense's bounds past it, where the output device conducts
+    backwards."""
     lo, span = float(vout[0]), float(vout[-1] - vout[0])
     top = max(1, vout.size - 2)
-    target = max(1, min(int(math.ceil(span / KNOT_STEP_V - 1e-9)), top))
+    step = KNOT_TABLE_STEPS * float(np.median(np.diff(vout)))
+    target = max(1, min(int(round(span / step)), top))
     inner = [v for v in align if lo < v < vout[-1]]
 
     def aligned(n: int) -> bool:
         return all(abs((v - lo) * n / span - round((v - lo) * n / span)) < 1e-6 for v in inner)
 
-    ok = [n for n in range(1, top + 1) if aligned(n) and span / n >= 0.5 * KNOT_STEP_V]
-    n_out = min(ok, key=lambda n: (abs(span / n - KNOT_STEP_V), n)) if ok and inner else target
+    ok = [n for n in range(1, top + 1) if aligned(n) and span / n >= 0.5 * step]
+    n_out = min(ok, key=lambda n: (abs(span / n - step), n)) if ok and inner else target
     return vin.size - 1, n_out
 
 
 def fit_table(vin, vout, current, zeros=(), *, vdd: float | None = None,
               monotone_vout: tuple[float, float] | None = None,
-              intervals: tuple[int, int] | None = None, shoulder: float = SHOULDER_V) -> Fit:
+              intervals: tuple[int, int] | None = None, shoulder: float = SHOULDER_V,
+              cpu_limit_s: float = CPU_LIMIT_S, max_iter: int = MAX_ITER) -> Fit:
     """Fit I(vin, vout) (module docstring).
 
     zeros: (vin, vout) points held at I = 0 exactly (the transistor-level equilibria), best first:
-    merge_zeros keeps the first of two given for one equilibrium.
+    merge_zeros keeps the first of two given for one equilibrium; a zero whose table row carries no
+    more than its solve floor at a rail is held on that rail.
     vdd: when given, the Vds = 0 rail points of the table's sense join the zeros (after them) and the
     monotone span defaults to the rails [0, vdd]; else it defaults to the whole table.
     intervals: knot intervals (vin, vout); default_intervals() when None. The clamp is the table's span.
     """
+    t0 = time.process_time()
     vin = _axis(vin, "vin")
     vout = _axis(vout, "vout")
     cur = np.asarray(current, dtype=float)
@@ -423,51 +480,68 @@ def fit_table(vin, vout, current, zeros=(), *, vdd: float | None = None,
     if not inside.any():
         raise FitError("monotone span holds no table column")
     sign, reversals, worst_rev = sense(cur[:, inside])
+    band = reversal_band(vin, vout, cur, sign, inside)
+
+    # Zero points: given, held on a rail where the table allows, then the rail points
     given = [(float(a), float(b)) for a, b in zeros]
-    if vdd is not None:
-        given += rail_points(float(vdd), sign)
     for a, b in given:
         if not (vin[0] <= a <= vin[-1] and vout[0] <= b <= vout[-1]):
             raise FitError(f"zero point ({a}, {b}) V lies outside the table")
-    zeros = merge_zeros(given)
+    held = [on_rail(a, b, vin, vout, cur, vdd) for a, b in given]
+    rails = rail_points(float(vdd), sign) if vdd is not None else []
     if intervals is None:
         intervals = default_intervals(vin, vout, (m_lo, m_hi))
-    ax_in = Axis(float(vin[0]), float(vin[-1]), int(intervals[0]), shoulder)
+    if not _uniform(vout):
+        raise FitError("vout axis is not uniform")
+    points = () if _uniform(vin) else tuple(float(v) for v in vin)
+    if points and int(intervals[0]) != vin.size - 1:
+        raise FitError("a non-uniform vin axis takes a knot at every table point")
+    ax_in = Axis(float(vin[0]), float(vin[-1]), int(intervals[0]),
+                 min(shoulder, 0.25 * float(np.min(np.diff(vin)))) if points else shoulder, points)
     ax_out = Axis(float(vout[0]), float(vout[-1]), int(intervals[1]), shoulder)
-
     scale = float(np.max(np.abs(cur)))
     if scale == 0.0:
         raise FitError("table is all zero")
-    # |A c - y| with A = A_in (x) A_out equals |R c - f| up to a constant, R = R_in (x) R_out
-    # vin: with a knot at every table point a row has one coefficient more than points, and the one
-    # left free alternates from knot to knot, unseen at the points: the least third differences of
-    # the values half-way between points settle it (zero on quadratics, still reproduced)
-    a_in = ax_in.rising(vin)
-    pen = math.sqrt(PENALTY) * np.diff(ax_in.rising(0.5 * (vin[1:] + vin[:-1])), 3, axis=0)
-    q_in, r_in = qr(np.vstack([a_in, pen]), mode="economic")
-    q_out, r_out = qr(ax_out.bumps(vout), mode="economic")
-    for r, what in ((r_in, "vin"), (r_out, "vout")):
-        d = np.abs(np.diag(r))
-        if r.shape[0] < r.shape[1] or d.min() <= 1e-10 * d.max():
-            raise FitError(f"{what} axis: too few table points for its knots (rank deficient)")
-    R = np.kron(r_in, r_out)
-    f = (q_in.T @ np.vstack([cur / scale, np.zeros((pen.shape[0], vout.size))]) @ q_out).ravel()
-    n = R.shape[1]
-    if zeros:
-        za, zb = np.array(zeros).T
-        E = np.einsum("ki,kj->kij", ax_in.rising(za), ax_out.bumps(zb)).reshape(len(zeros), n)
-    else:
-        E = np.zeros((0, n))
-    G = sign * monotone_rows(ax_in, ax_out, (m_lo, m_hi))
 
-    c, lam = _lsi(R, f, E, G)
-    c = _polish(R, f, E, G, c, lam)
-    coef = (c * scale).reshape(ax_in.n_rising, ax_out.n_bumps)
-    restore = scale / (ax_out.hi - ax_out.lo)
-    fit = Fit(ax_in, ax_out, sign, coef, tuple(zeros), (m_lo, m_hi), restore=restore)
+    def solve_with(points_held):
+        zs = merge_zeros(points_held + rails)
+        b_coef, info = _qp(ax_in, ax_out, vin, vout, cur / scale, zs, sign, (m_lo, m_hi), band, max_iter)
+        coef = (_rising_of_bumps(ax_in.n_bumps, ax_out.n_bumps) @ b_coef * scale).reshape(ax_in.n_rising,
+                                                                                      ax_out.n_bumps)
+        f = Fit(ax_in, ax_out, sign, coef, tuple(zs), (m_lo, m_hi), restore=scale / (ax_out.hi - ax_out.lo),
+                band=band)
+        return f, info, float(np.max(np.abs(f.grid(vin, vout) - cur)))
+
+    def over_budget(what: str) -> None:
+        cpu = time.process_time() - t0
+        if cpu > cpu_limit_s:
+            raise FitError(f"fit took {cpu:.1f} s of CPU {what}, more than its limit of {cpu_limit_s:g} s")
+
+    # Hold zeros on their rail where that costs no residual against the zeros as given
+    fit, solve, worst_held = solve_with(held)
+    rail_hold = "none near a rail"
+    if held != given:
+        over_budget("before its second solve (zeros as given)")
+        plain, plain_solve, worst_plain = solve_with(given)
+        if worst_plain < worst_held:
+            rail_hold = f"dropped: {worst_held:.3g} A held against {worst_plain:.3g} A as given"
+            fit, solve, held = plain, plain_solve, given
+        else:
+            rail_hold = f"kept: {worst_held:.3g} A held against {worst_plain:.3g} A as given"
+    zeros = list(fit.zeros)
+    share, at = fit.reversal_share()
+    if share > 1.0:
+        raise FitError(f"the solved surface steps against its sense by {share:.3g} times the solve floor "
+                       f"at ({at[0]:.4g}, {at[1]:.4g}) V")
+    over_budget("in all")
+    cpu = time.process_time() - t0
+
+    # Residuals, in and out of the band
     res = fit.grid(vin, vout) - cur
+    in_band = band_mask(vin, vout, band)
     worst = float(np.max(np.abs(res)))
     at = np.unravel_index(int(np.argmax(np.abs(res))), res.shape)
+    out_res = np.abs(res[~in_band]) if (~in_band).any() else np.zeros(1)
     report = {
         "max_abs_residual_a": worst,
         "residual_share": worst / scale,
@@ -475,110 +549,183 @@ def fit_table(vin, vout, current, zeros=(), *, vdd: float | None = None,
         "rms_residual_a": float(np.sqrt(np.mean(res ** 2))),
         "max_abs_current_a": scale,
         "max_abs_residual_in_span_a": float(np.max(np.abs(res[:, inside]))),
+        "max_abs_residual_outside_band_a": float(out_res.max()),
+        "max_abs_residual_in_band_a": float(np.max(np.abs(res[in_band]))) if in_band.any() else 0.0,
         "table_points": int(cur.size),
         "table_reversals": reversals,
         "worst_table_reversal_a": worst_rev,
+        "band_boxes": len(band),
+        "band_points": int(in_band.sum()),
+        "monotone_rows_lifted": solve["lifted"],
         "zeros": len(zeros),
-        "zeros_merged": len(given) - len(zeros),
+        "zeros_merged": len(held) + len(rails) - len(zeros),
+        "zeros_held_on_rail": sum(1 for g, h in zip(given, held) if g != h),
+        "rail_hold": rail_hold,
         "max_abs_current_at_zeros_a": float(np.max(np.abs(fit(*np.array(zeros).T)))) if zeros else 0.0,
         "terms": fit.terms,
+        "reversal_share_of_floor": share,
+        "sense_margin_a": fit.sense_margin(),
+        "solver": solve["status"],
+        "solver_iterations": solve["iterations"],
+        "fit_cpu_s": cpu,
     }
-    return Fit(ax_in, ax_out, sign, coef, tuple(zeros), (m_lo, m_hi), report, restore)
+    return Fit(ax_in, ax_out, sign, fit.coef, tuple(zeros), (m_lo, m_hi), report, fit.restore, band)
 
 
-def _null(M: np.ndarray, n: int) -> np.ndarray:
-    """Orthonormal basis of {x: M x = 0} by pivoted QR of M^T."""
-    if M.shape[0] == 0:
-        return np.eye(n)
-    q, r, _ = qr(M.T, mode="full", pivoting=True)
-    d = np.abs(np.diag(r))
-    rank = int(np.sum(d > 1e-12 * d[0])) if d.size and d[0] > 0 else 0
-    return q[:, rank:]
+def on_rail(a: float, b: float, vin, vout, cur, vdd) -> tuple[float, float]:
+    """The zero (a, b) moved onto a rail where it sits within RAIL_HOLD_V of it and the table's
+    current at that rail point is within the row's solve floor (abstol + reltol times the row's
+    largest current): a zero microvolts inside a knot interval can force the row flat over the
+    whole interval. fit_table keeps the move only where it costs no residual."""
+    if vdd is None:
+        return a, b
+    rows = np.flatnonzero(np.abs(vin - a) <= 1e-9)
+    if rows.size != 1:
+        return a, b
+    row = cur[rows[0]]
+    floor = ABSTOL_A + RELTOL * float(np.max(np.abs(row)))
+    for rail in (0.0, float(vdd)):
+        col = np.flatnonzero(np.abs(vout - rail) <= 1e-9)
+        if col.size == 1 and b != rail and abs(b - rail) <= RAIL_HOLD_V and abs(row[col[0]]) <= floor:
+            return a, rail
+    return a, b
 
 
-def _lsi(R0, f0, E, G) -> tuple[np.ndarray, np.ndarray]:
-    """min |R0 c - f0| with E c = 0 and G c >= 0, by its dual: with c = N z (E N = 0), R from the QR
-    of R0 N, f = Q^T f0 and H = G N R^-1, the multipliers solve the non-negative least squares
-    min |H^T l + f| over l >= 0, and z = R^-1 (f + H^T l). Returns c and l."""
-    n = R0.shape[1]
-    N = _null(E, n)                                           # c = N z
-    if N.shape[1] == 0:
-        raise FitError("the zero points leave no freedom: every coefficient is fixed at 0")
-    Qm, R = qr(R0 @ N, mode="economic")
-    diag = np.abs(np.diag(R))
-    if diag.min() <= 1e-10 * diag.max():
-        raise FitError("table too coarse for the knots: the least-squares problem is rank deficient")
-    f = Qm.T @ f0
-    if G.shape[0] == 0:
-        return N @ solve_triangular(R, f), np.zeros(0)
-    H = solve_triangular(R, (G @ N).T, trans="T").T
-    # The multipliers outnumber the unknowns and many inequalities are dependent (a row held at 0 by
-    # its zeros, say), so the dual has no unique minimum and NNLS wanders between equal-cost
-    # supports: a ridge of DUAL_RIDGE of the largest column's weight makes it unique. The primal so
-    # found misses its bounds by ~the ridge; _polish then holds the active ones exactly.
-    ridge = math.sqrt(DUAL_RIDGE * float(np.max(np.sum(H * H, axis=1))))
-    a = np.vstack([H.T, ridge * np.eye(H.shape[0])])
-    lam = nnls(a, np.concatenate([-f, np.zeros(H.shape[0])]))
-    return N @ solve_triangular(R, f + H.T @ lam), lam
+def reversal_band(vin, vout, cur, sign: int, inside) -> tuple:
+    """Boxes (vin_lo, vin_hi, vout_lo, vout_hi) around each step along vin where the table runs
+    against its sense above the solve floor, within the monotone span."""
+    di = np.diff(cur, axis=0)
+    floor = solve_floor(np.maximum(np.abs(cur[:-1]), np.abs(cur[1:])))
+    rev = (sign * di < 0) & (np.abs(di) > floor) & inside[None, :]
+    half = np.concatenate([[vout[1] - vout[0]], np.diff(vout)]) * 0.5
+    boxes = []
+    for i, j in zip(*np.nonzero(rev)):
+        boxes.append((float(vin[i]), float(vin[i + 1]), float(vout[j] - half[j]),
+                      float(vout[j] + half[min(j + 1, vout.size - 1)])))
+    return tuple(boxes)
 
 
-def nnls(A: np.ndarray, b: np.ndarray, max_iter: int | None = None) -> np.ndarray:
-    """min |A x - b| over x >= 0 (Lawson and Hanson, ch. 23, algorithm NNLS), run to its KKT point:
-    no gradient component of a zero x above KKT_TOL of the largest at the start. Why not scipy's:
-    scipy.optimize.nnls returned short of that point on the least-distance form of an earlier
-    version (a gradient of -0.024 left), and lsq_linear(method="bvls") on this dual stopped after 4
-    iterations on "relative change of the cost below tol" with the primal bounds still broken by
-    1.8e-6 of the largest coefficient (latch table of the tests on 25 mV)."""
-    m, n = A.shape
-    x = np.zeros(n)
-    passive = np.zeros(n, dtype=bool)
-    barred = np.zeros(n, dtype=bool)          # added and at once dropped: rounding, not a descent
-    w = A.T @ b
-    tol = KKT_TOL * max(float(np.max(np.abs(w))), 1e-300)
-    for _ in range(max_iter or 10 * n):
-        cand = np.where(passive | barred, -np.inf, w)
-        j = int(np.argmax(cand))
-        if cand[j] <= tol:
-            return x
-        passive[j] = True
-        while True:
-            s = np.zeros(n)
-            s[passive] = np.linalg.lstsq(A[:, passive], b, rcond=None)[0]
-            if np.all(s[passive] > 0):
-                x = s
-                barred[:] = False
-                break
-            neg = passive & (s <= 0)
-            alpha = float(np.min(x[neg] / (x[neg] - s[neg])))
-            x = x + alpha * (s - x)
-            passive &= x > 0
-            x[~passive] = 0.0
-            if not passive[j]:
-                barred[j] = True
-            if not passive.any():
-                break
-        w = A.T @ (b - A @ x)
-    raise FitError("NNLS of the fit's dual did not reach its KKT point")
+def band_mask(vin, vout, band) -> np.ndarray:
+    """Table points that lie in a band box."""
+    mask = np.zeros((len(vin), len(vout)), dtype=bool)
+    for a, b, c, d in band:
+        mask |= ((vin >= a) & (vin <= b))[:, None] & ((vout >= c) & (vout <= d))[None, :]
+    return mask
 
 
-def _polish(R0, f0, E, G, c, lam) -> np.ndarray:
-    """Hold the inequalities with a positive multiplier (or at their bound) at equality and solve
-    again on the null space of [E; active]; add any inequality that then fails, until none does."""
-    if G.shape[0] == 0:
-        return c
-    big = float(np.max(np.abs(c))) or 1.0
-    active = (lam > 0) | (G @ c <= ACTIVE_TOL * big)
-    for _ in range(G.shape[0] + 1):
-        N = _null(np.vstack([E, G[active]]), R0.shape[1])
-        if N.shape[1] == 0:
-            return np.zeros(R0.shape[1])
-        q, r = qr(R0 @ N, mode="economic")
-        out = N @ solve_triangular(r, q.T @ f0)
-        bad = ~active & (G @ out < 0)
-        if not bad.any():
-            return out
-        active |= bad
-    raise FitError("active-set polish did not settle")
+def _rising_of_bumps(p: int, q: int) -> sp.csr_matrix:
+    """vec(c) from vec(b): the step coefficients of a surface given on B-splines along vin
+    (c_0 = b_0, c_i = b_i - b_{i-1})."""
+    d = sp.diags([np.ones(p), -np.ones(p - 1)], [0, -1], format="csr")
+    return sp.kron(d, sp.identity(q), format="csr")
+
+
+def _local(m: np.ndarray) -> sp.csr_matrix:
+    """A basis matrix with the rounding of S_j - S_{j+1} (about 1e-14 where both are 1) dropped."""
+    m = np.where(np.abs(m) < BASIS_FLOOR, 0.0, m)
+    return sp.csr_matrix(m)
+
+
+def null_basis(E: sp.csr_matrix) -> sp.csr_matrix:
+    """A sparse N with E N = 0 and c = N z: each equality row solved for one pivot coefficient,
+    picked among its larger entries as the one that later rows touch least, so the pivots'
+    expressions stay short."""
+    E = sp.csr_matrix(E)
+    m, n = E.shape
+    rows = [dict(zip(E.indices[E.indptr[r]:E.indptr[r + 1]].tolist(), E.data[E.indptr[r]:E.indptr[r + 1]].tolist()))
+            for r in range(m)]
+    uses: dict[int, int] = {}
+    for row in rows:
+        for k in row:
+            uses[k] = uses.get(k, 0) + 1
+    expr: dict[int, dict[int, float]] = {}
+    for row in rows:
+        for k in row:
+            uses[k] -= 1
+
+        # Substitute the pivots found so far
+        merged: dict[int, float] = {}
+        for k, v in row.items():
+            if k in expr:
+                for f, w in expr[k].items():
+                    merged[f] = merged.get(f, 0.0) + v * w
+            else:
+                merged[k] = merged.get(k, 0.0) + v
+        big = max((abs(v) for v in merged.values()), default=0.0)
+        merged = {k: v for k, v in merged.items() if abs(v) > PIVOT_DROP * big}
+        if not merged:
+            continue              # a zero implied by those before it
+
+        # Solve for the pivot and put it into the earlier expressions
+        cands = [k for k, v in merged.items() if abs(v) >= 0.1 * big]
+        p = min(cands, key=lambda k: (uses.get(k, 0), -abs(merged[k]), k))
+        a = merged.pop(p)
+        e = {k: -v / a for k, v in merged.items()}
+        for q in expr.values():
+            if p in q:
+                w = q.pop(p)
+                for k, v in e.items():
+                    q[k] = q.get(k, 0.0) + w * v
+        expr[p] = e
+    free = [k for k in range(n) if k not in expr]
+    if not free:
+        raise FitError("the zero points leave no freedom: every coefficient is fixed")
+    col = {k: i for i, k in enumerate(free)}
+    ii, jj, vv = list(free), [col[k] for k in free], [1.0] * len(free)
+    for p, e in expr.items():
+        for k, v in e.items():
+            ii.append(p)
+            jj.append(col[k])
+            vv.append(v)
+    return sp.csr_matrix((vv, (ii, jj)), shape=(n, len(free)))
+
+
+def _qp(ax_in: Axis, ax_out: Axis, vin, vout, cur, zeros, sign, span, band, max_iter: int):
+    """The B-spline coefficients of min |A b - y|^2 + the vin penalty, with the zeros held exactly
+    (b = N z) and the surface monotone in vin, as a sparse QP for Clarabel."""
+    p, q = ax_in.n_bumps, ax_out.n_bumps
+    # vin has one coefficient more than points a row: the penalty rows settle it
+    mid = 0.5 * (vin[1:] + vin[:-1])
+    held_in = np.vstack([ax_in.bumps(vin), np.diff(ax_in.bumps(mid), 3, axis=0)])
+    for axis, m, what in ((ax_in, held_in, "vin"), (ax_out, ax_out.bumps(vout), "vout")):
+        if np.linalg.matrix_rank(m) < axis.n_bumps:
+            raise FitError(f"{what} axis: too few table points for its {axis.intervals} knot intervals "
+                           "(rank deficient)")
+    b_in = _local(ax_in.bumps(vin))
+    pen = _local(math.sqrt(PENALTY) * np.diff(ax_in.bumps(0.5 * (vin[1:] + vin[:-1])), 3, axis=0))
+    b_out = _local(ax_out.bumps(vout))
+    h = sp.kron((b_in.T @ b_in + pen.T @ pen).tocsr(), (b_out.T @ b_out).tocsr(), format="csc")
+    lin = -(b_in.T @ sp.csr_matrix(cur) @ b_out).toarray().ravel()
+
+    # Zeros substituted out
+    if zeros:
+        za, zb = np.array(zeros).T
+        rows_in, rows_out = _local(ax_in.bumps(za)).toarray(), _local(ax_out.bumps(zb)).toarray()
+        E = sp.csr_matrix(np.einsum("ki,kj->kij", rows_in, rows_out).reshape(len(zeros), p * q))
+        N = null_basis(E)
+    else:
+        N = sp.identity(p * q, format="csr")
+    hz = (N.T @ h @ N).tocsc()
+    lz = N.T @ lin
+
+    # Monotone rows: g . z >= margin times the row's size
+    G, lifted = _monotone(ax_in, ax_out, span, band)
+    Gz = ((sign * G) @ _rising_of_bumps(p, q) @ N).tocsr()
+    keep = np.asarray(abs(Gz).sum(axis=1)).ravel() > PIVOT_DROP
+    Gz = Gz[keep]
+    settings = clarabel.DefaultSettings()
+    settings.verbose = False
+    settings.max_iter = max_iter
+    settings.tol_feas = SOLVER_TOL
+    settings.tol_gap_abs = SOLVER_TOL
+    settings.tol_gap_rel = SOLVER_TOL
+    solver = clarabel.DefaultSolver(sp.triu(hz, format="csc"), lz, (-Gz).tocsc(), np.zeros(Gz.shape[0]),
+                                    [clarabel.NonnegativeConeT(Gz.shape[0])], settings)
+    sol = solver.solve()
+    status = str(sol.status)
+    if status != "Solved":
+        raise FitError(f"the QP solver stopped with status {status} after {sol.iterations} iterations")
+    return N @ np.asarray(sol.x), {"status": status, "iterations": int(sol.iterations), "lifted": lifted}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -635,6 +782,13 @@ def closed_form(fit: Fit, vin: str, vout: str, ref: str, target: str, prefix: st
         out.append(Source(lo_node, lo_node, ref, "V", f"{num(a)}+{_smax_text(f'{v(node)}{_minus(a)}', d)}"))
         out.append(Source(g_node, g_node, ref, "V", f"{num(b)}-{_smax_text(f'{num(b)}-{v(lo_node)}', d)}"))
         g[tag] = g_node
+        if axis.points:
+            w_node = f"{prefix}{tag}w"
+            parts = [f"({v(g_node)}{_minus(axis.lo)})*{num(1.0 / (axis.points[1] - axis.points[0]))}"]
+            for knot, change, smooth in axis.warp_terms():
+                parts.append(f"{num(change)}*{_smax_text(f'{v(g_node)}{_minus(knot)}', smooth)}")
+            out.append(Source(w_node, w_node, ref, "V", "+".join(parts)))
+            g[tag] = w_node
     rows = [i for i in range(1, fit.vin.n_rising) if np.any(fit.coef[i] != 0)]
     cols = [j for j in range(fit.vout.n_bumps) if np.any(fit.coef[:, j] != 0)]
     s_in = {i: f"{prefix}a{i}" for i in rows}

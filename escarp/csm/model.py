@@ -36,13 +36,23 @@ class ModelError(Exception):
 
 def fits(res: dict, edge: str) -> tuple[fit.Fit, fit.Fit]:
     vdd = res["vdd"]
-    g = res["grid_v"]
-    z1 = [(float(g[i]), float(v)) for i, row in enumerate(res["transfer"][edge]) for v, _ in row]
-    f1 = fit.fit_table(g, g, res["f1"][edge], zeros=z1, vdd=vdd)
+    vin, g = res["f1_vin_v"][edge], res["grid_v"]
+    z1 = [(float(vin[i]), float(v)) for i, row in enumerate(res["transfer"][edge]) for v, _ in row]
+    f1 = fit.fit_table(vin, g, res["f1"][edge], zeros=z1, vdd=vdd)
     g2 = res["grid_f2_v"]
     z2 = [(float(g2[i]), float(v)) for i, row in enumerate(res["f2_zeros"]) for v, _ in row]
     f2 = fit.fit_table(g2, g2, res["f2"], zeros=z2, vdd=vdd)
     return f1, f2
+
+
+def fit_figures(f: fit.Fit) -> dict:
+    """What the report shows of one table's fit."""
+    r = f.report
+    keys = ("fit_cpu_s", "solver", "solver_iterations", "max_abs_residual_a", "residual_share",
+            "max_abs_residual_outside_band_a", "max_abs_residual_in_band_a", "band_boxes", "band_points",
+            "monotone_rows_lifted", "table_reversals", "worst_table_reversal_a", "zeros", "zeros_held_on_rail",
+            "rail_hold", "reversal_share_of_floor", "terms")
+    return {k: r[k] for k in keys} | {"knots": [f.vin.intervals, f.vout.intervals]}
 
 
 def caps(res: dict, edge: str) -> tuple[dict, str]:
@@ -86,7 +96,7 @@ def playback_delays(cell, model: playback.CsmModel, sp: Path, setup: c2q.Setup, 
     return out
 
 
-def write(cell, model: playback.CsmModel, out_dir: Path) -> tuple[Path, Path]:
+def write_model(cell, model: playback.CsmModel, out_dir: Path) -> tuple[Path, Path]:
     js = playback.save_model(model, out_dir / f"{cell.name}.csm.json")
     text = [f"* {cell.name} CLK-to-Q CSM playback, written by escarp.csm.model from {js.name}; do not edit"]
     text += [playback.subcircuit(model, e) for e in sorted(model.edges)]
@@ -95,28 +105,42 @@ def write(cell, model: playback.CsmModel, out_dir: Path) -> tuple[Path, Path]:
     return js, sp
 
 
-def build(cell, setup: c2q.Setup, net: Path, build_dir: Path, out_dir: Path, jobs, provenance: dict) -> dict:
-    csm_net = dc.csm_netlist(net, cell.name, cell.x)
-    # The deck names the CSM netlist relative to its run folder (DR1); csm_file is read here.
-    spec = dc.job(dataclasses.replace(setup, netlist=Path("../../netlists") / csm_net.name), csm_net)
-    (o,) = run_all([spec], build_dir, jobs, label=f"{cell.short} CSM tables")
-    res = dc.result(o.measures)
-    edges, judged, resid = {}, {}, {}
+def build(cell, setup: c2q.Setup, net: Path, build_dir: Path, out_dir: Path, jobs, provenance: dict,
+          write: bool = True) -> dict:
+    """Tables, fits and, with write, tau, <cell>.csm.json and <cell>.csm.sp. Without write a fit that
+    fails is recorded with its cause and the rest goes on."""
+    csm_net = dc.csm_netlist(net, cell.name, cell.x, held=cell.csm_held)
+    # The deck names the CSM netlist relative to its run folder; csm_net is read here.
+    s = dataclasses.replace(setup, netlist=Path("../../netlists") / csm_net.name)
+    res, cost = dc.tables(s, csm_net, build_dir, jobs)
+    tables = {"points": res["points"], "added_rows": res["added_rows"], "held": res["held"],
+              "dc_cpu_s": cost["cpu_s"], "jobs": cost["jobs"]}
+    edges, judged, figures = {}, {}, {}
     for e in ("rise", "fall"):
-        f1, f2 = fits(res, e)
+        try:
+            f1, f2 = fits(res, e)
+        except fit.FitError as exc:
+            if write:
+                raise
+            figures[e] = {"error": str(exc)}
+            continue
+        figures[e] = {"f1": fit_figures(f1), "f2": fit_figures(f2)}
         c, judged[e] = caps(res, e)
         edges[e] = playback.EdgeModel(0.0, c, f1, f2)
-        resid[e] = {"f1": dict(f1.report), "f2": dict(f2.report)}
+    out = {"tables": tables, "fits": figures}
+    if not write:
+        return out
+
     ports = tuple(setup.ports)
     arc = cell.arcs[0]
     ground = next(p["name"] for p in cell.pg_pins if p["pg_type"] == "primary_ground")
-    prov = dict(provenance, cm1=judged, ngspice=ngspice_version(), tables_job=spec.name,
+    prov = dict(provenance, cm1=judged, ngspice=ngspice_version(), tables_jobs=cost["jobs"],
                 training_slews_s=list(training.SLEWS_S),
                 training_hashes=training.hashes(setup.vdd, setup.thr))
     model = playback.CsmModel(cell.name, ports, arc.related_pin, arc.pin, ground, setup.vdd, edges, prov)
     tau = {"rise": 0.0, "fall": 0.0}
     if cell.csm_tau:
-        _, sp0 = write(cell, model, out_dir)
+        _, sp0 = write_model(cell, model, out_dir)
         d_t = training_delays(setup, build_dir, jobs)
         d_p = playback_delays(cell, model, sp0, setup, build_dir / "csm_tau" / cell.short)
         for e in ("rise", "fall"):
@@ -130,8 +154,7 @@ def build(cell, setup: c2q.Setup, net: Path, build_dir: Path, out_dir: Path, job
         prov["tau_fit"] = {e: {"transistor_s": d_t[e], "playback_tau0_s": d_p[e], "tau_s": tau[e]} for e in tau}
     edges = {e: playback.EdgeModel(tau[e], m.caps_f, m.f1, m.f2) for e, m in edges.items()}
     model = playback.CsmModel(cell.name, ports, arc.related_pin, arc.pin, ground, setup.vdd, edges, prov)
-    js, sp = write(cell, model, out_dir)
-    return {"json": str(js), "sp": str(sp), "tau_ps": {e: t * 1e12 for e, t in tau.items()},
-            "cpu_s": o.recorded_cpu_s, "caps_ff": {e: {k: v * 1e15 for k, v in m.caps_f.items()}
-                                                   for e, m in edges.items()},
-            "cm1": judged, "fit_report": resid}
+    js, sp = write_model(cell, model, out_dir)
+    return out | {"json": str(js), "sp": str(sp), "tau_ps": {e: t * 1e12 for e, t in tau.items()},
+                  "caps_ff": {e: {k: v * 1e15 for k, v in m.caps_f.items()} for e, m in edges.items()},
+                  "cm1": judged}

@@ -59,8 +59,8 @@ X_NODE = "x"
 TOP_KEYS = ("kind", "version", "cell", "ports", "clock", "output", "ground", "vdd", "edges", "provenance")
 EDGE_KEYS = ("tau_s", "caps_f", "f1", "f2")
 FIT_KEYS = ("kind", "version", "basis", "vin", "vout", "sign", "monotone_vout", "coef", "zeros", "terms",
-            "restore_s", "report")
-AXIS_KEYS = ("lo", "hi", "intervals", "shoulder_v")
+            "restore_s", "band", "report")
+AXIS_KEYS = ("lo", "hi", "intervals", "shoulder_v", "points")
 
 
 class CsmError(ValueError):

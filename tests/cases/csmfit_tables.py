@@ -97,3 +97,67 @@ def follower(vin, vout, g):
 
 def inverter(vin, vout, g):
     return g * (VDD - np.asarray(vin, float) - np.asarray(vout, float))
+
+
+# A clock stage that switches within a few millivolts: an inverter into x whose drive hands over
+# from pull-up to pull-down over STEP_WIDTH_V about STEP_AT_V, on a 25 mV axis refined to 1 mV there.
+STEP_AT_V = 0.8105
+STEP_WIDTH_V = 0.002
+STEP_G = 2e-4                # S
+
+
+def clock_step(vclk, vx):
+    vclk, vx = np.asarray(vclk, float), np.asarray(vx, float)
+    s = 0.5 * (1 + np.tanh((vclk - STEP_AT_V) / STEP_WIDTH_V))
+    return STEP_G * ((1 - s) * (VDD - vx) - s * vx)
+
+
+def clock_step_axis() -> np.ndarray:
+    """25 mV, with 1 mV rows from 0.775 to 0.850 V."""
+    fine = 0.775 + 0.001 * np.arange(76)
+    return np.unique(np.round(np.concatenate([axis(0.025), fine]), 12))
+
+
+def clock_step_table():
+    a = clock_step_axis()
+    g = axis(0.025)
+    vi, vo = np.meshgrid(a, g, indexing="ij")
+    eq = []
+    for v in a:
+        s = 0.5 * (1 + np.tanh((v - STEP_AT_V) / STEP_WIDTH_V))
+        eq.append((float(v), float(VDD * (1 - s))))
+    return a, g, clock_step(vi, vo), eq
+
+
+# A latch whose middle equilibrium moves against the sense: I = A vx (vx - m) (1.8 - vx) - B vclk vx (2 - vx)
+# falls in vclk, but m(vclk) drops from 0.95 to 0.85 V as vclk goes from 0.60 to 0.65 V, and there
+# the table rises in vclk by about 2 uA a 25 mV step, above the solve floor. Every row keeps three
+# zeros (0 V, the middle one and one near the upper rail).
+MOVING_A = 1e-4              # A/V^3
+MOVING_B = 3e-5              # A/V^3
+
+
+def moving_middle_zero(vclk):
+    vclk = np.asarray(vclk, float)
+    return 0.95 - 0.1 * np.clip((vclk - 0.60) / 0.05, 0.0, 1.0)
+
+
+def moving_middle(vclk, vx):
+    vclk, vx = np.asarray(vclk, float), np.asarray(vx, float)
+    return (MOVING_A * vx * (vx - moving_middle_zero(vclk)) * (1.8 - vx)
+            - MOVING_B * (vclk - LO) * vx * (2.0 - vx))
+
+
+def moving_middle_table(step: float = 0.025):
+    """The table and its zeros: 0 V on every row, the middle and upper ones where they exist."""
+    a = axis(step)
+    vi, vo = np.meshgrid(a, a, indexing="ij")
+    eq = []
+    for v in a:
+        row = lambda x: float(moving_middle(v, x))
+        eq.append((float(v), 0.0))
+        xs = np.linspace(0.01, HI, 2000)
+        ys = np.array([row(x) for x in xs])
+        for k in np.flatnonzero(np.sign(ys[:-1]) != np.sign(ys[1:])):
+            eq.append((float(v), float(brentq(row, xs[k], xs[k + 1], xtol=1e-15))))
+    return a, moving_middle(vi, vo), eq

@@ -4,9 +4,31 @@ A regression bench for current-source models (CSM) of sky130_fd_sc_hd sequential
 characterises each cell from its transistor netlist in ngspice and writes, per cell and corner, an
 NLDM Liberty: CLK-to-Q `cell_rise`/`cell_fall`/`rise_transition`/`fall_transition`,
 `setup_rising`/`hold_rising`, `min_pulse_width`, pin `capacitance`, `leakage_power` by state and
-`internal_power`. The CLK-to-Q CSM, its ngspice playback subcircuit and the drift report are being
-built; `signoff/pending` lists what is not built yet. Every number comes from the project's own
-ngspice runs.
+`internal_power`. Every number comes from the project's own ngspice runs. `signoff/pending` lists
+what is not built or not met yet.
+
+## The current-source model
+
+For each cell whose file sets `csm = "tables"` or `csm = "model"`, the build also makes the DC
+current tables of the CLK-to-Q arc in ngspice and fits them. F1 is the current into the internal node
+x with the clock and x forced, F2 the current into the output with x and the output forced. During
+F1 the data-side net named by `csm_held` is held at the level it settles to after the edge, so the
+sweep has one solution a point. Rows are added along the clock axis, down to 1 mV, wherever two
+neighbouring rows differ by more than 5 % of the largest current.
+
+Each table is fitted by a constrained least-squares surface of quadratic splines, solved as a sparse
+quadratic programme by Clarabel. The transistor-level equilibria are held exactly, and the surface is
+monotone in the driving voltage between the rails except in a band where the cell's own table
+reverses, which the CSM file records. A fit must finish with the solver's status `Solved` within
+60 s of CPU, and its steps against the sense must stay below the DC solve floor.
+
+With `csm = "model"` the build writes `<cell>.csm.json` and the playback subcircuit `<cell>.csm.sp`,
+then plays the subcircuit back against the transistor netlist on every case of `tests/cases/` (both
+output edges, each case into its own load). A model whose delay or transition misses max(5 %, 2 ps)
+on any case is left out: the build prints `left out:` with the worst case and deletes both files.
+`build/out/<corner>/summary.json` and the report hold the table sizes, DC and fit CPU, residuals and
+the playback figures. You can rerun the bench alone with
+`.venv/bin/python -m escarp.csm.bench --cell <cell>` once a model is written.
 
 ## Two commands
 
@@ -16,7 +38,7 @@ make test    # unit tests, the main job, `signoff run signoff/escarp.toml` whole
              # then the Yosys mapping (`make synth`) and the tests that read the build
 ```
 
-Both create the venv `.venv` (Python 3.11; numpy, scipy, liberty-parser, tqdm; pytest for tests) on
+Both create the venv `.venv` (Python 3.11; clarabel, numpy, scipy, liberty-parser, tqdm; pytest for tests) on
 first use. `.ci/run` runs `make test`.
 
 ## What the machine must have
