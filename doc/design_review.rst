@@ -584,7 +584,9 @@ Building the changed CSM fit and the first model
        transcapacitance beside the x-side Cm2) left the fall transition at 31.5 ps; with the
        transistor's own x waveform forced, the playback output's transition came within 5 % of the
        transistor's, so the miss lies in x's edge; the transistor's x behaves as 4.6 to 7.0 fF of
-       self capacitance along the fall edge. The plan's remedy is charge-based capacitance per edge.
+       self capacitance along the fall edge, while the held-node x ramp of the tables job (output
+       held at its final level) gives 5.5 to 6.4 fF, so a charge Q(Vx) read with the output held
+       will not reproduce the edge; the next step is a charge surface in (Vx, Vout) along the edge.
      - The build's own bench (summary.json, reports/tt_027C_1v80.md).
      - open (``brief:left-out:sky130_fd_sc_hd__dlclkp_2/tt_027C_1v80/csm``, ``brief:csm:charge-
        based-miller``)

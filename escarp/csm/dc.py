@@ -1,5 +1,5 @@
 """The CSM's DC current tables and their equilibria, and the ngspice job of a cell and corner that
-makes them together with the held-node charges (architecture §5, DR9; escarp.csm.charge), followed
+makes them together with the held-node charges (escarp.csm.charge), followed
 by a second job that adds F1 rows along VCLK where the first table's rows jump.
 
 Tables (A), from -0.2 V to VDD + 0.2 V:
