@@ -60,8 +60,11 @@ clean:
 
 # Yosys maps synth/gated_shift.v with the Liberty files `make run` wrote (architecture §6), then
 # synth/check_mapped.py fails on any cell not of those files. -e '.*': every Yosys warning is an error.
+# It reads what `make run` wrote and does not run the build again (the CSM fits and playback are not
+# cached); a missing Liberty file fails it.
 .PHONY: synth
-synth: run
+synth: venv
+	test -f build/out/tt_027C_1v80/sky130_fd_sc_hd__dfxtp_1.lib -a -f build/out/tt_027C_1v80/sky130_fd_sc_hd__dlclkp_2.lib
 	rm -f build/synth/gated_shift.mapped.v build/synth/gated_shift.mapped.json build/synth/stat.txt
 	mkdir -p build/synth
 	yosys -q -e '.*' -l build/synth/yosys.log -p "tcl synth/map.tcl build/out/tt_027C_1v80 build/synth"
