@@ -500,3 +500,74 @@ def test_fit_past_its_cpu_limit_fails_before_a_second_solve():
     a, tab, eq, row, slope = _steep_rail_table()
     with pytest.raises(F.FitError, match="before its second solve"):
         F.fit_table(a, a, tab, eq, vdd=VDD, cpu_limit_s=0.0)
+
+
+# --- limits of the rail hold and of the sense, just past -------------------------------------------
+
+def _rail_row(offset_v, rail_current):
+    """A 3 x 5 table whose middle row reads rail_current at vout = 0 and has its zero offset_v above."""
+    vin = np.array([0.0, 0.9, 1.8])
+    vout = np.array([-0.2, 0.0, 0.5, 1.0, 1.8])
+    cur = np.array([[1e-4, 5e-5, 1e-5, -1e-5, -5e-5],
+                    [1e-4, rail_current, -2e-5, -4e-5, -1e-4],
+                    [1e-4, 0.0, -3e-5, -6e-5, -1.2e-4]])
+    return vin, vout, cur, (0.9, offset_v)
+
+
+@pytest.mark.parametrize("share, held", [(0.99, True), (1.01, False)])
+def test_rail_hold_distance_just_past(share, held):
+    vin, vout, cur, (a, b) = _rail_row(share * F.RAIL_HOLD_V, 0.0)
+    assert F.on_rail(a, b, vin, vout, cur, VDD) == ((a, 0.0) if held else (a, b))
+
+
+@pytest.mark.parametrize("share, held", [(0.99, True), (1.01, False)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_rail_hold_floor_just_past(share, held, sign):
+    floor = F.ABSTOL_A + F.RELTOL * 1e-4          # the row's largest current is 1e-4 A
+    vin, vout, cur, (a, b) = _rail_row(5e-6, sign * share * floor)
+    assert F.on_rail(a, b, vin, vout, cur, VDD) == ((a, 0.0) if held else (a, b))
+
+
+def test_rail_hold_needs_a_row_and_a_rail():
+    vin, vout, cur, (a, b) = _rail_row(5e-6, 0.0)
+    assert F.on_rail(0.45, b, vin, vout, cur, VDD) == (0.45, b)            # not a table row
+    assert F.on_rail(a, b, vin, vout, cur, None) == (a, b)                 # no supply given
+
+
+def test_loader_sense_limit_just_past(biquad):
+    """A coefficient pushed against the sense until the worst step is 0.99 and 1.01 of its solve
+    floor: the CSM file loads with the first and is refused with the second."""
+    _, _, fit = biquad
+    base = fit.to_dict()
+    i, j = 10, 12
+
+    def share_at(delta):
+        d = copy.deepcopy(base)
+        d["coef"][i][j] += fit.sign * -delta
+        f = F.Fit(fit.vin, fit.vout, fit.sign, np.array(d["coef"]), fit.zeros, fit.monotone,
+                  fit.report, fit.restore, fit.band)
+        return f.reversal_share()[0], d
+
+    lo, hi = 0.0, 1e-4
+    for _ in range(200):
+        mid = 0.5 * (lo + hi)
+        if share_at(mid)[0] < 1.0:
+            lo = mid
+        else:
+            hi = mid
+    for target, ok in ((0.99, True), (1.01, False)):
+        a, b = 0.0, 2 * hi
+        for _ in range(200):
+            mid = 0.5 * (a + b)
+            if share_at(mid)[0] < target:
+                a = mid
+            else:
+                b = mid
+        share, d = share_at(0.5 * (a + b))
+        d["terms"] = int(np.count_nonzero(np.array(d["coef"])))
+        assert share == pytest.approx(target, rel=1e-3)
+        if ok:
+            F.fit_from_dict(d)
+        else:
+            with pytest.raises(F.FitError, match="not monotone"):
+                F.fit_from_dict(d)

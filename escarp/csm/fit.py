@@ -9,7 +9,7 @@ import clarabel
 import numpy as np
 import scipy.sparse as sp
 
-BASIS = "uniform quadratic spline S_i(vin) x N_j(vout); + - * / abs uramp; C1"
+BASIS = "quadratic spline S_i(w(vin)) x N_j(vout), w the identity or a C1 warp; + - * / abs uramp; C1"
 FIT_KIND = "escarp.csm.fit"
 FIT_VERSION = 2
 KNOT_TABLE_STEPS = 2         # vout knots two table steps apart: every interval holds three points
@@ -199,7 +199,9 @@ def monotone_rows(vin: Axis, vout: Axis, span: tuple[float, float], band=()) -> 
 
 
 def _monotone(vin: Axis, vout: Axis, span, band=()) -> tuple[sp.csr_matrix, int]:
-    """The monotone rows kept, and the count lifted by the band."""
+    """The monotone rows kept, and the count lifted by the band. Row (i, pair) holds a Bezier
+    ordinate of step i's spline along vout; all of them with the table's sense make the surface
+    monotone in vin on that knot interval."""
     lo, hi = span
     P, Q = vin.n_rising, vout.n_bumps
     first = -1 if lo <= vout.lo else 0
@@ -242,7 +244,7 @@ class Fit:
     zeros: tuple = ()                  # (vin, vout) points held at I = 0
     monotone: tuple = ()               # (lo, hi): vout span where the sense holds; () = vout's span
     report: dict = field(default_factory=dict)   # residual, table reversals
-    restore: float = 0.0               # S: pulls vout back where its clamp holds (module docstring)
+    restore: float = 0.0               # S: pulls vout back beyond its clamp (see fit_table)
     band: tuple = ()                   # (vin_lo, vin_hi, vout_lo, vout_hi) boxes where the table reverses
 
     @property
@@ -508,6 +510,8 @@ def fit_table(vin, vout, current, zeros=(), *, vdd: float | None = None,
         b_coef, info = _qp(ax_in, ax_out, vin, vout, cur / scale, zs, sign, (m_lo, m_hi), band, max_iter)
         coef = (_rising_of_bumps(ax_in.n_bumps, ax_out.n_bumps) @ b_coef * scale).reshape(ax_in.n_rising,
                                                                                       ax_out.n_bumps)
+        # Give vout a restoring slope beyond its clamp. A surface flat in vout there is a Newton trap:
+        # ngspice starts every auxiliary node at 0, and the first step throws the node far outside.
         f = Fit(ax_in, ax_out, sign, coef, tuple(zs), (m_lo, m_hi), restore=scale / (ax_out.hi - ax_out.lo),
                 band=band)
         return f, info, float(np.max(np.abs(f.grid(vin, vout) - cur)))
