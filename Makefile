@@ -9,7 +9,7 @@ export OMP_NUM_THREADS := 1
 # that a copy of the project (a signoff fault) runs its own, patched code.
 ESCARP  := $(BIN)/python -m escarp.cli
 
-.PHONY: venv run test unit signoff pending samples cases csm clean
+.PHONY: venv run test unit signoff pending samples cases csm playback clean
 
 $(BIN)/escarp: pyproject.toml
 	$(PY) -m venv $(VENV)
@@ -45,6 +45,11 @@ test: unit run
 # The CLK-to-Q CSM of every cell (tables, fits, tau, .csm.json, .csm.sp); not yet part of `run`.
 csm: venv
 	$(ESCARP) csm --change changes/reference.toml $(J)
+
+# Write the playback subcircuits again from the written CSM files (what a signoff fault of the
+# playback writer rebuilds).
+playback: venv
+	for f in build/out/*/*.csm.json; do $(ESCARP) playback $$f || exit 1; done
 
 # Unseen waveforms of the CSM bench, rendered per corner under tests/cases/<corner>/ (git-ignored, DR7).
 cases: venv

@@ -250,11 +250,9 @@ yet. Their status says what the code already holds.
        held-node runs along the edge where a constant C misses. The latch output is held in every DC
        sweep (as in DR12), and the fit is held to about 0.5 µA near the switching point.
      - The transition rows of the bench on the fall edge. A synthetic stack-node case.
-     - partly done. Capacitances are per edge and the latch output is held. The model misses on
-       transition (worst 9.01 of the bound, +45.0 % on the 2500 ps light fall ramp) while every
-       delay holds within 0.59 of the bound, so it is left out
-       (``brief:left-out:sky130_fd_sc_hd__dlclkp_2/tt_027C_1v80/csm``,
-       ``brief:csm:charge-based-miller``).
+     - done, by another route than the plan's Q(V): the capacitance matrix of CLK, x and the
+       output from small-signal AC at held-node points, per edge, in place of the constants (C5, C8).
+       The transient charges per edge stay in the CSM file for comparison.
    * - DR19
      - With ``a_27_47#`` alone as the receiver node, Q fall on the 1.5 ns ramp missed by −25.5 ps
        (bound 24.05 ps), because clkp follows clkn by 92 to 157 ps. Folding both inverters into one
@@ -560,7 +558,8 @@ Building the changed CSM fit and the first model
      - medium
      - Each playback case runs on its own from its pre-edge levels (a 100 ps lead and the case's own
        settle time), the cases spread over the cores; the transistor side is one cached job. The
-       playback still costs more CPU than the transistors (259 s against 128 s in the build).
+       playback still costs more CPU than the transistors: 578 s against 123 s in the build of the
+       commit that adds C8 to C10, at the 5 ps step cap of C9.
      - ``tests/test_csm_bench.py`` ``test_playback_frame_is_the_instance_own``; the build's summary
        (``cpu_playback_s``).
      - partly done (``brief:csm:speed-ratio``)
@@ -577,19 +576,17 @@ Building the changed CSM fit and the first model
      - dlclkp_2's playback transitions are 20 to 45 % slow at light loads while its delays hold
        within 0.59 of the bound.
      - high
-     - None yet: the model is left out of the written files. Probes outside the project, on the 110
-       ps light ramps: with Cm2 halved the fall transition went from 37.1 ps to 28.6 ps (transistors
-       27.8 ps); Cm2 read from the x ramp at the output (1.45 to 1.58 fF) is twice the reading from
-       the output ramp at x (0.79 to 0.87 fF), and a playback that reproduces both readings (a
-       transcapacitance beside the x-side Cm2) left the fall transition at 31.5 ps; with the
-       transistor's own x waveform forced, the playback output's transition came within 5 % of the
-       transistor's, so the miss lies in x's edge; the transistor's x behaves as 4.6 to 7.0 fF of
-       self capacitance along the fall edge, while the held-node x ramp of the tables job (output
-       held at its final level) gives 5.5 to 6.4 fF, so a charge Q(Vx) read with the output held
-       will not reproduce the edge; the next step is a charge surface in (Vx, Vout) along the edge.
-     - The build's own bench (summary.json, reports/tt_027C_1v80.md).
-     - open (``brief:left-out:sky130_fd_sc_hd__dlclkp_2/tt_027C_1v80/csm``, ``brief:csm:charge-
-       based-miller``)
+     - The five linear capacitors gave way to the capacitance matrix of CLK, x and the output from
+       small-signal AC at held-node points (``escarp.csm.cmatrix``, C8). The output stage's
+       transcapacitances are not reciprocal: dQ_out/dVx is -1.0 to -1.9 fF while dQ_x/dVout is -0.63
+       fF over the middle of the output's swing, and one linear Cm2 cannot carry both. Probe runs
+       outside the project on the same tables: the (Vx, Vout) grid alone brought the transitions
+       within the bound and left the light-load delays 5 to 6 % off; with the (VCLK, Vx) grid as well
+       every delay held within 0.26 of the bound, and the light fall transitions came to 1.00 of it
+       through the bench's sampling (C9).
+     - The build's own bench (summary.json, reports/tt_027C_1v80.md); signoff's spec rows
+       ``csm_playback`` and ``csm_fast_edges``.
+     - done
    * - C6
      - The bench's decks ignored the end time that ``off_dyadic`` moves, and one playback case wrote
        its last time point twice, which the reader refuses.
@@ -604,4 +601,38 @@ Building the changed CSM fit and the first model
      - high
      - The Makefile runs ``python -m escarp.cli`` from the project folder.
      - The next fault entry.
+     - done
+   * - C8
+     - The plan reads each capacitance from ramps of one node with the others held and a static
+       current taken off by the DC table, which gives one constant a capacitor and one value both
+       ways between two nodes.
+     - high
+     - Per edge, two AC grids at 50 mV with the held net at its level: (VCLK, Vx) at the output's level
+       after the edge and (Vx, Vout) at CLK's level after it, three instances each (ac on CLK, x and
+       the output), C_mn = -Im(i(V_m)) / omega at 1 MHz. The playback draws C(V) dV/dt from each node,
+       bilinear over every other grid point; x's self term is the (VCLK, Vx) grid's plus the change
+       along Vout from the (Vx, Vout) grid. Left out: the output's self and Miller terms do not follow
+       VCLK. The transient charges stay in the CSM file and the report for comparison.
+     - ``tests/test_csm_cmatrix.py`` (parsing, the bilinear form against numpy and ngspice off the
+       grid, linear capacitors against their values); the build's bench.
+     - done
+   * - C9
+     - The playback crossed a 28 ps output edge in 10 ps steps at the change set's maxstep, and the
+       crossing times read between those samples put the light fall transition 2 ps slow (the bound).
+     - medium
+     - The playback's step is capped at 5 ps (``PLAYBACK_MAXSTEP_S``). Probe runs of
+       wave_ramp_110ps_fall_light: 29.73, 28.70, 28.46, 28.41 and 28.38 ps at 10, 5, 3, 2 and 1 ps
+       against 27.76 ps on the transistors. The transistor side keeps the change set's maxstep.
+     - The build's bench; ``tests/test_csm_bench.py``
+       ``test_played_back_delay_against_the_transistors`` (a second deck measures one delay by meas).
+     - done
+   * - C10
+     - Each signoff fault of the playback writer would replay all 40 cases at about 600 s of CPU,
+       and signoff's own bench would replay the build's.
+     - medium
+     - Each playback case is a cached job keyed by the deck with the subcircuit it includes, so the
+       bench in signoff reuses the build's runs. Run alone, the bench plays the fast cases first and
+       stops after the first batch holding a case past the bound; its comment line says how many
+       ran. The build's own bench runs every case for the report.
+     - ``tests/test_csm_cmatrix.py`` (order and the stop); signoff's three faults.
      - done

@@ -195,8 +195,7 @@ def csm_step(cell: cellmod.Cell, pp: Prepared, root: Path, change_file: Path, bu
         return {"kind": cell.csm, "written": False, **got}
 
     # Play the model back on every case; a miss leaves it out
-    rows, cpu_t, cpu_p = bench.run(root, cell.name, build_dir, change_file,
-                                   build_dir / "csm_bench" / cell.name, None, None, jobs)
+    rows, cpu_t, cpu_p, _ = bench.run(root, cell.name, build_dir, change_file, None, None, jobs)
     worst = max(rows, key=lambda r: r["share"])
     played = {"worst_share": worst["share"], "worst_case": f"{worst['case']} {worst['figure']}",
               "worst_err_ps": worst["err_s"] * 1e12, "worst_pct": worst["pct"],

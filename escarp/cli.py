@@ -66,6 +66,8 @@ def _parser() -> argparse.ArgumentParser:
     cp.add_argument("--build", type=Path, default=Path("build"), help="build folder (clkbuf_4 run, cache)")
     cp.add_argument("--change", type=Path, default=Path("changes/reference.toml"), help="change set")
     _common(sub.add_parser("csm", help="the CLK-to-Q CSM of the cells: tables, fits, tau, .csm.json and .csm.sp"))
+    wp = sub.add_parser("playback", help="write <cell>.csm.sp again from its <cell>.csm.json")
+    wp.add_argument("model", type=Path)
     mp = sub.add_parser("medians", help="print the kit median per cell from signoff's reference CSV")
     mp.add_argument("--build", type=Path, default=Path("build"))
     mp.add_argument("--corner", default="tt_027C_1v80")
@@ -97,6 +99,14 @@ def _command(args) -> int:
                 got = build.csm_step(cell, prep[cell.name], args.root, args.change, args.build, out_dir, args.jobs)
                 print(f"{cell.name}: {json.dumps(got, default=float)}")
         except ERRORS as exc:
+            print(f"escarp: {exc}", file=sys.stderr)
+            return 1
+        return 0
+    if args.cmd == "playback":
+        from .csm import model as csmmodel, playback as csmplayback
+        try:
+            print(csmmodel.rewrite_playback(args.model))
+        except csmplayback.CsmError as exc:
             print(f"escarp: {exc}", file=sys.stderr)
             return 1
         return 0

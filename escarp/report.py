@@ -100,7 +100,10 @@ def csm_section(summary: dict) -> list[str]:
         if not p:
             continue
         verdict = "written" if c["written"] else "left out of the written library"
-        out += ["", f"### {name}: playback against the transistor netlist ({verdict})", "",
+        cm = c.get("cmatrix")
+        cm_text = ([f"Capacitance matrix: {', '.join(f'{e} {n} points a grid' for e, n in cm['points'].items())}, "
+                    f"two grids an edge, {cm['cpu_s']:.0f} CPU s.", ""] if cm else [])
+        out += ["", f"### {name}: playback against the transistor netlist ({verdict})", ""] + cm_text + [
                 f"Worst share of max(5 %, 2 ps): {p['worst_share']:.2f}, {p['worst_case']} "
                 f"({p['worst_err_ps']:+.2f} ps, {p['worst_pct']:+.1f} %); CPU s: transistors "
                 f"{p['cpu_transistor_s']:.0f}, playback {p['cpu_playback_s']:.0f}.", "",

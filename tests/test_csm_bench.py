@@ -1,4 +1,7 @@
 """escarp.csm.bench: which cases apply, the stimulus, the comparison and its report."""
+import os
+import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -89,7 +92,7 @@ def rows(shares, fast):
 def test_report_worst_in_both_orders():
     pairs = [(0.4, True), (1.2, False), (0.9, True)]
     for order in (pairs, pairs[::-1]):
-        text = bench.report(rows([s for s, _ in order], [f for _, f in order]), 10.0, 1.0)
+        text = bench.report(rows([s for s, _ in order], [f for _, f in order]), 10.0, 1.0, len(order))
         assert "csm_playback = 1.2\n" in text + "\n"
         assert "csm_fast_edges = 0.9\n" in text + "\n"
 
@@ -118,7 +121,7 @@ def test_fast_edge_limit_just_past(share, fast):
 
 
 def test_report_without_fast_cases_has_no_fast_figure():
-    assert "csm_fast_edges" not in bench.report(rows([0.5], [False]), 1.0, 1.0)
+    assert "csm_fast_edges" not in bench.report(rows([0.5], [False]), 1.0, 1.0, 1)
 
 
 def write_dat(path, t, cols):
@@ -215,7 +218,7 @@ def test_bench_needs_training_hashes(tmp_path, monkeypatch, provenance, says):
     for k in bench.CORNER_VARS:
         monkeypatch.delenv(k, raising=False)
     with pytest.raises(bench.BenchError, match=says):
-        bench.run(ROOT, ICG.name, tmp_path, ROOT / "changes" / "reference.toml", tmp_path / "work", None, None)
+        bench.run(ROOT, ICG.name, tmp_path, ROOT / "changes" / "reference.toml", None, None)
 
 
 # A playback output that makes no edge is a figure
@@ -275,23 +278,22 @@ def test_by_kind_takes_the_worst_in_either_order():
 
 # One played-back delay against the transistor run
 
+@pytest.mark.built
 @pytest.mark.ngspice
 def test_played_back_delay_against_the_transistors(tmp_path):
-    """dlclkp_2's model, built here from its own tables, on one case for both output edges: each
-    delay within max(5 %, 2 ps) of the transistor run, and the two edges apart by more than twice
-    that, so a factor of 2 or a swapped edge fails."""
+    """dlclkp_2's written model on one case for both output edges, in decks of this test's own build
+    folder: each delay within max(5 %, 2 ps) of the transistor run, and the two edges apart by more
+    than twice that, so a factor of 2 or a swapped edge fails."""
     from escarp import build as buildmod, kit, netlist
-    from escarp.csm import model, playback
+    from escarp.csm import playback
     from escarp.ngspice import run as ng_run
     change = changes.load(ROOT / "changes" / "reference.toml")
+    written = ROOT / "build" / "out" / change.corner
+    sp = written / f"{ICG.name}.csm.sp"
+    m = playback.load_model(written / f"{ICG.name}.csm.json")
+    assert sp.is_file(), f"{sp}: `make run` wrote no playback subcircuit"
     bdir = tmp_path / "build"
     bdir.mkdir()
-    (bdir / "netlists").symlink_to(ROOT / "build" / "netlists")
-    prep = buildmod.prepare([ICG], change, buildmod.models_path(), bdir)[ICG.name]
-    out = tmp_path / "out"
-    out.mkdir()
-    got = model.build(ICG, prep.setups[0], prep.net, bdir, out, 2, {"run": "test"}, write=True)
-    m = playback.load_model(got["json"])
     _, thr = bench.header_of(ICG, change)
 
     # The case: a 110 ps ramp into 75 fF, rising and falling (the two edges' delays lie far apart)
@@ -303,16 +305,39 @@ def test_played_back_delay_against_the_transistors(tmp_path):
     ports = netlist.kit_ports(ICG.kit, ICG.name)
     head = [f".lib {buildmod.models_path()} {change.process}", f".temp {change.temp:g}",
             f".option reltol={change.reltol:g} method={change.method}"]
+    net = ROOT / "build" / "netlists" / f"{ICG.name}.spice"
     d = bench.deck(ICG, insts, fr, change.vdd, 10e-12, transistor=True, header=head,
-                   netlist_inc=str(prep.net.resolve()), subckts={}, ports=ports)
+                   netlist_inc=str(net.resolve()), subckts={}, ports=ports)
     ng_run(d, tmp_path / "transistor", {"bench": None})
     tr = bench.measure(tmp_path / "transistor", insts, fr, thr)
-    pb, _ = bench.run_playback(ICG, insts, change.vdd, 10e-12, change, Path(got["sp"]),
-                               {e: playback.subckt_name(m, e) for e in ("rise", "fall")}, ports, thr,
-                               tmp_path / "playback", 2)
+    pb, _, _ = bench.run_playback(ICG, insts, change.vdd, 10e-12, change, sp,
+                                  {e: playback.subckt_name(m, e) for e in ("rise", "fall")}, ports, thr,
+                                  bdir, 2)
     for i in insts:
         t, p = tr[i.k]["delay"], pb[i.k]["delay"]
         print(f"\n{i.label}: transistor {t * 1e12:.2f} ps, playback {p * 1e12:.2f} ps")
         assert abs(p - t) <= max(0.05 * t, 2e-12)
     bound = max(max(0.05 * tr[i.k]["delay"], 2e-12) for i in insts)
     assert abs(tr[0]["delay"] - tr[1]["delay"]) > 2 * bound
+
+    # Measure the falling case's playback delay again in a deck of its own, by ngspice's meas
+    i = next(i for i in insts if i.out_edge == "fall")
+    vin = " ".join(f"{t:.12e} {v:.9g}" for t, v in i.points)
+    mid = 0.5 * change.vdd
+    lines = ["* second simulation of one played-back delay", f".include {sp.resolve()}",
+             f".option reltol={change.reltol:g} method={change.method}",
+             f"Vvpwr VPWR 0 {change.vdd:g}", "Vvgnd VGND 0 0", f"Vvpb VPB 0 {change.vdd:g}", "Vvnb VNB 0 0",
+             f"Vclk clk 0 pwl({vin})", f"Vgate gate 0 {change.vdd:g}",
+             f"X1 {' '.join({'CLK': 'clk', 'GATE': 'gate', 'GCLK': 'q'}.get(p_, p_) for p_ in ports)} "
+             f"{playback.subckt_name(m, 'fall')}",
+             "Cl q 0 75f", f".nodeset v(q)={change.vdd:g} v(x1.x)=0",
+             f".tran 1p {i.points[-1][0] + 2e-9:.6e} 0 5p",
+             f".meas tran d trig v(clk) val={mid:g} fall=1 targ v(q) val={mid:g} fall=1", ".end"]
+    (tmp_path / "own").mkdir()
+    (tmp_path / "own" / "deck.sp").write_text("\n".join(lines) + "\n")
+    out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path / "own", capture_output=True, text=True,
+                         env={**os.environ, "OMP_NUM_THREADS": "1"})
+    got = re.search(r"^d\s*=\s*(\S+)", out.stdout, re.M)
+    assert got, out.stdout[-2000:]
+    print(f"fall: bench {pb[i.k]['delay'] * 1e12:.2f} ps, own deck {float(got.group(1)) * 1e12:.2f} ps")
+    assert float(got.group(1)) == pytest.approx(pb[i.k]["delay"], abs=0.5e-12)

@@ -349,7 +349,7 @@ UNKNOWN_IN_CSM = {
     "top": ((), "cell_name", "",
             "kind, version, cell, ports, clock, output, ground, vdd, edges, provenance"),
     "edges": (("edges",), "both", "edges: ", "rise, fall"),
-    "edge": (("edges", "rise"), "tau_ps", "edge 'rise': ", "tau_s, caps_f, f1, f2"),
+    "edge": (("edges", "rise"), "tau_ps", "edge 'rise': ", "tau_s, caps_f, f1, f2, cmatrix"),
     "caps_f": (("edges", "rise", "caps_f"), "cgnd", "edge 'rise' caps_f: ", "cin, cm1, cx, cm2, cout"),
     "fit": (("edges", "fall", "f2"), "knots", "edge 'fall' f2: ", FIT_ACCEPTED),
     "axis": (("edges", "fall", "f1", "vin"), "step", "edge 'fall' f1 vin: ", "lo, hi, intervals, shoulder_v, points"),
@@ -374,7 +374,8 @@ def test_unknown_key_in_csm_file_fails_on_load(hand_model, tmp_path, case):
 def test_csm_keys_are_those_save_model_writes(hand_model):
     d = hand_model.to_dict()
     edge = d["edges"]["rise"]
-    assert tuple(d) == P.TOP_KEYS and tuple(edge) == P.EDGE_KEYS and tuple(edge["caps_f"]) == P.CAPS
+    assert tuple(d) == P.TOP_KEYS and tuple(edge) == P.EDGE_NEEDS and tuple(edge["caps_f"]) == P.CAPS
+    assert P.EDGE_KEYS == P.EDGE_NEEDS + ("cmatrix",)
     assert tuple(edge["f1"]) == P.FIT_KEYS and tuple(edge["f1"]["vin"]) == P.AXIS_KEYS
 
 

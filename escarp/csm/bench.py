@@ -39,6 +39,12 @@ from ..nldm.clock_to_q import JobSpec, off_dyadic, share as c2q_share
 from . import playback, training
 
 FAST_S = 50e-12              # a case whose input slew-threshold time is below this is a fast edge
+# The playback's step cap. Its waveform is smooth and ngspice crosses a 28 ps output edge in 10 ps
+# steps at the change set's maxstep; linear interpolation between those samples moved the 20 %
+# crossing of dlclkp_2's light fall by 1.4 ps (probe, wave_ramp_110ps_fall_light: 20-80 % of the
+# played-back GCLK 29.73 / 28.70 / 28.46 / 28.41 / 28.38 ps at 10 / 5 / 3 / 2 / 1 ps; transistors
+# 27.76 ps). The transistor side, whose run steps finely anyway, keeps the change set's maxstep.
+PLAYBACK_MAXSTEP_S = 5e-12
 INIT_RAMP_S = 50e-12         # the synthetic edges that set the output's level before the case
 SIDE_RAMP_S = 20e-12
 PLAYBACK_LEAD_S = 100e-12     # a playback instance's case starts this long after t = 0
@@ -255,29 +261,59 @@ def measure_job(run_dir: Path, *, insts, fr: Frame, thr: Thresholds) -> dict:
     return {str(k): v for k, v in got.items()}
 
 
-def run_playback(cell, insts, vdd, maxstep, change, sp: Path, subckts, ports, thr, work: Path,
-                 jobs: int) -> tuple[dict, float]:
-    """Every instance on the playback subcircuit in a run of its own, `jobs` at once (not cached:
-    the model changes with each build)."""
-    def one(i: Inst):
-        fr = playback_frame(i)
-        d = deck(cell, [i], fr, vdd, maxstep, transistor=False,
-                 header=[f".option reltol={change.reltol:g} method={change.method}"],
-                 netlist_inc=str(sp.resolve()), subckts=subckts, ports=ports)
-        r = ng_run(d, work / f"case{i.k:02d}", {"bench": None})
-        return i.k, measure_missed(work / f"case{i.k:02d}", [i], fr, thr)[i.k], r.cpu_s
+def playback_job(cell, i: Inst, vdd, maxstep, change, sp: Path, subckts, ports, thr) -> JobSpec:
+    """One instance on the playback subcircuit as a cached job: the deck includes the subcircuit by
+    path and the cache key reads it, so a changed model is a new job."""
+    fr = playback_frame(i)
+    d = deck(cell, [i], fr, vdd, min(maxstep, PLAYBACK_MAXSTEP_S), transistor=False,
+             header=[f".option reltol={change.reltol:g} method={change.method}"],
+             netlist_inc=str(sp.resolve()), subckts=subckts, ports=ports)
+    m = functools.partial(measure_missed_job, inst=i, fr=fr, thr=thr)
+    return JobSpec(f"{cell.short}__csm_play_{i.k:02d}", d, {"bench": None}, m, ())
 
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        done = list(pool.map(one, insts))
-    return {k: v for k, v, _ in done}, sum(c for _, _, c in done)
+
+def measure_missed_job(run_dir: Path, *, inst: Inst, fr: Frame, thr: Thresholds) -> dict:
+    return measure_missed(run_dir, [inst], fr, thr)[inst.k]
+
+
+def is_fast(i: Inst, vdd: float, thr: Thresholds) -> bool:
+    """The case's input crosses the header's slew thresholds (not typed in) in less than FAST_S."""
+    direction = RISE if i.related_edge == "rise" else FALL
+    lo, hi = thr.slew_pct(direction)
+    return waveforms.share_time(list(i.points), vdd, direction, lo / 100.0, hi / 100.0) < FAST_S
+
+
+def order(insts: list[Inst], vdd: float, thr: Thresholds) -> list[Inst]:
+    """Fast cases first, then by window length: a bench that stops at its first miss has then run
+    every fast case before any other."""
+    return sorted(insts, key=lambda i: (not is_fast(i, vdd, thr), playback_frame(i).tstop, i.k))
+
+
+def run_playback(cell, insts, vdd, maxstep, change, sp: Path, subckts, ports, thr, build_dir: Path,
+                 jobs: int, tr: dict | None = None, limits: dict | None = None) -> tuple[dict, float, int]:
+    """Every instance on the playback subcircuit, a cached job each, `jobs` at once, fast cases first.
+    With tr and limits the run stops after the first batch that holds a case past the bound.
+    Returns the figures of the cases run, their CPU seconds and how many ran."""
+    pb, cpu = {}, 0.0
+    todo = order(insts, vdd, thr)
+    for b in range(0, len(todo), jobs):
+        batch = todo[b:b + jobs]
+        specs = [playback_job(cell, i, vdd, maxstep, change, sp, subckts, ports, thr) for i in batch]
+        outs = run_all(specs, build_dir, jobs, label=f"{cell.short} CSM bench, playback")
+        for i, o in zip(batch, outs):
+            pb[i.k] = o.measures
+            cpu += o.recorded_cpu_s
+        if tr is not None and limits is not None:
+            rows = compare(batch, tr, pb, vdd, limits, thr)
+            if any(r["share"] > 1.0 for r in rows):
+                break
+    return pb, cpu, len(pb)
 
 
 def compare(insts: list[Inst], tr: dict, pb: dict, vdd: float, limits: dict, thr: Thresholds) -> list[dict]:
     rows = []
     for i in insts:
-        direction = RISE if i.related_edge == "rise" else FALL
-        lo, hi = thr.slew_pct(direction)          # the header's slew thresholds, not typed in
-        fast = waveforms.share_time(list(i.points), vdd, direction, lo / 100.0, hi / 100.0) < FAST_S
+        fast = is_fast(i, vdd, thr)
         for fig in ("delay", "transition"):
             ref, got = tr[i.k][fig], pb[i.k][fig]
             rows.append({"case": i.label, "figure": fig, "fast": fast, "transistor_s": ref, "playback_s": got,
@@ -287,8 +323,11 @@ def compare(insts: list[Inst], tr: dict, pb: dict, vdd: float, limits: dict, thr
     return rows
 
 
-def run(root: Path, cell_name: str, build_dir: Path, change_file: Path, work: Path,
-        header_file: str | None, netlist_file: str | None, jobs: int | None = None) -> list[dict]:
+def run(root: Path, cell_name: str, build_dir: Path, change_file: Path,
+        header_file: str | None, netlist_file: str | None, jobs: int | None = None,
+        stop_at_miss: bool = False) -> tuple[list[dict], float, float, int]:
+    """The rows of compare() for every case run, the transistor and playback CPU seconds, and the
+    number of cases. With stop_at_miss the playback stops after the first batch past the bound."""
     cell = cellmod.load(root / "cells" / f"{cell_name}.toml")
     change = corner_of(changemod.load(change_file), os.environ)
     vdd, corner = change.vdd, change.corner
@@ -328,10 +367,10 @@ def run(root: Path, cell_name: str, build_dir: Path, change_file: Path, work: Pa
     spec = transistor_job(cell, insts, fr, vdd, maxstep, head, net, ports, thr)
     (o,) = run_all([spec], build_dir, 1, label=f"{cell.short} CSM bench, transistors")
     tr = {int(k): v for k, v in o.measures.items()}
-    pb, cpu_p = run_playback(cell, insts, vdd, maxstep, change, sp, subckts, ports, thr, work / "playback",
-                             jobs or os.cpu_count() or 1)
-    rows = compare(insts, tr, pb, vdd, limits, thr)
-    return rows, o.recorded_cpu_s, cpu_p
+    pb, cpu_p, _ = run_playback(cell, insts, vdd, maxstep, change, sp, subckts, ports, thr, build_dir,
+                                jobs or os.cpu_count() or 1, tr if stop_at_miss else None, limits)
+    rows = compare([i for i in insts if i.k in pb], tr, pb, vdd, limits, thr)
+    return rows, o.recorded_cpu_s, cpu_p, len(insts)
 
 
 def by_kind(rows: list[dict]) -> dict:
@@ -345,8 +384,9 @@ def by_kind(rows: list[dict]) -> dict:
     return dict(sorted(out.items()))
 
 
-def report(rows: list[dict], cpu_t: float, cpu_p: float) -> str:
+def report(rows: list[dict], cpu_t: float, cpu_p: float, cases: int) -> str:
     worst = max(rows, key=lambda r: r["share"])
+    ran = len({r["case"] for r in rows})
     fast = [r for r in rows if r["fast"]]
     lines = [f"csm_playback = {worst['share']:.6g}",
              f"csm_fast_edges = {max(r['share'] for r in fast):.6g}" if fast else "",
@@ -355,7 +395,9 @@ def report(rows: list[dict], cpu_t: float, cpu_p: float) -> str:
              f"csm_cpu_transistor_s = {cpu_t:.6g}",
              f"csm_cpu_playback_s = {cpu_p:.6g}",
              f"* worst case: {worst['case']} {worst['figure']}: transistor {worst['transistor_s'] * 1e12:.2f} ps, "
-             f"playback {worst['playback_s'] * 1e12:.2f} ps"]
+             f"playback {worst['playback_s'] * 1e12:.2f} ps",
+             f"* cases run: {ran} of {cases}" + ("" if ran == cases else
+                                                  ", stopped after the first batch past the bound (fast cases first)")]
     return "\n".join(x for x in lines if x)
 
 
@@ -367,17 +409,17 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--change", type=Path, default=Path("changes/reference.toml"))
     ap.add_argument("--rows", type=Path, default=None, help="write every case's figures here (JSON)")
     args = ap.parse_args(argv)
-    work = Path(os.environ.get("SIGNOFF_DIR", args.build / "csm_bench" / args.cell))
     try:
-        rows, ct, cp = run(args.root, args.cell, args.build, args.change, work,
-                           os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
+        rows, ct, cp, cases = run(args.root, args.cell, args.build, args.change,
+                           os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"),
+                           stop_at_miss=True)
     except (BenchError, BuildError, JobError, MeasureError, playback.CsmError, waveforms.WaveformError,
             cellmod.CellError, changemod.ChangeError, kit.KitError) as exc:
         print(f"csm bench: {exc}", file=sys.stderr)
         return 1
     if args.rows:
         args.rows.write_text(json.dumps(rows, indent=1) + "\n")
-    print(report(rows, ct, cp))
+    print(report(rows, ct, cp, cases))
     return 0
 
 

@@ -1,6 +1,7 @@
 """Builds the CLK-to-Q CSM of a cell and corner: the DC tables and charges (one ngspice job,
-escarp.csm.dc), the constrained fits (escarp.csm.fit), tau on the training ramps (escarp.csm.training),
-then <cell>.csm.json and <cell>.csm.sp under build/out/<corner>/ (architecture §3, §5).
+escarp.csm.dc), the constrained fits (escarp.csm.fit), the capacitance matrix (escarp.csm.cmatrix),
+tau on the training ramps (escarp.csm.training), then <cell>.csm.json and <cell>.csm.sp under
+build/out/<corner>/ (architecture §3, §5).
 
 tau: the playback's CLK->Q delay is its delay at tau = 0 plus tau (a matched delay line in front of
 F1), so per output edge tau is the mean, over the training ramps, of the transistor delay less the
@@ -24,7 +25,7 @@ from ..jobs import run_all
 from ..measure import Thresholds
 from ..ngspice import ngspice_version, run as ng_run
 from ..nldm import clock_to_q as c2q
-from . import bench, dc, fit, playback, training
+from . import bench, cmatrix, dc, fit, playback, training
 from ..folder import write_atomic
 
 CM1_FLOOR_F = 0.1e-15
@@ -96,13 +97,28 @@ def playback_delays(cell, model: playback.CsmModel, sp: Path, setup: c2q.Setup, 
     return out
 
 
+def playback_file_text(model: playback.CsmModel, json_name: str) -> str:
+    text = [f"* {model.cell} CLK-to-Q CSM playback, written by escarp.csm.model from {json_name}; do not edit"]
+    text += [playback.subcircuit(model, e) for e in sorted(model.edges)]
+    return "\n".join(text) + "\n"
+
+
 def write_model(cell, model: playback.CsmModel, out_dir: Path) -> tuple[Path, Path]:
     js = playback.save_model(model, out_dir / f"{cell.name}.csm.json")
-    text = [f"* {cell.name} CLK-to-Q CSM playback, written by escarp.csm.model from {js.name}; do not edit"]
-    text += [playback.subcircuit(model, e) for e in sorted(model.edges)]
     sp = out_dir / f"{cell.name}.csm.sp"
-    write_atomic(sp, "\n".join(text) + "\n")
+    write_atomic(sp, playback_file_text(model, js.name))
     return js, sp
+
+
+def rewrite_playback(json_path: Path) -> Path:
+    """<cell>.csm.sp again from <cell>.csm.json beside it, by the current writer."""
+    json_path = Path(json_path)
+    if not json_path.name.endswith(".csm.json"):
+        raise playback.CsmError(f"{json_path}: not a <cell>.csm.json")
+    model = playback.load_model(json_path)
+    sp = json_path.with_name(json_path.name[:-len(".csm.json")] + ".csm.sp")
+    write_atomic(sp, playback_file_text(model, json_path.name))
+    return sp
 
 
 def build(cell, setup: c2q.Setup, net: Path, build_dir: Path, out_dir: Path, jobs, provenance: dict,
@@ -131,6 +147,15 @@ def build(cell, setup: c2q.Setup, net: Path, build_dir: Path, out_dir: Path, job
     if not write:
         return out
 
+    # The capacitance matrix at the held levels the tables job found
+    specs = cmatrix.jobs(s, csm_net, res["held"]["level_v"])
+    cm_outs = run_all(specs, build_dir, jobs, label=f"{cell.short} CSM capacitance matrix")
+    p = dc.plan(s, csm_net)
+    cm = cmatrix.result([o.measures for o in cm_outs], {e: d["levels"] for e, d in p["edges"].items()})
+    out["cmatrix"] = {"jobs": [o.name for o in cm_outs], "cpu_s": sum(o.recorded_cpu_s for o in cm_outs),
+                      "points": {e: len(r["grid_v"]) ** 2 for e, r in cm.items()}}
+    edges = {e: dataclasses.replace(m, cmatrix=cm[e]) for e, m in edges.items()}
+
     ports = tuple(setup.ports)
     arc = cell.arcs[0]
     ground = next(p["name"] for p in cell.pg_pins if p["pg_type"] == "primary_ground")
@@ -152,7 +177,7 @@ def build(cell, setup: c2q.Setup, net: Path, build_dir: Path, out_dir: Path, job
                 raise ModelError(f"{cell.name} {e}: the playback is {-tau[e] * 1e12:.2f} ps slower than the "
                                  "transistors on the training ramps at tau = 0: no transport delay fits")
         prov["tau_fit"] = {e: {"transistor_s": d_t[e], "playback_tau0_s": d_p[e], "tau_s": tau[e]} for e in tau}
-    edges = {e: playback.EdgeModel(tau[e], m.caps_f, m.f1, m.f2) for e, m in edges.items()}
+    edges = {e: dataclasses.replace(m, tau_s=tau[e]) for e, m in edges.items()}
     model = playback.CsmModel(cell.name, ports, arc.related_pin, arc.pin, ground, setup.vdd, edges, prov)
     js, sp = write_model(cell, model, out_dir)
     return out | {"json": str(js), "sp": str(sp), "tau_ps": {e: t * 1e12 for e, t in tau.items()},

@@ -7,8 +7,10 @@ One subcircuit an output edge, self-contained (no .include, no side file), ports
 | E/R/T/R `dly`      | CLK -> dly_o      | CLK delayed by tau (omitted when tau = 0: F1 reads CLK)      |
 | B `f1_*`           | VGND -> x         | Ix = F1(V(CLK, t - tau), V(x)) into x, closed form of the fit |
 | B `f2_*`           | VGND -> out       | Iout = F2(V(x), V(out)) into out                            |
-| C `cin`, `cx`, `cout` | CLK, x, out to VGND | grounded capacitances                                   |
-| C `cm1`, `cm2`     | CLK-x, x-out      | Miller capacitances                                         |
+| C `cin`, `cx`, `cout` | CLK, x, out to VGND | grounded capacitances (a model without a cmatrix)     |
+| C `cm1`, `cm2`     | CLK-x, x-out      | Miller capacitances (a model without a cmatrix)             |
+| E/V/C `s<n>`       | node -> VGND      | senses dV/dt of CLK, x, out: i(Vs<n>) = CSENSE_F dV/dt     |
+| B `cm_<n>`         | node -> VGND      | sum over k of C_nk(V) dV_k/dt, the capacitance matrix (escarp.csm.cmatrix) |
 | R `side_<port>`    | port -> VGND      | every other port (D, VNB, VPB, VPWR): R_SIDE_OHM, no model current |
 | R `gmin_x`, `gmin_out` | x, out -> VGND | GMIN_S                                                     |
 
@@ -31,6 +33,13 @@ vout times a column sum in vin); at ngspice's first Newton iteration every auxil
 each product has zero derivatives and the rows of x and out are empty ("singular matrix: check node
 x", then gmin stepping). 1e-12 S, ngspice's default gmin, gives each row its diagonal: 1.8 pA at 1.8 V.
 
+The capacitance matrix, where the model has one, replaces the five linear capacitors. Each term is
+bilinear over every CM_THIN-th point of its grid (and the last), written as a sum over the columns
+of a hat function of the column voltage times a pwl() of the row voltage, both voltages clamped to
+the grid: ngspice's pwl() goes on along its end segments outside its points. dV/dt comes from a
+CSENSE_F capacitor driven by a unit E source, so ngspice integrates it as it does the load.
+cmatrix_current() is the same sum in numpy.
+
 The fits of F1 and F2 are escarp.csm.fit.Fit; their closed form is escarp.csm.fit.closed_form, and
 escarp.csm.invariants reads the same text back.
 """
@@ -38,6 +47,8 @@ from __future__ import annotations
 
 import json
 import math
+
+import numpy as np
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -54,10 +65,17 @@ Z0_OHM = 1e3                 # the delay line's impedance; any value gives the s
 GMIN_S = 1e-12               # x and out to VGND: ngspice's own default gmin (module docstring)
 LINE_CHARS = 100             # continuation lines of a long B-source are cut near this width
 X_NODE = "x"
+CSENSE_F = 1e-15             # the dV/dt sense capacitors; the tables are written in fF to match
+# Every other point of the 50 mV grids: the dlclkp_2 playback gave the same worst share (1.00 and
+# 1.00, probe runs) on both, at half the CPU.
+CM_THIN = 2
 
 # Keys of the CSM file, in the order to_dict writes them
 TOP_KEYS = ("kind", "version", "cell", "ports", "clock", "output", "ground", "vdd", "edges", "provenance")
-EDGE_KEYS = ("tau_s", "caps_f", "f1", "f2")
+EDGE_KEYS = ("tau_s", "caps_f", "f1", "f2", "cmatrix")
+EDGE_NEEDS = ("tau_s", "caps_f", "f1", "f2")       # cmatrix may be absent
+CM_GRIDS = ("cx", "xo")
+CM_NAMES = tuple(f"c_{m}{n}" for n in "cxo" for m in "cxo")
 FIT_KEYS = ("kind", "version", "basis", "vin", "vout", "sign", "monotone_vout", "coef", "zeros", "terms",
             "restore_s", "band", "report")
 AXIS_KEYS = ("lo", "hi", "intervals", "shoulder_v", "points")
@@ -73,6 +91,7 @@ class EdgeModel:
     caps_f: dict                       # cin, cm1, cx, cm2, cout (F)
     f1: Fit                            # Ix(VCLK, Vx) into x
     f2: Fit                            # Iout(Vx, Vout) into out
+    cmatrix: dict | None = None        # escarp.csm.cmatrix.result()[edge], in place of caps_f
 
 
 @dataclass(frozen=True)
@@ -100,7 +119,9 @@ class CsmModel:
             "ground": self.ground,
             "vdd": self.vdd,
             "edges": {e: {"tau_s": m.tau_s, "caps_f": {k: m.caps_f[k] for k in CAPS},
-                          "f1": m.f1.to_dict(), "f2": m.f2.to_dict()} for e, m in self.edges.items()},
+                          "f1": m.f1.to_dict(), "f2": m.f2.to_dict()}
+                      | ({"cmatrix": m.cmatrix} if m.cmatrix is not None else {})
+                      for e, m in self.edges.items()},
             "provenance": self.provenance,
         }
 
@@ -140,8 +161,36 @@ def _check_model(m: CsmModel) -> None:
                 raise CsmError(f"edge {e}: {k} {c!r} must be >= 0 (F)")
         if not isinstance(em.f1, Fit) or not isinstance(em.f2, Fit):
             raise CsmError(f"edge {e}: f1 and f2 must be fits")
+        if em.cmatrix is not None:
+            _check_cmatrix(f"edge {e} cmatrix", em.cmatrix)
     if not isinstance(m.provenance, dict):
         raise CsmError("provenance: a dict")
+
+
+def _check_cmatrix(where: str, cm) -> None:
+    if not isinstance(cm, dict):
+        raise CsmError(f"{where}: an object")
+    refuse_unknown(where, cm, ("grid_v", "vclk_ref", "vout_ref") + CM_GRIDS, CsmError)
+    missing = sorted({"grid_v", "vclk_ref", "vout_ref", *CM_GRIDS} - set(cm))
+    if missing:
+        raise CsmError(f"{where}: keys missing {missing}")
+    g = cm["grid_v"]
+    if not isinstance(g, list) or len(g) < 2 or not all(_finite(v) for v in g) \
+            or not all(b > a for a, b in zip(g, g[1:])):
+        raise CsmError(f"{where}: grid_v must be a rising list of numbers (V)")
+    for k in ("vclk_ref", "vout_ref"):
+        if not _finite(cm[k]) or not g[0] <= cm[k] <= g[-1]:
+            raise CsmError(f"{where}: {k} {cm[k]!r} must lie on the grid's span")
+    for grid in CM_GRIDS:
+        tabs = cm[grid]
+        if not isinstance(tabs, dict):
+            raise CsmError(f"{where} {grid}: an object")
+        refuse_unknown(f"{where} {grid}", tabs, CM_NAMES, CsmError)
+        for name in CM_NAMES:
+            t = tabs.get(name)
+            if not isinstance(t, list) or len(t) != len(g) or not all(
+                    isinstance(r, list) and len(r) == len(g) and all(_finite(v) for v in r) for r in t):
+                raise CsmError(f"{where} {grid} {name}: a {len(g)} x {len(g)} table of numbers (F)")
 
 
 def _no_constant(name: str):
@@ -175,7 +224,7 @@ def model_from_dict(d) -> CsmModel:
     for e, raw in d["edges"].items():
         if isinstance(raw, dict):
             refuse_unknown(f"edge {e!r}", raw, EDGE_KEYS, CsmError)
-        if not isinstance(raw, dict) or set(raw) != set(EDGE_KEYS):
+        if not isinstance(raw, dict) or not set(EDGE_NEEDS) <= set(raw):
             raise CsmError(f"edge {e!r}: tau_s, caps_f, f1, f2")
         if isinstance(raw["caps_f"], dict):
             refuse_unknown(f"edge {e!r} caps_f", raw["caps_f"], CAPS, CsmError)
@@ -186,7 +235,7 @@ def model_from_dict(d) -> CsmModel:
         except FitError as exc:
             raise CsmError(f"edge {e!r}: {exc}") from exc
         edges[e] = EdgeModel(raw["tau_s"], dict(raw["caps_f"]) if isinstance(raw["caps_f"], dict) else raw["caps_f"],
-                             f1, f2)
+                             f1, f2, raw.get("cmatrix"))
     return CsmModel(d["cell"], tuple(d["ports"]), d["clock"], d["output"], d["ground"], d["vdd"], edges,
                     d["provenance"])
 
@@ -233,6 +282,84 @@ def _wrap(line: str, width: int = LINE_CHARS) -> list[str]:
     return out
 
 
+# The capacitance matrix as bilinear terms: (table over its grid, row node, col node, node whose
+# dV/dt it multiplies) per node that draws the current.
+def cm_terms(cm: dict) -> dict[str, list]:
+    g = np.asarray(cm["grid_v"], dtype=float)
+    cx = {k: np.asarray(v, dtype=float) for k, v in cm["cx"].items()}
+    xo = {k: np.asarray(v, dtype=float) for k, v in cm["xo"].items()}
+    # x's self term of the output stage: its change from the fixed Vout of the cx grid
+    at_ref = np.array([np.interp(cm["vout_ref"], g, row) for row in xo["c_xx"]])
+    d_xx = xo["c_xx"] - at_ref[:, None]
+    return {
+        "clk": [(cx["c_cc"], "clk", "x", "clk"), (cx["c_cx"], "clk", "x", "x"), (xo["c_co"], "x", "out", "out")],
+        "x": [(cx["c_xx"], "clk", "x", "x"), (d_xx, "x", "out", "x"), (cx["c_xc"], "clk", "x", "clk"),
+              (xo["c_xo"], "x", "out", "out")],
+        "out": [(xo["c_oo"], "x", "out", "out"), (xo["c_ox"], "x", "out", "x"), (cx["c_oc"], "clk", "x", "clk")],
+    }
+
+
+def thinned(n: int, thin: int = CM_THIN) -> list[int]:
+    idx = list(range(0, n, thin))
+    return idx if idx[-1] == n - 1 else idx + [n - 1]
+
+
+def _bilinear(g: np.ndarray, idx: list[int], t: np.ndarray, a: np.ndarray, b: np.ndarray) -> np.ndarray:
+    gs, ts = g[idx], t[np.ix_(idx, idx)]
+    a, b = np.clip(a, gs[0], gs[-1]), np.clip(b, gs[0], gs[-1])
+    i = np.clip(np.searchsorted(gs, a, side="right") - 1, 0, gs.size - 2)
+    j = np.clip(np.searchsorted(gs, b, side="right") - 1, 0, gs.size - 2)
+    s = (a - gs[i]) / (gs[i + 1] - gs[i])
+    u = (b - gs[j]) / (gs[j + 1] - gs[j])
+    return ((1 - s) * (1 - u) * ts[i, j] + s * (1 - u) * ts[i + 1, j] + (1 - s) * u * ts[i, j + 1]
+            + s * u * ts[i + 1, j + 1])
+
+
+def cmatrix_current(cm: dict, v: dict, dvdt: dict, thin: int = CM_THIN) -> dict:
+    """Current (A) each node draws into the capacitance matrix at voltages v and slopes dvdt
+    ({"clk", "x", "out"}: V and V/s), as the subcircuit writes it."""
+    g = np.asarray(cm["grid_v"], dtype=float)
+    idx = thinned(g.size, thin)
+    return {node: sum(_bilinear(g, idx, t, np.asarray(v[r], float), np.asarray(v[c], float)) * dvdt[d]
+                      for t, r, c, d in terms)
+            for node, terms in cm_terms(cm).items()}
+
+
+def _bilinear_text(g: np.ndarray, idx: list[int], t: np.ndarray, a: str, b: str) -> str:
+    """Sum over the columns of hat(b) * pwl(a, column), the table in fF; a and b clamped V expressions."""
+    gs, ts = g[idx], t[np.ix_(idx, idx)] / CSENSE_F
+    lo, hi = num(gs[0] - 1.0), num(gs[-1] + 1.0)
+    out = []
+    for j in range(gs.size):
+        hat = [lo, "1" if j == 0 else "0"]
+        if j > 0:
+            hat += [num(gs[j - 1]), "0"]
+        hat += [num(gs[j]), "1"]
+        if j < gs.size - 1:
+            hat += [num(gs[j + 1]), "0"]
+        hat += [hi, "1" if j == gs.size - 1 else "0"]
+        col = ",".join(f"{num(gs[i])},{float(ts[i, j]):.7g}" for i in range(gs.size))
+        out.append(f"pwl({b},{','.join(hat)}) * pwl({a},{col})")
+    return "(" + " + ".join(out) + ")"
+
+
+def cmatrix_lines(cm: dict, nodes: dict, gnd: str, thin: int = CM_THIN) -> list[str]:
+    """The sense elements and one B-source a node; nodes: {"clk", "x", "out"} -> subcircuit node."""
+    g = np.asarray(cm["grid_v"], dtype=float)
+    idx = thinned(g.size, thin)
+    lo, hi = num(g[idx][0]), num(g[idx][-1])
+    v = {k: f"max({lo},min({hi},v({n},{gnd})))" for k, n in nodes.items()}
+    lines = [f"* capacitance matrix: bilinear over {len(idx)} x {len(idx)} points of {g.size} x {g.size}, "
+             f"tables in fF; i(Vcs_<node>) = {CSENSE_F:g} F * dV/dt"]
+    for k, n in nodes.items():
+        lines += [f"Ecs_{k} cs_{k} {gnd} {n} {gnd} 1", f"Vcs_{k} cs_{k} csi_{k} 0",
+                  f"Ccs_{k} csi_{k} {gnd} {num(CSENSE_F)}"]
+    for k, terms in cm_terms(cm).items():
+        expr = " + ".join(f"{_bilinear_text(g, idx, t, v[r], v[c])} * i(Vcs_{d})" for t, r, c, d in terms)
+        lines += _wrap(f"Bcm_{k} {nodes[k]} {gnd} I={expr}")
+    return lines
+
+
 def subckt_name(model: CsmModel, edge: str) -> str:
     return f"{model.cell}__csm_{edge}"
 
@@ -273,10 +400,13 @@ def subcircuit(model: CsmModel, edge: str, name: str | None = None, expose_x: bo
     else:
         f1_in = clk
     lines += [f"Rgmin_x {X_NODE} {gnd} {num(1 / GMIN_S)}", f"Rgmin_out {out} {gnd} {num(1 / GMIN_S)}"]
-    for cname, a, b in (("cin", clk, gnd), ("cm1", clk, X_NODE), ("cx", X_NODE, gnd),
-                        ("cm2", X_NODE, out), ("cout", out, gnd)):
-        if em.caps_f[cname] > 0:
-            lines.append(f"C{cname} {a} {b} {num(em.caps_f[cname])}")
+    if em.cmatrix is not None:
+        lines += cmatrix_lines(em.cmatrix, {"clk": clk, "x": X_NODE, "out": out}, gnd)
+    else:
+        for cname, a, b in (("cin", clk, gnd), ("cm1", clk, X_NODE), ("cx", X_NODE, gnd),
+                            ("cm2", X_NODE, out), ("cout", out, gnd)):
+            if em.caps_f[cname] > 0:
+                lines.append(f"C{cname} {a} {b} {num(em.caps_f[cname])}")
     for tag, fit, vin, vout, target in (("f1", em.f1, f1_in, X_NODE, X_NODE), ("f2", em.f2, X_NODE, out, out)):
         lines.append(f"* {tag}: current into {target} from {vin} and {vout}, referred to {gnd}")
         for s in closed_form(fit, vin, vout, gnd, target, f"{tag}_"):

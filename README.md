@@ -22,13 +22,26 @@ monotone in the driving voltage between the rails except in a band where the cel
 reverses, which the CSM file records. A fit must finish with the solver's status `Solved` within
 60 s of CPU, and its steps against the sense must stay below the DC solve floor.
 
-With `csm = "model"` the build writes `<cell>.csm.json` and the playback subcircuit `<cell>.csm.sp`,
-then plays the subcircuit back against the transistor netlist on every case of `tests/cases/` (both
+With `csm = "model"` the build also measures the capacitance matrix of CLK, x and the output by
+small-signal AC at held-node points, on two grids an edge: (VCLK, Vx) with the output at its level after
+the edge, and (Vx, Vout) with CLK at its level after the edge. The playback draws C(V) dV/dt from each
+node, so the output stage's transcapacitances, which are not reciprocal, reach x and the output with
+their own values. The build then writes `<cell>.csm.json` and the playback subcircuit `<cell>.csm.sp`,
+and plays the subcircuit back against the transistor netlist on every case of `tests/cases/` (both
 output edges, each case into its own load). A model whose delay or transition misses max(5 %, 2 ps)
 on any case is left out: the build prints `left out:` with the worst case and deletes both files.
 `build/out/<corner>/summary.json` and the report hold the table sizes, DC and fit CPU, residuals and
-the playback figures. You can rerun the bench alone with
-`.venv/bin/python -m escarp.csm.bench --cell <cell>` once a model is written.
+the playback figures.
+
+The playback runs cap ngspice's step at 5 ps. The model's waveform is smooth, and at the change set's
+10 ps the samples across a 28 ps output edge are too sparse for the crossing times read between them.
+Each case is a cached job, so a second bench on the same model reruns nothing.
+
+signoff runs the bench as `[[bench]] csm_dlclkp_2` and holds it to the spec rows `csm_playback` (every
+case) and `csm_fast_edges` (inputs faster than 50 ps between the slew thresholds). Run alone, as
+`.venv/bin/python -m escarp.csm.bench --cell <cell>`, the bench plays the fast cases first and stops
+after the first batch with a case past the bound, and its last comment line says how many cases ran.
+After you change the playback writer, `make playback` writes every `.csm.sp` again from its `.csm.json`.
 
 ## Two commands
 
