@@ -720,6 +720,9 @@ def _qp(ax_in: Axis, ax_out: Axis, vin, vout, cur, zeros, sign, span, band, max_
     settings = clarabel.DefaultSettings()
     settings.verbose = False
     settings.max_iter = max_iter
+    # One thread, as every ngspice run: Clarabel's default spreads the factorisation over the cores,
+    # which doubled dfxtp_1's F1 fit CPU (116 s against 48 s) for 10 % less wall time.
+    settings.max_threads = 1
     settings.tol_feas = SOLVER_TOL
     settings.tol_gap_abs = SOLVER_TOL
     settings.tol_gap_rel = SOLVER_TOL
