@@ -119,7 +119,7 @@ def _csm_case(tmp_path, monkeypatch, shares, fit_error=None):
     rows = [{"case": f"wave_ramp_110ps_rise_light -> rise", "figure": f, "fast": False, "share": s,
              "err_s": s * 2e-12, "pct": s * 5.0} for f, s in zip(("delay", "transition"), shares)]
     monkeypatch.setattr(csmmodel, "build", fake_build)
-    monkeypatch.setattr(bench, "run", lambda *a, **k: (rows, 1.0, 2.0))
+    monkeypatch.setattr(bench, "run", lambda *a, **k: (rows, 1.0, 2.0, len(rows) // 2))
     got = build.csm_step(cell, _Prepared(), ROOT, ROOT / "changes" / "reference.toml", tmp_path, out, 1)
     return got, [p.name for p in out.iterdir()]
 
