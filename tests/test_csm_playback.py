@@ -407,3 +407,30 @@ def test_playback_file_holds_every_edge(hand_model, tmp_path):
     assert text.count(".subckt ") == 2 and text.count(".ends ") == 2
     assert f".subckt {CELL}__csm_rise " in text and f".subckt {CELL}__csm_fall " in text
     assert text == P.playback_text(hand_model)
+
+
+# --- `escarp playback`: the subcircuits again from the CSM file -----------------------------------
+
+def test_rewrite_playback_writes_what_the_build_writes(hand_model, tmp_path):
+    from types import SimpleNamespace
+    from escarp.csm import model
+    js, sp = model.write_model(SimpleNamespace(name=CELL), hand_model, tmp_path)
+    first = sp.read_text()
+    sp.write_text("* stale\n")
+    assert model.rewrite_playback(js) == sp
+    assert sp.read_text() == first
+
+
+@pytest.mark.parametrize("name, says", [("cell.csm.json", "CSM file missing"), ("cell.json", "not a <cell>.csm.json")])
+def test_rewrite_playback_without_its_csm_file_fails(tmp_path, name, says):
+    from escarp.csm import model
+    with pytest.raises(P.CsmError, match=says):
+        model.rewrite_playback(tmp_path / name)
+
+
+def test_playback_command_fails_on_a_garbled_csm_file(tmp_path, capsys):
+    from escarp import cli
+    path = tmp_path / "cell.csm.json"
+    path.write_text("{")
+    assert cli.main(["playback", str(path)]) == 1
+    assert "not JSON" in capsys.readouterr().err
