@@ -153,7 +153,10 @@ yet. Their status says what the code already holds.
        settling far from a rail, fails.
      - done, except that the first tables job still sets nodesets beside the held net
        (``brief:csm:f1-nodesets``). ``csm_held`` names ``a_634_159#`` (dfxtp_1) and ``a_643_307#``
-       (dlclkp_2); its level is read from the job's own transient.
+       (dlclkp_2); its level is read from the job's own transient. The build runs dfxtp_1's CLK-to-Q
+       transient with the held net driven from D against the free cell over the training ramps and
+       two loads (``escarp.csm.held``): the held cell is faster by one shift whose spread must fit the
+       tau bound (reports/tt_027C_1v80.md).
    * - DR13
      - The clock inverters switch F1 within 8 mV, inside one 25 mV step. A monotone spline with
        25 mV knots missed F1 rise by 48.6% at (0.825 V, 1.8 V), on the path of every real edge, and
@@ -185,7 +188,8 @@ yet. Their status says what the code already holds.
        ``test_fit_past_its_cpu_limit_fails``.
      - done for the fit (Clarabel, status Solved or fail, 60 s CPU or fail). A rail hold is kept
        only where it costs no residual: on dlclkp_2's F1 it cost 2.7 µA against 3.1e-8 A and was
-       dropped. dfxtp_1's F1 fits run past the limit (``brief:csm:dfxtp_1-fit-cpu``).
+       dropped. With Clarabel on one thread dfxtp_1's F1 fits finish within the limit and leave most
+       of the table unexplained (``brief:csm:dfxtp_1-f1-residual``).
    * - DR15
      - A constant tau in front of a DC table cannot follow the clock path of dfxtp_1, because x
        leaves its rail 197 to 433 ps after CLK crosses 0.81 V as the ramp slows from 67 to 1500 ps.
@@ -229,8 +233,9 @@ yet. Their status says what the code already holds.
      - The fit CPU and the residuals in and out of the band of every table, in the build's summary
        and the report.
      - done: equalities substituted out through a sparse pivot basis (zeros hold to 1e-14 A on
-       dlclkp_2). dlclkp_2: F1 88 x 44 knots in 11.7 s, F2 44 x 22 in 1.1 s; dfxtp_1 over the limit
-       (``brief:csm:dfxtp_1-fit-cpu``).
+       dlclkp_2). dlclkp_2: F1 88 x 44 knots in 11.7 s, F2 44 x 22 in 1.1 s (on one thread, 2.8 s
+       and 0.2 s); dfxtp_1's F1 in 49.2 s and 17.0 s but with residual shares of 77 % and 62 %
+       (``brief:csm:dfxtp_1-f1-residual``).
    * - DR12 (addendum)
      - Holding ``a_634_159#`` shortens CLK->Q in a transient by 39.9 to 41.7 ps (Q rise) and 14.3
        to 14.7 ps (Q fall), which a DC comparison cannot see. The spread is at most 1.8 ps over
@@ -238,8 +243,10 @@ yet. Their status says what the code already holds.
      - high
      - The test of DR12 becomes a transient.
      - The held and the free cell over the training ramps, with the spread within the bound.
-     - not built yet: dfxtp_1 has no written model, so no transient of the held and the free cell
-       runs (``brief:csm:dfxtp_1-fit-cpu``).
+     - done: ``escarp.csm.held`` runs dfxtp_1 with ``a_634_159#`` driven from D against the free
+       cell on the training ramps (40 and 250 ps) into 5 and 50 fF. Probe run of the build code:
+       40.95 ps shorter on Q rise with a 1.33 ps spread, 14.60 ps on Q fall with 0.41 ps, against a
+       bound of 16 ps; the build reports it (reports/tt_027C_1v80.md).
    * - DR18
      - dlclkp_2 holds its delays within max(5%, 2 ps) only with Cx per edge (one Cx puts the fall
        delays at 67 and 110 ps 5.22% and 5.09% off). Even then the GCLK fall transition is 10.7 to
@@ -636,3 +643,15 @@ Building the changed CSM fit and the first model
        ran. The build's own bench runs every case for the report.
      - ``tests/test_csm_cmatrix.py`` (order and the stop); signoff's three faults.
      - done
+   * - C11
+     - dfxtp_1's F1 tables, fitted within the CPU limit once Clarabel runs on one thread, leave 77 %
+       (Q rise, 20 band boxes) and 62 % (Q fall, 266 band boxes) of max|I| unexplained. With x
+       forced, the slave's own loop still drives x at -230 µA around Vx 0.5 V whatever the clock,
+       and the rows move with the clock only near x's rails.
+     - high
+     - None yet: dfxtp_1's model is not written (``brief:csm:dfxtp_1-f1-residual``). A probe outside
+       the project drove F1 from clkp (clkn swept and refined down to 1 mV so that clkp moves at most
+       17 mV a row, 266 rows) and met the same: 41 % residual on Q rise, and the Q fall fit failed
+       its sense check.
+     - The build's fit figures (reports/tt_027C_1v80.md).
+     - open

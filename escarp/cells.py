@@ -13,7 +13,8 @@ CRITERIA = ("push-out", "glitch", "pulse", "swing")
 CSM_KINDS = ("none", "tables", "model")
 
 # Accepted keys by table
-TOP_KEYS = ("name", "kit", "netlist", "x", "csm", "csm_clock", "csm_tau", "csm_held", "clock_gating_integrated_cell",
+TOP_KEYS = ("name", "kit", "netlist", "x", "csm", "csm_clock", "csm_tau", "csm_held", "csm_stages",
+            "clock_gating_integrated_cell",
             "grid", "ff", "latch", "statetable", "pin", "pg_pin", "arc", "constraints", "constraint", "min_pulse_width")
 GRID_KEYS = ("slew_min_ps", "slews", "load_min_ff", "load_max_ff", "loads")
 GROUP_KEYS = {
@@ -77,6 +78,7 @@ class Cell:
     csm_tau: bool = True         # the CSM folds stages between CLK and x into a transport delay
     csm_held: str | None = None  # data-side net held at its settled level during the F1 sweeps
     csm: str = "none"            # what the build makes of the CSM: none, tables (and fits), model
+    csm_stages: tuple = ()       # clock buffer outputs between CLK and x's stage, in signal order
     path: Path | None = None
 
     @property
@@ -201,11 +203,17 @@ def load(path: Path) -> Cell:
         held = raw.get("csm_held")
         if held is not None and not (isinstance(held, str) and held):
             raise CellError(f"{path}: csm_held must be a net name, not {held!r}")
+        stages = raw.get("csm_stages", [])
+        if not isinstance(stages, list) or not all(isinstance(n, str) and n for n in stages) \
+                or len(set(stages)) != len(stages) or {raw["x"], held} & set(stages):
+            raise CellError(f"{path}: csm_stages must list distinct net names other than x and csm_held, "
+                            f"not {stages!r}")
         return Cell(name=name, kit=raw["kit"], netlist=raw["netlist"], x=raw["x"],
                     csm_clock=raw["csm_clock"], grid=grid, pins=pins,
                     pg_pins=_tables(f"{path} [[pg_pin]]", raw["pg_pin"], PG_PIN_KEYS),
                     arcs=arcs, groups=groups, constraint_setup=csetup, constraints=cons,
-                    pulse_widths=mpws, csm_tau=bool(raw.get("csm_tau", True)), csm_held=held, csm=csm, path=path)
+                    pulse_widths=mpws, csm_tau=bool(raw.get("csm_tau", True)), csm_held=held, csm=csm,
+                    csm_stages=tuple(stages), path=path)
     except KeyError as exc:
         raise CellError(f"{path}: missing {exc}") from exc
 

@@ -59,6 +59,15 @@ def _need(cell: dict, name: str, key: str):
     return cell[key]
 
 
+def _fit_row(cell: str, edge: str, table: str, r: dict) -> str:
+    return (f"| {cell} | {edge} | {table} | {r['knots'][0]} x {r['knots'][1]} | "
+            f"{r['solver']} ({r['solver_iterations']}) | {r['fit_cpu_s']:.1f} | "
+            f"{r['max_abs_residual_a']:.3g} ({100 * r['residual_share']:.3f} %) | "
+            f"{r['max_abs_residual_outside_band_a']:.3g} / {r['max_abs_residual_in_band_a']:.3g} | "
+            f"{r['band_boxes']} ({r['monotone_rows_lifted']}) | {r['table_reversals']} "
+            f"({r['worst_table_reversal_a']:.3g}) | {r['zeros']} ({r['zeros_held_on_rail']}) |")
+
+
 def csm_section(summary: dict) -> list[str]:
     """Tables, fits and playback of the cells whose file asks for a CSM."""
     cells = {n: c["csm"] for n, c in summary["cells"].items() if "csm" in c}
@@ -79,6 +88,10 @@ def csm_section(summary: dict) -> list[str]:
             edge = table.split("_")[-1]
             added = t["added_rows"].get(edge, "") if table.startswith("f1") else ""
             out.append(f"| {name} | {table} | {n} | {added} | {held_text} | {t['dc_cpu_s']:.1f} |")
+        st = c.get("stages")
+        for k, r in enumerate(st["stages"] if st else []):
+            out.append(f"| {name} | f0_{k}: {r['node']} from {r['input']} | {r['points']} | | none | "
+                       f"{st['dc_cpu_s']:.1f} (stages job) |")
     out += ["", "| cell | edge | table | knots | solver (iterations) | fit CPU s | worst residual A (share) | "
             "outside / inside band A | band boxes (rows lifted) | table reversals (worst A) | zeros (held on rail) |",
             "|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -88,13 +101,25 @@ def csm_section(summary: dict) -> list[str]:
                 out.append(f"| {name} | {edge} | | | failed: {f['error']} | | | | | | |")
                 continue
             for table in ("f1", "f2"):
-                r = f[table]
-                out.append(f"| {name} | {edge} | {table.upper()} | {r['knots'][0]} x {r['knots'][1]} | "
-                           f"{r['solver']} ({r['solver_iterations']}) | {r['fit_cpu_s']:.1f} | "
-                           f"{r['max_abs_residual_a']:.3g} ({100 * r['residual_share']:.3f} %) | "
-                           f"{r['max_abs_residual_outside_band_a']:.3g} / {r['max_abs_residual_in_band_a']:.3g} | "
-                           f"{r['band_boxes']} ({r['monotone_rows_lifted']}) | {r['table_reversals']} "
-                           f"({r['worst_table_reversal_a']:.3g}) | {r['zeros']} ({r['zeros_held_on_rail']}) |")
+                out.append(_fit_row(name, edge, table.upper(), f[table]))
+    for name, c in cells.items():
+        for k, r in enumerate((c.get("stages") or {}).get("stages", [])):
+            if "error" in r:
+                out.append(f"| {name} | both | F0_{k} | | failed: {r['error']} | | | | | | |")
+                continue
+            out.append(_fit_row(name, "both", f"F0_{k} ({r['node']})", r["fit"]))
+    shifts = {n: c["held_shift"] for n, c in cells.items() if c.get("held_shift")}
+    if shifts:
+        out += ["", "CLK-to-Q delay of the free cell less that of the cell with its held net driven from its data pin, "
+                "over the training ramps and two loads: one tau must absorb it.", "",
+                "| cell | edge | shift ps | spread ps | bound ps | one tau fits |", "|---|---|---|---|---|---|"]
+        for n, sh in shifts.items():
+            for e, r in sh.items():
+                if r["fits"]:
+                    out.append(f"| {n} | {e} | {r['shift_s'] * 1e12:.2f} | {r['spread_s'] * 1e12:.2f} | "
+                               f"{r['bound_s'] * 1e12:.2f} | yes |")
+                else:
+                    out.append(f"| {n} | {e} | | | | no: {r['error']} |")
     for name, c in cells.items():
         p = c.get("playback")
         if not p:

@@ -1,7 +1,7 @@
 """escarp.csm.model: the Cm1 floor and the capacitances the model takes."""
 import pytest
 
-from escarp.csm import model
+from escarp.csm import model, training
 
 
 def res(cm1, cx=4e-15):
@@ -29,3 +29,47 @@ def test_negative_capacitance_past_the_floor_fails():
 def test_other_capacitances_pass_unchanged():
     c, _ = model.caps(res(0.5e-15), "fall")
     assert c == res(0.5e-15)["caps"]["fall"]
+
+
+# tau on the training ramps
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tau_is_the_mean_difference_and_its_spread(order):
+    t = [100e-12, 150e-12, 300e-12][::order]
+    p = [60e-12, 111e-12, 259e-12][::order]
+    tau, got = training.tau_fit("c rise", t, p)
+    assert tau == pytest.approx(sum(a - b for a, b in zip(t, p)) / 3)
+    assert got["spread_s"] == pytest.approx(2e-12) and got["bound_s"] == pytest.approx(5e-12)
+
+
+@pytest.mark.parametrize("spread_ps, fails", [(4.99, False), (5.01, True)])
+def test_tau_spread_just_past_five_percent(spread_ps, fails):
+    t = [100e-12, 400e-12]
+    p = [60e-12, 360e-12 - spread_ps * 1e-12]
+    if fails:
+        with pytest.raises(training.TauError, match="spreads"):
+            training.tau_fit("c", t, p)
+    else:
+        assert training.tau_fit("c", t, p)[1]["spread_s"] == pytest.approx(spread_ps * 1e-12)
+
+
+@pytest.mark.parametrize("spread_ps, fails", [(1.99, False), (2.01, True)])
+def test_tau_spread_just_past_the_two_ps_floor(spread_ps, fails):
+    t = [20e-12, 30e-12]
+    p = [10e-12, 20e-12 - spread_ps * 1e-12]
+    if fails:
+        with pytest.raises(training.TauError, match="spreads"):
+            training.tau_fit("c", t, p)
+    else:
+        training.tau_fit("c", t, p)
+
+
+@pytest.mark.parametrize("t, p, says", [
+    ([100e-12], [110e-12], "slower"),
+    ([], [], "training delays"),
+    ([100e-12, float("nan")], [50e-12, 50e-12], "training delays"),
+    ([100e-12, 100e-12], [50e-12], "training delays"),
+])
+def test_tau_without_a_transport_delay_or_garbled_fails(t, p, says):
+    with pytest.raises(training.TauError, match=says):
+        training.tau_fit("c", t, p)

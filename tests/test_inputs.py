@@ -106,7 +106,7 @@ PIN_KEYS = ("name, direction, function, state_function, internal_node, clock, cl
             "clock_gate_enable_pin, clock_gate_out_pin, side_state")
 UNKNOWN_IN_CELL = {
     "top": (DFXTP, 'x = "a_1059_315#"', 'x = "a_1059_315#"\nnode_x = "a_1059_315#"', "", "node_x",
-            "name, kit, netlist, x, csm, csm_clock, csm_tau, csm_held, clock_gating_integrated_cell, grid, ff, latch, "
+            "name, kit, netlist, x, csm, csm_clock, csm_tau, csm_held, csm_stages, clock_gating_integrated_cell, grid, ff, latch, "
             "statetable, pin, pg_pin, arc, constraints, constraint, min_pulse_width"),
     "grid": (DFXTP, "loads = 7", "loads = 7\nload_max_pf = 0.16", " [grid]", "load_max_pf",
              "slew_min_ps, slews, load_min_ff, load_max_ff, loads"),

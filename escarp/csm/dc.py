@@ -121,11 +121,18 @@ def csm_netlist(src: Path, cell: str, x: str, out: Path | None = None, held: str
     and nothing else, brought out after the ports), written beside the netlist as <cell>.csm.spice
     unless `out` is given."""
     src = Path(src)
-    added = [x] + ([held] if held else [])
-    for net in added:
-        netmod.check_node(src, cell, net)
     if held == x:
         raise netmod.NetlistError(f"{src}: the held net {held} is x itself")
+    added = [x] + ([held] if held else [])
+    what = f"its net {x} added as the last port" if not held else f"its nets {x} and {held} added as the last ports"
+    out = Path(out) if out is not None else src.with_name(f"{cell}.csm.spice")
+    return nets_as_ports(src, cell, added, csm_name(cell), out, what, "escarp.csm.dc.csm_netlist")
+
+
+def nets_as_ports(src: Path, cell: str, added: list[str], name: str, out: Path, what: str, writer: str) -> Path:
+    """`.subckt <cell>` of src copied as `.subckt <name> <ports> <added>` into out."""
+    for net in added:
+        netmod.check_node(src, cell, net)
     lines = src.read_text(encoding="utf-8").splitlines(keepends=True)
     _, ports, block = netmod._block(lines, cell, src)
     for net in added:
@@ -134,12 +141,10 @@ def csm_netlist(src: Path, cell: str, x: str, out: Path | None = None, held: str
     head_last = block[0][1]
     ends_first = block[-1][0]
     body = lines[head_last + 1:ends_first]
-    what = f"its net {x} added as the last port" if not held else f"its nets {x} and {held} added as the last ports"
-    text = (f"* {csm_name(cell)}: .subckt {cell} of {src.name} with {what};\n"
-            f"* written by escarp.csm.dc.csm_netlist\n"
-            f".subckt {csm_name(cell)} {' '.join(ports + added)}\n" + "".join(body)
-            + f".ends {csm_name(cell)}\n")
-    out = Path(out) if out is not None else src.with_name(f"{cell}.csm.spice")
+    text = (f"* {name}: .subckt {cell} of {src.name} with {what};\n"
+            f"* written by {writer}\n"
+            f".subckt {name} {' '.join(ports + added)}\n" + "".join(body)
+            + f".ends {name}\n")
     out.parent.mkdir(parents=True, exist_ok=True)
     if not out.exists() or out.read_text(encoding="utf-8") != text:   # same bytes, same cache key (DR1)
         write_atomic(out, text)

@@ -22,10 +22,10 @@ import numpy as np
 
 from .. import waveforms
 from ..jobs import run_all
-from ..measure import Thresholds
+from ..measure import MeasureError, Thresholds
 from ..ngspice import ngspice_version, run as ng_run
 from ..nldm import clock_to_q as c2q
-from . import bench, cmatrix, dc, fit, playback, training
+from . import bench, cmatrix, dc, fit, held, playback, stages, training
 from ..folder import write_atomic
 
 CM1_FLOOR_F = 0.1e-15
@@ -54,6 +54,23 @@ def fit_figures(f: fit.Fit) -> dict:
             "monotone_rows_lifted", "table_reversals", "worst_table_reversal_a", "zeros", "zeros_held_on_rail",
             "rail_hold", "reversal_share_of_floor", "terms")
     return {k: r[k] for k in keys} | {"knots": [f.vin.intervals, f.vout.intervals]}
+
+
+def stage_tables(cell, setup: c2q.Setup, net: Path, build_dir: Path, jobs) -> dict:
+    """The clock stages' tables and fits: what the report shows of them. A fit that fails is
+    recorded with its cause."""
+    f = stages.stages_netlist(net, cell)
+    s = dataclasses.replace(setup, netlist=Path("../../netlists") / f.name)
+    (o,) = run_all([stages.job(s, f)], build_dir, jobs, label=f"{cell.short} CSM clock stages")
+    rows = []
+    for st in o.measures["stages"]:
+        rec = {"node": st["node"], "input": st["input"], "points": len(st["table"]) * len(st["table"][0])}
+        try:
+            rec["fit"] = fit_figures(stages.fits({**o.measures, "stages": [st]})[0])
+        except (fit.FitError, MeasureError) as exc:
+            rec["error"] = str(exc)
+        rows.append(rec)
+    return {"job": o.name, "dc_cpu_s": o.recorded_cpu_s, "stages": rows}
 
 
 def caps(res: dict, edge: str) -> tuple[dict, str]:
@@ -144,6 +161,10 @@ def build(cell, setup: c2q.Setup, net: Path, build_dir: Path, out_dir: Path, job
         c, judged[e] = caps(res, e)
         edges[e] = playback.EdgeModel(0.0, c, f1, f2)
     out = {"tables": tables, "fits": figures}
+    if cell.csm_stages:
+        out["stages"] = stage_tables(cell, setup, net, build_dir, jobs)
+    if cell.csm_tau and cell.csm_held:
+        out["held_shift"] = held.shift(cell, setup, csm_net, build_dir, jobs)
     if not write:
         return out
 
@@ -168,15 +189,19 @@ def build(cell, setup: c2q.Setup, net: Path, build_dir: Path, out_dir: Path, job
         _, sp0 = write_model(cell, model, out_dir)
         d_t = training_delays(setup, build_dir, jobs)
         d_p = playback_delays(cell, model, sp0, setup, build_dir / "csm_tau" / cell.short)
+        spread = {}
         for e in ("rise", "fall"):
-            diffs = [a - b for a, b in zip(d_t[e], d_p[e])]
-            if len(diffs) != len(training.SLEWS_S):
-                raise ModelError(f"{cell.name} {e}: {len(diffs)} training delays, want {len(training.SLEWS_S)}")
-            tau[e] = float(np.mean(diffs))
-            if not tau[e] >= 0:
-                raise ModelError(f"{cell.name} {e}: the playback is {-tau[e] * 1e12:.2f} ps slower than the "
-                                 "transistors on the training ramps at tau = 0: no transport delay fits")
-        prov["tau_fit"] = {e: {"transistor_s": d_t[e], "playback_tau0_s": d_p[e], "tau_s": tau[e]} for e in tau}
+            if len(d_t[e]) != len(training.SLEWS_S) or len(d_p[e]) != len(training.SLEWS_S):
+                raise ModelError(f"{cell.name} {e}: {len(d_t[e])} and {len(d_p[e])} training delays, "
+                                 f"want {len(training.SLEWS_S)}")
+            try:
+                tau[e], spread[e] = training.tau_fit(f"{cell.name} {e}", d_t[e], d_p[e])
+            except training.TauError as exc:
+                raise ModelError(str(exc)) from exc
+            print(f"{cell.name} {e}: tau {tau[e] * 1e12:.2f} ps, spread {spread[e]['spread_s'] * 1e12:.2f} ps "
+                  f"over the training ramps against {spread[e]['bound_s'] * 1e12:.2f} ps")
+        prov["tau_fit"] = {e: {"transistor_s": d_t[e], "playback_tau0_s": d_p[e], "tau_s": tau[e], **spread[e]}
+                           for e in tau}
     edges = {e: dataclasses.replace(m, tau_s=tau[e]) for e, m in edges.items()}
     model = playback.CsmModel(cell.name, ports, arc.related_pin, arc.pin, ground, setup.vdd, edges, prov)
     js, sp = write_model(cell, model, out_dir)

@@ -1,0 +1,65 @@
+"""Held data-side net in a CLK-to-Q transient"""
+from __future__ import annotations
+
+import dataclasses
+from pathlib import Path
+
+from ..cells import CellError
+from ..folder import write_atomic
+from ..jobs import run_all
+from ..nldm import clock_to_q as c2q
+from . import dc, training
+
+# The training ramps and two loads: the shift must be one constant over both to fold into tau.
+LOADS_F = (training.LOAD_F, 50e-15)
+
+
+def held_netlist(csm_file: Path, cell, out: Path) -> Path:
+    """`.subckt <cell>` with the kit's ports that wraps the CSM netlist and drives the held net from
+    D through 1 mOhm. The held net settles to D's level in the arc (csm_held), so a source that
+    follows D is the master as the F1 tables see it, with no kick from the clock edge."""
+    if not cell.csm_held:
+        raise CellError(f"{cell.name}: no csm_held")
+    ports = dc.netmod._block(Path(csm_file).read_text(encoding="utf-8").splitlines(keepends=True),
+                             dc.csm_name(cell.name), csm_file)[1]
+    outer = ports[:-2]
+    data = [p["name"] for p in cell.pins if p["direction"] == "input" and p["name"] != cell.csm_clock]
+    if len(data) != 1:
+        raise CellError(f"{cell.name}: the held net follows one data pin, the cell has {data}")
+    ground = next(p["name"] for p in cell.pg_pins if p["pg_type"] == "primary_ground")
+    text = (f"* {cell.name} with {cell.csm_held} driven from {data[0]}; written by escarp.csm.held\n"
+            + Path(csm_file).read_text(encoding="utf-8")
+            + f".subckt {cell.name} {' '.join(outer)}\n"
+            f"Xfree {' '.join(outer)} x held {dc.csm_name(cell.name)}\n"
+            f"Ehd hds {ground} {data[0]} {ground} 1\n"
+            f"Rhd hds held {dc.RXS_OHM:g}\n"
+            f".ends {cell.name}\n")
+    if not out.exists() or out.read_text(encoding="utf-8") != text:
+        write_atomic(out, text)
+    return out
+
+
+def shift(cell, setup: c2q.Setup, csm_file: Path, build_dir: Path, jobs) -> dict:
+    """CLK-to-Q delay of the free cell less that of the held one, per edge over the training ramps and
+    LOADS_F, and whether its spread fits one tau (escarp.csm.model.tau_fit's bound)."""
+    f = held_netlist(csm_file, cell, csm_file.with_name(f"{cell.name}.held.spice"))
+    held = dataclasses.replace(setup, netlist=Path("../../netlists") / f.name)
+    specs, keys = [], []
+    for s in training.SLEWS_S:
+        for which, su in (("free", setup), ("held", held)):
+            specs.append(c2q.job(su, f"csm{which}_{c2q.slew_tag(s)}", s, list(LOADS_F)))
+            keys.append((which, s))
+    outs = run_all(specs, build_dir, jobs, label=f"{cell.short} held-net transients")
+    got = {k: o.measures for k, o in zip(keys, outs)}
+    out = {}
+    for e, fig in (("rise", "cell_rise"), ("fall", "cell_fall")):
+        free = [got[("free", s)][c2q.point_id(i)][fig] for s in training.SLEWS_S for i in range(len(LOADS_F))]
+        hold = [got[("held", s)][c2q.point_id(i)][fig] for s in training.SLEWS_S for i in range(len(LOADS_F))]
+        rec = {"free_s": free, "held_s": hold}
+        try:
+            tau, spread = training.tau_fit(f"{cell.name} {e} held against free", free, hold)
+            rec.update(shift_s=tau, **spread, fits=True)
+        except training.TauError as exc:
+            rec.update(fits=False, error=str(exc))
+        out[e] = rec
+    return out

@@ -1,0 +1,14 @@
+* escarp deck csm_stages: {cell} CSM of {arc}, clock stage tables {stages}
+* Written by escarp.csm.stages from escarp/decks/csm_stages.sp; {job}; escarp.csm code {code}
+.lib {models} {section}
+.include {netlist}
+.temp {temp}
+.option reltol={reltol} method={method}
+{circuit}
+.control
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+{analyses}
+.endc
+.end

@@ -22,6 +22,14 @@ monotone in the driving voltage between the rails except in a band where the cel
 reverses, which the CSM file records. A fit must finish with the solver's status `Solved` within
 60 s of CPU, and its steps against the sense must stay below the DC solve floor.
 
+A cell file can name its clock buffers' output nets in `csm_stages` (dfxtp_1: clkn = `a_27_47#` and
+clkp = `a_193_47#`). The build then makes each stage's table, the current into its net with its input
+and the net forced, and fits it as it fits F2. Where the cell folds a clock path into tau
+(`csm_tau = true`) and holds a data-side net, the build also runs CLK-to-Q transients with that net
+driven from the data pin against the free cell, on the training ramps into two loads. The held cell
+is faster by a shift that one tau must absorb, so the report gives its spread against tau's bound of
+max(5 %, 2 ps) of the shortest delay.
+
 With `csm = "model"` the build also measures the capacitance matrix of CLK, x and the output by
 small-signal AC at held-node points, on two grids an edge: (VCLK, Vx) with the output at its level after
 the edge, and (Vx, Vout) with CLK at its level after the edge. The playback draws C(V) dV/dt from each
