@@ -649,9 +649,14 @@ Building the changed CSM fit and the first model
        forced, the slave's own loop still drives x at -230 µA around Vx 0.5 V whatever the clock,
        and the rows move with the clock only near x's rails.
      - high
-     - None yet: dfxtp_1's model is not written (``brief:csm:dfxtp_1-f1-residual``). A probe outside
-       the project drove F1 from clkp (clkn swept and refined down to 1 mV so that clkp moves at most
-       17 mV a row, 266 rows) and met the same: 41 % residual on Q rise, and the Q fall fit failed
-       its sense check.
+     - None yet: dfxtp_1's model is not written (``brief:csm:dfxtp_1-f1-residual``). Probes outside
+       the project on the build's tables: the worst points lie at CLK low just above the slave's
+       metastable zero (Q fall, Vx 0.825 V: table +102 µA, fit -48 µA, zero at 0.784 V), where the
+       table climbs about 4 mA/V. A least-squares spline on the same knots with no zeros and no
+       monotone rows still leaves 29 % (Q fall) and 24 % (Q rise); with 80 knot intervals along Vx
+       (22.5 mV) it leaves 2.35 %, and the constrained fit 35 %. The Vx axis therefore needs points
+       and knots where the table is steep, which the fit's uniform Vx knots do not allow yet. Driving
+       F1 from clkp (clkn swept and refined down to 1 mV, clkp moving at most 17 mV a row) met the
+       same: 41 % on Q rise, and the Q fall fit failed its sense check.
      - The build's fit figures (reports/tt_027C_1v80.md).
      - open
