@@ -284,7 +284,7 @@ def test_played_back_delay_against_the_transistors(tmp_path):
     """dlclkp_2's written model on one case for both output edges, in decks of this test's own build
     folder: each delay within max(5 %, 2 ps) of the transistor run, and the two edges apart by more
     than twice that, so a factor of 2 or a swapped edge fails."""
-    from escarp import build as buildmod, kit, netlist
+    from escarp import build as buildmod, netlist
     from escarp.csm import playback
     from escarp.ngspice import run as ng_run
     change = changes.load(ROOT / "changes" / "reference.toml")

@@ -2,7 +2,7 @@
 
 Every rendered case of tests/cases/<corner>/ (escarp cases) drives the arc's related pin, for each
 output edge whose related edge the case has, into the case's load; one ngspice run holds every
-transistor instance, another every playback instance. Delay (input threshold to output threshold,
+transistor instance, and each playback instance runs on its own. Delay (input threshold to output threshold,
 last crossings: a non-monotonic edge's time is its last crossing) and transition by the shipped
 header's thresholds. Each error is a share of max(5%, 2 ps) of the transistor figure (the
 specification's arc bound, read from the locked limits file); the bench prints, as `name = number`:
@@ -25,16 +25,13 @@ import functools
 import json
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
-
-import numpy as np
 
 from .. import build as buildmod, cells as cellmod, changes as changemod, kit, netlist, waveforms
 from ..jobs import BuildError, run_all
 from ..measure import FALL, RISE, MeasureError, Thresholds, delay, edge_time, read_wrdata, transition
-from ..ngspice import JobError, run as ng_run
+from ..ngspice import JobError
 from ..nldm.clock_to_q import JobSpec, off_dyadic, share as c2q_share
 from . import playback, training
 

@@ -15,14 +15,11 @@ that the charge runs resolve no coupling; the model file records which it judged
 from __future__ import annotations
 
 import dataclasses
-import math
 from pathlib import Path
-
-import numpy as np
 
 from .. import waveforms
 from ..jobs import run_all
-from ..measure import MeasureError, Thresholds
+from ..measure import MeasureError
 from ..ngspice import ngspice_version, run as ng_run
 from ..nldm import clock_to_q as c2q
 from . import bench, cmatrix, dc, fit, held, playback, stages, training
