@@ -654,8 +654,12 @@ Building the changed CSM fit and the first model
        metastable zero (Q fall, Vx 0.825 V: table +102 µA, fit -48 µA, zero at 0.784 V), where the
        table climbs about 4 mA/V. A least-squares spline on the same knots with no zeros and no
        monotone rows still leaves 29 % (Q fall) and 24 % (Q rise); with 80 knot intervals along Vx
-       (22.5 mV) it leaves 2.35 %, and the constrained fit 35 %. The Vx axis therefore needs points
-       and knots where the table is steep, which the fit's uniform Vx knots do not allow yet. Driving
+       (22.5 mV) it leaves 2.35 %, and the constrained fit 35 %. With those knots the zeros alone
+       leave 4.66 % and the monotone rows alone 33 %: the table jumps by 337 µA between VCLK 0.8063
+       and 0.8070 V at Vx 0.7 V (the slave flips between two rows), and the monotone surface smears
+       the jump by 80 µA on both rows. The Vx axis needs points and knots where the table is steep,
+       which the fit's uniform Vx knots do not allow yet, and the jump needs a form the monotone
+       rows can follow. Driving
        F1 from clkp (clkn swept and refined down to 1 mV, clkp moving at most 17 mV a row) met the
        same: 41 % on Q rise, and the Q fall fit failed its sense check.
      - The build's fit figures (reports/tt_027C_1v80.md).
