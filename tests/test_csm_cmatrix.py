@@ -519,7 +519,7 @@ def fake_playback(monkeypatch, figures: dict) -> list:
 # fast-first order.
 @pytest.mark.parametrize("miss_at, share, with_bound, calls", [
     (None, 0.0, True, 3), (1, 0.99, True, 3), (1, 1.01, True, 1), (3, 1.01, True, 2), (5, 1.01, True, 3),
-    (1, 1.01, False, 3),
+    (1, 1.01, False, 1),
 ])
 def test_run_playback_stops_after_the_first_batch_past_the_bound(tmp_path, monkeypatch, miss_at, share,
                                                                   with_bound, calls):
@@ -534,6 +534,7 @@ def test_run_playback_stops_after_the_first_batch_past_the_bound(tmp_path, monke
         ICG, INSTS, VDD, 10e-12, changes.load(ROOT / "changes" / "reference.toml"), tmp_path / "m.csm.sp",
         {"rise": "m_rise", "fall": "m_fall"}, ports, THR, tmp_path, 2,
         tr if with_bound else None, LIMITS if with_bound else None)
-    assert len(got) == calls and ran == 2 * calls and cpu == pytest.approx(1.5 * ran)
+    first = 2 if with_bound else len(INSTS)         # one pool without a bound
+    assert len(got) == calls and ran == min(len(INSTS), first * calls) and cpu == pytest.approx(1.5 * ran)
     assert sorted(figures) == sorted(i.k for i in ordered[:ran])
-    assert got[0] == [f"{ICG.short}__csm_play_{i.k:02d}" for i in ordered[:2]]
+    assert got[0] == [f"{ICG.short}__csm_play_{i.k:02d}" for i in ordered[:first]]

@@ -289,12 +289,14 @@ def order(insts: list[Inst], vdd: float, thr: Thresholds) -> list[Inst]:
 def run_playback(cell, insts, vdd, maxstep, change, sp: Path, subckts, ports, thr, build_dir: Path,
                  jobs: int, tr: dict | None = None, limits: dict | None = None) -> tuple[dict, float, int]:
     """Every instance on the playback subcircuit, a cached job each, `jobs` at once, fast cases first.
-    With tr and limits the run stops after the first batch that holds a case past the bound.
+    With tr and limits the cases run in batches of `jobs`, and the run stops after the first batch
+    that holds a case past the bound; without, they run as one pool.
     Returns the figures of the cases run, their CPU seconds and how many ran."""
     pb, cpu = {}, 0.0
     todo = order(insts, vdd, thr)
-    for b in range(0, len(todo), jobs):
-        batch = todo[b:b + jobs]
+    step = jobs if tr is not None and limits is not None else len(todo)
+    for b in range(0, len(todo), step):
+        batch = todo[b:b + step]
         specs = [playback_job(cell, i, vdd, maxstep, change, sp, subckts, ports, thr) for i in batch]
         outs = run_all(specs, build_dir, jobs, label=f"{cell.short} CSM bench, playback")
         for i, o in zip(batch, outs):
