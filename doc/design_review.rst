@@ -664,3 +664,16 @@ Building the changed CSM fit and the first model
        same: 41 % on Q rise, and the Q fall fit failed its sense check.
      - The build's fit figures (reports/tt_027C_1v80.md).
      - open
+   * - C12
+     - A model with the axes of both F1 and F2 transposed started its output at -2.3e9 V and stepped
+       35 fs at a time at 0.17 s of CPU a point (36 ps of a 1.22 ns case after 7 min, probe run
+       outside the project), so the bench would have run for hours.
+     - medium
+     - Each playback run stops after 20 time points a maxstep of its window (``stop after``), and a
+       stopped run's output counts as a missed edge over the rest of the window. The input's
+       crossing is read off the stimulus, which a stopped run may not reach. Such a model now costs
+       up to about 15 min a case. signoff's fault ``csm_axes_transposed`` transposes F2 alone.
+     - ``tests/test_csm_bench.py`` ``test_run_stopped_at_its_point_limit_is_a_missed_edge``,
+       ``test_only_the_playback_deck_has_a_point_limit``; a run of one case with the limit at 0.3
+       points a step ended as a missed edge.
+     - done

@@ -1,4 +1,6 @@
 """escarp.csm.bench: which cases apply, the stimulus, the comparison and its report."""
+import dataclasses
+import math
 import os
 import re
 import subprocess
@@ -10,6 +12,7 @@ import pytest
 from escarp import cells, changes, waveforms
 from escarp.csm import bench
 from escarp.measure import MeasureError, Thresholds
+from escarp.netlist import kit_ports
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
@@ -223,15 +226,23 @@ def test_bench_needs_training_hashes(tmp_path, monkeypatch, provenance, says):
 
 # A playback output that makes no edge is a figure
 
+def stimulus(inst, fr, t):
+    """The instance's own input on t, and its 50 % crossing read off its points (a ramp from 0 V)."""
+    ts = np.array([a for a, _ in inst.points]) + fr.t_case
+    vs = np.array([b for _, b in inst.points])
+    start = ts[np.nonzero(vs > 0)[0][0] - 1]
+    full = ts[np.nonzero(vs >= VDD)[0][0]] - start
+    return np.interp(t, ts, vs), start + 0.5 * full
+
+
 def test_missed_edge_is_the_rest_of_the_window(tmp_path):
     insts = bench.instances(ICG, [RECIPES[0]], PWLS)
     fr = bench.playback_frame(insts[0])
     t = np.linspace(0, fr.tstop, 20001)
-    t0 = fr.t_case + 200e-12
-    vin = np.interp(t, [0, t0, t0 + 100e-12], [0, 0, VDD])
+    vin, t_in = stimulus(insts[0], fr, t)
     write_dat(tmp_path / "bench.dat", t, {"v(r0)": vin, "v(o0)": np.zeros_like(t)})
     got = bench.measure_missed(tmp_path, insts, fr, THR)[0]
-    assert got["delay"] == pytest.approx(fr.tstop - (t0 + 50e-12), abs=0.05e-12)
+    assert got["delay"] == pytest.approx(fr.tstop - t_in, abs=0.05e-12)
     assert got["transition"] == got["delay"] and "o0" in got["missed"]
     rows = bench.compare(insts, {0: {"delay": 300e-12, "transition": 60e-12}}, {0: got}, VDD, LIMITS, THR)
     assert min(r["share"] for r in rows) > 1 and all(r["missed"] for r in rows)
@@ -241,21 +252,45 @@ def test_missed_edge_keeps_a_good_one(tmp_path):
     insts = bench.instances(ICG, [RECIPES[0]], PWLS)
     fr = bench.playback_frame(insts[0])
     t = np.linspace(0, fr.tstop, 20001)
-    t0 = fr.t_case + 200e-12
-    vin = np.interp(t, [0, t0, t0 + 100e-12], [0, 0, VDD])
-    vout = np.interp(t, [0, t0 + 300e-12, t0 + 400e-12], [0, 0, VDD])
+    vin, t_in = stimulus(insts[0], fr, t)
+    vout = np.interp(t, [0, t_in + 250e-12, t_in + 350e-12], [0, 0, VDD])
     write_dat(tmp_path / "bench.dat", t, {"v(r0)": vin, "v(o0)": vout})
     got = bench.measure_missed(tmp_path, insts, fr, THR)[0]
     assert got["delay"] == pytest.approx(300e-12, abs=0.05e-12) and got["missed"] == ""
 
 
-def test_missed_edge_without_an_input_edge_fails(tmp_path):
+def test_run_stopped_at_its_point_limit_is_a_missed_edge(tmp_path):
+    """A run that ends before its window, here right after a good output edge, is still a miss."""
     insts = bench.instances(ICG, [RECIPES[0]], PWLS)
+    fr = bench.playback_frame(insts[0])
+    t = np.linspace(0, fr.tstop, 20001)
+    vin, t_in = stimulus(insts[0], fr, t)
+    vout = np.interp(t, [0, t_in + 250e-12, t_in + 350e-12], [0, 0, VDD])
+    cut = t <= t_in + 400e-12
+    write_dat(tmp_path / "bench.dat", t[cut], {"v(r0)": vin[cut], "v(o0)": vout[cut]})
+    got = bench.measure_missed(tmp_path, insts, fr, THR)[0]
+    assert got["delay"] == pytest.approx(fr.tstop - t_in, abs=0.05e-12) and "point limit" in got["missed"]
+
+
+def test_missed_edge_of_a_stimulus_without_an_edge_fails(tmp_path):
+    insts = bench.instances(ICG, [RECIPES[0]], PWLS)
+    flat = dataclasses.replace(insts[0], points=((0.0, 0.0), (1e-9, 0.0)))
     fr = bench.playback_frame(insts[0])
     t = np.linspace(0, fr.tstop, 2001)
     write_dat(tmp_path / "bench.dat", t, {"v(r0)": np.zeros_like(t), "v(o0)": np.zeros_like(t)})
     with pytest.raises(MeasureError):
-        bench.measure_missed(tmp_path, insts, fr, THR)
+        bench.measure_missed(tmp_path, [flat], fr, THR)
+
+
+@pytest.mark.parametrize("transistor, limited", [(False, True), (True, False)])
+def test_only_the_playback_deck_has_a_point_limit(transistor, limited):
+    insts = bench.instances(ICG, [RECIPES[0]], PWLS)
+    fr = bench.playback_frame(insts[0])
+    d = bench.deck(ICG, insts, fr, VDD, 5e-12, transistor=transistor, header=[], netlist_inc="x.sp",
+                   subckts={"rise": "m_rise", "fall": "m_fall"}, ports=list(kit_ports(ICG.kit, ICG.name)))
+    tstop = float(next(ln for ln in d.splitlines() if ln.startswith("tran ")).split()[2])
+    want = f"stop after {math.ceil(bench.PLAYBACK_POINTS_PER_STEP * tstop / 5e-12)}"
+    assert (want in d.splitlines()) == limited and (("stop after" in d) == limited)
 
 
 def test_playback_frame_is_the_instance_own():

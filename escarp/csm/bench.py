@@ -23,10 +23,13 @@ import argparse
 import dataclasses
 import functools
 import json
+import math
 import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from .. import build as buildmod, cells as cellmod, changes as changemod, kit, netlist, waveforms
 from ..jobs import BuildError, run_all
@@ -42,6 +45,10 @@ FAST_S = 50e-12              # a case whose input slew-threshold time is below t
 # played-back GCLK 29.73 / 28.70 / 28.46 / 28.41 / 28.38 ps at 10 / 5 / 3 / 2 / 1 ps; transistors
 # 27.76 ps). The transistor side, whose run steps finely anyway, keeps the change set's maxstep.
 PLAYBACK_MAXSTEP_S = 5e-12
+# A playback run stops after this many time points a maxstep of its window. A healthy case writes
+# about 1.5 a step; a broken model (both tables' axes transposed, probe run) stepped 35 fs at a time
+# at 0.17 s of CPU a point and would have run for hours. A stopped run's output misses its edge.
+PLAYBACK_POINTS_PER_STEP = 20
 INIT_RAMP_S = 50e-12         # the synthetic edges that set the output's level before the case
 SIDE_RAMP_S = 20e-12
 PLAYBACK_LEAD_S = 100e-12     # a playback instance's case starts this long after t = 0
@@ -190,8 +197,9 @@ def deck(cell: cellmod.Cell, insts: list[Inst], fr: Frame, vdd: float, maxstep: 
             nodesets += [f"v({out_node})={pre_out:g}", f"v(x{i.k}.{playback.X_NODE})={vdd - pre_out:g}"]
     if nodesets:
         lines.append(".nodeset " + " ".join(nodesets))
+    limit = [] if transistor else [f"stop after {math.ceil(PLAYBACK_POINTS_PER_STEP * tstop / maxstep)}"]
     lines += [".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
-              "save " + " ".join(saves),
+              "save " + " ".join(saves)] + limit + [
               f"tran 1p {tstop:.12e} 0 {maxstep:.6e}",
               "let n = length(time)",
               "wrdata bench.dat " + " ".join(saves),
@@ -228,19 +236,24 @@ def playback_frame(i: Inst) -> Frame:
 
 
 def measure_missed(run_dir: Path, insts: list[Inst], fr: Frame, thr: Thresholds) -> dict[int, dict]:
-    """As measure(), but an output that makes no edge in the window is a figure, not an error: its
-    error is at least the rest of the window after the input's crossing, which stands as its delay
-    and transition (flagged `missed`)."""
+    """As measure(), but an output that makes no edge in the window, or a run stopped at its point
+    limit, is a figure, not an error: its error is at least the rest of the window after the input's
+    crossing, which stands as its delay and transition (flagged `missed`)."""
     w = _waves(run_dir, insts)
     out = {}
     for i in insts:
+        # Read the input's crossing off the stimulus: a stopped run may end before it
         idir = RISE if i.related_edge == "rise" else FALL
-        t_in = edge_time(w["time"], w[f"v(r{i.k})"], thr.input_level(idir), idir, fr.t_case, fr.tstop,
-                         name=f"r{i.k}")
+        ts, vs = zip(*i.points)
+        t_in = fr.t_case + edge_time(np.array(ts), np.array(vs), thr.input_level(idir), idir, name=f"r{i.k}")
+        rest = fr.tstop - t_in
+        if w["time"][-1] < fr.tstop - 1e-15:
+            out[i.k] = {"delay": rest, "transition": rest,
+                        "missed": f"the run stopped at {w['time'][-1]:.4g} s of {fr.tstop:.4g} s (its point limit)"}
+            continue
         try:
             out[i.k] = _figures(w, i, fr, thr) | {"missed": ""}
         except MeasureError as exc:
-            rest = fr.tstop - t_in
             out[i.k] = {"delay": rest, "transition": rest, "missed": str(exc)}
     return out
 
