@@ -43,7 +43,7 @@ the playback figures.
 
 The playback runs cap ngspice's step at 5 ps. The model's waveform is smooth, and at the change set's
 10 ps the samples across a 28 ps output edge are too sparse for the crossing times read between them.
-Each case is a cached job, so a second bench on the same model reruns nothing.
+Each case is a cached job, so a second bench on the same model reruns nothing. A playback run stops after 20 time points a maxstep of its window, and a run that stops counts as a missed edge, so a broken model fails with a figure instead of stalling the bench.
 
 signoff runs the bench as `[[bench]] csm_dlclkp_2` and holds it to the spec rows `csm_playback` (every
 case) and `csm_fast_edges` (inputs faster than 50 ps between the slew thresholds). Run alone, as
