@@ -244,9 +244,9 @@ yet. Their status says what the code already holds.
      - The test of DR12 becomes a transient.
      - The held and the free cell over the training ramps, with the spread within the bound.
      - done: ``escarp.csm.held`` runs dfxtp_1 with ``a_634_159#`` driven from D against the free
-       cell on the training ramps (40 and 250 ps) into 5 and 50 fF. Probe run of the build code:
-       40.95 ps shorter on Q rise with a 1.33 ps spread, 14.60 ps on Q fall with 0.41 ps, against a
-       bound of 16 ps; the build reports it (reports/tt_027C_1v80.md).
+       cell on the training ramps (40 and 250 ps) into 5 and 50 fF. In the build of the CI run of
+       59886f7 (reports/tt_027C_1v80.md) the held cell is 40.95 ps faster on Q rise with a 1.33 ps
+       spread, and 14.60 ps on Q fall with 0.41 ps, against a bound of 16 ps.
    * - DR18
      - dlclkp_2 holds its delays within max(5%, 2 ps) only with Cx per edge (one Cx puts the fall
        delays at 67 and 110 ps 5.22% and 5.09% off). Even then the GCLK fall transition is 10.7 to
