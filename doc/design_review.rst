@@ -657,9 +657,11 @@ Building the changed CSM fit and the first model
        (22.5 mV) it leaves 2.35 %, and the constrained fit 35 %. With those knots the zeros alone
        leave 4.66 % and the monotone rows alone 33 %: the table jumps by 337 µA between VCLK 0.8063
        and 0.8070 V at Vx 0.7 V (the slave flips between two rows), and the monotone surface smears
-       the jump by 80 µA on both rows. The Vx axis needs points and knots where the table is steep,
-       which the fit's uniform Vx knots do not allow yet, and the jump needs a form the monotone
-       rows can follow. Driving
+       the jump by 80 µA on both rows. Knots where the table is steep are not enough either: with Vx
+       at 5 mV where a 25 mV step moved any row by more than 5 % of max|I| (177 points, knots at every
+       other one through the fit's warp, a probe with a patched copy of the fit), the fit with no
+       constraints left 12 % and the constrained one failed its sense check by 1820 times the solve
+       floor at VCLK -0.175 V, Vx 0.7825 V. Driving
        F1 from clkp (clkn swept and refined down to 1 mV, clkp moving at most 17 mV a row) met the
        same: 41 % on Q rise, and the Q fall fit failed its sense check.
      - The build's fit figures (reports/tt_027C_1v80.md).
