@@ -42,26 +42,17 @@ def test_tau_is_the_mean_difference_and_its_spread(order):
     assert got["spread_s"] == pytest.approx(2e-12) and got["bound_s"] == pytest.approx(5e-12)
 
 
-@pytest.mark.parametrize("spread_ps, fails", [(4.99, False), (5.01, True)])
-def test_tau_spread_just_past_five_percent(spread_ps, fails):
-    t = [100e-12, 400e-12]
-    p = [60e-12, 360e-12 - spread_ps * 1e-12]
+# Two ramps: the bound is 5 % of 100 ps, or the 2 ps floor where 5 % of 20 ps is less
+@pytest.mark.parametrize("shortest_ps, spread_ps, fails", [
+    (100, 4.99, False), (100, 5.01, True), (20, 1.99, False), (20, 2.01, True)])
+def test_tau_spread_just_past_its_bound(shortest_ps, spread_ps, fails):
+    t = [shortest_ps * 1e-12, (shortest_ps + 300) * 1e-12]
+    p = [(shortest_ps - 40) * 1e-12, (shortest_ps + 260 - spread_ps) * 1e-12]
     if fails:
         with pytest.raises(training.TauError, match="spreads"):
             training.tau_fit("c", t, p)
     else:
         assert training.tau_fit("c", t, p)[1]["spread_s"] == pytest.approx(spread_ps * 1e-12)
-
-
-@pytest.mark.parametrize("spread_ps, fails", [(1.99, False), (2.01, True)])
-def test_tau_spread_just_past_the_two_ps_floor(spread_ps, fails):
-    t = [20e-12, 30e-12]
-    p = [10e-12, 20e-12 - spread_ps * 1e-12]
-    if fails:
-        with pytest.raises(training.TauError, match="spreads"):
-            training.tau_fit("c", t, p)
-    else:
-        training.tau_fit("c", t, p)
 
 
 @pytest.mark.parametrize("t, p, says", [

@@ -1,7 +1,7 @@
 """Builds the CLK-to-Q CSM of a cell and corner: the DC tables and charges (one ngspice job,
 escarp.csm.dc), the constrained fits (escarp.csm.fit), the capacitance matrix (escarp.csm.cmatrix),
 tau on the training ramps (escarp.csm.training), then <cell>.csm.json and <cell>.csm.sp under
-build/out/<corner>/ (architecture §3, §5).
+build/out/<corner>/.
 
 tau: the playback's CLK->Q delay is its delay at tau = 0 plus tau (a matched delay line in front of
 F1), so per output edge tau is the mean, over the training ramps, of the transistor delay less the

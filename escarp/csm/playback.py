@@ -33,13 +33,6 @@ vout times a column sum in vin); at ngspice's first Newton iteration every auxil
 each product has zero derivatives and the rows of x and out are empty ("singular matrix: check node
 x", then gmin stepping). 1e-12 S, ngspice's default gmin, gives each row its diagonal: 1.8 pA at 1.8 V.
 
-The capacitance matrix, where the model has one, replaces the five linear capacitors. Each term is
-bilinear over every CM_THIN-th point of its grid (and the last), written as a sum over the columns
-of a hat function of the column voltage times a pwl() of the row voltage, both voltages clamped to
-the grid: ngspice's pwl() goes on along its end segments outside its points. dV/dt comes from a
-CSENSE_F capacitor driven by a unit E source, so ngspice integrates it as it does the load.
-cmatrix_current() is the same sum in numpy.
-
 The fits of F1 and F2 are escarp.csm.fit.Fit; their closed form is escarp.csm.fit.closed_form, and
 escarp.csm.invariants reads the same text back.
 """
@@ -53,6 +46,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..inputs import refuse_unknown
+from .dc import Surface
 from .fit import Fit, FitError, closed_form, fit_from_dict, num
 from ..folder import write_atomic
 
@@ -305,14 +299,8 @@ def thinned(n: int, thin: int = CM_THIN) -> list[int]:
 
 
 def _bilinear(g: np.ndarray, idx: list[int], t: np.ndarray, a: np.ndarray, b: np.ndarray) -> np.ndarray:
-    gs, ts = g[idx], t[np.ix_(idx, idx)]
-    a, b = np.clip(a, gs[0], gs[-1]), np.clip(b, gs[0], gs[-1])
-    i = np.clip(np.searchsorted(gs, a, side="right") - 1, 0, gs.size - 2)
-    j = np.clip(np.searchsorted(gs, b, side="right") - 1, 0, gs.size - 2)
-    s = (a - gs[i]) / (gs[i + 1] - gs[i])
-    u = (b - gs[j]) / (gs[j + 1] - gs[j])
-    return ((1 - s) * (1 - u) * ts[i, j] + s * (1 - u) * ts[i + 1, j] + (1 - s) * u * ts[i, j + 1]
-            + s * u * ts[i + 1, j + 1])
+    gs = g[idx]
+    return Surface(gs, gs, t[np.ix_(idx, idx)])(np.clip(a, gs[0], gs[-1]), np.clip(b, gs[0], gs[-1]))
 
 
 def cmatrix_current(cm: dict, v: dict, dvdt: dict, thin: int = CM_THIN) -> dict:
@@ -343,6 +331,11 @@ def _bilinear_text(g: np.ndarray, idx: list[int], t: np.ndarray, a: str, b: str)
     return "(" + " + ".join(out) + ")"
 
 
+# The matrix replaces the five linear capacitors. Each term is bilinear over every CM_THIN-th point
+# of its grid and the last, written as hat(column voltage) * pwl(row voltage) summed over the
+# columns. Both voltages are clamped to the grid, because ngspice's pwl() goes on along its end
+# segments outside its points. dV/dt comes from a CSENSE_F capacitor driven by a unit E source, so
+# ngspice integrates it as it does the load.
 def cmatrix_lines(cm: dict, nodes: dict, gnd: str, thin: int = CM_THIN) -> list[str]:
     """The sense elements and one B-source a node; nodes: {"clk", "x", "out"} -> subcircuit node."""
     g = np.asarray(cm["grid_v"], dtype=float)

@@ -45,43 +45,27 @@ def plan(s: Setup, step: float = STEP_V) -> dict:
 def _instance(s: Setup, p: dict, k: int) -> tuple[list[str], str, str]:
     """Lines of stage k's instance, its input's source and its node's source."""
     arc = dc.csm_arc(s.cell)
-    pg = {q["name"]: q["pg_type"] for q in s.cell.pg_pins}
-    inputs = [q["name"] for q in s.cell.pins if q["direction"] == "input"]
-    st = p["stages"][k]
-    conn, lines = [], []
-    for port in s.ports:
-        kind = pg.get(port)
-        if kind in ("primary_ground", "pwell"):
-            conn.append(port.lower())
-        elif kind in ("primary_power", "nwell"):
-            conn.append(f"{port.lower()}_s{k}")
-            lines.append(f"V{port.lower()}_s{k} {port.lower()}_s{k} 0 {s.vdd:g}")
-        elif port == arc.related_pin:
-            conn.append(f"clk_s{k}")
-        elif port in inputs:
-            conn.append(f"{port.lower()}_s{k}")
-            lines.append(f"V{port.lower()}_s{k} {port.lower()}_s{k} 0 {p['state'].get(port, 0) * s.vdd:g}")
-        else:
-            conn.append(f"{port.lower()}_s{k}")           # an output: free
+    tag = f"s{k}"
+    conn, lines = dc._port_nodes(s, arc, tag, p["state"])
+    conn = conn[:-1]                                  # the stages netlist brings out no x
     names = [f"n{j}_s{k}" for j in range(len(p["stages"]))]
-    conn += names
-    lines.insert(0, f"Xs{k} {' '.join(conn)} {stages_name(s.cell.name)}")
-    node = names[k]
+    clk = dc.charge.node("clk", tag)
+    lines = [f"Xs{k} {' '.join(conn + names)} {stages_name(s.cell.name)}"] + lines
     node_src = f"vn_s{k}"
-    lines += [f"{node_src} ns_s{k} 0 dc 0", f"Rns_s{k} ns_s{k} {node} {dc.RXS_OHM:g}"]
+    lines += [f"{node_src} ns_s{k} 0 dc 0", f"Rns_s{k} ns_s{k} {names[k]} {dc.RXS_OHM:g}"]
     if k == 0:
         in_src = f"vclk_s{k}"
-        lines.append(f"{in_src} clk_s{k} 0 dc 0")
+        lines.append(f"{in_src} {clk} 0 dc 0")
     else:
         in_src = f"vi_s{k}"
         lines += [f"{in_src} is_s{k} 0 dc 0", f"Ris_s{k} is_s{k} {names[k - 1]} {dc.RXS_OHM:g}",
-                  f"vclk_s{k} clk_s{k} 0 dc 0"]
+                  f"vclk_s{k} {clk} 0 dc 0"]
     return lines, in_src, node_src
 
 
 def columns(p: dict, k: int) -> list[str]:
     names = [f"n{j}_s{k}" for j in range(len(p["stages"]))]
-    v_in = f"v(clk_s{k})" if k == 0 else f"v({names[k - 1]})"
+    v_in = f"v({dc.charge.node('clk', f's{k}')})" if k == 0 else f"v({names[k - 1]})"
     return [v_in, f"v({names[k]})", f"i(vn_s{k})"]
 
 
