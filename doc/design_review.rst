@@ -663,7 +663,15 @@ Building the changed CSM fit and the first model
        constraints left 12 % and the constrained one failed its sense check by 1820 times the solve
        floor at VCLK -0.175 V, Vx 0.7825 V. Driving
        F1 from clkp (clkn swept and refined down to 1 mV, clkp moving at most 17 mV a row) met the
-       same: 41 % on Q rise, and the Q fall fit failed its sense check.
+       same: 41 % on Q rise, and the Q fall fit failed its sense check. On that axis the cell's DC
+       path puts clkn 0.87 to 1.8 V into clkp 0.07 to 0 V, while the slave's gates read both nets
+       (transmission gate: X1 on clkp, X15 on clkn; feedback: X12 on clkp, X18 on clkn), so the rows
+       that follow clkn crowd within 0.07 V of clkp's rail: the worst Q rise points sit at clkp
+       0.016 to 0.022 V, Vx 0.8 V (table -203 µA, fit -79 µA). With 80 knot intervals along Vx the
+       Q rise fit took 68.7 s, over its 60 s limit. A mixed coordinate, (clkp + VDD - clkn)/2, keeps
+       408 (Q rise) and 427 (Q fall) rows at the 1 mV merge and took 125 s and 77 s before its
+       second solve. A table over one clock net and x holds the other net on the DC path, so F1
+       behind clkp alone needs a decision on how it reads clkn before dfxtp_1's model can be built.
      - The build's fit figures (reports/tt_027C_1v80.md).
      - open
    * - C12
