@@ -16,6 +16,9 @@ from pathlib import Path
 TARGET_TRANSIENTS = 300
 TARGET_CPU_MIN = 5.0
 
+# Escape the bar of an OR in a `when`, which would otherwise end the table cell
+BAR = r"\|"
+
 
 class ReportError(Exception):
     pass
@@ -176,13 +179,18 @@ def render(summary: dict, medians: dict, run_name: str, signoff_line: str,
             out.append(f"| {name} | {x['label']} | {x['criterion']} | {x['degrade_pct']:g} | {x['transients']} | "
                        f"{x['cpu_s']:.0f} | {vals[0]:.1f} .. {vals[-1]:.1f} | {x['worst_resolution_ps']:.2f} |")
     out += ["", "## Pin capacitance and leakage", ""]
+    states = []
     for name, c in summary["cells"].items():
         pins = _need(c, name, "pins")
         caps = ", ".join(f"{p} {v['rise_capacitance']:.3f}/{v['fall_capacitance']:.3f} fF (rise/fall)"
                          for p, v in pins["capacitance_ff"].items())
         out.append(f"- {name}: {caps}; cell_leakage_power {pins['cell_leakage_power_pw']:.2f} pW (op, gmin "
-                   f"{pins['gmin_s']:g} S), states " + ", ".join(f"{w} {v:.2f}" for w, v in pins["leakage_pw"].items())
-                   + " pW")
+                   f"{pins['gmin_s']:g} S)")
+        for when, pw in pins["leakage_pw"].items():
+            states.append(f"| {name} | {when.replace('|', BAR)} | {pw:.2f} |")
+
+    # Leakage by state
+    out += ["", "| cell | when | leakage pW |", "|---|---|---|"] + states
     out += ["", "## Between-point error (own check: bilinear interpolation at every grid cell's centre against ngspice there)",
             "",
             "| cell | arc | table | worst share of max(5%, 2 ps) | error ps | error % | at slew ps | at load fF |",

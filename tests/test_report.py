@@ -59,6 +59,20 @@ def test_render_whole_summary():
     assert "| sky130_fd_sc_hd__dfxtp_1 | 408 / 450 | 80 / 120 | 12 / 30 | 500 / 600 |" in text
 
 
+def test_render_leakage_by_state_table():
+    s = summary()
+    s["cells"]["sky130_fd_sc_hd__dfxtp_1"]["pins"]["leakage_pw"]["CLK|D"] = 12.25
+    text = report.render(s, {}, "run", "PASS", None, None)
+    section = text.split("## Pin capacitance and leakage")[1].split("\n## ")[0]
+    assert ("- sky130_fd_sc_hd__dfxtp_1: D 1.700/1.700 fF (rise/fall); cell_leakage_power 10.00 pW "
+            "(op, gmin 1e-15 S)\n") in section
+    rows = [line for line in section.splitlines() if line.startswith("|")]
+    assert rows == ["| cell | when | leakage pW |", "|---|---|---|",
+                    "| sky130_fd_sc_hd__dfxtp_1 | D&Q | 9.00 |",
+                    "| sky130_fd_sc_hd__dfxtp_1 | !D&!Q | 11.00 |",
+                    "| sky130_fd_sc_hd__dfxtp_1 | CLK\\|D | 12.25 |"]
+
+
 @pytest.mark.parametrize("path", [("constraints",), ("pins",), ("pins", "transients"), ("pins", "cpu_s")])
 def test_render_missing_section_fails(path):
     s = summary()
