@@ -25,7 +25,7 @@ run: venv
 
 # Unit tests; those that read a build (-m built) run after it, in `test`.
 unit: venv
-	$(BIN)/python -m pytest -q -m "not built"
+	$(BIN)/python -m pytest -v -m "not built"
 
 signoff: run
 	signoff run signoff/escarp.toml
@@ -38,7 +38,7 @@ pending: venv
 test: unit run
 	signoff run signoff/escarp.toml; s=$$?; $(ESCARP) medians; \
 	$(ESCARP) pending signoff/pending --root .; p=$$?; \
-	$(MAKE) --no-print-directory synth; y=$$?; $(BIN)/python -m pytest -q -m built; t=$$?; \
+	$(MAKE) --no-print-directory synth; y=$$?; $(BIN)/python -m pytest -v -m built; t=$$?; \
 	echo "make test: signoff $$s, pending $$p, synth $$y, built-library tests $$t"; \
 	test $$s -eq 0 -a $$p -eq 0 -a $$y -eq 0 -a $$t -eq 0
 

@@ -20,5 +20,5 @@ def code_version(base: Path | None = None, files: tuple[str, ...] = MEASURE_CODE
     return f"{RELEASE}+{h.hexdigest()[:16]}"
 
 
-CODE_VERSION = code_version(files=MEASURE_CODE + ("nldm/clock_to_q.py", "nldm/constraints.py",
-                                                  "nldm/pins.py", "nldm/power.py"))
+CODE_VERSION = code_version(files=MEASURE_CODE + ("jobspec.py", "nldm/clock_to_q.py", "nldm/constraints.py",
+                                                  "nldm/pins.py", "nldm/power.py", "nldm/logic.py", "nldm/testbench.py"))

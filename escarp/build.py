@@ -4,16 +4,17 @@ from __future__ import annotations
 import json
 import os
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import CODE_VERSION, cells as cellmod, changes as changemod, kit, netlist
 from .jobs import BuildError, Outcome, run_all
+from .limits import spec_limits
+from .jobspec import Setup
 from .measure import Thresholds
 from .ngspice import ngspice_version
 from .nldm import clock_to_q as c2q
-from .nldm import constraints as cons, pins as pinmod, power
+from .nldm import constraints as cons, pins as pinmod, power, testbench
 from .nldm.liberty import CellView, ConstraintGroup, PulseWidthGroup, TimingGroup, write
 from .folder import write_atomic
 
@@ -60,16 +61,6 @@ def models_path() -> Path:
     return p
 
 
-def spec_limits(root: Path) -> dict:
-    """The specification's arc bounds, from the locked limits file (never typed in here)."""
-    path = root / "signoff" / "escarp.limits.toml"
-    try:
-        lim = tomllib.loads(path.read_text())["limits"]
-        return {"arc_error_pct": float(lim["arc_error_pct"]), "arc_error_ps": float(lim["arc_error_ps"])}
-    except (FileNotFoundError, KeyError, ValueError, tomllib.TOMLDecodeError) as exc:
-        raise BuildError(f"{path}: no arc_error_pct / arc_error_ps under [limits] ({exc!r})") from exc
-
-
 def make_netlist(cell: cellmod.Cell, build_dir: Path) -> Path:
     out = build_dir / "netlists" / f"{cell.name}.spice"
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -81,7 +72,7 @@ def make_netlist(cell: cellmod.Cell, build_dir: Path) -> Path:
     return out
 
 
-def characterise_arc(setup: c2q.Setup, header, build_dir: Path, jobs: int | None, rep: CellReport):
+def characterise_arc(setup: Setup, header, build_dir: Path, jobs: int | None, rep: CellReport):
     """Grid rows and centres, then up to REFINE_ROUNDS rounds of added rows or columns."""
     slews, loads = c2q.axes(setup.cell, header)
     points: dict = {}
@@ -219,7 +210,7 @@ def prepare(all_cells, change, models, build_dir: Path) -> dict[str, Prepared]:
         net = make_netlist(cell, build_dir)
         ports = tuple(netlist.kit_ports(cell.kit, cell.name))
         # Relative to the run folder build/runs/<job>/, so that a copied project's decks hash alike (DR1).
-        setups = [c2q.Setup(cell, arc, ports, Path("../../netlists") / net.name, models, change.process,
+        setups = [Setup(cell, arc, ports, Path("../../netlists") / net.name, models, change.process,
                             change.temp, change.vdd, change.reltol, change.method,
                             change.maxstep_ps * 1e-12, thr) for arc in cell.arcs]
         prep[cell.name] = Prepared(cell, header, net, setups, CellReport(cell.name))
@@ -240,7 +231,7 @@ def side_figures(prep: dict[str, Prepared], change, build_dir: Path, jobs: int |
             for srch in cons.searches(cell):
                 cspecs.append(cons.job(cs, srch, slews))
                 cmeta.append((name, srch, slews, pct))
-        nets = power.cell_nets(pp.net, name, s0.ports)
+        nets = testbench.cell_nets(pp.net, name, s0.ports)
         slews, _ = c2q.axes(cell, pp.header)
         pspecs += [power.leakage_job(s0, nets), pinmod.cap_job(s0, [pinmod.cap_slew(cell, pp.header)]),
                    power.energy_job(s0, slews)]

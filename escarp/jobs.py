@@ -165,6 +165,10 @@ def run_all(specs: list, build_dir: Path, jobs: int | None = None, label: str = 
             signal.signal(signal.SIGTERM, old_term)
     if failures:
         raise BuildError("\n".join(failures))
+
+    # Report the group in one line besides the bar
+    hits = sum(o.hit for o in results.values())
+    print(f"escarp: {label}: {len(results)} jobs, {len(results) - hits} run, {hits} from the cache", file=sys.stderr)
     peak = max(o.peak_rss_kb for o in results.values())
     rec = _rss_record(build_dir)
     if peak > 0:

@@ -33,7 +33,7 @@ import numpy as np
 from . import decks, netlist
 from .inputs import refuse_unknown
 from .measure import FALL, RISE, MeasureError, edge_time, read_wrdata
-from .nldm.clock_to_q import JobSpec, off_dyadic
+from .jobspec import JobSpec, off_dyadic
 from .folder import write_atomic
 
 KINDS = {
@@ -456,8 +456,8 @@ def clkbuf_job(recipes: list[Recipe], change, build_dir: Path,
     name = f"waveforms__clkbuf_{change.corner}{tag}"
     deck = decks.render(
         "clkbuf_edge", cell=CLKBUF, job=name, models=models_path(), section=change.process,
-        netlist=Path("../../netlists") / net.name, temp=f"{change.temp:g}", reltol=f"{STIM_RELTOL:g}",
-        method=STIM_METHOD, vdd=f"{vdd:g}", ports=" ".join(pins[x] for x in ports),
+        netlist=Path("../../netlists") / net.name, temp=f"{change.temp:g}", options=decks.option_line(STIM_RELTOL, STIM_METHOD),
+        vdd=f"{vdd:g}", ports=" ".join(pins[x] for x in ports),
         saves=saves, points="\n".join(points), **values[keys[0]])
     m = functools.partial(measure_clkbuf, ids=ids, edges={k: setups[k].edge for k in keys},
                           vdd=vdd, tstops=tstops)

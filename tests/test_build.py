@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from escarp import build
+from escarp import build, limits
 from escarp.jobs import BuildError
 from escarp.table import Table
 
@@ -34,13 +34,13 @@ def test_worst_by_kind_both_orders():
 
 
 def test_spec_limits_read_from_locked_file(tmp_path):
-    assert build.spec_limits(ROOT) == LIMITS
+    assert limits.spec_limits(ROOT) == LIMITS
     (tmp_path / "signoff").mkdir()
     with pytest.raises(BuildError):
-        build.spec_limits(tmp_path)                       # missing
+        limits.spec_limits(tmp_path)                       # missing
     (tmp_path / "signoff" / "escarp.limits.toml").write_text("[limits]\narc_error_pct = 'five'\n")
     with pytest.raises(BuildError):
-        build.spec_limits(tmp_path)                       # garbled
+        limits.spec_limits(tmp_path)                       # garbled
 
 
 def fake_tables():

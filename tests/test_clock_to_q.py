@@ -17,6 +17,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from escarp import jobspec
 from escarp import build, decks, ngspice
 from escarp.cells import CellError, load
 from escarp.jobs import Outcome
@@ -61,10 +62,10 @@ HEADERS = {
 }
 
 
-def setup_for(cell_file: Path, header: StubHeader) -> c2q.Setup:
+def setup_for(cell_file: Path, header: StubHeader) -> jobspec.Setup:
     cell = load(cell_file)
     ports = tuple(p["name"] for p in cell.pins if p["direction"] != "internal")
-    return c2q.Setup(cell, cell.arcs[0], ports, Path("netlist.spice"), Path("models.lib"), "tt", 27.0,
+    return jobspec.Setup(cell, cell.arcs[0], ports, Path("netlist.spice"), Path("models.lib"), "tt", 27.0,
                      VDD, 1e-3, "trap", MAXSTEP, Thresholds.from_header(header, VDD))
 
 
@@ -288,7 +289,7 @@ def test_off_dyadic_splits_874p5_and_560p5():
     src, a2 = _case(874.5, 560.5)
     assert [g for g in _gaps(src)[1] if g >= 1 and _dyadic(g)] == pytest.approx([874.5, 2.0, 560.5])
     tstop = a2 + 25.3e-12 + 100.3 * MAXSTEP
-    out, tstop2 = c2q.off_dyadic(src, tstop, MAXSTEP)
+    out, tstop2 = jobspec.off_dyadic(src, tstop, MAXSTEP)
     b0 = src["B"][1][0]
     added_b = sorted(set(out["B"]) - set(src["B"]))
     added_a = sorted(set(out["A"]) - set(src["A"]))
@@ -309,7 +310,7 @@ def test_off_dyadic_splits_874p5_and_560p5():
 def test_off_dyadic_leaves_560p51_alone():
     src, a2 = _case(874.3, 560.51, b_ramp=2.1)
     tstop = a2 + 25.3e-12 + 100.3 * MAXSTEP
-    out, tstop2 = c2q.off_dyadic(src, tstop, MAXSTEP)
+    out, tstop2 = jobspec.off_dyadic(src, tstop, MAXSTEP)
     assert out == src and tstop2 == tstop
 
 
@@ -317,7 +318,7 @@ def test_off_dyadic_moves_tstop():
     src, a2 = _case(874.3, 560.51, b_ramp=2.1)
     last = a2 + 25.3e-12
     for steps in (100.0, 100.5, 64.25):
-        out, tstop = c2q.off_dyadic(src, last + steps * MAXSTEP, MAXSTEP)
+        out, tstop = jobspec.off_dyadic(src, last + steps * MAXSTEP, MAXSTEP)
         assert tstop == pytest.approx(last + (steps + 1 / 3) * MAXSTEP, rel=1e-12)
         assert not _dyadic((tstop - last) / MAXSTEP)
 
@@ -339,7 +340,7 @@ def test_off_dyadic_random_breakpoints():
                 pts.append((t, v))
             src[name] = pts
         tstop = t + rng.choice([100, 100.5, 37.3]) * MAXSTEP
-        out, tstop2 = c2q.off_dyadic(src, tstop, MAXSTEP)
+        out, tstop2 = jobspec.off_dyadic(src, tstop, MAXSTEP)
         _same_waveform(src, out, tstop)
         times, gaps = _gaps(out)
         assert not [g for g in gaps if g >= 1 and _dyadic(g)]
@@ -357,7 +358,7 @@ def _dyadic_case():
 def _deck(raw, src, tstop):
     netlist = ROOT / "build" / "netlists" / "sky130_fd_sc_hd__dfxtp_1.spice"
     assert netlist.is_file(), f"{netlist} missing: run `escarp build` first"
-    sources = "\n".join(f"V{p} {p} 0 {c2q._pwl(pts)}" for p, pts in src.items())
+    sources = "\n".join(f"V{p} {p} 0 {jobspec.pwl(pts)}" for p, pts in src.items())
     return decks.render_text((CASES / "timestep_dyadic_dfxtp_1.sp").read_text(), {
         "models": build.models_path(), "netlist": netlist, "sources": sources, "cl": f"{raw['load_f']:.6e}",
         "tstop": f"{tstop:.12e}", "maxstep": f"{raw['maxstep_s']:.6e}"}, "timestep_dyadic_dfxtp_1")
@@ -367,7 +368,7 @@ def test_dyadic_case_has_the_gap():
     raw, src = _dyadic_case()
     gap = (src["CLK"][9][0] - src["D"][4][0]) / raw["maxstep_s"]
     assert gap == pytest.approx(560.5, abs=1e-9)
-    out, _ = c2q.off_dyadic(src, raw["tstop_s"], raw["maxstep_s"])
+    out, _ = jobspec.off_dyadic(src, raw["tstop_s"], raw["maxstep_s"])
     assert out != src
 
 
@@ -378,7 +379,7 @@ def test_dyadic_gap_aborts_ngspice_and_off_dyadic_fixes_it(tmp_path):
         ngspice.run(_deck(raw, src, raw["tstop_s"]), tmp_path / "before", {"p0": None})
     too_small = [ln for ln in e.value.lines if "Timestep too small" in ln]
     assert too_small and "time = 5.625e-08" in too_small[0]
-    fixed, tstop = c2q.off_dyadic(src, raw["tstop_s"], raw["maxstep_s"])
+    fixed, tstop = jobspec.off_dyadic(src, raw["tstop_s"], raw["maxstep_s"])
     res = ngspice.run(_deck(raw, fixed, tstop), tmp_path / "after", {"p0": None})
     t = np.loadtxt(tmp_path / "after" / "p0.dat", skiprows=1)[:, 0]
     assert res.rows["p0"] == len(t) and t[-1] == pytest.approx(tstop, rel=1e-9)
@@ -461,8 +462,8 @@ def measures(sl, cl, scale=1.0):
 
 
 def test_collect_maps_points_in_order():
-    specs = [c2q.JobSpec("a", "", {}, None, ((SL[0], CL[0]), (SL[0], CL[1]))),
-             c2q.JobSpec("b", "", {}, None, ((SL[1], CL[2]),))]
+    specs = [jobspec.JobSpec("a", "", {}, None, ((SL[0], CL[0]), (SL[0], CL[1]))),
+             jobspec.JobSpec("b", "", {}, None, ((SL[1], CL[2]),))]
     results = [{"p0": measures(SL[0], CL[0]), "p1": measures(SL[0], CL[1])}, {"p0": measures(SL[1], CL[2])}]
     got = c2q.collect(specs, results)
     assert got == {(SL[0], CL[0]): results[0]["p0"], (SL[0], CL[1]): results[0]["p1"],

@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from escarp import jobspec
 from escarp import build, cells, decks, jobs, kit, netlist, ngspice
 from escarp.measure import FALL, RISE, MeasureError, Thresholds, ramp_full_time
 from escarp.nldm import clock_to_q as c2q
@@ -274,7 +275,7 @@ def _setups():
     out = []
     for name in ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlclkp_2"):
         cell = cells.load(ROOT / "cells" / f"{name}.toml")
-        base = c2q.Setup(cell, cell.arcs[0], tuple(netlist.kit_ports(cell.kit, cell.name)),
+        base = jobspec.Setup(cell, cell.arcs[0], tuple(netlist.kit_ports(cell.kit, cell.name)),
                          Path(f"{name}.spice"), Path("models.lib"), "tt", 27, VDD, 1e-3, "trap", 10e-12, thr)
         cs = cons.CSetup(base, cell.constraint_setup["output"], cell.constraint_setup["load_ff"] * 1e-15, 10.0)
         out.append((cs, cons.axis(cell, header), cons.searches(cell)))
@@ -553,7 +554,7 @@ def test_setup_value_second_simulation(tmp_path):
     bdir = tmp_path / "build"
     bdir.mkdir()
     (bdir / "netlists").symlink_to(net.parent)
-    base = c2q.Setup(cell, cell.arcs[0], tuple(netlist.kit_ports(cell.kit, name)),
+    base = jobspec.Setup(cell, cell.arcs[0], tuple(netlist.kit_ports(cell.kit, name)),
                      Path("../../netlists") / net.name, build.models_path(), "tt", 27, VDD, 1e-3, "trap",
                      10e-12, thr)
     cs = cons.CSetup(base, cell.constraint_setup["output"], cell.constraint_setup["load_ff"] * 1e-15, p)

@@ -18,7 +18,7 @@ import pytest
 
 from escarp.csm import charge
 from escarp.measure import MeasureError
-from escarp.nldm.power import Q_SCALE
+from escarp.nldm.testbench import Q_SCALE
 
 from test_csm_dc import CAPS_F, STANDIN, VDD, csm_run
 

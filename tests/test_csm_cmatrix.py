@@ -8,6 +8,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from escarp import jobspec
 from escarp import cells, changes, netlist, ngspice, waveforms
 from escarp.csm import bench, cmatrix, dc
 from escarp.csm import fit as F
@@ -443,7 +444,7 @@ def test_ac_job_on_linear_capacitors(tmp_path):
     src.write_text(STANDIN)
     csm = dc.csm_netlist(src, DFX.name, DFX.x, tmp_path / "netlists" / f"{DFX.name}.csm.spice", held=DFX.csm_held)
     ports = tuple(netlist.kit_ports(DFX.kit, DFX.name))
-    setup = c2q.Setup(DFX, dc.csm_arc(DFX), ports, csm, ROOT / "tests" / "cases" / "no_models.lib", "tt", 27.0,
+    setup = jobspec.Setup(DFX, dc.csm_arc(DFX), ports, csm, ROOT / "tests" / "cases" / "no_models.lib", "tt", 27.0,
                       VDD, 1e-3, "trap", 10e-12, THR)
     specs = cmatrix.jobs(setup, csm, {"rise": VDD, "fall": 0.0})
     assert len(specs) == 4

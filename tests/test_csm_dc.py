@@ -26,6 +26,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from escarp import jobspec
 from escarp import build, kit, netlist
 from escarp.cells import CellError, load
 from escarp.csm import charge, dc
@@ -60,9 +61,9 @@ def f2_standin(vx, vo):
     return G2 * (VDD - vx - vo) + K2 * vx * vo
 
 
-def csm_setup(cell, csm_file: Path, models: Path, thr: Thresholds = THR) -> c2q.Setup:
+def csm_setup(cell, csm_file: Path, models: Path, thr: Thresholds = THR) -> jobspec.Setup:
     ports = tuple(netlist.kit_ports(cell.kit, cell.name))
-    return c2q.Setup(cell, dc.csm_arc(cell), ports, csm_file, models, "tt", 27.0, VDD, RELTOL, "trap",
+    return jobspec.Setup(cell, dc.csm_arc(cell), ports, csm_file, models, "tt", 27.0, VDD, RELTOL, "trap",
                      10e-12, thr)
 
 
@@ -679,7 +680,7 @@ def test_damaged_job_fails(tmp_path, damage, says):
     else:                                # ngspice's echo, redirected by ngspice, appends it
         deck, n = re.subn(r"^(wrdata f2\.dat .*)$", r"\1\necho 1.0 garbled >> f2.dat", deck, flags=re.M)
     assert n == 1
-    bad = c2q.JobSpec(spec.name, deck, spec.expects, spec.measure, spec.points)
+    bad = jobspec.JobSpec(spec.name, deck, spec.expects, spec.measure, spec.points)
     with pytest.raises(BuildError, match=says):
         run_all([bad], tmp_path, jobs=1)
     assert not list((tmp_path / "cache").glob("*/measures.json"))
@@ -702,7 +703,7 @@ def test_damaged_refinement_job_fails(tmp_path, tmp_path_factory, standin, damag
     else:
         deck, n = re.subn(r"^(wrdata f1_f_87\.dat .*)$", r"\1\necho 1.0 garbled >> f1_f_87.dat", deck, flags=re.M)
     assert n == 1
-    bad = c2q.JobSpec(spec.name, deck, spec.expects, spec.measure, spec.points)
+    bad = jobspec.JobSpec(spec.name, deck, spec.expects, spec.measure, spec.points)
     with pytest.raises(BuildError, match=says):
         run_all([bad], tmp_path, jobs=1)
     assert not list((tmp_path / "cache").glob("*/measures.json"))

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from escarp import jobspec
 from escarp.cells import CellError, load
 from escarp.csm import dc, stages
 from escarp.jobs import run_all
@@ -37,7 +38,7 @@ def stage_run(tmp_path_factory):
     models = base / "no_models.lib"
     models.write_text(".lib tt\n.endl tt\n")
     ports = tuple(kit_ports(DFXTP.kit, DFXTP.name))
-    s = c2q.Setup(DFXTP, dc.csm_arc(DFXTP), ports, Path("../../netlists") / f.name, models, "tt", 27.0, VDD,
+    s = jobspec.Setup(DFXTP, dc.csm_arc(DFXTP), ports, Path("../../netlists") / f.name, models, "tt", 27.0, VDD,
                   1e-3, "trap", 10e-12, THR)
     (o,) = run_all([stages.job(s, f)], base, 1, label="stand-in stages")
     return o.measures

@@ -10,7 +10,7 @@ import pytest
 from escarp import decks
 from escarp.decks import DeckError
 from escarp.jobs import BuildError, run_all
-from escarp.nldm.clock_to_q import JobSpec
+from escarp.jobspec import JobSpec
 
 
 def test_render_text():
@@ -189,7 +189,7 @@ KILLED = """
 import sys
 from pathlib import Path
 from escarp.jobs import run_all
-from escarp.nldm.clock_to_q import JobSpec
+from escarp.jobspec import JobSpec
 
 def rows(run_dir):
     lines = [ln for ln in (Path(run_dir) / "tr.dat").read_text().splitlines() if ln.strip()]
@@ -275,3 +275,9 @@ def test_stopped_build_leaves_no_process_and_keeps_finished_jobs(tmp_path, sig):
     again = subprocess.run(cmd, capture_output=True, text=True, timeout=120)
     assert again.returncode == 0, again.stderr
     assert "hits 2" in again.stdout
+
+
+def test_option_line_matches_the_old_template_text():
+    assert decks.option_line(1e-3, "gear") == ".option reltol=0.001 method=gear"
+    assert (decks.option_line(1e-4, "trap", gmin=1e-15, abstol=1e-15)
+            == ".option reltol=0.0001 method=trap gmin=1e-15 abstol=1e-15")

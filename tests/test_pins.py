@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from escarp import jobspec
 from escarp import build, kit, netlist
 from escarp.cells import load
 from escarp.jobs import run_all
@@ -32,9 +33,9 @@ VDD = 1.8
 THR = Thresholds(50, 50, 50, 50, 10, 30, 90, 70, 0.5, 0.0, VDD)
 
 
-def setup(cell, netlist_path: Path, models: Path, thr: Thresholds = THR) -> c2q.Setup:
+def setup(cell, netlist_path: Path, models: Path, thr: Thresholds = THR) -> jobspec.Setup:
     ports = tuple(netlist.kit_ports(cell.kit, cell.name))
-    return c2q.Setup(cell, cell.arcs[0], ports, netlist_path, models, "tt", 27.0, VDD, 1e-3, "trap",
+    return jobspec.Setup(cell, cell.arcs[0], ports, netlist_path, models, "tt", 27.0, VDD, 1e-3, "trap",
                      10e-12, thr)
 
 

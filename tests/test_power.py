@@ -17,13 +17,16 @@ from pathlib import Path
 
 import pytest
 
+from escarp import jobspec
 from escarp import build, kit, netlist
 from escarp.cells import CellError, load
 from escarp.jobs import BuildError, run_all
 from escarp.measure import MeasureError, Thresholds
 from escarp.nldm import clock_to_q as c2q
-from escarp.nldm import power
-from escarp.nldm.power import Machine, Nets, Table1, evaluate
+from escarp.nldm import power, testbench
+from escarp.nldm.logic import Machine, evaluate
+from escarp.nldm.power import Table1
+from escarp.nldm.testbench import Nets
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -33,9 +36,9 @@ VDD = 1.8
 THR = Thresholds(50, 50, 50, 50, 20, 20, 80, 80, 1.0, 0.0, VDD)
 
 
-def setup(cell, netlist_path: Path, models: Path, thr: Thresholds = THR) -> c2q.Setup:
+def setup(cell, netlist_path: Path, models: Path, thr: Thresholds = THR) -> jobspec.Setup:
     ports = tuple(netlist.kit_ports(cell.kit, cell.name))
-    return c2q.Setup(cell, cell.arcs[0], ports, netlist_path, models, "tt", 27.0, VDD, 1e-3, "trap",
+    return jobspec.Setup(cell, cell.arcs[0], ports, netlist_path, models, "tt", 27.0, VDD, 1e-3, "trap",
                      10e-12, thr)
 
 
@@ -168,7 +171,7 @@ def test_side_state_from_the_cell_file():
 def test_cell_nets_dfxtp_1():
     path = ROOT / "build" / "netlists" / "sky130_fd_sc_hd__dfxtp_1.spice"
     assert path.is_file(), f"{path} missing: run `escarp build` first"
-    nets = power.cell_nets(path, DFXTP.name, netlist.kit_ports(DFXTP.kit, DFXTP.name))
+    nets = testbench.cell_nets(path, DFXTP.name, netlist.kit_ports(DFXTP.kit, DFXTP.name))
     assert len(nets.internal) == 11
     # a_1017_47#, a_561_413#, a_975_413#, a_592_47#, a_381_47#: between devices, no gate
     assert nets.gates == ("a_1059_315#", "a_193_47#", "a_27_47#", "a_466_413#", "a_634_159#", "a_891_413#")
@@ -176,7 +179,7 @@ def test_cell_nets_dfxtp_1():
 
 def test_cell_nets_without_transistors_fails():
     with pytest.raises(CellError, match="no MOS"):
-        power.cell_nets(CASES / "linear_cap_dfxtp_1.spice", DFXTP.name,
+        testbench.cell_nets(CASES / "linear_cap_dfxtp_1.spice", DFXTP.name,
                         netlist.kit_ports(DFXTP.kit, DFXTP.name))
 
 
@@ -528,7 +531,7 @@ def dfxtp_runs(tmp_path_factory):
     assert NETLIST.is_file(), f"{NETLIST} missing: run `escarp build` first"
     header = kit.header_for(DFXTP.kit, "tt", VDD, 27.0)
     s = setup(DFXTP, NETLIST, build.models_path(), Thresholds.from_header(header, VDD))
-    nets = power.cell_nets(NETLIST, DFXTP.name, s.ports)
+    nets = testbench.cell_nets(NETLIST, DFXTP.name, s.ports)
     states = Machine(DFXTP).states()
     held = [st for st in states if st.when == "CLK&!D&Q"]
     specs = [power.leakage_job(s, nets, states, tag="leak_fwd"),

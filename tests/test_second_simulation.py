@@ -9,11 +9,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from escarp import jobspec
 from escarp import build, cells, changes, decks, jobs, kit, netlist, ngspice
 from escarp.measure import FALL, RISE, Thresholds, ramp_full_time
 from escarp.nldm import clock_to_q as c2q
 from escarp.nldm import constraints as cons
-from escarp.nldm import power
+from escarp.nldm import power, testbench
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -53,13 +54,13 @@ def bench() -> Bench:
     return Bench(cell, header, Thresholds.from_header(header, change.vdd), change, pct, net)
 
 
-def product_setup(bench: Bench, tmp_path: Path) -> tuple[c2q.Setup, Path]:
+def product_setup(bench: Bench, tmp_path: Path) -> tuple[jobspec.Setup, Path]:
     """The product's setup of the reference change set, with a build folder of its own."""
     build_dir = tmp_path / "build"
     build_dir.mkdir()
     (build_dir / "netlists").symlink_to(bench.net.parent)
     change = bench.change
-    setup = c2q.Setup(bench.cell, bench.cell.arcs[0], tuple(netlist.kit_ports(bench.cell.kit, NAME)),
+    setup = jobspec.Setup(bench.cell, bench.cell.arcs[0], tuple(netlist.kit_ports(bench.cell.kit, NAME)),
                       Path("../../netlists") / bench.net.name, build.models_path(), change.process,
                       change.temp, change.vdd, change.reltol, change.method, change.maxstep_ps * PS, bench.thr)
     return setup, build_dir
@@ -324,7 +325,7 @@ def test_output_energy_second_simulation(bench, tmp_path):
 
     # Run the grid's first two rows and columns (a table needs two of each) and the leakage
     print(f"\nCLK->Q rows at {slews[0] / PS:.3g} and {slews[1] / PS:.3g} ps, leakage")
-    nets = power.cell_nets(bench.net, NAME, setup.ports)
+    nets = testbench.cell_nets(bench.net, NAME, setup.ports)
     specs = c2q.row_jobs(setup, slews[:2], loads[:2])
     outs = jobs.run_all(specs + [power.leakage_job(setup, nets)], build_dir, 3)
     leak_w = power.leakage(outs[-1].measures)["cell_leakage_power"]

@@ -31,11 +31,13 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import build as buildmod, cells as cellmod, changes as changemod, kit, netlist, waveforms
+from .. import build as buildmod, cells as cellmod, changes as changemod, decks, kit, netlist, waveforms
 from ..jobs import BuildError, run_all
 from ..measure import FALL, RISE, MeasureError, Thresholds, delay, edge_time, read_wrdata, transition
 from ..ngspice import JobError
-from ..nldm.clock_to_q import JobSpec, off_dyadic, share as c2q_share
+from ..jobspec import JobSpec, off_dyadic, pwl
+from ..limits import spec_limits
+from ..nldm.clock_to_q import share as c2q_share
 from . import playback, training
 
 FAST_S = 50e-12              # a case whose input slew-threshold time is below this is a fast edge
@@ -158,10 +160,6 @@ def sources(cell: cellmod.Cell, i: Inst, fr: Frame, vdd: float, init: bool) -> d
     return {"rel": rel, **{f"side_{p}": pts for p, pts in sides.items()}}
 
 
-def _pwl(pts) -> str:
-    return "pwl(" + " ".join(f"{t:.12e} {v:.9g}" for t, v in pts) + ")"
-
-
 def deck(cell: cellmod.Cell, insts: list[Inst], fr: Frame, vdd: float, maxstep: float, *,
          transistor: bool, header: str, netlist_inc: str, subckts: dict, ports: list[str]) -> str:
     arc = cell.arcs[0]
@@ -177,14 +175,14 @@ def deck(cell: cellmod.Cell, insts: list[Inst], fr: Frame, vdd: float, maxstep: 
         src, t_end = off_dyadic(src, fr.tstop, maxstep)
         tstop = max(tstop, t_end)
         rel_node, out_node = f"r{i.k}", f"o{i.k}"
-        lines.append(f"Vr{i.k} {rel_node} 0 {_pwl(src['rel'])}")
+        lines.append(f"Vr{i.k} {rel_node} 0 {pwl(src['rel'])}")
         nodes = {arc.related_pin: rel_node, arc.pin: out_node,
                  "VPWR": "VPWR", "VGND": "VGND", "VPB": "VPB", "VNB": "VNB"}
         for key, pts in src.items():
             if key.startswith("side_"):
                 p = key[5:]
                 nodes[p] = f"s{i.k}_{p}"
-                lines.append(f"Vs{i.k}_{p} {nodes[p]} 0 {_pwl(pts)}")
+                lines.append(f"Vs{i.k}_{p} {nodes[p]} 0 {pwl(pts)}")
         for p in ports:
             if p not in nodes:
                 raise BenchError(f"{cell.name}: port {p} has no node in the bench")
@@ -276,7 +274,7 @@ def playback_job(cell, i: Inst, vdd, maxstep, change, sp: Path, subckts, ports, 
     path and the cache key reads it, so a changed model is a new job."""
     fr = playback_frame(i)
     d = deck(cell, [i], fr, vdd, min(maxstep, PLAYBACK_MAXSTEP_S), transistor=False,
-             header=[f".option reltol={change.reltol:g} method={change.method}"],
+             header=[decks.option_line(change.reltol, change.method)],
              netlist_inc=str(sp.resolve()), subckts=subckts, ports=ports)
     m = functools.partial(measure_missed_job, inst=i, fr=fr, thr=thr)
     return JobSpec(f"{cell.short}__csm_play_{i.k:02d}", d, {"bench": None}, m, ())
@@ -344,7 +342,7 @@ def run(root: Path, cell_name: str, build_dir: Path, change_file: Path,
     change = corner_of(changemod.load(change_file), os.environ)
     vdd, corner = change.vdd, change.corner
     _, thr = header_of(cell, change)
-    limits = buildmod.spec_limits(root)
+    limits = spec_limits(root)
     out_dir = build_dir / "out" / corner
     model = playback.load_model(out_dir / f"{cell.name}.csm.json")
     if not isinstance(model.provenance.get("training_hashes"), dict) or not model.provenance["training_hashes"]:
@@ -356,7 +354,7 @@ def run(root: Path, cell_name: str, build_dir: Path, change_file: Path,
     recipes = waveforms.load_all(root / "tests" / "cases")
     if not all((cases_dir / f"{r.name}.pwl").is_file() for r in recipes):
         waveforms.write_cases(recipes, change, root / "tests" / "cases", build_dir)
-    pwls = {r.name: waveforms.read_pwl(cases_dir / f"{r.name}.pwl") for r in recipes}
+    pwls = {r.name: waveforms.readpwl(cases_dir / f"{r.name}.pwl") for r in recipes}
     trained = set(model.provenance["training_hashes"].values()) | set(training.hashes(vdd, thr).values())
     for r in recipes:
         if waveforms.digest(waveforms.pwl_text(pwls[r.name])) in trained:
@@ -368,10 +366,10 @@ def run(root: Path, cell_name: str, build_dir: Path, change_file: Path,
     maxstep = change.maxstep_ps * 1e-12
     ports = netlist.kit_ports(cell.kit, cell.name)
     if header_file:
-        head = [f".include {header_file}", f".option reltol={change.reltol:g} method={change.method}"]
+        head = [f".include {header_file}", decks.option_line(change.reltol, change.method)]
     else:
         head = [f".lib {buildmod.models_path()} {change.process}", f".temp {change.temp:g}",
-                f".option reltol={change.reltol:g} method={change.method}"]
+                decks.option_line(change.reltol, change.method)]
     net = netlist_file or str((build_dir / "netlists" / f"{cell.name}.spice").resolve())
     subckts = {e: playback.subckt_name(model, e) for e in ("rise", "fall")}
 

@@ -27,7 +27,7 @@ NAND drives x straight from CLK; the output stage while x ramps), it follows the
 and is taken off along the path.
 
 Per window: Q_n = the charge node n's source delivers into the node, -integral(i(V) dt) (its
-integrator node, escarp.nldm.power.integrator; i(V) is the current the cell drives into the node);
+integrator node, escarp.nldm.testbench.integrator; i(V) is the current the cell drives into the node);
 S_n = the static current the cell drives into the node along the same path, F1(V(CLK), V(x)) for
 x's source and F2(V(x), V(out)) for out's (0 for CLK), integrated over the run's samples with the
 dc tables interpolated bilinearly; Qc_n = Q_n + S_n is the charge that went into the node's
@@ -51,7 +51,7 @@ import numpy as np
 
 from ..measure import MeasureError, read_wrdata
 from ..measure import window_integral
-from ..nldm.power import Q_SCALE
+from ..nldm.testbench import Q_SCALE
 
 # 0-100% ramp of every node. A linear capacitor's charge does not depend on it (tests); dfxtp_1's Cx
 # on its Q rise edge does: x's driver's input (the slave node) is kicked through the driver's own

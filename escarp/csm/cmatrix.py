@@ -10,7 +10,7 @@ import numpy as np
 
 from .. import decks
 from ..measure import MeasureError
-from ..nldm.clock_to_q import JobSpec, Setup
+from ..jobspec import JobSpec, Setup
 from . import charge, dc
 
 # The device models are charge based and quasi-static, so Im(i) / omega is the capacitance at any
@@ -84,7 +84,7 @@ def deck(s: Setup, p: dict, edge: str, grid: str, name: str) -> str:
     return decks.render(
         "csm_cmatrix", cell=s.cell.name, arc=arc.label, edge=edge,
         axes=f"V{KIND[rows_n]}, V{KIND[cols_n]}", job=name, code=dc._code(), models=s.models,
-        section=s.section, netlist=s.netlist, temp=s.temp, reltol=f"{s.reltol:g}", method=s.method,
+        section=s.section, netlist=s.netlist, temp=s.temp, options=decks.option_line(s.reltol, s.method),
         rxs=f"{dc.RXS_OHM:g}", circuit="\n".join(lines), header=header, id=ident,
         points="\n".join(pts), rows=g.size * g.size)
 

@@ -83,8 +83,8 @@ import numpy as np
 from .. import decks, netlist as netmod
 from ..cells import Arc, Cell, CellError
 from ..measure import MeasureError, read_wrdata
-from ..nldm.clock_to_q import JobSpec, Setup, _pwl, off_dyadic
-from ..nldm.power import integrator
+from ..jobspec import JobSpec, Setup, off_dyadic, pwl
+from ..nldm.testbench import integrator
 from ..table import Table
 from . import charge
 from ..folder import write_atomic
@@ -340,7 +340,7 @@ def _instance(s: Setup, p: dict, arc: Arc, d: dict, pwls: dict | None = None) ->
     clk, x, out = (charge.node(k, t) for k in charge.NODES)
 
     def wave(k: str) -> str:
-        return f" {_pwl(pwls[charge.source(k, t)])}" if pwls else ""
+        return f" {pwl(pwls[charge.source(k, t)])}" if pwls else ""
 
     lines.append(f"{charge.source('clk', t)} {clk} 0 dc {after['clk']:g}{wave('clk')}")
     lines.append(f"{charge.source('x', t)} xs_{t} 0 dc {after['x']:g}{wave('x')}")
@@ -539,8 +539,9 @@ def job(s: Setup, csm_file: Path, *, step: float = STEP_V, step_f2: float = STEP
     name = f"{s.cell.short}__{tag}"
     deck = decks.render(
         "csm_tables", cell=s.cell.name, arc=arc.label, edges=", ".join(p["edges"]), job=name, code=_code(),
-        models=s.models, section=s.section, netlist=s.netlist, temp=s.temp, reltol=f"{s.reltol:g}",
-        method=s.method, rxs=f"{RXS_OHM:g}", rxs_free=f"{RXS_FREE_OHM:g}", params=params, circuit=text,
+        models=s.models, section=s.section, netlist=s.netlist, temp=s.temp,
+        options=decks.option_line(s.reltol, s.method), rxs=f"{RXS_OHM:g}", rxs_free=f"{RXS_FREE_OHM:g}",
+        params=params, circuit=text,
         nodesets=nodesets, analyses=body)
     p["windows"] = windows
     return JobSpec(name, deck, expects, functools.partial(measure_job, plan=p), ())
@@ -809,7 +810,7 @@ def refine_job(s: Setup, csm_file: Path, first: dict, *, share: float = REFINE_S
     deck = decks.render(
         "csm_refine", cell=s.cell.name, arc=arc.label, job=name, code=_code(), share=f"{share:g}",
         min_step=f"{min_step:g}", models=s.models, section=s.section, netlist=s.netlist, temp=s.temp,
-        reltol=f"{s.reltol:g}", method=s.method, rxs=f"{RXS_OHM:g}", circuit="\n".join(lines),
+        options=decks.option_line(s.reltol, s.method), rxs=f"{RXS_OHM:g}", circuit="\n".join(lines),
         nodesets="\n".join(nodesets), analyses="\n".join(b.rstrip() for b in blocks))
     return JobSpec(name, deck, expects, functools.partial(measure_refine, plan=p), ())
 

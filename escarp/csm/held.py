@@ -7,6 +7,7 @@ from pathlib import Path
 from ..cells import CellError
 from ..folder import write_atomic
 from ..jobs import run_all
+from ..jobspec import Setup
 from ..nldm import clock_to_q as c2q
 from . import dc, training
 
@@ -39,7 +40,7 @@ def held_netlist(csm_file: Path, cell, out: Path) -> Path:
     return out
 
 
-def shift(cell, setup: c2q.Setup, csm_file: Path, build_dir: Path, jobs) -> dict:
+def shift(cell, setup: Setup, csm_file: Path, build_dir: Path, jobs) -> dict:
     """CLK-to-Q delay of the free cell less that of the held one, per edge over the training ramps and
     LOADS_F, and whether its spread fits one tau (escarp.csm.model.tau_fit's bound)."""
     f = held_netlist(csm_file, cell, csm_file.with_name(f"{cell.name}.held.spice"))

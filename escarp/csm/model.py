@@ -17,8 +17,9 @@ from __future__ import annotations
 import dataclasses
 from pathlib import Path
 
-from .. import waveforms
+from .. import decks, waveforms
 from ..jobs import run_all
+from ..jobspec import Setup
 from ..measure import MeasureError
 from ..ngspice import ngspice_version, run as ng_run
 from ..nldm import clock_to_q as c2q
@@ -53,7 +54,7 @@ def fit_figures(f: fit.Fit) -> dict:
     return {k: r[k] for k in keys} | {"knots": [f.vin.intervals, f.vout.intervals]}
 
 
-def stage_tables(cell, setup: c2q.Setup, net: Path, build_dir: Path, jobs) -> dict:
+def stage_tables(cell, setup: Setup, net: Path, build_dir: Path, jobs) -> dict:
     """The clock stages' tables and fits: what the report shows of them. A fit that fails is
     recorded with its cause."""
     f = stages.stages_netlist(net, cell)
@@ -82,7 +83,7 @@ def caps(res: dict, edge: str) -> tuple[dict, str]:
     return c, note
 
 
-def training_delays(setup: c2q.Setup, build_dir: Path, jobs) -> dict[str, list[float]]:
+def training_delays(setup: Setup, build_dir: Path, jobs) -> dict[str, list[float]]:
     """Transistor CLK->Q delays at the training transitions into training.LOAD_F (s)."""
     specs = [c2q.job(setup, f"csmtrain_{c2q.slew_tag(s)}", s, [training.LOAD_F]) for s in training.SLEWS_S]
     outs = run_all(specs, build_dir, jobs, label=f"{setup.cell.short} CSM training")
@@ -90,7 +91,7 @@ def training_delays(setup: c2q.Setup, build_dir: Path, jobs) -> dict[str, list[f
             "fall": [o.measures["p0"]["cell_fall"] for o in outs]}
 
 
-def playback_delays(cell, model: playback.CsmModel, sp: Path, setup: c2q.Setup, work: Path) -> dict:
+def playback_delays(cell, model: playback.CsmModel, sp: Path, setup: Setup, work: Path) -> dict:
     """Playback CLK->Q delays at the training ramps (no device models; not cached, DR1)."""
     thr, vdd = setup.thr, setup.vdd
     recipes = [training.ramp_recipe(s, e, thr) for s in training.SLEWS_S for e in ("rise", "fall")]
@@ -98,7 +99,7 @@ def playback_delays(cell, model: playback.CsmModel, sp: Path, setup: c2q.Setup, 
     insts = bench.instances(cell, recipes, pts)
     fr = bench.frame(insts)
     d = bench.deck(cell, insts, fr, vdd, setup.maxstep_s, transistor=False,
-                   header=[f".option reltol={setup.reltol:g} method={setup.method}"],
+                   header=[decks.option_line(setup.reltol, setup.method)],
                    netlist_inc=str(sp.resolve()),
                    subckts={e: playback.subckt_name(model, e) for e in ("rise", "fall")}, ports=list(setup.ports))
     ng_run(d, work, {"bench": None})
@@ -135,7 +136,7 @@ def rewrite_playback(json_path: Path) -> Path:
     return sp
 
 
-def build(cell, setup: c2q.Setup, net: Path, build_dir: Path, out_dir: Path, jobs, provenance: dict,
+def build(cell, setup: Setup, net: Path, build_dir: Path, out_dir: Path, jobs, provenance: dict,
           write: bool = True) -> dict:
     """Tables, fits and, with write, tau, <cell>.csm.json and <cell>.csm.sp. Without write a fit that
     fails is recorded with its cause and the rest goes on."""

@@ -9,7 +9,7 @@ import numpy as np
 from .. import decks
 from ..cells import CellError
 from ..measure import MeasureError
-from ..nldm.clock_to_q import JobSpec, Setup
+from ..jobspec import JobSpec, Setup
 from . import dc, fit
 
 STEP_V = dc.STEP_F2_V        # one inverter a stage, as the output stage's F2
@@ -93,7 +93,7 @@ def job(s: Setup, stages_file: Path, tag: str = "csm") -> JobSpec:
     deck = decks.render(
         "csm_stages", cell=s.cell.name, arc=arc.label, stages=" ".join(s.cell.csm_stages), job=name,
         code=dc._code(), models=s.models, section=s.section, netlist=s.netlist, temp=s.temp,
-        reltol=f"{s.reltol:g}", method=s.method, circuit="\n".join(lines),
+        options=decks.option_line(s.reltol, s.method), circuit="\n".join(lines),
         analyses="\n".join(b.rstrip() for b in blocks))
     return JobSpec(name, deck, expects, functools.partial(measure_job, plan=p), ())
 

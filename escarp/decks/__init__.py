@@ -37,3 +37,9 @@ def render_text(text: str, values: dict[str, object], name: str = "deck") -> str
 
 def render(name: str, **values: object) -> str:
     return render_text(template(name), values, name)
+
+
+def option_line(reltol: float, method: str, **more: float) -> str:
+    """ngspice's .option line of a deck"""
+    words = [f"reltol={reltol:g}", f"method={method}"] + [f"{k}={v:g}" for k, v in more.items()]
+    return ".option " + " ".join(words)

@@ -7,7 +7,7 @@
 .temp {temp}
 * The stimulus's own solver options, the same for every option set of a corner: a change of
 * reltol or method under test must not change the test case it is judged on.
-.option reltol={reltol} method={method}
+{options}
 * The input ramp holds the collinear points off_dyadic would add (a third of a step before each
 * corner), so that every setup has the same five-point source.
 .param v0={v0} v1={v1} vm={vm} t1={t1} t2={t2} t3={t3} t4={t4} c1={c1} r={r} c2={c2}

@@ -3,7 +3,7 @@
 .lib {models} {section}
 .include {netlist}
 .temp {temp}
-.option reltol={reltol} method={method}
+{options}
 * The related pin's ramps and the side pins' levels are fixed for the row; only the load cl moves.
 .param cl={cl0}
 Vvpwr VPWR 0 {vdd}

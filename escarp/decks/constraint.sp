@@ -3,7 +3,7 @@
 .lib {models} {section}
 .include {netlist}
 .temp {temp}
-.option reltol={reltol} method={method}
+{options}
 * h: time between related edges; trc, trd: 0-100% ramps of the related and the constrained pin; x: the constrained edge's offset
 * (setup: related 50% minus constrained 50%; hold: constrained 50% minus related 50%).
 .param h={h0} trc={trc0} trd={trd0} x={x0}

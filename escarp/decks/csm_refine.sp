@@ -3,7 +3,7 @@
 .lib {models} {section}
 .include {netlist}
 .temp {temp}
-.option reltol={reltol} method={method}
+{options}
 .param rxs={rxs} rqs={rxs}
 {circuit}
 {nodesets}

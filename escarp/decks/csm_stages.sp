@@ -3,7 +3,7 @@
 .lib {models} {section}
 .include {netlist}
 .temp {temp}
-.option reltol={reltol} method={method}
+{options}
 {circuit}
 .control
 set numdgt=12

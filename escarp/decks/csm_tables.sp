@@ -3,7 +3,7 @@
 .lib {models} {section}
 .include {netlist}
 .temp {temp}
-.option reltol={reltol} method={method}
+{options}
 * rxs, rqs: x's and out's forcing sources sit behind these; alterparam to {rxs_free} frees the node.
 * ns_*: .nodeset of every internal net and of x, carried from the analysis before each reset.
 .param rxs={rxs} rqs={rxs}

@@ -5,7 +5,7 @@
 .temp {temp}
 * ngspice's default gmin (1e-12 S) sits across every junction and adds more than a state's leakage;
 * abstol well below the pA measured (escarp.nldm.power, GMIN_S and ABSTOL_A).
-.option reltol={reltol} method={method} gmin={gmin} abstol={abstol}
+{options}
 * Initial guesses of the op: each instance's nets at the transient's end, set by alterparam below.
 {params}
 {circuit}

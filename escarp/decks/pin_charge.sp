@@ -3,7 +3,7 @@
 .lib {models} {section}
 .include {netlist}
 .temp {temp}
-.option reltol={reltol} method={method}
+{options}
 {circuit}
 .control
 * 13 significant digits: a step near a breakpoint can be 1e-17 s at 15 ns (clock_to_q.sp)

@@ -20,6 +20,7 @@ from .. import decks
 from ..cells import Arc, Cell, CellError
 from ..measure import (FALL, RISE, MeasureError, Thresholds, delay, ramp_full_time, read_wrdata, transition,
                        window_integral)
+from ..jobspec import JobSpec, Setup, off_dyadic, pwl
 from ..table import Table
 
 DIR = {"rise": RISE, "fall": FALL}
@@ -32,23 +33,6 @@ SETTLE_PER_F = 25e3          # s/F: 25 ns per pF of load
 REFINE_PCT = 2.5
 REFINE_PS = 1.0
 REFINE_ROUNDS = 3
-
-
-@dataclass(frozen=True)
-class Setup:
-    """What every job of one cell, arc and corner shares."""
-    cell: Cell
-    arc: Arc
-    ports: tuple[str, ...]
-    netlist: Path
-    models: Path
-    section: str
-    temp: float
-    vdd: float
-    reltol: float
-    method: str
-    maxstep_s: float
-    thr: Thresholds
 
 
 def log_axis(lo: float, hi: float, n: int) -> list[float]:
@@ -64,11 +48,6 @@ def axes(cell: Cell, header) -> tuple[list[float], list[float]]:
     slews = log_axis(g["slew_min_ps"] * 1e-12, top, g["slews"])
     loads = log_axis(g["load_min_ff"] * 1e-15, g["load_max_ff"] * 1e-15, g["loads"])
     return slews, loads
-
-
-def _pwl(points: list[tuple[float, float]]) -> str:
-    # 12 digits: the gaps off_dyadic sets must survive printing
-    return "pwl(" + " ".join(f"{t:.12e} {v:.9g}" for t, v in points) + ")"
 
 
 def stimulus(s: Setup, slew: float, loads: list[float]):
@@ -113,46 +92,8 @@ def stimulus(s: Setup, slew: float, loads: list[float]):
             raise CellError(f"{s.cell.name}: input {p} has no level for {arc.label}")
     tstop = (math.ceil(t / s.maxstep_s) + 1 / 3) * s.maxstep_s
     pwls, tstop = off_dyadic({arc.related_pin: rel, **sides}, tstop, s.maxstep_s)
-    src = [f"V{p} {p} 0 {_pwl(pts)}" for p, pts in pwls.items()]
+    src = [f"V{p} {p} 0 {pwl(pts)}" for p, pts in pwls.items()]
     return "\n".join(src), windows, tstop
-
-
-def _near_dyadic(g: float) -> bool:
-    """g (in maximum steps) lies on k/64 to within float noise."""
-    return abs(g * 64 - round(g * 64)) < 1e-6
-
-
-def off_dyadic(sources: dict[str, list[tuple[float, float]]], tstop: float, maxstep: float):
-    """Move every breakpoint gap off the whole and half maximum steps.
-
-    ngspice 45 aborts with "Timestep too small" (a step of 1.25e-23 s) on reaching a breakpoint that
-    lies a dyadic number of maximum steps (560.5, 874.5 x 10 ps were seen) after the previous
-    breakpoint of any source: the steps in between add up to a time a few ulps short of it. Where
-    a gap is such a number, a collinear point goes into the source that owns the later breakpoint,
-    a third of a step before it; tstop moves a third of a step later. No waveform changes.
-    """
-    out = {k: list(v) for k, v in sources.items()}
-    for _ in range(4):
-        owner = {}
-        for name, pts in out.items():
-            for t, _v in pts:
-                owner.setdefault(t, name)
-        times = sorted(owner)
-        fixed = True
-        for a, b in zip(times, times[1:]):
-            if (b - a) / maxstep >= 1 and _near_dyadic((b - a) / maxstep):
-                pts = out[owner[b]]
-                tm = np.array([t for t, _ in pts])
-                vm = np.array([v for _, v in pts])
-                t = b - maxstep / 3
-                pts.append((t, float(np.interp(t, tm, vm))))
-                pts.sort()
-                fixed = False
-        while _near_dyadic((tstop - times[-1]) / maxstep):
-            tstop += maxstep / 3
-        if fixed:
-            return out, tstop
-    raise CellError("breakpoints still a dyadic number of maximum steps apart after 4 passes")
 
 
 def point_id(i: int) -> str:
@@ -171,7 +112,7 @@ def job_deck(s: Setup, job: str, slew: float, loads: list[float]) -> tuple[str, 
     deck = decks.render(
         "clock_to_q", cell=s.cell.name, related=s.arc.related_pin, pin=s.arc.pin, job=job,
         models=s.models, section=s.section, netlist=s.netlist, temp=s.temp,
-        reltol=f"{s.reltol:g}", method=s.method, cl0=f"{loads[0]:.6e}", vdd=f"{s.vdd:g}",
+        options=decks.option_line(s.reltol, s.method), cl0=f"{loads[0]:.6e}", vdd=f"{s.vdd:g}",
         sources=sources, ports=" ".join(s.ports), saves=saves, points="\n".join(points))
     expects = {point_id(i): None for i in range(len(loads))}
     return deck, expects, windows
@@ -201,15 +142,6 @@ def measure_job(run_dir: Path, *, related: str, pin: str, n: int, windows: dict,
             "fall_transition": transition(t, vout, FALL, thr, f0, f1, name=q),
         }
     return out
-
-
-@dataclass(frozen=True)
-class JobSpec:
-    name: str
-    deck: str
-    expects: dict
-    measure: functools.partial
-    points: tuple[tuple[float, float], ...]      # (slew, load) of p0, p1, ...
 
 
 def job(s: Setup, tag: str, slew: float, loads: list[float]) -> JobSpec:

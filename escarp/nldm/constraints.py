@@ -30,6 +30,7 @@ import numpy as np
 from .. import decks
 from ..cells import Cell, CellError
 from ..measure import FALL, RISE, MeasureError, Thresholds, edge_time, ramp_full_time, read_wrdata
+from ..jobspec import JobSpec, Setup
 from ..table import Table
 from . import clock_to_q as c2q
 
@@ -90,7 +91,7 @@ def searches(cell: Cell) -> list[Search]:
 
 @dataclass(frozen=True)
 class CSetup:
-    base: c2q.Setup        # netlist, models, corner, options, thresholds (its arc is unused here)
+    base: Setup        # netlist, models, corner, options, thresholds (its arc is unused here)
     output: str
     load: float
     degrade_pct: float
@@ -277,7 +278,7 @@ def points_of(s: Search, slews: list[float]) -> list[tuple[int, int]]:
     return grid_order(slews)
 
 
-def job(cs: CSetup, s: Search, slews: list[float]) -> c2q.JobSpec:
+def job(cs: CSetup, s: Search, slews: list[float]) -> JobSpec:
     thr, b = cs.base.thr, cs.base
     saves = f"v({s.related_pin.lower()}) v({watched(s).lower()}) v({cs.output.lower()})"
     needs_ref = s.criterion in ("push-out", "pulse")
@@ -331,14 +332,14 @@ def job(cs: CSetup, s: Search, slews: list[float]) -> c2q.JobSpec:
     deck = decks.render(
         "constraint", cell=b.cell.name, pin=s.pin, timing_type=s.timing_type, edge=s.edge,
         criterion=s.criterion, job=name, models=b.models, section=b.section, netlist=b.netlist,
-        temp=b.temp, reltol=f"{b.reltol:g}", method=b.method, h0=f"{fr0.h:.12e}", trc0=f"{trc0:.6e}",
+        temp=b.temp, options=decks.option_line(b.reltol, b.method), h0=f"{fr0.h:.12e}", trc0=f"{trc0:.6e}",
         trd0=f"{trc0:.6e}", x0=f"{s.guess_s:.6e}", vdd=f"{b.vdd:g}", sources=sources(cs, s),
         ports=" ".join(b.ports), output=cs.output, load=f"{cs.load:.6e}", saves=saves,
         seed=f"{s.guess_s:.6e}", points="\n".join(points))
     m = functools.partial(measure_job, search=s, frames=frames, thr=thr, vdd=b.vdd, output=cs.output,
                           push=push, related=s.related_pin, order=tuple(order), floors=floors,
                           steps_of=steps_of, refs=tuple(k for k in expects if k.endswith("ref")))
-    return c2q.JobSpec(name, deck, expects, m, tuple((slews[i], slews[j]) for i, j in order))
+    return JobSpec(name, deck, expects, m, tuple((slews[i], slews[j]) for i, j in order))
 
 
 _STEP = re.compile(r"^ESCARP_STEP (g\d+s\d+) (\S+) (\S+)\s*$", re.M)

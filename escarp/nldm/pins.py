@@ -4,7 +4,7 @@ One instance of the cell per input pin in one transient (escarp.nldm.power: Prob
 instance's state is reached first (Machine.path_to), then the pin makes one conditioning 0 -> 1 -> 0
 cycle and one measured cycle per slew, each a straight ramp of that Liberty transition (the header's
 slew thresholds and derate, as the CLK->Q runs). The charge of an edge is the integral of the pin's
-own source current (an integrator node in the circuit, escarp.nldm.power.integrator) from EDGE_PRE_S
+own source current (an integrator node in the circuit, escarp.nldm.testbench.integrator) from EDGE_PRE_S
 before its ramp to CAP_SETTLE_S after it; C = |Q| / VDD.
 `capacitance` is the mean of rise and fall.
 
@@ -30,8 +30,10 @@ from .. import decks
 from ..cells import Cell
 from ..measure import MeasureError, read_wrdata
 from . import clock_to_q as c2q
-from .clock_to_q import JobSpec, Setup
-from .power import Machine, circuit, integrator, node, toggle, window_charge
+from ..jobspec import JobSpec, Setup
+from .logic import Machine
+from .power import toggle
+from .testbench import circuit, integrator, node, window_charge
 
 CAP_SETTLE_S = 1e-9          # s after a ramp's end: the pin's charge has long stopped moving
 CAP_TAIL_PCT = 0.5           # the window's last quarter of its settle may carry at most this % of Q
@@ -78,7 +80,7 @@ def cap_job(s: Setup, slews: list[float], pins: list[str] | None = None, *,
     name = f"{s.cell.short}__{tag}"
     deck = decks.render(
         "pin_charge", cell=s.cell.name, job=name, pins=" ".join(pins), models=s.models,
-        section=s.section, netlist=s.netlist, temp=s.temp, reltol=f"{s.reltol:g}", method=s.method,
+        section=s.section, netlist=s.netlist, temp=s.temp, options=decks.option_line(s.reltol, s.method),
         circuit=text, saves=" ".join(cols), tstep="1p", tstop=f"{tstop:.12e}",
         maxstep=f"{s.maxstep_s:.6e}", columns=" ".join(cols))
     meas = functools.partial(
