@@ -1,91 +1,105 @@
-"""The build's own judgement: between-point errors against the specification's bound, and a cell
-that misses it left out of the written library (second review of the plan, case 1)."""
+"""Build judgement tests"""
 import shutil
 from pathlib import Path
 
 import pytest
 
-from escarp import build, limits
+from escarp import build, cells, limits
+from escarp.csm import bench, fit, model
 from escarp.jobs import BuildError
+from escarp.nldm import clock_to_q
 from escarp.table import Table
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = {"arc_error_pct": 5.0, "arc_error_ps": 2.0}
 
 
-def err(sim_ps, err_ps, kind="cell_rise"):
+def between_error(sim_ps, err_ps, kind="cell_rise"):
     return {"slew": 50e-12, "load": 10e-15, "kind": kind, "sim": sim_ps * 1e-12,
             "interp": (sim_ps + err_ps) * 1e-12, "err": err_ps * 1e-12}
 
 
 @pytest.mark.parametrize("sim, e, ok", [
-    (300, 14.99, True), (300, 15.01, False), (300, -15.01, False),   # 5% of 300 ps = 15 ps
-    (20, 1.99, True), (20, 2.01, False), (20, -2.01, False),         # 2 ps > 5% of 20 ps
+    (300, 14.99, True), (300, 15.01, False), (300, -15.01, False),   # 5 % of 300 ps is 15 ps
+    (20, 1.99, True), (20, 2.01, False), (20, -2.01, False),         # 2 ps exceeds 5 % of 20 ps
 ])
 def test_misses_just_past_each_limit(sim, e, ok):
-    assert (build.misses("CLK->Q", [err(sim, e)], LIMITS) == []) is ok
+    assert (build.misses("CLK->Q", [between_error(sim, e)], LIMITS) == []) is ok
 
 
 def test_worst_by_kind_both_orders():
-    a, b = err(300, 6.0), err(20, 1.5)          # shares 0.4 and 0.75: b is worse though smaller in ps
-    for errs in ([a, b], [b, a]):
-        w = build.worst_by_kind(errs, 5.0, 2.0)["cell_rise"]
-        assert w["err_ps"] == pytest.approx(1.5) and w["share"] == pytest.approx(0.75)
+    # Give b the larger share of its bound (0.75 against 0.4), though its error in ps is smaller
+    a, b = between_error(300, 6.0), between_error(20, 1.5)
+
+    for errors in ([a, b], [b, a]):
+        worst = build.worst_by_kind(errors, 5.0, 2.0)["cell_rise"]
+        assert worst["err_ps"] == pytest.approx(1.5) and worst["share"] == pytest.approx(0.75)
 
 
 def test_spec_limits_read_from_locked_file(tmp_path):
     assert limits.spec_limits(ROOT) == LIMITS
+
+    # Leave the limits file out
     (tmp_path / "signoff").mkdir()
     with pytest.raises(BuildError):
-        limits.spec_limits(tmp_path)                       # missing
+        limits.spec_limits(tmp_path)
+
+    # Garble the limits file
     (tmp_path / "signoff" / "escarp.limits.toml").write_text("[limits]\narc_error_pct = 'five'\n")
     with pytest.raises(BuildError):
-        limits.spec_limits(tmp_path)                       # garbled
+        limits.spec_limits(tmp_path)
 
 
 def fake_tables():
-    t = Table([10e-12, 100e-12], [1e-15, 10e-15], [[300e-12, 310e-12], [320e-12, 335e-12]])
-    return {k: t for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+    table = Table([10e-12, 100e-12], [1e-15, 10e-15], [[300e-12, 310e-12], [320e-12, 335e-12]])
+    return {kind: table for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
 
 
 @pytest.mark.parametrize("miss", [False, True])
 def test_cell_that_misses_is_left_out(tmp_path, monkeypatch, capsys, miss):
+    # Copy one cell and the signoff files
     root = tmp_path / "proj"
     (root / "cells").mkdir(parents=True)
     shutil.copy(ROOT / "cells" / "sky130_fd_sc_hd__dfxtp_1.toml", root / "cells")
     shutil.copytree(ROOT / "signoff", root / "signoff")
     shutil.copytree(ROOT / "changes", root / "changes")
-    netl = tmp_path / "build" / "netlists" / "sky130_fd_sc_hd__dfxtp_1.spice"
+    netlist_path = tmp_path / "build" / "netlists" / "sky130_fd_sc_hd__dfxtp_1.spice"
 
+    # Stand in for every simulation
     def fake_netlist(cell, build_dir):
-        netl.parent.mkdir(parents=True, exist_ok=True)
-        netl.write_text("* stand-in\n")
-        return netl
+        netlist_path.parent.mkdir(parents=True, exist_ok=True)
+        netlist_path.write_text("* stand-in\n")
+        return netlist_path
 
-    def fake_arc(setup, header, build_dir, jobs, rep):
-        rep.between.append({"arc": setup.arc.label, "worst": {}, "refine_misses": 0})
-        rep.slews = rep.loads = 2
-        return fake_tables(), [err(300, 16.0 if miss else 1.0)], {}, [], []
+    def fake_arc(setup, header, build_dir, jobs, report):
+        report.between.append({"arc": setup.arc.label, "worst": {}, "refine_misses": 0})
+        report.slews = report.loads = 2
+        return fake_tables(), [between_error(300, 16.0 if miss else 1.0)], {}, [], []
 
-    def fake_side(prep, change, build_dir, jobs):
-        leak = {"cell_leakage_power": 1e-11, "leakage_power": [{"when": "!CLK", "value": 1e-11}], "gmin_s": 1e-15}
-        ct = {n: {(c["pin"], c["related_pin"], c["timing_type"], e): fake_tables()["cell_rise"]
-                  for c in pp.cell.constraints for e in ("rise", "fall")} for n, pp in prep.items()}
-        one = {"g00": {"value": 1e-10}, "g10": {"value": 2e-10}}
-        for n, pp in prep.items():
-            ct[n]["slews"] = [1e-11, 1e-10]
-            for m in pp.cell.pulse_widths:
-                ct[n][("mpw", m["pin"], "rise")] = ct[n][("mpw", m["pin"], "fall")] = [one]
-        return ct, {n: {"leakage": leak, "capacitance": {}, "input_power": {}} for n in prep}
+    def fake_side(prepared, change, build_dir, jobs):
+        leakage = {"cell_leakage_power": 1e-11, "leakage_power": [{"when": "!CLK", "value": 1e-11}],
+                   "gmin_s": 1e-15}
+        constraints = {name: {(c["pin"], c["related_pin"], c["timing_type"], edge): fake_tables()["cell_rise"]
+                              for c in prep.cell.constraints for edge in ("rise", "fall")}
+                       for name, prep in prepared.items()}
+        pulse = {"g00": {"value": 1e-10}, "g10": {"value": 2e-10}}
+        for name, prep in prepared.items():
+            constraints[name]["slews"] = [1e-11, 1e-10]
+            for width in prep.cell.pulse_widths:
+                constraints[name][("mpw", width["pin"], "rise")] = [pulse]
+                constraints[name][("mpw", width["pin"], "fall")] = [pulse]
+        return constraints, {name: {"leakage": leakage, "capacitance": {}, "input_power": {}} for name in prepared}
 
     def fake_energy(points, slews, loads, leak_w, vdd):
         return {"rise_power": fake_tables()["cell_rise"], "fall_power": fake_tables()["cell_rise"]}
 
     monkeypatch.setattr(build, "side_figures", fake_side)
-    monkeypatch.setattr(build.c2q, "energy_tables", fake_energy)
+    monkeypatch.setattr(clock_to_q, "energy_tables", fake_energy)
     monkeypatch.setattr(build, "make_netlist", fake_netlist)
     monkeypatch.setattr(build, "characterise_arc", fake_arc)
     monkeypatch.setattr(build, "csm_step", lambda *a, **k: {"kind": "tables", "written": False})
+
+    # Build and look for the library
     summary = build.run(root, root / "changes" / "reference.toml", None, tmp_path / "build")
     lib = tmp_path / "build" / "out" / "tt_027C_1v80" / "sky130_fd_sc_hd__dfxtp_1.lib"
     out = capsys.readouterr().out
@@ -95,7 +109,7 @@ def test_cell_that_misses_is_left_out(tmp_path, monkeypatch, capsys, miss):
         assert "left out: sky130_fd_sc_hd__dfxtp_1 tt_027C_1v80: CLK->Q cell_rise between points: +16.00 ps" in out
 
 
-# The CSM step: a model that misses on any case, or whose fit fails, is left out
+# Run the CSM step on stand-ins
 
 class _Prepared:
     setups = [None]
@@ -103,23 +117,24 @@ class _Prepared:
 
 
 def _csm_case(tmp_path, monkeypatch, shares, fit_error=None):
-    from escarp import cells
-    from escarp.csm import bench, fit as csmfit, model as csmmodel
     cell = cells.load(ROOT / "cells" / "sky130_fd_sc_hd__dlclkp_2.toml")
     out = tmp_path / "out"
     out.mkdir()
 
+    # Stand in for the fit and the playback
     def fake_build(cell, setup, net, build_dir, out_dir, jobs, provenance, write=True):
         if fit_error:
-            raise csmfit.FitError(fit_error)
+            raise fit.FitError(fit_error)
         for suffix in (".csm.json", ".csm.sp"):
             (out_dir / f"{cell.name}{suffix}").write_text("model\n")
         return {"tables": {"points": {}}, "fits": {}}
 
-    rows = [{"case": f"wave_ramp_110ps_rise_light -> rise", "figure": f, "fast": False, "share": s,
-             "err_s": s * 2e-12, "pct": s * 5.0} for f, s in zip(("delay", "transition"), shares)]
-    monkeypatch.setattr(csmmodel, "build", fake_build)
+    rows = [{"case": f"wave_ramp_110ps_rise_light -> rise", "figure": figure, "fast": False, "share": share,
+             "err_s": share * 2e-12, "pct": share * 5.0} for figure, share in zip(("delay", "transition"), shares)]
+    monkeypatch.setattr(model, "build", fake_build)
     monkeypatch.setattr(bench, "run", lambda *a, **k: (rows, 1.0, 2.0, len(rows) // 2))
+
+    # Run the step and list what it wrote
     got = build.csm_step(cell, _Prepared(), ROOT, ROOT / "changes" / "reference.toml", tmp_path, out, 1)
     return got, [p.name for p in out.iterdir()]
 

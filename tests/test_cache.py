@@ -1,10 +1,9 @@
-"""escarp.cache: the key covers everything the deck reaches (design review DR1); the store is atomic."""
-
+"""Simulation cache tests"""
 import json
 import os
-import time
 import re
 import shutil
+import time
 from pathlib import Path
 
 import pytest
@@ -36,12 +35,15 @@ wrdata tr.dat v(a)
 
 @pytest.fixture
 def tree(tmp_path, monkeypatch):
-    """models/ (a .lib whose tt section includes sub/params.spice), net/cell.spice, run/ with a deck."""
+    """A model library with two sections, a cell netlist and a run folder with its deck"""
+    # Write the model library
     models = tmp_path / "models"
     (models / "sub").mkdir(parents=True)
     (models / "models.lib").write_text(LIB)
     (models / "sub" / "params.spice").write_text(".param vth0=0.40\n")
     (models / "sub" / "params_ss.spice").write_text(".param vth0=0.45\n")
+
+    # Write the netlist and the deck
     (tmp_path / "net").mkdir()
     (tmp_path / "net" / "cell.spice").write_text(".subckt cell a b\nR1 a b 1k\n.ends\n")
     run = tmp_path / "run"
@@ -53,51 +55,53 @@ def tree(tmp_path, monkeypatch):
     return tmp_path
 
 
-def k(tree, version=CODE_VERSION):
+def deck_key(tree, version=CODE_VERSION):
     return key(tree / "run" / "deck.sp", tree / "run", version)
 
 
 def flip(path, old, new):
+    # Swap bytes of the same length, so the file size stays
     text = path.read_text()
     assert old in text and len(old) == len(new)
-    path.write_text(text.replace(old, new))  # same size: only the bytes tell
+    path.write_text(text.replace(old, new))
 
 
 def test_same_files_same_key(tree):
-    assert k(tree) == k(tree)
+    assert deck_key(tree) == deck_key(tree)
 
 
 def test_expand_inlines_section_include_and_file(tree):
     text = expand(tree / "run" / "deck.sp", tree / "run").decode()
-    assert "vth0=0.40" in text  # .lib -> section tt -> .include
-    assert "vth0=0.45" not in text  # section ss is not called
+    assert "vth0=0.40" in text  # .lib, section tt, .include
+    assert "vth0=0.45" not in text  # section ss uncalled
     assert ".subckt cell" in text
     assert "1e-9 1.8" in text
     assert "set ng_nomodcheck" in text
 
 
 def test_byte_in_lib_include_is_a_miss(tree):
-    before = k(tree)
+    before = deck_key(tree)
     flip(tree / "models" / "sub" / "params.spice", "0.40", "0.41")
-    assert k(tree) != before
+    assert deck_key(tree) != before
     flip(tree / "models" / "sub" / "params.spice", "0.41", "0.40")
-    assert k(tree) == before
+    assert deck_key(tree) == before
 
 
 def test_memoised_file_change_is_a_miss(tree):
-    # An old file is memoised by (path, size, mtime_ns); rewriting it moves mtime, so the memo misses.
+    # Age the file first. An old file is memoised by (path, size, mtime_ns), and rewriting it moves
+    # mtime, which must make the memo miss.
     params = tree / "models" / "sub" / "params.spice"
     os.utime(params, (time.time() - 3600, time.time() - 3600))
-    before = k(tree)
-    assert k(tree) == before
+    before = deck_key(tree)
+    assert deck_key(tree) == before
     flip(params, "0.40", "0.41")
-    assert k(tree) != before
+    assert deck_key(tree) != before
 
 
 def test_uncalled_section_is_not_hashed(tree):
-    before = k(tree)
+    before = deck_key(tree)
     flip(tree / "models" / "sub" / "params_ss.spice", "0.45", "0.46")
-    assert k(tree) == before
+    assert deck_key(tree) == before
 
 
 @pytest.mark.parametrize("path, old, new", [
@@ -108,56 +112,56 @@ def test_uncalled_section_is_not_hashed(tree):
     ("run/deck.sp", "1k", "2k"),
 ])
 def test_byte_anywhere_is_a_miss(tree, path, old, new):
-    before = k(tree)
+    before = deck_key(tree)
     flip(tree / path, old, new)
-    assert k(tree) != before
+    assert deck_key(tree) != before
 
 
 def test_code_version_is_a_miss(tree):
-    assert k(tree, "0.1.0") != k(tree, "0.1.1")
+    assert deck_key(tree, "0.1.0") != deck_key(tree, "0.1.1")
 
 
 def test_key_does_not_depend_on_location(tree, tmp_path_factory, monkeypatch):
-    # A cache copied to another checkout must still hit: paths are resolved, not hashed.
-    before = k(tree)
+    # Copy the tree to another place. The key must stay, because paths are resolved and not hashed.
+    before = deck_key(tree)
     other = tmp_path_factory.mktemp("copy") / "tree"
     shutil.copytree(tree, other)
     monkeypatch.setenv("ESCARP_FAKE_MODELS", str(other / "models"))
-    assert k(other) == before
+    assert deck_key(other) == before
 
 
 @pytest.mark.parametrize("path", ["models/sub/params.spice", "net/cell.spice", "run/wave.txt", "run/.spiceinit"])
 def test_missing_file_raises(tree, path):
     (tree / path).unlink()
     with pytest.raises(CacheError):
-        k(tree)
+        deck_key(tree)
 
 
 def test_missing_section_raises(tree):
     flip(tree / "models" / "models.lib", ".lib tt", ".lib tx")
     with pytest.raises(CacheError, match="no section .lib tt"):
-        k(tree)
+        deck_key(tree)
 
 
 def test_unset_variable_raises(tree, monkeypatch):
     monkeypatch.delenv("ESCARP_FAKE_MODELS")
     with pytest.raises(CacheError, match="unexpanded variable"):
-        k(tree)
+        deck_key(tree)
 
 
 def test_include_cycle_raises(tree):
     (tree / "net" / "cell.spice").write_text(".include cell.spice\n")
     with pytest.raises(CacheError, match="cycle"):
-        k(tree)
+        deck_key(tree)
 
 
 def test_file_ref_in_comment_is_not_followed(tree):
     (tree / "run" / "deck.sp").write_text("* see file=nothing.txt\n" + DECK)
-    k(tree)
+    deck_key(tree)
 
 
 def test_kit_tt_section_keys(monkeypatch, tmp_path):
-    # The kit through $PDK_ROOT: the tt section reaches the device models; a second key is the same.
+    # Reach the kit's device models through $PDK_ROOT
     run = tmp_path / "run"
     run.mkdir()
     (run / ".spiceinit").write_text("set ngbehavior=hsa\n")
@@ -165,6 +169,8 @@ def test_kit_tt_section_keys(monkeypatch, tmp_path):
     deck.write_text(".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt\n.end\n")
     text = expand(deck, run)
     assert re.search(rb"\.subckt\s+sky130_fd_pr__nfet_01v8\s", text)
+
+    # Key the deck twice
     assert key(deck, run, CODE_VERSION) == key(deck, run, CODE_VERSION)
 
 
@@ -172,11 +178,11 @@ KEY = "a" * 64
 
 
 def test_store_round_trip(tmp_path):
-    c = Cache(tmp_path)
-    assert c.get(KEY) is None
-    c.put(KEY, {"cell_rise": [1.5e-11, 2.0e-11]}, {"job": "j"})
-    assert c.get(KEY) == {"cell_rise": [1.5e-11, 2.0e-11]}
-    assert c.meta(KEY) == {"job": "j"}
+    store = Cache(tmp_path)
+    assert store.get(KEY) is None
+    store.put(KEY, {"cell_rise": [1.5e-11, 2.0e-11]}, {"job": "j"})
+    assert store.get(KEY) == {"cell_rise": [1.5e-11, 2.0e-11]}
+    assert store.meta(KEY) == {"job": "j"}
     assert sorted(p.name for p in (tmp_path / KEY).iterdir()) == ["measures.json", "meta.json"]
 
 
@@ -189,10 +195,10 @@ def test_corrupt_entry_is_a_miss(tmp_path, text):
 
 @pytest.mark.parametrize("value", [float("nan"), float("inf")])
 def test_non_finite_measure_is_not_stored(tmp_path, value):
-    c = Cache(tmp_path)
+    store = Cache(tmp_path)
     with pytest.raises(ValueError):
-        c.put(KEY, {"a": value}, {})
-    assert c.get(KEY) is None
+        store.put(KEY, {"a": value}, {})
+    assert store.get(KEY) is None
     assert not (tmp_path / KEY / "measures.json").exists()
 
 
@@ -203,17 +209,20 @@ def test_bad_key_rejected(tmp_path, bad):
 
 
 def test_put_is_atomic_on_failure(tmp_path, monkeypatch):
-    c = Cache(tmp_path)
-    c.put(KEY, {"a": 1}, {})
+    store = Cache(tmp_path)
+    store.put(KEY, {"a": 1}, {})
 
-    def boom(src, dst):
+    # Fail the rename of a second put
+    def boom(source, destination):
         raise OSError("disk full")
 
     monkeypatch.setattr(cache.os, "replace", boom)
     with pytest.raises(OSError):
-        c.put(KEY, {"a": 2}, {})
+        store.put(KEY, {"a": 2}, {})
     monkeypatch.undo()
-    assert c.get(KEY) == {"a": 1}
+
+    # Find the first entry whole
+    assert store.get(KEY) == {"a": 1}
     assert sorted(p.name for p in (tmp_path / KEY).iterdir()) == ["measures.json", "meta.json"]
     assert json.loads((tmp_path / KEY / "measures.json").read_text()) == {"a": 1}
 
@@ -227,32 +236,41 @@ def test_inc_and_quoted_forms(tree):
 def test_file_ref_in_included_file_is_a_miss(tree):
     (tree / "net" / "tab.txt").write_text("0 1\n")
     (tree / "net" / "cell.spice").write_text(".model t table2d (file='tab.txt')\n")
-    before = k(tree)
+    before = deck_key(tree)
     flip(tree / "net" / "tab.txt", "0 1", "0 2")
-    assert k(tree) != before
+    assert deck_key(tree) != before
 
 
 def test_code_version_follows_measure_code(tmp_path):
-    """One byte changed in a measurement module changes the version every cache key holds (DR1)."""
-    import shutil
+    """One byte changed in a measurement module changes the version every cache key holds."""
     import escarp
+
+    # Copy the package
     base = Path(escarp.__file__).resolve().parent
     copy = tmp_path / "escarp"
     shutil.copytree(base, copy, ignore=shutil.ignore_patterns("__pycache__"))
     files = escarp.MEASURE_CODE + ("nldm/constraints.py",)
-    v0 = escarp.code_version(copy, files)
-    assert v0 == escarp.code_version(base, files)
-    p = copy / "nldm" / "constraints.py"
-    p.write_bytes(p.read_bytes() + b" ")
-    assert escarp.code_version(copy, files) != v0
-    p = copy / "cli.py"                          # not measurement code: no change
-    p.write_bytes(p.read_bytes() + b" ")
+    base_version = escarp.code_version(copy, files)
+    assert base_version == escarp.code_version(base, files)
+
+    # Touch the job's own module
+    path = copy / "nldm" / "constraints.py"
+    path.write_bytes(path.read_bytes() + b" ")
+    assert escarp.code_version(copy, files) != base_version
+
+    # Touch code outside measurement
+    path = copy / "cli.py"
+    path.write_bytes(path.read_bytes() + b" ")
     shutil.copy(base / "nldm" / "constraints.py", copy / "nldm" / "constraints.py")
-    assert escarp.code_version(copy, files) == v0
-    p = copy / "measure.py"                      # shared measurement code: a change
-    p.write_bytes(p.read_bytes() + b" ")
-    assert escarp.code_version(copy, files) != v0
-    p.unlink()
+    assert escarp.code_version(copy, files) == base_version
+
+    # Touch shared measurement code
+    path = copy / "measure.py"
+    path.write_bytes(path.read_bytes() + b" ")
+    assert escarp.code_version(copy, files) != base_version
+
+    # Remove measure.py
+    path.unlink()
     with pytest.raises(FileNotFoundError):
         escarp.code_version(copy, files)
 
@@ -261,9 +279,10 @@ def test_job_code_version_names_the_measure_module():
     import functools
     from escarp import jobs
     from escarp.nldm import clock_to_q, constraints
-    a = jobs.job_code_version(functools.partial(clock_to_q.measure_job, n=1))
-    b = jobs.job_code_version(constraints.measure_job)
-    assert a != b and a.startswith(escarp_release()) and b.startswith(escarp_release())
+    clock_to_q_version = jobs.job_code_version(functools.partial(clock_to_q.measure_job, n=1))
+    constraints_version = jobs.job_code_version(constraints.measure_job)
+    assert (clock_to_q_version != constraints_version and clock_to_q_version.startswith(escarp_release())
+            and constraints_version.startswith(escarp_release()))
 
 
 def escarp_release():

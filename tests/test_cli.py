@@ -1,4 +1,4 @@
-"""Command line messages"""
+"""Command line message tests"""
 import shutil
 from pathlib import Path
 
@@ -23,18 +23,24 @@ def test_ngspice_missing(tmp_path, monkeypatch, capsys):
 
 
 def test_pin_without_direction(tmp_path, capsys):
+    # Drop the first input direction
     (tmp_path / "cells").mkdir()
     text = (ROOT / "cells" / f"{DFXTP}.toml").read_text()
     (tmp_path / "cells" / f"{DFXTP}.toml").write_text(text.replace('direction = "input"\n', "", 1))
     shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+
+    # Build and expect one message
     assert main(["build", "--root", str(tmp_path), "--build", str(tmp_path / "build")]) == 1
     assert one_line(capsys) == f"escarp: {tmp_path}/cells/{DFXTP}.toml: [[pin]] number 1 has no direction"
 
 
 def test_pin_of_unknown_direction(tmp_path, capsys):
+    # Misspell the first input direction
     (tmp_path / "cells").mkdir()
     text = (ROOT / "cells" / f"{DFXTP}.toml").read_text()
     (tmp_path / "cells" / f"{DFXTP}.toml").write_text(text.replace('direction = "input"', 'direction = "in"', 1))
+
+    # Extract and expect one message
     assert main(["netlists", "--root", str(tmp_path), "--build", str(tmp_path / "build")]) == 1
     assert "pin CLK: direction 'in' is not one of" in one_line(capsys)
 

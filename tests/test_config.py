@@ -1,4 +1,4 @@
-"""The project's signoff configurations never widen a bound (second review of the plan, case 1)."""
+"""Signoff configuration tests"""
 import tomllib
 from pathlib import Path
 
@@ -8,9 +8,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIGS = sorted((ROOT / "signoff").glob("*.toml"))
 
 
-def widened(cfg: dict) -> list[str]:
+def widened(config: dict) -> list[str]:
     found = []
-    models = cfg.get("models", {})
+    models = config.get("models", {})
     for key in ("wider", "differs"):
         if key in models:
             found.append(f"models.{key}")
@@ -27,6 +27,6 @@ def test_no_wider_bound(path):
 
 
 def test_a_wider_bound_is_caught():
-    cfg = tomllib.loads('[models]\nwider = {slew = {factor = 2, reason = "five-stage clock path"}}\n')
-    assert widened(cfg) == ["models.wider"]
+    config = tomllib.loads('[models]\nwider = {slew = {factor = 2, reason = "five-stage clock path"}}\n')
+    assert widened(config) == ["models.wider"]
     assert widened(tomllib.loads('[models]\ndiffers = {hold = "x"}\n')) == ["models.differs"]

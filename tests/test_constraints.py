@@ -1,12 +1,4 @@
-"""escarp.nldm.constraints: criteria margins, realised offsets, settle, pulse_width, the deck's offset range
-and clamps, measure_job's refusals (synthetic waveforms, no ngspice); one setup_rising value of the
-extracted dfxtp_1 held to a second, separate ngspice run (marked `ngspice`).
-
-Method and criteria: the module's docstring; architecture §7 "Constraints"; design review DR8.
-Synthetic thresholds are skewed (input 40/60 %, output 45/55 %, slew 10-90 % rise, 30-70 % fall) so that a
-level taken from the wrong edge lands on a different voltage or time.
-"""
-
+"""Setup, hold and pulse width tests"""
 from __future__ import annotations
 
 import os
@@ -16,11 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from escarp import jobspec
-from escarp import build, cells, decks, jobs, kit, netlist, ngspice
+from escarp import build, cells, decks, jobs, jobspec, kit, netlist, ngspice
 from escarp.measure import FALL, RISE, MeasureError, Thresholds, ramp_full_time
-from escarp.nldm import clock_to_q as c2q
-from escarp.nldm import constraints as cons
+from escarp.nldm import constraints
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -28,17 +18,18 @@ VDD = 1.8
 PS = 1e-12
 MV = 1e-3
 
+# Skew the synthetic thresholds, so that a level taken from the wrong edge lands on another voltage or time
 THR = Thresholds(input_rise=40.0, input_fall=60.0, output_rise=45.0, output_fall=55.0,
                  slew_lower_rise=10.0, slew_upper_rise=90.0, slew_lower_fall=30.0, slew_upper_fall=70.0,
                  derate=0.5, v_low=0.0, v_high=VDD)
 IN_R, IN_F = 0.4 * VDD, 0.6 * VDD              # 0.72 V, 1.08 V
 OUT_R, OUT_F = 0.45 * VDD, 0.55 * VDD          # 0.81 V, 0.99 V
-LO_R, HI_R = 0.1 * VDD, 0.9 * VDD              # 0.18 V, 1.62 V: rise slew thresholds
-LO_F = 0.3 * VDD                               # 0.54 V: fall slew_lower
+LO_R, HI_R = 0.1 * VDD, 0.9 * VDD              # 0.18 V, 1.62 V, rise slew
+LO_F = 0.3 * VDD                               # 0.54 V, fall slew_lower
 
-# One synthetic frame: related edges at h, 2h, 3h (the test edge); window [3h, t_end].
+# Place the related edges at h, 2h and 3h (the test edge), with the window from 3h to t_end
 H = 2e-9
-FR = cons.Frame(h=H, t_init=H, t_test=3 * H, t_end=3.9 * H, tstop=4.1 * H)
+FR = constraints.Frame(h=H, t_init=H, t_test=3 * H, t_end=3.9 * H, tstop=4.1 * H)
 TR = 100 * PS                                  # 0-100 % of every synthetic input ramp
 TQ = 40 * PS                                   # 0-100 % of a synthetic output edge
 SLOPE = VDD / TQ                               # 45 mV/ps
@@ -47,28 +38,28 @@ DREF = 300 * PS
 PUSH = 1.1
 TLIM = TC + PUSH * DREF
 
-S = cons.Search
-SETUP_RISE = S("D", "CLK", "setup_rising", "rise", "push-out", 0.0)      # captures 1: Q rises
-SETUP_FALL = S("D", "CLK", "setup_rising", "fall", "push-out", 0.0)      # captures 0: Q falls
-HOLD_RISE = S("D", "CLK", "hold_rising", "rise", "push-out", 0.0)
-HOLD_FALL = S("D", "CLK", "hold_rising", "fall", "push-out", 0.0)
-GLITCH_LOW = S("GATE", "CLK", "setup_rising", "fall", "glitch", 0.0)     # dlclkp_2 setup fall: GCLK held low
-GLITCH_HIGH = S("GATE", "CLK", "setup_rising", "rise", "glitch", 0.0)    # an output held high
-PULSE = S("GATE", "CLK", "hold_rising", "fall", "pulse", 0.0)            # dlclkp_2 hold fall
-SWING = S("CLK", "CLK", "min_pulse_width", "rise", "swing", 0.0, "GATE", 1)
-MPW_HIGH = S("CLK", "CLK", "min_pulse_width", "rise", "push-out", 0.0, "D", 1)
-MPW_LOW = S("CLK", "CLK", "min_pulse_width", "fall", "push-out", 0.0, "D", 1)
+Search = constraints.Search
+SETUP_RISE = Search("D", "CLK", "setup_rising", "rise", "push-out", 0.0)      # captures 1, Q rises
+SETUP_FALL = Search("D", "CLK", "setup_rising", "fall", "push-out", 0.0)      # captures 0, Q falls
+HOLD_RISE = Search("D", "CLK", "hold_rising", "rise", "push-out", 0.0)
+HOLD_FALL = Search("D", "CLK", "hold_rising", "fall", "push-out", 0.0)
+GLITCH_LOW = Search("GATE", "CLK", "setup_rising", "fall", "glitch", 0.0)     # dlclkp_2 setup fall, GCLK low
+GLITCH_HIGH = Search("GATE", "CLK", "setup_rising", "rise", "glitch", 0.0)    # an output held high
+PULSE = Search("GATE", "CLK", "hold_rising", "fall", "pulse", 0.0)            # dlclkp_2 hold fall
+SWING = Search("CLK", "CLK", "min_pulse_width", "rise", "swing", 0.0, "GATE", 1)
+MPW_HIGH = Search("CLK", "CLK", "min_pulse_width", "rise", "push-out", 0.0, "D", 1)
+MPW_LOW = Search("CLK", "CLK", "min_pulse_width", "fall", "push-out", 0.0, "D", 1)
 
 
 def _grid(*pwls, n: int = 8201) -> np.ndarray:
-    """n samples (about 1 ps by default) plus every breakpoint, so that linear interpolation is exact."""
-    pts = [np.linspace(0.0, FR.tstop, n)] + [np.array([p[0] for p in w]) for w in pwls]
-    t = np.unique(np.concatenate(pts))
+    """n samples (about 1 ps by default) plus every breakpoint, so that linear interpolation is exact"""
+    points = [np.linspace(0.0, FR.tstop, n)] + [np.array([p[0] for p in w]) for w in pwls]
+    t = np.unique(np.concatenate(points))
     return t[(t >= 0) & (t <= FR.tstop)]
 
 
-def _wave(t, pts) -> np.ndarray:
-    return np.interp(t, [p[0] for p in pts], [p[1] for p in pts])
+def _wave(t, points) -> np.ndarray:
+    return np.interp(t, [p[0] for p in points], [p[1] for p in points])
 
 
 def _ramp(t0: float, v0: float, v1: float, tr: float = TR) -> list[tuple[float, float]]:
@@ -78,44 +69,45 @@ def _ramp(t0: float, v0: float, v1: float, tr: float = TR) -> list[tuple[float, 
 CLK = [(0.0, 0.0), (H, 0.0), (H + TR, VDD), (2 * H, VDD), (2 * H + TR, 0.0), (3 * H, 0.0),
        (3 * H + TR, VDD), (FR.tstop, VDD)]
 
+
 def _d_far(search):
-    """The constrained edge, 1 ns before the test edge."""
+    """The constrained edge, 1 ns before the test edge"""
     return _ramp(3 * H - 1e-9, 0.0, VDD) if search.edge == "rise" else _ramp(3 * H - 1e-9, VDD, 0.0)
 
 
 def _edge_at(level: float, t_cross: float, rising: bool, tr: float = TQ) -> list[tuple[float, float]]:
-    """A full-swing edge that crosses `level` at t_cross."""
+    """A full-swing edge that crosses `level` at t_cross"""
     v0, v1 = (0.0, VDD) if rising else (VDD, 0.0)
     t0 = t_cross - tr * (level - v0) / (v1 - v0)
     return _ramp(t0, v0, v1, tr)
 
 
-# ---------------------------------------------------------------------------------------------
-# 1. margin(): each criterion just past its limit on either side
+# Put each criterion just past its limit
 
-def _push_out_margin(search, out_pts):
+def _push_out_margin(search, out_points):
     d = _d_far(search)
-    t = _grid(CLK, d, out_pts)
-    _, m = cons.verdict(search, t, _wave(t, CLK), _wave(t, d), _wave(t, out_pts), FR, THR, VDD, PUSH, DREF)
-    return m
+    t = _grid(CLK, d, out_points)
+    _, margin = constraints.verdict(search, t, _wave(t, CLK), _wave(t, d), _wave(t, out_points), FR, THR, VDD,
+                                    PUSH, DREF)
+    return margin
 
 
 @pytest.mark.parametrize("search, level, rising", [(SETUP_RISE, OUT_R, True), (SETUP_FALL, OUT_F, False)])
 @pytest.mark.parametrize("dt, sign", [(-0.1 * PS, 1), (0.1 * PS, -1)])
 def test_push_out_at_the_limit_time(search, level, rising, dt, sign):
-    """The output's 50 % crossing 0.1 ps before / after tc50 + (1 + p/100)·dref: +-4.5 mV."""
-    m = _push_out_margin(search, _edge_at(level, TLIM + dt, rising))
-    assert m == pytest.approx(sign * 0.1 * PS * SLOPE, abs=1e-6)
+    """The output's 50 % crossing 0.1 ps either side of tc50 + (1 + p/100)·dref gives +-4.5 mV"""
+    margin = _push_out_margin(search, _edge_at(level, TLIM + dt, rising))
+    assert margin == pytest.approx(sign * 0.1 * PS * SLOPE, abs=1e-6)
 
 
 @pytest.mark.parametrize("search, rising, far", [(SETUP_RISE, True, HI_R), (SETUP_FALL, False, LO_F)])
 @pytest.mark.parametrize("dv", [-1 * MV, 1 * MV])
 def test_push_out_end_of_window(search, rising, far, dv):
-    """Crossed 50 % 100 ps early, then settles 1 mV short of / past the far slew threshold."""
+    """Crossed 50 % 100 ps early, then settles 1 mV either side of the far slew threshold"""
     v0 = 0.0 if rising else VDD
     end = far + dv if rising else far - dv
-    pts = [(0.0, v0), (TLIM - 100 * PS, v0), (TLIM - 100 * PS + TQ, end), (FR.tstop, end)]
-    assert _push_out_margin(search, pts) == pytest.approx(dv, abs=1e-9)
+    points = [(0.0, v0), (TLIM - 100 * PS, v0), (TLIM - 100 * PS + TQ, end), (FR.tstop, end)]
+    assert _push_out_margin(search, points) == pytest.approx(dv, abs=1e-9)
 
 
 def _bump(t_peak: float, rail: float, peak: float, w: float = 50 * PS):
@@ -124,60 +116,59 @@ def _bump(t_peak: float, rail: float, peak: float, w: float = 50 * PS):
 
 @pytest.mark.parametrize("dv", [-1 * MV, 1 * MV])
 def test_glitch_held_low(dv):
-    """Max in the window 1 mV under / over the rise's slew_lower level; a full pulse before t_test is
-    the first capture and does not count."""
-    pts = [(0.0, 0.0)] + _bump(2 * H, 0.0, VDD, 200 * PS) + _bump(3.3 * H, 0.0, LO_R + dv) + [(FR.tstop, 0.0)]
-    t = _grid(pts)
-    assert cons.margin(GLITCH_LOW, t, _wave(t, pts), FR, THR, VDD, None) == pytest.approx(-dv, abs=1e-9)
+    """The window's maximum sits 1 mV either side of the rise's slew_lower level"""
+    # Put a full pulse before t_test, the first capture, which must not count
+    points = [(0.0, 0.0)] + _bump(2 * H, 0.0, VDD, 200 * PS) + _bump(3.3 * H, 0.0, LO_R + dv) + [(FR.tstop, 0.0)]
+    t = _grid(points)
+    assert constraints.margin(GLITCH_LOW, t, _wave(t, points), FR, THR, VDD, None) == pytest.approx(-dv, abs=1e-9)
 
 
 @pytest.mark.parametrize("dv", [-1 * MV, 1 * MV])
 def test_glitch_held_high(dv):
-    """Min in the window 1 mV under / over VDD less the fall's slew_lower share (1.26 V)."""
-    lim = VDD - LO_F
-    pts = [(0.0, VDD)] + _bump(2 * H, VDD, 0.0, 200 * PS) + _bump(3.3 * H, VDD, lim + dv) + [(FR.tstop, VDD)]
-    t = _grid(pts)
-    assert cons.margin(GLITCH_HIGH, t, _wave(t, pts), FR, THR, VDD, None) == pytest.approx(dv, abs=1e-9)
+    """The window's minimum sits 1 mV either side of VDD less the fall's slew_lower share (1.26 V)"""
+    limit = VDD - LO_F
+    points = [(0.0, VDD)] + _bump(2 * H, VDD, 0.0, 200 * PS) + _bump(3.3 * H, VDD, limit + dv) + [(FR.tstop, VDD)]
+    t = _grid(points)
+    assert constraints.margin(GLITCH_HIGH, t, _wave(t, points), FR, THR, VDD, None) == pytest.approx(dv, abs=1e-9)
 
 
 @pytest.mark.parametrize("dv", [-1 * MV, 1 * MV])
 def test_pulse_runt_after_the_limit(dv):
-    """GCLK up in time, then a dip to 1 mV under / over the output's 50 % level before the window ends."""
+    """GCLK up in time, then a dip to 1 mV either side of the output's 50 % level before the window ends"""
     up = _edge_at(OUT_R, TLIM - 100 * PS, True)[:3]
-    pts = up + _bump(3.6 * H, VDD, OUT_R + dv) + [(FR.tstop, VDD)]
-    t = _grid(pts)
-    assert cons.margin(PULSE, t, _wave(t, pts), FR, THR, VDD, TLIM) == pytest.approx(dv, abs=1e-9)
+    points = up + _bump(3.6 * H, VDD, OUT_R + dv) + [(FR.tstop, VDD)]
+    t = _grid(points)
+    assert constraints.margin(PULSE, t, _wave(t, points), FR, THR, VDD, TLIM) == pytest.approx(dv, abs=1e-9)
 
 
 @pytest.mark.parametrize("dt, sign", [(-0.1 * PS, 1), (0.1 * PS, -1)])
 def test_pulse_late_rise(dt, sign):
-    pts = _edge_at(OUT_R, TLIM + dt, True)
-    t = _grid(pts)
-    m = cons.margin(PULSE, t, _wave(t, pts), FR, THR, VDD, TLIM)
-    assert m == pytest.approx(sign * 0.1 * PS * SLOPE, abs=1e-6)
+    points = _edge_at(OUT_R, TLIM + dt, True)
+    t = _grid(points)
+    margin = constraints.margin(PULSE, t, _wave(t, points), FR, THR, VDD, TLIM)
+    assert margin == pytest.approx(sign * 0.1 * PS * SLOPE, abs=1e-6)
 
 
 @pytest.mark.parametrize("dv", [-1 * MV, 1 * MV])
 def test_swing(dv):
-    """Peak in the window 1 mV under / over the rise's slew_upper level; a full pulse before t_test
-    does not count."""
-    pts = [(0.0, 0.0)] + _bump(2 * H, 0.0, VDD, 200 * PS) + _bump(3.3 * H, 0.0, HI_R + dv) + [(FR.tstop, 0.0)]
-    t = _grid(pts)
-    assert cons.margin(SWING, t, _wave(t, pts), FR, THR, VDD, None) == pytest.approx(dv, abs=1e-9)
+    """The window's peak sits 1 mV either side of the rise's slew_upper level"""
+    # Put a full pulse before t_test, which must not count
+    points = [(0.0, 0.0)] + _bump(2 * H, 0.0, VDD, 200 * PS) + _bump(3.3 * H, 0.0, HI_R + dv) + [(FR.tstop, 0.0)]
+    t = _grid(points)
+    assert constraints.margin(SWING, t, _wave(t, points), FR, THR, VDD, None) == pytest.approx(dv, abs=1e-9)
 
 
 def test_push_out_without_reference_delay_fails():
     t = _grid(CLK)
     with pytest.raises(MeasureError, match="no reference delay"):
-        cons.margin(SETUP_RISE, t, np.zeros_like(t), FR, THR, VDD, None)
+        constraints.margin(SETUP_RISE, t, np.zeros_like(t), FR, THR, VDD, None)
 
 
-# ---------------------------------------------------------------------------------------------
-# 2. verdict(): the realised offset by the header's input levels
+# Realise offsets at the header's input levels
 
 def _pin_edge(search, t50: float):
-    """The constrained edge crossing its own input level at t50, and an opposite edge 400 ps later that
-    a swapped edge would pick up (last crossing in the window)."""
+    """The constrained edge crossing its own input level at t50, and an opposite edge 400 ps later"""
+    # Add the opposite edge as a trap. A swapped edge would pick it up as the last crossing in the window.
     rising = search.edge == "rise"
     level = IN_R if rising else IN_F
     v0, v1 = (0.0, VDD) if rising else (VDD, 0.0)
@@ -193,25 +184,24 @@ def test_verdict_offset_setup_hold(search, x):
     pin = _pin_edge(search, t50)
     q = _edge_at(OUT_R, TC + DREF, True)
     t = _grid(CLK, pin, q)
-    got, _ = cons.verdict(search, t, _wave(t, CLK), _wave(t, pin), _wave(t, q), FR, THR, VDD, PUSH, DREF)
+    got, _ = constraints.verdict(search, t, _wave(t, CLK), _wave(t, pin), _wave(t, q), FR, THR, VDD, PUSH, DREF)
     assert got == pytest.approx(x, abs=1e-15)
 
 
 @pytest.mark.parametrize("w", [350 * PS, 150 * PS])
 def test_verdict_pulse_widths(w):
-    """High pulse: its fall at 60 % minus its rise at 40 %; low pulse: the rise at 3h minus the fall before it."""
-    hi = CLK[:-1] + [(3 * H + w, VDD), (3 * H + w + TR, 0.0), (FR.tstop, 0.0)]
-    lo = [(0.0, 0.0), (H, 0.0), (H + TR, VDD), (3 * H - w, VDD), (3 * H - w + TR, 0.0), (3 * H, 0.0),
-          (3 * H + TR, VDD), (FR.tstop, VDD)]
+    """A high pulse runs from its rise at 40 % to its fall at 60 %, a low pulse from the fall to the rise at 3h"""
+    high = CLK[:-1] + [(3 * H + w, VDD), (3 * H + w + TR, 0.0), (FR.tstop, 0.0)]
+    low = [(0.0, 0.0), (H, 0.0), (H + TR, VDD), (3 * H - w, VDD), (3 * H - w + TR, 0.0), (3 * H, 0.0),
+           (3 * H + TR, VDD), (FR.tstop, VDD)]
     d = _ramp(2.5 * H, 0.0, VDD)
-    for search, clk in ((MPW_HIGH, hi), (MPW_LOW, lo)):
+    for search, clk in ((MPW_HIGH, high), (MPW_LOW, low)):
         t = _grid(clk, d)
-        got, _ = cons.verdict(search, t, _wave(t, clk), _wave(t, d), _wave(t, d), FR, THR, VDD, PUSH, DREF)
+        got, _ = constraints.verdict(search, t, _wave(t, clk), _wave(t, d), _wave(t, d), FR, THR, VDD, PUSH, DREF)
         assert got == pytest.approx(w, abs=1e-15), search.label
 
 
-# ---------------------------------------------------------------------------------------------
-# 3. settle()
+# Settle the bisection
 
 BISECTION = [(250 * PS, True), (50 * PS, False), (150 * PS, True), (100 * PS, True), (75 * PS, False),
              (87.5 * PS, True)]
@@ -219,12 +209,12 @@ BISECTION = [(250 * PS, True), (50 * PS, False), (150 * PS, True), (100 * PS, Tr
 
 @pytest.mark.parametrize("steps", [BISECTION, BISECTION[::-1]], ids=["search order", "reversed"])
 def test_settle_value_and_resolution(steps):
-    value, res = cons.settle(steps, "case")
-    assert value == pytest.approx(87.5 * PS, abs=1e-18) and res == pytest.approx(12.5 * PS, abs=1e-18)
+    value, resolution = constraints.settle(steps, "case")
+    assert value == pytest.approx(87.5 * PS, abs=1e-18) and resolution == pytest.approx(12.5 * PS, abs=1e-18)
 
 
 @pytest.mark.parametrize("steps, msg", [
-    (BISECTION + [(300 * PS, False)], "not monotonic"),            # fails above the smallest passing
+    (BISECTION + [(300 * PS, False)], "not monotonic"),            # fails above the least passing
     (BISECTION + [(95 * PS, False)], "not monotonic"),
     ([(x, True) for x, _ in BISECTION], "no bracket"),
     ([(x, False) for x, _ in BISECTION], "no bracket"),
@@ -233,218 +223,235 @@ def test_settle_value_and_resolution(steps):
 ])
 def test_settle_refuses(steps, msg):
     with pytest.raises(MeasureError, match=msg):
-        cons.settle(steps, "case")
+        constraints.settle(steps, "case")
 
 
 def test_settle_floor():
+    # Pass down to the floor
     floor = 5.166667 * PS
-    got = cons.settle([(100 * PS, True), (20 * PS, True), (floor, True)], "mpw", floor)
+    got = constraints.settle([(100 * PS, True), (20 * PS, True), (floor, True)], "mpw", floor)
     assert got == (floor, 0.0)
     with pytest.raises(MeasureError, match="no bracket"):
-        cons.settle([(100 * PS, True), (20 * PS, True), (floor + 2 * PS, True)], "mpw", floor)
-    # a failing step at the floor: a normal bracket, not the floor rule
-    value, res = cons.settle([(20 * PS, True), (floor, False)], "mpw", floor)
-    assert (value, res) == (pytest.approx(20 * PS, abs=1e-18), pytest.approx(20 * PS - floor, abs=1e-18))
+        constraints.settle([(100 * PS, True), (20 * PS, True), (floor + 2 * PS, True)], "mpw", floor)
+
+    # Fail at the floor, a normal bracket
+    value, resolution = constraints.settle([(20 * PS, True), (floor, False)], "mpw", floor)
+    assert (value, resolution) == (pytest.approx(20 * PS, abs=1e-18), pytest.approx(20 * PS - floor, abs=1e-18))
 
 
-# ---------------------------------------------------------------------------------------------
-# 4. pulse_width()
+# Merge pulse widths
 
 def test_pulse_width_takes_the_larger():
-    d0 = {"g00": {"value": 90 * PS}, "g10": {"value": 200 * PS}}
-    d1 = {"g00": {"value": 110 * PS}, "g10": {"value": 150 * PS}}
+    first = {"g00": {"value": 90 * PS}, "g10": {"value": 200 * PS}}
+    second = {"g00": {"value": 110 * PS}, "g10": {"value": 150 * PS}}
     slews = [5 * PS, 80 * PS]
-    for results in ([d0, d1], [d1, d0]):
-        assert cons.pulse_width(results, slews) == (slews, [110 * PS, 200 * PS])
+    for results in ([first, second], [second, first]):
+        assert constraints.pulse_width(results, slews) == (slews, [110 * PS, 200 * PS])
 
 
 def test_pulse_width_missing_point():
     with pytest.raises(MeasureError, match="g10"):
-        cons.pulse_width([{"g00": {"value": 1e-10}, "g10": {"value": 2e-10}}, {"g00": {"value": 1e-10}}],
+        constraints.pulse_width([{"g00": {"value": 1e-10}, "g10": {"value": 2e-10}}, {"g00": {"value": 1e-10}}],
                          [5 * PS, 80 * PS])
     with pytest.raises(MeasureError):
-        cons.pulse_width([], [5 * PS])
+        constraints.pulse_width([], [5 * PS])
 
 
-# ---------------------------------------------------------------------------------------------
-# 5. x_range(), sources() and the deck's clamps, for every search of both cells
+# Check the offset range and clamps of every search
 
 def _setups():
     header = kit.header_for("sky130_fd_sc_hd", "tt", VDD, 27)
-    thr = Thresholds.from_header(header, VDD)
+    thresholds = Thresholds.from_header(header, VDD)
     out = []
     for name in ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlclkp_2"):
         cell = cells.load(ROOT / "cells" / f"{name}.toml")
         base = jobspec.Setup(cell, cell.arcs[0], tuple(netlist.kit_ports(cell.kit, cell.name)),
-                         Path(f"{name}.spice"), Path("models.lib"), "tt", 27, VDD, 1e-3, "trap", 10e-12, thr)
-        cs = cons.CSetup(base, cell.constraint_setup["output"], cell.constraint_setup["load_ff"] * 1e-15, 10.0)
-        out.append((cs, cons.axis(cell, header), cons.searches(cell)))
-    return thr, out
+                             Path(f"{name}.spice"), Path("models.lib"), "tt", 27, VDD, 1e-3, "trap", 10e-12,
+                             thresholds)
+        csetup = constraints.CSetup(base, cell.constraint_setup["output"],
+                                    cell.constraint_setup["load_ff"] * 1e-15, 10.0)
+        out.append((csetup, constraints.axis(cell, header), constraints.searches(cell)))
+    return thresholds, out
 
 
 THR_KIT, SETUPS = _setups()
-ALL = [(cs, sl, s) for cs, sl, ss in SETUPS for s in ss]
-ALL_IDS = [f"{cs.base.cell.short} {s.label}" for cs, _, s in ALL]
+ALL = [(csetup, slews, search) for csetup, slews, searches in SETUPS for search in searches]
+ALL_IDS = [f"{csetup.base.cell.short} {search.label}" for csetup, _, search in ALL]
 _PWL = re.compile(r"^V(\S+) \S+ 0 pwl\((.*)\)$", re.M)
 
 
 def _tokens(body: str) -> list[str]:
-    out, cur, depth = [], "", 0
-    for ch in body:
-        depth += (ch == "{") - (ch == "}")
-        if ch == " " and depth == 0:
-            if cur:
-                out.append(cur)
-            cur = ""
+    out, current, depth = [], "", 0
+    for char in body:
+        depth += (char == "{") - (char == "}")
+        if char == " " and depth == 0:
+            if current:
+                out.append(current)
+            current = ""
         else:
-            cur += ch
-    return out + ([cur] if cur else [])
+            current += char
+    return out + ([current] if current else [])
 
 
 def _eval_sources(text: str, env: dict) -> dict[str, list[tuple[float, float]]]:
-    def ev(tok):
-        return eval(tok[1:-1], {"__builtins__": {}, "min": min, "max": max}, env) if tok[0] == "{" else float(tok)
+    # Evaluate braced expressions with no builtins
+    def value_of(token):
+        if token[0] != "{":
+            return float(token)
+        return eval(token[1:-1], {"__builtins__": {}, "min": min, "max": max}, env)
+
     out = {}
     for pin, body in _PWL.findall(text):
-        vals = [ev(tok) for tok in _tokens(body)]
-        out[pin] = list(zip(vals[0::2], vals[1::2]))
+        values = [value_of(token) for token in _tokens(body)]
+        out[pin] = list(zip(values[0::2], values[1::2]))
     return out
 
 
-def _points(cs, sl, s):
-    for i, j in cons.points_of(s, sl):
-        trc = ramp_full_time(sl[i], RISE, THR_KIT)
-        trd = trc if s.kind == "mpw" else ramp_full_time(sl[j], RISE if s.edge == "rise" else FALL, THR_KIT)
-        fr = cons.frame(cs, [sl[i], sl[j]])
-        yield (i, j), fr, trc, trd, cons.x_range(s, fr, trc, trd)
+def _points(csetup, slews, search):
+    for i, j in constraints.points_of(search, slews):
+        trc = ramp_full_time(slews[i], RISE, THR_KIT)
+        trd = trc if search.kind == "mpw" else ramp_full_time(slews[j], RISE if search.edge == "rise" else FALL, THR_KIT)
+        frame = constraints.frame(csetup, [slews[i], slews[j]])
+        yield (i, j), frame, trc, trd, constraints.x_range(search, frame, trc, trd)
 
 
 def _offsets(xmin, xmax, trc):
-    """The range, its printed ends (the deck's clamps are these) and, for a pulse, x = trc."""
-    xs = list(np.linspace(xmin, xmax, 41)) + [float(f"{xmin:.6e}"), float(f"{xmax:.6e}")]
-    return xs + ([trc] if xmin < trc < xmax else [])
+    """The range, its printed ends (the deck's clamps are these) and, for a pulse, x = trc"""
+    offsets = list(np.linspace(xmin, xmax, 41)) + [float(f"{xmin:.6e}"), float(f"{xmax:.6e}")]
+    return offsets + ([trc] if xmin < trc < xmax else [])
 
 
-@pytest.mark.parametrize("cs, sl, s", ALL, ids=ALL_IDS)
-def test_pwl_points_in_order_over_the_range(cs, sl, s):
-    text = cons.sources(cs, s)
-    pins = {s.related_pin, cons.watched(s)}
-    for g, fr, trc, trd, (xmin, xmax) in _points(cs, sl, s):
+@pytest.mark.parametrize("csetup, slews, search", ALL, ids=ALL_IDS)
+def test_pwl_points_in_order_over_the_range(csetup, slews, search):
+    text = constraints.sources(csetup, search)
+    pins = {search.related_pin, constraints.watched(search)}
+    for point, frame, trc, trd, (xmin, xmax) in _points(csetup, slews, search):
         assert xmin < xmax
         for x in _offsets(xmin, xmax, trc):
-            src = _eval_sources(text, dict(h=fr.h, trc=trc, trd=trd, x=x))
-            assert set(src) == pins
-            for pin, pts in src.items():
-                times = [p[0] for p in pts]
-                assert all(b >= a for a, b in zip(times, times[1:])), (g, x, pin, times)
-                assert times[-1] <= fr.tstop, (g, x, pin)
+            sources = _eval_sources(text, dict(h=frame.h, trc=trc, trd=trd, x=x))
+            assert set(sources) == pins
+            for pin, points in sources.items():
+                times = [p[0] for p in points]
+                assert all(b >= a for a, b in zip(times, times[1:])), (point, x, pin, times)
+                assert times[-1] <= frame.tstop, (point, x, pin)
 
 
-def _realised(cs, sl, s):
-    """verdict's offset on the waveforms the sources give, against the x they were given (kit header)."""
-    text = cons.sources(cs, s)
+def _realised(csetup, slews, search):
+    """verdict's offset on the waveforms the sources give, against the x they were given (kit header)"""
+    text = constraints.sources(csetup, search)
     bad = []
-    for g, fr, trc, trd, (xmin, xmax) in _points(cs, sl, s):
+    for point, frame, trc, trd, (xmin, xmax) in _points(csetup, slews, search):
         for x in _offsets(xmin, xmax, trc):
-            src = _eval_sources(text, dict(h=fr.h, trc=trc, trd=trd, x=x))
-            t = np.unique(np.concatenate([[p[0] for p in v] for v in src.values()]
-                                         + [np.linspace(0, fr.tstop, 4001)]))
-            w = {k: np.interp(t, [p[0] for p in v], [p[1] for p in v]) for k, v in src.items()}
+            sources = _eval_sources(text, dict(h=frame.h, trc=trc, trd=trd, x=x))
+            t = np.unique(np.concatenate([[p[0] for p in v] for v in sources.values()]
+                                         + [np.linspace(0, frame.tstop, 4001)]))
+            waves = {pin: np.interp(t, [p[0] for p in v], [p[1] for p in v]) for pin, v in sources.items()}
             try:
-                got, _ = cons.verdict(s, t, w[s.related_pin], w[cons.watched(s)], np.zeros_like(t), fr,
-                                      THR_KIT, VDD, PUSH, 100 * PS)
-            except MeasureError as e:
-                bad.append((g, x, str(e)[:60]))
+                got, _ = constraints.verdict(search, t, waves[search.related_pin], waves[constraints.watched(search)],
+                                             np.zeros_like(t), frame, THR_KIT, VDD, PUSH, 100 * PS)
+            except MeasureError as error:
+                bad.append((point, x, str(error)[:60]))
                 continue
-            if abs(got - x) > 0.5 * PS:                 # measure_job's own tolerance
-                bad.append((g, x, got))
+
+            # Use measure_job's own tolerance
+            if abs(got - x) > 0.5 * PS:
+                bad.append((point, x, got))
     return bad
 
 
-MPW = [(cs, sl, s) for cs, sl, s in ALL if s.kind == "mpw"]
-SETUP_HOLD = [(cs, sl, s) for cs, sl, s in ALL if s.kind != "mpw"]
+MPW = [(csetup, slews, search) for csetup, slews, search in ALL if search.kind == "mpw"]
+SETUP_HOLD = [(csetup, slews, search) for csetup, slews, search in ALL if search.kind != "mpw"]
 
 
-@pytest.mark.parametrize("cs, sl, s", MPW, ids=[f"{cs.base.cell.short} {s.label}" for cs, _, s in MPW])
-def test_realised_offset_over_the_range_pulse(cs, sl, s):
-    assert _realised(cs, sl, s) == []
+@pytest.mark.parametrize("csetup, slews, search", MPW,
+                         ids=[f"{csetup.base.cell.short} {search.label}" for csetup, _, search in MPW])
+def test_realised_offset_over_the_range_pulse(csetup, slews, search):
+    assert _realised(csetup, slews, search) == []
 
 
-@pytest.mark.parametrize("cs, sl, s", SETUP_HOLD,
-                         ids=[f"{cs.base.cell.short} {s.label}" for cs, _, s in SETUP_HOLD])
-def test_realised_offset_over_the_range_setup_hold(cs, sl, s):
-    assert _realised(cs, sl, s) == []
+@pytest.mark.parametrize("csetup, slews, search", SETUP_HOLD,
+                         ids=[f"{csetup.base.cell.short} {search.label}" for csetup, _, search in SETUP_HOLD])
+def test_realised_offset_over_the_range_setup_hold(csetup, slews, search):
+    assert _realised(csetup, slews, search) == []
 
 
 _CLAMP = "if x gt xmax\n  let x = xmax\nend\nif x lt xmin\n  let x = xmin\nend\n"
 
 
-@pytest.mark.parametrize("cs, sl, s", ALL, ids=ALL_IDS)
-def test_deck_clamps_x_to_the_range(cs, sl, s):
-    deck = cons.job(cs, s, sl).deck
+@pytest.mark.parametrize("csetup, slews, search", ALL, ids=ALL_IDS)
+def test_deck_clamps_x_to_the_range(csetup, slews, search):
+    # Split the deck by grid point
+    deck = constraints.job(csetup, search, slews).deck
     blocks = re.split(r"^\* grid point ", deck, flags=re.M)[1:]
-    pts = list(_points(cs, sl, s))
-    assert len(blocks) == len(pts)
-    for block, ((i, j), fr, trc, trd, (xmin, xmax)) in zip(blocks, pts):
-        assert block.startswith(f"{cons.gid(i, j)}:")
+    points = list(_points(csetup, slews, search))
+    assert len(blocks) == len(points)
+    for block, ((i, j), frame, trc, trd, (xmin, xmax)) in zip(blocks, points):
+        assert block.startswith(f"{constraints.gid(i, j)}:")
         assert f"let xmin = {xmin:.6e}\nlet xmax = {xmax:.6e}\n" in block
         refs = re.findall(r"^alterparam x = (\S+)$", block, re.M)
         steps = block.split("* search step ")[1:]
         assert steps and len(refs) == len(steps) + (1 if "* reference capture" in block else 0)
         if "* reference capture" in block:
-            assert refs[0] == f"{xmax:.6e}"            # the reference run sits at the far, easy end
-        for st in steps:
-            assert st.count("alterparam x = $&x") == 1
-            assert _CLAMP in st.split("alterparam x")[0], st[:40]
+            assert refs[0] == f"{xmax:.6e}"            # at the far, easy end
+        for step in steps:
+            assert step.count("alterparam x = $&x") == 1
+            assert _CLAMP in step.split("alterparam x")[0], step[:40]
+
+    # Clamp before every step in the template
     step_template = decks.template("constraint_step")
     assert step_template.index(_CLAMP) < step_template.index("alterparam x = $&x")
 
 
-# ---------------------------------------------------------------------------------------------
-# 6. measure_job(): a run folder that cannot give a number never gives one
+# Refuse a run folder that cannot give a number
 
 NAMES = ["time", "v(clk)", "v(d)", "v(q)"]
-# (x, margin of Q at tlim in V or None for no capture, ngspice's verdict)
+
+# Give each step as (x, margin of Q at tlim in V or None for no capture, ngspice's verdict)
 STEPS = {"g00": [(250 * PS, 0.1, 1), (50 * PS, None, 0), (150 * PS, 0.1, 1), (100 * PS, 0.1, 1)],
          "g10": [(250 * PS, 0.1, 1), (50 * PS, None, 0), (150 * PS, None, 0), (200 * PS, 0.1, 1)]}
-DREFS = {"g00ref": 300 * PS, "g10ref": 250 * PS}     # row 1 faster: a stale row-0 dref still passes
+# Make row 1 faster, so that a stale row-0 dref would still pass
+DREFS = {"g00ref": 300 * PS, "g10ref": 250 * PS}
 ORDER = ((0, 0), (1, 0))
 
 
-def _write_dat(path: Path, d_pts, q_pts):
-    t = np.unique(np.round(_grid(CLK, d_pts, q_pts, n=821), 18))     # distinct once printed to 13 digits
-    cols = [t, _wave(t, CLK), _wave(t, d_pts), _wave(t, q_pts)]
+def _write_dat(path: Path, d_points, q_points):
+    # Keep times distinct once printed to 13 digits
+    t = np.unique(np.round(_grid(CLK, d_points, q_points, n=821), 18))
+    columns = [t, _wave(t, CLK), _wave(t, d_points), _wave(t, q_points)]
     with open(path, "w") as f:
         f.write(" " + " ".join(NAMES) + " \n")
-        for row in zip(*cols):
+        for row in zip(*columns):
             f.write(" ".join(f"{v:.12e}" for v in row) + " \n")
 
 
 def _run_folder(path: Path, steps=STEPS, log_x=None, log_ok=None, drop_line=None) -> Path:
-    """ref and step .dat files of SETUP_RISE and the log lines ngspice prints for them."""
+    """ref and step .dat files of SETUP_RISE and the log lines ngspice prints for them"""
+    # Write the reference captures
     log = []
-    for rid, dref in DREFS.items():
-        _write_dat(path / f"{rid}.dat", _ramp(TC - 1e-9 - 0.4 * TR, 0.0, VDD), _edge_at(OUT_R, TC + dref, True))
-        log.append(f"ESCARP_REF {rid} {dref:G}")
-    for g, rows in steps.items():
-        tlim = TC + PUSH * DREFS[f"{g}ref"]
-        for k, (x, m, ok) in enumerate(rows):
-            sid = f"{g}s{k}"
-            q = [(0.0, 0.0), (FR.tstop, 0.0)] if m is None else _edge_at(OUT_R, tlim - m / SLOPE, True)
-            _write_dat(path / f"{sid}.dat", _ramp(TC - x - 0.4 * TR, 0.0, VDD), q)
-            xs = (log_x or {}).get(sid, x)
-            oks = (log_ok or {}).get(sid, ok)
-            if sid != drop_line:
-                log.append(f"ESCARP_STEP {sid} {xs:G} {oks}")
+    for ref_id, dref in DREFS.items():
+        _write_dat(path / f"{ref_id}.dat", _ramp(TC - 1e-9 - 0.4 * TR, 0.0, VDD), _edge_at(OUT_R, TC + dref, True))
+        log.append(f"ESCARP_REF {ref_id} {dref:G}")
+
+    # Write the search steps
+    for point, rows in steps.items():
+        tlim = TC + PUSH * DREFS[f"{point}ref"]
+        for k, (x, margin, ok) in enumerate(rows):
+            step_id = f"{point}s{k}"
+            q = [(0.0, 0.0), (FR.tstop, 0.0)] if margin is None else _edge_at(OUT_R, tlim - margin / SLOPE, True)
+            _write_dat(path / f"{step_id}.dat", _ramp(TC - x - 0.4 * TR, 0.0, VDD), q)
+            logged_x = (log_x or {}).get(step_id, x)
+            logged_ok = (log_ok or {}).get(step_id, ok)
+            if step_id != drop_line:
+                log.append(f"ESCARP_STEP {step_id} {logged_x:G} {logged_ok}")
     (path / "ngspice.log").write_text("\n".join(log) + "\n")
     return path
 
 
 def _measure(path: Path, steps=STEPS) -> dict:
-    return cons.measure_job(path, search=SETUP_RISE, frames={"g00": FR, "g10": FR}, thr=THR, vdd=VDD,
-                            output="Q", push=PUSH, related="CLK", order=ORDER, floors={},
-                            steps_of={g: len(rows) for g, rows in steps.items()},
-                            refs=tuple(DREFS))
+    return constraints.measure_job(path, search=SETUP_RISE, frames={"g00": FR, "g10": FR}, thr=THR, vdd=VDD,
+                                   output="Q", push=PUSH, related="CLK", order=ORDER, floors={},
+                                   steps_of={point: len(rows) for point, rows in steps.items()},
+                                   refs=tuple(DREFS))
 
 
 def test_measure_job_good_folder(tmp_path):
@@ -472,10 +479,10 @@ def test_measure_job_missing_dat(tmp_path, missing):
 @pytest.mark.parametrize("damage", ["field", "short row"])
 def test_measure_job_garbled_dat(tmp_path, damage):
     _run_folder(tmp_path)
-    p = tmp_path / "g00s1.dat"
-    lines = p.read_text().splitlines()
+    path = tmp_path / "g00s1.dat"
+    lines = path.read_text().splitlines()
     lines[40] = lines[40].replace(" ", " 1.0e-9garbled ", 1) if damage == "field" else lines[40].rsplit(" ", 2)[0]
-    p.write_text("\n".join(lines) + "\n")
+    path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError, match="g00s1.dat"):
         _measure(tmp_path)
 
@@ -499,50 +506,50 @@ def test_measure_job_offset_within_half_ps(tmp_path):
 @pytest.mark.parametrize("m, ng_ok", [
     (0.1, 0),                           # a clear pass that ngspice failed
     (None, 1),                          # a clear fail that ngspice passed
-    (cons.TIE_V + 1 * MV, 0),           # just beyond the tie margin
-    (-cons.TIE_V - 1 * MV, 1),
+    (constraints.TIE_V + 1 * MV, 0),    # just beyond the tie margin
+    (-constraints.TIE_V - 1 * MV, 1),
 ])
 def test_measure_job_verdict_differs(tmp_path, m, ng_ok):
-    steps = {g: list(v) for g, v in STEPS.items()}
+    steps = {point: list(rows) for point, rows in STEPS.items()}
     steps["g00"].append((120 * PS, m, ng_ok))
     with pytest.raises(MeasureError, match="g00s4: Python's verdict"):
         _measure(_run_folder(tmp_path, steps=steps), steps=steps)
 
 
-@pytest.mark.parametrize("x, m, ng_ok, value, res", [
-    (75 * PS, cons.TIE_V - 2 * MV, 0, 75 * PS, 25 * PS),      # Python passes: the value moves down
-    (95 * PS, -cons.TIE_V + 2 * MV, 1, 100 * PS, 5 * PS),     # Python fails: the bracket tightens
+@pytest.mark.parametrize("x, m, ng_ok, value, resolution", [
+    (75 * PS, constraints.TIE_V - 2 * MV, 0, 75 * PS, 25 * PS),      # Python passes, value moves down
+    (95 * PS, -constraints.TIE_V + 2 * MV, 1, 100 * PS, 5 * PS),     # Python fails, bracket tightens
 ])
-def test_measure_job_tie_takes_python_verdict(tmp_path, x, m, ng_ok, value, res):
-    steps = {g: list(v) for g, v in STEPS.items()}
+def test_measure_job_tie_takes_python_verdict(tmp_path, x, m, ng_ok, value, resolution):
+    steps = {point: list(rows) for point, rows in STEPS.items()}
     steps["g00"].append((x, m, ng_ok))
     got = _measure(_run_folder(tmp_path, steps=steps), steps=steps)["g00"]
-    assert (got["value"], got["resolution"]) == (pytest.approx(value, abs=1e-15), pytest.approx(res, abs=1e-15))
+    assert (got["value"], got["resolution"]) == (pytest.approx(value, abs=1e-15), pytest.approx(resolution, abs=1e-15))
 
 
-# ---------------------------------------------------------------------------------------------
-# 7. one setup_rising value against a second, separate ngspice run
+# Check one setup_rising value in a second, separate ngspice run
 
 def _last_cross(t, v, level: float, rising: bool, t0: float) -> float | None:
-    s = v - level
-    idx = np.flatnonzero((s[:-1] < 0) & (s[1:] >= 0) if rising else (s[:-1] > 0) & (s[1:] <= 0))
-    idx = idx[t[idx] >= t0]
-    if not idx.size:
+    above = v - level
+    indices = np.flatnonzero((above[:-1] < 0) & (above[1:] >= 0) if rising else (above[:-1] > 0) & (above[1:] <= 0))
+    indices = indices[t[indices] >= t0]
+    if not indices.size:
         return None
-    i = idx[-1]
+    i = indices[-1]
     return float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
 
 
-def _pwl(pts) -> str:
-    return " ".join(f"{a:.12e} {b:.6g}" for a, b in pts)
+def _pwl(points) -> str:
+    return " ".join(f"{a:.12e} {b:.6g}" for a, b in points)
 
 
 @pytest.mark.ngspice
 def test_setup_value_second_simulation(tmp_path):
+    # Load the cell, the kit and the netlist
     name = "sky130_fd_sc_hd__dfxtp_1"
     cell = cells.load(ROOT / "cells" / f"{name}.toml")
     header = kit.header_for(cell.kit, "tt", VDD, 27)
-    thr = Thresholds.from_header(header, VDD)
+    thresholds = Thresholds.from_header(header, VDD)
     p = kit.violation_delay_degrade_pct(cell.kit, "tt", VDD, 27, name)
     net = ROOT / "build" / "netlists" / f"{name}.spice"
     assert net.is_file(), f"{net} missing: run `escarp build` first"
@@ -550,22 +557,23 @@ def test_setup_value_second_simulation(tmp_path):
     models = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
     assert models.is_file()
 
-    # The search: the shipped grid's first point g00 alone (same frame, seed and steps as in the full job).
-    bdir = tmp_path / "build"
-    bdir.mkdir()
-    (bdir / "netlists").symlink_to(net.parent)
+    # Search the shipped grid's first point g00 alone, with the frame, seed and steps of the full job
+    build_dir = tmp_path / "build"
+    build_dir.mkdir()
+    (build_dir / "netlists").symlink_to(net.parent)
     base = jobspec.Setup(cell, cell.arcs[0], tuple(netlist.kit_ports(cell.kit, name)),
-                     Path("../../netlists") / net.name, build.models_path(), "tt", 27, VDD, 1e-3, "trap",
-                     10e-12, thr)
-    cs = cons.CSetup(base, cell.constraint_setup["output"], cell.constraint_setup["load_ff"] * 1e-15, p)
-    slews = cons.axis(cell, header)
-    search = next(s for s in cons.searches(cell) if s.timing_type == "setup_rising" and s.edge == "rise")
-    g00 = jobs.run_all([cons.job(cs, search, slews[:1])], bdir, 1)[0].measures["g00"]
+                         Path("../../netlists") / net.name, build.models_path(), "tt", 27, VDD, 1e-3, "trap",
+                         10e-12, thresholds)
+    csetup = constraints.CSetup(base, cell.constraint_setup["output"], cell.constraint_setup["load_ff"] * 1e-15, p)
+    slews = constraints.axis(cell, header)
+    search = next(candidate for candidate in constraints.searches(cell)
+                  if candidate.timing_type == "setup_rising" and candidate.edge == "rise")
+    g00 = jobs.run_all([constraints.job(csetup, search, slews[:1])], build_dir, 1)[0].measures["g00"]
     x, dref_search = g00["value"], g00["dref"]
 
-    # The second run: plain ramps of the g00 transitions, breakpoints off the 10 ps step lattice.
-    trc = ramp_full_time(slews[0], RISE, thr)
-    trf = ramp_full_time(slews[0], FALL, thr)
+    # Build plain ramps of the g00 transitions, with breakpoints off the 10 ps step lattice
+    trc = ramp_full_time(slews[0], RISE, thresholds)
+    trf = ramp_full_time(slews[0], FALL, thresholds)
     t1, t2, t3, tstop = 503.7123 * PS, 1517.3911 * PS, 3012.4567 * PS, 4531.1 * PS
     tref = 2041.2377 * PS
     tc_nom = t3 + trc / 2
@@ -575,35 +583,38 @@ def test_setup_value_second_simulation(tmp_path):
         tr = trc if rising else trf
         return [(0, 0 if rising else VDD), (t0, 0 if rising else VDD), (t0 + tr, VDD if rising else 0)]
 
-    def at(off, tr):
-        """D's start for its 50 % crossing `off` before CLK's 50 %."""
-        return tc_nom - off - tr / 2
+    def at(offset, tr):
+        """D's start for its 50 % crossing `offset` before CLK's 50 %"""
+        return tc_nom - offset - tr / 2
 
+    # Run the second simulation
     text = decks.render_text((CASES / "constraint_setup_dfxtp_1.sp").read_text(), {
-        "x_ps": f"{x / PS:.3f}", "models": models, "netlist": net, "cl": f"{cs.load:.6e}",
+        "x_ps": f"{x / PS:.3f}", "models": models, "netlist": net, "cl": f"{csetup.load:.6e}",
         "clk": _pwl(clk), "d_rref": _pwl(d(tref, True)), "d_rat": _pwl(d(at(x, trc), True)),
         "d_r70": _pwl(d(at(0.7 * x, trc), True)), "d_fref": _pwl(d(tref, False)),
         "d_fat": _pwl(d(at(x, trf), False)), "tstop": f"{tstop:.12e}", "maxstep": "10p"},
         "constraint_setup_dfxtp_1")
     run = ngspice.run(text, tmp_path / "own", {"own": None})
-    cols = ["time", "v(clk)", "v(drat)", "v(qrref)", "v(qrat)", "v(qr70)", "v(qfref)", "v(qfat)"]
-    w = dict(zip(cols, np.loadtxt(run.run_dir / "own.dat", skiprows=1).T))
-    t = w["time"]
-    tc = _last_cross(t, w["v(clk)"], thr.input_level(RISE), True, t3)
-    # the deck placed D where the search's definition puts x: related 50 % minus constrained 50 %
-    assert tc - _last_cross(t, w["v(drat)"], thr.input_level(RISE), True, t2) == pytest.approx(x, abs=0.5 * PS)
+    columns = ["time", "v(clk)", "v(drat)", "v(qrref)", "v(qrat)", "v(qr70)", "v(qfref)", "v(qfat)"]
+    waves = dict(zip(columns, np.loadtxt(run.run_dir / "own.dat", skiprows=1).T))
+    t = waves["time"]
+    tc = _last_cross(t, waves["v(clk)"], thresholds.input_level(RISE), True, t3)
+
+    # Check D sits where the search's definition puts x (related 50 % less constrained 50 %)
+    assert tc - _last_cross(t, waves["v(drat)"], thresholds.input_level(RISE), True, t2) == pytest.approx(x, abs=0.5 * PS)
 
     def delay(q, rising):
-        tq = _last_cross(t, w[q], thr.output_level(RISE if rising else FALL), rising, t3)
+        tq = _last_cross(t, waves[q], thresholds.output_level(RISE if rising else FALL), rising, t3)
         return None if tq is None else tq - tc
 
     def meets(q, rising, dref):
-        """push-out: 50 % by tc + (1 + p/100)·dref, and past the far slew threshold at the end."""
+        """push-out: 50 % by tc + (1 + p/100)·dref, and past the far slew threshold at the end"""
         dq = delay(q, rising)
-        far = thr.slew_levels(RISE)[1] if rising else thr.slew_levels(FALL)[0]
-        end_ok = w[q][-1] > far if rising else w[q][-1] < far
+        far = thresholds.slew_levels(RISE)[1] if rising else thresholds.slew_levels(FALL)[0]
+        end_ok = waves[q][-1] > far if rising else waves[q][-1] < far
         return dq is not None and dq <= (1 + p / 100) * dref and end_ok
 
+    # Judge the three captures
     dref_r, dref_f = delay("v(qrref)", True), delay("v(qfref)", False)
     d_at, d_70, d_fall = delay("v(qrat)", True), delay("v(qr70)", True), delay("v(qfat)", False)
     assert dref_r is not None and dref_f is not None and d_at is not None
@@ -614,8 +625,9 @@ def test_setup_value_second_simulation(tmp_path):
           f"{'none' if d_fall is None else f'{d_fall / PS:.2f} ps'}; limits {(1 + p / 100) * dref_r / PS:.2f} / "
           f"{(1 + p / 100) * dref_f / PS:.2f} ps")
     assert p == 10.0
-    assert dref_r == pytest.approx(dref_search, abs=1 * PS)      # the solver floor of architecture §7
+    assert dref_r == pytest.approx(dref_search, abs=1 * PS)      # within the solver floor
     assert meets("v(qrat)", True, dref_r)
     assert not meets("v(qr70)", True, dref_r)
-    # the fall_constraint's edge at the rise value: another verdict, so a swapped edge is caught
+
+    # Fail the fall edge at the rise value, to catch a swapped edge
     assert not meets("v(qfat)", False, dref_f)

@@ -1,4 +1,4 @@
-"""escarp.csm.bench: which cases apply, the stimulus, the comparison and its report."""
+"""CSM playback bench tests"""
 import dataclasses
 import math
 import os
@@ -56,121 +56,129 @@ def test_instances_clock_gate_follows_the_clock_edge():
 @pytest.mark.parametrize("cell", [DFX, ICG], ids=["dfxtp_1", "dlclkp_2"])
 @pytest.mark.parametrize("init", [True, False])
 def test_sources_in_time_order_and_the_case_last(cell, init):
-    insts = bench.instances(cell, RECIPES, PWLS)
-    fr = bench.frame(insts)
-    for i in insts:
-        src = bench.sources(cell, i, fr, VDD, init)
-        for pts in src.values():
-            t = [p[0] for p in pts]
+    instances = bench.instances(cell, RECIPES, PWLS)
+    frame = bench.frame(instances)
+    for instance in instances:
+        sources = bench.sources(cell, instance, frame, VDD, init)
+        for points in sources.values():
+            t = [p[0] for p in points]
             assert all(b > a for a, b in zip(t, t[1:]))
-            assert t[-1] <= fr.tstop
-        # the case is the last part of the related pin's waveform, from t_case on
-        tail = [(t - fr.t_case, v) for t, v in src["rel"] if t >= fr.t_case]
-        assert tail == [(pytest.approx(t), pytest.approx(v)) for t, v in i.points]
+            assert t[-1] <= frame.tstop
+
+        # End the related pin's waveform with the case, from t_case on
+        tail = [(t - frame.t_case, v) for t, v in sources["rel"] if t >= frame.t_case]
+        assert tail == [(pytest.approx(t), pytest.approx(v)) for t, v in instance.points]
 
 
 def test_flop_sides_set_the_other_state_first_then_this_one():
-    i = bench.instances(DFX, RECIPES, PWLS)[0]           # Q rise: D = 1 at the case
-    fr = bench.frame([i])
-    src = bench.sources(DFX, i, fr, VDD, init=True)
-    d = src["side_D"]
+    instance = bench.instances(DFX, RECIPES, PWLS)[0]    # Q rise, D = 1 at the case
+    frame = bench.frame([instance])
+    sources = bench.sources(DFX, instance, frame, VDD, init=True)
+    d = sources["side_D"]
     assert d[0][1] == 0.0 and d[-1][1] == pytest.approx(VDD)
-    assert fr.h < d[-1][0] < fr.t_case                    # after the first capture, before the case
-    assert bench.sources(DFX, i, fr, VDD, init=False)["side_D"] == [(0.0, VDD)]
+    assert frame.h < d[-1][0] < frame.t_case                    # after the first capture, before the case
+    assert bench.sources(DFX, instance, frame, VDD, init=False)["side_D"] == [(0.0, VDD)]
 
 
 @pytest.mark.parametrize("err_ps, ref_ps, want", [
-    (14.99, 300, 14.99 / 15), (15.01, 300, 15.01 / 15),   # 5% of 300 ps = 15 ps
-    (1.99, 20, 1.99 / 2), (-2.01, 20, 2.01 / 2),          # 2 ps > 5% of 20 ps
+    (14.99, 300, 14.99 / 15), (15.01, 300, 15.01 / 15),   # 5 % of 300 ps is 15 ps
+    (1.99, 20, 1.99 / 2), (-2.01, 20, 2.01 / 2),          # 2 ps exceeds 5 % of 20 ps
 ])
 def test_share_just_past_each_limit(err_ps, ref_ps, want):
     assert bench.share(err_ps * 1e-12, ref_ps * 1e-12, 5.0, 2.0) == pytest.approx(want)
 
 
 def rows(shares, fast):
-    return [{"case": f"c{k}", "figure": "delay", "fast": f, "transistor_s": 100e-12, "playback_s": 100e-12,
-             "err_s": s * 5e-12, "pct": s * 5.0, "share": s} for k, (s, f) in enumerate(zip(shares, fast))]
+    return [{"case": f"c{k}", "figure": "delay", "fast": is_fast, "transistor_s": 100e-12, "playback_s": 100e-12,
+             "err_s": share * 5e-12, "pct": share * 5.0, "share": share}
+            for k, (share, is_fast) in enumerate(zip(shares, fast))]
 
 
 def test_report_worst_in_both_orders():
     pairs = [(0.4, True), (1.2, False), (0.9, True)]
     for order in (pairs, pairs[::-1]):
-        text = bench.report(rows([s for s, _ in order], [f for _, f in order]), 10.0, 1.0, len(order))
+        text = bench.report(rows([share for share, _ in order], [fast for _, fast in order]), 10.0, 1.0, len(order))
         assert "csm_playback = 1.2\n" in text + "\n"
         assert "csm_fast_edges = 0.9\n" in text + "\n"
 
 
 def test_fast_edges_by_the_header_slew_thresholds():
-    """A 100 ps 0-100% ramp is 60 ps at 20-80% (slow) but 20 ps at 40-60% (fast)."""
+    """A 100 ps 0-100 % ramp is 60 ps at 20-80 % (slow) but 20 ps at 40-60 % (fast)"""
     class Narrow(Header):
         def pct(self, name):
             return {"slew_lower_threshold_pct_rise": 40, "slew_upper_threshold_pct_rise": 60,
-                    "slew_lower_threshold_pct_fall": 40, "slew_upper_threshold_pct_fall": 60}.get(name, super().pct(name))
-    insts = bench.instances(ICG, [RECIPES[0]], PWLS)
-    res = {0: {"delay": 100e-12, "transition": 50e-12}}
-    wide = bench.compare(insts, res, res, VDD, LIMITS, THR)
-    narrow = bench.compare(insts, res, res, VDD, LIMITS, Thresholds.from_header(Narrow(), VDD))
+                    "slew_lower_threshold_pct_fall": 40,
+                    "slew_upper_threshold_pct_fall": 60}.get(name, super().pct(name))
+
+    instances = bench.instances(ICG, [RECIPES[0]], PWLS)
+    results = {0: {"delay": 100e-12, "transition": 50e-12}}
+    wide = bench.compare(instances, results, results, VDD, LIMITS, THR)
+    narrow = bench.compare(instances, results, results, VDD, LIMITS, Thresholds.from_header(Narrow(), VDD))
     assert [r["fast"] for r in wide] == [False, False] and [r["fast"] for r in narrow] == [True, True]
 
 
 @pytest.mark.parametrize("share, fast", [(0.998, True), (1.002, False)])
 def test_fast_edge_limit_just_past(share, fast):
-    """A 0-100% ramp whose 20-80% time is 49.9 ps is fast, 50.1 ps is not."""
+    """A 0-100 % ramp whose 20-80 % time is 49.9 ps is fast, 50.1 ps is not"""
     ramp_ps = share * bench.FAST_S / 0.6 * 1e12
-    r = recipe("wave_edge_rise", "rise", ramp_ps)
-    insts = bench.instances(ICG, [r], {r.name: waveforms.render(r, VDD)})
-    res = {0: {"delay": 100e-12, "transition": 50e-12}}
-    assert [row["fast"] for row in bench.compare(insts, res, res, VDD, LIMITS, THR)] == [fast, fast]
+    edge = recipe("wave_edge_rise", "rise", ramp_ps)
+    instances = bench.instances(ICG, [edge], {edge.name: waveforms.render(edge, VDD)})
+    results = {0: {"delay": 100e-12, "transition": 50e-12}}
+    assert [row["fast"] for row in bench.compare(instances, results, results, VDD, LIMITS, THR)] == [fast, fast]
 
 
 def test_report_without_fast_cases_has_no_fast_figure():
     assert "csm_fast_edges" not in bench.report(rows([0.5], [False]), 1.0, 1.0, 1)
 
 
-def write_dat(path, t, cols):
+def write_dat(path, t, columns):
     with open(path, "w") as f:
-        f.write(" time " + " ".join(cols) + "\n")
+        f.write(" time " + " ".join(columns) + "\n")
         for k in range(len(t)):
-            f.write(" ".join(f"{x:.12e}" for x in [t[k]] + [cols[c][k] for c in cols]) + "\n")
+            f.write(" ".join(f"{x:.12e}" for x in [t[k]] + [columns[name][k] for name in columns]) + "\n")
 
 
 def test_measure_hand_case(tmp_path):
-    insts = bench.instances(ICG, [RECIPES[0]], PWLS)      # one instance: CLK rise -> GCLK rise
-    fr = bench.frame(insts)
-    t = np.linspace(0, fr.tstop, 20001)
-    t0 = fr.t_case + 200e-12
-    vin = np.interp(t, [0, t0, t0 + 100e-12], [0, 0, VDD])         # 50% at t0 + 50 ps
-    vout = np.interp(t, [0, t0 + 300e-12, t0 + 400e-12], [0, 0, VDD])  # 50% at t0 + 350 ps, 20-80% 60 ps
+    instances = bench.instances(ICG, [RECIPES[0]], PWLS)      # CLK rise to GCLK rise
+    frame = bench.frame(instances)
+
+    # Write edges whose delay and transition are known by hand
+    t = np.linspace(0, frame.tstop, 20001)
+    t0 = frame.t_case + 200e-12
+    vin = np.interp(t, [0, t0, t0 + 100e-12], [0, 0, VDD])             # 50 % at t0 + 50 ps
+    vout = np.interp(t, [0, t0 + 300e-12, t0 + 400e-12], [0, 0, VDD])  # 50 % at t0 + 350 ps, 20-80 % 60 ps
     write_dat(tmp_path / "bench.dat", t, {"v(r0)": vin, "v(o0)": vout})
-    got = bench.measure(tmp_path, insts, fr, THR)[0]
+    got = bench.measure(tmp_path, instances, frame, THR)[0]
     assert got["delay"] == pytest.approx(300e-12, abs=0.05e-12)
     assert got["transition"] == pytest.approx(60e-12, abs=0.05e-12)
 
 
 def test_measure_missing_or_garbled_file_fails(tmp_path):
-    insts = bench.instances(ICG, [RECIPES[0]], PWLS)
-    fr = bench.frame(insts)
+    instances = bench.instances(ICG, [RECIPES[0]], PWLS)
+    frame = bench.frame(instances)
     with pytest.raises(MeasureError):
-        bench.measure(tmp_path, insts, fr, THR)
+        bench.measure(tmp_path, instances, frame, THR)
+
+    # Garble the file
     (tmp_path / "bench.dat").write_text(" time v(r0) v(o0)\n 0 0 x\n")
     with pytest.raises(MeasureError):
-        bench.measure(tmp_path, insts, fr, THR)
+        bench.measure(tmp_path, instances, frame, THR)
 
 
 def test_playback_deck_starts_x_and_the_output_at_their_pre_edge_levels():
-    insts = bench.instances(DFX, RECIPES[:1], PWLS)
-    fr = bench.frame(insts)
+    instances = bench.instances(DFX, RECIPES[:1], PWLS)
+    frame = bench.frame(instances)
     ports = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
-    text = bench.deck(DFX, insts, fr, VDD, 10e-12, transistor=False, header=[], netlist_inc="pb.sp",
+    text = bench.deck(DFX, instances, frame, VDD, 10e-12, transistor=False, header=[], netlist_inc="pb.sp",
                       subckts={"rise": "csm_r", "fall": "csm_f"}, ports=ports)
     assert ".nodeset v(o0)=0 v(x0.x)=1.8 v(o1)=1.8 v(x1.x)=0" in text
     assert "X0 r0 s0_D VGND VNB VPB VPWR o0 csm_r" in text and "X1 r1 s1_D VGND VNB VPB VPWR o1 csm_f" in text
     with pytest.raises(bench.BenchError):
-        bench.deck(DFX, insts, fr, VDD, 10e-12, transistor=True, header=[], netlist_inc="n.sp",
+        bench.deck(DFX, instances, frame, VDD, 10e-12, transistor=True, header=[], netlist_inc="n.sp",
                    subckts={}, ports=ports + ["EXTRA"])
 
 
-# The corner, whole from one place
+# Take the whole corner from one place
 
 CHANGE = changes.load(ROOT / "changes" / "reference.toml")
 SS = {"SIGNOFF_CORNER": "ss_n40C_1v60", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "1.6", "SIGNOFF_TEMP": "-40"}
@@ -181,19 +189,21 @@ def test_corner_of_change_set_without_signoff():
 
 
 def test_corner_of_signoff_takes_every_part_and_the_second_corners_header():
-    at = bench.corner_of(CHANGE, SS)
-    assert (at.process, at.vdd, at.temp, at.corner) == ("ss", 1.6, -40.0, "ss_n40C_1v60")
-    assert (at.reltol, at.method, at.maxstep_ps) == (CHANGE.reltol, CHANGE.method, CHANGE.maxstep_ps)
-    header, thr = bench.header_of(ICG, at)
+    corner = bench.corner_of(CHANGE, SS)
+    assert (corner.process, corner.vdd, corner.temp, corner.corner) == ("ss", 1.6, -40.0, "ss_n40C_1v60")
+    assert (corner.reltol, corner.method, corner.maxstep_ps) == (CHANGE.reltol, CHANGE.method, CHANGE.maxstep_ps)
+
+    # Read the second corner's header
+    header, thresholds = bench.header_of(ICG, corner)
     assert header.source.name == "sky130_fd_sc_hd__ss_n40C_1v60.lib"
-    assert thr.v_high == pytest.approx(1.6) and thr.input_level(1) == pytest.approx(0.8)
+    assert thresholds.v_high == pytest.approx(1.6) and thresholds.input_level(1) == pytest.approx(0.8)
     tt_header, _ = bench.header_of(ICG, CHANGE)
     assert tt_header.source.name == "sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 
 @pytest.mark.parametrize("drop", bench.CORNER_VARS)
 def test_corner_of_incomplete_signoff_corner_fails(drop):
-    env = {k: v for k, v in SS.items() if k != drop}
+    env = {name: value for name, value in SS.items() if name != drop}
     with pytest.raises(bench.BenchError, match=f"{drop} unset"):
         bench.corner_of(CHANGE, env)
 
@@ -208,7 +218,7 @@ def test_corner_of_garbled_signoff_corner_fails(key, value, says):
         bench.corner_of(CHANGE, {**SS, key: value})
 
 
-# A CSM file without the hashes of what it was fitted on
+# Refuse a model without its training hashes
 
 @pytest.mark.parametrize("provenance, says", [
     ({"run": "x"}, "no training_hashes"),
@@ -218,88 +228,93 @@ def test_corner_of_garbled_signoff_corner_fails(key, value, says):
 def test_bench_needs_training_hashes(tmp_path, monkeypatch, provenance, says):
     from types import SimpleNamespace
     monkeypatch.setattr(bench.playback, "load_model", lambda path: SimpleNamespace(provenance=provenance))
-    for k in bench.CORNER_VARS:
-        monkeypatch.delenv(k, raising=False)
+    for name in bench.CORNER_VARS:
+        monkeypatch.delenv(name, raising=False)
     with pytest.raises(bench.BenchError, match=says):
         bench.run(ROOT, ICG.name, tmp_path, ROOT / "changes" / "reference.toml", None, None)
 
 
-# A playback output that makes no edge is a figure
+# Score a missed output edge
 
-def stimulus(inst, fr, t):
-    """The instance's own input on t, and its 50 % crossing read off its points (a ramp from 0 V)."""
-    ts = np.array([a for a, _ in inst.points]) + fr.t_case
-    vs = np.array([b for _, b in inst.points])
+def stimulus(instance, frame, t):
+    """The instance's own input on t, and its 50 % crossing read off its points (a ramp from 0 V)"""
+    ts = np.array([a for a, _ in instance.points]) + frame.t_case
+    vs = np.array([b for _, b in instance.points])
     start = ts[np.nonzero(vs > 0)[0][0] - 1]
     full = ts[np.nonzero(vs >= VDD)[0][0]] - start
     return np.interp(t, ts, vs), start + 0.5 * full
 
 
 def test_missed_edge_is_the_rest_of_the_window(tmp_path):
-    insts = bench.instances(ICG, [RECIPES[0]], PWLS)
-    fr = bench.playback_frame(insts[0])
-    t = np.linspace(0, fr.tstop, 20001)
-    vin, t_in = stimulus(insts[0], fr, t)
+    instances = bench.instances(ICG, [RECIPES[0]], PWLS)
+    frame = bench.playback_frame(instances[0])
+    t = np.linspace(0, frame.tstop, 20001)
+    vin, t_in = stimulus(instances[0], frame, t)
     write_dat(tmp_path / "bench.dat", t, {"v(r0)": vin, "v(o0)": np.zeros_like(t)})
-    got = bench.measure_missed(tmp_path, insts, fr, THR)[0]
-    assert got["delay"] == pytest.approx(fr.tstop - t_in, abs=0.05e-12)
+    got = bench.measure_missed(tmp_path, instances, frame, THR)[0]
+    assert got["delay"] == pytest.approx(frame.tstop - t_in, abs=0.05e-12)
     assert got["transition"] == got["delay"] and "o0" in got["missed"]
-    rows = bench.compare(insts, {0: {"delay": 300e-12, "transition": 60e-12}}, {0: got}, VDD, LIMITS, THR)
-    assert min(r["share"] for r in rows) > 1 and all(r["missed"] for r in rows)
+
+    # Compare with a transistor run
+    compared = bench.compare(instances, {0: {"delay": 300e-12, "transition": 60e-12}}, {0: got}, VDD, LIMITS, THR)
+    assert min(r["share"] for r in compared) > 1 and all(r["missed"] for r in compared)
 
 
 def test_missed_edge_keeps_a_good_one(tmp_path):
-    insts = bench.instances(ICG, [RECIPES[0]], PWLS)
-    fr = bench.playback_frame(insts[0])
-    t = np.linspace(0, fr.tstop, 20001)
-    vin, t_in = stimulus(insts[0], fr, t)
+    instances = bench.instances(ICG, [RECIPES[0]], PWLS)
+    frame = bench.playback_frame(instances[0])
+    t = np.linspace(0, frame.tstop, 20001)
+    vin, t_in = stimulus(instances[0], frame, t)
     vout = np.interp(t, [0, t_in + 250e-12, t_in + 350e-12], [0, 0, VDD])
     write_dat(tmp_path / "bench.dat", t, {"v(r0)": vin, "v(o0)": vout})
-    got = bench.measure_missed(tmp_path, insts, fr, THR)[0]
+    got = bench.measure_missed(tmp_path, instances, frame, THR)[0]
     assert got["delay"] == pytest.approx(300e-12, abs=0.05e-12) and got["missed"] == ""
 
 
 def test_run_stopped_at_its_point_limit_is_a_missed_edge(tmp_path):
-    """A run that ends before its window, here right after a good output edge, is still a miss."""
-    insts = bench.instances(ICG, [RECIPES[0]], PWLS)
-    fr = bench.playback_frame(insts[0])
-    t = np.linspace(0, fr.tstop, 20001)
-    vin, t_in = stimulus(insts[0], fr, t)
+    """A run that ends before its window, here right after a good output edge, is still a miss"""
+    instances = bench.instances(ICG, [RECIPES[0]], PWLS)
+    frame = bench.playback_frame(instances[0])
+    t = np.linspace(0, frame.tstop, 20001)
+    vin, t_in = stimulus(instances[0], frame, t)
     vout = np.interp(t, [0, t_in + 250e-12, t_in + 350e-12], [0, 0, VDD])
+
+    # Cut the run short after the edge
     cut = t <= t_in + 400e-12
     write_dat(tmp_path / "bench.dat", t[cut], {"v(r0)": vin[cut], "v(o0)": vout[cut]})
-    got = bench.measure_missed(tmp_path, insts, fr, THR)[0]
-    assert got["delay"] == pytest.approx(fr.tstop - t_in, abs=0.05e-12) and "point limit" in got["missed"]
+    got = bench.measure_missed(tmp_path, instances, frame, THR)[0]
+    assert got["delay"] == pytest.approx(frame.tstop - t_in, abs=0.05e-12) and "point limit" in got["missed"]
 
 
 def test_missed_edge_of_a_stimulus_without_an_edge_fails(tmp_path):
-    insts = bench.instances(ICG, [RECIPES[0]], PWLS)
-    flat = dataclasses.replace(insts[0], points=((0.0, 0.0), (1e-9, 0.0)))
-    fr = bench.playback_frame(insts[0])
-    t = np.linspace(0, fr.tstop, 2001)
+    instances = bench.instances(ICG, [RECIPES[0]], PWLS)
+    flat = dataclasses.replace(instances[0], points=((0.0, 0.0), (1e-9, 0.0)))
+    frame = bench.playback_frame(instances[0])
+    t = np.linspace(0, frame.tstop, 2001)
     write_dat(tmp_path / "bench.dat", t, {"v(r0)": np.zeros_like(t), "v(o0)": np.zeros_like(t)})
     with pytest.raises(MeasureError):
-        bench.measure_missed(tmp_path, [flat], fr, THR)
+        bench.measure_missed(tmp_path, [flat], frame, THR)
 
 
 @pytest.mark.parametrize("transistor, limited", [(False, True), (True, False)])
 def test_only_the_playback_deck_has_a_point_limit(transistor, limited):
-    insts = bench.instances(ICG, [RECIPES[0]], PWLS)
-    fr = bench.playback_frame(insts[0])
-    d = bench.deck(ICG, insts, fr, VDD, 5e-12, transistor=transistor, header=[], netlist_inc="x.sp",
-                   subckts={"rise": "m_rise", "fall": "m_fall"}, ports=list(kit_ports(ICG.kit, ICG.name)))
-    tstop = float(next(ln for ln in d.splitlines() if ln.startswith("tran ")).split()[2])
+    instances = bench.instances(ICG, [RECIPES[0]], PWLS)
+    frame = bench.playback_frame(instances[0])
+    deck = bench.deck(ICG, instances, frame, VDD, 5e-12, transistor=transistor, header=[], netlist_inc="x.sp",
+                      subckts={"rise": "m_rise", "fall": "m_fall"}, ports=list(kit_ports(ICG.kit, ICG.name)))
+    tstop = float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[2])
     want = f"stop after {math.ceil(bench.PLAYBACK_POINTS_PER_STEP * tstop / 5e-12)}"
-    assert (want in d.splitlines()) == limited and (("stop after" in d) == limited)
+    assert (want in deck.splitlines()) == limited and (("stop after" in deck) == limited)
 
 
 def test_playback_frame_is_the_instance_own():
-    insts = bench.instances(ICG, RECIPES, PWLS)
-    whole = bench.frame(insts)
-    for i in insts:
-        fr = bench.playback_frame(i)
-        assert fr.t_case == bench.PLAYBACK_LEAD_S and fr.tstop == pytest.approx(fr.t_case + bench.frame([i]).h)
-        assert fr.tstop < whole.tstop
+    instances = bench.instances(ICG, RECIPES, PWLS)
+    whole = bench.frame(instances)
+    for instance in instances:
+        frame = bench.playback_frame(instance)
+        assert (frame.t_case == bench.PLAYBACK_LEAD_S
+                and frame.tstop == pytest.approx(frame.t_case + bench.frame([instance]).h))
+        assert frame.tstop < whole.tstop
 
 
 def test_by_kind_takes_the_worst_in_either_order():
@@ -311,62 +326,66 @@ def test_by_kind_takes_the_worst_in_either_order():
         assert got == {"ramp light delay": 0.7, "rc heavy transition": 0.4}
 
 
-# One played-back delay against the transistor run
+# Compare one played-back delay with the transistors
 
 @pytest.mark.built
 @pytest.mark.ngspice
 def test_played_back_delay_against_the_transistors(tmp_path):
-    """dlclkp_2's written model on one case for both output edges, in decks of this test's own build
-    folder: each delay within max(5 %, 2 ps) of the transistor run, and the two edges apart by more
-    than twice that, so a factor of 2 or a swapped edge fails."""
-    from escarp import build as buildmod, netlist
+    """dlclkp_2's written model stays within max(5 %, 2 ps) of the transistors on both output edges"""
+    from escarp import build, netlist, ngspice
     from escarp.csm import playback
-    from escarp.ngspice import run as ng_run
+
+    # Load the written model
     change = changes.load(ROOT / "changes" / "reference.toml")
     written = ROOT / "build" / "out" / change.corner
-    sp = written / f"{ICG.name}.csm.sp"
-    m = playback.load_model(written / f"{ICG.name}.csm.json")
-    assert sp.is_file(), f"{sp}: `make run` wrote no playback subcircuit"
-    bdir = tmp_path / "build"
-    bdir.mkdir()
-    _, thr = bench.header_of(ICG, change)
+    subckt_path = written / f"{ICG.name}.csm.sp"
+    model = playback.load_model(written / f"{ICG.name}.csm.json")
+    assert subckt_path.is_file(), f"{subckt_path}: `make run` wrote no playback subcircuit"
+    build_dir = tmp_path / "build"
+    build_dir.mkdir()
+    _, thresholds = bench.header_of(ICG, change)
 
-    # The case: a 110 ps ramp into 75 fF, rising and falling (the two edges' delays lie far apart)
+    # Take a 110 ps ramp into 75 fF, rising and falling, whose two delays lie far apart
     recipes = [r for r in waveforms.load_all(ROOT / "tests" / "cases")
                if r.name in ("wave_ramp_110ps_rise_heavy", "wave_ramp_110ps_fall_heavy")]
     pwls = {r.name: waveforms.render(r, change.vdd) for r in recipes}
-    insts = bench.instances(ICG, recipes, pwls)
-    fr = bench.frame(insts)
+    instances = bench.instances(ICG, recipes, pwls)
+    frame = bench.frame(instances)
     ports = netlist.kit_ports(ICG.kit, ICG.name)
-    head = [f".lib {buildmod.models_path()} {change.process}", f".temp {change.temp:g}",
-            f".option reltol={change.reltol:g} method={change.method}"]
+
+    # Run the transistors and the playback in this test's own build folder
+    header = [f".lib {build.models_path()} {change.process}", f".temp {change.temp:g}",
+              f".option reltol={change.reltol:g} method={change.method}"]
     net = ROOT / "build" / "netlists" / f"{ICG.name}.spice"
-    d = bench.deck(ICG, insts, fr, change.vdd, 10e-12, transistor=True, header=head,
-                   netlist_inc=str(net.resolve()), subckts={}, ports=ports)
-    ng_run(d, tmp_path / "transistor", {"bench": None})
-    tr = bench.measure(tmp_path / "transistor", insts, fr, thr)
-    pb, _, _ = bench.run_playback(ICG, insts, change.vdd, 10e-12, change, sp,
-                                  {e: playback.subckt_name(m, e) for e in ("rise", "fall")}, ports, thr,
-                                  bdir, 2)
-    for i in insts:
-        t, p = tr[i.k]["delay"], pb[i.k]["delay"]
-        print(f"\n{i.label}: transistor {t * 1e12:.2f} ps, playback {p * 1e12:.2f} ps")
+    deck = bench.deck(ICG, instances, frame, change.vdd, 10e-12, transistor=True, header=header,
+                      netlist_inc=str(net.resolve()), subckts={}, ports=ports)
+    ngspice.run(deck, tmp_path / "transistor", {"bench": None})
+    transistor = bench.measure(tmp_path / "transistor", instances, frame, thresholds)
+    played, _, _ = bench.run_playback(ICG, instances, change.vdd, 10e-12, change, subckt_path,
+                                      {edge: playback.subckt_name(model, edge) for edge in ("rise", "fall")},
+                                      ports, thresholds, build_dir, 2)
+
+    # Hold each delay to its bound, with the two edges more than twice the bound apart, so that a
+    # factor of 2 or a swapped edge fails
+    for instance in instances:
+        t, p = transistor[instance.k]["delay"], played[instance.k]["delay"]
+        print(f"\n{instance.label}: transistor {t * 1e12:.2f} ps, playback {p * 1e12:.2f} ps")
         assert abs(p - t) <= max(0.05 * t, 2e-12)
-    bound = max(max(0.05 * tr[i.k]["delay"], 2e-12) for i in insts)
-    assert abs(tr[0]["delay"] - tr[1]["delay"]) > 2 * bound
+    bound = max(max(0.05 * transistor[instance.k]["delay"], 2e-12) for instance in instances)
+    assert abs(transistor[0]["delay"] - transistor[1]["delay"]) > 2 * bound
 
     # Measure the falling case's playback delay again in a deck of its own, by ngspice's meas
-    i = next(i for i in insts if i.out_edge == "fall")
-    vin = " ".join(f"{t:.12e} {v:.9g}" for t, v in i.points)
+    fall = next(instance for instance in instances if instance.out_edge == "fall")
+    vin = " ".join(f"{t:.12e} {v:.9g}" for t, v in fall.points)
     mid = 0.5 * change.vdd
-    lines = ["* second simulation of one played-back delay", f".include {sp.resolve()}",
+    lines = ["* second simulation of one played-back delay", f".include {subckt_path.resolve()}",
              f".option reltol={change.reltol:g} method={change.method}",
              f"Vvpwr VPWR 0 {change.vdd:g}", "Vvgnd VGND 0 0", f"Vvpb VPB 0 {change.vdd:g}", "Vvnb VNB 0 0",
              f"Vclk clk 0 pwl({vin})", f"Vgate gate 0 {change.vdd:g}",
-             f"X1 {' '.join({'CLK': 'clk', 'GATE': 'gate', 'GCLK': 'q'}.get(p_, p_) for p_ in ports)} "
-             f"{playback.subckt_name(m, 'fall')}",
+             f"X1 {' '.join({'CLK': 'clk', 'GATE': 'gate', 'GCLK': 'q'}.get(port, port) for port in ports)} "
+             f"{playback.subckt_name(model, 'fall')}",
              "Cl q 0 75f", f".nodeset v(q)={change.vdd:g} v(x1.x)=0",
-             f".tran 1p {i.points[-1][0] + 2e-9:.6e} 0 5p",
+             f".tran 1p {fall.points[-1][0] + 2e-9:.6e} 0 5p",
              f".meas tran d trig v(clk) val={mid:g} fall=1 targ v(q) val={mid:g} fall=1", ".end"]
     (tmp_path / "own").mkdir()
     (tmp_path / "own" / "deck.sp").write_text("\n".join(lines) + "\n")
@@ -374,5 +393,5 @@ def test_played_back_delay_against_the_transistors(tmp_path):
                          env={**os.environ, "OMP_NUM_THREADS": "1"})
     got = re.search(r"^d\s*=\s*(\S+)", out.stdout, re.M)
     assert got, out.stdout[-2000:]
-    print(f"fall: bench {pb[i.k]['delay'] * 1e12:.2f} ps, own deck {float(got.group(1)) * 1e12:.2f} ps")
-    assert float(got.group(1)) == pytest.approx(pb[i.k]["delay"], abs=0.5e-12)
+    print(f"fall: bench {played[fall.k]['delay'] * 1e12:.2f} ps, own deck {float(got.group(1)) * 1e12:.2f} ps")
+    assert float(got.group(1)) == pytest.approx(played[fall.k]["delay"], abs=0.5e-12)

@@ -1,37 +1,37 @@
-"""escarp.csm.model: the Cm1 floor and the capacitances the model takes."""
+"""CSM model capacitance tests"""
 import pytest
 
 from escarp.csm import model, training
 
 
-def res(cm1, cx=4e-15):
-    c = {"cin": 2e-15, "cm1": cm1, "cx": cx, "cm2": 0.8e-15, "cout": 0.7e-15}
-    return {"caps": {"rise": c, "fall": dict(c)}}
+def fit_result(cm1, cx=4e-15):
+    caps = {"cin": 2e-15, "cm1": cm1, "cx": cx, "cm2": 0.8e-15, "cout": 0.7e-15}
+    return {"caps": {"rise": caps, "fall": dict(caps)}}
 
 
 @pytest.mark.parametrize("cm1, kept", [
-    (0.099e-15, False), (-0.099e-15, False),      # inside the floor: no coupling measured
-    (0.101e-15, True),                            # just past it: kept
+    (0.099e-15, False), (-0.099e-15, False),      # inside the floor
+    (0.101e-15, True),                            # just past the floor
 ])
 def test_cm1_floor_just_past_each_side(cm1, kept):
-    c, note = model.caps(res(cm1), "rise")
-    assert (c["cm1"] == cm1) is kept and (c["cm1"] == 0.0) is (not kept)
+    caps, note = model.caps(fit_result(cm1), "rise")
+    assert (caps["cm1"] == cm1) is kept and (caps["cm1"] == 0.0) is (not kept)
     assert note.startswith("kept" if kept else "set to 0")
 
 
 def test_negative_capacitance_past_the_floor_fails():
     with pytest.raises(model.ModelError):
-        model.caps(res(-0.101e-15), "rise")
+        model.caps(fit_result(-0.101e-15), "rise")
     with pytest.raises(model.ModelError):
-        model.caps(res(0.0, cx=-1e-18), "fall")
+        model.caps(fit_result(0.0, cx=-1e-18), "fall")
 
 
 def test_other_capacitances_pass_unchanged():
-    c, _ = model.caps(res(0.5e-15), "fall")
-    assert c == res(0.5e-15)["caps"]["fall"]
+    caps, _ = model.caps(fit_result(0.5e-15), "fall")
+    assert caps == fit_result(0.5e-15)["caps"]["fall"]
 
 
-# tau on the training ramps
+# Fit tau on the training ramps
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_tau_is_the_mean_difference_and_its_spread(order):
@@ -42,7 +42,8 @@ def test_tau_is_the_mean_difference_and_its_spread(order):
     assert got["spread_s"] == pytest.approx(2e-12) and got["bound_s"] == pytest.approx(5e-12)
 
 
-# Two ramps: the bound is 5 % of 100 ps, or the 2 ps floor where 5 % of 20 ps is less
+# Fit two ramps each. The spread bound is 5 % of the shortest ramp (5 ps at 100 ps), or the 2 ps floor
+# where 5 % is less (1 ps at 20 ps).
 @pytest.mark.parametrize("shortest_ps, spread_ps, fails", [
     (100, 4.99, False), (100, 5.01, True), (20, 1.99, False), (20, 2.01, True)])
 def test_tau_spread_just_past_its_bound(shortest_ps, spread_ps, fails):

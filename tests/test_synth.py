@@ -1,4 +1,4 @@
-"""synth/: check_mapped.py on small cases, and Yosys on synth/gated_shift.v with the built Liberty."""
+"""Synthesis mapping tests"""
 import importlib.util
 import json
 import shutil
@@ -16,7 +16,8 @@ CELLS = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlclkp_2"]
 CASE_LIBS = [CASES / "synth_dfxtp_1.lib", CASES / "synth_dlclkp_2.lib"]
 
 
-# In-process: a subprocess would pay liberty-parser's grammar build (1-2 s) once per case.
+# Load check_mapped.py in process. A subprocess would pay liberty-parser's grammar build (1 to 2 s)
+# once per case.
 _spec = importlib.util.spec_from_file_location("check_mapped", CHECK)
 check_mapped = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(check_mapped)
@@ -27,6 +28,7 @@ def run_check(netlist: Path, libs: list[Path], capsys) -> tuple[int, str, str]:
     for lib in libs:
         argv += ["--liberty", str(lib)]
     rc = check_mapped.main(argv)
+
     out, err = capsys.readouterr()
     return rc, out, err
 
@@ -47,7 +49,7 @@ def test_good_netlist_passes(capsys):
     ("synth_mapped_good.json", [CASES / "synth_dfxtp_1.lib", CASES / "synth_none.lib"], "no such Liberty file"),
     ("synth_mapped_good.json", [CASES / "synth_dfxtp_1.lib", CASES / "synth_garbled.lib"],
      "liberty-parser failed"),
-    # The clock gate's library left out: its one instance is then a cell of no written library.
+    # Leave out the clock gate's library, so its one instance is a cell of no written library
     ("synth_mapped_good.json", [CASES / "synth_dfxtp_1.lib"],
      "cell type sky130_fd_sc_hd__dlclkp_2 is in none of the written Liberty files"),
 ])
@@ -59,25 +61,28 @@ def test_bad_input_fails_with_cause(netlist, libs, cause, capsys):
 
 @pytest.mark.built
 def test_yosys_maps_gated_shift_with_built_libraries(tmp_path):
-    libs = [BUILT / f"{c}.lib" for c in CELLS]
+    # Find the built Liberty and Yosys
+    libs = [BUILT / f"{cell}.lib" for cell in CELLS]
     missing = [str(p) for p in libs if not p.is_file()]
     if missing:
         pytest.fail(f"built Liberty missing: {', '.join(missing)}; `make run` comes first")
     yosys = shutil.which("yosys")
     if yosys is None:
         pytest.fail("yosys is not on PATH")
-    # -e '.*': any Yosys warning is an error, as in `make synth`.
-    r = subprocess.run([yosys, "-q", "-e", ".*", "-l", str(tmp_path / "yosys.log"),
-                        "-p", f"tcl synth/map.tcl {BUILT} {tmp_path}"],
-                       cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert r.returncode == 0, r.stdout + r.stderr
+
+    # Map with every warning an error, as `make synth` does (-e '.*')
+    mapping = subprocess.run([yosys, "-q", "-e", ".*", "-l", str(tmp_path / "yosys.log"),
+                              "-p", f"tcl synth/map.tcl {BUILT} {tmp_path}"],
+                             cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert mapping.returncode == 0, mapping.stdout + mapping.stderr
     assert (tmp_path / "gated_shift.mapped.v").is_file()
-    # As `make synth` runs it: a separate process, judged by its exit status.
-    cmd = [sys.executable, str(CHECK), str(tmp_path / "gated_shift.mapped.json")]
+
+    # Check the mapping in its own process, as `make synth` does
+    command = [sys.executable, str(CHECK), str(tmp_path / "gated_shift.mapped.json")]
     for lib in libs:
-        cmd += ["--liberty", str(lib)]
-    c = subprocess.run(cmd, capture_output=True, text=True, timeout=120)
-    assert c.returncode == 0, c.stdout + c.stderr
+        command += ["--liberty", str(lib)]
+    check = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    assert check.returncode == 0, check.stdout + check.stderr
 
 
 def test_missing_top_fails(capsys):
@@ -88,10 +93,12 @@ def test_missing_top_fails(capsys):
 
 
 def test_pin_not_in_liberty_fails(tmp_path, capsys):
+    # Rename the clock gate's GATE connection
     data = json.loads((CASES / "synth_mapped_good.json").read_text())
-    conns = data["modules"]["gated_shift"]["cells"]["icg"]["connections"]
-    conns["SCE"] = conns.pop("GATE")
+    connections = data["modules"]["gated_shift"]["cells"]["icg"]["connections"]
+    connections["SCE"] = connections.pop("GATE")
     (tmp_path / "pin.json").write_text(json.dumps(data))
+
     rc, out, err = run_check(tmp_path / "pin.json", CASE_LIBS, capsys)
     assert rc == 1
     assert "icg (sky130_fd_sc_hd__dlclkp_2) connects SCE, not pins of its Liberty cell" in err
