@@ -8,14 +8,11 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from escarp import jobspec
-from escarp import cells, changes, netlist, ngspice, waveforms
-from escarp.csm import bench, cmatrix, dc
-from escarp.csm import fit as F
-from escarp.csm import playback as P
+from escarp import cells, changes, jobspec, netlist, ngspice, waveforms
+from escarp.csm import bench, cmatrix, dc, playback
+from escarp.csm import fit as csm_fit
 from escarp.jobs import run_all
 from escarp.measure import MeasureError, Thresholds
-from escarp.nldm import clock_to_q as c2q
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
@@ -27,14 +24,14 @@ ICG = cells.load(ROOT / "cells" / "sky130_fd_sc_hd__dlclkp_2.toml")
 THR = Thresholds(50, 50, 50, 50, 20, 20, 80, 80, 1.0, 0.0, VDD)
 LIMITS = {"arc_error_pct": 5.0, "arc_error_ps": 2.0}
 
-# Uneven grid, so that thinning moves the intervals
+# Space the grid unevenly, so that thinning moves the intervals
 GRID_V = [-0.2, 0.3, 0.9, 1.6, 2.0]
 KEPT = {1: [0, 1, 2, 3, 4], 2: [0, 2, 4], 3: [0, 3, 4]}
 OFF_DIAGONAL = {"c_xc", "c_oc", "c_cx", "c_ox", "c_co", "c_xo"}
 
 
 def hand_table(grid: str, name: str, n: int = len(GRID_V)) -> list[list[float]]:
-    """Distinct at every point and not bilinear, with negative transcapacitances."""
+    """Distinct at every point and not bilinear, with negative transcapacitances"""
     scale = (NAMES.index(name) + 1 + (9 if grid == "xo" else 0)) * 1e-15
     sign = -1.0 if name in OFF_DIAGONAL else 1.0
     return [[sign * scale * (1 + 0.13 * i + 0.41 * j + 0.07 * i * j + 0.05 * i * i) for j in range(n)]
@@ -71,17 +68,19 @@ def hand_bilinear(grid, table, a, b):
 
 
 def hand_current(cm: dict, kept: list[int], v: dict, slope: dict) -> dict:
-    """Current each node draws, sum over k of C_nk dV_k/dt, on the kept points of the grid."""
+    """Current each node draws, sum over k of C_nk dV_k/dt, on the kept points of the grid"""
     grid = [cm["grid_v"][k] for k in kept]
 
     def at(which, name, row, col):
-        t = cm[which][name]
-        return hand_bilinear(grid, [[t[i][j] for j in kept] for i in kept], v[row], v[col])
+        table = cm[which][name]
+        return hand_bilinear(grid, [[table[i][j] for j in kept] for i in kept], v[row], v[col])
 
-    # x's output-stage self term less its value at vout_ref, row by row
+    # Take x's output-stage self term less its value at vout_ref, row by row
     xx = cm["xo"]["c_xx"]
     at_ref = [hand_linear(cm["grid_v"], row, cm["vout_ref"]) for row in xx]
     xx_stage = at("xo", "c_xx", "x", "out") - hand_linear(grid, [at_ref[i] for i in kept], v["x"])
+
+    # Sum each node's terms
     return {
         "clk": (at("cx", "c_cc", "clk", "x") * slope["clk"] + at("cx", "c_cx", "clk", "x") * slope["x"]
                 + at("xo", "c_co", "x", "out") * slope["out"]),
@@ -92,8 +91,7 @@ def hand_current(cm: dict, kept: list[int], v: dict, slope: dict) -> dict:
     }
 
 
-# ---------------------------------------------------------------------------------------------
-# Grid file reader
+# Read the grid file
 
 READ_G = np.array([-0.2, 0.3, 0.9, 1.6])
 
@@ -102,10 +100,10 @@ def grid_value(q: int, i: int, j: int) -> float:
     return (q + 1) * 1e-15 * (1 + 0.1 * i + 0.01 * j)
 
 
-def grid_lines(g=READ_G) -> list[str]:
+def grid_lines(grid=READ_G) -> list[str]:
     lines = ["vc vx " + " ".join(NAMES)]
-    for i, a in enumerate(g):
-        for j, b in enumerate(g):
+    for i, a in enumerate(grid):
+        for j, b in enumerate(grid):
             lines.append(" ".join(f"{x:.12g}" for x in [a, b] + [grid_value(q, i, j) for q in range(len(NAMES))]))
     return lines
 
@@ -126,6 +124,7 @@ def test_read_grid_rows_are_the_first_axis(tmp_path):
 
 
 def garble(lines: list[str], how: str) -> list[str]:
+    # Damage one field of the fourth line
     lines = list(lines)
     parts = lines[3].split()
     if how == "not numbers":
@@ -138,6 +137,8 @@ def garble(lines: list[str], how: str) -> list[str]:
         parts[6] = how
     elif how == "point 2 nV off":
         parts[1] = repr(float(parts[1]) + 2e-9)
+
+    # Damage the lines, or put the line back
     if how == "line missing":
         del lines[5]
     elif how == "rows swapped":
@@ -163,6 +164,7 @@ def test_read_grid_missing_file_fails(tmp_path):
 
 
 def test_read_grid_point_half_a_nanovolt_off_reads(tmp_path):
+    # Move one point half a nanovolt
     lines = grid_lines()
     parts = lines[3].split()
     parts[0] = repr(float(parts[0]) - 0.5e-9)
@@ -171,34 +173,33 @@ def test_read_grid_point_half_a_nanovolt_off_reads(tmp_path):
     assert got["c_cc"][0, 2] == pytest.approx(grid_value(0, 0, 2))
 
 
-# ---------------------------------------------------------------------------------------------
-# Merging the grids of each edge
+# Merge the grids of each edge
 
 LEVELS = {"rise": {"clk": (0.0, VDD), "out": (0.0, VDD)}, "fall": {"clk": (0.0, VDD), "out": (VDD, 0.0)}}
 
 
 def measures(edge: str, grid: str, grid_v=GRID_V) -> dict:
-    return {"edge": edge, "grid": grid, "grid_v": list(grid_v), **{k: hand_table(grid, k) for k in NAMES}}
+    return {"edge": edge, "grid": grid, "grid_v": list(grid_v), **{name: hand_table(grid, name) for name in NAMES}}
 
 
 def test_result_merges_both_grids_of_each_edge():
-    outs = [measures(e, g) for e in ("rise", "fall") for g in ("xo", "cx")]
-    res = cmatrix.result(outs, LEVELS)
-    assert set(res) == {"rise", "fall"}
-    for e in ("rise", "fall"):
-        assert set(res[e]) == {"grid_v", "vclk_ref", "vout_ref", "cx", "xo"}
-        assert res[e]["grid_v"] == GRID_V
-        assert res[e]["cx"] == {k: hand_table("cx", k) for k in NAMES}
-        assert res[e]["xo"] == {k: hand_table("xo", k) for k in NAMES}
-    assert (res["rise"]["vclk_ref"], res["rise"]["vout_ref"]) == (VDD, VDD)
-    assert (res["fall"]["vclk_ref"], res["fall"]["vout_ref"]) == (VDD, 0.0)
-    P._check_cmatrix("merged", res["fall"])
+    outcomes = [measures(edge, grid) for edge in ("rise", "fall") for grid in ("xo", "cx")]
+    merged = cmatrix.result(outcomes, LEVELS)
+    assert set(merged) == {"rise", "fall"}
+    for edge in ("rise", "fall"):
+        assert set(merged[edge]) == {"grid_v", "vclk_ref", "vout_ref", "cx", "xo"}
+        assert merged[edge]["grid_v"] == GRID_V
+        assert merged[edge]["cx"] == {name: hand_table("cx", name) for name in NAMES}
+        assert merged[edge]["xo"] == {name: hand_table("xo", name) for name in NAMES}
+    assert (merged["rise"]["vclk_ref"], merged["rise"]["vout_ref"]) == (VDD, VDD)
+    assert (merged["fall"]["vclk_ref"], merged["fall"]["vout_ref"]) == (VDD, 0.0)
+    playback._check_cmatrix("merged", merged["fall"])
 
 
 def test_result_missing_grid_fails():
-    outs = [measures("rise", "cx"), measures("rise", "xo"), measures("fall", "cx")]
+    outcomes = [measures("rise", "cx"), measures("rise", "xo"), measures("fall", "cx")]
     with pytest.raises(MeasureError, match="fall"):
-        cmatrix.result(outs, LEVELS)
+        cmatrix.result(outcomes, LEVELS)
 
 
 def test_result_grids_on_different_points_fail():
@@ -208,20 +209,19 @@ def test_result_grids_on_different_points_fail():
         cmatrix.result([measures("rise", "cx"), measures("rise", "xo", other)], LEVELS)
 
 
-# ---------------------------------------------------------------------------------------------
-# Thinning and the terms of each node
+# Thin the grid and collect each node's terms
 
 @pytest.mark.parametrize("n, thin, want", [
     (5, 2, [0, 2, 4]), (6, 2, [0, 2, 4, 5]), (7, 3, [0, 3, 6]), (8, 3, [0, 3, 6, 7]),
     (4, 1, [0, 1, 2, 3]), (2, 2, [0, 1]), (45, 2, list(range(0, 45, 2))), (46, 2, list(range(0, 45, 2)) + [45]),
 ])
 def test_thinned_keeps_every_thin_th_point_and_the_last(n, thin, want):
-    assert P.thinned(n, thin) == want
+    assert playback.thinned(n, thin) == want
 
 
 def term(terms: list, row: str, col: str, node: str) -> np.ndarray:
-    (t,) = [t for t, r, c, d in terms if (r, c, d) == (row, col, node)]
-    return t
+    (table,) = [table for table, r, c, slope in terms if (r, c, slope) == (row, col, node)]
+    return table
 
 
 @pytest.mark.parametrize("vout_ref, left, share", [(1.25, 2, 0.5), (0.3, 1, 0.0), (2.0, 3, 1.0), (-0.2, 0, 0.0)])
@@ -229,19 +229,18 @@ def test_x_output_stage_self_term_is_its_change_from_vout_ref(vout_ref, left, sh
     cm = hand_cm(vout_ref=vout_ref)
     xx = np.array(cm["xo"]["c_xx"])
     at_ref = xx[:, left] + share * (xx[:, left + 1] - xx[:, left])
-    terms = P.cm_terms(cm)["x"]
+    terms = playback.cm_terms(cm)["x"]
     np.testing.assert_allclose(term(terms, "x", "out", "x"), xx - at_ref[:, None], rtol=0, atol=1e-27)
     np.testing.assert_array_equal(term(terms, "clk", "x", "x"), np.array(cm["cx"]["c_xx"]))
 
 
 def test_every_node_draws_on_every_node_slope():
-    terms = P.cm_terms(hand_cm())
+    terms = playback.cm_terms(hand_cm())
     for node, own in terms.items():
-        assert sorted({d for _, _, _, d in own}) == ["clk", "out", "x"], node
+        assert sorted({slope for _, _, _, slope in own}) == ["clk", "out", "x"], node
 
 
-# ---------------------------------------------------------------------------------------------
-# Bilinear interpolation of the playback
+# Interpolate the playback bilinearly
 
 SLOPE = {"clk": 2.0e9, "x": -3.0e9, "out": 5.0e9}
 POINTS = {
@@ -257,7 +256,7 @@ POINTS = {
 @pytest.mark.parametrize("thin", [1, 2, 3])
 def test_cmatrix_current_against_hand_bilinear(thin, where):
     cm, v = hand_cm(), POINTS[where]
-    got = P.cmatrix_current(cm, v, SLOPE, thin=thin)
+    got = playback.cmatrix_current(cm, v, SLOPE, thin=thin)
     want = hand_current(cm, KEPT[thin], v, SLOPE)
     for node in ("clk", "x", "out"):
         assert float(got[node]) == pytest.approx(want[node], rel=1e-12), node
@@ -265,19 +264,20 @@ def test_cmatrix_current_against_hand_bilinear(thin, where):
 
 def test_cmatrix_current_beyond_the_grid_holds_the_end_values():
     cm = hand_cm()
-    beyond = P.cmatrix_current(cm, POINTS["beyond"], SLOPE)
-    at_end = P.cmatrix_current(cm, {"clk": -0.2, "x": 2.0, "out": 2.0}, SLOPE)
-    assert {k: float(v) for k, v in beyond.items()} == pytest.approx({k: float(v) for k, v in at_end.items()},
-                                                                     rel=1e-12)
+    beyond = playback.cmatrix_current(cm, POINTS["beyond"], SLOPE)
+    at_end = playback.cmatrix_current(cm, {"clk": -0.2, "x": 2.0, "out": 2.0}, SLOPE)
+    assert ({node: float(v) for node, v in beyond.items()}
+            == pytest.approx({node: float(v) for node, v in at_end.items()}, rel=1e-12))
 
 
 def test_cmatrix_current_thins_by_default():
     cm, v = hand_cm(), POINTS["between"]
-    assert P.cmatrix_current(cm, v, SLOPE) == P.cmatrix_current(cm, v, SLOPE, thin=P.CM_THIN)
-    assert P.cmatrix_current(cm, v, SLOPE, thin=1)["x"] != pytest.approx(P.cmatrix_current(cm, v, SLOPE)["x"])
+    assert playback.cmatrix_current(cm, v, SLOPE) == playback.cmatrix_current(cm, v, SLOPE, thin=playback.CM_THIN)
+    assert (playback.cmatrix_current(cm, v, SLOPE, thin=1)["x"]
+            != pytest.approx(playback.cmatrix_current(cm, v, SLOPE)["x"]))
 
 
-# Three forced ramps, V = v0 + slope * t with t in ns
+# Force three ramps, V = v0 + slope * t with t in ns
 RAMPS = {"clk": (-0.6, 3.0), "x": (2.3, -2.8), "out": (-0.4, 2.5)}
 SOURCES = {"clk": "Vc", "x": "Vx", "out": "Vo"}
 AT_NS = (0.05, 0.26, 0.43, 0.61, 0.77, 0.93)
@@ -285,63 +285,69 @@ AT_NS = (0.05, 0.26, 0.43, 0.61, 0.77, 0.93)
 
 @pytest.mark.ngspice
 def test_cmatrix_lines_in_ngspice_draw_cmatrix_current(tmp_path):
-    """Each ramp source delivers the current cmatrix_current() draws, within 1e-4 relative."""
+    """Each ramp source delivers the current cmatrix_current() draws, within 1e-4 relative"""
+    # Write the deck
     cm = hand_cm()
     nodes = {"clk": "c", "x": "x", "out": "o"}
-    lines = P.cmatrix_lines(cm, nodes, "0")
-    sources = [f"{SOURCES[k]} {nodes[k]} 0 PWL(0 {v0!r} 1n {v0 + s!r})" for k, (v0, s) in RAMPS.items()]
-    meas, echo = [], ["echo t ic ix io > cm.dat"]
+    lines = playback.cmatrix_lines(cm, nodes, "0")
+    sources = [f"{SOURCES[node]} {nodes[node]} 0 PWL(0 {v0!r} 1n {v0 + s!r})" for node, (v0, s) in RAMPS.items()]
+    measure_lines, echo_lines = [], ["echo t ic ix io > cm.dat"]
     for n, t in enumerate(AT_NS):
-        for k in ("clk", "x", "out"):
-            meas.append(f"meas tran i{k}{n} find i({SOURCES[k]}) at={t}n")
-        echo.append(f"echo {t} $&iclk{n} $&ix{n} $&iout{n} >> cm.dat")
+        for node in ("clk", "x", "out"):
+            measure_lines.append(f"meas tran i{node}{n} find i({SOURCES[node]}) at={t}n")
+        echo_lines.append(f"echo {t} $&iclk{n} $&ix{n} $&iout{n} >> cm.dat")
     deck = "\n".join(["* capacitance matrix playback on three forced ramps", *sources, *lines, ".control",
-                      "set numdgt=15", "tran 1p 1n 0 2p", *meas, *echo, f"echo ESCARP_END cm {len(AT_NS)}",
-                      ".endc", ".end"]) + "\n"
+                      "set numdgt=15", "tran 1p 1n 0 2p", *measure_lines, *echo_lines,
+                      f"echo ESCARP_END cm {len(AT_NS)}", ".endc", ".end"]) + "\n"
     ngspice.run(deck, tmp_path / "run", {"cm": len(AT_NS)})
 
     # Compare each node at each time
     rows = np.loadtxt(tmp_path / "run" / "cm.dat", skiprows=1, ndmin=2)
-    slope = {k: s * 1e9 for k, (_, s) in RAMPS.items()}
+    slope = {node: s * 1e9 for node, (_, s) in RAMPS.items()}
     for row in rows:
         t_ns = row[0]
-        v = {k: v0 + s * t_ns for k, (v0, s) in RAMPS.items()}
-        want = P.cmatrix_current(cm, v, slope)
-        for k, got in zip(("clk", "x", "out"), row[1:]):
-            print(f"{t_ns:.2f} ns {k}: ngspice {-got:.6e} A, cmatrix_current {float(want[k]):.6e} A")
-            assert -got == pytest.approx(float(want[k]), rel=1e-4)
+        v = {node: v0 + s * t_ns for node, (v0, s) in RAMPS.items()}
+        want = playback.cmatrix_current(cm, v, slope)
+        for node, got in zip(("clk", "x", "out"), row[1:]):
+            print(f"{t_ns:.2f} ns {node}: ngspice {-got:.6e} A, cmatrix_current {float(want[node]):.6e} A")
+            assert -got == pytest.approx(float(want[node]), rel=1e-4)
 
 
-# ---------------------------------------------------------------------------------------------
-# The CSM file with a capacitance matrix
+# Write and load a CSM file with a capacitance matrix
 
 CAPS = {"cin": 0.0, "cm1": 0.0, "cx": 0.0, "cm2": 0.0, "cout": 0.0}
 
 
 def zero_fit():
-    ax = F.Axis(-0.2, VDD + 0.2, 4)
-    return F.Fit(ax, ax, -1, np.zeros((ax.n_rising, ax.n_bumps)))
+    axis = csm_fit.Axis(-0.2, VDD + 0.2, 4)
+    return csm_fit.Fit(axis, axis, -1, np.zeros((axis.n_rising, axis.n_bumps)))
 
 
-def cm_model(cm: dict) -> P.CsmModel:
-    f = zero_fit()
-    edges = {"rise": P.EdgeModel(0.0, dict(CAPS), f, f, cm), "fall": P.EdgeModel(0.0, dict(CAPS), f, f)}
-    return P.CsmModel(CELL, PORTS, "CLK", "Q", "VGND", VDD, edges, {"run": "tests/test_csm_cmatrix.py"})
+def cm_model(cm: dict) -> playback.CsmModel:
+    zero = zero_fit()
+    edges = {"rise": playback.EdgeModel(0.0, dict(CAPS), zero, zero, cm),
+             "fall": playback.EdgeModel(0.0, dict(CAPS), zero, zero)}
+    return playback.CsmModel(CELL, PORTS, "CLK", "Q", "VGND", VDD, edges, {"run": "tests/test_csm_cmatrix.py"})
 
 
 def test_csm_file_with_cmatrix_round_trip(tmp_path):
+    # Go through the dict
     model = cm_model(hand_cm())
-    d = model.to_dict()
-    assert tuple(d["edges"]["rise"]) == P.EDGE_KEYS and "cmatrix" not in d["edges"]["fall"]
-    back = P.model_from_dict(json.loads(json.dumps(d)))
+    data = model.to_dict()
+    assert tuple(data["edges"]["rise"]) == playback.EDGE_KEYS and "cmatrix" not in data["edges"]["fall"]
+    back = playback.model_from_dict(json.loads(json.dumps(data)))
     assert back.edges["rise"].cmatrix == hand_cm() and back.edges["fall"].cmatrix is None
-    loaded = P.load_model(P.save_model(model, tmp_path / "cell.csm.json"))
+
+    # Go through the file
+    loaded = playback.load_model(playback.save_model(model, tmp_path / "cell.csm.json"))
     assert loaded.edges["rise"].cmatrix == hand_cm()
-    for e in ("rise", "fall"):
-        assert P.subcircuit(loaded, e) == P.subcircuit(model, e)
-    rise = P.subcircuit(loaded, "rise")
+    for edge in ("rise", "fall"):
+        assert playback.subcircuit(loaded, edge) == playback.subcircuit(model, edge)
+
+    # Draw the matrix current in place of the capacitors
+    rise = playback.subcircuit(loaded, "rise")
     assert "Bcm_x x VGND I=" in rise and "Ccin " not in rise
-    assert "Bcm_" not in P.subcircuit(loaded, "fall")
+    assert "Bcm_" not in playback.subcircuit(loaded, "fall")
 
 
 def bad_cm(how: str) -> dict:
@@ -384,10 +390,10 @@ BAD_CM = ["unknown key", "unknown table", "missing key", "missing grid", "missin
 
 @pytest.mark.parametrize("how", BAD_CM)
 def test_csm_file_with_garbled_cmatrix_is_refused(how):
-    d = cm_model(hand_cm()).to_dict()
-    d["edges"]["rise"]["cmatrix"] = bad_cm(how)
-    with pytest.raises(P.CsmError, match="edge rise cmatrix"):
-        P.model_from_dict(d)
+    data = cm_model(hand_cm()).to_dict()
+    data["edges"]["rise"]["cmatrix"] = bad_cm(how)
+    with pytest.raises(playback.CsmError, match="edge rise cmatrix"):
+        playback.model_from_dict(data)
 
 
 def test_cmatrix_refs_on_the_grid_ends_are_accepted():
@@ -396,18 +402,17 @@ def test_cmatrix_refs_on_the_grid_ends_are_accepted():
 
 
 def test_garbled_cmatrix_on_load_names_the_file(tmp_path):
-    d = cm_model(hand_cm()).to_dict()
-    d["edges"]["rise"]["cmatrix"] = bad_cm("row short")
+    data = cm_model(hand_cm()).to_dict()
+    data["edges"]["rise"]["cmatrix"] = bad_cm("row short")
     path = tmp_path / "cell.csm.json"
-    path.write_text(json.dumps(d))
-    with pytest.raises(P.CsmError, match="cell.csm.json: edge rise cmatrix xo c_oo"):
-        P.load_model(path)
+    path.write_text(json.dumps(data))
+    with pytest.raises(playback.CsmError, match="cell.csm.json: edge rise cmatrix xo c_oo"):
+        playback.load_model(path)
 
 
-# ---------------------------------------------------------------------------------------------
-# The AC job on linear capacitors
+# Run the AC job on linear capacitors
 
-# A stand-in for dfxtp_1 whose CLK, x and out meet only linear capacitors. The B-sources give the
+# Use a stand-in for dfxtp_1 whose CLK, x and out meet only linear capacitors. The B-sources give the
 # DC a solution and carry no charge. Exy copies V(x) onto xcopy and Cnr ties that to Q, so out
 # sees 0.7 fF of x while x sees none of out. C_ox and C_xo then differ, which shows the order of m
 # and n.
@@ -429,7 +434,7 @@ Cnr xcopy Q 0.7f
 .ends
 """
 
-# C_mn = dQ_m/dV_n from the capacitors above (F)
+# Add up C_mn = dQ_m/dV_n from the capacitors above (F)
 WANT_F = {
     "c_cc": (0.4 + 1.0 + 0.2) * 1e-15, "c_xc": -1.0e-15, "c_oc": -0.2e-15,
     "c_cx": -1.0e-15, "c_xx": (1.0 + 3.0 + 0.5) * 1e-15, "c_ox": -(0.5 + 0.7) * 1e-15,
@@ -439,78 +444,82 @@ WANT_F = {
 
 @pytest.mark.ngspice
 def test_ac_job_on_linear_capacitors(tmp_path):
-    """Four jobs (two edges, two grids) of 45 x 45 points, every entry within 1e-3 of WANT_F."""
-    src = tmp_path / "standin.spice"
-    src.write_text(STANDIN)
-    csm = dc.csm_netlist(src, DFX.name, DFX.x, tmp_path / "netlists" / f"{DFX.name}.csm.spice", held=DFX.csm_held)
+    """Four jobs (two edges, two grids) of 45 x 45 points, every entry within 1e-3 of WANT_F"""
+    # Run the jobs
+    source = tmp_path / "standin.spice"
+    source.write_text(STANDIN)
+    csm = dc.csm_netlist(source, DFX.name, DFX.x, tmp_path / "netlists" / f"{DFX.name}.csm.spice",
+                         held=DFX.csm_held)
     ports = tuple(netlist.kit_ports(DFX.kit, DFX.name))
-    setup = jobspec.Setup(DFX, dc.csm_arc(DFX), ports, csm, ROOT / "tests" / "cases" / "no_models.lib", "tt", 27.0,
-                      VDD, 1e-3, "trap", 10e-12, THR)
+    setup = jobspec.Setup(DFX, dc.csm_arc(DFX), ports, csm, ROOT / "tests" / "cases" / "no_models.lib", "tt",
+                          27.0, VDD, 1e-3, "trap", 10e-12, THR)
     specs = cmatrix.jobs(setup, csm, {"rise": VDD, "fall": 0.0})
     assert len(specs) == 4
-    outs = run_all(specs, tmp_path / "build", 2)
+    outcomes = run_all(specs, tmp_path / "build", 2)
 
     # Check every point of every grid
     n = dc.grid(VDD, cmatrix.STEP_V).size
-    for o in outs:
-        m = o.measures
+    for outcome in outcomes:
+        got_measures = outcome.measures
         worst = 0.0
         for name, want in WANT_F.items():
-            got = np.array(m[name])
+            got = np.array(got_measures[name])
             assert got.shape == (n, n)
             worst = max(worst, float(np.max(np.abs(got / want - 1))))
-            np.testing.assert_allclose(got, want, rtol=1e-3, err_msg=f"{m['edge']} {m['grid']} {name}")
-        print(f"{m['edge']} {m['grid']}: {n} x {n} points, worst {worst:.2e} off the capacitors")
+            np.testing.assert_allclose(got, want, rtol=1e-3,
+                                       err_msg=f"{got_measures['edge']} {got_measures['grid']} {name}")
+        print(f"{got_measures['edge']} {got_measures['grid']}: {n} x {n} points, worst {worst:.2e} off the capacitors")
 
     # Merge both grids of each edge
-    p = dc.plan(setup, csm)
-    res = cmatrix.result([o.measures for o in outs], {e: d["levels"] for e, d in p["edges"].items()})
-    assert (res["rise"]["vclk_ref"], res["rise"]["vout_ref"]) == (VDD, VDD)
-    assert (res["fall"]["vclk_ref"], res["fall"]["vout_ref"]) == (VDD, 0.0)
-    P._check_cmatrix("merged", res["rise"])
+    plan = dc.plan(setup, csm)
+    merged = cmatrix.result([outcome.measures for outcome in outcomes],
+                            {edge: part["levels"] for edge, part in plan["edges"].items()})
+    assert (merged["rise"]["vclk_ref"], merged["rise"]["vout_ref"]) == (VDD, VDD)
+    assert (merged["fall"]["vclk_ref"], merged["fall"]["vout_ref"]) == (VDD, 0.0)
+    playback._check_cmatrix("merged", merged["rise"])
 
 
-# ---------------------------------------------------------------------------------------------
-# Bench order and its stop at the first miss
+# Order the bench and stop at the first miss
 
 def recipe(name, edge, ramp_ps, c_ff):
     return waveforms.recipe_from_dict(name, {"kind": "ramp", "edge": edge, "ramp_ps": ramp_ps,
                                              "load": {"kind": "c", "c_ff": c_ff}})
 
 
-# The fast cases drive heavy loads and have the longest windows, so an order by window alone
-# would run them last
+# Give the fast cases heavy loads and the longest windows, so that an order by window alone would
+# run them last
 RECIPES = [recipe("wave_s1_rise", "rise", 100.0, 5.0), recipe("wave_f1_rise", "rise", 20.0, 200.0),
            recipe("wave_s2_fall", "fall", 150.0, 5.0), recipe("wave_s3_rise", "rise", 300.0, 5.0),
            recipe("wave_f2_fall", "fall", 30.0, 100.0), recipe("wave_s4_fall", "fall", 500.0, 5.0)]
 PWLS = {r.name: waveforms.render(r, VDD) for r in RECIPES}
-INSTS = bench.instances(ICG, RECIPES, PWLS)
+INSTANCES = bench.instances(ICG, RECIPES, PWLS)
 
 
 @pytest.mark.parametrize("ramp_share, fast", [(0.998, True), (1.002, False)])
 def test_is_fast_just_past_the_limit(ramp_share, fast):
-    r = recipe("wave_edge_rise", "rise", ramp_share * bench.FAST_S / 0.6 * 1e12, 5.0)
-    (i,) = bench.instances(ICG, [r], {r.name: waveforms.render(r, VDD)})
-    assert bench.is_fast(i, VDD, THR) is fast
+    edge = recipe("wave_edge_rise", "rise", ramp_share * bench.FAST_S / 0.6 * 1e12, 5.0)
+    (instance,) = bench.instances(ICG, [edge], {edge.name: waveforms.render(edge, VDD)})
+    assert bench.is_fast(instance, VDD, THR) is fast
 
 
 def test_order_puts_fast_cases_first_in_either_input_order():
-    slow = [bench.playback_frame(i).tstop for i in INSTS if not bench.is_fast(i, VDD, THR)]
-    fast = [bench.playback_frame(i).tstop for i in INSTS if bench.is_fast(i, VDD, THR)]
+    slow = [bench.playback_frame(instance).tstop for instance in INSTANCES if not bench.is_fast(instance, VDD, THR)]
+    fast = [bench.playback_frame(instance).tstop for instance in INSTANCES if bench.is_fast(instance, VDD, THR)]
     assert max(slow) < min(fast)
-    for given in (INSTS, INSTS[::-1]):
+    for given in (INSTANCES, INSTANCES[::-1]):
         got = bench.order(list(given), VDD, THR)
-        assert [i.recipe.name for i in got] == ["wave_f2_fall", "wave_f1_rise", "wave_s1_rise", "wave_s2_fall",
-                                               "wave_s3_rise", "wave_s4_fall"]
-        assert [bench.is_fast(i, VDD, THR) for i in got] == [True, True, False, False, False, False]
+        assert [instance.recipe.name for instance in got] == ["wave_f2_fall", "wave_f1_rise", "wave_s1_rise",
+                                                             "wave_s2_fall", "wave_s3_rise", "wave_s4_fall"]
+        assert [bench.is_fast(instance, VDD, THR) for instance in got] == [True, True, False, False, False, False]
 
 
 def fake_playback(monkeypatch, figures: dict) -> list:
     calls = []
 
     def run_all(specs, build_dir, jobs, label=""):
-        calls.append([s.name for s in specs])
-        return [SimpleNamespace(measures=figures[int(s.name.rsplit("_", 1)[1])], recorded_cpu_s=1.5) for s in specs]
+        calls.append([spec.name for spec in specs])
+        return [SimpleNamespace(measures=figures[int(spec.name.rsplit("_", 1)[1])], recorded_cpu_s=1.5)
+                for spec in specs]
 
     monkeypatch.setattr(bench, "run_all", run_all)
     return calls
@@ -524,18 +533,21 @@ def fake_playback(monkeypatch, figures: dict) -> list:
 ])
 def test_run_playback_stops_after_the_first_batch_past_the_bound(tmp_path, monkeypatch, miss_at, share,
                                                                   with_bound, calls):
-    ordered = bench.order(INSTS, VDD, THR)
-    tr = {i.k: {"delay": 300e-12, "transition": 60e-12} for i in INSTS}
-    pb = {i.k: {"delay": 300e-12, "transition": 60e-12, "missed": ""} for i in INSTS}
+    # Make one case late
+    ordered = bench.order(INSTANCES, VDD, THR)
+    transistor = {instance.k: {"delay": 300e-12, "transition": 60e-12} for instance in INSTANCES}
+    played = {instance.k: {"delay": 300e-12, "transition": 60e-12, "missed": ""} for instance in INSTANCES}
     if miss_at is not None:
-        pb[ordered[miss_at].k]["delay"] += share * 15e-12
-    got = fake_playback(monkeypatch, pb)
+        played[ordered[miss_at].k]["delay"] += share * 15e-12
+
+    # Play back on stand-in jobs
+    got = fake_playback(monkeypatch, played)
     ports = netlist.kit_ports(ICG.kit, ICG.name)
     figures, cpu, ran = bench.run_playback(
-        ICG, INSTS, VDD, 10e-12, changes.load(ROOT / "changes" / "reference.toml"), tmp_path / "m.csm.sp",
+        ICG, INSTANCES, VDD, 10e-12, changes.load(ROOT / "changes" / "reference.toml"), tmp_path / "m.csm.sp",
         {"rise": "m_rise", "fall": "m_fall"}, ports, THR, tmp_path, 2,
-        tr if with_bound else None, LIMITS if with_bound else None)
-    first = 2 if with_bound else len(INSTS)         # one pool without a bound
-    assert len(got) == calls and ran == min(len(INSTS), first * calls) and cpu == pytest.approx(1.5 * ran)
-    assert sorted(figures) == sorted(i.k for i in ordered[:ran])
-    assert got[0] == [f"{ICG.short}__csm_play_{i.k:02d}" for i in ordered[:first]]
+        transistor if with_bound else None, LIMITS if with_bound else None)
+    first = 2 if with_bound else len(INSTANCES)         # one pool without a bound
+    assert len(got) == calls and ran == min(len(INSTANCES), first * calls) and cpu == pytest.approx(1.5 * ran)
+    assert sorted(figures) == sorted(instance.k for instance in ordered[:ran])
+    assert got[0] == [f"{ICG.short}__csm_play_{instance.k:02d}" for instance in ordered[:first]]

@@ -774,8 +774,8 @@ def test_dfxtp_three_zeros_at_clk_low(dfxtp, edge):
     assert hold["vclk"] == 0.0
     refined = hold["refined"]
     for zero in refined:
-        print(f"dfxtp_1 {edge} CLK = 0 V: zero Vx = {zero['vx']:.9f} V ({zero['kind']}), |Ix| = {abs(zero['ix']):.3e} A, "
-              f"floor = {zero['floor']:.3e} A (I = {zero['i_supply']:.3e} A), table {zero['coarse_vx']:.6f} V, "
+        print(f"dfxtp_1 {edge} CLK = 0 V: zero Vx = {zero['vx']:.9f} V ({zero['kind']}), "
+              f"|Ix| = {abs(zero['ix']):.3e} A, floor = {zero['floor']:.3e} A (I = {zero['i_supply']:.3e} A), table {zero['coarse_vx']:.6f} V, "
               f"fine sweep {zero['fine_vx']:.6f} V")
     assert [zero["kind"] for zero in refined] == ["stable", "metastable", "stable"]
     assert len(hold["coarse"]) == 3 and len(hold["fine"]) == 3
@@ -849,7 +849,8 @@ def test_result_shapes(dfxtp):
     result = dc.result(measures)
     assert result["grid_v"].shape == (89,) and result["grid_f2_v"].shape == (45,)
     assert result["f1"]["rise"].shape == (89, 89) and result["f1"]["fall"].shape == (89, 89)
-    assert np.array_equal(result["f1_vin_v"]["rise"], result["grid_v"]) and result["added_rows"] == {"rise": 0, "fall": 0}
+    assert (np.array_equal(result["f1_vin_v"]["rise"], result["grid_v"])
+            and result["added_rows"] == {"rise": 0, "fall": 0})
     assert result["f2"].shape == (45, 45)
     assert len(result["transfer"]["rise"]) == 89 and len(result["f2_zeros"]) == 45
     assert set(result["caps"]["rise"]) == set(charge.CAPS)

@@ -13,7 +13,6 @@ from escarp.csm import dc, stages
 from escarp.jobs import run_all
 from escarp.measure import Thresholds
 from escarp.netlist import NetlistError, kit_ports
-from escarp.nldm import clock_to_q as c2q
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -31,35 +30,38 @@ def f0(k, vin, vn):
 
 @pytest.fixture(scope="module")
 def stage_run(tmp_path_factory):
+    # Write the stages netlist and an empty model library
     base = tmp_path_factory.mktemp("stages")
     (base / "netlists").mkdir()
     (base / "runs").mkdir()
-    f = stages.stages_netlist(STANDIN, DFXTP, base / "netlists" / "sky130_fd_sc_hd__dfxtp_1.stages.spice")
+    netlist_path = stages.stages_netlist(STANDIN, DFXTP, base / "netlists" / "sky130_fd_sc_hd__dfxtp_1.stages.spice")
     models = base / "no_models.lib"
     models.write_text(".lib tt\n.endl tt\n")
+
+    # Run the stages job
     ports = tuple(kit_ports(DFXTP.kit, DFXTP.name))
-    s = jobspec.Setup(DFXTP, dc.csm_arc(DFXTP), ports, Path("../../netlists") / f.name, models, "tt", 27.0, VDD,
-                  1e-3, "trap", 10e-12, THR)
-    (o,) = run_all([stages.job(s, f)], base, 1, label="stand-in stages")
-    return o.measures
+    setup = jobspec.Setup(DFXTP, dc.csm_arc(DFXTP), ports, Path("../../netlists") / netlist_path.name, models, "tt",
+                          27.0, VDD, 1e-3, "trap", 10e-12, THR)
+    (outcome,) = run_all([stages.job(setup, netlist_path)], base, 1, label="stand-in stages")
+    return outcome.measures
 
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("k", [0, 1])
 def test_stage_table_is_the_closed_form(stage_run, k):
-    g = np.asarray(stage_run["grid_v"])
+    grid = np.asarray(stage_run["grid_v"])
     table = np.asarray(stage_run["stages"][k]["table"])
-    want = f0(k, g[:, None], g[None, :])
+    want = f0(k, grid[:, None], grid[None, :])
     print(f"stage {k}: worst {np.max(np.abs(table - want)):.3g} A")
     assert np.max(np.abs(table - want)) < 1e-9
 
 
 @pytest.mark.ngspice
 def test_stage_zeros_at_the_hand_solution(stage_run):
-    g = np.asarray(stage_run["grid_v"])
-    for vin, row in zip(g, stage_run["stages"][0]["zeros"]):
+    grid = np.asarray(stage_run["grid_v"])
+    for vin, row in zip(grid, stage_run["stages"][0]["zeros"]):
         want = VDD - vin
-        inside = g[0] < want < g[-1]
+        inside = grid[0] < want < grid[-1]
         assert len(row) == (1 if inside else 0)
         if inside:
             assert row[0]["v"] == pytest.approx(want, abs=1e-6) and row[0]["kind"] == "stable"
@@ -68,15 +70,15 @@ def test_stage_zeros_at_the_hand_solution(stage_run):
 @pytest.mark.ngspice
 def test_stage_fits_hold_their_zeros(stage_run):
     fits = stages.fits(stage_run)
-    assert [f.report["solver"] for f in fits] == ["Solved", "Solved"]
-    for f in fits:
-        print(f"residual {f.report['max_abs_residual_a']:.3g} A, zeros {f.report['zeros']}")
-        assert f.report["zeros"] > 0
+    assert [fit.report["solver"] for fit in fits] == ["Solved", "Solved"]
+    for fit in fits:
+        print(f"residual {fit.report['max_abs_residual_a']:.3g} A, zeros {fit.report['zeros']}")
+        assert fit.report["zeros"] > 0
 
 
 def test_stages_netlist_brings_out_the_stage_nets(tmp_path):
-    f = stages.stages_netlist(STANDIN, DFXTP, tmp_path / "s.spice")
-    head = next(ln for ln in f.read_text().splitlines() if ln.startswith(".subckt"))
+    netlist_path = stages.stages_netlist(STANDIN, DFXTP, tmp_path / "s.spice")
+    head = next(line for line in netlist_path.read_text().splitlines() if line.startswith(".subckt"))
     assert head.split()[1:] == ["sky130_fd_sc_hd__dfxtp_1_stages", "CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q",
                                 "a_27_47#", "a_193_47#"]
 
@@ -93,11 +95,12 @@ def test_stages_netlist_of_a_cell_without_stages_fails(tmp_path):
 
 
 def test_a_table_without_an_equilibrium_fails():
-    g = dc.grid(VDD, stages.STEP_V)
-    m = {"cell": "c", "vdd": VDD, "grid_v": g.tolist(),
-         "stages": [{"node": "n", "table": np.full((g.size, g.size), 1e-5).tolist(), "zeros": [[] for _ in g]}]}
+    grid = dc.grid(VDD, stages.STEP_V)
+    measures = {"cell": "c", "vdd": VDD, "grid_v": grid.tolist(),
+                "stages": [{"node": "n", "table": np.full((grid.size, grid.size), 1e-5).tolist(),
+                            "zeros": [[] for _ in grid]}]}
     with pytest.raises(stages.MeasureError, match="no equilibrium"):
-        stages.fits(m)
+        stages.fits(measures)
 
 
 @pytest.mark.parametrize("value, says", [
@@ -108,6 +111,7 @@ def test_a_table_without_an_equilibrium_fails():
     ('["a_27_47#", 3]', "must list"),
 ])
 def test_garbled_csm_stages_fails(tmp_path, value, says):
+    # Replace the cell file's csm_stages
     text = (ROOT / "cells" / "sky130_fd_sc_hd__dfxtp_1.toml").read_text()
     start = text.index("csm_stages = ")
     end = text.index("\n", start)
@@ -117,7 +121,7 @@ def test_garbled_csm_stages_fails(tmp_path, value, says):
         load(path)
 
 
-# The held net driven from the data pin (escarp.csm.held)
+# Drive the held net from the data pin
 
 HELD_STANDIN = CASES / "csm_standin_held_dfxtp_1.spice"
 
@@ -126,7 +130,7 @@ def test_held_netlist_wraps_the_csm_netlist_with_the_kit_ports(tmp_path):
     from escarp.csm import held
     csm = dc.csm_netlist(HELD_STANDIN, DFXTP.name, DFXTP.x, out=tmp_path / "c.spice", held=DFXTP.csm_held)
     text = held.held_netlist(csm, DFXTP, tmp_path / "h.spice").read_text()
-    subckts = [ln.split()[1:] for ln in text.splitlines() if ln.startswith(".subckt")]
+    subckts = [line.split()[1:] for line in text.splitlines() if line.startswith(".subckt")]
     assert subckts[-1] == [DFXTP.name] + list(kit_ports(DFXTP.kit, DFXTP.name))
     assert "Ehd hds VGND D VGND 1" in text and "x held sky130_fd_sc_hd__dfxtp_1_csm" in text
 
@@ -139,13 +143,17 @@ def test_held_netlist_of_a_cell_without_a_held_net_fails(tmp_path):
 
 @pytest.mark.ngspice
 def test_held_netlist_runs_and_follows_d(tmp_path):
-    """The wrapper's held net takes D's level at an op (the stand-in's own 10 kOhm path is outweighed)."""
+    """The wrapper's held net takes D's level at an op, outweighing the stand-in's own 10 kOhm path"""
     import subprocess
     from escarp.csm import held
+
+    # Wrap the CSM netlist
     csm = dc.csm_netlist(HELD_STANDIN, DFXTP.name, DFXTP.x, out=tmp_path / "c.spice", held=DFXTP.csm_held)
-    h = held.held_netlist(csm, DFXTP, tmp_path / "h.spice")
+    wrapper = held.held_netlist(csm, DFXTP, tmp_path / "h.spice")
+
+    # Run an op with D at 1.3 V
     deck = tmp_path / "deck.sp"
-    deck.write_text(f"* held wrapper\n.include {h}\nVd d 0 1.3\nVp vpwr 0 1.8\nVc clk 0 0\n"
+    deck.write_text(f"* held wrapper\n.include {wrapper}\nVd d 0 1.3\nVp vpwr 0 1.8\nVc clk 0 0\n"
                     f"X1 clk d 0 0 vpwr vpwr q {DFXTP.name}\n.control\nop\nprint v(x1.held)\n.endc\n.end\n")
     out = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True).stdout
     got = float(out.split("v(x1.held) =")[1].split()[0])

@@ -1,6 +1,4 @@
-"""escarp.decks (template rendering) and escarp.jobs.run_all (a failed job fails the call by name).
-The jobs are RC decks with no device models."""
-
+"""Deck template and job runner tests"""
 from __future__ import annotations
 
 from pathlib import Path
@@ -46,8 +44,7 @@ def test_shipped_templates_load(name):
     assert decks.template(name).strip()
 
 
-# ---------------------------------------------------------------------------------------------
-# jobs.run_all
+# Run jobs on RC decks with no device models
 
 CLEAN = """* rc, clean
 V1 in 0 PWL(0 0 1n 0 1.1n 1.8)
@@ -66,8 +63,8 @@ destroy all
 .end
 """
 
-# B1 sets x from its own value: past v(y) = 0.25 V the loop has no solution and ngspice 45 aborts the
-# tran ("Timestep too small", "tran simulation(s) aborted"), writes what it has and exits 0 (DR2).
+# Make B1 set x from its own value. Past v(y) = 0.25 V the loop has no solution, and ngspice 45 aborts
+# the tran ("Timestep too small", "tran simulation(s) aborted"), writes what it has and exits 0.
 ABORT = """* tran aborts at 250 ps
 V1 in 0 PWL(0 0 1n 1)
 R1 in y 1k
@@ -87,7 +84,7 @@ destroy all
 
 
 def rows(run_dir: Path) -> dict:
-    lines = [ln for ln in (Path(run_dir) / "tr.dat").read_text().splitlines() if ln.strip()]
+    lines = [line for line in (Path(run_dir) / "tr.dat").read_text().splitlines() if line.strip()]
     return {"tr": {"rows": len(lines) - 1}}
 
 
@@ -96,11 +93,13 @@ def spec(name: str, deck: str) -> JobSpec:
 
 
 def test_run_all_clean(tmp_path):
-    outs = run_all([spec("rc_a", CLEAN), spec("rc_b", CLEAN)], tmp_path, jobs=2)
-    assert [o.name for o in outs] == ["rc_a", "rc_b"]
-    assert all(o.measures["tr"]["rows"] > 100 and not o.hit for o in outs)
+    outcomes = run_all([spec("rc_a", CLEAN), spec("rc_b", CLEAN)], tmp_path, jobs=2)
+    assert [outcome.name for outcome in outcomes] == ["rc_a", "rc_b"]
+    assert all(outcome.measures["tr"]["rows"] > 100 and not outcome.hit for outcome in outcomes)
+
+    # Run again from the cache
     again = run_all([spec("rc_a", CLEAN)], tmp_path, jobs=1)
-    assert again[0].hit and again[0].measures == outs[0].measures
+    assert again[0].hit and again[0].measures == outcomes[0].measures
 
 
 def test_run_all_cost_of_a_hit_is_the_recorded_one(tmp_path):
@@ -108,10 +107,12 @@ def test_run_all_cost_of_a_hit_is_the_recorded_one(tmp_path):
     first = run_all([spec("rc_a", CLEAN)], tmp_path, jobs=1)[0]
     again = run_all([spec("rc_a", CLEAN)], tmp_path, jobs=1)[0]
     assert again.hit and again.cpu_s == 0 and again.recorded_cpu_s == pytest.approx(first.cpu_s)
+
+    # Drop the recorded cost
     (meta,) = (tmp_path / "cache").glob("*/meta.json")
-    m = json.loads(meta.read_text())
-    del m["cpu_s"]
-    meta.write_text(json.dumps(m))
+    record = json.loads(meta.read_text())
+    del record["cpu_s"]
+    meta.write_text(json.dumps(record))
     rerun = run_all([spec("rc_a", CLEAN)], tmp_path, jobs=1)[0]
     assert not rerun.hit and "without a cpu_s record" in rerun.replaced and meta.parent.name in rerun.replaced
     assert json.loads(meta.read_text())["cpu_s"] == pytest.approx(rerun.cpu_s)
@@ -121,6 +122,8 @@ def test_run_all_cost_of_a_hit_is_the_recorded_one(tmp_path):
 def test_run_all_damaged_record_is_rerun_and_named(tmp_path, capsys, damage):
     import json
     run_all([spec("rc_a", CLEAN)], tmp_path, jobs=1)
+
+    # Damage the record
     (entry,) = (tmp_path / "cache").glob("*/meta.json")
     entry = entry.parent
     if damage == "truncated meta":
@@ -130,9 +133,11 @@ def test_run_all_damaged_record_is_rerun_and_named(tmp_path, capsys, damage):
     elif damage == "truncated measures":
         (entry / "measures.json").write_text((entry / "measures.json").read_text()[:10])
     else:
-        m = json.loads((entry / "meta.json").read_text())
-        m["cpu_s"] = "1.5"
-        (entry / "meta.json").write_text(json.dumps(m))
+        record = json.loads((entry / "meta.json").read_text())
+        record["cpu_s"] = "1.5"
+        (entry / "meta.json").write_text(json.dumps(record))
+
+    # Rerun, then hit
     rerun = run_all([spec("rc_a", CLEAN)], tmp_path, jobs=1)[0]
     assert not rerun.hit and entry.name in rerun.replaced
     assert f"escarp: replaced cache entry {entry.name} of job rc_a" in capsys.readouterr().err
@@ -148,13 +153,13 @@ def test_run_all_refuses_jobs_below_one(tmp_path, jobs):
 
 
 def test_run_all_names_the_failed_job(tmp_path):
-    with pytest.raises(BuildError) as e:
+    with pytest.raises(BuildError) as error:
         run_all([spec("rc_clean", CLEAN), spec("rc_abort", ABORT)], tmp_path, jobs=2)
-    msg = str(e.value)
-    assert "job rc_abort failed" in msg
-    assert str(tmp_path / "runs" / "rc_abort" / "deck.sp") in msg
-    assert "Timestep too small" in msg
-    assert "rc_clean" not in msg
+    message = str(error.value)
+    assert "job rc_abort failed" in message
+    assert str(tmp_path / "runs" / "rc_abort" / "deck.sp") in message
+    assert "Timestep too small" in message
+    assert "rc_clean" not in message
 
 
 def test_run_all_two_jobs_of_one_name(tmp_path):
@@ -163,7 +168,7 @@ def test_run_all_two_jobs_of_one_name(tmp_path):
     assert not (tmp_path / "runs").exists()
 
 
-# A build stopped by SIGTERM or SIGINT
+# Stop a build by SIGTERM or SIGINT
 
 SLOW = """* rc, about 5 s of repeated dc sweeps
 V1 in 0 1
@@ -192,32 +197,32 @@ from escarp.jobs import run_all
 from escarp.jobspec import JobSpec
 
 def rows(run_dir):
-    lines = [ln for ln in (Path(run_dir) / "tr.dat").read_text().splitlines() if ln.strip()]
+    lines = [line for line in (Path(run_dir) / "tr.dat").read_text().splitlines() if line.strip()]
     return {"tr": {"rows": len(lines) - 1}}
 
 clean, slow = sys.argv[2], sys.argv[3]
 specs = [JobSpec("rc_a", clean, {"tr": None}, rows, ()), JobSpec("rc_b", clean.replace("rc, clean", "rc, clean b"),
          {"tr": None}, rows, ()), JobSpec("rc_slow", slow, {"tr": None}, rows, ())]
-outs = run_all(specs, Path(sys.argv[1]), 1)
-print("hits", sum(o.hit for o in outs), flush=True)
+outcomes = run_all(specs, Path(sys.argv[1]), 1)
+print("hits", sum(outcome.hit for outcome in outcomes), flush=True)
 """
 
 
 def _descendants(pid: int) -> set[int]:
-    """Every process below pid, read from /proc."""
+    """Every process below pid, read from /proc"""
     parent = {}
-    for d in Path("/proc").iterdir():
-        if d.name.isdigit():
+    for entry in Path("/proc").iterdir():
+        if entry.name.isdigit():
             try:
-                parent[int(d.name)] = int((d / "stat").read_text().rsplit(")", 1)[1].split()[1])
+                parent[int(entry.name)] = int((entry / "stat").read_text().rsplit(")", 1)[1].split()[1])
             except (OSError, IndexError, ValueError):
                 pass
     out, todo = set(), [pid]
     while todo:
-        p = todo.pop()
-        kids = [c for c, pp in parent.items() if pp == p]
-        out.update(kids)
-        todo += kids
+        above = todo.pop()
+        children = [child for child, its_parent in parent.items() if its_parent == above]
+        out.update(children)
+        todo += children
     return out
 
 
@@ -235,44 +240,44 @@ def test_stopped_build_leaves_no_process_and_keeps_finished_jobs(tmp_path, sig):
     import subprocess
     import sys
     import time
+    # Start the build with the default SIGINT disposition, as a terminal would. A test run started in
+    # the background of a shell inherits SIGINT ignored, and Python then keeps it ignored.
     build = tmp_path / "build"
     script = tmp_path / "stopped_build.py"
     script.write_text(KILLED)
-    cmd = [sys.executable, str(script), str(build), CLEAN, SLOW]
-    # A test run started in the background of a shell inherits SIGINT ignored, and Python then keeps
-    # it ignored: give the build the default disposition, as a terminal would.
-    proc = subprocess.Popen(cmd, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+    command = [sys.executable, str(script), str(build), CLEAN, SLOW]
+    process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
                             preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
 
     # Wait for two finished jobs and the third one's ngspice
     deadline = time.monotonic() + 60
     below: set[int] = set()
     while time.monotonic() < deadline:
-        below = _descendants(proc.pid)
+        below = _descendants(process.pid)
         done = len(list((build / "cache").glob("*/measures.json"))) if (build / "cache").is_dir() else 0
         running = any((build / "runs" / "rc_slow" / "deck.sp").is_file() and
-                      (Path("/proc") / str(p) / "comm").read_text().strip() == "ngspice"
-                      for p in below if (Path("/proc") / str(p)).exists())
+                      (Path("/proc") / str(pid) / "comm").read_text().strip() == "ngspice"
+                      for pid in below if (Path("/proc") / str(pid)).exists())
         if done == 2 and running:
             break
         time.sleep(0.05)
     else:
-        proc.kill()
+        process.kill()
         pytest.fail("the build never reached two finished jobs and a running third")
-    below = _descendants(proc.pid)
-    print(f"\n{sig} to the build (pid {proc.pid}) with processes below it: {sorted(below)}")
+    below = _descendants(process.pid)
+    print(f"\n{sig} to the build (pid {process.pid}) with processes below it: {sorted(below)}")
 
-    # Stop the build; every process of it must be gone
-    proc.send_signal(getattr(signal, sig))
-    out, err = proc.communicate(timeout=30)
+    # Stop the build and expect none of its processes left
+    process.send_signal(getattr(signal, sig))
+    out, err = process.communicate(timeout=30)
     time.sleep(0.5)
-    left = [p for p in below if _alive(p)]
+    left = [pid for pid in below if _alive(pid)]
     assert left == [], f"left running: {left}"
-    assert proc.returncode != 0 and f"stopped by {sig}" in err, err
+    assert process.returncode != 0 and f"stopped by {sig}" in err, err
     assert not (build / "cache").is_dir() or len(list((build / "cache").glob("*/measures.json"))) == 2
 
-    # The rerun takes both finished jobs from the cache
-    again = subprocess.run(cmd, capture_output=True, text=True, timeout=120)
+    # Rerun and take both finished jobs from the cache
+    again = subprocess.run(command, capture_output=True, text=True, timeout=120)
     assert again.returncode == 0, again.stderr
     assert "hits 2" in again.stdout
 

@@ -30,34 +30,34 @@ def _tree(path: Path) -> dict[str, float]:
 def holder(tmp_path):
     """Another process that holds tmp_path/build."""
     build = tmp_path / "build"
-    proc = subprocess.Popen([sys.executable, "-c", HOLDER, str(build)], stdout=subprocess.PIPE, text=True)
-    assert proc.stdout.readline().strip() == "held"
-    yield build, proc
-    proc.kill()
-    proc.wait()
+    process = subprocess.Popen([sys.executable, "-c", HOLDER, str(build)], stdout=subprocess.PIPE, text=True)
+    assert process.stdout.readline().strip() == "held"
+    yield build, process
+    process.kill()
+    process.wait()
 
 
 def test_second_build_on_a_locked_folder_fails_and_touches_nothing(holder, capsys):
-    build, proc = holder
+    build, process = holder
     before = _tree(build)
     t0 = time.monotonic()
     assert main(["build", "--build", str(build), "--cells", "sky130_fd_sc_hd__dfxtp_1"]) == 1
     assert time.monotonic() - t0 < 5
-    assert f"build folder {build} in use by pid {proc.pid}" in capsys.readouterr().err
+    assert f"build folder {build} in use by pid {process.pid}" in capsys.readouterr().err
     assert _tree(build) == before
 
 
 @pytest.mark.parametrize("command", [["netlists"], ["cases"], ["csm"]])
 def test_other_writers_take_the_lock(holder, capsys, command):
-    build, proc = holder
+    build, process = holder
     assert main(command + ["--build", str(build)]) == 1
-    assert f"in use by pid {proc.pid}" in capsys.readouterr().err
+    assert f"in use by pid {process.pid}" in capsys.readouterr().err
 
 
 def test_lock_is_free_after_its_holder_ends(holder):
-    build, proc = holder
-    proc.kill()
-    proc.wait()
+    build, process = holder
+    process.kill()
+    process.wait()
     with folder.locked(build):
         assert (build / folder.LOCK_NAME).read_text().strip() == str(os.getpid())
 
@@ -76,30 +76,31 @@ def test_two_holders_in_one_process_collide(tmp_path):
                 pass
 
 
-# Atomic writes
+# Write atomically
 
 def test_write_atomic_new_and_replaced(tmp_path):
-    p = tmp_path / "a.lib"
-    folder.write_atomic(p, "one\n")
-    assert p.read_text() == "one\n" and oct(p.stat().st_mode & 0o777) == "0o644"
-    folder.write_atomic(p, "two\n")
-    assert p.read_text() == "two\n"
-    assert [q.name for q in tmp_path.iterdir()] == ["a.lib"]
+    path = tmp_path / "a.lib"
+    folder.write_atomic(path, "one\n")
+    assert path.read_text() == "one\n" and oct(path.stat().st_mode & 0o777) == "0o644"
+    folder.write_atomic(path, "two\n")
+    assert path.read_text() == "two\n"
+    assert [entry.name for entry in tmp_path.iterdir()] == ["a.lib"]
 
 
 @pytest.mark.parametrize("step", ["fsync", "replace"])
 def test_write_atomic_cut_short_leaves_the_old_file(tmp_path, monkeypatch, step):
-    p = tmp_path / "a.lib"
-    p.write_text("old\n")
+    path = tmp_path / "a.lib"
+    path.write_text("old\n")
 
+    # Interrupt the write at one step
     def cut(*args):
         raise KeyboardInterrupt
 
     monkeypatch.setattr(folder.os, step, cut)
     with pytest.raises(KeyboardInterrupt):
-        folder.write_atomic(p, "new\n" * 1000)
-    assert p.read_text() == "old\n"
-    assert [q.name for q in tmp_path.iterdir()] == ["a.lib"]
+        folder.write_atomic(path, "new\n" * 1000)
+    assert path.read_text() == "old\n"
+    assert [entry.name for entry in tmp_path.iterdir()] == ["a.lib"]
 
 
 def test_write_atomic_cut_short_leaves_no_file(tmp_path, monkeypatch):
@@ -112,11 +113,11 @@ def test_write_atomic_cut_short_leaves_no_file(tmp_path, monkeypatch):
 @pytest.mark.parametrize("module", ["build.py", "netlist.py", "waveforms.py", "jobs.py", "cache.py",
                                     "csm/model.py", "csm/playback.py", "csm/dc.py"])
 def test_outputs_are_written_atomically(module):
-    """Liberty, summary, CSM, netlist and case files: no plain write_text or open(..., "w")."""
+    """Liberty, summary, CSM, netlist and case files use no plain write_text or open(..., "w")"""
     tree = ast.parse((ROOT / "escarp" / module).read_text())
-    plain = [n.lineno for n in ast.walk(tree)
-             if isinstance(n, ast.Call) and isinstance(n.func, ast.Attribute) and n.func.attr == "write_text"]
-    opened = [n.lineno for n in ast.walk(tree)
-              if isinstance(n, ast.Call) and isinstance(n.func, ast.Name) and n.func.id == "open"
-              and any(isinstance(a, ast.Constant) and "w" in str(a.value) for a in n.args[1:])]
+    plain = [node.lineno for node in ast.walk(tree)
+             if isinstance(node, ast.Call) and isinstance(node.func, ast.Attribute) and node.func.attr == "write_text"]
+    opened = [node.lineno for node in ast.walk(tree)
+              if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id == "open"
+              and any(isinstance(argument, ast.Constant) and "w" in str(argument.value) for argument in node.args[1:])]
     assert plain == [] and opened == [], f"escarp/{module}: lines {plain + opened}"

@@ -1,9 +1,4 @@
-"""escarp.cells and escarp.changes: the loaders of cells/*.toml and changes/*.toml.
-
-Bad files are the committed ones with one thing changed, written under tmp_path (a cell file's
-name must equal its stem, so the copy keeps the name).
-"""
-
+"""Cell and change set loader tests"""
 from __future__ import annotations
 
 from pathlib import Path
@@ -20,24 +15,25 @@ DLCLKP = ROOT / "cells" / "sky130_fd_sc_hd__dlclkp_2.toml"
 REFERENCE = ROOT / "changes" / "reference.toml"
 
 
-def mutate(tmp_path: Path, src: Path, old: str, new: str) -> Path:
-    text = src.read_text()
-    assert text.count(old) == 1, f"{old!r} not once in {src.name}"
-    out = tmp_path / src.name
+def mutate(tmp_path: Path, source: Path, old: str, new: str) -> Path:
+    # Change one thing in a committed file. The copy keeps the name, because a cell file's name must
+    # equal its stem.
+    text = source.read_text()
+    assert text.count(old) == 1, f"{old!r} not once in {source.name}"
+    out = tmp_path / source.name
     out.write_text(text.replace(old, new))
     return out
 
 
-# ---------------------------------------------------------------------------------------------
-# cells
+# Load cells
 
 def test_committed_cells_load():
     got = cells.load_all(ROOT / "cells")
-    assert [c.short for c in got] == ["dfxtp_1", "dlclkp_2"]
-    d = cells.load(DFXTP)
-    assert d.x == "a_1059_315#" and d.netlist == "extracted"
-    assert d.csm_held == "a_634_159#" and cells.load(DLCLKP).csm_held == "a_643_307#"
-    arc = d.arcs[0]
+    assert [cell.short for cell in got] == ["dfxtp_1", "dlclkp_2"]
+    dfxtp = cells.load(DFXTP)
+    assert dfxtp.x == "a_1059_315#" and dfxtp.netlist == "extracted"
+    assert dfxtp.csm_held == "a_634_159#" and cells.load(DLCLKP).csm_held == "a_643_307#"
+    arc = dfxtp.arcs[0]
     assert arc.label == "CLK->Q"
     assert arc.rise.related_edge == "rise" and arc.rise.state == {"D": 1}
     assert arc.fall.related_edge == "rise" and arc.fall.state == {"D": 0}
@@ -49,52 +45,52 @@ def test_cell_missing_file(tmp_path):
 
 
 def test_cell_garbled_toml(tmp_path):
-    p = mutate(tmp_path, DFXTP, 'csm_clock = "CLK"', 'csm_clock = "CLK')
+    path = mutate(tmp_path, DFXTP, 'csm_clock = "CLK"', 'csm_clock = "CLK')
     with pytest.raises(CellError, match=r"sky130_fd_sc_hd__dfxtp_1\.toml: .*line 7"):
-        cells.load(p)
+        cells.load(path)
 
 
 def test_cell_missing_key(tmp_path):
-    p = mutate(tmp_path, DFXTP, 'x = "a_1059_315#"', "")
+    path = mutate(tmp_path, DFXTP, 'x = "a_1059_315#"', "")
     with pytest.raises(CellError, match="missing 'x'"):
-        cells.load(p)
+        cells.load(path)
 
 
 def test_cell_without_csm_held(tmp_path):
-    p = mutate(tmp_path, DFXTP, 'csm_held = "a_634_159#"', "")
-    assert cells.load(p).csm_held is None
+    path = mutate(tmp_path, DFXTP, 'csm_held = "a_634_159#"', "")
+    assert cells.load(path).csm_held is None
 
 
 @pytest.mark.parametrize("value", ["1", '""', '["a_634_159#"]'])
 def test_cell_csm_held_not_a_net_name(tmp_path, value):
-    p = mutate(tmp_path, DFXTP, 'csm_held = "a_634_159#"', f"csm_held = {value}")
+    path = mutate(tmp_path, DFXTP, 'csm_held = "a_634_159#"', f"csm_held = {value}")
     with pytest.raises(CellError, match="csm_held must be a net name"):
-        cells.load(p)
+        cells.load(path)
 
 
 def test_cell_state_level_2(tmp_path):
-    p = mutate(tmp_path, DFXTP, "state = { D = 1 }", "state = { D = 2 }")
+    path = mutate(tmp_path, DFXTP, "state = { D = 1 }", "state = { D = 2 }")
     with pytest.raises(CellError, match="a state level must be 0 or 1"):
-        cells.load(p)
+        cells.load(path)
 
 
 def test_cell_related_edge_up(tmp_path):
-    p = mutate(tmp_path, DFXTP, '[arc.fall]\nrelated_edge = "rise"', '[arc.fall]\nrelated_edge = "up"')
+    path = mutate(tmp_path, DFXTP, '[arc.fall]\nrelated_edge = "rise"', '[arc.fall]\nrelated_edge = "up"')
     with pytest.raises(CellError, match="related_edge must be rise or fall, not 'up'"):
-        cells.load(p)
+        cells.load(path)
 
 
 def test_cell_name_differs_from_file(tmp_path):
-    p = tmp_path / "sky130_fd_sc_hd__dfxtp_2.toml"
-    p.write_text(DFXTP.read_text())
+    path = tmp_path / "sky130_fd_sc_hd__dfxtp_2.toml"
+    path.write_text(DFXTP.read_text())
     with pytest.raises(CellError, match="differs from the file name"):
-        cells.load(p)
+        cells.load(path)
 
 
 def test_cell_unknown_pin_in_state(tmp_path):
-    p = mutate(tmp_path, DFXTP, "state = { D = 1 }", "state = { DE = 1 }")
+    path = mutate(tmp_path, DFXTP, "state = { D = 1 }", "state = { DE = 1 }")
     with pytest.raises(CellError, match="arc names pin DE, which the cell lacks"):
-        cells.load(p)
+        cells.load(path)
 
 
 def test_load_all_unknown_name():
@@ -106,8 +102,8 @@ PIN_KEYS = ("name, direction, function, state_function, internal_node, clock, cl
             "clock_gate_enable_pin, clock_gate_out_pin, side_state")
 UNKNOWN_IN_CELL = {
     "top": (DFXTP, 'x = "a_1059_315#"', 'x = "a_1059_315#"\nnode_x = "a_1059_315#"', "", "node_x",
-            "name, kit, netlist, x, csm, csm_clock, csm_tau, csm_held, csm_stages, clock_gating_integrated_cell, grid, ff, latch, "
-            "statetable, pin, pg_pin, arc, constraints, constraint, min_pulse_width"),
+            "name, kit, netlist, x, csm, csm_clock, csm_tau, csm_held, csm_stages, clock_gating_integrated_cell, "
+            "grid, ff, latch, statetable, pin, pg_pin, arc, constraints, constraint, min_pulse_width"),
     "grid": (DFXTP, "loads = 7", "loads = 7\nload_max_pf = 0.16", " [grid]", "load_max_pf",
              "slew_min_ps, slews, load_min_ff, load_max_ff, loads"),
     "ff": (DFXTP, 'next_state = "D"', 'next_state = "D"\nreset = "!RESET_B"', " [ff]", "reset",
@@ -139,33 +135,33 @@ UNKNOWN_IN_CELL = {
 
 @pytest.mark.parametrize("case", list(UNKNOWN_IN_CELL))
 def test_cell_unknown_key(tmp_path, case):
-    src, old, new, table, key, accepted = UNKNOWN_IN_CELL[case]
-    p = mutate(tmp_path, src, old, new)
-    with pytest.raises(CellError) as e:
-        cells.load(p)
-    assert str(e.value) == f"{p}{table}: unknown key {key!r}; accepted: {accepted}"
+    source, old, new, table, key, accepted = UNKNOWN_IN_CELL[case]
+    path = mutate(tmp_path, source, old, new)
+    with pytest.raises(CellError) as error:
+        cells.load(path)
+    assert str(error.value) == f"{path}{table}: unknown key {key!r}; accepted: {accepted}"
 
 
 def test_cell_side_state_of_other_inputs(tmp_path):
-    p = mutate(tmp_path, DLCLKP, "clock_gate_clock_pin = true",
+    path = mutate(tmp_path, DLCLKP, "clock_gate_clock_pin = true",
                "clock_gate_clock_pin = true\nside_state = { GATE = 1 }")
-    assert cells.load(p).pin("CLK")["side_state"] == {"GATE": 1}
+    assert cells.load(path).pin("CLK")["side_state"] == {"GATE": 1}
 
 
 def test_cell_clock_gate_not_a_table(tmp_path):
-    p = mutate(tmp_path, DLCLKP, 'clock_gating_integrated_cell = "latch_posedge"',
+    path = mutate(tmp_path, DLCLKP, 'clock_gating_integrated_cell = "latch_posedge"',
                'clock_gating_integrated_cell = { kind = "latch_posedge" }')
     with pytest.raises(CellError, match="clock_gating_integrated_cell must be a string"):
-        cells.load(p)
+        cells.load(path)
 
 
-# ---------------------------------------------------------------------------------------------
-# changes
+# Load change sets
 
 def test_reference_change_set():
-    cs = changes.load(REFERENCE)
-    assert (cs.process, cs.temp, cs.vdd, cs.reltol, cs.method, cs.maxstep_ps) == ("tt", 27.0, 1.8, 1e-3, "trap", 10.0)
-    assert cs.corner == "tt_027C_1v80"
+    change = changes.load(REFERENCE)
+    assert ((change.process, change.temp, change.vdd, change.reltol, change.method, change.maxstep_ps)
+            == ("tt", 27.0, 1.8, 1e-3, "trap", 10.0))
+    assert change.corner == "tt_027C_1v80"
 
 
 def test_change_missing_file(tmp_path):
@@ -174,34 +170,34 @@ def test_change_missing_file(tmp_path):
 
 
 def test_change_garbled_toml(tmp_path):
-    p = mutate(tmp_path, REFERENCE, 'method = "trap"', 'method = "trap')
+    path = mutate(tmp_path, REFERENCE, 'method = "trap"', 'method = "trap')
     with pytest.raises(ChangeError, match="TOMLDecodeError"):
-        changes.load(p)
+        changes.load(path)
 
 
 def test_change_missing_key(tmp_path):
-    p = mutate(tmp_path, REFERENCE, "\nreltol = 1e-3\n", "\n")
+    path = mutate(tmp_path, REFERENCE, "\nreltol = 1e-3\n", "\n")
     with pytest.raises(ChangeError, match="KeyError\\('reltol'\\)"):
-        changes.load(p)
+        changes.load(path)
 
 
 def test_change_unknown_process(tmp_path):
-    p = mutate(tmp_path, REFERENCE, 'process = "tt"', 'process = "xx"')
+    path = mutate(tmp_path, REFERENCE, 'process = "tt"', 'process = "xx"')
     with pytest.raises(ChangeError, match="process 'xx' is not one of"):
-        changes.load(p)
+        changes.load(path)
 
 
 def test_change_unknown_method(tmp_path):
-    p = mutate(tmp_path, REFERENCE, 'method = "trap"', 'method = "euler"')
+    path = mutate(tmp_path, REFERENCE, 'method = "trap"', 'method = "euler"')
     with pytest.raises(ChangeError, match="method 'euler' is not one of"):
-        changes.load(p)
+        changes.load(path)
 
 
 def test_change_unknown_key():
     path = ROOT / "tests" / "cases" / "change_unknown_key.toml"
-    with pytest.raises(ChangeError) as e:
+    with pytest.raises(ChangeError) as error:
         changes.load(path)
-    assert str(e.value) == (f"{path}: unknown key 'temperature'; "
+    assert str(error.value) == (f"{path}: unknown key 'temperature'; "
                             "accepted: name, process, temp, vdd, reltol, method, maxstep_ps")
 
 

@@ -1,4 +1,4 @@
-"""escarp.jobrun.run_cached: a hit starts no process; a failed run or measure writes no entry (DR1, DR2)."""
+"""Cached job run tests"""
 
 import json
 import math
@@ -9,7 +9,7 @@ from escarp import jobrun, ngspice
 from escarp.jobrun import run_cached
 from escarp.ngspice import JobError
 
-# An RC load whose R sits in an included file, as the playback deck includes the .csm.sp (DR1).
+# Put the RC load's R in an included file, as the playback deck includes the .csm.sp
 DECK = """* rc job
 .include ../../models/load.spice
 V1 in 0 1.8
@@ -28,7 +28,7 @@ destroy all
 """
 LOAD = ".subckt load a b\nR1 a b 1k\nR2 b 0 1k\n.ends\n"
 
-# The tran that aborts at 250 ps (tests/test_ngspice.py ABORT_TRAN), then a clean dc: exit 0.
+# Abort the tran at 250 ps (ABORT_TRAN of test_ngspice.py), then run a clean dc, so that ngspice exits 0
 ABORT = """* aborts
 V1 in 0 PWL(0 0 1n 1)
 R1 in y 1k
@@ -54,7 +54,7 @@ destroy all
 
 def last_v(run_dir):
     rows = (run_dir / "dc.dat").read_text().split("\n")[1:]
-    values = [float(r.split()[1]) for r in rows if r.strip()]
+    values = [float(row.split()[1]) for row in rows if row.strip()]
     if len(values) != 4:
         raise ValueError(f"dc.dat: {len(values)} rows")
     return {"v_out_max": values[-1]}
@@ -68,11 +68,11 @@ def build(tmp_path):
 
 
 def entries(build):
-    return sorted(p.parent.name for p in (build / "cache").glob("*/measures.json"))
+    return sorted(path.parent.name for path in (build / "cache").glob("*/measures.json"))
 
 
-def go(build, deck=DECK, measure=last_v, version="t1", expects=None, **kw):
-    return run_cached("rc", deck, expects or {"dc": 4}, measure, build, version, **kw)
+def go(build, deck=DECK, measure=last_v, version="t1", expects=None, **options):
+    return run_cached("rc", deck, expects or {"dc": 4}, measure, build, version, **options)
 
 
 def no_process(monkeypatch):
@@ -82,6 +82,7 @@ def no_process(monkeypatch):
 
 
 def test_miss_then_hit(build, monkeypatch):
+    # Run and store
     first = go(build)
     assert not first.hit
     assert first.measures == {"v_out_max": pytest.approx(0.9)}
@@ -89,6 +90,8 @@ def test_miss_then_hit(build, monkeypatch):
     assert len(entries(build)) == 1
     meta = json.loads(next((build / "cache").glob("*/meta.json")).read_text())
     assert meta["job"] == "rc" and meta["ngspice_version"] == "45" and meta["peak_rss_kb"] == first.peak_rss_kb
+
+    # Hit without a process
     no_process(monkeypatch)
     second = go(build)
     assert second.hit and second.measures == first.measures
@@ -111,7 +114,7 @@ def test_code_version_is_a_miss(build):
 
 def test_aborted_run_writes_no_entry(build):
     with pytest.raises(JobError, match="Timestep too small"):
-        go(build, deck=ABORT, measure=lambda d: {"x": 1.0}, expects={"tr": None, "dc": 3})
+        go(build, deck=ABORT, measure=lambda run_dir: {"x": 1.0}, expects={"tr": None, "dc": 3})
     assert entries(build) == []
 
 
@@ -126,7 +129,7 @@ def test_failed_measure_writes_no_entry(build):
 @pytest.mark.parametrize("bad", [{}, None, {"a": math.nan}, {"a": math.inf}])
 def test_empty_or_non_finite_measure_writes_no_entry(build, bad):
     with pytest.raises((JobError, ValueError)):
-        go(build, measure=lambda d: bad)
+        go(build, measure=lambda run_dir: bad)
     assert entries(build) == []
 
 

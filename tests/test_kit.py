@@ -1,10 +1,4 @@
-"""escarp.kit: shipped Liberty choice, the Liberty header, LEF areas.
-
-Garbled headers are made here from the header of the kit's tt file (the text before the first
-cell group, a few kB) and written under tests/cases/kit/ at test time; no full shipped Liberty is
-copied.
-"""
-
+"""Kit Liberty and LEF tests"""
 from __future__ import annotations
 
 import os
@@ -21,8 +15,7 @@ KIT = "sky130_fd_sc_hd"
 CASES = Path(__file__).parent / "cases" / "kit"
 
 
-# ---------------------------------------------------------------------------------------------
-# Folders, file choice
+# Choose the shipped Liberty
 
 def test_kit_dir_nokit():
     with pytest.raises(KitError, match=r"nokit.*libs\.ref/nokit"):
@@ -43,7 +36,7 @@ def test_shipped_liberty_nokit():
 @pytest.mark.parametrize("process, vdd, temp, name", [
     ("tt", 1.80, 27, "tt_025C_1v80"),
     ("ss", 1.60, 125, "ss_100C_1v60"),
-    ("ff", 1.95, -40, "ff_n40C_1v95"),    # beside ff_n40C_1v95_ccsnoise.lib, which is skipped
+    ("ff", 1.95, -40, "ff_n40C_1v95"),    # ff_n40C_1v95_ccsnoise.lib skipped
 ])
 def test_shipped_liberty_examples(process, vdd, temp, name):
     assert shipped_liberty(KIT, process, vdd, temp).name == f"{KIT}__{name}.lib"
@@ -52,10 +45,10 @@ def test_shipped_liberty_examples(process, vdd, temp, name):
 @pytest.mark.parametrize("process, vdd, temp, name", [
     ("tt", 1.80, 62.0, "tt_025C_1v80"),    # 37 C from 25, 38 C from 100
     ("tt", 1.80, 63.0, "tt_100C_1v80"),    # 38 C from 25, 37 C from 100
-    ("tt", 1.80, 62.5, "tt_025C_1v80"),    # tie: the lower
+    ("tt", 1.80, 62.5, "tt_025C_1v80"),    # tie, the lower
     ("ss", 1.60, 29.0, "ss_n40C_1v60"),
     ("ss", 1.60, 31.0, "ss_100C_1v60"),
-    ("ss", 1.60, 30.0, "ss_n40C_1v60"),    # tie: the lower
+    ("ss", 1.60, 30.0, "ss_n40C_1v60"),    # tie, the lower
 ])
 def test_nearest_temperature(process, vdd, temp, name):
     assert shipped_liberty(KIT, process, vdd, temp).name == f"{KIT}__{name}.lib"
@@ -64,17 +57,17 @@ def test_nearest_temperature(process, vdd, temp, name):
 @pytest.mark.parametrize("order", [1, -1])
 def test_nearest_list_order(order):
     lo, hi = Path("lo.lib"), Path("hi.lib")
-    cands = [(25.0, lo), (100.0, hi)][::order]
-    assert _nearest(cands, 62.0) == lo
-    assert _nearest(cands, 63.0) == hi
-    assert _nearest(cands, 62.5) == lo
+    candidates = [(25.0, lo), (100.0, hi)][::order]
+    assert _nearest(candidates, 62.0) == lo
+    assert _nearest(candidates, 63.0) == hi
+    assert _nearest(candidates, 62.5) == lo
 
 
 @pytest.mark.parametrize("vdd", [1.23, 1.801, 1.799])
 def test_no_file_for_supply(vdd):
-    with pytest.raises(KitError) as e:
+    with pytest.raises(KitError) as error:
         shipped_liberty(KIT, "tt", vdd, 27)
-    assert "tt_025C_1v80.lib" in str(e.value)      # lists what exists
+    assert "tt_025C_1v80.lib" in str(error.value)      # lists what exists
 
 
 @pytest.mark.parametrize("vdd", [1.8004, 1.7996])
@@ -82,11 +75,10 @@ def test_supply_within_1mv(vdd):
     assert shipped_liberty(KIT, "tt", vdd, 27).name == f"{KIT}__tt_025C_1v80.lib"
 
 
-# ---------------------------------------------------------------------------------------------
-# Header of the real file
+# Read the real file's header
 
 def _head(path: Path) -> str:
-    """Text before the first cell group, the library group closed (the test's own reading)."""
+    """Text before the first cell group, the library group closed (the test's own reading)"""
     out = []
     for line in path.read_text(encoding="utf-8").splitlines(keepends=True):
         if re.match(r"\s*cell\s*\(", line):
@@ -107,27 +99,29 @@ def tt_head(tt_path) -> str:
 
 def test_real_header_values(tt_path, tt_head):
     lib = liberty.parser.parse_liberty(tt_head + "}\n")
-    h = header_for(KIT, "tt", 1.80, 27)
-    assert h.source == tt_path
-    assert h.library == lib.args[0].value
+    header = header_for(KIT, "tt", 1.80, 27)
+    assert header.source == tt_path
+    assert header.library == lib.args[0].value
     for name in THRESHOLDS:
-        assert h.pct(name) == float(lib[name])
-    assert h.derate == float(lib["slew_derate_from_library"])
-    assert h.default_max_transition == float(lib["default_max_transition"])
-    assert list(h.attrs) == [a.name for a in lib.attributes if a.name in REQUIRED]
+        assert header.pct(name) == float(lib[name])
+    assert header.derate == float(lib["slew_derate_from_library"])
+    assert header.default_max_transition == float(lib["default_max_transition"])
+    assert list(header.attrs) == [attribute.name for attribute in lib.attributes if attribute.name in REQUIRED]
     for name in REQUIRED:
-        assert str(h.attrs[name]) == str(lib[name])
+        assert str(header.attrs[name]) == str(lib[name])
 
 
 def test_liberty_lines_round_trip(tt_head):
-    h = header_for(KIT, "tt", 1.80, 27)
-    lines = h.liberty_lines()
-    assert all(l.endswith(" ;") for l in lines)
-    assert any(re.fullmatch(r'capacitive_load_unit \([0-9.]+, "pf"\) ;', l) for l in lines)
+    header = header_for(KIT, "tt", 1.80, 27)
+    lines = header.liberty_lines()
+    assert all(line.endswith(" ;") for line in lines)
+    assert any(re.fullmatch(r'capacitive_load_unit \([0-9.]+, "pf"\) ;', line) for line in lines)
+
+    # Parse the lines back
     back = liberty.parser.parse_liberty("library (x) {\n" + "\n".join(lines) + "\n}\n")
-    assert [a.name for a in back.attributes] == list(h.attrs)
-    for name, v in h.attrs.items():
-        assert str(back[name]) == str(v)
+    assert [attribute.name for attribute in back.attributes] == list(header.attrs)
+    for name, value in header.attrs.items():
+        assert str(back[name]) == str(value)
 
 
 @pytest.mark.parametrize("name, prop, text, si", [
@@ -144,71 +138,72 @@ def test_liberty_lines_round_trip(tt_head):
     ("pulling_resistance_unit", "pulling_resistance_unit_ohm", "1ohm", 1.0),
 ])
 def test_units(tt_head, name, prop, text, si):
-    h = read_header(_case(f"unit_{name}_{text}", _set(tt_head, name, f'"{text}"')))
-    assert getattr(h, prop) == pytest.approx(si, rel=1e-12)
+    header = read_header(_case(f"unit_{name}_{text}", _set(tt_head, name, f'"{text}"')))
+    assert getattr(header, prop) == pytest.approx(si, rel=1e-12)
 
 
 def test_pct_rejects_other_names():
-    h = header_for(KIT, "tt", 1.80, 27)
+    header = header_for(KIT, "tt", 1.80, 27)
     with pytest.raises(KitError, match="time_unit"):
-        h.pct("time_unit")
+        header.pct("time_unit")
 
 
-# ---------------------------------------------------------------------------------------------
-# Garbled headers (files under tests/cases/kit/, made from the real header)
+# Refuse garbled headers
 
 def _case(name: str, text: str) -> Path:
+    # Write the case under tests/cases/kit/ at test time, from the real header (the text before the
+    # first cell group, a few kB), so that no full shipped Liberty is copied
     CASES.mkdir(parents=True, exist_ok=True)
-    p = CASES / f"{name}.lib"
-    tmp = p.with_suffix(".lib.tmp")
-    tmp.write_text(text, encoding="utf-8")
-    os.replace(tmp, p)
-    return p
+    path = CASES / f"{name}.lib"
+    partial = path.with_suffix(".lib.tmp")
+    partial.write_text(text, encoding="utf-8")
+    os.replace(partial, path)
+    return path
 
 
 def _set(head: str, name: str, value: str) -> str:
-    """The header with attribute `name` given `value` (text after the colon), closed."""
-    new, n = re.subn(rf"^(\s*{name}\s*:)[^;\n]*;", rf"\g<1> {value};", head, count=1, flags=re.M)
-    assert n == 1, name
+    """The header with attribute `name` given `value` (text after the colon), closed"""
+    new, count = re.subn(rf"^(\s*{name}\s*:)[^;\n]*;", rf"\g<1> {value};", head, count=1, flags=re.M)
+    assert count == 1, name
     return new + "}\n"
 
 
 def _drop(head: str, name: str) -> str:
-    new, n = re.subn(rf"^\s*{name}\s*[:(][^;\n]*;\s*\n", "", head, count=1, flags=re.M)
-    assert n == 1, name
+    new, count = re.subn(rf"^\s*{name}\s*[:(][^;\n]*;\s*\n", "", head, count=1, flags=re.M)
+    assert count == 1, name
     return new + "}\n"
 
 
 def test_header_only_copy_reads(tt_head):
-    h = read_header(_case("header_only", tt_head + "}\n"))
-    assert h.attrs.keys() == header_for(KIT, "tt", 1.80, 27).attrs.keys()
+    header = read_header(_case("header_only", tt_head + "}\n"))
+    assert header.attrs.keys() == header_for(KIT, "tt", 1.80, 27).attrs.keys()
 
 
 def test_threshold_abc(tt_head):
-    p = _case("threshold_abc", _set(tt_head, "input_threshold_pct_rise", "abc"))
-    with pytest.raises(KitError, match=rf"{re.escape(str(p))}.*input_threshold_pct_rise.*not a number"):
-        read_header(p)
+    path = _case("threshold_abc", _set(tt_head, "input_threshold_pct_rise", "abc"))
+    with pytest.raises(KitError, match=rf"{re.escape(str(path))}.*input_threshold_pct_rise.*not a number"):
+        read_header(path)
 
 
 @pytest.mark.parametrize("name", REQUIRED)
 def test_attribute_deleted(tt_head, name):
-    p = _case(f"missing_{name}", _drop(tt_head, name))
-    with pytest.raises(KitError, match=rf"{re.escape(str(p))}.*{name} is missing"):
-        read_header(p)
+    path = _case(f"missing_{name}", _drop(tt_head, name))
+    with pytest.raises(KitError, match=rf"{re.escape(str(path))}.*{name} is missing"):
+        read_header(path)
 
 
 def test_truncated_mid_group(tt_head):
     cut = tt_head.index("temperature", tt_head.index("operating_conditions ("))
-    p = _case("truncated", tt_head[:cut])
-    with pytest.raises(KitError, match=rf"{re.escape(str(p))}.*liberty-parser failed"):
-        read_header(p)
+    path = _case("truncated", tt_head[:cut])
+    with pytest.raises(KitError, match=rf"{re.escape(str(path))}.*liberty-parser failed"):
+        read_header(path)
 
 
 def test_attribute_twice(tt_head):
-    dup = tt_head + "    output_threshold_pct_rise : 50.0;\n}\n"
-    p = _case("twice", dup)
+    doubled = tt_head + "    output_threshold_pct_rise : 50.0;\n}\n"
+    path = _case("twice", doubled)
     with pytest.raises(KitError, match="output_threshold_pct_rise is given twice"):
-        read_header(p)
+        read_header(path)
 
 
 def test_missing_file(tmp_path):
@@ -231,12 +226,12 @@ def test_missing_file(tmp_path):
     ("pulling_resistance_unit", '"1kV"', False),
 ])
 def test_limits(tt_head, name, value, ok):
-    p = _case(re.sub(r"[^\w.-]", "", f"limit_{name}_{value}"), _set(tt_head, name, value))
+    path = _case(re.sub(r"[^\w.-]", "", f"limit_{name}_{value}"), _set(tt_head, name, value))
     if ok:
-        read_header(p)
+        read_header(path)
     else:
         with pytest.raises(KitError, match=name):
-            read_header(p)
+            read_header(path)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -245,28 +240,29 @@ def test_limits(tt_head, name, value, ok):
     ("upper", +1e-4, True), ("upper", 0.0, False), ("upper", -1e-4, False),  # upper set to lower + delta
 ])
 def test_slew_lower_below_upper(tt_head, edge, moved, delta, ok):
+    # Move one slew threshold to the other plus delta
     lib = liberty.parser.parse_liberty(tt_head + "}\n")
-    lo, hi = f"slew_lower_threshold_pct_{edge}", f"slew_upper_threshold_pct_{edge}"
-    name, ref = (lo, hi) if moved == "lower" else (hi, lo)
-    value = float(lib[ref]) + delta
-    p = _case(f"slew_{edge}_{moved}_{delta:+g}", _set(tt_head, name, f"{value:.6f}"))
+    lower, upper = f"slew_lower_threshold_pct_{edge}", f"slew_upper_threshold_pct_{edge}"
+    name, other = (lower, upper) if moved == "lower" else (upper, lower)
+    value = float(lib[other]) + delta
+    path = _case(f"slew_{edge}_{moved}_{delta:+g}", _set(tt_head, name, f"{value:.6f}"))
     if ok:
-        read_header(p)
+        read_header(path)
     else:
-        with pytest.raises(KitError, match=rf"{lo} = .* is not below {hi}"):
-            read_header(p)
+        with pytest.raises(KitError, match=rf"{lower} = .* is not below {upper}"):
+            read_header(path)
 
 
 @pytest.mark.parametrize("value, ok", [('(1.0000000000, "ff")', True), ('(1.0000000000, "xf")', False),
                                        ('(0.0, "pf")', False), ('("pf")', False)])
 def test_capacitive_load_unit(tt_head, value, ok):
     text = re.sub(r"capacitive_load_unit\s*\([^)]*\)", f"capacitive_load_unit {value}", tt_head, count=1)
-    p = _case(re.sub(r"[^\w.]", "", f"cap_unit_{value}"), text + "}\n")
+    path = _case(re.sub(r"[^\w.]", "", f"cap_unit_{value}"), text + "}\n")
     if ok:
-        assert read_header(p).cap_unit_f == pytest.approx(1e-15, rel=1e-12)
+        assert read_header(path).cap_unit_f == pytest.approx(1e-15, rel=1e-12)
     else:
         with pytest.raises(KitError, match="capacitive_load_unit"):
-            read_header(p)
+            read_header(path)
 
 
 def test_header_constructed_directly_is_checked():
@@ -274,8 +270,7 @@ def test_header_constructed_directly_is_checked():
         Header(source=Path("x.lib"), library="x", attrs={"time_unit": "1ns"})
 
 
-# ---------------------------------------------------------------------------------------------
-# LEF area
+# Read LEF areas
 
 def test_area_dfxtp_1():
     # 7.360 x 2.720 um, MACRO SIZE in the kit's LEF
@@ -283,7 +278,7 @@ def test_area_dfxtp_1():
 
 
 def test_area_missing_macro():
-    # a prefix of real macro names (dfxtp_1, _2, _4) is not a macro
+    # Ask for a prefix of real macro names (dfxtp_1, _2, _4), which is not a macro
     with pytest.raises(KitError, match=f"no MACRO {KIT}__dfxtp"):
         cell_area_um2(KIT, f"{KIT}__dfxtp")
 
