@@ -1,12 +1,12 @@
-# escarp-bench: thin targets (architecture §8). `make run` is the main job; `make test` is what CI runs.
+# escarp-bench: `make run` is the main job and `make test` is what CI runs.
 PY      ?= python3
 VENV    := .venv
 BIN     := $(VENV)/bin
 JOBS    ?=
 J       := $(if $(JOBS),-j $(JOBS),)
 export OMP_NUM_THREADS := 1
-# The package is run from this folder (python -m), never through the editable install's path, so
-# that a copy of the project (a signoff fault) runs its own, patched code.
+# Run the package from this folder, never through the editable install, so that a copy of the
+# project (a signoff fault) runs its own patched code.
 ESCARP  := $(BIN)/python -m escarp.cli
 
 .PHONY: venv run test unit signoff pending samples cases csm playback clean
@@ -19,11 +19,11 @@ $(BIN)/escarp: pyproject.toml
 
 venv: $(BIN)/escarp
 
-# The embedded default: every cells/*.toml at changes/reference.toml.
+# Build every cells/*.toml at changes/reference.toml
 run: venv
 	$(ESCARP) build --change changes/reference.toml $(J)
 
-# Unit tests; those that read a build (-m built) run after it, in `test`.
+# Run the unit tests that need no build
 unit: venv
 	$(BIN)/python -m pytest -v -m "not built"
 
@@ -33,8 +33,8 @@ signoff: run
 pending: venv
 	$(ESCARP) pending signoff/pending --root .
 
-# Unit tests, the main job, signoff whole, then the list of what is unmet or not built; the list
-# is printed even when signoff fails, and an accuracy gate standing on it fails the target.
+# Run the unit tests, the build, signoff, the pending list, synth and the built-library tests.
+# The list is printed even when signoff fails, and an accuracy gate standing on it fails the target.
 test: unit run
 	signoff run signoff/escarp.toml; s=$$?; $(ESCARP) medians; \
 	$(ESCARP) pending signoff/pending --root .; p=$$?; \
@@ -42,20 +42,19 @@ test: unit run
 	echo "make test: signoff $$s, pending $$p, synth $$y, built-library tests $$t"; \
 	test $$s -eq 0 -a $$p -eq 0 -a $$y -eq 0 -a $$t -eq 0
 
-# The CLK-to-Q CSM of every cell (tables, fits, tau, .csm.json, .csm.sp); not yet part of `run`.
+# Build the CLK-to-Q CSM alone (`run` builds it too for every cell whose file sets csm)
 csm: venv
 	$(ESCARP) csm --change changes/reference.toml $(J)
 
-# Write the playback subcircuits again from the written CSM files (what a signoff fault of the
-# playback writer rebuilds).
+# Write the playback subcircuits again from the written CSM files
 playback: venv
 	for f in build/out/*/*.csm.json; do $(ESCARP) playback $$f || exit 1; done
 
-# Unseen waveforms of the CSM bench, rendered per corner under tests/cases/<corner>/ (git-ignored, DR7).
+# Render the unseen waveforms under tests/cases/<corner>/
 cases: venv
 	$(ESCARP) cases --change changes/reference.toml
 
-# Commit these after a build: small Liberty samples that signoff's [[rebuilt]] holds to the fresh build.
+# Copy the Liberty samples to commit, which signoff's [[rebuilt]] holds to a fresh build
 samples: run
 	mkdir -p lib/tt_027C_1v80
 	cp build/out/tt_027C_1v80/*.lib lib/tt_027C_1v80/
@@ -63,10 +62,9 @@ samples: run
 clean:
 	rm -rf build
 
-# Yosys maps synth/gated_shift.v with the Liberty files `make run` wrote (architecture §6), then
-# synth/check_mapped.py fails on any cell not of those files. -e '.*': every Yosys warning is an error.
-# It reads what `make run` wrote and does not run the build again (the CSM fits and playback are not
-# cached); a missing Liberty file fails it.
+# Map synth/gated_shift.v onto the Liberty files that `make run` wrote and check the cells.
+# -e '.*' makes every Yosys warning an error. The target does not run the build again, because the
+# CSM fits are not cached, so a missing Liberty file fails it.
 .PHONY: synth
 synth: venv
 	test -f build/out/tt_027C_1v80/sky130_fd_sc_hd__dfxtp_1.lib -a -f build/out/tt_027C_1v80/sky130_fd_sc_hd__dlclkp_2.lib

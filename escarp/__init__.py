@@ -1,4 +1,4 @@
-"""escarp-bench: current-source models and NLDM Liberty of sky130_fd_sc_hd sequential cells, from ngspice."""
+"""escarp-bench package"""
 from __future__ import annotations
 
 import hashlib
@@ -6,9 +6,7 @@ from pathlib import Path
 
 RELEASE = "0.1.0"
 
-# The code that turns a job's ngspice output into measures. Its bytes are part of every cache key
-# (DR1): a changed measurement must never be served a result that the old one computed. Each job
-# adds the module of its own measure function (escarp.jobs.job_code_version).
+# Hash into every cache key
 MEASURE_CODE = ("measure.py", "table.py", "ngspice.py", "jobrun.py")
 
 

@@ -1,11 +1,4 @@
-"""The job cache: build/cache/<key>/measures.json, keyed by everything that reaches ngspice (DR1).
-
-key = sha256 over the expanded deck (every `.lib <file> <section>` section, `.include`/`.inc`,
-`file=` file and the run folder's .spiceinit, recursively), the ngspice binary and escarp's
-CODE_VERSION. Absolute paths of resolved files are not hashed, only the deck's own text and the
-bytes reached, so a cache copied to another checkout still hits.
-"""
-
+"""Job cache"""
 from __future__ import annotations
 
 import hashlib
@@ -23,9 +16,7 @@ class CacheError(RuntimeError):
     pass
 
 
-# File bytes memoised by (path, size, mtime_ns). A file modified within _RACY_S of its read is not
-# memoised: a same-size rewrite inside one mtime tick would otherwise return stale bytes (the
-# "racily clean" case of git's index). The kit's model files are old and memoise; fresh run files re-read.
+# Memoise no file modified within _RACY_S, because a same-size rewrite in one mtime tick looks unchanged.
 _RACY_S = 2.0
 _bytes_memo: dict[tuple[str, int, int], bytes] = {}
 _digest_memo: dict[tuple[str, int, int], str] = {}
@@ -38,7 +29,7 @@ def _stat_key(path: Path) -> tuple[tuple[str, int, int], bool]:
 
 
 def read_bytes(path: Path) -> bytes:
-    """The file's bytes, memoised within the process; a missing file raises CacheError."""
+    """Return the file's bytes, memoised within the process; raise CacheError if it cannot be read."""
     try:
         k, stable = _stat_key(path)
         if k in _bytes_memo:
@@ -52,7 +43,7 @@ def read_bytes(path: Path) -> bytes:
 
 
 def file_digest(path: Path) -> str:
-    """sha256 of a file, memoised like read_bytes (for the ngspice binary)."""
+    """Return the sha256 of a file, memoised like read_bytes."""
     try:
         k, stable = _stat_key(path)
         if k in _digest_memo:
@@ -75,7 +66,7 @@ _CONTROL_RE = re.compile(rb"^\s*\.(control|endc)\b", re.IGNORECASE)
 
 
 def _args(rest: bytes) -> list[str]:
-    """Arguments of a .lib/.include line: quoted or bare tokens."""
+    """Return the quoted or bare arguments of a .lib or .include line."""
     out = []
     for m in re.finditer(rb""""([^"]*)"|'([^']*)'|(\S+)""", rest):
         tok = next(g for g in m.groups() if g is not None)
@@ -91,7 +82,7 @@ def _resolve(name: str, base: Path) -> Path:
 
 
 def _section(path: Path, lines: list[bytes], section: str) -> list[bytes]:
-    """The lines between `.lib <section>` and its `.endl` in a library file."""
+    """Return the lines between `.lib <section>` and its `.endl` in a library file."""
     start = None
     for i, ln in enumerate(lines):
         m = _DIRECTIVE_RE.match(ln)
@@ -108,27 +99,32 @@ def _section(path: Path, lines: list[bytes], section: str) -> list[bytes]:
     raise CacheError(f"{path}: section .lib {section} has no .endl")
 
 
-# A parsed file (or one section of it): literal text interleaved with references to follow,
-# ("lib", name, section), ("inc", name, None) or ("file", name, None). Names are resolved at walk time.
+# Parsed text and references
 _Plan = list[bytes | tuple[str, str, str | None]]
 _plan_memo: dict[tuple[tuple[str, int, int], str | None], _Plan] = {}
 
 
 def _parse(path: Path, lines: list[bytes]) -> _Plan:
-    plan: _Plan = []
+    parsed: _Plan = []
     text: list[bytes] = []
-    in_def = False  # inside a `.lib name` ... `.endl` definition: followed only when `.lib file name` calls it
+
+    # Follow called .lib sections only
+    in_def = False
 
     def ref(item: tuple[str, str, str | None]) -> None:
-        plan.append(b"".join(text))
+        parsed.append(b"".join(text))
         text.clear()
-        plan.append(item)
+        parsed.append(item)
 
     for ln in lines:
         text.append(ln)
+
+        # Skip comments, .control and .endc
         stripped = ln.lstrip()
         if stripped.startswith(b"*") or _CONTROL_RE.match(ln):
             continue
+
+        # Follow .lib and .include lines
         if stripped.startswith(b"."):
             m = _DIRECTIVE_RE.match(ln)
             if m:
@@ -149,13 +145,15 @@ def _parse(path: Path, lines: list[bytes]) -> _Plan:
                         raise CacheError(f"{path}: cannot read {ln.strip()!r}")
                     ref(("inc", args[0], None))
                 continue
+
+        # Follow file= arguments
         if in_def or b"=" not in ln:
             continue
         for fm in _FILE_RE.finditer(ln):
             name = next(g for g in fm.groups() if g is not None)
             ref(("file", name.decode("utf-8", errors="surrogateescape"), None))
-    plan.append(b"".join(text))
-    return plan
+    parsed.append(b"".join(text))
+    return parsed
 
 
 def _plan(path: Path, section: str | None) -> _Plan:
@@ -169,10 +167,10 @@ def _plan(path: Path, section: str | None) -> _Plan:
     lines = read_bytes(path).splitlines(keepends=True)
     if section is not None:
         lines = _section(path, lines, section)
-    plan = _parse(path, lines)
+    parsed = _parse(path, lines)
     if stable:
-        _plan_memo[memo_key] = plan
-    return plan
+        _plan_memo[memo_key] = parsed
+    return parsed
 
 
 class _Expander:
@@ -201,8 +199,7 @@ class _Expander:
         self.stack.pop()
 
     def data_file(self, name: str, base: Path, out: list[bytes]) -> None:
-        # ngspice opens file= relative to its working folder (the run folder); the brief resolves
-        # against the including file. Hash every candidate that exists: more inputs, never a false hit.
+        # Hash every existing candidate, because ngspice opens file= relative to the run folder.
         candidates: list[Path] = []
         for folder in (base, self.run_dir):
             p = _resolve(name, folder)
@@ -217,7 +214,7 @@ class _Expander:
 
 
 def expand(deck_path: Path, run_dir: Path) -> bytes:
-    """The deck with every .lib section, .include and file= file inlined, plus the run folder's .spiceinit."""
+    """Return the deck with every .lib section, .include and file= inlined, after the run folder's .spiceinit."""
     run_dir = Path(run_dir)
     spiceinit = read_bytes(run_dir / ".spiceinit")
     out: list[bytes] = [f"* escarp-expand .spiceinit {len(spiceinit)}\n".encode(), spiceinit,
@@ -247,7 +244,7 @@ def _reject_constant(name: str):
 
 
 class Cache:
-    """`<root>/<key>/measures.json` and `meta.json`; measures.json is written last and marks an entry."""
+    """Entries `<root>/<key>/measures.json` and `meta.json`"""
 
     def __init__(self, root: Path):
         self.root = Path(root)
@@ -264,7 +261,7 @@ class Cache:
         except FileNotFoundError:
             return None
         except (OSError, UnicodeDecodeError, ValueError):
-            return None  # a corrupt entry is a miss, never a value
+            return None
         return value if isinstance(value, dict) else None
 
     def meta(self, k: str) -> dict | None:
@@ -275,7 +272,7 @@ class Cache:
         return value if isinstance(value, dict) else None
 
     def usable(self, k: str) -> tuple[dict | None, dict | None, str]:
-        """(measures, meta, why not) of an entry: a hit needs both records and the meta's cpu_s."""
+        """Return (measures, meta, why not) of an entry; a hit needs both records and the meta's cpu_s."""
         if not self._dir(k).is_dir():
             return None, None, ""
         measures, meta = self.get(k), self.meta(k)
@@ -291,10 +288,11 @@ class Cache:
     def put(self, k: str, measures: dict, meta: dict) -> None:
         if not isinstance(measures, dict):
             raise TypeError("measures must be a dict")
-        # allow_nan=False: a NaN or inf measure raises here and is never stored.
         measures_text = json.dumps(measures, indent=1, sort_keys=True, allow_nan=False)
         meta_text = json.dumps(meta, indent=1, sort_keys=True, allow_nan=False)
         d = self._dir(k)
         d.mkdir(parents=True, exist_ok=True)
+
+        # Write the marker measures.json last
         write_atomic(d / "meta.json", meta_text)
         write_atomic(d / "measures.json", measures_text)

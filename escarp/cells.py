@@ -1,4 +1,4 @@
-"""cells/<cell>.toml: pins, groups, arcs with their side states, the CSM node x, the netlist source."""
+"""Cell files"""
 from __future__ import annotations
 
 import tomllib
@@ -7,12 +7,10 @@ from pathlib import Path
 
 from .inputs import refuse_unknown
 
-
-# Constraint criteria (architecture §7, DR8).
 CRITERIA = ("push-out", "glitch", "pulse", "swing")
 CSM_KINDS = ("none", "tables", "model")
 
-# Accepted keys by table
+# Accept these keys by table
 TOP_KEYS = ("name", "kit", "netlist", "x", "csm", "csm_clock", "csm_tau", "csm_held", "csm_stages",
             "clock_gating_integrated_cell",
             "grid", "ff", "latch", "statetable", "pin", "pg_pin", "arc", "constraints", "constraint", "min_pulse_width")
@@ -41,8 +39,8 @@ class CellError(Exception):
 
 @dataclass(frozen=True)
 class Edge:
-    related_edge: str          # rise or fall of the related pin
-    state: dict[str, int]      # pins held at a level before the edge (sets the output edge)
+    related_edge: str          # rise or fall
+    state: dict[str, int]      # levels held before the edge
 
 
 @dataclass(frozen=True)
@@ -71,14 +69,14 @@ class Cell:
     pins: list[dict]
     pg_pins: list[dict]
     arcs: list[Arc]
-    groups: dict = field(default_factory=dict)   # ff / latch / statetable / clock gate attributes
-    constraint_setup: dict = field(default_factory=dict)   # [constraints]: output, load_ff, slews
-    constraints: list[dict] = field(default_factory=list)  # [[constraint]]: pin, related_pin, timing_type, rise, fall
-    pulse_widths: list[dict] = field(default_factory=list)  # [[min_pulse_width]]: pin, data_pin, high, low
-    csm_tau: bool = True         # the CSM folds stages between CLK and x into a transport delay
-    csm_held: str | None = None  # data-side net held at its settled level during the F1 sweeps
-    csm: str = "none"            # what the build makes of the CSM: none, tables (and fits), model
-    csm_stages: tuple = ()       # clock buffer outputs between CLK and x's stage, in signal order
+    groups: dict = field(default_factory=dict)              # ff, latch, statetable, clock gate
+    constraint_setup: dict = field(default_factory=dict)    # [constraints]
+    constraints: list[dict] = field(default_factory=list)   # [[constraint]]
+    pulse_widths: list[dict] = field(default_factory=list)  # [[min_pulse_width]]
+    csm_tau: bool = True         # fold CLK-to-x stages into tau
+    csm_held: str | None = None  # net held during the F1 sweeps
+    csm: str = "none"            # none, tables or model
+    csm_stages: tuple = ()       # clock buffer outputs, in signal order
     path: Path | None = None
 
     @property
@@ -130,6 +128,8 @@ def load(path: Path) -> Cell:
             raise CellError(f"{path}: name {name!r} differs from the file name")
         if raw["netlist"] not in ("plain", "extracted"):
             raise CellError(f"{path}: netlist must be plain or extracted")
+
+        # Check the pins
         pins = _tables(f"{path} [[pin]]", raw["pin"], PIN_KEYS)
         for number, p in enumerate(pins, start=1):
             for key in ("name", "direction"):
@@ -139,13 +139,14 @@ def load(path: Path) -> Cell:
                 raise CellError(f"{path}: pin {p['name']}: direction {p['direction']!r} is not one of {DIRECTIONS}")
         pin_names = {p["name"] for p in pins}
 
-        # Side states name the other inputs only
+        # Check the side states
         inputs = [p["name"] for p in pins if p.get("direction") == "input"]
         for number, p in enumerate(pins, start=1):
             if "side_state" in p:
                 refuse_unknown(f"{path} [[pin]] {number} side_state", p["side_state"],
                                [q for q in inputs if q != p["name"]], CellError)
 
+        # Read the arcs
         arcs = []
         for number, a in enumerate(_tables(f"{path} [[arc]]", raw["arc"], ARC_KEYS), start=1):
             where = f"{path} [[arc]] {number}"
@@ -156,6 +157,8 @@ def load(path: Path) -> Cell:
                 if p not in pin_names:
                     raise CellError(f"{path}: arc names pin {p}, which the cell lacks")
             arcs.append(arc)
+
+        # Read the logic groups
         groups = {k: raw[k] for k in ("ff", "latch", "statetable") if k in raw}
         for k, group in groups.items():
             refuse_unknown(f"{path} [{k}]", group, GROUP_KEYS[k], CellError)
@@ -164,13 +167,18 @@ def load(path: Path) -> Cell:
                 raise CellError(f"{path}: clock_gating_integrated_cell must be a string (latch_posedge)")
             groups["clock_gating_integrated_cell"] = raw["clock_gating_integrated_cell"]
 
+
+        # Check the grid
         refuse_unknown(f"{path} [grid]", raw["grid"], GRID_KEYS, CellError)
         grid = dict(raw["grid"])
         for k in ("slew_min_ps", "slews", "load_min_ff", "load_max_ff", "loads"):
             if not float(grid[k]) > 0:
                 raise CellError(f"{path}: grid.{k} must be positive")
-        cons = [dict(c) for c in _tables(f"{path} [[constraint]]", raw.get("constraint", []), CONSTRAINT_KEYS)]
-        for c in cons:
+
+        # Check constraints and pulse widths
+        constraints = [dict(c) for c in _tables(f"{path} [[constraint]]", raw.get("constraint", []),
+                                                CONSTRAINT_KEYS)]
+        for c in constraints:
             if c["timing_type"] not in ("setup_rising", "hold_rising"):
                 raise CellError(f"{path}: constraint timing_type {c['timing_type']!r} is not setup_rising or hold_rising")
             for edge in ("rise", "fall"):
@@ -181,22 +189,24 @@ def load(path: Path) -> Cell:
                 if p not in pin_names:
                     raise CellError(f"{path}: constraint names pin {p}, which the cell lacks")
             float(c["guess_ps"])
-        mpws = [dict(m) for m in _tables(f"{path} [[min_pulse_width]]", raw.get("min_pulse_width", []),
-                                         PULSE_WIDTH_KEYS)]
-        for m in mpws:
+        pulse_widths = [dict(m) for m in _tables(f"{path} [[min_pulse_width]]",
+                                                 raw.get("min_pulse_width", []), PULSE_WIDTH_KEYS)]
+        for m in pulse_widths:
             for p in (m["pin"], m["data_pin"]):
                 if p not in pin_names:
                     raise CellError(f"{path}: min_pulse_width names pin {p}, which the cell lacks")
             for pulse in ("high", "low"):
-                for data, crit in m[pulse].items():
-                    if data not in ("0", "1") or crit not in CRITERIA:
-                        raise CellError(f"{path}: min_pulse_width {pulse}: {data!r} = {crit!r} is not "
+                for data, criterion in m[pulse].items():
+                    if data not in ("0", "1") or criterion not in CRITERIA:
+                        raise CellError(f"{path}: min_pulse_width {pulse}: {data!r} = {criterion!r} is not "
                                         f"a data level 0/1 with a criterion of {CRITERIA}")
             float(m["guess_ps"])
         refuse_unknown(f"{path} [constraints]", raw.get("constraints", {}), CONSTRAINTS_KEYS, CellError)
-        csetup = dict(raw.get("constraints", {}))
-        if cons and not {"output", "load_ff", "slews"} <= csetup.keys():
+        constraint_setup = dict(raw.get("constraints", {}))
+        if constraints and not {"output", "load_ff", "slews"} <= constraint_setup.keys():
             raise CellError(f"{path}: [constraints] needs output, load_ff and slews")
+
+        # Check the CSM keys
         csm = raw.get("csm", "none")
         if csm not in CSM_KINDS:
             raise CellError(f"{path}: csm = {csm!r} is not one of {CSM_KINDS}")
@@ -211,8 +221,8 @@ def load(path: Path) -> Cell:
         return Cell(name=name, kit=raw["kit"], netlist=raw["netlist"], x=raw["x"],
                     csm_clock=raw["csm_clock"], grid=grid, pins=pins,
                     pg_pins=_tables(f"{path} [[pg_pin]]", raw["pg_pin"], PG_PIN_KEYS),
-                    arcs=arcs, groups=groups, constraint_setup=csetup, constraints=cons,
-                    pulse_widths=mpws, csm_tau=bool(raw.get("csm_tau", True)), csm_held=held, csm=csm,
+                    arcs=arcs, groups=groups, constraint_setup=constraint_setup, constraints=constraints,
+                    pulse_widths=pulse_widths, csm_tau=bool(raw.get("csm_tau", True)), csm_held=held, csm=csm,
                     csm_stages=tuple(stages), path=path)
     except KeyError as exc:
         raise CellError(f"{path}: missing {exc}") from exc

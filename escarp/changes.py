@@ -1,4 +1,4 @@
-"""changes/<name>.toml: process section, temperature, supply and ngspice options of a build."""
+"""Change sets"""
 from __future__ import annotations
 
 import tomllib
@@ -46,7 +46,7 @@ def load(path: Path) -> ChangeSet:
     except tomllib.TOMLDecodeError as exc:
         raise ChangeError(f"{path}: {exc!r}") from exc
 
-    # Refuse keys the loader does not read
+    # Refuse unknown keys
     refuse_unknown(str(path), raw, KEYS, ChangeError)
 
     try:

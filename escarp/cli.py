@@ -1,4 +1,4 @@
-"""escarp command line: build (the main job), netlists, cases, pending, medians, report."""
+"""Command line"""
 from __future__ import annotations
 
 import argparse
@@ -6,7 +6,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import build, cells as cellmod, changes as changemod, folder, pending, report
+from . import build, cells, changes, folder, pending, report
 from .cells import CellError
 from .changes import ChangeError
 from .jobs import BuildError
@@ -16,7 +16,7 @@ from .netlist import NetlistError
 from .ngspice import JobError
 
 ERRORS = (BuildError, CellError, ChangeError, JobError, KitError, MeasureError, NetlistError)
-WRITERS = ("build", "netlists", "cases", "csm")      # commands that write into the build folder
+WRITERS = ("build", "netlists", "cases", "csm")      # commands that lock the build folder
 
 
 def _common(p: argparse.ArgumentParser) -> None:
@@ -32,6 +32,7 @@ def main(argv: list[str] | None = None) -> int:
     if getattr(args, "jobs", None) is not None and args.jobs < 1:
         print(f"escarp: -j {args.jobs}: the number of parallel jobs must be 1 or more", file=sys.stderr)
         return 1
+    # Lock the folder for writers
     try:
         if args.cmd not in WRITERS:
             return _command(args)
@@ -46,79 +47,94 @@ def main(argv: list[str] | None = None) -> int:
 
 
 def _parser() -> argparse.ArgumentParser:
-    ap = argparse.ArgumentParser(prog="escarp", description=__doc__)
-    sub = ap.add_subparsers(dest="cmd", required=True)
-    _common(sub.add_parser("build", help="netlists, NLDM tables and Liberty of the cells at one change set"))
-    _common(sub.add_parser("netlists", help="only the netlist step"))
-    pp = sub.add_parser("pending", help="print signoff/pending; exit 1 if an accuracy gate stands on it")
-    pp.add_argument("path", type=Path, nargs="?", default=Path("signoff/pending"))
-    pp.add_argument("--root", type=Path, default=None,
-                    help="project root whose tests/ strict xfails must each stand on the list")
-    rp = sub.add_parser("report", help="write reports/<corner>.md from a build, signoff's output and a CI log")
-    rp.add_argument("--build", type=Path, default=Path("build"))
-    rp.add_argument("--corner", default="tt_027C_1v80")
-    rp.add_argument("--run", required=True, help="the run that made the figures, named in the report")
-    rp.add_argument("--ci-log", type=Path, default=None, help="output of .ci/run on a clean clone")
-    rp.add_argument("--ci-run", default=None, help="that CI run, named in the report")
-    rp.add_argument("--out", type=Path, default=None)
-    cp = sub.add_parser("cases", help="render tests/cases/wave_*.toml as PWL at the change set's corner")
-    cp.add_argument("--root", type=Path, default=Path("."), help="project root (tests/cases/)")
-    cp.add_argument("--build", type=Path, default=Path("build"), help="build folder (clkbuf_4 run, cache)")
-    cp.add_argument("--change", type=Path, default=Path("changes/reference.toml"), help="change set")
-    _common(sub.add_parser("csm", help="the CLK-to-Q CSM of the cells: tables, fits, tau, .csm.json and .csm.sp"))
-    wp = sub.add_parser("playback", help="write <cell>.csm.sp again from its <cell>.csm.json")
-    wp.add_argument("model", type=Path)
-    mp = sub.add_parser("medians", help="print the kit median per cell from signoff's reference CSV")
-    mp.add_argument("--build", type=Path, default=Path("build"))
-    mp.add_argument("--corner", default="tt_027C_1v80")
-    return ap
+    parser = argparse.ArgumentParser(
+        prog="escarp", description="NLDM Liberty and the CLK-to-Q current-source model of sky130_fd_sc_hd "
+                                   "sequential cells, characterised in ngspice")
+    commands = parser.add_subparsers(dest="cmd", required=True)
+    _common(commands.add_parser("build", help="netlists, NLDM tables and Liberty of the cells at one change set"))
+    _common(commands.add_parser("netlists", help="only the netlist step"))
+    pending_parser = commands.add_parser("pending",
+                                         help="print signoff/pending; exit 1 if an accuracy gate stands on it")
+    pending_parser.add_argument("path", type=Path, nargs="?", default=Path("signoff/pending"))
+    pending_parser.add_argument("--root", type=Path, default=None,
+                                help="project root whose tests/ strict xfails must each stand on the list")
+    report_parser = commands.add_parser("report",
+                                        help="write reports/<corner>.md from a build, signoff's output and a CI log")
+    report_parser.add_argument("--build", type=Path, default=Path("build"))
+    report_parser.add_argument("--corner", default="tt_027C_1v80")
+    report_parser.add_argument("--run", required=True, help="the run that made the figures, named in the report")
+    report_parser.add_argument("--ci-log", type=Path, default=None, help="output of .ci/run on a clean clone")
+    report_parser.add_argument("--ci-run", default=None, help="that CI run, named in the report")
+    report_parser.add_argument("--out", type=Path, default=None)
+    cases_parser = commands.add_parser("cases", help="render tests/cases/wave_*.toml as PWL at the change set's corner")
+    cases_parser.add_argument("--root", type=Path, default=Path("."), help="project root (tests/cases/)")
+    cases_parser.add_argument("--build", type=Path, default=Path("build"), help="build folder (clkbuf_4 run, cache)")
+    cases_parser.add_argument("--change", type=Path, default=Path("changes/reference.toml"), help="change set")
+    _common(commands.add_parser("csm", help="the CLK-to-Q CSM of the cells: tables, fits, tau, .csm.json and .csm.sp"))
+    playback_parser = commands.add_parser("playback", help="write <cell>.csm.sp again from its <cell>.csm.json")
+    playback_parser.add_argument("model", type=Path)
+    medians_parser = commands.add_parser("medians", help="print the kit median per cell from signoff's reference CSV")
+    medians_parser.add_argument("--build", type=Path, default=Path("build"))
+    medians_parser.add_argument("--corner", default="tt_027C_1v80")
+    return parser
 
 
 def _command(args) -> int:
+    # Render the unseen waveforms
     if args.cmd == "cases":
         from . import waveforms
         try:
-            change = changemod.load(args.change)
-            folder = args.root / "tests" / "cases"
-            written = waveforms.write_cases(waveforms.load_all(folder), change, folder, args.build)
+            change = changes.load(args.change)
+            cases_dir = args.root / "tests" / "cases"
+            written = waveforms.write_cases(waveforms.load_all(cases_dir), change, cases_dir, args.build)
         except ERRORS + (waveforms.WaveformError,) as exc:
             print(f"escarp: {exc}", file=sys.stderr)
             return 1
-        print(f"corner {change.corner}, {change.vdd:.2f} V: {len(written)} cases in {folder / change.corner}")
+        print(f"corner {change.corner}, {change.vdd:.2f} V: {len(written)} cases in {cases_dir / change.corner}")
         for c in written:
             print(f"{c.name:40} {c.sha256}  {c.points:5d} points")
         return 0
+
+    # Build the CSM alone
     if args.cmd == "csm":
         try:
-            change = changemod.load(args.change)
-            cells_ = [c for c in cellmod.load_all(args.root / "cells", args.cells) if c.csm != "none"]
-            prep = build.prepare(cells_, change, build.models_path(), args.build)
+            change = changes.load(args.change)
+            csm_cells = [c for c in cells.load_all(args.root / "cells", args.cells) if c.csm != "none"]
+            prepared_cells = build.prepare(csm_cells, change, build.models_path(), args.build)
             out_dir = args.build / "out" / change.corner
             out_dir.mkdir(parents=True, exist_ok=True)
-            for cell in cells_:
-                got = build.csm_step(cell, prep[cell.name], args.root, args.change, args.build, out_dir, args.jobs)
+            for cell in csm_cells:
+                got = build.csm_step(cell, prepared_cells[cell.name], args.root, args.change, args.build, out_dir,
+                                     args.jobs)
                 print(f"{cell.name}: {json.dumps(got, default=float)}")
         except ERRORS as exc:
             print(f"escarp: {exc}", file=sys.stderr)
             return 1
         return 0
+
+    # Rewrite a playback subcircuit
     if args.cmd == "playback":
-        from .csm import model as csmmodel, playback as csmplayback
+        from .csm import model as csm_model, playback as csm_playback
         try:
-            print(csmmodel.rewrite_playback(args.model))
-        except csmplayback.CsmError as exc:
+            print(csm_model.rewrite_playback(args.model))
+        except csm_playback.CsmError as exc:
             print(f"escarp: {exc}", file=sys.stderr)
             return 1
         return 0
+
+    # Print the kit medians
     if args.cmd == "medians":
         try:
-            med = report.kit_median_by_cell(args.build / "signoff" / "escarp" / "models" / f"reference.{args.corner}.csv")
+            medians = report.kit_median_by_cell(
+                args.build / "signoff" / "escarp" / "models" / f"reference.{args.corner}.csv")
         except report.ReportError as exc:
             print(f"escarp: {exc}", file=sys.stderr)
             return 1
-        for cell, (m, n) in med.items():
+        for cell, (m, n) in medians.items():
             print(f"kit median {args.corner} {cell}: {m:.2f}% over {n} entries")
         return 0
+
+    # Write the report
     if args.cmd == "report":
         try:
             path = report.write(args.build, args.corner, args.out or Path("reports") / f"{args.corner}.md",
@@ -128,6 +144,8 @@ def _command(args) -> int:
             return 1
         print(path)
         return 0
+
+    # Check the pending list
     if args.cmd == "pending":
         try:
             text, ok = pending.report(args.path, args.root)
@@ -136,15 +154,19 @@ def _command(args) -> int:
             return 1
         print(text)
         return 0 if ok else 1
+
+    # Run the netlists or build
     try:
         if args.cmd == "netlists":
-            for cell in cellmod.load_all(args.root / "cells", args.cells):
+            for cell in cells.load_all(args.root / "cells", args.cells):
                 print(build.make_netlist(cell, args.build))
             return 0
         summary = build.run(args.root, args.change, args.cells, args.build, args.jobs)
     except ERRORS as exc:
         print(f"escarp: {exc}", file=sys.stderr)
         return 1
+
+    # Print the build summary
     corner = summary["corner"]
     print(f"corner {corner}, change set {summary['change_set']}, {summary['ngspice']}, wall {summary['wall_s']} s")
     print(f"{'cell':28} {'transients':>10} {'cpu_s':>8} {'jobs':>5} {'hits':>5} {'grid':>6}  written")

@@ -21,7 +21,7 @@ def locked(build_dir: Path):
     build_dir.mkdir(parents=True, exist_ok=True)
     fd = os.open(build_dir / LOCK_NAME, os.O_RDWR | os.O_CREAT, 0o644)
 
-    # Take the lock or name its holder
+    # Lock or name the holder
     try:
         fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
     except BlockingIOError:
@@ -29,7 +29,7 @@ def locked(build_dir: Path):
         os.close(fd)
         raise FolderError(f"build folder {build_dir} in use by pid {holder}") from None
 
-    # Record this process while it holds the lock
+    # Record the holder's pid
     try:
         os.ftruncate(fd, 0)
         os.pwrite(fd, f"{os.getpid()}\n".encode(), 0)

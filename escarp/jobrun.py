@@ -1,9 +1,4 @@
-"""One cached job: render the deck, key it (DR1), return the cached measures or run and measure it.
-
-A failed run, a failed measure or inputs that changed under the run write no cache entry.
-escarp.jobs maps run_cached over a pool.
-"""
-
+"""Cached job run"""
 from __future__ import annotations
 
 import re
@@ -18,10 +13,10 @@ from escarp import cache, ngspice
 class JobResult:
     measures: dict
     hit: bool
-    cpu_s: float  # of this call's ngspice process, s; 0.0 on a hit (no process)
-    peak_rss_kb: int  # of this call's ngspice process, kB; 0 on a hit (no process)
-    meta: dict = field(default_factory=dict)  # the entry's meta.json: on a hit, the recorded run's cost
-    replaced: str = ""  # a damaged entry that this run replaced, and why
+    cpu_s: float  # this call's ngspice, 0.0 on a hit
+    peak_rss_kb: int  # this call's ngspice, 0 on a hit
+    meta: dict = field(default_factory=dict)  # the entry's meta.json
+    replaced: str = ""  # damaged entry replaced, and why
 
 
 _JOB_RE = re.compile(r"^[A-Za-z0-9_][A-Za-z0-9_.-]*$")
@@ -39,6 +34,8 @@ def run_cached(
     if not _JOB_RE.match(job_name):
         raise ValueError(f"job name {job_name!r}: letters, digits, _ . - only")
     ngspice.check_expects(expects)
+
+    # Look up the deck's key
     build_dir = Path(build_dir)
     run_dir = build_dir / "runs" / job_name
     deck = ngspice.prepare(deck_text, run_dir)
@@ -49,13 +46,17 @@ def run_cached(
         return JobResult(measures=cached, hit=True, cpu_s=0.0, peak_rss_kb=0, meta=cached_meta)
     replaced = f"cache entry {k} of job {job_name}: {damage}" if damage else ""
 
+    # Run and measure
     result = ngspice.run(deck_text, run_dir, expects, timeout_s=timeout_s)
     measures = measure(result.run_dir)
     if not isinstance(measures, dict) or not measures:
         raise ngspice.JobError(deck, [f"measure returned {type(measures).__name__} {measures!r:.80}, not a non-empty dict"])
-    # An include rewritten while ngspice ran would file these measures under inputs they did not come from.
+
+    # Cache nothing if an input changed during the run, because its measures would be misfiled.
     if cache.key(deck, run_dir, code_version) != k:
         raise ngspice.JobError(deck, ["an input file changed during the run; nothing cached"])
+
+    # Store the entry
     meta = {
         "job": job_name,
         "cpu_s": result.cpu_s,

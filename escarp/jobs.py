@@ -1,8 +1,4 @@
-"""Runs independent ngspice jobs over a process pool (architecture §4, DR3, DR6).
-
--j defaults to min(cores, available memory / the peak RSS last recorded for a job); each job is one
-ngspice process in its own run folder, cached by the key of its expanded deck.
-"""
+"""Job pool"""
 from __future__ import annotations
 
 import hashlib
@@ -22,8 +18,7 @@ from .jobrun import run_cached
 from .ngspice import die_with_parent, kill_current
 from .folder import write_atomic
 
-# Until a job has been measured here: one dfxtp_1 process with one transient peaks at ~80 MB
-# (architecture §9); the record below replaces it after the first run.
+# Peak assumed before a record
 FIRST_PEAK_KB = 200_000
 
 
@@ -40,11 +35,11 @@ class Outcome:
     name: str
     measures: dict
     hit: bool
-    cpu_s: float            # of this call's process; 0 on a cache hit
+    cpu_s: float            # this call's, 0 on a hit
     peak_rss_kb: int
     transients: int
-    recorded_cpu_s: float = 0.0   # the job's own cost: this call's, or the cached run's (its meta.json)
-    replaced: str = ""            # a damaged cache entry that this run replaced
+    recorded_cpu_s: float = 0.0   # this call's or the cached run's
+    replaced: str = ""            # damaged entry replaced
 
 
 def _available_kb() -> int:
@@ -69,13 +64,14 @@ def default_jobs(build_dir: Path) -> int:
 
 
 def job_code_version(measure) -> str:
-    """The shared measurement code plus the module that holds this job's measure function."""
+    """Return the code version of the shared measurement code and the job's measure module."""
     func = getattr(measure, "func", measure)
     path = Path(sys.modules[func.__module__].__file__).resolve()
     base = Path(escarp.__file__).resolve().parent
     if path.is_relative_to(base):
         return escarp.code_version(files=escarp.MEASURE_CODE + (path.relative_to(base).as_posix(),))
-    # A measure function from outside the package (a test's): its own file's bytes stand in.
+
+    # Hash an outside measure file
     return escarp.code_version(files=escarp.MEASURE_CODE) + "+" + hashlib.sha256(path.read_bytes()).hexdigest()[:16]
 
 
@@ -84,15 +80,14 @@ def _one(spec, build_dir: str) -> Outcome:
         r = run_cached(spec.name, spec.deck, spec.expects, spec.measure, Path(build_dir),
                        job_code_version(spec.measure))
     except Exception as exc:
-        # The pool pickles exceptions back to the parent; the message is what matters.
+        # Send back the message alone
         raise BuildError(f"{type(exc).__name__}: {exc}") from None
     recorded = float(r.meta["cpu_s"]) if r.hit else r.cpu_s
     return Outcome(spec.name, r.measures, r.hit, r.cpu_s, r.peak_rss_kb, len(spec.expects), recorded, r.replaced)
 
 
 def _worker_init(parent: int) -> None:
-    # The build ends its workers: SIGINT is left to the build, SIGTERM kills the running ngspice and
-    # exits at once, and the death of the build sends SIGTERM. A worker must not go on to a queued job.
+    # Ignore SIGINT and end on SIGTERM, so that a worker never goes on to a queued job.
     die_with_parent(signal.SIGTERM)
     if os.getppid() != parent:
         os._exit(1)
@@ -110,7 +105,7 @@ def _raise_stop(signum, frame):
 
 
 def _end_workers(pool: ProcessPoolExecutor) -> None:
-    """Terminate every worker (each kills its ngspice on the way out), then reap them."""
+    """Terminate every worker, each killing its ngspice, then reap them."""
     procs = list((getattr(pool, "_processes", None) or {}).values())
     for p in procs:
         if p.is_alive():
@@ -124,7 +119,7 @@ def _end_workers(pool: ProcessPoolExecutor) -> None:
 
 
 def run_all(specs: list, build_dir: Path, jobs: int | None = None, label: str = "jobs") -> list[Outcome]:
-    """Outcomes in the order of `specs`; any failed job fails the whole call, naming every failure."""
+    """Return the outcomes in the order of `specs`; raise BuildError naming every failed job."""
     if not specs:
         return []
     names = [s.name for s in specs]
@@ -136,7 +131,7 @@ def run_all(specs: list, build_dir: Path, jobs: int | None = None, label: str = 
     if not isinstance(jobs, int) or jobs < 1:
         raise BuildError(f"-j {jobs}: the number of parallel jobs must be 1 or more")
 
-    # Turn SIGTERM into an exception while the pool runs, so that the workers are ended with it
+    # Turn SIGTERM into an exception
     main = threading.current_thread() is threading.main_thread()
     old_term = signal.signal(signal.SIGTERM, _raise_stop) if main else None
     pool = ProcessPoolExecutor(max_workers=jobs, initializer=_worker_init, initargs=(os.getpid(),))
@@ -147,7 +142,7 @@ def run_all(specs: list, build_dir: Path, jobs: int | None = None, label: str = 
             spec = futs[fut]
             try:
                 results[spec.name] = fut.result()
-            except Exception as exc:  # every failure is reported, none becomes a number
+            except Exception as exc:
                 failures.append(f"job {spec.name} failed (deck {build_dir / 'runs' / spec.name / 'deck.sp'}):\n{exc}")
                 continue
             if results[spec.name].replaced:
@@ -166,9 +161,11 @@ def run_all(specs: list, build_dir: Path, jobs: int | None = None, label: str = 
     if failures:
         raise BuildError("\n".join(failures))
 
-    # Report the group in one line besides the bar
+    # Report the group
     hits = sum(o.hit for o in results.values())
     print(f"escarp: {label}: {len(results)} jobs, {len(results) - hits} run, {hits} from the cache", file=sys.stderr)
+
+    # Record the peak RSS
     peak = max(o.peak_rss_kb for o in results.values())
     rec = _rss_record(build_dir)
     if peak > 0:

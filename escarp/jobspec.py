@@ -38,24 +38,18 @@ class JobSpec:
 
 
 def pwl(points: list[tuple[float, float]]) -> str:
-    # 12 digits: the gaps off_dyadic sets must survive printing
+    # Print 12 decimals, because the gaps that off_dyadic sets must survive printing.
     return "pwl(" + " ".join(f"{t:.12e} {v:.9g}" for t, v in points) + ")"
 
 
 def _near_dyadic(g: float) -> bool:
-    """g (in maximum steps) lies on k/64 to within float noise."""
+    """Return whether g, in maximum steps, lies on k/64 to within float noise."""
     return abs(g * 64 - round(g * 64)) < 1e-6
 
 
 def off_dyadic(sources: dict[str, list[tuple[float, float]]], tstop: float, maxstep: float):
-    """Move every breakpoint gap off the whole and half maximum steps.
-
-    ngspice 45 aborts with "Timestep too small" (a step of 1.25e-23 s) on reaching a breakpoint that
-    lies a dyadic number of maximum steps (560.5, 874.5 x 10 ps were seen) after the previous
-    breakpoint of any source: the steps in between add up to a time a few ulps short of it. Where
-    a gap is such a number, a collinear point goes into the source that owns the later breakpoint,
-    a third of a step before it; tstop moves a third of a step later. No waveform changes.
-    """
+    """Return the sources and tstop with every breakpoint gap moved off the dyadic maximum steps."""
+    # Move breakpoints off dyadic step counts, because ngspice 45 aborts on them ("Timestep too small").
     out = {k: list(v) for k, v in sources.items()}
     for _ in range(4):
         owner = {}

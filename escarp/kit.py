@@ -1,11 +1,4 @@
-"""The kit as escarp reads it: folders under $PDK_ROOT, the shipped Liberty header, cell areas.
-
-Architecture §2 ("Liberty header"): thresholds, slew_derate_from_library and units come from the
-shipped Liberty of the same process and supply (nearest temperature), read with liberty-parser and
-written back unchanged. Nothing is typed in: a header that lacks one of them is an error, never a
-default.
-"""
-
+"""Kit files"""
 from __future__ import annotations
 
 import math
@@ -24,11 +17,10 @@ class KitError(Exception):
     """A kit file, folder or attribute that escarp cannot use; the message names which."""
 
 
-# ---------------------------------------------------------------------------------------------
-# Folders and file names
+# Find kit folders and files
 
 def kit_dir(kit: str) -> Path:
-    """`$PDK_ROOT/sky130A/libs.ref/<kit>`."""
+    """Return `$PDK_ROOT/sky130A/libs.ref/<kit>`."""
     root = os.environ.get("PDK_ROOT", "")
     if not root:
         raise KitError(f"kit {kit}: $PDK_ROOT is not set; the kit is reached only through it")
@@ -42,10 +34,8 @@ _LIB_NAME = re.compile(r"^(?P<kit>.+)__(?P<process>[a-z]+)_(?P<temp>n?\d+)C_(?P<
 
 
 def _corner_of(name: str, kit: str) -> tuple[str, float, int] | None:
-    """(process, temperature in C, supply in mV) of a shipped Liberty file name, else None.
-
-    `_ccsnoise.lib` files do not match: they hold the same corner with noise tables, ~70 MB.
-    """
+    """Return (process, temperature in C, supply in mV) of a shipped Liberty file name, else None."""
+    # Match no `_ccsnoise.lib` file
     m = _LIB_NAME.match(name)
     if not m or m["kit"] != kit:
         return None
@@ -56,12 +46,12 @@ def _corner_of(name: str, kit: str) -> tuple[str, float, int] | None:
 
 
 def _nearest(candidates: list[tuple[float, Path]], temp: float) -> Path:
-    """The candidate nearest to temp; on a tie the lower temperature, whatever the list order."""
+    """Return the candidate nearest to temp, the lower temperature on a tie."""
     return min(candidates, key=lambda c: (abs(c[0] - temp), c[0]))[1]
 
 
 def shipped_liberty(kit: str, process: str, vdd: float, temp: float) -> Path:
-    """The shipped Liberty of that process and supply (to 1 mV) at the nearest temperature."""
+    """Return the shipped Liberty of that process and supply (to 1 mV) at the nearest temperature."""
     lib_dir = kit_dir(kit) / "lib"
     if not lib_dir.is_dir():
         raise KitError(f"kit {kit}: no Liberty folder {lib_dir}")
@@ -80,8 +70,7 @@ def shipped_liberty(kit: str, process: str, vdd: float, temp: float) -> Path:
     return _nearest(same, temp)
 
 
-# ---------------------------------------------------------------------------------------------
-# Liberty header
+# Read the Liberty header
 
 THRESHOLDS = (
     "input_threshold_pct_rise", "input_threshold_pct_fall",
@@ -92,6 +81,7 @@ THRESHOLDS = (
 UNITS = (
     "time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit",
 )
+# Require these, never default
 REQUIRED = THRESHOLDS + ("slew_derate_from_library",) + UNITS + (
     "capacitive_load_unit", "default_max_transition")
 
@@ -106,7 +96,7 @@ def _is_number(v: object) -> bool:
 
 
 def _text(v: object) -> str | None:
-    """The text of a string value as liberty-parser returns it (quoted or bare), else None."""
+    """Return the text of a quoted or bare string value from liberty-parser, else None."""
     if isinstance(v, EscapedString):
         return v.value
     if isinstance(v, WithUnit):
@@ -117,7 +107,7 @@ def _text(v: object) -> str | None:
 
 
 def _unit_si(source: Path, name: str, value: object) -> float:
-    """'1ns' -> 1e-9 for time_unit; the base unit must be the attribute's own."""
+    """Return a unit in SI, '1ns' -> 1e-9 for time_unit; the base unit must be the attribute's own."""
     text = _text(value)
     m = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*([kmunpf]?)([A-Za-z]+)\s*", text or "")
     if not m or m[3].lower() != _BASE[name].lower() or float(m[1]) <= 0:
@@ -126,7 +116,7 @@ def _unit_si(source: Path, name: str, value: object) -> float:
 
 
 def _cap_unit_f(source: Path, value: object) -> float:
-    """capacitive_load_unit (1, "pf") -> 1e-12."""
+    """Return capacitive_load_unit in F, (1, "pf") -> 1e-12."""
     if not isinstance(value, list) or len(value) != 2 or not _is_number(value[0]) or value[0] <= 0:
         raise KitError(f"{source}: capacitive_load_unit = {value!r} is not (number, pf|ff)")
     unit = (_text(value[1]) or "").strip().lower()
@@ -136,7 +126,7 @@ def _cap_unit_f(source: Path, value: object) -> float:
 
 
 def _fmt(v: object) -> str:
-    """A value as Liberty text; floats keep 10 decimals (the kit's style) where that is exact."""
+    """Return a value as Liberty text, floats with the kit's 10 decimals where that is exact."""
     if isinstance(v, EscapedString):
         return f'"{v.value}"'
     if isinstance(v, float):
@@ -147,11 +137,8 @@ def _fmt(v: object) -> str:
 
 @dataclass(frozen=True)
 class Header:
-    """The required library-level attributes of one shipped Liberty, as liberty-parser read them.
-
-    `attrs` holds exactly REQUIRED, in file order; numbers are int/float, strings liberty-parser's
-    EscapedString, capacitive_load_unit a [number, string] list. Constructing a Header checks them.
-    """
+    """Required library attributes of a shipped Liberty, exactly REQUIRED in file order, checked
+    when constructed."""
 
     source: Path
     library: str
@@ -188,7 +175,7 @@ class Header:
         _cap_unit_f(src, a["capacitive_load_unit"])
 
     def pct(self, name: str) -> float:
-        """A threshold attribute in percent of the swing, e.g. pct('input_threshold_pct_rise')."""
+        """Return a threshold attribute in percent of the swing."""
         if name not in THRESHOLDS:
             raise KitError(f"{self.source}: {name} is not a threshold attribute")
         return float(self.attrs[name])
@@ -228,7 +215,7 @@ class Header:
         return float(self.attrs["default_max_transition"])
 
     def liberty_lines(self) -> list[str]:
-        """The attributes as Liberty text, file order, values unchanged (for the writer)."""
+        """Return the attributes as Liberty text, in file order, values unchanged."""
         lines = []
         for name, v in self.attrs.items():
             if isinstance(v, list):
@@ -242,12 +229,8 @@ _CELL_GROUP = re.compile(r"^\s*cell\s*\(")
 
 
 def _header_text(path: Path) -> str:
-    """The library header of a Liberty file as a complete library group.
-
-    A shipped file is ~13 MB of cells; liberty-parser takes tens of seconds on it. Only the text
-    before the first `cell (` group is read, and a closing `}` is added for the library group.
-    A file with no cell group (a header-only case file) is taken whole.
-    """
+    """Return the library header of a Liberty file as a complete library group."""
+    # Read up to the first `cell (`, because liberty-parser takes tens of seconds on a whole file.
     lines = []
     with path.open(encoding="utf-8", errors="strict") as f:
         for line in f:
@@ -259,7 +242,7 @@ def _header_text(path: Path) -> str:
 
 
 def read_header(path: Path) -> Header:
-    """The required header attributes of a Liberty file, read with liberty-parser."""
+    """Return the required header attributes of a Liberty file, read with liberty-parser."""
     path = Path(path)
     if not path.is_file():
         raise KitError(f"{path}: no such Liberty file")
@@ -269,10 +252,12 @@ def read_header(path: Path) -> Header:
         raise KitError(f"{path}: cannot read: {e}") from e
     try:
         lib = liberty.parser.parse_liberty(text)
-    except Exception as e:  # liberty-parser raises assorted types; any of them is a garbled file
+    except Exception as e:  # liberty-parser raises assorted types
         raise KitError(f"{path}: liberty-parser failed on the library header: {e}") from e
     if lib.group_name != "library" or len(lib.args) != 1:
         raise KitError(f"{path}: top group is {lib.group_name} {lib.args}, not library (name)")
+
+    # Keep the required attributes
     attrs: dict[str, object] = {}
     for a in lib.attributes:
         if a.name in REQUIRED:
@@ -290,7 +275,7 @@ def header_for(kit: str, process: str, vdd: float, temp: float) -> Header:
 
 
 def _cell_text(path: Path, cell: str) -> str:
-    """One cell's group of a shipped Liberty, wrapped in a library group for liberty-parser."""
+    """Return one cell's group of a shipped Liberty, wrapped in a library group."""
     head = re.compile(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)')
     lines: list[str] = []
     depth = 0
@@ -310,9 +295,8 @@ def _cell_text(path: Path, cell: str) -> str:
 
 
 def violation_delay_degrade_pct(kit: str, process: str, vdd: float, temp: float, cell: str) -> float:
-    """The push-out share of a constraint search: the violation_delay_degrade_pct of the cell's
-    setup_rising/hold_rising timing groups in the shipped Liberty (it is not in the header, DR8).
-    Every such group must give one and the same value."""
+    """Return the violation_delay_degrade_pct that every setup_rising and hold_rising group of the
+    shipped cell gives; raise KitError unless they agree."""
     path = shipped_liberty(kit, process, vdd, temp)
     try:
         lib = liberty.parser.parse_liberty(_cell_text(path, cell))
@@ -320,6 +304,8 @@ def violation_delay_degrade_pct(kit: str, process: str, vdd: float, temp: float,
         raise
     except Exception as e:  # liberty-parser raises assorted types
         raise KitError(f"{path}: liberty-parser failed on cell ({cell}): {e}") from e
+
+    # Collect every group's value
     values = set()
     for g in lib.get_groups("cell")[0].get_groups("pin"):
         for t in g.get_groups("timing"):
@@ -332,6 +318,8 @@ def violation_delay_degrade_pct(kit: str, process: str, vdd: float, temp: float,
                     values.add(float(str(v).strip('"')))
                 except ValueError as e:
                     raise KitError(f"{path}: cell {cell}: violation_delay_degrade_pct {v!r} is not a number") from e
+
+    # Require one value within 0..100
     if not values:
         raise KitError(f"{path}: cell {cell} has no setup_rising/hold_rising group")
     if len(values) > 1:
@@ -342,8 +330,7 @@ def violation_delay_degrade_pct(kit: str, process: str, vdd: float, temp: float,
     return pct
 
 
-# ---------------------------------------------------------------------------------------------
-# LEF
+# Read the LEF
 
 def _lef_file(kit: str, cell: str) -> Path:
     lef = kit_dir(kit) / "lef"
@@ -354,7 +341,7 @@ def _lef_file(kit: str, cell: str) -> Path:
 
 
 def cell_area_um2(kit: str, cell: str) -> float:
-    """w*h of the cell's MACRO SIZE in the kit's LEF, in um^2, rounded to 1e-4."""
+    """Return w*h of the cell's MACRO SIZE in the kit's LEF, in um^2, rounded to 1e-4."""
     path = _lef_file(kit, cell)
     text = path.read_text(encoding="utf-8")
     m = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$",

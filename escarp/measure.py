@@ -1,14 +1,4 @@
-"""Crossings, delay and transition by the Liberty header's thresholds; ngspice wrdata reader.
-
-Definitions (Lecture 2, §1.1; architecture §2, §4):
-- levels are v_low + pct/100 * (v_high - v_low);
-- delay: input at input_threshold_pct_<input edge> to output at output_threshold_pct_<output edge>;
-- transition: slew_lower to slew_upper threshold of that edge, times slew_derate_from_library;
-- a non-monotonic edge's time is its LAST crossing in the window.
-
-Directions are +1 (rise) and -1 (fall).
-"""
-
+"""Delay and transition measurement"""
 from __future__ import annotations
 
 import math
@@ -99,7 +89,7 @@ class Thresholds:
 
     @classmethod
     def from_header(cls, header, vdd: float, v_low: float = 0.0) -> "Thresholds":
-        """From a Liberty header object: `header.pct(attribute_name)` and `header.derate`."""
+        """Return the thresholds of a header that has `pct(attribute_name)` and `derate`."""
         values = {}
         for field, attr in cls._PCT:
             try:
@@ -124,7 +114,7 @@ class Thresholds:
         return self.level(getattr(self, f"output_{_edge(direction)}"))
 
     def slew_pct(self, direction: int) -> tuple[float, float]:
-        """(lower, upper) slew thresholds in percent for that edge."""
+        """Return the (lower, upper) slew thresholds of that edge in percent."""
         edge = _edge(direction)
         return getattr(self, f"slew_lower_{edge}"), getattr(self, f"slew_upper_{edge}")
 
@@ -133,15 +123,11 @@ class Thresholds:
         return self.level(lower), self.level(upper)
 
 
-# --- ngspice wrdata ---------------------------------------------------------------------------
-
+# Read ngspice wrdata files
 
 def read_wrdata(path, names: list[str], rows: int | None = None) -> dict[str, np.ndarray]:
-    """Columns `names` of an ngspice `wrdata` file written with wr_singlescale and wr_vecnames.
-
-    Names match the header without regard to case (ngspice writes `v(out)` but `i(V1)`).
-    A time scale must be strictly increasing; `rows`, when given, is the exact data row count.
-    """
+    """Return the columns `names`, matched without regard to case, of a `wrdata` file written with
+    wr_singlescale and wr_vecnames; `rows`, when given, is the exact data row count."""
     path = Path(path)
     if not names:
         raise MeasureError(f"{path}: no column names asked for")
@@ -151,10 +137,13 @@ def read_wrdata(path, names: list[str], rows: int | None = None) -> dict[str, np
         raise MeasureError(f"{path}: wrdata file missing") from None
     except OSError as exc:
         raise MeasureError(f"{path}: wrdata file unreadable: {exc}") from exc
-    # ngspice ends each line with a blank; blank lines carry nothing
+
+    # Drop blank lines
     lines = [(n, ln.split()) for n, ln in enumerate(text.splitlines(), start=1) if ln.strip()]
     if not lines:
         raise MeasureError(f"{path}: wrdata file empty")
+
+    # Check the header
     _, header = lines[0]
     try:
         float(header[0])
@@ -176,6 +165,8 @@ def read_wrdata(path, names: list[str], rows: int | None = None) -> dict[str, np
             raise MeasureError(
                 f"{path}: signal {name!r} not in header ({' '.join(header)})"
             ) from None
+
+    # Read and check the rows
     data = lines[1:]
     if not data:
         raise MeasureError(f"{path}: header only, no data rows")
@@ -207,8 +198,7 @@ def read_wrdata(path, names: list[str], rows: int | None = None) -> dict[str, np
     return {name: table[:, j].copy() for name, j in zip(names, cols)}
 
 
-# --- crossings --------------------------------------------------------------------------------
-
+# Find crossings
 
 def _check_wave(t, v, name: str) -> tuple[np.ndarray, np.ndarray]:
     t = np.asarray(t, dtype=float)
@@ -225,12 +215,8 @@ def _check_wave(t, v, name: str) -> tuple[np.ndarray, np.ndarray]:
 
 
 def crossings(t, v, level: float, *, name: str = "signal") -> list[tuple[float, int]]:
-    """Every crossing of `level`: (time, +1 rising / -1 falling), linear between samples.
-
-    A run of samples exactly on the level between opposite sides is one crossing, at the run's
-    last sample (where the waveform leaves the level). Touching the level and returning to the
-    same side is no crossing; nor is a run on the level at either end of the record.
-    """
+    """Return every crossing of `level` as (time, +1 rising or -1 falling), linear between samples."""
+    # Count a run on the level between opposite sides once, at its last sample.
     t, v = _check_wave(t, v, name)
     if not math.isfinite(level):
         raise MeasureError(f"{name}: level {level!r} not finite")
@@ -245,7 +231,7 @@ def crossings(t, v, level: float, *, name: str = "signal") -> list[tuple[float, 
         direction = int(side[j])
         if j == i + 1:
             tc = t[i] + (level - v[i]) * (t[j] - t[i]) / (v[j] - v[i])
-            # rounding must not move a crossing outside its own interval
+            # Clamp rounding into the interval
             tc = min(max(tc, t[i]), t[j])
         else:
             tc = t[j - 1]
@@ -257,7 +243,7 @@ def edge_time(
     t, v, level: float, direction: int, start: float | None = None, stop: float | None = None,
     *, name: str = "signal",
 ) -> float:
-    """The last crossing of `level` in `direction` within [start, stop]."""
+    """Return the last crossing of `level` in `direction` within [start, stop]."""
     edge = _edge(direction)
     if start is not None and stop is not None and not start < stop:
         raise MeasureError(f"{name}: window {_window(start, stop)} is empty")
@@ -277,7 +263,7 @@ def delay(
     start: float | None = None, stop: float | None = None,
     *, in_name: str = "input", out_name: str = "output",
 ) -> float:
-    """Output at output_threshold_pct_<out edge> minus input at input_threshold_pct_<in edge>."""
+    """Return the output's time at output_threshold_pct less the input's at input_threshold_pct."""
     t_in = edge_time(t, vin, thr.input_level(in_dir), in_dir, start, stop, name=in_name)
     t_out = edge_time(t, vout, thr.output_level(out_dir), out_dir, start, stop, name=out_name)
     if not t_out > t_in:
@@ -293,7 +279,7 @@ def transition(
     t, v, direction: int, thr: Thresholds, start: float | None = None, stop: float | None = None,
     *, name: str = "signal",
 ) -> float:
-    """slew_lower to slew_upper time of that edge (last crossings), times the derate."""
+    """Return the slew_lower to slew_upper time of that edge, times the derate."""
     lower, upper = thr.slew_levels(direction)
     edge = _edge(direction)
     first, second = (lower, upper) if direction == RISE else (upper, lower)
@@ -308,7 +294,7 @@ def transition(
 
 
 def window_integral(t, y, t0: float, t1: float, *, name: str = "signal") -> float:
-    """Trapezoidal integral of samples (t, y) over [t0, t1], the ends interpolated."""
+    """Return the trapezoidal integral of samples (t, y) over [t0, t1], the ends interpolated."""
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
     if not (t[0] <= t0 < t1 <= t[-1]):
@@ -320,7 +306,7 @@ def window_integral(t, y, t0: float, t1: float, *, name: str = "signal") -> floa
 
 
 def ramp_full_time(index_transition: float, direction: int, thr: Thresholds) -> float:
-    """0-100 % time of a linear ramp whose Liberty transition is `index_transition`."""
+    """Return the 0-100 % time of a linear ramp whose Liberty transition is `index_transition`."""
     if not (math.isfinite(index_transition) and index_transition > 0):
         raise MeasureError(f"index transition {index_transition!r}: not > 0")
     lower, upper = thr.slew_pct(direction)
@@ -328,7 +314,7 @@ def ramp_full_time(index_transition: float, direction: int, thr: Thresholds) -> 
 
 
 def ramp_transition(full_time: float, direction: int, thr: Thresholds) -> float:
-    """Liberty transition of a linear ramp of 0-100 % time `full_time`; inverse of ramp_full_time."""
+    """Return the Liberty transition of a linear ramp of 0-100 % time `full_time`."""
     if not (math.isfinite(full_time) and full_time > 0):
         raise MeasureError(f"ramp full time {full_time!r}: not > 0")
     lower, upper = thr.slew_pct(direction)

@@ -1,10 +1,4 @@
-"""The netlist step (architecture §4): the kit's subcircuit copied alone, or a Magic C-only extraction.
-
-The file written here is the very netlist every deck includes, so it must be the same bytes for
-the same kit and Magic: it is part of each cache key (DR1). Paths inside it are written relative to
-$PDK_ROOT or as <workdir>, never as this machine's absolute paths.
-"""
-
+"""Netlist step"""
 from __future__ import annotations
 
 import os
@@ -26,7 +20,7 @@ def _kit_spice(kit: str) -> Path:
 
 
 def _pdk_rel(path: Path) -> str:
-    """A kit path as `$PDK_ROOT/...` for comments, so the written file is machine-independent."""
+    """Return a kit path as `$PDK_ROOT/...`, because the netlist is hashed into every cache key."""
     root = Path(os.environ["PDK_ROOT"])
     try:
         return "$PDK_ROOT/" + path.relative_to(root).as_posix()
@@ -35,7 +29,7 @@ def _pdk_rel(path: Path) -> str:
 
 
 def _logical(lines: list[str]) -> list[tuple[int, int, str]]:
-    """(first, last physical line index, joined text) for each SPICE line with its `+` lines."""
+    """Return (first, last physical line index, joined text) of each SPICE line with its `+` lines."""
     out: list[tuple[int, int, str]] = []
     for i, raw in enumerate(lines):
         s = raw.rstrip("\n")
@@ -48,7 +42,7 @@ def _logical(lines: list[str]) -> list[tuple[int, int, str]]:
 
 
 def _block(lines: list[str], cell: str, where: Path | str):
-    """(logical index of .subckt, its ports, logical lines up to .ends) of `cell`."""
+    """Return (logical index of .subckt, its ports, logical lines up to .ends) of `cell`."""
     log = _logical(lines)
     for k, (_, _, text) in enumerate(log):
         tok = text.split()
@@ -74,13 +68,13 @@ def _read_lines(path: Path) -> list[str]:
 
 
 def kit_ports(kit: str, cell: str) -> list[str]:
-    """The port order of the kit's `.subckt <cell>` in libs.ref/<kit>/spice/<kit>.spice."""
+    """Return the port order of the kit's `.subckt <cell>` in libs.ref/<kit>/spice/<kit>.spice."""
     path = _kit_spice(kit)
     return _block(_read_lines(path), cell, path)[1]
 
 
 def plain(kit: str, cell: str, out: Path) -> Path:
-    """The kit's subcircuit of `cell` alone, written to `out`."""
+    """Write the kit's subcircuit of `cell` alone to `out`."""
     src = _kit_spice(kit)
     lines = _read_lines(src)
     _, _, block = _block(lines, cell, src)
@@ -94,8 +88,7 @@ def plain(kit: str, cell: str, out: Path) -> Path:
     return out
 
 
-# ---------------------------------------------------------------------------------------------
-# Netlist rewriting
+# Rewrite netlists
 
 _SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -103,7 +96,7 @@ _NUM = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a
 
 
 def spice_number(s: str) -> float:
-    """A SPICE number with its scale suffix: '0.0769f' -> 7.69e-17."""
+    """Return a SPICE number with its scale suffix, '0.0769f' -> 7.69e-17."""
     m = _NUM.fullmatch(s)
     if not m:
         raise NetlistError(f"{s!r} is not a SPICE number")
@@ -111,7 +104,7 @@ def spice_number(s: str) -> float:
 
 
 def set_port_order(text: str, cell: str, ports: list[str], where: str = "netlist") -> str:
-    """`text` with the `.subckt <cell>` line's ports put in `ports` order (same set of names)."""
+    """Return `text` with the `.subckt <cell>` ports put in `ports` order (same set of names)."""
     lines = text.splitlines(keepends=True)
     _, have, block = _block(lines, cell, where)
     missing = [p for p in ports if p not in have]
@@ -127,12 +120,9 @@ def set_port_order(text: str, cell: str, ports: list[str], where: str = "netlist
 
 
 def tidy_caps(text: str, cell: str, where: str = "netlist") -> tuple[str, int]:
-    """Capacitors of `cell`: value-0 ones dropped, the rest sorted by node pair and renumbered.
-
-    Magic writes the same capacitors in a different order, under different names, run to run;
-    sorting keeps the file, and so every cache key that includes it, the same.
-    Returns the text and the number of capacitors dropped.
-    """
+    """Return the text, with the capacitors of value 0 dropped and the rest sorted and renumbered,
+    and the number dropped."""
+    # Sort them, because Magic's order and names change from run to run.
     lines = text.splitlines(keepends=True)
     _, _, block = _block(lines, cell, where)
     first, last = block[0][0], block[-1][1]
@@ -160,15 +150,14 @@ def tidy_caps(text: str, cell: str, where: str = "netlist") -> tuple[str, int]:
     return "".join(lines[:first] + out + lines[last + 1:]), dropped
 
 
-# ---------------------------------------------------------------------------------------------
-# Nodes
+# Find the nodes
 
-_TWO = "CRLDVIBFH"   # two-terminal elements and current-controlled sources: n+ n-
-_FOUR = "MEG"        # MOSFET d g s b; voltage-controlled sources n+ n- nc+ nc-
+_TWO = "CRLDVIBFH"   # n+ n-
+_FOUR = "MEG"        # d g s b, or n+ n- nc+ nc-
 
 
 def subckt_nodes(path: Path, cell: str) -> set[str]:
-    """Every net of `.subckt <cell>` in `path`: its ports and every element's nodes."""
+    """Return every net of `.subckt <cell>` in `path`, its ports and every element's nodes."""
     _, ports, block = _block(_read_lines(path), cell, path)
     nodes = set(ports)
     for _, _, t in block[1:-1]:
@@ -191,13 +180,12 @@ def subckt_nodes(path: Path, cell: str) -> set[str]:
 
 
 def check_node(path: Path, cell: str, node: str) -> None:
-    """Fail unless `node` (the CSM's internal node x) is a net of `.subckt <cell>` in `path`."""
+    """Raise NetlistError unless `node` (the CSM's node x) is a net of `.subckt <cell>` in `path`."""
     if node not in subckt_nodes(path, cell):
         raise NetlistError(f"{path}: node {node} is not a net of .subckt {cell}")
 
 
-# ---------------------------------------------------------------------------------------------
-# Magic extraction
+# Extract with Magic
 
 _MAGIC_SCRIPT = """\
 load {cell} -dereference
@@ -233,7 +221,8 @@ def _magic_version(magic: str) -> str:
 
 
 def extract(kit: str, cell: str, out: Path, workdir: Path) -> Path:
-    """Magic C-only extraction of `cell` from libs.ref/<kit>/mag/<cell>.mag, ports in the kit's order."""
+    """Write the Magic C-only extraction of `cell`, ports in the kit's order, to `out`."""
+    # Find Magic and its inputs
     magic = shutil.which("magic")
     if magic is None:
         raise NetlistError(f"{cell}: Magic (magic) is not on PATH")
@@ -246,16 +235,17 @@ def extract(kit: str, cell: str, out: Path, workdir: Path) -> Path:
     ports = kit_ports(kit, cell)
     version = _magic_version(magic)
 
+    # Write the script
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     raw = workdir / f"{cell}.magic.spice"
     log = workdir / "magic.log"
-    raw.unlink(missing_ok=True)  # an earlier run's output must not pass for this one's
+    raw.unlink(missing_ok=True)  # never take an earlier run's output
     script = workdir / "extract.tcl"
     write_atomic(script, _MAGIC_SCRIPT.format(cell=cell, workdir=workdir, raw=raw))
     cmd = [magic, "-dnull", "-noconsole", "-rcfile", str(rc), script.name]
-    # cwd = workdir: ext2spice reads the .ext from the current folder, not from `extract path`;
-    # elsewhere it writes nothing and still exits 0.
+
+    # Run in workdir, because ext2spice reads the .ext from there and elsewhere writes nothing.
     try:
         with log.open("w", encoding="utf-8") as f:
             r = subprocess.run(cmd, cwd=workdir, stdin=subprocess.DEVNULL, stdout=f,
@@ -267,6 +257,7 @@ def extract(kit: str, cell: str, out: Path, workdir: Path) -> Path:
     if not raw.is_file():
         raise NetlistError(f"{cell}: Magic wrote no {raw.name}; log {log}:\n{_tail(log)}")
 
+    # Order ports, tidy capacitors
     text = raw.read_text(encoding="utf-8")
     try:
         text = set_port_order(text, cell, ports, where=str(raw))
@@ -274,6 +265,7 @@ def extract(kit: str, cell: str, out: Path, workdir: Path) -> Path:
     except NetlistError as e:
         raise NetlistError(f"{e}\nMagic log {log}:\n{_tail(log)}") from e
 
+    # Write the netlist, paths relative
     steps = "; ".join(_MAGIC_SCRIPT.format(cell=cell, workdir="<workdir>",
                                            raw=f"<workdir>/{raw.name}").splitlines())
     header = (

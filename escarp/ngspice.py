@@ -1,16 +1,4 @@
-"""One ngspice job: one process, one run folder, judged by its sentinels, its .dat files and its log.
-
-Deck conventions (architecture §4; design review DR2, DR6):
-- each analysis in the .control script writes `wrdata <id>.dat ...` (with `set wr_singlescale`,
-  `set wr_vecnames`), then prints `ESCARP_END <id> <rows>` (`let n = length(<scale>)`,
-  `echo ESCARP_END <id> $&n`), then `destroy all`;
-- the job passes only if ngspice exits 0, every expected id's sentinel is there exactly once, its
-  rows equal the expected count (N x M for a nested dc sweep) where one is given and equal the data
-  lines of <id>.dat, no other id has a sentinel, and the log holds none of FAIL_PATTERNS.
-ngspice 45 goes on past an aborted analysis and exits 0 when a later one succeeds (DR2), so the exit
-status alone proves nothing.
-"""
-
+"""ngspice runs"""
 from __future__ import annotations
 
 import ctypes
@@ -24,15 +12,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-# ngspice's own spellings, as printed by ngspice 45:
-#   "tran simulation(s) aborted", "dc simulation(s) aborted"
-#   "meas tran tx when v(out)=5 failed!"
-#   "doAnalyses: TRAN:  Timestep too small; time = ..., timestep = ...: trouble with node ..."
-#   "singular matrix:  check node ..."
-#   "Error: measure  tx  when(WHEN) : out of interval", "Error on line ...", "Error: no such vector"
-#   "... error: ..." (parser and B-source messages)
-# "Warning: Dynamic gmin stepping failed" is left alone on purpose: it is not "failed!" and a healthy
-# operating point may print it before source stepping converges.
+# Leave "Dynamic gmin stepping failed" alone, because a healthy op may print it.
 FAIL_PATTERNS: tuple[str, ...] = (
     "aborted",
     "failed!",
@@ -42,8 +22,7 @@ FAIL_PATTERNS: tuple[str, ...] = (
     "error:",
 )
 
-# num_threads: this ngspice 45 build runs two threads whatever OMP_NUM_THREADS says (seen here:
-# user time above wall time); one thread an ngspice run.
+# Set num_threads=1, because this ngspice 45 build runs two threads whatever OMP_NUM_THREADS says.
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 DECK_NAME = "deck.sp"
 LOG_NAME = "ngspice.log"
@@ -56,7 +35,7 @@ _LOG_TAIL = 20
 
 
 class JobError(RuntimeError):
-    """A job that did not pass: the deck path, what was wrong, and the log lines that show it."""
+    """A job that did not pass: the deck, what was wrong and the log lines that show it."""
 
     def __init__(self, deck: Path | None, problems: list[str], lines: list[str] | None = None):
         self.deck = deck
@@ -72,9 +51,9 @@ class JobError(RuntimeError):
 class RunResult:
     run_dir: Path
     log: str
-    cpu_s: float  # user + system time of the ngspice child, s
-    peak_rss_kb: int  # ru_maxrss of the ngspice child, kB
-    rows: dict[str, int] = field(default_factory=dict)  # sentinel rows by analysis id
+    cpu_s: float  # user + system
+    peak_rss_kb: int  # ru_maxrss
+    rows: dict[str, int] = field(default_factory=dict)  # by analysis id
 
 
 _binary_cache: dict[str, Path] = {}
@@ -82,7 +61,7 @@ _version_cache: dict[Path, str] = {}
 
 
 def ngspice_binary() -> Path:
-    """The ngspice executable: $NGSPICE (a path or a name on PATH), else `ngspice` on PATH."""
+    """Return the ngspice executable, $NGSPICE (a path or a name on PATH) or else `ngspice`."""
     name = os.environ.get("NGSPICE") or "ngspice"
     if name in _binary_cache:
         return _binary_cache[name]
@@ -95,7 +74,7 @@ def ngspice_binary() -> Path:
 
 
 def ngspice_version() -> str:
-    """The version token ngspice prints for itself with -v, e.g. '45'."""
+    """Return the version that ngspice -v prints, e.g. '45'."""
     binary = ngspice_binary()
     if binary in _version_cache:
         return _version_cache[binary]
@@ -130,7 +109,7 @@ def prepare(deck_text: str, run_dir: Path) -> Path:
         if not run_dir.is_dir():
             raise JobError(run_dir / DECK_NAME, [f"run folder {run_dir} is not a folder"])
         entries = list(run_dir.iterdir())
-        # A guard against emptying the wrong folder: only a run folder (it holds a deck) or an empty one.
+        # Empty only a run folder
         if entries and not (run_dir / DECK_NAME).is_file():
             raise JobError(run_dir / DECK_NAME, [f"refusing to empty {run_dir}: it holds no {DECK_NAME}"])
         shutil.rmtree(run_dir)
@@ -144,13 +123,13 @@ def prepare(deck_text: str, run_dir: Path) -> Path:
 def _env() -> dict[str, str]:
     env = dict(os.environ)
     env["OMP_NUM_THREADS"] = "1"
-    # ngspice prints numbers through printf: a decimal comma would garble every .dat file.
+    # Set LC_ALL=C, because a decimal comma from printf would garble every .dat file.
     env["LC_ALL"] = "C"
     return env
 
 
 def _wait(pid: int, deadline: float) -> tuple[int, object] | None:
-    """Reap pid with wait4 before the deadline; None on time-out (the child is still running)."""
+    """Return wait4's status and usage of pid, or None if the deadline passes first."""
     delay = 0.002
     while True:
         wpid, status, ru = os.wait4(pid, os.WNOHANG)
@@ -163,18 +142,18 @@ def _wait(pid: int, deadline: float) -> tuple[int, object] | None:
         delay = min(delay * 2, 0.05)
 
 
-_current: subprocess.Popen | None = None     # the ngspice this process runs now
+_current: subprocess.Popen | None = None     # the ngspice running now
 
 
 def die_with_parent(sig: int = signal.SIGKILL) -> None:
-    """Ask Linux to send sig to this process when its parent ends (prctl PR_SET_PDEATHSIG)."""
+    """Have Linux send sig to this process when its parent ends (prctl PR_SET_PDEATHSIG)."""
     libc = ctypes.CDLL(None, use_errno=True)
     if libc.prctl(1, int(sig), 0, 0, 0) != 0:
         raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
 
 
 def kill_current() -> None:
-    """Kill the ngspice that this process runs now, if any (from a signal handler)."""
+    """Kill the ngspice that this process runs now, if any."""
     proc = _current
     if proc is not None and proc.returncode is None:
         try:
@@ -185,7 +164,7 @@ def kill_current() -> None:
 
 def _kill_and_reap(proc: subprocess.Popen) -> tuple[int, object]:
     try:
-        os.killpg(proc.pid, signal.SIGKILL)  # its own session: the group is this child and its children
+        os.killpg(proc.pid, signal.SIGKILL)  # the child's own session
     except ProcessLookupError:
         pass
     _, status, ru = os.wait4(proc.pid, 0)
@@ -199,13 +178,15 @@ def run(
     expects: dict[str, int | None],
     timeout_s: float = 1800,
 ) -> RunResult:
-    """Run one deck in its own run folder; raise JobError unless every check of the module passes."""
+    """Run one deck in its own run folder; raise JobError unless check_run passes it."""
     global _current
     check_expects(expects)
     run_dir = Path(run_dir).resolve()
     deck = prepare(deck_text, run_dir)
     binary = ngspice_binary()
     log_path = run_dir / LOG_NAME
+
+    # Run ngspice in its session
     with open(log_path, "wb") as log_file:
         try:
             proc = subprocess.Popen(
@@ -236,6 +217,8 @@ def run(
             raise
         finally:
             _current = None
+
+    # Judge the run
     log = log_path.read_bytes().decode("utf-8", errors="replace")
     cpu_s = ru.ru_utime + ru.ru_stime
     if timed_out:
@@ -246,7 +229,7 @@ def run(
 
 
 def dat_rows(path: Path) -> int:
-    """Data lines of a wrdata file written with wr_vecnames: a header, then lines of finite numbers."""
+    """Return the data lines of a wrdata file; raise ValueError unless they are finite numbers."""
     lines = [ln for ln in path.read_text(errors="replace").splitlines() if ln.strip()]
     if not lines:
         raise ValueError(f"{path.name}: empty")
@@ -270,14 +253,15 @@ def _numbers(line: str) -> list[float] | None:
 
 
 def _exact_int(token: str | None) -> int | None:
-    # ngspice prints $&n with %G: beyond 999999 rows the count is rounded and cannot be checked.
+    # Take no count beyond 999999 rows, because ngspice prints $&n with %G and rounds it.
     if token is None or not re.fullmatch(r"\d+", token):
         return None
     return int(token)
 
 
 def check_run(deck: Path, log: str, returncode: int, expects: dict[str, int | None]) -> dict[str, int]:
-    """The pass rules of the module docstring; returns the rows by id, or raises JobError."""
+    """Return the rows by analysis id; raise JobError unless the run passes."""
+    # Judge the log too, because ngspice 45 exits 0 after an aborted analysis.
     problems: list[str] = []
     shown: list[str] = []
     log_lines = log.splitlines()
@@ -288,6 +272,7 @@ def check_run(deck: Path, log: str, returncode: int, expects: dict[str, int | No
         problems.append(f"{len(bad)} failure line(s) in the log")
         shown.extend(bad)
 
+    # Collect the sentinels
     seen: dict[str, list[str | None]] = {}
     for ln in log_lines:
         m = _SENTINEL_RE.match(ln)
@@ -297,6 +282,7 @@ def check_run(deck: Path, log: str, returncode: int, expects: dict[str, int | No
             problems.append("garbled sentinel line")
             shown.append(ln)
 
+    # Check each analysis
     rows: dict[str, int] = {}
     for ident in sorted(set(seen) - set(expects)):
         problems.append(f"sentinel for unexpected analysis {ident!r}")

@@ -6,14 +6,14 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-# Signoff keys of the accuracy gates: kit median, delay and slew tables, CSM playback, timed paths
+# Match accuracy gate keys
 ACCURACY = (
     re.compile(r":reference(:|$)"),
     re.compile(r":arcs:\S*/(delay|slew)(/|$)"),
     re.compile(r":spec:(csm|path)"),
 )
 
-# Project rows that name a gate instead of a part, or report a gate's measured miss
+# Match rows naming a gate
 GATE_KEY = re.compile(r"(^|[:/_-])(reference|median|kit-median|unseen|csm_playback|playback-errors?|"
                       r"playback-bench|csm_fast_edges|fast-edges|paths|timed-paths?|path-errors?)([:/_-]|$)", re.I)
 GATE_WORDS = re.compile(r"kit median|median error|unseen (case|point|waveform)s?|playback (error|miss|delay)|"
@@ -67,7 +67,7 @@ def read(path: Path) -> list[Row]:
 
 
 def _param_id(node: ast.Call) -> str | None:
-    """The pytest id of a pytest.param(...) of constants, or its explicit id=."""
+    """Return the pytest id of a pytest.param(...) of constants, or its explicit id=."""
     for kw in node.keywords:
         if kw.arg == "id" and isinstance(kw.value, ast.Constant):
             return str(kw.value.value)
@@ -86,7 +86,7 @@ def _is_strict_xfail(node: ast.AST) -> bool:
 
 
 def strict_xfails(root: Path) -> set[str]:
-    """Node ids of every strict xfail under root/tests: whole functions and pytest.param cases."""
+    """Return the node ids of every strict xfail under root/tests, whole tests and single cases."""
     root = Path(root)
     if not (root / "tests").is_dir():
         raise PendingError(f"no tests folder under {root}")
@@ -101,11 +101,11 @@ def strict_xfails(root: Path) -> set[str]:
             if not isinstance(fn, ast.FunctionDef) or not fn.name.startswith("test_"):
                 continue
 
-            # Mark on the whole test
+            # Take whole-test marks
             if any(_is_strict_xfail(d) for d in fn.decorator_list):
                 found.add(f"{rel}::{fn.name}")
 
-            # Marks on single cases of a parametrize
+            # Take marks on single cases
             for call in (n for d in fn.decorator_list for n in ast.walk(d)):
                 if (isinstance(call, ast.Call) and isinstance(call.func, ast.Attribute)
                         and call.func.attr == "param"
@@ -120,7 +120,7 @@ def strict_xfails(root: Path) -> set[str]:
 
 
 def xfail_mismatch(rows: list[Row], root: Path) -> list[str]:
-    """Strict xfails missing from the list, and listed ones that no longer exist."""
+    """Return the strict xfails missing from the list and the listed ones that no longer exist."""
     tree = strict_xfails(root)
     listed = {r.key[len(XFAIL):] for r in rows if r.key.startswith(XFAIL)}
     out = [f"strict xfail not on the list: {n}" for n in sorted(tree - listed)]
@@ -129,7 +129,7 @@ def xfail_mismatch(rows: list[Row], root: Path) -> list[str]:
 
 
 def report(path: Path, root: Path | None = None) -> tuple[str, bool]:
-    """The printed list and whether it is acceptable: no accuracy gate, every strict xfail listed."""
+    """Return the printed list and whether it holds no accuracy gate and every strict xfail."""
     rows = read(path)
     out = [f"signoff/pending: {len(rows)} row(s)"]
     bad = [r for r in rows if r.accuracy]

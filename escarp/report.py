@@ -1,9 +1,4 @@
-"""reports/<corner>.md from a build's summary.json, signoff's reference CSV and a CI log.
-
-The kit median per cell is the median over that cell's entries of |own - kit| / kit, from the CSV
-that `signoff run` leaves (models/reference.<corner>.csv, columns own_ps and kit_ps); signoff itself
-judges the median over all cells.
-"""
+"""Corner report"""
 from __future__ import annotations
 
 import csv
@@ -12,11 +7,11 @@ import re
 import statistics
 from pathlib import Path
 
-# Architecture §9: NLDM of one cell and corner.
+# Cost target per cell
 TARGET_TRANSIENTS = 300
 TARGET_CPU_MIN = 5.0
 
-# Escape the bar of an OR in a `when`, which would otherwise end the table cell
+# Escape a `when`'s OR bar
 BAR = r"\|"
 
 
@@ -25,10 +20,10 @@ class ReportError(Exception):
 
 
 def kit_median_by_cell(csv_path: Path) -> dict[str, tuple[float, int]]:
-    """{cell: (median error in %, entries)} from signoff's reference CSV."""
+    """Return {cell: (median of |own - kit| / kit in %, entries)} from signoff's reference CSV."""
     if not Path(csv_path).is_file():
         raise ReportError(f"no signoff reference CSV at {csv_path} (run signoff first)")
-    errs: dict[str, list[float]] = {}
+    errors: dict[str, list[float]] = {}
     with open(csv_path, newline="") as f:
         for n, row in enumerate(csv.DictReader(f), start=2):
             try:
@@ -38,17 +33,17 @@ def kit_median_by_cell(csv_path: Path) -> dict[str, tuple[float, int]]:
                 raise ReportError(f"{csv_path}:{n}: unreadable row {row!r}") from exc
             if kit == 0:
                 raise ReportError(f"{csv_path}:{n}: kit value 0")
-            errs.setdefault(cell, []).append(abs(own - kit) / abs(kit) * 100.0)
-    if not errs:
+            errors.setdefault(cell, []).append(abs(own - kit) / abs(kit) * 100.0)
+    if not errors:
         raise ReportError(f"{csv_path}: no entries")
-    return {c: (statistics.median(v), len(v)) for c, v in sorted(errs.items())}
+    return {c: (statistics.median(v), len(v)) for c, v in sorted(errors.items())}
 
 
 _CI = re.compile(r"^ci: make test exited (\d+) after (\d+) s on (\d+) cores$", re.M)
 
 
 def ci_wall(log: Path) -> tuple[int, int, int]:
-    """(exit status, wall s, cores) from the last line .ci/run prints."""
+    """Return (exit status, wall s, cores) from the last line that .ci/run prints."""
     m = list(_CI.finditer(Path(log).read_text()))
     if not m:
         raise ReportError(f"{log}: no line `ci: make test exited N after S s on C cores`")
@@ -56,7 +51,7 @@ def ci_wall(log: Path) -> tuple[int, int, int]:
 
 
 def _need(cell: dict, name: str, key: str):
-    """A section of one cell's summary; a missing one fails with the cell named."""
+    """Return a section of one cell's summary; raise ReportError naming the cell if it is missing."""
     if key not in cell:
         raise ReportError(f"summary.json: cell {name} has no `{key}` section")
     return cell[key]
@@ -72,10 +67,12 @@ def _fit_row(cell: str, edge: str, table: str, r: dict) -> str:
 
 
 def csm_section(summary: dict) -> list[str]:
-    """Tables, fits and playback of the cells whose file asks for a CSM."""
+    """Return the lines on the tables, fits and playback of the cells whose file asks for a CSM."""
     cells = {n: c["csm"] for n, c in summary["cells"].items() if "csm" in c}
     if not cells:
         return []
+
+    # Add the tables
     out = ["", "## CLK-to-Q CSM: tables and fits", "",
            "| cell | table | points | rows added | held net (V after the edge) | DC CPU s (all tables) |",
            "|---|---|---|---|---|---|"]
@@ -91,10 +88,12 @@ def csm_section(summary: dict) -> list[str]:
             edge = table.split("_")[-1]
             added = t["added_rows"].get(edge, "") if table.startswith("f1") else ""
             out.append(f"| {name} | {table} | {n} | {added} | {held_text} | {t['dc_cpu_s']:.1f} |")
-        st = c.get("stages")
-        for k, r in enumerate(st["stages"] if st else []):
+        stages = c.get("stages")
+        for k, r in enumerate(stages["stages"] if stages else []):
             out.append(f"| {name} | f0_{k}: {r['node']} from {r['input']} | {r['points']} | | none | "
-                       f"{st['dc_cpu_s']:.1f} (stages job) |")
+                       f"{stages['dc_cpu_s']:.1f} (stages job) |")
+
+    # Add the fits
     out += ["", "| cell | edge | table | knots | solver (iterations) | fit CPU s | worst residual A (share) | "
             "outside / inside band A | band boxes (rows lifted) | table reversals (worst A) | zeros (held on rail) |",
             "|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -111,6 +110,8 @@ def csm_section(summary: dict) -> list[str]:
                 out.append(f"| {name} | both | F0_{k} | | failed: {r['error']} | | | | | | |")
                 continue
             out.append(_fit_row(name, "both", f"F0_{k} ({r['node']})", r["fit"]))
+
+    # Add the held-net shift
     shifts = {n: c["held_shift"] for n, c in cells.items() if c.get("held_shift")}
     if shifts:
         out += ["", "CLK-to-Q delay of the free cell less that of the cell with its held net driven from its data pin, "
@@ -123,15 +124,18 @@ def csm_section(summary: dict) -> list[str]:
                                f"{r['bound_s'] * 1e12:.2f} | yes |")
                 else:
                     out.append(f"| {n} | {e} | | | | no: {r['error']} |")
+
+    # Add the playback
     for name, c in cells.items():
         p = c.get("playback")
         if not p:
             continue
         verdict = "written" if c["written"] else "left out of the written library"
-        cm = c.get("cmatrix")
-        cm_text = ([f"Capacitance matrix: {', '.join(f'{e} {n} points a grid' for e, n in cm['points'].items())}, "
-                    f"two grids an edge, {cm['cpu_s']:.0f} CPU s.", ""] if cm else [])
-        out += ["", f"### {name}: playback against the transistor netlist ({verdict})", ""] + cm_text + [
+        cmatrix = c.get("cmatrix")
+        cmatrix_text = ([f"Capacitance matrix: "
+                         f"{', '.join(f'{e} {n} points a grid' for e, n in cmatrix['points'].items())}, "
+                         f"two grids an edge, {cmatrix['cpu_s']:.0f} CPU s.", ""] if cmatrix else [])
+        out += ["", f"### {name}: playback against the transistor netlist ({verdict})", ""] + cmatrix_text + [
                 f"Worst share of max(5 %, 2 ps): {p['worst_share']:.2f}, {p['worst_case']} "
                 f"({p['worst_err_ps']:+.2f} ps, {p['worst_pct']:+.1f} %); CPU s: transistors "
                 f"{p['cpu_transistor_s']:.0f}, playback {p['cpu_playback_s']:.0f}.", "",
@@ -143,6 +147,8 @@ def csm_section(summary: dict) -> list[str]:
 def render(summary: dict, medians: dict, run_name: str, signoff_line: str,
            ci: tuple[int, int, int] | None, ci_run: str | None) -> str:
     corner = summary["corner"]
+
+    # Add the cost per cell
     out = [f"# {corner}: NLDM Liberty of the first-release cells",
            "",
            f"Generated by `escarp report` (escarp/report.py) from {run_name}; regenerate it rather than edit it.",
@@ -160,16 +166,22 @@ def render(summary: dict, medians: dict, run_name: str, signoff_line: str,
                    else "over")
         out.append(f"| {name} | {c['cost_transients']} | {c['cost_cpu_s']:.0f} | {cpu_min:.1f} | {c['jobs']} | "
                    f"{c['hits']} | {c['slews']} x {c['loads']} | {verdict} |")
+
+    # Add the cost by part
     out += ["", "## Cost by part (transients / CPU s)", "",
             "| cell | CLK->Q tables | constraints and pulse widths | pins and power | all |",
             "|---|---|---|---|---|"]
     for name, c in summary["cells"].items():
-        cons, pins = _need(c, name, "constraints"), _need(c, name, "pins")
-        ct = sum(x["transients"] for x in cons)
-        cc = sum(x["cpu_s"] for x in cons)
-        pt, pc = _need(pins, name, "transients"), _need(pins, name, "cpu_s")
-        out.append(f"| {name} | {c['cost_transients'] - ct - pt} / {c['cost_cpu_s'] - cc - pc:.0f} | "
-                   f"{ct} / {cc:.0f} | {pt} / {pc:.0f} | {c['cost_transients']} / {c['cost_cpu_s']:.0f} |")
+        constraints, pins = _need(c, name, "constraints"), _need(c, name, "pins")
+        constraint_transients = sum(x["transients"] for x in constraints)
+        constraint_cpu = sum(x["cpu_s"] for x in constraints)
+        pin_transients, pin_cpu = _need(pins, name, "transients"), _need(pins, name, "cpu_s")
+        out.append(f"| {name} | {c['cost_transients'] - constraint_transients - pin_transients} / "
+                   f"{c['cost_cpu_s'] - constraint_cpu - pin_cpu:.0f} | "
+                   f"{constraint_transients} / {constraint_cpu:.0f} | {pin_transients} / {pin_cpu:.0f} | "
+                   f"{c['cost_transients']} / {c['cost_cpu_s']:.0f} |")
+
+    # Add the constraint searches
     out += ["", "## Constraint searches (value at the fastest and slowest transitions; worst resolution reached)", "",
             "| cell | search | criterion | push-out % | transients | CPU s | values ps (g00 .. last) | worst resolution ps |",
             "|---|---|---|---|---|---|---|---|"]
@@ -178,6 +190,8 @@ def render(summary: dict, medians: dict, run_name: str, signoff_line: str,
             vals = list(x["values_ps"].values())
             out.append(f"| {name} | {x['label']} | {x['criterion']} | {x['degrade_pct']:g} | {x['transients']} | "
                        f"{x['cpu_s']:.0f} | {vals[0]:.1f} .. {vals[-1]:.1f} | {x['worst_resolution_ps']:.2f} |")
+
+    # Add pin capacitance and leakage
     out += ["", "## Pin capacitance and leakage", ""]
     states = []
     for name, c in summary["cells"].items():
@@ -189,8 +203,10 @@ def render(summary: dict, medians: dict, run_name: str, signoff_line: str,
         for when, pw in pins["leakage_pw"].items():
             states.append(f"| {name} | {when.replace('|', BAR)} | {pw:.2f} |")
 
-    # Leakage by state
+    # Add leakage by state
     out += ["", "| cell | when | leakage pW |", "|---|---|---|"] + states
+
+    # Add the between-point errors
     out += ["", "## Between-point error (own check: bilinear interpolation at every grid cell's centre against ngspice there)",
             "",
             "| cell | arc | table | worst share of max(5%, 2 ps) | error ps | error % | at slew ps | at load fF |",
@@ -203,16 +219,20 @@ def render(summary: dict, medians: dict, run_name: str, signoff_line: str,
         for r in c["refine"]:
             out.append(f"| {name} | refinement round {r['round']} | {r['failing']} centres over half the bound | "
                        f"added slews {r['rows_ps']} ps | added loads {r['cols_ff']} fF | | | |")
+
+    # Add medians, CSM, signoff, CI
     out += ["", "## Kit median (signoff `reference`: delays and slews against the kit's tables of tt_025C_1v80)", "",
             "| cell | median error % | entries |", "|---|---|---|"]
-    for cell, (med, n) in medians.items():
-        out.append(f"| {cell} | {med:.2f} | {n} |")
+    for cell, (median, n) in medians.items():
+        out.append(f"| {cell} | {median:.2f} | {n} |")
     out += csm_section(summary)
     out += ["", f"signoff: `{signoff_line}`"]
     if ci:
         status, wall, cores = ci
         out += ["", "## CI", "",
                 f"`.ci/run` on a clean clone ({ci_run}): exit {status}, {wall} s wall on {cores} cores."]
+
+    # List what was left out
     left = [m for c in summary["cells"].values() for m in c["misses"]]
     out += ["", "## Left out", ""] + ([f"- {m}" for m in left] if left else ["Liberty: none, every cell met max(5%, 2 ps) between points."])
     for name, c in summary["cells"].items():
@@ -230,14 +250,14 @@ def write(build_dir: Path, corner: str, out: Path, run_name: str, ci_log: Path |
         summary = json.loads(summary_path.read_text())
     except (FileNotFoundError, json.JSONDecodeError) as exc:
         raise ReportError(f"{summary_path}: {exc}") from exc
-    sdir = build_dir / "signoff" / "escarp"
-    medians = kit_median_by_cell(sdir / "models" / f"reference.{corner}.csv")
+    signoff_dir = build_dir / "signoff" / "escarp"
+    medians = kit_median_by_cell(signoff_dir / "models" / f"reference.{corner}.csv")
     try:
-        rep = json.loads((sdir / "report.json").read_text())
-        line = f"{rep['verdict']}; kit_median_error_{corner}_extracted_pct = " \
-               f"{rep['figures'][f'kit_median_error_{corner}_extracted_pct']:.4g}"
+        signoff_report = json.loads((signoff_dir / "report.json").read_text())
+        line = f"{signoff_report['verdict']}; kit_median_error_{corner}_extracted_pct = " \
+               f"{signoff_report['figures'][f'kit_median_error_{corner}_extracted_pct']:.4g}"
     except (FileNotFoundError, KeyError, json.JSONDecodeError) as exc:
-        raise ReportError(f"{sdir / 'report.json'}: no verdict or kit median ({exc!r})") from exc
+        raise ReportError(f"{signoff_dir / 'report.json'}: no verdict or kit median ({exc!r})") from exc
     ci = ci_wall(ci_log) if ci_log else None
     out.parent.mkdir(parents=True, exist_ok=True)
     try:

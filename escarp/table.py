@@ -1,9 +1,4 @@
-"""NLDM table: values over index_1 x index_2, bilinear lookup.
-
-Outside the grid the edge interval's bilinear form is extended linearly, as OpenSTA does for
-NLDM tables, so a lookup off the grid in both axes at once is one formula, not a clamp.
-"""
-
+"""NLDM table"""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -25,7 +20,7 @@ def _index(values, name: str) -> np.ndarray:
 
 
 def _interval(index: np.ndarray, x: float) -> tuple[int, float]:
-    """Interval i (edge interval outside the grid) and the position of x in it (0..1 inside)."""
+    """Return the interval i of x, the edge interval off the grid, and x's position in it."""
     i = int(np.searchsorted(index, x, side="right")) - 1
     i = min(max(i, 0), index.size - 2)
     return i, (x - index[i]) / (index[i + 1] - index[i])
@@ -51,6 +46,7 @@ class Table:
     def lookup(self, x1: float, x2: float) -> float:
         if not (np.isfinite(x1) and np.isfinite(x2)):
             raise ValueError(f"lookup at ({x1!r}, {x2!r}): not finite")
+        # Extrapolate linearly as OpenSTA does
         i, s = _interval(self.index_1, float(x1))
         j, u = _interval(self.index_2, float(x2))
         v = self.values
@@ -62,11 +58,11 @@ class Table:
         )
 
     def insert_index_1(self, x: float, row) -> None:
-        """Add a grid point x on index_1 with its row of values (len(index_2))."""
+        """Add a grid point x on index_1 with its row of len(index_2) values."""
         self.index_1, self.values = _insert(self.index_1, self.values, x, row, "index_1", axis=0)
 
     def insert_index_2(self, x: float, col) -> None:
-        """Add a grid point x on index_2 with its column of values (len(index_1))."""
+        """Add a grid point x on index_2 with its column of len(index_1) values."""
         self.index_2, self.values = _insert(self.index_2, self.values, x, col, "index_2", axis=1)
 
 

@@ -1,24 +1,4 @@
-"""Unseen input waveforms of the CSM bench: recipes tests/cases/wave_*.toml, rendered as PWL per corner.
-
-Architecture §2 ("Waveforms", "Loads", "Training set vs test set"); design review DR7. A recipe is
-committed, in shares of the swing and in ps, fF, ohm; `escarp cases` renders it for one corner into
-tests/cases/<corner>/<case>.pwl (git-ignored) with <case>.sha256 beside it. Ramps, RC edges and
-plateaus are closed forms; the clkbuf_4 edge comes from a transistor run at that very corner.
-
-A .pwl file holds two columns, time (s) and volts, and nothing else: its sha256 names the waveform
-alone, not the case or the corner, so a training ramp rendered by the same code under any name has
-the same hash and the CSM can refuse it.
-
-| kind    | fields (besides kind, edge, load)  | waveform, in shares s of the swing from the start rail        |
-|---------|------------------------------------|----------------------------------------------------------------|
-| ramp    | ramp_ps                            | linear, 0-100 % in ramp_ps                                    |
-| rc      | tau_ps                             | a step through R into C: s = 1 - exp(-t/tau)                  |
-| clkbuf  | in_ramp_ps, c1_ff, r_ohm, c2_ff    | far end of sky130_fd_sc_hd__clkbuf_4 -> C1 - R - C2; the clkbuf's input a linear ramp of in_ramp_ps |
-| plateau | ramp_ps, level, dip, hold_ps       | at the slope of ramp_ps a swing up to `level`, back by `dip` and up to `level` again over hold_ps, then on to the rail |
-
-`edge` is rise (0 -> VDD) or fall (VDD -> 0); every edge starts LEAD_S after time 0.
-`load` is the load on the cell's output: {kind = "c", c_ff} or {kind = "pi", c1_ff, r_ohm, c2_ff}.
-"""
+"""Unseen waveforms"""
 from __future__ import annotations
 
 import functools
@@ -47,24 +27,21 @@ EDGES = {"rise": RISE, "fall": FALL}
 PREFIX = "wave_"
 
 LEAD_S = 50e-12              # flat start before every edge
-# rc: chord error of a step h (in tau) after x is at most h^2/8 * exp(-x) of the swing; with 0.5e-3
-# per chord and the last point put on the rail where 1e-4 is left, the PWL is within 0.6e-3 of the
-# closed form everywhere, inside the 0.1 % of VDD asked for.
+
+# Keep each rc chord within 0.5e-3 of the swing, so that the PWL is within 0.1 % of VDD.
 RC_CHORD_SHARE = 0.5e-3
 RC_END_SHARE = 1e-4
 PWL_TOL_V = 0.5e-3           # a thinned clkbuf edge against its own simulation
 
 KIT = "sky130_fd_sc_hd"
 CLKBUF = "sky130_fd_sc_hd__clkbuf_4"
-# The clkbuf run's own solver options: fixed per corner, so that every option set of that corner is
-# judged on the same case file (and hash). Tighter than the reference set (reltol 1e-3, 10 ps).
+# Fix the clkbuf solver options per corner, so that every option set sees the same case file.
 STIM_RELTOL = 1e-4
 STIM_METHOD = "gear"
 STIM_MAXSTEP_S = 1e-12
-# Run window after the clkbuf's input ramp; a window too short fails the settle check, never
-# yields a shorter edge.
+# Run window after the ramp
 STIM_SETTLE_BASE_S = 1e-9
-STIM_SETTLE_PER_F = 25e3     # s/F of C1 + C2 (25 ns per pF, as escarp.nldm.clock_to_q)
+STIM_SETTLE_PER_F = 25e3     # s/F of C1 + C2
 STIM_SETTLE_PER_RC = 10.0    # times R * C2
 
 
@@ -72,8 +49,7 @@ class WaveformError(Exception):
     """A recipe, a rendered case or a clkbuf run that cannot be used; the message names which."""
 
 
-# ---------------------------------------------------------------------------------------------
-# Recipes
+# Read recipes
 
 def _number(where: str, name: str, value: object) -> float:
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -101,7 +77,7 @@ def _fields(where: str, raw: dict, wanted: dict[str, str]) -> dict[str, float]:
 
 @dataclass(frozen=True)
 class Load:
-    """The load on the cell's output: a capacitor (c_ff) or a pi (c1_ff - r_ohm - c2_ff)."""
+    """Output load, a capacitor (c_ff) or a pi (c1_ff - r_ohm - c2_ff)"""
     kind: str
     values: dict[str, float]
 
@@ -118,7 +94,7 @@ class Load:
 
 @dataclass(frozen=True)
 class Recipe:
-    """One case: a waveform kind with its numbers (ps, fF, ohm, shares), an edge and a load."""
+    """One case, a waveform kind with its numbers (ps, fF, ohm, shares), an edge and a load"""
     name: str
     kind: str
     edge: str
@@ -185,15 +161,14 @@ def load_recipe(path: Path) -> Recipe:
 
 
 def load_all(folder: Path) -> list[Recipe]:
-    """Every tests/cases/wave_*.toml, by name; none at all is an error."""
+    """Return every tests/cases/wave_*.toml by name; raise WaveformError if there is none."""
     files = sorted(Path(folder).glob(f"{PREFIX}*.toml"))
     if not files:
         raise WaveformError(f"{folder}: no {PREFIX}*.toml recipes")
     return [load_recipe(p) for p in files]
 
 
-# ---------------------------------------------------------------------------------------------
-# Closed forms
+# Render closed forms
 
 def _rails(recipe: Recipe, vdd: float) -> tuple[float, float]:
     if not (math.isfinite(vdd) and vdd > 0):
@@ -202,17 +177,17 @@ def _rails(recipe: Recipe, vdd: float) -> tuple[float, float]:
 
 
 def _volts(shares: list[tuple[float, float]], v0: float, v1: float) -> list[tuple[float, float]]:
-    # + 0.0: a -0.0 would print as "-0.000" and change the file's hash
+    # Add 0.0, because a -0.0 would print as "-0.000" and change the file's hash.
     return [(t, v0 + s * (v1 - v0) + 0.0) for t, s in shares]
 
 
 def rc_share(x: float) -> float:
-    """Share of the swing an RC edge has covered x time constants after its step."""
+    """Return the share of the swing an RC edge covers x time constants after its step."""
     return -math.expm1(-x)
 
 
 def rc_samples() -> list[float]:
-    """Sample points in time constants; the last is where RC_END_SHARE of the swing is left."""
+    """Return the sample points in time constants, the last where RC_END_SHARE of the swing is left."""
     x_end = math.log(1.0 / RC_END_SHARE)
     xs = [0.0]
     while True:
@@ -250,14 +225,14 @@ _CLOSED = {"ramp": _ramp, "rc": _rc, "plateau": _plateau}
 
 @dataclass(frozen=True)
 class Edges:
-    """Thinned far-end edges of the clkbuf runs of one corner, by clkbuf_key."""
+    """Thinned far-end edges of the clkbuf runs of one corner, by clkbuf_key"""
     corner: str
     vdd: float
     waves: dict[str, list[tuple[float, float]]]
 
 
 def render(recipe: Recipe, vdd: float, edges: Edges | None = None) -> list[tuple[float, float]]:
-    """The recipe's PWL points (s, V) at supply vdd; a clkbuf recipe takes its corner's Edges."""
+    """Return the recipe's PWL points (s, V) at vdd; a clkbuf recipe takes its corner's Edges."""
     v0, v1 = _rails(recipe, vdd)
     if recipe.kind in _CLOSED:
         return _volts(_CLOSED[recipe.kind](recipe.params), v0, v1)
@@ -272,11 +247,10 @@ def render(recipe: Recipe, vdd: float, edges: Edges | None = None) -> list[tuple
     return [(float(t), float(v)) for t, v in edges.waves[key]]
 
 
-# ---------------------------------------------------------------------------------------------
-# Files and hashes
+# Write files and hashes
 
 def pwl_text(points: list[tuple[float, float]]) -> str:
-    """Two columns, time (s) and volts; the bytes whose sha256 names the waveform."""
+    """Return two columns, time (s) and volts, the bytes whose sha256 names the waveform."""
     if len(points) < 2:
         raise WaveformError(f"a PWL of {len(points)} point(s)")
     lines = [f"{t:.12e} {v + 0.0:.9e}" for t, v in points]
@@ -293,7 +267,7 @@ def digest(text: str) -> str:
 
 
 def read_pwl(path: Path) -> list[tuple[float, float]]:
-    """A .pwl file back as points; its .sha256 beside it must match its bytes."""
+    """Return a .pwl file's points; raise WaveformError unless its .sha256 matches."""
     path = Path(path)
     try:
         data = path.read_bytes()
@@ -332,31 +306,26 @@ def write_case(recipe: Recipe, points: list[tuple[float, float]], out_dir: Path)
     return Case(recipe.name, pwl, h, len(points))
 
 
-# ---------------------------------------------------------------------------------------------
-# Crossings of a rendered edge
+# Time a rendered edge
 
 def crossing(points, share: float, vdd: float, direction: int) -> float:
-    """Last crossing (s) of share*vdd in direction (architecture §2: non-monotonic edges)."""
+    """Return the last crossing (s) of share*vdd in direction."""
     t = np.array([p[0] for p in points])
     v = np.array([p[1] for p in points])
     return edge_time(t, v, share * vdd, direction, name="pwl")
 
 
 def share_time(points, vdd: float, direction: int, lo: float = 0.2, hi: float = 0.8) -> float:
-    """lo-to-hi share time (s) of an edge: 20-80 % by default, last crossings."""
+    """Return the lo-to-hi share time (s) of an edge, 20-80 % by default."""
     first, second = (lo, hi) if direction == RISE else (hi, lo)
     return crossing(points, second, vdd, direction) - crossing(points, first, vdd, direction)
 
 
-# ---------------------------------------------------------------------------------------------
-# Thinning
+# Thin a simulated edge
 
 def thin(t: np.ndarray, v: np.ndarray, tol: float) -> np.ndarray:
-    """Indices of a subset of samples whose PWL is within tol of v at every sample.
-
-    The simulated waveform is itself linear between samples, and the subset's breakpoints are
-    samples, so the largest gap between the two lies on a sample: the bound holds at every time.
-    """
+    """Return the indices of samples whose PWL is within tol of v at every sample, and so at every
+    time, since both are linear between samples."""
     n = len(t)
     keep = np.zeros(n, dtype=bool)
     keep[0] = keep[-1] = True
@@ -376,17 +345,16 @@ def thin(t: np.ndarray, v: np.ndarray, tol: float) -> np.ndarray:
 
 
 def settled(v: np.ndarray, tol: float) -> int:
-    """First index after which v stays within tol of its value there."""
+    """Return the first index after which v stays within tol of its value there."""
     hi = np.maximum.accumulate(v[::-1])[::-1]
     lo = np.minimum.accumulate(v[::-1])[::-1]
     ok = (hi - v <= tol) & (v - lo <= tol)
-    # the last index where it is not settled, plus one; ok[-1] is always true
+    # Find the last unsettled index
     bad = np.flatnonzero(~ok)
     return int(bad[-1]) + 1 if bad.size else 0
 
 
-# ---------------------------------------------------------------------------------------------
-# clkbuf_4 runs
+# Run clkbuf_4
 
 def _g(x: float) -> str:
     return f"{x:g}".replace(".", "p").replace("-", "m").replace("+", "")
@@ -398,7 +366,7 @@ def clkbuf_key(r: Recipe) -> str:
 
 
 def _input_ramp(r: Recipe, vdd: float, step: float) -> list[tuple[float, float]]:
-    """The clkbuf's input: five points, two of them collinear a third of a step before each corner."""
+    """Return the clkbuf's input, five points, two of them collinear a third of a step before a corner."""
     v0, v1 = _rails(r, vdd)
     tr = r.params["in_ramp_ps"] * 1e-12
     if not tr > step:
@@ -411,22 +379,27 @@ def _input_ramp(r: Recipe, vdd: float, step: float) -> list[tuple[float, float]]
 
 def clkbuf_job(recipes: list[Recipe], change, build_dir: Path,
                maxstep_s: float = STIM_MAXSTEP_S) -> JobSpec | None:
-    """One job for every distinct clkbuf setup of the recipes at the change set's corner, one tran a
-    setup; None if there is no clkbuf recipe. The plain kit subcircuit goes to <build_dir>/netlists/."""
+    """Return one job, a tran for each distinct clkbuf setup of the recipes, or None if there is no
+    clkbuf recipe."""
     from .build import models_path
 
+    # Collect the distinct setups
     setups: dict[str, Recipe] = {}
     for r in recipes:
         if r.kind == "clkbuf":
             setups.setdefault(clkbuf_key(r), r)
     if not setups:
         return None
+
+    # Copy clkbuf_4, map its ports
     build_dir = Path(build_dir)
     net = netlist.plain(KIT, CLKBUF, build_dir / "netlists" / f"{CLKBUF}.spice")
     ports = netlist.kit_ports(KIT, CLKBUF)
     pins = {"A": "a", "X": "near", "VGND": "VGND", "VNB": "VNB", "VPB": "VPB", "VPWR": "VPWR"}
     if sorted(ports) != sorted(pins):
         raise WaveformError(f"{CLKBUF}: kit ports {' '.join(ports)}, expected {' '.join(pins)}")
+
+    # Render one analysis a setup
     vdd = change.vdd
     keys = sorted(setups)
     ids = {k: f"k{i}" for i, k in enumerate(keys)}
@@ -452,11 +425,14 @@ def clkbuf_job(recipes: list[Recipe], change, build_dir: Path,
             "clkbuf_edge_point", id=ids[k], edge=r.edge, in_ramp_ps=f"{p['in_ramp_ps']:g}",
             c1_ff=f"{p['c1_ff']:g}", r_ohm=f"{p['r_ohm']:g}", c2_ff=f"{p['c2_ff']:g}", tstep="1p",
             tstop=f"{tstop:.12e}", maxstep=f"{maxstep_s:.6e}", saves=saves, **values[k]).rstrip())
+
+    # Render the deck
     tag = "" if maxstep_s == STIM_MAXSTEP_S else f"_ms{_g(maxstep_s * 1e12)}ps"
     name = f"waveforms__clkbuf_{change.corner}{tag}"
     deck = decks.render(
         "clkbuf_edge", cell=CLKBUF, job=name, models=models_path(), section=change.process,
-        netlist=Path("../../netlists") / net.name, temp=f"{change.temp:g}", options=decks.option_line(STIM_RELTOL, STIM_METHOD),
+        netlist=Path("../../netlists") / net.name, temp=f"{change.temp:g}",
+        options=decks.option_line(STIM_RELTOL, STIM_METHOD),
         vdd=f"{vdd:g}", ports=" ".join(pins[x] for x in ports),
         saves=saves, points="\n".join(points), **values[keys[0]])
     m = functools.partial(measure_clkbuf, ids=ids, edges={k: setups[k].edge for k in keys},
@@ -466,13 +442,15 @@ def clkbuf_job(recipes: list[Recipe], change, build_dir: Path,
 
 def measure_clkbuf(run_dir: Path, *, ids: dict[str, str], edges: dict[str, str], vdd: float,
                    tstops: dict[str, float]) -> dict:
-    """Each far end: rails and settling checked, thinned to PWL_TOL_V; with its 20-80 % time."""
+    """Return each far end thinned to PWL_TOL_V, with its 20-80 % time; check rails and settling."""
     out = {}
     for key, ident in ids.items():
         w = read_wrdata(Path(run_dir) / f"{ident}.dat", ["time", "v(far)"])
         t, v = w["time"], w["v(far)"]
         tstop = tstops[key]
         direction = EDGES[edges[key]]
+
+        # Check rails and settling
         v0, v1 = (0.0, vdd) if direction == RISE else (vdd, 0.0)
         if abs(v[0] - v0) > PWL_TOL_V:
             raise MeasureError(f"{key}: far end starts at {v[0]:.6g} V, not within "
@@ -484,8 +462,8 @@ def measure_clkbuf(run_dir: Path, *, ids: dict[str, str], edges: dict[str, str],
         if t[c] > 0.9 * tstop:
             raise MeasureError(f"{key}: far end settles at {t[c]:.4g} s, past 90 % of the run "
                                f"({tstop:.4g} s): the window is too short")
-        # The whole record, so that the last point is the run's own final value; the flat tail
-        # thins to a point or two.
+
+        # Thin the whole record
         keep = thin(t, v, PWL_TOL_V)
         sim = list(zip(t.tolist(), v.tolist()))
         out[key] = {
@@ -502,7 +480,7 @@ def measure_clkbuf(run_dir: Path, *, ids: dict[str, str], edges: dict[str, str],
 
 def clkbuf_edges(recipes: list[Recipe], change, build_dir: Path, jobs: int | None = 1,
                  maxstep_s: float = STIM_MAXSTEP_S) -> tuple[Edges, dict]:
-    """Run (or take from the cache) the clkbuf job of the corner: its Edges and raw measures."""
+    """Return the Edges and raw measures of the corner's clkbuf job, run or cached."""
     from .jobs import run_all
 
     spec = clkbuf_job(recipes, change, build_dir, maxstep_s)
@@ -521,8 +499,7 @@ def render_all(recipes: list[Recipe], change, build_dir: Path, jobs: int | None 
 
 def write_cases(recipes: list[Recipe], change, cases_dir: Path, build_dir: Path,
                 jobs: int | None = 1) -> list[Case]:
-    """Render every recipe at the change set's corner into <cases_dir>/<corner>/; case files of
-    that folder with no recipe any more are removed, so that no stale hash is left beside them."""
+    """Render every recipe into <cases_dir>/<corner>/ and remove case files without a recipe."""
     out_dir = Path(cases_dir) / change.corner
     rendered = render_all(recipes, change, build_dir, jobs)
     names = {r.name for r in recipes}

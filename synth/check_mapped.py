@@ -1,13 +1,4 @@
-"""Check a Yosys-mapped netlist against the Liberty files escarp wrote (architecture §6, synth/).
-
-Usage:
-    check_mapped.py NETLIST.json --liberty A.lib --liberty B.lib [--top gated_shift] [--expect CELL=N ...]
-
-NETLIST.json is Yosys `write_json` output. Passes (exit 0) only when the top module exists, every
-cell instantiated in it is a cell of the given Liberty files, each instance connects only pins
-that its Liberty cell has, and the count of each cell type is exactly the expected one. Any other
-outcome, including a missing or garbled input, exits 1 with the cause on stderr.
-"""
+"""Mapped netlist check"""
 from __future__ import annotations
 
 import argparse
@@ -20,7 +11,7 @@ import liberty.parser
 from liberty.types import EscapedString
 
 DEFAULT_TOP = "gated_shift"
-# synth/gated_shift.v: one clock gate driving a 4-bit shift register.
+# One clock gate driving a 4-bit shift register
 DEFAULT_EXPECT = {"sky130_fd_sc_hd__dlclkp_2": 1, "sky130_fd_sc_hd__dfxtp_1": 4}
 
 
@@ -33,7 +24,7 @@ def _name(v: object) -> str:
 
 
 def liberty_cells(path: Path) -> dict[str, set[str]]:
-    """{cell name: its pin names (input, output, inout)} of one Liberty file."""
+    """Return {cell name: its input, output and inout pin names} of one Liberty file."""
     if not path.is_file():
         raise CheckError(f"{path}: no such Liberty file")
     try:
@@ -42,10 +33,12 @@ def liberty_cells(path: Path) -> dict[str, set[str]]:
         raise CheckError(f"{path}: cannot read: {e}") from e
     try:
         lib = liberty.parser.parse_liberty(text)
-    except Exception as e:  # liberty-parser raises assorted types; any of them is a garbled file
+    except Exception as e:  # liberty-parser raises assorted types
         raise CheckError(f"{path}: liberty-parser failed: {e}") from e
     if lib.group_name != "library":
         raise CheckError(f"{path}: top group is {lib.group_name}, not library")
+
+    # Collect each cell's pins
     cells: dict[str, set[str]] = {}
     for cell in lib.get_groups("cell"):
         if len(cell.args) != 1:
@@ -64,7 +57,7 @@ def liberty_cells(path: Path) -> dict[str, set[str]]:
 
 
 def read_netlist(path: Path) -> dict:
-    """The `modules` object of a Yosys write_json file, its shape checked down to cell types."""
+    """Return the `modules` object of a Yosys write_json file, its shape checked down to cell types."""
     if not path.is_file():
         raise CheckError(f"{path}: no such netlist (Yosys write_json output)")
     try:
@@ -86,20 +79,24 @@ def read_netlist(path: Path) -> dict:
 
 
 def _is_blackbox(mod: dict) -> bool:
-    """read_liberty -lib modules carry blackbox = 1 (a bit string in write_json)."""
+    """Return whether a module is a read_liberty -lib blackbox (a bit string in write_json)."""
     v = mod.get("attributes", {}).get("blackbox", 0)
     return (v.strip("0") != "") if isinstance(v, str) else bool(v)
 
 
 def check(modules: dict, lib_cells: dict[str, set[str]], top: str,
           expect: dict[str, int]) -> tuple[list[str], Counter]:
-    """The failures found (empty: pass) and the count of each cell type in `top`."""
+    """Return the failures found (none on a pass) and the count of each cell type in `top`."""
     if top not in modules:
         return [f"top module {top} not in the netlist (modules: {', '.join(sorted(modules))})"], Counter()
+
+    # Check the expected cells exist
     fails = []
     for cell in expect:
         if cell not in lib_cells:
             fails.append(f"expected cell {cell} is in none of the written Liberty files")
+
+    # Check every instance of the top module
     counts: Counter = Counter()
     for cname, cell in modules[top].get("cells", {}).items():
         ctype = cell["type"]
@@ -114,6 +111,8 @@ def check(modules: dict, lib_cells: dict[str, set[str]], top: str,
             fails.append(f"{cname}: instance of module {ctype}, not flattened to library cells")
         else:
             fails.append(f"{cname}: cell type {ctype} is in none of the written Liberty files")
+
+    # Check the counts
     for cell, n in expect.items():
         if counts[cell] != n:
             fails.append(f"{counts[cell]} x {cell} in {top}, expected {n}")
@@ -128,16 +127,17 @@ def _expect_arg(text: str) -> tuple[str, int]:
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("netlist", type=Path, help="Yosys write_json output")
-    ap.add_argument("--liberty", type=Path, action="append", required=True,
-                    help="a Liberty file escarp wrote; give each one")
-    ap.add_argument("--top", default=DEFAULT_TOP)
-    ap.add_argument("--expect", type=_expect_arg, action="append",
-                    help=f"CELL=N, exact count in the top module; default {DEFAULT_EXPECT}")
-    args = ap.parse_args(argv)
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("netlist", type=Path, help="Yosys write_json output")
+    parser.add_argument("--liberty", type=Path, action="append", required=True,
+                        help="a Liberty file escarp wrote; give each one")
+    parser.add_argument("--top", default=DEFAULT_TOP)
+    parser.add_argument("--expect", type=_expect_arg, action="append",
+                        help=f"CELL=N, exact count in the top module; default {DEFAULT_EXPECT}")
+    args = parser.parse_args(argv)
     expect = dict(args.expect) if args.expect else dict(DEFAULT_EXPECT)
 
+    # Read the Liberty files and the netlist
     try:
         lib_cells: dict[str, set[str]] = {}
         for path in args.liberty:
@@ -150,6 +150,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"check_mapped: FAIL: {e}", file=sys.stderr)
         return 1
 
+    # Check and report
     fails, counts = check(modules, lib_cells, args.top, expect)
     for f in fails:
         print(f"check_mapped: FAIL: {args.netlist}: {f}", file=sys.stderr)

@@ -1,11 +1,10 @@
-"""SPICE deck templates. A template holds {name} placeholders; every one must be given, and no
-value may be left over, so that a misspelt placeholder fails the render rather than the run.
-A SPICE brace expression is written doubled, {{h+tr}}, and rendered as {h+tr}."""
+"""SPICE deck templates"""
 from __future__ import annotations
 
 import re
 from importlib import resources
 
+# Match placeholders and doubled braces
 _TOKEN = re.compile(r"\{\{|\}\}|\{([a-z_][a-z0-9_]*)\}")
 
 
@@ -21,11 +20,13 @@ def template(name: str) -> str:
 
 
 def render_text(text: str, values: dict[str, object], name: str = "deck") -> str:
+    # Refuse missing and unused values
     wanted = {m.group(1) for m in _TOKEN.finditer(text) if m.group(1)}
     missing = wanted - values.keys()
     extra = values.keys() - wanted
     if missing or extra:
         raise DeckError(f"{name}: placeholders missing {sorted(missing)}, unused {sorted(extra)}")
+
     def sub(m: re.Match) -> str:
         tok = m.group(0)
         if tok in ("{{", "}}"):
@@ -40,6 +41,6 @@ def render(name: str, **values: object) -> str:
 
 
 def option_line(reltol: float, method: str, **more: float) -> str:
-    """ngspice's .option line of a deck"""
+    """Return the deck's .option line."""
     words = [f"reltol={reltol:g}", f"method={method}"] + [f"{k}={v:g}" for k, v in more.items()]
     return ".option " + " ".join(words)

@@ -4,17 +4,20 @@
 .include {netlist}
 .temp {temp}
 {options}
-* The related pin's ramps and the side pins' levels are fixed for the row; only the load cl moves.
+* Load, moved by alterparam
 .param cl={cl0}
+* Supplies
 Vvpwr VPWR 0 {vdd}
 Vvgnd VGND 0 0
 Vvpb VPB 0 {vdd}
 Vvnb VNB 0 0
+* Clock ramps and side pins
 {sources}
 Xdut {ports} {cell}
+* Output load
 Cload {pin} 0 {{cl}}
 .control
-* 13 significant digits: a step near a breakpoint can be 1e-17 s at 15 ns
+* Print 13 digits, because a step near a breakpoint can be 1e-17 s at 15 ns
 set numdgt=12
 set wr_singlescale
 set wr_vecnames

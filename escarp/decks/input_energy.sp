@@ -4,9 +4,10 @@
 .include {netlist}
 .temp {temp}
 {options}
+* Instances, supplies and sources
 {circuit}
 .control
-* 13 significant digits: a step near a breakpoint can be 1e-17 s at 15 ns (clock_to_q.sp)
+* Print 13 digits, because a step near a breakpoint can be 1e-17 s at 15 ns
 set numdgt=12
 set wr_singlescale
 set wr_vecnames

@@ -3,15 +3,16 @@
 .lib {models} {section}
 .include {netlist}
 .temp {temp}
-* ngspice's default gmin (1e-12 S) sits across every junction and adds more than a state's leakage;
-* abstol well below the pA measured (escarp.nldm.power, GMIN_S and ABSTOL_A).
+* Set gmin and abstol far below ngspice's defaults, because 1e-12 S across every junction adds
+* more than a state's own leakage
 {options}
-* Initial guesses of the op: each instance's nets at the transient's end, set by alterparam below.
+* Op guesses, set from the transient's end
 {params}
+* Instances, supplies and sources
 {circuit}
 {nodesets}
 .control
-* 13 significant digits: a step near a breakpoint can be 1e-17 s at 15 ns (clock_to_q.sp)
+* Print 13 digits, because a step near a breakpoint can be 1e-17 s at 15 ns
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
@@ -22,7 +23,7 @@ wrdata tr.dat {columns}
 echo ESCARP_END tr $&n
 {carry}
 destroy all
-* The sources' dc values are the states' levels; the op starts from the nodesets.
+* Op from the nodesets, sources at their dc levels
 reset
 op
 let n = length({first})

@@ -1,12 +1,4 @@
-"""CLK->Q (and CLK->GCLK) delay and transition tables from transient runs.
-
-One job is one input slew and a list of loads (a row of the grid, or the centres between two rows);
-one transient a load gives both output edges. The related pin's ramps follow the header's slew
-thresholds and derate (a straight ramp, Liberty's default driver); delay 50%->50% and transition by
-the header's thresholds (escarp.measure). Between-point error: each grid cell's centre (the
-arithmetic mid slew and mid load) is simulated and compared with bilinear interpolation; where it
-misses half the bound, the grid gains the mid slew row or the mid load column (architecture §11 R3).
-"""
+"""CLK-to-Q tables"""
 from __future__ import annotations
 
 import functools
@@ -24,12 +16,13 @@ from ..jobspec import JobSpec, Setup, off_dyadic, pwl
 from ..table import Table
 
 DIR = {"rise": RISE, "fall": FALL}
-SIDE_RAMP_S = 20e-12        # side pins (D, GATE) change well away from the related edge
-# Time allowed after a related edge for the output to settle: generous, because a window that is too
-# short fails the measurement (no crossing), never yields a number.
+SIDE_RAMP_S = 20e-12        # side pins, well away from the related edge
+
+# Settle window after an edge
 SETTLE_BASE_S = 1.0e-9
-SETTLE_PER_F = 25e3          # s/F: 25 ns per pF of load
-# Own margin on the between-point check: half of signoff's 5% / 2 ps, so that its single probe lands well inside.
+SETTLE_PER_F = 25e3          # 25 ns per pF of load
+
+# Refine at half the bound
 REFINE_PCT = 2.5
 REFINE_PS = 1.0
 REFINE_ROUNDS = 3
@@ -42,7 +35,7 @@ def log_axis(lo: float, hi: float, n: int) -> list[float]:
 
 
 def axes(cell: Cell, header) -> tuple[list[float], list[float]]:
-    """Slews in s up to the header's default_max_transition; loads in F."""
+    """Return the slews (s) up to the header's default_max_transition and the loads (F)."""
     g = cell.grid
     top = header.default_max_transition * header.time_unit_s
     slews = log_axis(g["slew_min_ps"] * 1e-12, top, g["slews"])
@@ -51,15 +44,12 @@ def axes(cell: Cell, header) -> tuple[list[float], list[float]]:
 
 
 def stimulus(s: Setup, slew: float, loads: list[float]):
-    """Related-pin and side-pin PWL sources, the measured windows and tstop.
-
-    The sequence: an initial related edge that sets the output to the level the first measured edge
-    starts from (side pins at the fall edge's state), then the measured rise and the measured fall,
-    with an opposite related edge put in wherever the related pin must return first.
-    """
+    """Return the related-pin and side-pin PWL sources, the measured windows and tstop."""
     arc = s.arc
     tr = {d: ramp_full_time(slew, DIR[d], s.thr) for d in ("rise", "fall")}
     h = max(tr.values()) * 2.5 + SETTLE_BASE_S + SETTLE_PER_F * max(loads)
+
+    # Set the output, then measure
     wanted = [("init", arc.rise.related_edge, arc.fall.state),
               ("rise", arc.rise.related_edge, arc.rise.state),
               ("fall", arc.fall.related_edge, arc.fall.state)]
@@ -75,6 +65,8 @@ def stimulus(s: Setup, slew: float, loads: list[float]):
             rel += [(t, level * s.vdd), (t + tr[back], (1 - level) * s.vdd)]
             level = 1 - level
             t += h
+
+        # Move side pins mid-window
         for p, v in state.items():
             if p not in sides:
                 raise CellError(f"{s.cell.name}: pin {p} has a level in one edge's state only")
@@ -86,10 +78,14 @@ def stimulus(s: Setup, slew: float, loads: list[float]):
         if name != "init":
             windows[name] = (t, t + h)
         t += h
+
+    # Require every input's level
     inputs = [p["name"] for p in s.cell.pins if p["direction"] == "input"]
     for p in inputs:
         if p != arc.related_pin and p not in sides:
             raise CellError(f"{s.cell.name}: input {p} has no level for {arc.label}")
+
+    # Move breakpoints off dyadic steps
     tstop = (math.ceil(t / s.maxstep_s) + 1 / 3) * s.maxstep_s
     pwls, tstop = off_dyadic({arc.related_pin: rel, **sides}, tstop, s.maxstep_s)
     src = [f"V{p} {p} 0 {pwl(pts)}" for p, pts in pwls.items()]
@@ -120,18 +116,18 @@ def job_deck(s: Setup, job: str, slew: float, loads: list[float]) -> tuple[str, 
 
 def measure_job(run_dir: Path, *, related: str, pin: str, n: int, windows: dict,
                 rise_in: str, fall_in: str, thr: Thresholds, vdd: float) -> dict:
-    """cell_rise, rise_transition, cell_fall, fall_transition (s) of each point of a job."""
+    """Return cell_rise, rise_transition, cell_fall and fall_transition (s) of each point of a job."""
     out = {}
     rel, q = f"v({related.lower()})", f"v({pin.lower()})"
     for i in range(n):
         pid = point_id(i)
         w = read_wrdata(run_dir / f"{pid}.dat", ["time", rel, q, "i(vvpwr)", "i(vvpb)"])
         t, vin, vout = w["time"], w[rel], w[q]
-        supply = -(w["i(vvpwr)"] + w["i(vvpb)"])       # current the supplies deliver
+        supply = -(w["i(vvpwr)"] + w["i(vvpb)"])       # delivered by the supplies
         r0, r1 = windows["rise"]
         f0, f1 = windows["fall"]
         out[pid] = {
-            # Energy from VPWR and VPB over each window (J); leakage and the load's CV^2 come off later.
+            # Take each window's supply energy
             "rise_energy": vdd * window_integral(t, supply, r0, r1, name=f"{pid} supply"),
             "fall_energy": vdd * window_integral(t, supply, f0, f1, name=f"{pid} supply"),
             "rise_window": r1 - r0,
@@ -162,7 +158,7 @@ def row_jobs(s: Setup, slews: list[float], loads: list[float]) -> list[JobSpec]:
 
 
 def centre_jobs(s: Setup, slews: list[float], loads: list[float]) -> list[JobSpec]:
-    """One job per slew interval: its mid slew at every mid load."""
+    """Return one job per slew interval, its mid slew at every mid load."""
     mids = [(a + b) / 2 for a, b in zip(loads, loads[1:])]
     return [job(s, f"mid_{slew_tag((a + b) / 2)}", (a + b) / 2, mids) for a, b in zip(slews, slews[1:])]
 
@@ -188,8 +184,8 @@ def tables(points: dict, slews: list[float], loads: list[float]) -> dict[str, Ta
 
 def energy_tables(points: dict, slews: list[float], loads: list[float], leak_w: float,
                   vdd: float) -> dict[str, Table]:
-    """rise_power / fall_power of the output (J): supply energy of each window less leakage over
-    the window, and on the rise less the load's C*VDD^2, which the supply delivers to the load."""
+    """Return rise_power and fall_power (J), the supply energy of each window less leakage and, on the
+    rise, less the C*VDD^2 that the supply delivers to the load."""
     out = {}
     for kind, edge in (("rise_power", "rise"), ("fall_power", "fall")):
         vals = []
@@ -207,20 +203,20 @@ def energy_tables(points: dict, slews: list[float], loads: list[float], leak_w: 
 
 
 def share(err_s: float, ref_s: float, pct: float, ps: float) -> float:
-    """|error| as a share of the bound max(pct of the reference, ps); 1 is on the bound."""
+    """Return |error| as a share of the bound max(pct of the reference, ps); 1 is on the bound."""
     return abs(err_s) / max(abs(ref_s) * pct / 100.0, ps * 1e-12)
 
 
 def within(err_s: float, ref_s: float, pct: float, ps: float) -> bool:
-    """|error| within max(pct of the reference, ps)."""
+    """Return whether |error| is within max(pct of the reference, ps)."""
     return abs(err_s) <= max(abs(ref_s) * pct / 100.0, ps * 1e-12)
 
 
-def between_errors(tabs: dict[str, Table], centres: dict) -> list[dict]:
-    """Bilinear interpolation at each simulated centre against the simulation there."""
+def between_errors(kind_tables: dict[str, Table], centres: dict) -> list[dict]:
+    """Return the bilinear interpolation at each simulated centre against the simulation there."""
     rows = []
     for (sl, cl), meas in sorted(centres.items()):
-        for kind, t in tabs.items():
+        for kind, t in kind_tables.items():
             interp = t.lookup(sl, cl)
             rows.append({"slew": sl, "load": cl, "kind": kind, "sim": meas[kind], "interp": interp,
                          "err": interp - meas[kind]})
@@ -228,8 +224,8 @@ def between_errors(tabs: dict[str, Table], centres: dict) -> list[dict]:
 
 
 def refine_axis(t: Table, sl: float, cl: float) -> str:
-    """Which axis to split at a failing centre: the one whose own 1-D interpolation is worse,
-    judged from the grid's second differences around the cell (a larger bend needs the point)."""
+    """Return the axis to split at a failing centre, the one with the larger bend (second
+    difference) around the cell."""
     i = int(np.searchsorted(t.index_1, sl)) - 1
     j = int(np.searchsorted(t.index_2, cl)) - 1
     v = t.values

@@ -1,22 +1,4 @@
-"""setup_rising / hold_rising searches (architecture §7, DR8).
-
-One job is one constrained pin, timing type and edge over its related x constrained transition grid,
-one ngspice process: the search runs in the deck's .control script (prove a passing offset, then a
-failing one, widening 4x, then halve), each grid point seeded from its neighbour's result, stopped
-by a count of steps. Every step writes its waveforms; Python measures each step again by the
-header's levels, refuses a step whose verdict differs from ngspice's, and takes the constraint as
-the smallest passing offset with every tested offset below it failing (the resolution is the gap to
-the largest failing one).
-
-Offset x: setup = related 50% time minus constrained 50% time; hold = constrained minus related.
-A larger x is always the easier case. Criteria, named per constraint in cells/<cell>.toml:
-- push-out: the output reaches the captured level, its 50% crossing no later than (1 + p/100) times
-  the reference delay after the related edge (p = violation_delay_degrade_pct of the shipped cell),
-  and it stands past the far slew threshold at the end of the window;
-- glitch: an output that must not switch stays within the slew_lower threshold of its rail;
-- pulse: the output pulse that the related edge starts is not cut before the related pin returns
-  (it stays past 50% from the push-out limit to the end of the window).
-"""
+"""Setup, hold and pulse width searches"""
 from __future__ import annotations
 
 import functools
@@ -32,29 +14,29 @@ from ..cells import Cell, CellError
 from ..measure import FALL, RISE, MeasureError, Thresholds, edge_time, ramp_full_time, read_wrdata
 from ..jobspec import JobSpec, Setup
 from ..table import Table
-from . import clock_to_q as c2q
+from . import clock_to_q
 
-FIRST_STEPS = 10          # the first row: from the cell's guess or the left neighbour
+FIRST_STEPS = 10          # first point, row 0 and column 0
 FIRST_HALF_S = 100e-12
-ROW_HALF_S = 50e-12       # row 0 and column 0: from one neighbour, +-ROW_HALF
-SEEDED_STEPS = 8          # the other points: from their neighbours' results, +-SEEDED_HALF
+ROW_HALF_S = 50e-12       # row 0 and column 0
+SEEDED_STEPS = 8          # points seeded from their neighbours
 SEEDED_HALF_S = 10e-12
-# A step whose Python margin is within this of the limit may get the other verdict from ngspice,
-# which computes its check time from 6-digit printed values (about 0.01 ps at 4 ns).
+
+# Accept ngspice's verdict this near the limit, because it uses 6-digit printed times.
 TIE_V = 5e-3
-MARGIN_S = 0.2e-9         # keeps the constrained edge clear of the other edges and the window end
+MARGIN_S = 0.2e-9         # clearance of the constrained edge
 
 
 @dataclass(frozen=True)
 class Search:
-    pin: str               # the constrained pin; for min_pulse_width the clock pin itself
+    pin: str               # constrained pin, or the clock for min_pulse_width
     related_pin: str
     timing_type: str       # setup_rising | hold_rising | min_pulse_width
-    edge: str              # rise | fall: rise_constraint / fall_constraint (a high / low pulse)
+    edge: str              # rise | fall, or a high | low pulse
     criterion: str         # push-out | glitch | pulse | swing
     guess_s: float
-    data_pin: str = ""     # min_pulse_width: the input whose level the pulse captures
-    data: int = 0          # min_pulse_width: that level
+    data_pin: str = ""     # input the pulse captures
+    data: int = 0          # level it captures
 
     @property
     def kind(self) -> str:
@@ -62,7 +44,7 @@ class Search:
 
     @property
     def captured(self) -> int:
-        """The level the related edge must capture: after the edge for setup, before it for hold."""
+        """Return the level the related edge must capture, after the edge for setup, before it for hold."""
         if self.kind == "mpw":
             return self.data
         after = 1 if self.edge == "rise" else 0
@@ -91,15 +73,15 @@ def searches(cell: Cell) -> list[Search]:
 
 @dataclass(frozen=True)
 class CSetup:
-    base: Setup        # netlist, models, corner, options, thresholds (its arc is unused here)
+    base: Setup        # its arc is unused
     output: str
     load: float
     degrade_pct: float
 
 
 def axis(cell: Cell, header) -> list[float]:
-    slews, _ = c2q.axes(cell, header)
-    return c2q.log_axis(slews[0], slews[-1], int(cell.constraint_setup["slews"]))
+    slews, _ = clock_to_q.axes(cell, header)
+    return clock_to_q.log_axis(slews[0], slews[-1], int(cell.constraint_setup["slews"]))
 
 
 def _levels(thr: Thresholds):
@@ -110,7 +92,7 @@ def _levels(thr: Thresholds):
 
 @dataclass(frozen=True)
 class Frame:
-    """Times of one job (s); every grid point shares them so that one deck serves the search."""
+    """Times of one grid point (s)"""
     h: float
     t_init: float
     t_test: float
@@ -119,11 +101,12 @@ class Frame:
 
 
 def frame(cs: CSetup, slews: list[float]) -> Frame:
-    """The times of one grid point, from its related and constrained transitions."""
+    """Return the times of one grid point, from its related and constrained transitions."""
     thr = cs.base.thr
     tr = max(ramp_full_time(s, d, thr) for s in slews for d in (RISE, FALL))
-    h = 2.5 * tr + c2q.SETTLE_BASE_S + c2q.SETTLE_PER_F * cs.load + 2 * MARGIN_S
-    # Edge times a third of a maximum step off the step lattice (see clock_to_q.off_dyadic).
+    h = 2.5 * tr + clock_to_q.SETTLE_BASE_S + clock_to_q.SETTLE_PER_F * cs.load + 2 * MARGIN_S
+
+    # Keep edges off the lattice
     step = cs.base.maxstep_s
     h = (math.ceil(h / step) + 1 / 3) * step
     t_test = 3 * h
@@ -132,26 +115,25 @@ def frame(cs: CSetup, slews: list[float]) -> Frame:
 
 
 def x_range(s: Search, fr: Frame, trc: float, trd: float) -> tuple[float, float]:
-    """Offsets that keep every PWL point in order and the constrained edge inside the window."""
+    """Return the offsets that keep every PWL point in order and the constrained edge in the window."""
     tc50 = fr.t_test + trc / 2
     if s.kind == "mpw":
-        # x is the pulse's 50% width; below trc/2 a pulse of two trc ramps no longer crosses 50%.
+        # Keep the pulse's 50 % width x above trc/2, below which two trc ramps no longer cross 50 %.
         xmin = trc / 2 + 1e-12
-        if s.edge == "rise":                            # high pulse from 3h: its fall must end in the window
+        if s.edge == "rise":                            # high pulse from 3h, ending in the window
             xmax = fr.t_end - trc - fr.t_test
-        else:                                           # low pulse ending at 3h: after the data change at 1.5h
+        else:                                           # low pulse ending at 3h, after the data change
             xmax = fr.t_test - (1.5 * fr.h + trc + MARGIN_S)
         if not xmin < xmax:
             raise CellError(f"{s.label}: no room for the pulse (h {fr.h:.3e} s)")
         return xmin, xmax
-    # The first capture (related edge at h) has settled by 1.5h, and while the related pin is high
-    # the constrained pin is not looked at (flop master, clock gate latch): it may move from there.
+    # Let the pin move from 1.5h, when the first capture has settled.
     if s.kind == "setup":
         earliest = 1.5 * fr.h + MARGIN_S
         xmax = tc50 - trd / 2 - earliest
         xmin = tc50 + trd / 2 - fr.t_end
     else:
-        earliest = 1.5 * fr.h + trd + MARGIN_S          # after the pre-edge level is set
+        earliest = 1.5 * fr.h + trd + MARGIN_S          # after the pre-edge level
         xmin = earliest - tc50 + trd / 2
         xmax = fr.t_end - trd / 2 - tc50
     if not xmin < xmax:
@@ -160,9 +142,8 @@ def x_range(s: Search, fr: Frame, trc: float, trd: float) -> tuple[float, float]
 
 
 def mpw_sources(cs: CSetup, s: Search) -> str:
-    """Clock with a high pulse from 3h (or a low pulse ending at 3h) of 50% width x, made of two
-    trc ramps (a trapezoid below full swing when x < trc); the data pin captured by the edge at h
-    is 1-c, then c: set at 2.5h for a high pulse (clock low), at 1.5h for a low pulse (clock high)."""
+    """Return the clock, a high pulse from 3h or a low pulse ending at 3h of 50 % width x, and the data
+    pin, 1-c at the edge at h and then c."""
     v = cs.base.vdd
     clk, d, c = s.pin, s.data_pin, s.captured
     if s.edge == "rise":
@@ -184,19 +165,19 @@ def mpw_sources(cs: CSetup, s: Search) -> str:
 
 
 def sources(cs: CSetup, s: Search) -> str:
-    """PWL sources in the params h (time between related edges), trc, trd and x; levels 0/1 x vdd.
-    Related edges start at h (capture of 1-c), 2h (return), 3h (the test edge) and 4h."""
+    """Return the PWL sources in the params h, trc, trd and x, related edges at h, 2h, 3h (the test
+    edge) and 4h."""
     if s.kind == "mpw":
         return mpw_sources(cs, s)
     v = cs.base.vdd
     rel = (f"V{s.related_pin} {s.related_pin} 0 pwl(0 0 {{h}} 0 {{h+trc}} {v:g} {{2*h}} {v:g} "
            f"{{2*h+trc}} 0 {{3*h}} 0 {{3*h+trc}} {v:g} {{4*h}} {v:g} {{4*h+trc}} 0)")
     c = s.captured
-    pre = (1 - c) if s.kind == "setup" else c            # the level just before the test edge
+    pre = (1 - c) if s.kind == "setup" else c            # level just before the test edge
     post = 1 - pre
     start = "3*h+trc/2-x-trd/2" if s.kind == "setup" else "3*h+trc/2+x-trd/2"
     pts = [f"0 {(1 - c) * v:g}"]
-    if s.kind == "hold":                                  # init captured 1-c; now set c early
+    if s.kind == "hold":                                  # set c early
         pts += [f"{{1.5*h}} {(1 - c) * v:g}", f"{{1.5*h+trd}} {pre * v:g}"]
     pts += [f"{{{start}}} {pre * v:g}", f"{{{start}+trd}} {post * v:g}"]
     side = [p for p in cs.base.cell.pins if p["direction"] == "input" and p["name"] not in (s.pin, s.related_pin)]
@@ -206,7 +187,7 @@ def sources(cs: CSetup, s: Search) -> str:
 
 
 def out_target(cs: CSetup, s: Search) -> int:
-    """The output's level after a good capture (flop: Q; clock gate: CLK & M0 while CLK is high)."""
+    """Return the output's level after a good capture."""
     return s.captured
 
 
@@ -223,7 +204,7 @@ def check_text(cs: CSetup, s: Search, fr: Frame) -> str:
                 f"meas tran ve find v({out}) at={fr.t_end:.12e}\n"
                 f"let okv = (vq {rel} {v50:.6g}) and (ve {rel} {far:.6g})")
     if s.criterion == "glitch":
-        if target:                                  # held high: within slew_lower_fall of the VDD rail
+        if target:                                  # held high
             return (f"meas tran vx min v({out}) from={fr.t_test:.12e} to={fr.t_end:.12e}\n"
                     f"let okv = vx gt {cs.base.vdd - lo_f:.6g}")
         return (f"meas tran vx max v({out}) from={fr.t_test:.12e} to={fr.t_end:.12e}\n"
@@ -244,7 +225,7 @@ def check_text(cs: CSetup, s: Search, fr: Frame) -> str:
 
 
 def grid_order(slews: list[float]) -> list[tuple[int, int]]:
-    """Row by row from the fastest related transition; see plan() for each point's start."""
+    """Return the grid points row by row from the fastest related transition."""
     return [(i, j) for i in range(len(slews)) for j in range(len(slews))]
 
 
@@ -252,11 +233,9 @@ def gid(i: int, j: int) -> str:
     return f"g{i}{j}"
 
 
-def plan(i: int, j: int) -> tuple[str, float, int]:
-    """(seed expression, half bracket s, steps) of a grid point's search. The first point starts
-    from the cell's guess, the rest of row 0 from the left neighbour, column 0 from the point
-    above, and every other point from its left neighbour shifted by the step the row above took
-    between the same two columns."""
+def point_seed(i: int, j: int) -> tuple[str, float, int]:
+    """Return (seed expression, half bracket s, steps) of a grid point's search."""
+    # Seed from the neighbours
     if i == 0 and j == 0:
         return "guess", FIRST_HALF_S, FIRST_STEPS
     if i == 0:
@@ -267,12 +246,12 @@ def plan(i: int, j: int) -> tuple[str, float, int]:
 
 
 def watched(s: Search) -> str:
-    """The input saved beside the related pin: the constrained pin, or a pulse's data pin."""
+    """Return the input saved beside the related pin, the constrained pin or a pulse's data pin."""
     return s.data_pin if s.kind == "mpw" else s.pin
 
 
 def points_of(s: Search, slews: list[float]) -> list[tuple[int, int]]:
-    """A pulse width has one axis (the clock's transition); setup and hold have two."""
+    """Return the grid points, one axis for a pulse width and two for setup and hold."""
     if s.kind == "mpw":
         return [(i, 0) for i in range(len(slews))]
     return grid_order(slews)
@@ -293,6 +272,8 @@ def job(cs: CSetup, s: Search, slews: list[float]) -> JobSpec:
     last_i = None
     push = 1 + cs.degrade_pct / 100.0
     order = points_of(s, slews)
+
+    # Render each grid point
     for i, j in order:
         trc = ramp_full_time(slews[i], RISE, thr)
         trd = trc if s.kind == "mpw" else ramp_full_time(slews[j], RISE if s.edge == "rise" else FALL, thr)
@@ -305,14 +286,14 @@ def job(cs: CSetup, s: Search, slews: list[float]) -> JobSpec:
             floors[g] = float(f"{xmin:.6e}")
         timing = dict(tstep="1p", tstop=f"{fr.tstop:.12e}", maxstep=f"{b.maxstep_s:.6e}", saves=saves)
         ref = ""
-        if needs_ref and i != last_i:       # the output delay depends on the related transition only
+        if needs_ref and i != last_i:       # one reference a related transition
             rid = f"{g}ref"
             expects[rid] = None
             ref = decks.render("constraint_ref", xref=f"{xmax:.6e}", id=rid, output=cs.output.lower(),
                                v50=f"{v50:.6g}", out_edge=out_edge, t_test=f"{fr.t_test:.12e}",
                                tc50=f"{tc50:.12e}", **timing).rstrip()
         last_i = i
-        seed, half, nsteps = plan(i, j)
+        seed, half, nsteps = point_seed(i, j)
         steps_of[g] = nsteps
         steps = []
         for k in range(nsteps):
@@ -324,6 +305,8 @@ def job(cs: CSetup, s: Search, slews: list[float]) -> JobSpec:
                                    trd_ps=f"{trd * 1e12:.4g}", h=f"{fr.h:.12e}", trc=f"{trc:.6e}",
                                    trd=f"{trd:.6e}", xmin=f"{xmin:.6e}", xmax=f"{xmax:.6e}", d0=f"{half:.6e}",
                                    seed=seed, seed_out=f"r{i}c{j}", ref=ref, steps="\n".join(steps)).rstrip())
+
+    # Render the deck
     name = f"{b.cell.short}__{s.pin}-{s.related_pin}__{s.timing_type}_{s.edge}"
     if s.kind == "mpw":
         name += f"_{s.data_pin}{s.data}"
@@ -348,24 +331,24 @@ _REF = re.compile(r"^ESCARP_REF (g\d+ref) (\S+)\s*$", re.M)
 
 def verdict(search: Search, t, vrel, vpin, vout, fr: Frame, thr: Thresholds, vdd: float,
             push: float, dref: float | None) -> tuple[float, float]:
-    """Realised offset (from the waveforms) and the criterion's margin on one step (V, > 0 passes)."""
+    """Return the offset realised in the waveforms and the criterion's margin (V, > 0 passes) of a step."""
     tc50 = edge_time(t, vrel, thr.input_level(RISE), RISE, fr.t_test, fr.t_end, name="related")
     if search.kind == "mpw":
-        if search.edge == "rise":       # high pulse: its fall's 50% after the rise at 3h
+        if search.edge == "rise":       # high pulse
             x = edge_time(t, vrel, thr.input_level(FALL), FALL, fr.t_test, fr.t_end, name="related") - tc50
-        else:                           # low pulse: from its fall's 50% to the rise at 3h
+        else:                           # low pulse
             x = tc50 - edge_time(t, vrel, thr.input_level(FALL), FALL, 1.5 * fr.h, fr.t_test + 1e-15,
                                  name="related")
     else:
         pdir = RISE if search.edge == "rise" else FALL
-        # From 1.5h, where x_range lets the edge start; a hold's earlier pre-level change goes the other way.
+        # Time the pin from 1.5h
         tp50 = edge_time(t, vpin, thr.input_level(pdir), pdir, 1.5 * fr.h, fr.t_end, name=search.pin)
         x = tc50 - tp50 if search.kind == "setup" else tp50 - tc50
     return x, margin(search, t, vout, fr, thr, vdd, tc50 + push * dref if dref is not None else None)
 
 
 def margin(search: Search, t, vout, fr: Frame, thr: Thresholds, vdd: float, tlim: float | None) -> float:
-    """How far (V) the step is from its criterion's limit: > 0 passes, < 0 fails."""
+    """Return how far (V) the step is from its criterion's limit, > 0 passing."""
     lo_r, hi_r, lo_f, hi_f = _levels(thr)
     target = search.captured
     window = (t >= fr.t_test) & (t <= fr.t_end)
@@ -391,9 +374,8 @@ def margin(search: Search, t, vout, fr: Frame, thr: Thresholds, vdd: float, tlim
 
 
 def settle(steps: list[tuple[float, bool]], label: str, floor: float | None = None) -> tuple[float, float]:
-    """(constraint, resolution): the smallest passing offset, every tested offset below it failing.
-    `floor`: for a pulse width, the narrowest pulse that still has a 50% width at this ramp; when it
-    passes, nothing narrower can be formed and it is the value, with resolution 0."""
+    """Return (constraint, resolution), the smallest passing offset with every tested offset below it
+    failing; a passing `floor`, the narrowest pulse that can be formed, is the value with resolution 0."""
     passing = [x for x, ok in steps if ok]
     failing = [x for x, ok in steps if not ok]
     if floor is not None and passing and not failing and min(passing) <= floor + 1e-12:
@@ -422,10 +404,11 @@ def measure_job(run_dir: Path, *, search: Search, frames: dict, thr: Thresholds,
     out = {}
     dref = None
     for i, j in order:
+        # Measure the row's reference delay
         g = gid(i, j)
         fr = frames[g]
         rid = f"{g}ref"
-        if rid in refs:                     # every row that needs one has its reference run
+        if rid in refs:
             w = read_wrdata(Path(run_dir) / f"{rid}.dat", names)
             tc50 = edge_time(w["time"], w[names[1]], thr.input_level(RISE), RISE, fr.t_test, fr.t_end,
                              name="related")
@@ -433,8 +416,10 @@ def measure_job(run_dir: Path, *, search: Search, frames: dict, thr: Thresholds,
             tq = edge_time(w["time"], w[names[3]], thr.output_level(odir), odir, fr.t_test, fr.t_end,
                            name=output)
             dref = tq - tc50
+
+        # Measure every step again
         steps = []
-        for k in range(steps_of[g]):        # every step the deck ran, none skipped
+        for k in range(steps_of[g]):
             sid = f"{g}s{k}"
             w = read_wrdata(Path(run_dir) / f"{sid}.dat", names)
             x, mv = verdict(search, w["time"], w[names[1]], w[names[2]], w[names[3]], fr, thr, vdd, push, dref)
@@ -444,7 +429,7 @@ def measure_job(run_dir: Path, *, search: Search, frames: dict, thr: Thresholds,
             x_ng, ok_ng = ng_steps[sid]
             if abs(x - x_ng) > 0.5e-12:
                 raise MeasureError(f"{sid}: realised offset {x:.5e} s, ngspice set {x_ng:.5e} s")
-            # ngspice decides from times printed to 6 digits; on a tie the full-precision verdict stands.
+            # Keep Python's verdict on a tie, because ngspice decides from times printed to 6 digits.
             if ok != bool(ok_ng) and abs(mv) > TIE_V:
                 raise MeasureError(f"{sid}: Python's verdict {ok} (margin {mv * 1e3:+.2f} mV) differs from "
                                    f"ngspice's {bool(ok_ng)} at x = {x:.5e} s")
@@ -456,7 +441,7 @@ def measure_job(run_dir: Path, *, search: Search, frames: dict, thr: Thresholds,
 
 
 def pulse_width(results: list[dict], slews: list[float]) -> tuple[list[float], list[float]]:
-    """min_pulse_width per clock transition: the largest over the data levels searched (s)."""
+    """Return min_pulse_width (s) per clock transition, the largest over the data levels searched."""
     if not results:
         raise MeasureError("no min_pulse_width search to take a value from")
     vals = []
@@ -469,6 +454,6 @@ def pulse_width(results: list[dict], slews: list[float]) -> tuple[list[float], l
 
 
 def table(result: dict, slews: list[float]) -> Table:
-    """index_1 related_pin_transition, index_2 constrained_pin_transition, values the constraint (s)."""
+    """Return the constraint table (s) over related and constrained pin transitions."""
     vals = [[result[gid(i, j)]["value"] for j in range(len(slews))] for i in range(len(slews))]
     return Table(slews, slews, vals)

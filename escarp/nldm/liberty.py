@@ -1,5 +1,4 @@
-"""Liberty writer: one library holding one cell, at one corner, with the shipped header's
-thresholds, derate and units written back unchanged (architecture §2, §3)."""
+"""Liberty writer"""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -20,7 +19,7 @@ class TimingGroup:
     timing_type: str
     timing_sense: str
     when: str
-    tables: dict[str, Table]          # TABLE_KINDS -> Table in seconds, index in s and F
+    tables: dict[str, Table]          # TABLE_KINDS, in s over s and F
 
 
 @dataclass
@@ -28,14 +27,14 @@ class ConstraintGroup:
     pin: str
     related_pin: str
     timing_type: str                  # setup_rising | hold_rising
-    rise: Table                       # rise_constraint: index_1 related, index_2 constrained transition (s)
+    rise: Table                       # rise_constraint
     fall: Table                       # fall_constraint
 
 
 @dataclass
 class PulseWidthGroup:
     pin: str
-    high: tuple[list[float], list[float]]   # rise_constraint: (related_pin_transition s, width s)
+    high: tuple[list[float], list[float]]   # rise_constraint (transition s, width s)
     low: tuple[list[float], list[float]]    # fall_constraint
 
 
@@ -49,10 +48,10 @@ class CellView:
     timing: list[TimingGroup] = field(default_factory=list)
     constraints: list[ConstraintGroup] = field(default_factory=list)
     pulse_widths: list[PulseWidthGroup] = field(default_factory=list)
-    capacitance: dict = field(default_factory=dict)     # pin -> capacitance, rise_/fall_capacitance (F)
-    leakage: dict | None = None                          # cell_leakage_power (W), leakage_power [{when, value}]
-    input_power: dict = field(default_factory=dict)      # pin -> rise_power / fall_power: 1-D (index s, values J)
-    output_power: list = field(default_factory=list)     # (pin, related_pin, {rise_power, fall_power: Table J})
+    capacitance: dict = field(default_factory=dict)     # by pin (F)
+    leakage: dict | None = None                          # cell and by state (W)
+    input_power: dict = field(default_factory=dict)      # by pin, 1-D (J)
+    output_power: list = field(default_factory=list)     # (pin, related_pin, tables J)
 
 
 def _num(x: float) -> str:
@@ -92,7 +91,7 @@ class _Writer:
 
 
 def _table(w: _Writer, kind: str, template: str, t: Table, time_unit: float, cap_unit: float) -> None:
-    """A 2-D time table; index_2 is divided by cap_unit (a load) or, for a constraint, by time_unit."""
+    """Write a 2-D time table, index_2 in cap_unit (a load) or time_unit (a constraint)."""
     _values_table(w, kind, template, t, time_unit, cap_unit, time_unit)
 
 
@@ -111,7 +110,7 @@ def _values_table(w: _Writer, kind: str, template: str, t: Table, time_unit: flo
 
 def _templates(w: _Writer, group: str, prefix: str, variables: tuple[str, ...],
                shapes: set[tuple[int, ...]]) -> dict[tuple[int, ...], str]:
-    """One template group per table shape; returns shape -> template name."""
+    """Write one template group per table shape; return shape -> template name."""
     names = {}
     for shape in sorted(shapes, key=lambda d: (len(d), d)):
         name = f"{prefix}_" + "x".join(str(n) for n in shape)
@@ -127,11 +126,13 @@ def _templates(w: _Writer, group: str, prefix: str, variables: tuple[str, ...],
 
 def write(view: CellView, header, corner: str, process: str, vdd: float, temp: float,
           provenance: list[str]) -> str:
-    """Liberty text. `header` is an escarp.kit.Header; its attributes are written back as read."""
+    """Return the Liberty text, the attributes of `header` (an escarp.kit.Header) written back as read."""
     for tg in view.timing:
         missing = [k for k in TABLE_KINDS if k not in tg.tables]
         if missing:
             raise LibertyError(f"{view.name} {tg.related_pin}->{tg.pin}: no {', '.join(missing)}")
+
+    # Write provenance and library header
     tu, cu = header.time_unit_s, header.cap_unit_f
     w = _Writer()
     w.line("/*")
@@ -146,6 +147,8 @@ def write(view: CellView, header, corner: str, process: str, vdd: float, temp: f
     w.attr("nom_process", 1.0)
     w.attr("nom_temperature", float(temp))
     w.attr("nom_voltage", float(vdd))
+
+    # Write voltages and conditions
     rails = {"primary_power": vdd, "nwell": vdd, "primary_ground": 0.0, "pwell": 0.0}
     for pg in view.pg_pins:
         w.line(f'voltage_map ("{pg["name"]}", {_num(rails[pg["pg_type"]])}) ;')
@@ -155,6 +158,8 @@ def write(view: CellView, header, corner: str, process: str, vdd: float, temp: f
     w.attr("voltage", float(vdd))
     w.close()
     w.attr("default_operating_conditions", corner)
+
+    # Write a template per shape
     def dims(t) -> tuple[int, ...]:
         return (len(t.index_1), len(t.index_2)) if hasattr(t, "index_2") else (len(t.index_1),)
 
@@ -164,14 +169,16 @@ def write(view: CellView, header, corner: str, process: str, vdd: float, temp: f
     powers = _templates(w, "power_lut_template", "escarp_power",
                         ("input_transition_time", "total_output_net_capacitance"),
                         {dims(pw[k]) for pw in view.input_power.values() for k in ("rise_power", "fall_power")}
-                        | {dims(t) for _, _, tabs in view.output_power for t in tabs.values()})
-    energy_unit = header.voltage_unit_v ** 2 * cu          # Liberty energy: voltage_unit^2 x capacitive_load_unit
+                        | {dims(t) for _, _, tables in view.output_power for t in tables.values()})
+    energy_unit = header.voltage_unit_v ** 2 * cu          # voltage_unit^2 x capacitive_load_unit
     checks = _templates(w, "lu_table_template", "escarp_constraint",
                         ("related_pin_transition", "constrained_pin_transition"),
                         {dims(t) for cg in view.constraints for t in (cg.rise, cg.fall)})
     pulses = _templates(w, "lu_table_template", "escarp_pulse", ("related_pin_transition",),
                         {(len(idx),) for pw in view.pulse_widths for idx, _ in (pw.high, pw.low)})
 
+
+    # Write cell, leakage, pg pins
     w.open(f'cell ("{view.name}")')
     w.attr("area", view.area_um2)
     if "clock_gating_integrated_cell" in view.groups:
@@ -191,6 +198,8 @@ def write(view: CellView, header, corner: str, process: str, vdd: float, temp: f
         w.attr("pg_type", pg["pg_type"])
         w.attr("voltage_name", pg["name"])
         w.close()
+
+    # Write the logic groups
     if "ff" in view.groups:
         ff = view.groups["ff"]
         w.open(f'ff ("{ff["names"][0]}", "{ff["names"][1]}")')
@@ -208,6 +217,8 @@ def write(view: CellView, header, corner: str, process: str, vdd: float, temp: f
         w.open(f'statetable ("{" ".join(st["inputs"])}", "{" ".join(st["internal"])}")')
         w.attr("table", st["table"])
         w.close()
+
+    # Write each pin
     for p in view.pins:
         w.open(f'pin ("{p["name"]}")')
         w.attr("direction", p["direction"])
@@ -231,13 +242,13 @@ def write(view: CellView, header, corner: str, process: str, vdd: float, temp: f
                 w.line(f"values ({_row([v / energy_unit for v in t.values])}) ;")
                 w.close()
             w.close()
-        for pin, related, tabs in view.output_power:
+        for pin, related, tables in view.output_power:
             if pin != p["name"]:
                 continue
             w.open("internal_power ()")
             w.attr("related_pin", related)
             for k in ("rise_power", "fall_power"):
-                t = tabs[k]
+                t = tables[k]
                 _values_table(w, k, powers[(len(t.index_1), len(t.index_2))], t, tu, cu, energy_unit)
             w.close()
         for pw in view.pulse_widths:

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from ..cells import Cell, CellError
 
 
-# --- Boolean expressions of Liberty: ! ' & * | + ^, space as AND, parentheses, 0/1 ------------
+# Evaluate Liberty Boolean expressions
 
 _TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<const>[01])|(?P<op>[!'&*|+^()]))")
 
@@ -29,17 +29,17 @@ def _tokens(expr: str) -> list[str]:
 
 
 def evaluate(expr: str, levels: dict[str, int]) -> int:
-    """The value (0/1) of a Liberty Boolean expression; every name must have a level."""
-    toks = _tokens(expr)
+    """Return the value (0/1) of a Liberty Boolean expression; every name must have a level."""
+    tokens = _tokens(expr)
     pos = 0
 
     def peek():
-        return toks[pos] if pos < len(toks) else None
+        return tokens[pos] if pos < len(tokens) else None
 
     def take():
         nonlocal pos
         pos += 1
-        return toks[pos - 1]
+        return tokens[pos - 1]
 
     def primary() -> int:
         t = peek()
@@ -90,18 +90,18 @@ def evaluate(expr: str, levels: dict[str, int]) -> int:
         return v
 
     v = disj()
-    if pos != len(toks):
-        raise CellError(f"expression {expr!r}: unexpected {toks[pos]!r}")
+    if pos != len(tokens):
+        raise CellError(f"expression {expr!r}: unexpected {tokens[pos]!r}")
     return v
 
 
-# --- the cell's state machine ------------------------------------------------------------------
+# Model the cell's state machine
 
 @dataclass(frozen=True)
 class State:
-    inputs: tuple[tuple[str, int], ...]     # input pins in cell order
-    stored: int                              # the stored bit
-    outputs: tuple[tuple[str, int], ...]    # output pins in cell order
+    inputs: tuple[tuple[str, int], ...]     # in cell order
+    stored: int
+    outputs: tuple[tuple[str, int], ...]    # in cell order
     when: str
 
     @property
@@ -121,26 +121,26 @@ class Machine:
         if len(kinds) != 1:
             raise CellError(f"{cell.name}: needs exactly one of ff, latch, statetable (has {kinds})")
         self.kind = kinds[0]
-        grp = g[self.kind]
+        group = g[self.kind]
         if self.kind in ("ff", "latch"):
-            names = list(grp["names"])
+            names = list(group["names"])
             self.bit, self.bit_n = names[0], names[1]
         else:
-            internal = list(grp["internal"])
+            internal = list(group["internal"])
             if len(internal) != 1:
                 raise CellError(f"{cell.name}: statetable with {len(internal)} internal nodes; one is handled")
             self.bit, self.bit_n = internal[0], None
-            if list(grp["inputs"]) != [p for p in grp["inputs"] if p in self.inputs]:
-                raise CellError(f"{cell.name}: statetable inputs {grp['inputs']} are not all input pins")
-            self.rows = self._rows(grp["table"], len(grp["inputs"]))
+            if list(group["inputs"]) != [p for p in group["inputs"] if p in self.inputs]:
+                raise CellError(f"{cell.name}: statetable inputs {group['inputs']} are not all input pins")
+            self.rows = self._rows(group["table"], len(group["inputs"]))
         if self.kind == "ff":
-            clk = grp["clocked_on"].strip()
+            clk = group["clocked_on"].strip()
             m = re.fullmatch(r"(!?)\s*([A-Za-z_]\w*)\s*('?)", clk)
             if not m or m[2] not in self.inputs:
                 raise CellError(f"{cell.name}: clocked_on {clk!r}: a single input pin (or its complement) is handled")
             self.clock = m[2]
-            self.active = 0 if (m[1] or m[3]) else 1       # the level the clock edge goes to
-        self.grp = grp
+            self.active = 0 if (m[1] or m[3]) else 1       # level after the clock edge
+        self.group = group
 
     def _rows(self, table: str, n_in: int) -> list[tuple[list[str], str, str]]:
         rows = []
@@ -163,9 +163,9 @@ class Machine:
         return env
 
     def _level_next(self, combo: dict[str, int], bit: int) -> int:
-        """The stored bit after the inputs settle at `combo` (no edge)."""
+        """Return the stored bit after the inputs settle at `combo`, with no edge."""
         if self.kind == "statetable":
-            want = [combo[p] for p in self.grp["inputs"]]
+            want = [combo[p] for p in self.group["inputs"]]
             for ins, cur, nxt in self.rows:
                 if all(t == "-" or (t == "H") == bool(v) for t, v in zip(ins, want)) and \
                         (cur == "-" or (cur == "H") == bool(bit)):
@@ -173,12 +173,13 @@ class Machine:
             raise CellError(f"{self.cell.name}: no statetable row for {combo}, {self.bit}={bit}")
         env = self._env(combo, bit)
         if self.kind == "latch":
-            if evaluate(self.grp["enable"], env):
-                return evaluate(self.grp["data_in"], env)
+            if evaluate(self.group["enable"], env):
+                return evaluate(self.group["data_in"], env)
             return bit
-        # ff: asynchronous clear/preset only
-        clear = self.grp.get("clear")
-        preset = self.grp.get("preset")
+
+        # Apply asynchronous clear or preset
+        clear = self.group.get("clear")
+        preset = self.group.get("preset")
         if clear and evaluate(clear, env):
             return 0
         if preset and evaluate(preset, env):
@@ -186,13 +187,13 @@ class Machine:
         return bit
 
     def step(self, before: dict[str, int], after: dict[str, int], bit: int) -> int:
-        """The stored bit after the inputs move from `before` to `after` (one pin changes)."""
+        """Return the stored bit after one pin moves the inputs from `before` to `after`."""
         if self.kind == "ff" and before[self.clock] != self.active and after[self.clock] == self.active:
-            bit = evaluate(self.grp["next_state"], self._env(after, bit))
+            bit = evaluate(self.group["next_state"], self._env(after, bit))
         return self._level_next(after, bit)
 
     def allowed(self, combo: dict[str, int]) -> list[int]:
-        """Stored bits that can stand at `combo` (those the inputs do not force)."""
+        """Return the stored bits that can stand at `combo`."""
         return sorted({self._level_next(combo, b) for b in (0, 1)})
 
     def outputs_at(self, combo: dict[str, int], bit: int) -> tuple[tuple[str, int], ...]:
@@ -216,7 +217,7 @@ class Machine:
         return State(ins, bit, outs, when)
 
     def states(self) -> list[State]:
-        """Every state the cell can hold, inputs in binary order, then the stored bit."""
+        """Return every state the cell can hold, by inputs in binary order, then the stored bit."""
         out = []
         for levels in itertools.product((0, 1), repeat=len(self.inputs)):
             combo = dict(zip(self.inputs, levels))
@@ -229,8 +230,8 @@ class Machine:
         return out
 
     def path_to(self, target: State, start: dict[str, int] | None = None) -> list[dict[str, int]]:
-        """Input levels from `start` (default every input 0, stored bit unknown) to `target`,
-        one pin changing a step; the shortest such sequence. The first entry is `start`."""
+        """Return the shortest sequence of input levels, one pin changing a step, from `start` (every
+        input 0, stored bit unknown) to `target`; the first entry is `start`."""
         start = dict(start or {p: 0 for p in self.inputs})
         key = lambda combo: tuple(combo[p] for p in self.inputs)
         first = (key(start), frozenset(self.allowed(start)))
@@ -257,8 +258,8 @@ class Machine:
         raise CellError(f"{self.cell.name}: state {target.when} cannot be reached from {start}")
 
     def cycle(self, pin: str, side: dict[str, int], quiet: bool) -> tuple[State, State]:
-        """The states before and after a rise of `pin` (side pins held) in a 0 -> 1 -> 0 cycle that
-        repeats itself. quiet: the outputs must not move. Prefers a quiet cycle, then stored bit 0."""
+        """Return the states before and after a rise of `pin` in a repeating 0 -> 1 -> 0 cycle, a quiet
+        one and stored bit 0 first; with `quiet`, raise CellError if every cycle moves an output."""
         if pin not in self.inputs:
             raise CellError(f"{self.cell.name}: {pin} is not an input")
         missing = [p for p in self.inputs if p != pin and p not in side]

@@ -1,23 +1,4 @@
-"""Input pin capacitance as charge over swing: capacitance, rise_capacitance, fall_capacitance (F).
-
-One instance of the cell per input pin in one transient (escarp.nldm.power: Probe, circuit). The
-instance's state is reached first (Machine.path_to), then the pin makes one conditioning 0 -> 1 -> 0
-cycle and one measured cycle per slew, each a straight ramp of that Liberty transition (the header's
-slew thresholds and derate, as the CLK->Q runs). The charge of an edge is the integral of the pin's
-own source current (an integrator node in the circuit, escarp.nldm.testbench.integrator) from EDGE_PRE_S
-before its ramp to CAP_SETTLE_S after it; C = |Q| / VDD.
-`capacitance` is the mean of rise and fall.
-
-- Slew: the middle point of the CLK->Q slew axis (cap_slew). The charge a ramp delivers is the
-  change of the pin's charge between two rest states, which with charge-conserving device models does
-  not depend on the ramp's length; the middle point keeps the ramp well resolved by the maximum step
-  and the window short. tests/test_pins.py holds it against the slowest slew of the axis.
-- Side state (cap_side): a pin's `side_state` in cells/<cell>.toml where given; else the first
-  arc's rise.state, the arc's related pin at its level before its edge, every other input low. The
-  stored bit is chosen so that the cycle repeats itself and, where possible, leaves the outputs still
-  (Machine.cycle); dlclkp_2's CLK with GATE = 1 moves GCLK, and its charge includes that.
-- Output load: the cell's lightest grid load (grid.load_min_ff).
-"""
+"""Input pin capacitance"""
 from __future__ import annotations
 
 import functools
@@ -29,25 +10,27 @@ import numpy as np
 from .. import decks
 from ..cells import Cell
 from ..measure import MeasureError, read_wrdata
-from . import clock_to_q as c2q
+from . import clock_to_q
 from ..jobspec import JobSpec, Setup
 from .logic import Machine
 from .power import toggle
 from .testbench import circuit, integrator, node, window_charge
 
-CAP_SETTLE_S = 1e-9          # s after a ramp's end: the pin's charge has long stopped moving
-CAP_TAIL_PCT = 0.5           # the window's last quarter of its settle may carry at most this % of Q
-TAIL_SHARE = 0.25
+CAP_SETTLE_S = 1e-9          # window after a ramp's end
+CAP_TAIL_PCT = 0.5           # most of Q the tail may carry
+TAIL_SHARE = 0.25            # tail share of the settle window
 
 
 def cap_slew(cell: Cell, header) -> float:
-    """The middle point of the CLK->Q slew axis (s)."""
-    slews, _ = c2q.axes(cell, header)
+    """Return the middle point of the CLK->Q slew axis (s)."""
+    # Use the middle slew, because the charge does not depend on the ramp (tests/test_pins.py).
+    slews, _ = clock_to_q.axes(cell, header)
     return slews[len(slews) // 2]
 
 
 def cap_side(cell: Cell, pin: str) -> dict[str, int]:
-    """The other inputs' levels while `pin` toggles for its capacitance (module docstring)."""
+    """Return the other inputs' levels while `pin` toggles: its side_state where given, else the first
+    arc's rise state, the related pin at its level before the edge and every other input low."""
     p = cell.pin(pin)
     if "side_state" in p:
         return {k: int(v) for k, v in p["side_state"].items()}
@@ -63,7 +46,7 @@ def cap_side(cell: Cell, pin: str) -> dict[str, int]:
 
 def cap_job(s: Setup, slews: list[float], pins: list[str] | None = None, *,
             tag: str = "pin_cap") -> JobSpec:
-    """One job: an instance per input pin, each cycling once per slew. Transients: 1."""
+    """Return one job of one transient, an instance per input pin, each cycling once per slew."""
     m = Machine(s.cell)
     pins = list(pins or m.inputs)
     if not slews or list(slews) != sorted(set(slews)):
@@ -71,12 +54,16 @@ def cap_job(s: Setup, slews: list[float], pins: list[str] | None = None, *,
     toggles = [toggle(s, m, f"p{k}", pin, cap_side(s.cell, pin), slews, CAP_SETTLE_S, quiet=False)
                for k, pin in enumerate(pins)]
     load = s.cell.grid["load_min_ff"] * 1e-15
+
+    # Integrate each pin's charge
     text, tstop = circuit(s, [tg.probe for tg in toggles], load)
     cols = []
     for tg in toggles:
         n = node(tg.pin, tg.probe.tag)
         text += "\n" + integrator(f"qin_{tg.probe.tag}", [f"v{n}"])
         cols += [f"v(qin_{tg.probe.tag})", f"v({n})"]
+
+    # Render the deck
     name = f"{s.cell.short}__{tag}"
     deck = decks.render(
         "pin_charge", cell=s.cell.name, job=name, pins=" ".join(pins), models=s.models,
@@ -91,7 +78,7 @@ def cap_job(s: Setup, slews: list[float], pins: list[str] | None = None, *,
 
 
 def measure_charge(run_dir: Path, *, toggles: list[dict], vdd: float, settle: float) -> dict:
-    """Per pin and window: the charge into the pin (C) and the capacitance it gives (F)."""
+    """Return, by pin and window, the charge into the pin (C) and the capacitance it gives (F)."""
     cols = []
     for tg in toggles:
         cols += [f"v(qin_{tg['tag']})", f"v({node(tg['pin'], tg['tag'])})"]
@@ -104,6 +91,8 @@ def measure_charge(run_dir: Path, *, toggles: list[dict], vdd: float, settle: fl
         for win in tg["windows"]:
             label = f"{tg['pin']} {win['edge']} at {win['slew'] * 1e12:.4g} ps"
             q = window_charge(t, qin, win["t0"], win["t1"], label)
+
+            # Check sign and settled tail
             sign = 1 if win["edge"] == "rise" else -1
             if not q * sign > 0:
                 raise MeasureError(f"{label}: charge {q:.4g} C into the pin has the wrong sign for a {win['edge']}")
@@ -118,8 +107,8 @@ def measure_charge(run_dir: Path, *, toggles: list[dict], vdd: float, settle: fl
 
 
 def capacitances(measures: dict, slew: float | None = None) -> dict[str, dict]:
-    """Per input pin: rise_capacitance, fall_capacitance and capacitance (their mean), in F, at
-    `slew` (default: the job's only slew), and the state the cycle starts from."""
+    """Return, by input pin, rise_capacitance, fall_capacitance and their mean capacitance (F) at
+    `slew` (default the job's only slew), and the state the cycle starts from."""
     out = {}
     for pin, got in measures.items():
         try:

@@ -1,36 +1,4 @@
-"""leakage_power by state and the internal energy of input pins, from the cell's own ngspice runs.
-
-The states a cell can hold and the input sequences that reach them come from its cells/<cell>.toml
-groups (Machine, below). Every run puts one instance of the cell per probe into one circuit, each
-with its own VPWR and VPB sources (VGND and VNB shared), so that one transient serves every state or
-pin of a job: a job is one ngspice process, one load of the models, one transient (plus one op).
-
-leakage_power (W), a state an instance:
-- a transient walks each instance's inputs to its state (Machine.path_to, one pin a slot) and holds;
-- every internal node and output of each instance is `.nodeset` to the transient's last value
-  (`alterparam` + `reset`), the input sources take their `dc` value (the state's level), and `op`
-  gives the static solution; P = VDD * -(I(VPWR) + I(VPB)) at the op.
-- The op is taken as the same state as the transient's end only if no node that sat more than
-  10% of VDD away from mid-rail at the transient's end lies on the other side of mid-rail at the op,
-  and every output sits within RAIL_SHARE of its rail in both.
-- gmin: ngspice's default (1e-12 S) sits across every junction of every device, 1.8 pA a junction
-  reverse-biased at 1.8 V; it added 43.5 pW to dfxtp_1's 16.6 pW state !CLK&!D&!Q. The leakage deck
-  sets GMIN_S (1e-16 S moves that state by 0.2 %) and an abstol (ABSTOL_A) well below a pA
-  (tests/test_power.py). The cap, energy and timing decks keep the change set's options: at gmin
-  1e-12 S the extra ~45 pW over a 2-4 ns energy window is below 2e-19 J.
-- Second method, for one state: the same transient with a long hold, the supply current averaged over
-  the hold's second half (leakage_job(..., hold_s=...)); reported beside the op, never in its place.
-  Nets between two off devices in series drift for microseconds after the last edge (their charging
-  current falls as 1/t): for dfxtp_1's !CLK&!D&!Q, where the op gives 16.58 pW, a 100 ns hold
-  averaged 307 pW, a 10 us hold 18.7 pW, a 1 ms hold 16.58 pW (gear; trap rings at such steps).
-
-Input-pin internal power (J per edge): one instance per input pin, side pins held at a state in
-which the pin's 0 -> 1 -> 0 cycle leaves every output still (Machine.cycle(quiet=True); the runs
-check it). After the state is reached and one conditioning cycle, the pin rises and falls once per
-slew of the axis. Per window: E = VDD * -integral(I(VPWR) + I(VPB)) dt (an integrator node in the
-circuit, `integrator`), less the leakage power of the state before the edge times the stretch before
-the ramp and that of the state after times the rest.
-"""
+"""Leakage and input pin power"""
 from __future__ import annotations
 
 import functools
@@ -46,25 +14,28 @@ from .. import decks
 from ..cells import Cell, CellError
 from ..jobspec import JobSpec, Setup
 from ..measure import MeasureError, Thresholds, ramp_full_time, read_wrdata, window_integral
-from . import clock_to_q as c2q
+from . import clock_to_q
 from .logic import Machine, State
 from .testbench import SLOT_S, Nets, Probe, circuit, integrator, node, path_sources, supplies, window_charge
 
-GMIN_S = 1e-15               # S, the leakage deck's gmin (ngspice's default 1e-12 S: see above)
-ABSTOL_A = 1e-15             # A, the leakage deck's abstol (ngspice's default 1e-12 A is a whole state)
-HOLD_S = 2e-9                # s after a state path's last step before the transient ends
-HOLD_STEPS = 1000            # the second method's long hold: maxstep = hold / HOLD_STEPS
-RAIL_SHARE = 0.05            # a static output sits within this share of VDD of its rail
-UNDECIDED_SHARE = 0.10       # nodes this close to mid-rail at the transient's end are not judged
-EDGE_PRE_S = 50e-12          # a window opens this long before its ramp
-ENERGY_SETTLE_S = 1.5e-9     # s after an input ramp's end that its window stays open
-TAIL_SHARE = 0.25            # the window's last quarter of its settle time is its tail
-ENERGY_TAIL_J = 1e-17        # J: a window's last two settle quarters may differ by 1 % of its energy plus this
+# Set the leakage deck's gmin to 1e-15 S, because ngspice's default 1e-12 S adds more than a state's
+# leakage. tests/test_power.py checks that 1e-16 S moves a state by under 1 %.
+GMIN_S = 1e-15
+ABSTOL_A = 1e-15             # ngspice's default 1e-12 A is a whole state
+HOLD_S = 2e-9                # after a state path's last step
+HOLD_STEPS = 1000            # long hold's maxstep = hold / HOLD_STEPS
+RAIL_SHARE = 0.05            # static output to its rail
+UNDECIDED_SHARE = 0.10       # unjudged band around mid-rail
+EDGE_PRE_S = 50e-12          # window start before its ramp
+ENERGY_SETTLE_S = 1.5e-9     # window after an input ramp's end
+TAIL_SHARE = 0.25            # tail share of the settle window
+ENERGY_TAIL_J = 1e-17        # tail step allowed beside ENERGY_TAIL_PCT
 ENERGY_TAIL_PCT = 1.0
-DIR = c2q.DIR
+DIR = clock_to_q.DIR
+
 
 def _level(v: float, vdd: float, share: float) -> int | None:
-    """0 or 1 where v lies within share * vdd of that rail, else None."""
+    """Return 0 or 1 where v lies within share * vdd of that rail, else None."""
     if abs(v) <= share * vdd:
         return 0
     if abs(v - vdd) <= share * vdd:
@@ -73,11 +44,11 @@ def _level(v: float, vdd: float, share: float) -> int | None:
 
 
 def transients(spec: JobSpec) -> int:
-    """The `tran` analyses of a job's deck (escarp.jobs counts every analysis: the op as well)."""
+    """Return the number of `tran` analyses of a job's deck, where escarp.jobs counts the op too."""
     return len(re.findall(r"^tran ", spec.deck, re.M))
 
 
-# --- leakage_power ------------------------------------------------------------------------------
+# Measure leakage_power
 
 def _leak_columns(tags: list[str], sup: list[str], outs: list[str], internal) -> list[str]:
     cols = []
@@ -91,29 +62,30 @@ def _leak_columns(tags: list[str], sup: list[str], outs: list[str], internal) ->
 def leakage_job(s: Setup, nets: Nets, states: list[State] | None = None, *,
                 gmin: float = GMIN_S, abstol: float = ABSTOL_A, hold_s: float | None = None,
                 tag: str = "leakage") -> JobSpec:
-    """One job: a transient that walks an instance per state to its state, then one op with every
-    node `.nodeset` from the transient's end. `nets`: cell_nets() of the netlist.
-    hold_s: hold each state that much longer and average the supply current over the hold's second
-    half too (the second method). Transients: 1."""
+    """Return one job, a transient that walks an instance per state to its state and an op from its
+    end; with hold_s, also the supply current averaged over the second half of that longer hold."""
     m = Machine(s.cell)
     states = m.states() if states is None else list(states)
     if not states:
         raise CellError(f"{s.cell.name}: no state to run")
     if hold_s is not None and not hold_s > 0:
         raise ValueError(f"hold_s {hold_s!r}: not > 0")
+
+    # Walk instances to their states
     internal = list(nets.internal)
     probes = []
     for k, st in enumerate(states):
         pts, t = path_sources(m, m.path_to(st), s.vdd)
         probes.append(Probe(f"s{k}", pts, t + HOLD_S + (hold_s or 0.0), dc=dict(st.inputs)))
     load = s.cell.grid["load_min_ff"] * 1e-15
-    # A long hold may take long steps: the states are set by then and only the drift remains. At such
-    # steps trap rings (the supply current of a cell at rest alternated +-0.8 uA at 1 us steps): gear.
+    # Use gear on a long hold, because trap rings at such long steps.
     maxstep = s.maxstep_s if hold_s is None else max(s.maxstep_s, hold_s / HOLD_STEPS)
     method = s.method if hold_s is None else "gear"
     text, tstop = circuit(replace(s, maxstep_s=maxstep), probes, load)
     tags = [pr.tag for pr in probes]
     outs = [p["name"] for p in s.cell.pins if p["direction"] == "output"]
+
+    # Carry last values into nodesets
     params, nodesets, carry = [], [], []
     for pr in probes:
         held = [(f"x{pr.tag}.{n}", f"ns_{pr.tag}_{i}") for i, n in enumerate(internal)]
@@ -122,6 +94,8 @@ def leakage_job(s: Setup, nets: Nets, states: list[State] | None = None, *,
         nodesets.append(".nodeset " + " ".join(f"v({n})={{{par}}}" for n, par in held))
         for n, par in held:
             carry += [f"let lv = v({n})[length(time)-1]", f"alterparam {par} = $&lv"]
+
+    # Render the deck
     cols = _leak_columns(tags, supplies(s.cell), outs, internal)
     name = f"{s.cell.short}__{tag}"
     deck = decks.render(
@@ -140,7 +114,7 @@ def leakage_job(s: Setup, nets: Nets, states: list[State] | None = None, *,
 def measure_leakage(run_dir: Path, *, tags: list[str], whens: list[str], outputs: list[dict],
                     supplies: list[str], internal: list[str], judged: list[str], vdd: float,
                     hold_s: float | None, gmin: float, abstol: float) -> dict:
-    """Per state: the op's supply power (W) and currents (A); with hold_s, the transient average."""
+    """Return, by state, the op's supply power (W) and currents (A), with hold_s the transient average."""
     cols = []
     for tag, outs in zip(tags, outputs):
         cols += _leak_columns([tag], supplies, list(outs), internal)
@@ -149,12 +123,15 @@ def measure_leakage(run_dir: Path, *, tags: list[str], whens: list[str], outputs
     t = tr["time"]
     states = {}
     for tag, when, outs in zip(tags, whens, outputs):
+        # Check outputs at their rails
         for p, want in outs.items():
             col = f"v({node(p, tag)})"
             for what, v in (("transient's end", tr[col][-1]), ("op", op[col][0])):
                 if _level(v, vdd, RAIL_SHARE) != want:
                     raise MeasureError(f"state {when}: {p} = {v:.6g} V at the {what}, not within "
                                        f"{RAIL_SHARE:.0%} of VDD of {'VDD' if want else 'ground'}")
+
+        # Check the op's state
         moved = []
         for n in [f"v({node(p, tag)})" for p in outs] + [f"v(x{tag}.{n})" for n in judged]:
             a, b = tr[n][-1], op[n][0]
@@ -162,6 +139,8 @@ def measure_leakage(run_dir: Path, *, tags: list[str], whens: list[str], outputs
                 moved.append(f"{n} {a:.4g} V -> {b:.4g} V")
         if moved:
             raise MeasureError(f"state {when}: the op is another state than the transient's end: {'; '.join(moved)}")
+
+        # Take the static supply power
         currents = {p: float(op[f"i(v{node(p, tag)})"][0]) for p in supplies}
         power = -vdd * sum(currents.values())
         if not (math.isfinite(power) and power > 0):
@@ -169,6 +148,8 @@ def measure_leakage(run_dir: Path, *, tags: list[str], whens: list[str], outputs
         mine = _leak_columns([tag], [], list(outs), internal)
         rec = {"when": when, "power_w": power, "current_a": currents,
                "node_move_v": {n: float(op[n][0] - tr[n][-1]) for n in mine}}
+
+        # Average the hold's second half
         if hold_s is not None:
             t1 = float(t[-1])
             t0 = t1 - hold_s / 2
@@ -180,7 +161,7 @@ def measure_leakage(run_dir: Path, *, tags: list[str], whens: list[str], outputs
 
 
 def leakage(measures: dict) -> dict:
-    """cell_leakage_power (W, mean over the states) and the leakage_power groups (when, value W)."""
+    """Return cell_leakage_power (W, the mean over the states) and the leakage_power groups."""
     try:
         recs = list(measures["states"].values())
         groups = [{"when": r["when"], "value": float(r["power_w"])} for r in recs]
@@ -199,18 +180,18 @@ def leakage(measures: dict) -> dict:
 
 
 def check_states(cell: Cell, result: dict) -> None:
-    """Every state the cell can hold has its leakage_power group, and no other."""
+    """Raise MeasureError unless every state the cell can hold has its leakage_power group, and no other."""
     want = {st.when for st in Machine(cell).states()}
     have = {g["when"] for g in result["leakage_power"]}
     if want != have:
         raise MeasureError(f"{cell.name}: leakage states missing {sorted(want - have)}, unknown {sorted(have - want)}")
 
 
-# --- internal energy of input pins ------------------------------------------------------------
+# Measure input pin energy
 
 def side_state(cell: Cell, pin: str) -> dict[str, int]:
-    """Levels of the other inputs while `pin` toggles: the pin's `side_state` in cells/<cell>.toml
-    where given; else the first, in binary order from all low, whose cycle is quiet."""
+    """Return the other inputs' levels while `pin` toggles: its `side_state` where given, else the
+    first in binary order whose cycle is quiet."""
     p = cell.pin(pin)
     if "side_state" in p:
         return {k: int(v) for k, v in p["side_state"].items()}
@@ -228,21 +209,24 @@ def side_state(cell: Cell, pin: str) -> dict[str, int]:
 
 @dataclass(frozen=True)
 class Toggle:
-    """An input pin's 0 -> 1 -> 0 cycles at the given slews, after its state is reached."""
+    """An input pin's 0 -> 1 -> 0 cycles at the given slews, after its state is reached"""
     probe: Probe
     pin: str
     before: State
     after: State
-    windows: tuple          # dicts: edge, slew, t0, t1, ramp0, ramp1, state_before, state_after
+    windows: tuple          # one dict a measured edge
 
 
 def toggle(s: Setup, m: Machine, tag: str, pin: str, side: dict[str, int], slews: list[float],
            settle: float, quiet: bool) -> Toggle:
-    """Reach the cycle's first state, one conditioning cycle at slews[0], then a measured rise and
-    fall at every slew; each window runs from EDGE_PRE_S before the ramp to `settle` after it."""
+    """Return the pin's Toggle, a conditioning cycle at slews[0] and then a measured rise and fall at
+    every slew, each window from EDGE_PRE_S before the ramp to `settle` after it."""
+    # Reach the cycle's first state
     before, after = m.cycle(pin, side, quiet)
     pts, t = path_sources(m, m.path_to(before), s.vdd)
     t += SLOT_S
+
+    # Condition, then cycle each slew
     windows = []
     for k, sl in enumerate([slews[0]] + list(slews)):
         for edge, lvl, st0, st1 in (("rise", 1, before, after), ("fall", 0, after, before)):
@@ -257,8 +241,8 @@ def toggle(s: Setup, m: Machine, tag: str, pin: str, side: dict[str, int], slews
 
 def energy_job(s: Setup, slews: list[float], pins: list[str] | None = None, *,
                tag: str = "input_energy") -> JobSpec:
-    """One job: an instance per input pin, side pins at side_state(quiet), the pin rising and
-    falling once per slew. Transients: 1."""
+    """Return one job of one transient, an instance per input pin rising and falling once per slew
+    with its side pins at side_state."""
     m = Machine(s.cell)
     pins = list(pins or m.inputs)
     if not slews or list(slews) != sorted(set(slews)):
@@ -266,6 +250,8 @@ def energy_job(s: Setup, slews: list[float], pins: list[str] | None = None, *,
     toggles = [toggle(s, m, f"p{k}", pin, side_state(s.cell, pin), slews, ENERGY_SETTLE_S, quiet=True)
                for k, pin in enumerate(pins)]
     load = s.cell.grid["load_min_ff"] * 1e-15
+
+    # Integrate each instance's supply charge
     text, tstop = circuit(s, [tg.probe for tg in toggles], load)
     outs = [p["name"] for p in s.cell.pins if p["direction"] == "output"]
     cols = []
@@ -273,6 +259,8 @@ def energy_job(s: Setup, slews: list[float], pins: list[str] | None = None, *,
         k = tg.probe.tag
         text += "\n" + integrator(f"qsup_{k}", [f"v{node(p, k)}" for p in supplies(s.cell)])
         cols += [f"v(qsup_{k})"] + [f"v({node(p, k)})" for p in outs + [tg.pin]]
+
+    # Render the deck
     name = f"{s.cell.short}__{tag}"
     deck = decks.render(
         "input_energy", cell=s.cell.name, job=name, pins=" ".join(pins), models=s.models,
@@ -288,19 +276,19 @@ def energy_job(s: Setup, slews: list[float], pins: list[str] | None = None, *,
 
 
 def side_when(tg: Toggle) -> str:
-    """`when` of an input pin's internal_power: the side inputs and the outputs, which stay still."""
+    """Return the `when` of an input pin's internal_power, the side inputs and the still outputs."""
     lv = [(n, v) for n, v in tg.before.inputs if n != tg.pin] + list(tg.before.outputs)
     return "&".join(n if v else f"!{n}" for n, v in lv)
 
 
 def still_share(thr: Thresholds) -> float:
-    """An output that must not switch stays within the slew_lower threshold of its rail (§7)."""
+    """Return the share of VDD within which an output that must not switch stays at its rail."""
     return min(thr.slew_lower_rise, 100.0 - thr.slew_upper_fall) / 100.0
 
 
 def measure_energy(run_dir: Path, *, toggles: list[dict], supplies: list[str], vdd: float,
                    thr: Thresholds, settle: float) -> dict:
-    """Per pin and window: the energy drawn from the supplies (J), the window (s), the tail."""
+    """Return, by pin and window, the energy drawn from the supplies (J) and its tail."""
     cols = []
     for tg in toggles:
         cols += [f"v(qsup_{tg['tag']})"] + [f"v({node(p, tg['tag'])})" for p in list(tg["outputs"]) + [tg["pin"]]]
@@ -314,6 +302,8 @@ def measure_energy(run_dir: Path, *, toggles: list[dict], supplies: list[str], v
         for win in tg["windows"]:
             label = f"{tg['pin']} {win['edge']} at {win['slew'] * 1e12:.4g} ps"
             t0, t1 = win["t0"], win["t1"]
+
+            # Check the outputs stay still
             inside = (t >= t0) & (t <= t1)
             for p, lvl in tg["outputs"].items():
                 v = w[f"v({node(p, tg['tag'])})"][inside]
@@ -321,8 +311,9 @@ def measure_energy(run_dir: Path, *, toggles: list[dict], supplies: list[str], v
                 if dev > share * vdd:
                     raise MeasureError(f"{label}: output {p} moves {dev:.4g} V off its rail, more than "
                                        f"{share:.0%} of VDD: the side state does not hold it")
+
+            # Check the tail is static
             e = vdd * window_charge(t, q, t0, t1, label)
-            # Settled: the window's last two quarters of its settle time draw alike (static current).
             quarter = TAIL_SHARE * settle
             e_tail = vdd * window_charge(t, q, t1 - quarter, t1, label)
             e_prev = vdd * window_charge(t, q, t1 - 2 * quarter, t1 - quarter, label)
@@ -337,7 +328,7 @@ def measure_energy(run_dir: Path, *, toggles: list[dict], supplies: list[str], v
 
 @dataclass(frozen=True)
 class Table1:
-    """A 1-D Liberty table: index_1 (input transition, s) and values (J)."""
+    """1-D Liberty table, index_1 (input transition, s) and values (J)"""
     index_1: tuple[float, ...]
     values: tuple[float, ...]
 
@@ -351,8 +342,8 @@ class Table1:
 
 
 def input_power(measures: dict, leak: dict) -> dict[str, dict]:
-    """Per input pin: rise_power and fall_power (Table1, J) less the leakage of the window's states,
-    and the `when` of the side state (side_when). `leak`: what leakage() returns."""
+    """Return, by input pin, rise_power and fall_power (Table1, J) less the leakage of the window's
+    states, and the `when` of the side state; `leak` is what leakage() returns."""
     by_when = {g["when"]: g["value"] for g in leak["leakage_power"]}
     out = {}
     for pin, got in measures.items():
@@ -360,7 +351,7 @@ def input_power(measures: dict, leak: dict) -> dict[str, dict]:
             recs, when = got["windows"], got["when"]
         except (KeyError, TypeError) as exc:
             raise MeasureError(f"{pin}: energy measures without windows/when: {exc!r}") from exc
-        tabs = {}
+        tables = {}
         for edge in ("rise", "fall"):
             rows = sorted((r for r in recs if r["edge"] == edge), key=lambda r: r["slew"])
             if not rows:
@@ -372,6 +363,6 @@ def input_power(measures: dict, leak: dict) -> dict[str, dict]:
                 except KeyError as exc:
                     raise MeasureError(f"{pin} {edge}: no leakage for state {exc}") from exc
                 vals.append(r["energy_j"] - p0 * (r["ramp0"] - r["t0"]) - p1 * (r["t1"] - r["ramp0"]))
-            tabs[f"{edge}_power"] = Table1(tuple(r["slew"] for r in rows), tuple(vals))
-        out[pin] = {**tabs, "when": when}
+            tables[f"{edge}_power"] = Table1(tuple(r["slew"] for r in rows), tuple(vals))
+        out[pin] = {**tables, "when": when}
     return out

@@ -8,29 +8,28 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import netlist as netmod
+from .. import netlist
 from ..cells import Cell, CellError
 from ..jobspec import Setup, off_dyadic, pwl
 from ..measure import MeasureError
 from .clock_to_q import SIDE_RAMP_S
 from .logic import Machine
 
-SLOT_S = 1e-9                # s between the steps of a state path: every latch settles in ~0.2 ns
+SLOT_S = 1e-9                # between the steps of a state path (a latch settles in ~0.2 ns)
 STEP_RAMP_S = SIDE_RAMP_S
 
 
-# --- probes: one instance of the cell each ----------------------------------------------------
+# Build one-instance probes
 
 def node(pin: str, tag: str) -> str:
-    """The net of `pin` of instance `tag` (lower case: ngspice's own vector names)."""
+    """Return the net of `pin` of instance `tag`, in lower case as ngspice names vectors."""
     return f"{pin.lower()}_{tag}"
 
 
 @dataclass(frozen=True)
 class Nets:
-    """The internal nets of a cell's netlist: all of them (each gets a `.nodeset`), and those that
-    drive a transistor gate (the nets whose levels are the state; a net between two devices in series
-    with both off drifts for microseconds and is not judged)."""
+    """Internal nets of a cell's netlist, all of them and those that drive a gate"""
+    # Judge only gate nets, because a net between two off devices drifts for microseconds.
     internal: tuple[str, ...]
     gates: tuple[str, ...]
 
@@ -39,10 +38,10 @@ _MOS = re.compile(r"fet", re.I)
 
 
 def cell_nets(path: Path, cell: str, ports) -> Nets:
-    """Nets of `.subckt <cell>` in `path` that are not ports; gates from its MOS instance lines
-    (X<name> d g s b <model with 'fet' in its name> ...)."""
+    """Return the nets of `.subckt <cell>` that are not ports, and those on the gate of an X line
+    whose model has 'fet' in its name."""
     path = Path(path)
-    internal = sorted(netmod.subckt_nodes(path, cell) - set(ports))
+    internal = sorted(netlist.subckt_nodes(path, cell) - set(ports))
     gates, inside = set(), False
     for raw in path.read_text().splitlines():
         tok = raw.split()
@@ -62,7 +61,7 @@ def cell_nets(path: Path, cell: str, ports) -> Nets:
 
 
 def supplies(cell: Cell) -> list[str]:
-    """The pg pins an instance gets its own source for: primary_power and nwell (VPWR, VPB)."""
+    """Return the pg pins that get a source per instance, primary_power and nwell."""
     out = [p["name"] for p in cell.pg_pins if p["pg_type"] in ("primary_power", "nwell")]
     if not out:
         raise CellError(f"{cell.name}: no primary_power pg_pin")
@@ -71,15 +70,15 @@ def supplies(cell: Cell) -> list[str]:
 
 @dataclass(frozen=True)
 class Probe:
-    """One instance: its input waveforms, when they end and, for an op, the inputs' dc levels."""
+    """One instance, its input waveforms, when they end and the inputs' dc levels for an op"""
     tag: str
     sources: dict                  # input pin -> [(t s, v V)]
-    end: float                     # s, the last time the probe needs
-    dc: dict | None = None         # input pin -> level 0/1 (op); None: no dc value
+    end: float                     # last time needed (s)
+    dc: dict | None = None         # input pin -> level 0/1
 
 
 def path_sources(m: Machine, seq: list[dict[str, int]], vdd: float, t0: float = 0.0):
-    """PWL points of the inputs for a Machine.path_to sequence: one pin a slot; its end time."""
+    """Return the inputs' PWL points for a Machine.path_to sequence, one pin a slot, and the end time."""
     pts = {p: [(0.0, seq[0][p] * vdd)] for p in m.inputs}
     t = t0
     for a, b in zip(seq, seq[1:]):
@@ -90,14 +89,18 @@ def path_sources(m: Machine, seq: list[dict[str, int]], vdd: float, t0: float = 
 
 
 def circuit(s: Setup, probes: list[Probe], load_f: float) -> tuple[str, float]:
-    """Instance, supply, load and input-source lines of every probe, and tstop (after off_dyadic)."""
+    """Return the instance, supply, load and input-source lines of every probe, and tstop."""
     pg = {p["name"]: p["pg_type"] for p in s.cell.pg_pins}
     outputs = {p["name"] for p in s.cell.pins if p["direction"] == "output"}
     inputs = [p["name"] for p in s.cell.pins if p["direction"] == "input"]
+
+    # Share ground and pwell sources
     lines = [f"V{port.lower()} {port.lower()} 0 0" for port, kind in pg.items()
              if kind in ("primary_ground", "pwell")]
     sources: dict[str, list] = {}
     dc: dict[str, float | None] = {}
+
+    # Connect each instance
     for pr in probes:
         if set(pr.sources) != set(inputs):
             raise CellError(f"{s.cell.name} probe {pr.tag}: waveforms for {sorted(pr.sources)}, inputs are {inputs}")
@@ -123,6 +126,8 @@ def circuit(s: Setup, probes: list[Probe], load_f: float) -> tuple[str, float]:
                 raise CellError(f"{s.cell.name}: port {port} is neither a pin nor a pg_pin")
         lines.append(f"X{pr.tag} {' '.join(conn)} {s.cell.name}")
         lines += body
+
+    # Write sources off dyadic steps
     end = max(pr.end for pr in probes)
     tstop = (math.ceil(end / s.maxstep_s) + 1 / 3) * s.maxstep_s
     sources, tstop = off_dyadic(sources, tstop, s.maxstep_s)
@@ -132,15 +137,12 @@ def circuit(s: Setup, probes: list[Probe], load_f: float) -> tuple[str, float]:
     return "\n".join(lines), tstop
 
 
-Q_SCALE = 1e-15              # C per volt of an integrator node: it reads in fC
+Q_SCALE = 1e-15              # C per volt of an integrator node (reads in fC)
 
 
 def integrator(name: str, currents: list[str]) -> str:
-    """A node whose voltage is the charge (in fC) that the voltage sources `currents` deliver into
-    the circuit since t = 0: a B-source into Q_SCALE farad, integrated by ngspice with the very steps
-    and integration order of the run, so that a linear capacitor's charge comes out as C x dV to the
-    printed digits (a trapezoid over the written samples missed 2.5 fF by +0.25 % at a 86.6 ps ramp:
-    ngspice takes backward-Euler steps at breakpoints). Zero at the op; 1e18 ohm gives it a DC path."""
+    """Return a node whose voltage is the charge (fC) that the sources `currents` deliver since t = 0."""
+    # Integrate in ngspice, because a trapezoid over the written samples misses its backward-Euler steps.
     expr = " + ".join(f"i({c})" for c in currents)
     return (f"B{name} {name} 0 I = time > 0 ? {expr} : 0\n"
             f"C{name} {name} 0 {Q_SCALE:g}\n"
@@ -148,7 +150,7 @@ def integrator(name: str, currents: list[str]) -> str:
 
 
 def window_charge(t: np.ndarray, q: np.ndarray, t0: float, t1: float, name: str) -> float:
-    """Charge (C) between t0 and t1 from an integrator node's samples (fC), the ends interpolated."""
+    """Return the charge (C) between t0 and t1 from an integrator node's samples (fC)."""
     if not (t[0] <= t0 < t1 <= t[-1]):
         raise MeasureError(f"{name}: window {t0:.6g}..{t1:.6g} s outside the run {t[0]:.6g}..{t[-1]:.6g} s")
     return float(np.interp(t1, t, q) - np.interp(t0, t, q)) * Q_SCALE
