@@ -87,7 +87,9 @@ part of every cache key. The step also checks that the CSM node x is a net of th
 
 ## Measurements
 
-Every threshold is a level v_low + pct/100 × (v_high - v_low) between the rails.
+Every threshold is a level v_low + pct/100 × (v_high - v_low) between the rails. The definitions
+follow *Lecture 2: Transient response of the CMOS inverter, P/N ratio optimisation and driver
+chains for large loads*, §1.1, with the header's thresholds in place of its fixed 50 % and 10–90 %.
 
 | figure | measured as |
 |---|---|
