@@ -1,22 +1,4 @@
-"""The CSM bench: the playback subcircuit against the transistor netlist on unseen waveforms.
-
-Every rendered case of tests/cases/<corner>/ (escarp cases) drives the arc's related pin, for each
-output edge whose related edge the case has, into the case's load; one ngspice run holds every
-transistor instance, and each playback instance runs on its own. Delay (input threshold to output threshold,
-last crossings: a non-monotonic edge's time is its last crossing) and transition by the shipped
-header's thresholds. Each error is a share of max(5%, 2 ps) of the transistor figure (the
-specification's arc bound, read from the locked limits file); the bench prints, as `name = number`:
-
-    csm_playback      worst share over every case, delay and transition
-    csm_fast_edges    worst share over the cases whose input 20-80% time is below FAST_S
-    csm_worst_ps, csm_worst_pct   the worst case's error
-
-and a comment line naming that case. It refuses a case whose rendered hash is a training hash
-(escarp.csm.training) and exits non-zero when a simulation or a measurement fails.
-
-The transistor instances reach the output's level before the edge by an earlier capture (as the
-NLDM decks do); the playback instances start there by .nodeset of x and the output.
-"""
+"""CSM playback bench"""
 from __future__ import annotations
 
 import argparse
@@ -31,32 +13,28 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import build as buildmod, cells as cellmod, changes as changemod, decks, kit, netlist, waveforms
+from .. import build, cells, changes, decks, kit, netlist, waveforms
 from ..jobs import BuildError, run_all
 from ..measure import FALL, RISE, MeasureError, Thresholds, delay, edge_time, read_wrdata, transition
 from ..ngspice import JobError
 from ..jobspec import JobSpec, off_dyadic, pwl
 from ..limits import spec_limits
-from ..nldm.clock_to_q import share as c2q_share
+from ..nldm.clock_to_q import share
 from . import playback, training
 
 FAST_S = 50e-12              # a case whose input slew-threshold time is below this is a fast edge
-# The playback's step cap. Its waveform is smooth and ngspice crosses a 28 ps output edge in 10 ps
-# steps at the change set's maxstep; linear interpolation between those samples moved the 20 %
-# crossing of dlclkp_2's light fall by 1.4 ps (probe, wave_ramp_110ps_fall_light: 20-80 % of the
-# played-back GCLK 29.73 / 28.70 / 28.46 / 28.41 / 28.38 ps at 10 / 5 / 3 / 2 / 1 ps; transistors
-# 27.76 ps). The transistor side, whose run steps finely anyway, keeps the change set's maxstep.
+
+# Cap the playback's step, since 10 ps steps moved dlclkp_2's 20 % crossing by 1.4 ps.
 PLAYBACK_MAXSTEP_S = 5e-12
-# A playback run stops after this many time points a maxstep of its window. A healthy case writes
-# about 1.5 a step; a broken model (both tables' axes transposed, probe run) stepped 35 fs at a time
-# at 0.17 s of CPU a point and would have run for hours. A stopped run's output misses its edge.
+
+# Stop a run at this many points a maxstep, since a broken model can step 35 fs at a time.
 PLAYBACK_POINTS_PER_STEP = 20
+
 INIT_RAMP_S = 50e-12         # the synthetic edges that set the output's level before the case
 SIDE_RAMP_S = 20e-12
-PLAYBACK_LEAD_S = 100e-12     # a playback instance's case starts this long after t = 0
+PLAYBACK_LEAD_S = 100e-12    # a playback instance's case starts this long after t = 0
 SETTLE_BASE_S = 1.0e-9
 SETTLE_PER_F = 25e3          # s/F, as the NLDM decks
-
 
 CORNER_VARS = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP")
 
@@ -65,7 +43,7 @@ class BenchError(Exception):
     pass
 
 
-def corner_of(change: changemod.ChangeSet, environ) -> changemod.ChangeSet:
+def corner_of(change: changes.ChangeSet, environ) -> changes.ChangeSet:
     """The change set at signoff's corner when signoff runs the bench, else the change set whole."""
     have = [v for v in CORNER_VARS if v in environ]
     if not have:
@@ -74,8 +52,8 @@ def corner_of(change: changemod.ChangeSet, environ) -> changemod.ChangeSet:
     if missing:
         raise BenchError(f"signoff's corner is incomplete: {', '.join(missing)} unset beside {', '.join(have)}")
     process = environ["SIGNOFF_PROCESS"]
-    if process not in changemod.PROCESSES:
-        raise BenchError(f"SIGNOFF_PROCESS={process!r} is not one of {changemod.PROCESSES}")
+    if process not in changes.PROCESSES:
+        raise BenchError(f"SIGNOFF_PROCESS={process!r} is not one of {changes.PROCESSES}")
     try:
         vdd, temp = float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_TEMP"])
     except ValueError as exc:
@@ -87,7 +65,7 @@ def corner_of(change: changemod.ChangeSet, environ) -> changemod.ChangeSet:
     return at
 
 
-def header_of(cell: cellmod.Cell, at: changemod.ChangeSet) -> tuple[kit.Header, Thresholds]:
+def header_of(cell: cells.Cell, at: changes.ChangeSet) -> tuple[kit.Header, Thresholds]:
     """The shipped header and its thresholds at the bench's corner."""
     header = kit.header_for(cell.kit, at.process, at.vdd, at.temp)
     return header, Thresholds.from_header(header, at.vdd)
@@ -106,7 +84,7 @@ class Inst:
         return f"{self.recipe.name} -> {self.out_edge}"
 
 
-def instances(cell: cellmod.Cell, recipes: list, pwls: dict) -> list[Inst]:
+def instances(cell: cells.Cell, recipes: list, pwls: dict) -> list[Inst]:
     arc = cell.arcs[0]
     out = []
     for r in recipes:
@@ -141,7 +119,7 @@ def frame(insts: list[Inst]) -> Frame:
     return Frame(h, t_case, t_case + h)
 
 
-def sources(cell: cellmod.Cell, i: Inst, fr: Frame, vdd: float, init: bool) -> dict[str, list]:
+def sources(cell: cells.Cell, i: Inst, fr: Frame, vdd: float, init: bool) -> dict[str, list]:
     """PWL points of the related pin and the side pins of one instance (V, s)."""
     arc = cell.arcs[0]
     this = getattr(arc, i.out_edge)
@@ -151,17 +129,18 @@ def sources(cell: cellmod.Cell, i: Inst, fr: Frame, vdd: float, init: bool) -> d
     rel = [(0.0, l0)]
     sides = {p: [(0.0, (other.state if init else this.state)[p] * vdd)] for p in this.state}
     if init:
-        # an edge like the case's with the other edge's state (sets the output), then back
+        # Capture the output's level first
         rel += [(fr.h, l0), (fr.h + INIT_RAMP_S, l1), (2 * fr.h, l1), (2 * fr.h + INIT_RAMP_S, l0)]
-        for p, lv in this.state.items():
-            if lv != other.state[p]:
-                sides[p] += [(2.5 * fr.h, other.state[p] * vdd), (2.5 * fr.h + SIDE_RAMP_S, lv * vdd)]
+        for p, level in this.state.items():
+            if level != other.state[p]:
+                sides[p] += [(2.5 * fr.h, other.state[p] * vdd), (2.5 * fr.h + SIDE_RAMP_S, level * vdd)]
     rel += [(fr.t_case + t, v) for t, v in i.points]
-    return {"rel": rel, **{f"side_{p}": pts for p, pts in sides.items()}}
+    return {"rel": rel, **{f"side_{p}": points for p, points in sides.items()}}
 
 
-def deck(cell: cellmod.Cell, insts: list[Inst], fr: Frame, vdd: float, maxstep: float, *,
+def deck(cell: cells.Cell, insts: list[Inst], fr: Frame, vdd: float, maxstep: float, *,
          transistor: bool, header: str, netlist_inc: str, subckts: dict, ports: list[str]) -> str:
+    """The bench deck of the transistor netlist or of the playback, one instance a case and edge."""
     arc = cell.arcs[0]
     lines = [f"* escarp CSM bench: {cell.name}, {'transistor netlist' if transistor else 'playback'}",
              f"* Written by escarp.csm.bench; {len(insts)} instances, one per case and output edge"]
@@ -171,18 +150,18 @@ def deck(cell: cellmod.Cell, insts: list[Inst], fr: Frame, vdd: float, maxstep: 
     saves, nodesets = [], []
     tstop = fr.tstop
     for i in insts:
-        src = sources(cell, i, fr, vdd, init=transistor)
-        src, t_end = off_dyadic(src, fr.tstop, maxstep)
+        waves = sources(cell, i, fr, vdd, init=transistor)
+        waves, t_end = off_dyadic(waves, fr.tstop, maxstep)
         tstop = max(tstop, t_end)
         rel_node, out_node = f"r{i.k}", f"o{i.k}"
-        lines.append(f"Vr{i.k} {rel_node} 0 {pwl(src['rel'])}")
+        lines.append(f"Vr{i.k} {rel_node} 0 {pwl(waves['rel'])}")
         nodes = {arc.related_pin: rel_node, arc.pin: out_node,
                  "VPWR": "VPWR", "VGND": "VGND", "VPB": "VPB", "VNB": "VNB"}
-        for key, pts in src.items():
+        for key, points in waves.items():
             if key.startswith("side_"):
                 p = key[5:]
                 nodes[p] = f"s{i.k}_{p}"
-                lines.append(f"Vs{i.k}_{p} {nodes[p]} 0 {pwl(pts)}")
+                lines.append(f"Vs{i.k}_{p} {nodes[p]} 0 {pwl(points)}")
         for p in ports:
             if p not in nodes:
                 raise BenchError(f"{cell.name}: port {p} has no node in the bench")
@@ -190,11 +169,15 @@ def deck(cell: cellmod.Cell, insts: list[Inst], fr: Frame, vdd: float, maxstep: 
         lines.append(f"X{i.k} {' '.join(nodes[p] for p in ports)} {name}")
         lines += _load_lines(i, out_node)
         saves += [f"v({rel_node})", f"v({out_node})"]
+
+        # Start at the pre-edge level
         if not transistor:
             pre_out = 0.0 if i.out_edge == "rise" else vdd
             nodesets += [f"v({out_node})={pre_out:g}", f"v(x{i.k}.{playback.X_NODE})={vdd - pre_out:g}"]
     if nodesets:
         lines.append(".nodeset " + " ".join(nodesets))
+
+    # Write the control block
     limit = [] if transistor else [f"stop after {math.ceil(PLAYBACK_POINTS_PER_STEP * tstop / maxstep)}"]
     lines += [".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(saves)] + limit + [
@@ -223,9 +206,6 @@ def measure(run_dir: Path, insts: list[Inst], fr: Frame, thr: Thresholds) -> dic
     return {i.k: _figures(w, i, fr, thr) for i in insts}
 
 
-share = c2q_share
-
-
 def playback_frame(i: Inst) -> Frame:
     """One playback instance's own window: it starts at its pre-edge levels (nodesets), so the case
     begins after PLAYBACK_LEAD_S and runs as long as the transistor frame gives it."""
@@ -234,13 +214,12 @@ def playback_frame(i: Inst) -> Frame:
 
 
 def measure_missed(run_dir: Path, insts: list[Inst], fr: Frame, thr: Thresholds) -> dict[int, dict]:
-    """As measure(), but an output that makes no edge in the window, or a run stopped at its point
-    limit, is a figure, not an error: its error is at least the rest of the window after the input's
-    crossing, which stands as its delay and transition (flagged `missed`)."""
+    """As measure(), but a missed output edge or a run stopped at its point limit counts the rest of the
+    window after the input's crossing as its delay and transition, flagged `missed`."""
     w = _waves(run_dir, insts)
     out = {}
     for i in insts:
-        # Read the input's crossing off the stimulus: a stopped run may end before it
+        # Take the input's crossing from the stimulus, as a stopped run may end before it.
         idir = RISE if i.related_edge == "rise" else FALL
         ts, vs = zip(*i.points)
         t_in = fr.t_case + edge_time(np.array(ts), np.array(vs), thr.input_level(idir), idir, name=f"r{i.k}")
@@ -299,25 +278,26 @@ def order(insts: list[Inst], vdd: float, thr: Thresholds) -> list[Inst]:
 
 def run_playback(cell, insts, vdd, maxstep, change, sp: Path, subckts, ports, thr, build_dir: Path,
                  jobs: int, tr: dict | None = None, limits: dict | None = None) -> tuple[dict, float, int]:
-    """Every instance on the playback subcircuit, a cached job each, `jobs` at once, fast cases first.
-    With tr and limits the cases run in batches of `jobs`, and the run stops after the first batch
-    that holds a case past the bound; without, they run as one pool.
-    Returns the figures of the cases run, their CPU seconds and how many ran."""
-    pb, cpu = {}, 0.0
+    """The figures, CPU seconds and count of the playback cases run, fast cases first. With tr and
+    limits they run in batches of `jobs` and stop after the first batch with a case past the bound."""
+    played, cpu = {}, 0.0
     todo = order(insts, vdd, thr)
     step = jobs if tr is not None and limits is not None else len(todo)
     for b in range(0, len(todo), step):
+        # Run a batch
         batch = todo[b:b + step]
         specs = [playback_job(cell, i, vdd, maxstep, change, sp, subckts, ports, thr) for i in batch]
         outs = run_all(specs, build_dir, jobs, label=f"{cell.short} CSM bench, playback")
         for i, o in zip(batch, outs):
-            pb[i.k] = o.measures
+            played[i.k] = o.measures
             cpu += o.recorded_cpu_s
+
+        # Stop past the bound
         if tr is not None and limits is not None:
-            rows = compare(batch, tr, pb, vdd, limits, thr)
+            rows = compare(batch, tr, played, vdd, limits, thr)
             if any(r["share"] > 1.0 for r in rows):
                 break
-    return pb, cpu, len(pb)
+    return played, cpu, len(played)
 
 
 def compare(insts: list[Inst], tr: dict, pb: dict, vdd: float, limits: dict, thr: Thresholds) -> list[dict]:
@@ -338,11 +318,13 @@ def run(root: Path, cell_name: str, build_dir: Path, change_file: Path,
         stop_at_miss: bool = False) -> tuple[list[dict], float, float, int]:
     """The rows of compare() for every case run, the transistor and playback CPU seconds, and the
     number of cases. With stop_at_miss the playback stops after the first batch past the bound."""
-    cell = cellmod.load(root / "cells" / f"{cell_name}.toml")
-    change = corner_of(changemod.load(change_file), os.environ)
+    cell = cells.load(root / "cells" / f"{cell_name}.toml")
+    change = corner_of(changes.load(change_file), os.environ)
     vdd, corner = change.vdd, change.corner
     _, thr = header_of(cell, change)
     limits = spec_limits(root)
+
+    # Load the model
     out_dir = build_dir / "out" / corner
     model = playback.load_model(out_dir / f"{cell.name}.csm.json")
     if not isinstance(model.provenance.get("training_hashes"), dict) or not model.provenance["training_hashes"]:
@@ -350,11 +332,13 @@ def run(root: Path, cell_name: str, build_dir: Path, change_file: Path,
     sp = out_dir / f"{cell.name}.csm.sp"
     if not sp.is_file():
         raise BenchError(f"no playback subcircuit {sp}")
+
+    # Load the cases
     cases_dir = root / "tests" / "cases" / corner
     recipes = waveforms.load_all(root / "tests" / "cases")
     if not all((cases_dir / f"{r.name}.pwl").is_file() for r in recipes):
         waveforms.write_cases(recipes, change, root / "tests" / "cases", build_dir)
-    pwls = {r.name: waveforms.readpwl(cases_dir / f"{r.name}.pwl") for r in recipes}
+    pwls = {r.name: waveforms.read_pwl(cases_dir / f"{r.name}.pwl") for r in recipes}
     trained = set(model.provenance["training_hashes"].values()) | set(training.hashes(vdd, thr).values())
     for r in recipes:
         if waveforms.digest(waveforms.pwl_text(pwls[r.name])) in trained:
@@ -363,24 +347,26 @@ def run(root: Path, cell_name: str, build_dir: Path, change_file: Path,
     if not insts:
         raise BenchError(f"{cell.name}: no case applies")
     fr = frame(insts)
+
+    # Set up header and netlist
     maxstep = change.maxstep_ps * 1e-12
     ports = netlist.kit_ports(cell.kit, cell.name)
     if header_file:
         head = [f".include {header_file}", decks.option_line(change.reltol, change.method)]
     else:
-        head = [f".lib {buildmod.models_path()} {change.process}", f".temp {change.temp:g}",
+        head = [f".lib {build.models_path()} {change.process}", f".temp {change.temp:g}",
                 decks.option_line(change.reltol, change.method)]
     net = netlist_file or str((build_dir / "netlists" / f"{cell.name}.spice").resolve())
     subckts = {e: playback.subckt_name(model, e) for e in ("rise", "fall")}
 
-    # Transistors: one cached job; the playback: one run an instance
+    # Run transistors, then playback
     spec = transistor_job(cell, insts, fr, vdd, maxstep, head, net, ports, thr)
     (o,) = run_all([spec], build_dir, 1, label=f"{cell.short} CSM bench, transistors")
     tr = {int(k): v for k, v in o.measures.items()}
-    pb, cpu_p, _ = run_playback(cell, insts, vdd, maxstep, change, sp, subckts, ports, thr, build_dir,
+    played, cpu_playback, _ = run_playback(cell, insts, vdd, maxstep, change, sp, subckts, ports, thr, build_dir,
                                 jobs or os.cpu_count() or 1, tr if stop_at_miss else None, limits)
-    rows = compare([i for i in insts if i.k in pb], tr, pb, vdd, limits, thr)
-    return rows, o.recorded_cpu_s, cpu_p, len(insts)
+    rows = compare([i for i in insts if i.k in played], tr, played, vdd, limits, thr)
+    return rows, o.recorded_cpu_s, cpu_playback, len(insts)
 
 
 def by_kind(rows: list[dict]) -> dict:
@@ -424,7 +410,7 @@ def main(argv: list[str] | None = None) -> int:
                            os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"),
                            stop_at_miss=True)
     except (BenchError, BuildError, JobError, MeasureError, playback.CsmError, waveforms.WaveformError,
-            cellmod.CellError, changemod.ChangeError, kit.KitError) as exc:
+            cells.CellError, changes.ChangeError, kit.KitError) as exc:
         print(f"csm bench: {exc}", file=sys.stderr)
         return 1
     if args.rows:

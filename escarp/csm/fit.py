@@ -46,8 +46,7 @@ def num(x: float) -> str:
     return "0" if x == 0.0 else repr(x)
 
 
-# ---------------------------------------------------------------------------------------------
-# The 1-D pieces on numpy arrays; each mirrors its text in closed_form() operation for operation.
+# Keep each numpy piece below and its text in closed_form() the same, operation for operation.
 
 def _smax(a, d):
     """C1 max(a, 0): 0 below -d, a above d, (a + d)^2/(4d) between."""
@@ -66,9 +65,8 @@ def _step(w):
 
 @dataclass(frozen=True)
 class Axis:
-    """One input of the surface: the sweep [lo, hi] (V), its clamp and its knot intervals. Knots are
-    uniform, or at `points` (every knot, lo first and hi last), reached through a C1 warp that maps
-    them to a uniform index."""
+    """One input of the surface, its sweep [lo, hi] (V), clamp and knot intervals. Knots are uniform,
+    or at `points` through a C1 warp that maps them to a uniform index."""
     lo: float
     hi: float
     intervals: int
@@ -114,8 +112,8 @@ class Axis:
         return self.intervals + 2
 
     def knot(self, i: int) -> float:
-        """Start of smoothstep i (i = 0 .. n+2) in the coordinate the steps read: lo + (i - 2)*h, or
-        the index i - 2 of a warped axis."""
+        """Start of smoothstep i (i = 0 .. n+2) in the coordinate the steps read, lo + (i - 2)*h or the
+        index i - 2 of a warped axis."""
         return self.lo + (i - 2) * self.h if not self.points else float(i - 2)
 
     def knot_v(self, k: int) -> float:
@@ -190,20 +188,19 @@ class Axis:
 
 
 def monotone_rows(vin: Axis, vout: Axis, span: tuple[float, float], band=()) -> np.ndarray:
-    """[k, vin.n_rising*vout.n_bumps]: rows r with r . vec(coef) of the sense for a surface monotone in vin
-    on every vout in span (module docstring: the Bezier ordinates of each row's spline). Intervals
-    m = -1 and n (the clamp shoulders) count where the span reaches the table's end. Rows whose
-    support meets a box of `band` (vin_lo, vin_hi, vout_lo, vout_hi) are lifted."""
+    """Rows r, each r . vec(coef) a Bezier ordinate of a spline along vout, whose sense makes the surface
+    monotone in vin on span; rows whose support meets a `band` box are lifted."""
     rows, _ = _monotone(vin, vout, span, band)
     return rows.toarray()
 
 
 def _monotone(vin: Axis, vout: Axis, span, band=()) -> tuple[sp.csr_matrix, int]:
-    """The monotone rows kept, and the count lifted by the band. Row (i, pair) holds a Bezier
-    ordinate of step i's spline along vout; all of them with the table's sense make the surface
-    monotone in vin on that knot interval."""
+    """The monotone rows kept and the count lifted by the band. Row (i, pair) holds a Bezier ordinate
+    of step i's spline along vout on one knot interval."""
     lo, hi = span
     P, Q = vin.n_rising, vout.n_bumps
+
+    # Include the clamp shoulders
     first = -1 if lo <= vout.lo else 0
     last = vout.intervals if hi >= vout.hi else vout.intervals - 1
     pairs: dict[tuple, list] = {}
@@ -216,7 +213,7 @@ def _monotone(vin: Axis, vout: Axis, span, band=()) -> tuple[sp.csr_matrix, int]
             if key:
                 pairs.setdefault(key, []).append((a, b))
 
-    # Drop a pair whose two coefficients are bounded on their own
+    # Drop pairs bounded singly
     singles = {k[0] for k in pairs if len(k) == 1}
     pairs = {k: v for k, v in pairs.items() if len(k) == 1 or not set(k) <= singles}
     ii, jj = [], []
@@ -270,9 +267,8 @@ class Fit:
         return min(0.0, float(np.min(g))) if g.size else 0.0
 
     def reversal_share(self, refine: int = REFINE) -> tuple[float, tuple]:
-        """The worst step of I against the sense along vin, as a share of its solve floor
-        abstol + reltol*|I|, on a grid `refine` times finer than the knots, over the monotone span and
-        outside the supports of the rows lifted by the band; with where it lies (vin, vout)."""
+        """The worst step of I against the sense along vin as a share of its solve floor, on a grid
+        `refine` times finer than the knots and outside the lifted rows, and where it lies (vin, vout)."""
         vi = self.vin.fine(refine)
         vo = self.vout.fine(refine)
         vo = vo[(vo >= self.span[0] - 1e-12) & (vo <= self.span[1] + 1e-12)]
@@ -280,7 +276,7 @@ class Fit:
         di = np.diff(cur, axis=0)
         floor = solve_floor(np.maximum(np.abs(cur[:-1]), np.abs(cur[1:])))
         share = np.where(self.sign * di < 0, np.abs(di) / floor, 0.0)
-        # Exempt the supports of the lifted rows: two knot steps about each band box
+        # Exempt the lifted rows' supports
         ro = 2 * self.vout.h
         for a, b, c, d in self.band:
             lo_i = min(self.vin.support(i)[0] for i in range(1, self.vin.n_rising) if self.vin.support(i)[1] > a)
@@ -329,6 +325,8 @@ def fit_from_dict(d) -> Fit:
     if (d["kind"], d["version"], d["basis"]) != (FIT_KIND, FIT_VERSION, BASIS):
         raise FitError(f"fit: kind/version/basis {d['kind']!r}/{d['version']!r}/{d['basis']!r} are not "
                        f"{FIT_KIND!r}/{FIT_VERSION}/{BASIS!r}")
+
+    # Read the axes
     axes = []
     for name in ("vin", "vout"):
         a = d[name]
@@ -338,6 +336,8 @@ def fit_from_dict(d) -> Fit:
             raise FitError(f"fit: axis {name} points must be a list of numbers")
         axes.append(Axis(a["lo"], a["hi"], a["intervals"], a["shoulder_v"], tuple(float(x) for x in a["points"])))
     vin, vout = axes
+
+    # Check the fields
     if isinstance(d["sign"], bool) or d["sign"] not in (1, -1):
         raise FitError(f"fit: sign {d['sign']!r}: +1 or -1")
     coef = _matrix(d["coef"], "coef")
@@ -361,6 +361,8 @@ def fit_from_dict(d) -> Fit:
     fit = Fit(vin, vout, int(d["sign"]), coef, tuple((float(a), float(b)) for a, b in zeros),
               (float(span[0]), float(span[1])), dict(d["report"]), float(d["restore_s"]),
               tuple(tuple(float(x) for x in b) for b in band))
+
+    # Check sense and terms
     share, at = fit.reversal_share()
     if share > 1.0:
         raise FitError(f"fit: not monotone: a step against the sense of {share:.3g} times its solve floor "
@@ -378,12 +380,9 @@ def _matrix(x, what: str) -> np.ndarray:
     return np.array(x, dtype=float)
 
 
-# ---------------------------------------------------------------------------------------------
-# The fit.
-
 def sense(current) -> tuple[int, int, float]:
-    """Sign of dI/dvin over a table [vin, vout], the reversals above the solve floor, the worst (A).
-    A table whose reversed steps sum to more than a quarter of the forward ones has no sense: refused."""
+    """Sign of dI/dvin over a table [vin, vout], the reversals above the solve floor and the worst (A).
+    Raises FitError where the reversed steps sum to more than a quarter of the forward ones."""
     di = np.diff(current, axis=0)
     fwd_sum = float(np.sum(di))
     if fwd_sum == 0.0 or not math.isfinite(fwd_sum):
@@ -400,19 +399,16 @@ def sense(current) -> tuple[int, int, float]:
 
 
 def rail_points(vdd: float, sign: int) -> list[tuple[float, float]]:
-    """The Vds = 0 rail points: the conducting device has Vds = 0 and the other is off. An inverting
-    stage (dI/dvin < 0) holds its output at VDD with vin = 0 and at 0 with vin = VDD."""
+    """The Vds = 0 rail points, where the conducting device has no drain-source voltage and the other
+    is off; an inverting stage (dI/dvin < 0) holds VDD at vin = 0 and 0 at vin = VDD."""
     if sign < 0:
         return [(0.0, vdd), (vdd, 0.0)]
     return [(0.0, 0.0), (vdd, vdd)]
 
 
 def merge_zeros(points, merge_v: float = MERGE_V) -> list[tuple[float, float]]:
-    """One zero for each equilibrium: a point on the same vin as one kept before it (within 1 nV)
-    and within merge_v of it in vout is the same zero given twice (a rail point beside the
-    transistor's equilibrium 10 nV off it, a grid row's interpolated zero beside its refined one)
-    and is dropped; the first given is kept. Two zeros nanovolts apart would force the row's slope
-    to ~0 there and take the stage's conductance out of the model at its own equilibrium."""
+    """The points less repeats, keeping the first given of those on one vin within merge_v in vout."""
+    # Drop a zero given twice, which would force the row's slope to ~0 at its equilibrium.
     kept: list[tuple[float, float]] = []
     for a, b in points:
         if not any(abs(a - ka) <= 1e-9 and abs(b - kb) <= merge_v for ka, kb in kept):
@@ -433,11 +429,9 @@ def _uniform(a: np.ndarray) -> bool:
 
 
 def default_intervals(vin: np.ndarray, vout: np.ndarray, align=()) -> tuple[int, int]:
-    """vin: a knot at every table point. vout: knots KNOT_TABLE_STEPS
-    table steps apart, so that each knot interval holds a point inside it, with the voltages in
-    `align` (the monotone span's ends, the rails) on knots where that spacing allows it. A rail
-    inside a knot interval drags the sense's bounds past it, where the output device conducts
-    backwards."""
+    """Knot intervals (vin, vout), a knot at every vin point and vout knots KNOT_TABLE_STEPS table steps
+    apart, with the voltages in `align` on knots where that spacing allows it."""
+    # Put the rails on knots, since a rail inside an interval drags the sense's bounds past it.
     lo, span = float(vout[0]), float(vout[-1] - vout[0])
     top = max(1, vout.size - 2)
     step = KNOT_TABLE_STEPS * float(np.median(np.diff(vout)))
@@ -456,23 +450,18 @@ def fit_table(vin, vout, current, zeros=(), *, vdd: float | None = None,
               monotone_vout: tuple[float, float] | None = None,
               intervals: tuple[int, int] | None = None, shoulder: float = SHOULDER_V,
               cpu_limit_s: float = CPU_LIMIT_S, max_iter: int = MAX_ITER) -> Fit:
-    """Fit I(vin, vout) (module docstring).
-
-    zeros: (vin, vout) points held at I = 0 exactly (the transistor-level equilibria), best first:
-    merge_zeros keeps the first of two given for one equilibrium; a zero whose table row carries no
-    more than its solve floor at a rail is held on that rail.
-    vdd: when given, the Vds = 0 rail points of the table's sense join the zeros (after them) and the
-    monotone span defaults to the rails [0, vdd]; else it defaults to the whole table.
-    intervals: knot intervals (vin, vout); default_intervals() when None. The clamp is the table's span.
-    """
+    """The fit of I(vin, vout), monotone in vin and exactly 0 at the zeros (best first) and, with vdd,
+    at the rail points. Raises FitError where no such fit is found."""
     t0 = time.process_time()
     vin = _axis(vin, "vin")
     vout = _axis(vout, "vout")
-    cur = np.asarray(current, dtype=float)
-    if cur.shape != (vin.size, vout.size):
-        raise FitError(f"current is {cur.shape}, the axes need {(vin.size, vout.size)}")
-    if not np.all(np.isfinite(cur)):
+    table = np.asarray(current, dtype=float)
+    if table.shape != (vin.size, vout.size):
+        raise FitError(f"current is {table.shape}, the axes need {(vin.size, vout.size)}")
+    if not np.all(np.isfinite(table)):
         raise FitError("current holds non-finite values")
+
+    # Default the monotone span
     if monotone_vout is None:
         monotone_vout = (0.0, float(vdd)) if vdd is not None else (float(vout[0]), float(vout[-1]))
     m_lo, m_hi = (float(v) for v in monotone_vout)
@@ -481,16 +470,18 @@ def fit_table(vin, vout, current, zeros=(), *, vdd: float | None = None,
     inside = (vout >= m_lo) & (vout <= m_hi)
     if not inside.any():
         raise FitError("monotone span holds no table column")
-    sign, reversals, worst_rev = sense(cur[:, inside])
-    band = reversal_band(vin, vout, cur, sign, inside)
+    sign, reversals, worst_reversal = sense(table[:, inside])
+    band = reversal_band(vin, vout, table, sign, inside)
 
-    # Zero points: given, held on a rail where the table allows, then the rail points
+    # Collect the zeros
     given = [(float(a), float(b)) for a, b in zeros]
     for a, b in given:
         if not (vin[0] <= a <= vin[-1] and vout[0] <= b <= vout[-1]):
             raise FitError(f"zero point ({a}, {b}) V lies outside the table")
-    held = [on_rail(a, b, vin, vout, cur, vdd) for a, b in given]
+    held = [on_rail(a, b, vin, vout, table, vdd) for a, b in given]
     rails = rail_points(float(vdd), sign) if vdd is not None else []
+
+    # Place the knots
     if intervals is None:
         intervals = default_intervals(vin, vout, (m_lo, m_hi))
     if not _uniform(vout):
@@ -498,30 +489,31 @@ def fit_table(vin, vout, current, zeros=(), *, vdd: float | None = None,
     points = () if _uniform(vin) else tuple(float(v) for v in vin)
     if points and int(intervals[0]) != vin.size - 1:
         raise FitError("a non-uniform vin axis takes a knot at every table point")
-    ax_in = Axis(float(vin[0]), float(vin[-1]), int(intervals[0]),
-                 min(shoulder, 0.25 * float(np.min(np.diff(vin)))) if points else shoulder, points)
-    ax_out = Axis(float(vout[0]), float(vout[-1]), int(intervals[1]), shoulder)
-    scale = float(np.max(np.abs(cur)))
+    axis_in = Axis(float(vin[0]), float(vin[-1]), int(intervals[0]),
+                   min(shoulder, 0.25 * float(np.min(np.diff(vin)))) if points else shoulder, points)
+    axis_out = Axis(float(vout[0]), float(vout[-1]), int(intervals[1]), shoulder)
+    scale = float(np.max(np.abs(table)))
     if scale == 0.0:
         raise FitError("table is all zero")
 
     def solve_with(points_held):
-        zs = merge_zeros(points_held + rails)
-        b_coef, info = _qp(ax_in, ax_out, vin, vout, cur / scale, zs, sign, (m_lo, m_hi), band, max_iter)
-        coef = (_rising_of_bumps(ax_in.n_bumps, ax_out.n_bumps) @ b_coef * scale).reshape(ax_in.n_rising,
-                                                                                      ax_out.n_bumps)
-        # Give vout a restoring slope beyond its clamp. A surface flat in vout there is a Newton trap:
-        # ngspice starts every auxiliary node at 0, and the first step throws the node far outside.
-        f = Fit(ax_in, ax_out, sign, coef, tuple(zs), (m_lo, m_hi), restore=scale / (ax_out.hi - ax_out.lo),
-                band=band)
-        return f, info, float(np.max(np.abs(f.grid(vin, vout) - cur)))
+        merged = merge_zeros(points_held + rails)
+        b_coef, info = _qp(axis_in, axis_out, vin, vout, table / scale, merged, sign, (m_lo, m_hi), band,
+                           max_iter)
+        coef = (_rising_of_bumps(axis_in.n_bumps, axis_out.n_bumps) @ b_coef * scale).reshape(
+            axis_in.n_rising, axis_out.n_bumps)
+
+        # Restore vout beyond its clamp, since a flat surface there lets Newton throw the node far out.
+        f = Fit(axis_in, axis_out, sign, coef, tuple(merged), (m_lo, m_hi),
+                restore=scale / (axis_out.hi - axis_out.lo), band=band)
+        return f, info, float(np.max(np.abs(f.grid(vin, vout) - table)))
 
     def over_budget(what: str) -> None:
         cpu = time.process_time() - t0
         if cpu > cpu_limit_s:
             raise FitError(f"fit took {cpu:.1f} s of CPU {what}, more than its limit of {cpu_limit_s:g} s")
 
-    # Hold zeros on their rail where that costs no residual against the zeros as given
+    # Keep costless rail holds
     fit, solve, worst_held = solve_with(held)
     rail_hold = "none near a rail"
     if held != given:
@@ -540,24 +532,24 @@ def fit_table(vin, vout, current, zeros=(), *, vdd: float | None = None,
     over_budget("in all")
     cpu = time.process_time() - t0
 
-    # Residuals, in and out of the band
-    res = fit.grid(vin, vout) - cur
+    # Report the residuals
+    residual = fit.grid(vin, vout) - table
     in_band = band_mask(vin, vout, band)
-    worst = float(np.max(np.abs(res)))
-    at = np.unravel_index(int(np.argmax(np.abs(res))), res.shape)
-    out_res = np.abs(res[~in_band]) if (~in_band).any() else np.zeros(1)
+    worst = float(np.max(np.abs(residual)))
+    at = np.unravel_index(int(np.argmax(np.abs(residual))), residual.shape)
+    residual_outside = np.abs(residual[~in_band]) if (~in_band).any() else np.zeros(1)
     report = {
         "max_abs_residual_a": worst,
         "residual_share": worst / scale,
         "worst_at_v": [float(vin[at[0]]), float(vout[at[1]])],
-        "rms_residual_a": float(np.sqrt(np.mean(res ** 2))),
+        "rms_residual_a": float(np.sqrt(np.mean(residual ** 2))),
         "max_abs_current_a": scale,
-        "max_abs_residual_in_span_a": float(np.max(np.abs(res[:, inside]))),
-        "max_abs_residual_outside_band_a": float(out_res.max()),
-        "max_abs_residual_in_band_a": float(np.max(np.abs(res[in_band]))) if in_band.any() else 0.0,
-        "table_points": int(cur.size),
+        "max_abs_residual_in_span_a": float(np.max(np.abs(residual[:, inside]))),
+        "max_abs_residual_outside_band_a": float(residual_outside.max()),
+        "max_abs_residual_in_band_a": float(np.max(np.abs(residual[in_band]))) if in_band.any() else 0.0,
+        "table_points": int(table.size),
         "table_reversals": reversals,
-        "worst_table_reversal_a": worst_rev,
+        "worst_table_reversal_a": worst_reversal,
         "band_boxes": len(band),
         "band_points": int(in_band.sum()),
         "monotone_rows_lifted": solve["lifted"],
@@ -573,14 +565,12 @@ def fit_table(vin, vout, current, zeros=(), *, vdd: float | None = None,
         "solver_iterations": solve["iterations"],
         "fit_cpu_s": cpu,
     }
-    return Fit(ax_in, ax_out, sign, fit.coef, tuple(zeros), (m_lo, m_hi), report, fit.restore, band)
+    return Fit(axis_in, axis_out, sign, fit.coef, tuple(zeros), (m_lo, m_hi), report, fit.restore, band)
 
 
 def on_rail(a: float, b: float, vin, vout, cur, vdd) -> tuple[float, float]:
-    """The zero (a, b) moved onto a rail where it sits within RAIL_HOLD_V of it and the table's
-    current at that rail point is within the row's solve floor (abstol + reltol times the row's
-    largest current): a zero microvolts inside a knot interval can force the row flat over the
-    whole interval. fit_table keeps the move only where it costs no residual."""
+    """The zero (a, b), moved onto a rail within RAIL_HOLD_V where the table's current there is within
+    the row's solve floor. A zero microvolts inside a knot interval can force the row flat over it."""
     if vdd is None:
         return a, b
     rows = np.flatnonzero(np.abs(vin - a) <= 1e-9)
@@ -631,9 +621,8 @@ def _local(m: np.ndarray) -> sp.csr_matrix:
 
 
 def null_basis(E: sp.csr_matrix) -> sp.csr_matrix:
-    """A sparse N with E N = 0 and c = N z: each equality row solved for one pivot coefficient,
-    picked among its larger entries as the one that later rows touch least, so the pivots'
-    expressions stay short."""
+    """A sparse N with E N = 0 and c = N z, each equality row solved for one pivot coefficient. Raises
+    FitError where no coefficient is left free."""
     E = sp.csr_matrix(E)
     m, n = E.shape
     rows = [dict(zip(E.indices[E.indptr[r]:E.indptr[r + 1]].tolist(), E.data[E.indptr[r]:E.indptr[r + 1]].tolist()))
@@ -647,7 +636,7 @@ def null_basis(E: sp.csr_matrix) -> sp.csr_matrix:
         for k in row:
             uses[k] -= 1
 
-        # Substitute the pivots found so far
+        # Substitute earlier pivots
         merged: dict[int, float] = {}
         for k, v in row.items():
             if k in expr:
@@ -660,9 +649,11 @@ def null_basis(E: sp.csr_matrix) -> sp.csr_matrix:
         if not merged:
             continue              # a zero implied by those before it
 
-        # Solve for the pivot and put it into the earlier expressions
-        cands = [k for k, v in merged.items() if abs(v) >= 0.1 * big]
-        p = min(cands, key=lambda k: (uses.get(k, 0), -abs(merged[k]), k))
+        # Pick the least-used pivot
+        candidates = [k for k, v in merged.items() if abs(v) >= 0.1 * big]
+        p = min(candidates, key=lambda k: (uses.get(k, 0), -abs(merged[k]), k))
+
+        # Solve for the pivot
         a = merged.pop(p)
         e = {k: -v / a for k, v in merged.items()}
         for q in expr.values():
@@ -688,20 +679,23 @@ def _qp(ax_in: Axis, ax_out: Axis, vin, vout, cur, zeros, sign, span, band, max_
     """The B-spline coefficients of min |A b - y|^2 + the vin penalty, with the zeros held exactly
     (b = N z) and the surface monotone in vin, as a sparse QP for Clarabel."""
     p, q = ax_in.n_bumps, ax_out.n_bumps
-    # vin has one coefficient more than points a row: the penalty rows settle it
+
+    # Check the rank
     mid = 0.5 * (vin[1:] + vin[:-1])
-    held_in = np.vstack([ax_in.bumps(vin), np.diff(ax_in.bumps(mid), 3, axis=0)])
+    held_in = np.vstack([ax_in.bumps(vin), np.diff(ax_in.bumps(mid), 3, axis=0)])   # penalty rows included
     for axis, m, what in ((ax_in, held_in, "vin"), (ax_out, ax_out.bumps(vout), "vout")):
         if np.linalg.matrix_rank(m) < axis.n_bumps:
             raise FitError(f"{what} axis: too few table points for its {axis.intervals} knot intervals "
                            "(rank deficient)")
+
+    # Build the least-squares terms
     b_in = _local(ax_in.bumps(vin))
     pen = _local(math.sqrt(PENALTY) * np.diff(ax_in.bumps(0.5 * (vin[1:] + vin[:-1])), 3, axis=0))
     b_out = _local(ax_out.bumps(vout))
     h = sp.kron((b_in.T @ b_in + pen.T @ pen).tocsr(), (b_out.T @ b_out).tocsr(), format="csc")
     lin = -(b_in.T @ sp.csr_matrix(cur) @ b_out).toarray().ravel()
 
-    # Zeros substituted out
+    # Substitute the zeros out
     if zeros:
         za, zb = np.array(zeros).T
         rows_in, rows_out = _local(ax_in.bumps(za)).toarray(), _local(ax_out.bumps(zb)).toarray()
@@ -712,16 +706,17 @@ def _qp(ax_in: Axis, ax_out: Axis, vin, vout, cur, zeros, sign, span, band, max_
     hz = (N.T @ h @ N).tocsc()
     lz = N.T @ lin
 
-    # Monotone rows: g . z >= margin times the row's size
+    # Keep every monotone row nonnegative
     G, lifted = _monotone(ax_in, ax_out, span, band)
     Gz = ((sign * G) @ _rising_of_bumps(p, q) @ N).tocsr()
     keep = np.asarray(abs(Gz).sum(axis=1)).ravel() > PIVOT_DROP
     Gz = Gz[keep]
+
+    # Solve in Clarabel
     settings = clarabel.DefaultSettings()
     settings.verbose = False
     settings.max_iter = max_iter
-    # One thread, as every ngspice run: Clarabel's default spreads the factorisation over the cores,
-    # which doubled dfxtp_1's F1 fit CPU (116 s against 48 s) for 10 % less wall time.
+    # Run one thread, since Clarabel's default doubled dfxtp_1's fit CPU for 10 % less wall time.
     settings.max_threads = 1
     settings.tol_feas = SOLVER_TOL
     settings.tol_gap_abs = SOLVER_TOL
@@ -734,9 +729,6 @@ def _qp(ax_in: Axis, ax_out: Axis, vin, vout, cur, zeros, sign, span, band, max_
         raise FitError(f"the QP solver stopped with status {status} after {sol.iterations} iterations")
     return N @ np.asarray(sol.x), {"status": status, "iterations": int(sol.iterations), "lifted": lifted}
 
-
-# ---------------------------------------------------------------------------------------------
-# The closed form as B-source statements.
 
 @dataclass(frozen=True)
 class Source:
@@ -765,21 +757,15 @@ def _step_text(g: str, knot: float, inv_h: float) -> str:
 
 
 def closed_form(fit: Fit, vin: str, vout: str, ref: str, target: str, prefix: str) -> list[Source]:
-    """The surface as B-sources, each node defined before it is read: the clamp of vin and of vout
-    (two nodes each), the smoothsteps S_i(vin) and S_j(vout), one node a vout column holding
-    P_j = c[0, j] + sum_i c[i, j] S_i in P_SCALE V/A, then the current
-    sum_j (S_j - S_{j+1})(vout) * P_j / P_SCALE - restore*(vout - g(vout)) from ref into target.
-    Node voltages are referred to ref (VGND); names start with prefix; zero coefficients are left out.
-
-    Why this shape: ngspice differentiates every B-source's text symbolically and reloads each one
-    every Newton iteration, so one expression of the whole sum (or S written with its clip repeated)
-    costs several times more per iteration; an auxiliary node must be right for ANY value of its
-    inputs, since a Newton step moves them linearly (a clip node feeding a square node gave garbage
-    outside [0, 2] and the op fell to gmin stepping); P_j in uA-as-V puts ngspice's vntol of 1 uV
-    at 1 pA, its abstol."""
+    """The surface as B-sources named from prefix, each node defined before it is read and referred to
+    ref, ending in the current from ref into target; zero coefficients are left out."""
     def v(node: str) -> str:
         return f"v({node},{ref})"
 
+    # Write a node a step, since ngspice reloads each B-source's derivative every Newton iteration.
+    # Each node must be right for any value of its inputs, because a Newton step moves them linearly.
+
+    # Clamp and warp the inputs
     out: list[Source] = []
     g = {}
     for axis, node, tag in ((fit.vin, vin, "i"), (fit.vout, vout, "o")):
@@ -796,15 +782,19 @@ def closed_form(fit: Fit, vin: str, vout: str, ref: str, target: str, prefix: st
                 parts.append(f"{num(change)}*{_smax_text(f'{v(g_node)}{_minus(knot)}', smooth)}")
             out.append(Source(w_node, w_node, ref, "V", "+".join(parts)))
             g[tag] = w_node
+
+    # Write the smoothsteps
     rows = [i for i in range(1, fit.vin.n_rising) if np.any(fit.coef[i] != 0)]
-    cols = [j for j in range(fit.vout.n_bumps) if np.any(fit.coef[:, j] != 0)]
+    columns = [j for j in range(fit.vout.n_bumps) if np.any(fit.coef[:, j] != 0)]
     s_in = {i: f"{prefix}a{i}" for i in rows}
-    s_out = {k: f"{prefix}b{k}" for k in sorted({k for j in cols for k in (j, j + 1)})}
+    s_out = {k: f"{prefix}b{k}" for k in sorted({k for j in columns for k in (j, j + 1)})}
     for axis, tag, nodes in ((fit.vin, "i", s_in), (fit.vout, "o", s_out)):
         for k, node in nodes.items():
             out.append(Source(node, node, ref, "V", _step_text(v(g[tag]), axis.knot(k), axis.inv_h)))
+
+    # Hold each column P_j in uA as V, which puts ngspice's vntol of 1 uV at 1 pA, its abstol.
     terms = []
-    for j in cols:
+    for j in columns:
         parts = [num(fit.coef[0, j] * P_SCALE)] if fit.coef[0, j] != 0 else []
         for i in rows:
             c = float(fit.coef[i, j] * P_SCALE)
@@ -814,6 +804,8 @@ def closed_form(fit: Fit, vin: str, vout: str, ref: str, target: str, prefix: st
         node = f"{prefix}p{j}"
         out.append(Source(node, node, ref, "V", " ".join(parts)))
         terms.append(f"({v(s_out[j])}-{v(s_out[j + 1])})*{v(node)}")
+
+    # Sum the columns
     expr = f"({' + '.join(terms)})*{num(1 / P_SCALE)}" if terms else "0"
     if fit.restore:
         expr += f" - {num(fit.restore)}*({v(vout)}-{v(g['o'])})"

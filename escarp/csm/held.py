@@ -4,30 +4,31 @@ from __future__ import annotations
 import dataclasses
 from pathlib import Path
 
+from .. import netlist
 from ..cells import CellError
 from ..folder import write_atomic
 from ..jobs import run_all
 from ..jobspec import Setup
-from ..nldm import clock_to_q as c2q
+from ..nldm import clock_to_q
 from . import dc, training
 
-# The training ramps and two loads: the shift must be one constant over both to fold into tau.
+# The shift is judged over two loads, because only a shift constant over both folds into tau.
 LOADS_F = (training.LOAD_F, 50e-15)
 
 
 def held_netlist(csm_file: Path, cell, out: Path) -> Path:
-    """`.subckt <cell>` with the kit's ports that wraps the CSM netlist and drives the held net from
-    D through 1 mOhm. The held net settles to D's level in the arc (csm_held), so a source that
-    follows D is the master as the F1 tables see it, with no kick from the clock edge."""
+    """`.subckt <cell>` with the kit's ports, wrapping the CSM netlist with the held net driven from D."""
     if not cell.csm_held:
         raise CellError(f"{cell.name}: no csm_held")
-    ports = dc.netmod._block(Path(csm_file).read_text(encoding="utf-8").splitlines(keepends=True),
-                             dc.csm_name(cell.name), csm_file)[1]
+    ports = netlist._block(Path(csm_file).read_text(encoding="utf-8").splitlines(keepends=True),
+                           dc.csm_name(cell.name), csm_file)[1]
     outer = ports[:-2]
     data = [p["name"] for p in cell.pins if p["direction"] == "input" and p["name"] != cell.csm_clock]
     if len(data) != 1:
         raise CellError(f"{cell.name}: the held net follows one data pin, the cell has {data}")
     ground = next(p["name"] for p in cell.pg_pins if p["pg_type"] == "primary_ground")
+
+    # Drive the held net from D, the master as F1 sees it, with no kick from the clock edge.
     text = (f"* {cell.name} with {cell.csm_held} driven from {data[0]}; written by escarp.csm.held\n"
             + Path(csm_file).read_text(encoding="utf-8")
             + f".subckt {cell.name} {' '.join(outer)}\n"
@@ -41,26 +42,32 @@ def held_netlist(csm_file: Path, cell, out: Path) -> Path:
 
 
 def shift(cell, setup: Setup, csm_file: Path, build_dir: Path, jobs) -> dict:
-    """CLK-to-Q delay of the free cell less that of the held one, per edge over the training ramps and
-    LOADS_F, and whether its spread fits one tau (escarp.csm.model.tau_fit's bound)."""
-    f = held_netlist(csm_file, cell, csm_file.with_name(f"{cell.name}.held.spice"))
-    held = dataclasses.replace(setup, netlist=Path("../../netlists") / f.name)
+    """Free less held CLK-to-Q delay per edge over the training ramps and LOADS_F, and whether its
+    spread fits one tau (the bound of escarp.csm.training.tau_fit)."""
+    held_file = held_netlist(csm_file, cell, csm_file.with_name(f"{cell.name}.held.spice"))
+    held_setup = dataclasses.replace(setup, netlist=Path("../../netlists") / held_file.name)
+
+    # Run free and held cells
     specs, keys = [], []
     for s in training.SLEWS_S:
-        for which, su in (("free", setup), ("held", held)):
-            specs.append(c2q.job(su, f"csm{which}_{c2q.slew_tag(s)}", s, list(LOADS_F)))
+        for which, which_setup in (("free", setup), ("held", held_setup)):
+            specs.append(clock_to_q.job(which_setup, f"csm{which}_{clock_to_q.slew_tag(s)}", s, list(LOADS_F)))
             keys.append((which, s))
     outs = run_all(specs, build_dir, jobs, label=f"{cell.short} held-net transients")
     got = {k: o.measures for k, o in zip(keys, outs)}
+
+    # Fit one shift per edge
     out = {}
-    for e, fig in (("rise", "cell_rise"), ("fall", "cell_fall")):
-        free = [got[("free", s)][c2q.point_id(i)][fig] for s in training.SLEWS_S for i in range(len(LOADS_F))]
-        hold = [got[("held", s)][c2q.point_id(i)][fig] for s in training.SLEWS_S for i in range(len(LOADS_F))]
-        rec = {"free_s": free, "held_s": hold}
+    for e, figure in (("rise", "cell_rise"), ("fall", "cell_fall")):
+        free = [got[("free", s)][clock_to_q.point_id(i)][figure]
+                for s in training.SLEWS_S for i in range(len(LOADS_F))]
+        hold = [got[("held", s)][clock_to_q.point_id(i)][figure]
+                for s in training.SLEWS_S for i in range(len(LOADS_F))]
+        record = {"free_s": free, "held_s": hold}
         try:
             tau, spread = training.tau_fit(f"{cell.name} {e} held against free", free, hold)
-            rec.update(shift_s=tau, **spread, fits=True)
+            record.update(shift_s=tau, **spread, fits=True)
         except training.TauError as exc:
-            rec.update(fits=False, error=str(exc))
-        out[e] = rec
+            record.update(fits=False, error=str(exc))
+        out[e] = record
     return out

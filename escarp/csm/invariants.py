@@ -1,23 +1,4 @@
-"""Invariants of a CSM surface, judged on the closed form as written (architecture §5, §6; DR9).
-
-The surface is evaluated from its B-source text by the small evaluator below, which reads exactly
-what escarp.csm.fit.closed_form writes (numbers, v(node[,node]), + - * /, abs, uramp, parentheses)
-and refuses anything else; escarp.csm.playback's tests hold ngspice's own value at chosen points to it.
-
-Checks, on a grid finer than the table (the table's step / REFINE in both axes):
-
-| check        | figure                                                        | limit |
-|--------------|---------------------------------------------------------------|-------|
-| monotonic    | worst step of I against the sense along vin, as a share of    | 1     |
-|              | the solve floor abstol + reltol*max(|I_a|, |I_b|) of its pair |       |
-| zero contour | worst input-referred offset (V) from a DC transfer point      | 1 mV  |
-|              | (vin, vout) to the nearest zero of I along vin at that vout   |       |
-| equilibrium  | worst |I| at an equilibrium, as a share of abstol + reltol*|I| | 1     |
-
-Each returns a Check with the worst figure and where it sits; `require` raises past a limit.
-A zero of I along vin is a sign change (refined by bisection on the text) or a grid point where |I|
-is within abstol + reltol*|I| of 0: a current the DC solve cannot tell from zero.
-"""
+"""CSM surface invariants"""
 from __future__ import annotations
 
 import math
@@ -29,7 +10,7 @@ import numpy as np
 from .fit import ABSTOL_A, RELTOL, Fit, closed_form
 
 REFINE = 8                   # fine grid: the table's step / REFINE
-ZERO_LIMIT_V = 1e-3          # zero contour to the DC transfer point (architecture §5)
+ZERO_LIMIT_V = 1e-3          # zero contour to the DC transfer point
 BISECT_STEPS = 60
 
 
@@ -41,9 +22,7 @@ class InvariantError(AssertionError):
     pass
 
 
-# ---------------------------------------------------------------------------------------------
-# The evaluator.
-
+# Parse closed_form's text only
 _TOKEN = re.compile(
     r"\s*(?:(?P<num>(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)|(?P<name>[A-Za-z_][A-Za-z0-9_#.:]*)|(?P<op>[-+*/(),]))")
 
@@ -182,8 +161,8 @@ def b_sources(netlist: str) -> list[BSource]:
 
 
 class Surface:
-    """I(vin, vout) (A) into `target` from B-sources: the V sources fill their nodes in order, then
-    the I sources that touch target add up. vin and vout name the nodes the caller drives; ref is 0."""
+    """I(vin, vout) (A) into `target` from B-sources, the V sources filling their nodes in order and
+    the I sources that touch target adding up; ref is 0."""
 
     def __init__(self, sources: list[BSource], vin: str, vout: str, ref: str, target: str):
         self.vin, self.vout, self.ref, self.target = vin.lower(), vout.lower(), ref.lower(), target.lower()
@@ -193,9 +172,10 @@ class Surface:
         for s in self.currents:
             if {s.plus, s.minus} != {self.ref, self.target}:
                 raise ExprError(f"{s.name} must lie between {ref} and {target}")
+
+        # Take the needed V sources
         given = {self.vin, self.vout, self.ref}
         by_node = {s.plus: s for s in sources if s.kind == "V"}
-        # the V sources the currents need, back to the driven nodes; the netlist's other ones stay out
         need, todo = set(), set().union(*(s.expr.nodes for s in self.currents)) - given
         while todo:
             n = todo.pop()
@@ -203,6 +183,8 @@ class Surface:
                 raise ExprError(f"node {n} is read but neither driven nor defined by a V source")
             need.add(n)
             todo |= by_node[n].expr.nodes - given - need
+
+        # Order them as written
         known = set(given)
         self.steps: list[BSource] = []
         for s in sources:
@@ -217,13 +199,13 @@ class Surface:
 
     def __call__(self, vin, vout) -> np.ndarray:
         vin, vout = np.broadcast_arrays(np.asarray(vin, dtype=float), np.asarray(vout, dtype=float))
-        env = {self.vin: vin, self.vout: vout, self.ref: np.zeros_like(vin)}
+        volts = {self.vin: vin, self.vout: vout, self.ref: np.zeros_like(vin)}
         for s in self.steps:
-            env[s.plus] = env[self.ref] + s.expr(env) * np.ones_like(vin)
+            volts[s.plus] = volts[self.ref] + s.expr(volts) * np.ones_like(vin)
         total = np.zeros_like(vin)
         for s in self.currents:
-            val = s.expr(env) * np.ones_like(vin)
-            total = total + (val if s.minus == self.target else -val)
+            value = s.expr(volts) * np.ones_like(vin)
+            total = total + (value if s.minus == self.target else -value)
         return total
 
 
@@ -233,9 +215,6 @@ def surface_of_fit(fit: Fit) -> Surface:
                      for s in closed_form(fit, "vin", "vout", "ref", "out", "f_"))
     return Surface(b_sources(text), "vin", "vout", "ref", "out")
 
-
-# ---------------------------------------------------------------------------------------------
-# The checks.
 
 @dataclass(frozen=True)
 class Check:
@@ -302,15 +281,19 @@ def zero_contour(surface, points, vin_axis, limit_v: float = ZERO_LIMIT_V, refin
     if pts.shape[0] == 0:
         raise ValueError("no transfer points to check")
     vi = fine_axis(vin_axis, refine)
-    # one row a point: the fine vin grid with the point's own vin put in
+
+    # Lay one row a point
     grid = np.sort(np.concatenate([np.broadcast_to(vi, (len(pts), vi.size)), pts[:, :1]], axis=1), axis=1)
     vo = np.broadcast_to(pts[:, 1:2], grid.shape)
-    cur = surface(grid, vo)
-    dist = np.abs(grid - pts[:, :1])
-    best = np.where(np.abs(cur) <= _floor(cur), dist, np.inf).min(axis=1)
-    # sign changes: bisect every bracket that could beat the best so far, all at once
-    r, k = np.nonzero(np.sign(cur[:, :-1]) * np.sign(cur[:, 1:]) < 0)
-    a, b, fa = grid[r, k], grid[r, k + 1], cur[r, k]
+    current = surface(grid, vo)
+
+    # Count sub-floor points as zeros
+    distance = np.abs(grid - pts[:, :1])
+    best = np.where(np.abs(current) <= _floor(current), distance, np.inf).min(axis=1)
+
+    # Bisect the promising sign changes
+    r, k = np.nonzero(np.sign(current[:, :-1]) * np.sign(current[:, 1:]) < 0)
+    a, b, fa = grid[r, k], grid[r, k + 1], current[r, k]
     near = np.where((a <= pts[r, 0]) & (pts[r, 0] <= b), 0.0,
                     np.minimum(np.abs(a - pts[r, 0]), np.abs(b - pts[r, 0])))
     keep = near < best[r]

@@ -1,17 +1,4 @@
-"""Builds the CLK-to-Q CSM of a cell and corner: the DC tables and charges (one ngspice job,
-escarp.csm.dc), the constrained fits (escarp.csm.fit), the capacitance matrix (escarp.csm.cmatrix),
-tau on the training ramps (escarp.csm.training), then <cell>.csm.json and <cell>.csm.sp under
-build/out/<corner>/.
-
-tau: the playback's CLK->Q delay is its delay at tau = 0 plus tau (a matched delay line in front of
-F1), so per output edge tau is the mean, over the training ramps, of the transistor delay less the
-playback delay at tau = 0. A negative mean is not a transport delay: the build fails and says so.
-Cells whose CLK reaches x through one stage (dlclkp_2's NAND) keep tau = 0 (cells/<cell>.toml
-`csm_tau = false`).
-
-Cm1 (CLK to x) is kept where it is larger than CM1_FLOOR_F and otherwise set to 0, because below
-that the charge runs resolve no coupling; the model file records which it judged.
-"""
+"""CLK-to-Q CSM build"""
 from __future__ import annotations
 
 import dataclasses
@@ -22,10 +9,11 @@ from ..jobs import run_all
 from ..jobspec import Setup
 from ..measure import MeasureError
 from ..ngspice import ngspice_version, run as ng_run
-from ..nldm import clock_to_q as c2q
+from ..nldm import clock_to_q
 from . import bench, cmatrix, dc, fit, held, playback, stages, training
 from ..folder import write_atomic
 
+# Set Cm1 to 0 below this, where the charge runs resolve no coupling between CLK and x.
 CM1_FLOOR_F = 0.1e-15
 
 
@@ -36,77 +24,84 @@ class ModelError(Exception):
 def fits(res: dict, edge: str) -> tuple[fit.Fit, fit.Fit]:
     vdd = res["vdd"]
     vin, g = res["f1_vin_v"][edge], res["grid_v"]
-    z1 = [(float(vin[i]), float(v)) for i, row in enumerate(res["transfer"][edge]) for v, _ in row]
-    f1 = fit.fit_table(vin, g, res["f1"][edge], zeros=z1, vdd=vdd)
+    zeros_f1 = [(float(vin[i]), float(v)) for i, row in enumerate(res["transfer"][edge]) for v, _ in row]
+    f1 = fit.fit_table(vin, g, res["f1"][edge], zeros=zeros_f1, vdd=vdd)
     g2 = res["grid_f2_v"]
-    z2 = [(float(g2[i]), float(v)) for i, row in enumerate(res["f2_zeros"]) for v, _ in row]
-    f2 = fit.fit_table(g2, g2, res["f2"], zeros=z2, vdd=vdd)
+    zeros_f2 = [(float(g2[i]), float(v)) for i, row in enumerate(res["f2_zeros"]) for v, _ in row]
+    f2 = fit.fit_table(g2, g2, res["f2"], zeros=zeros_f2, vdd=vdd)
     return f1, f2
 
 
 def fit_figures(f: fit.Fit) -> dict:
     """What the report shows of one table's fit."""
-    r = f.report
+    report = f.report
     keys = ("fit_cpu_s", "solver", "solver_iterations", "max_abs_residual_a", "residual_share",
             "max_abs_residual_outside_band_a", "max_abs_residual_in_band_a", "band_boxes", "band_points",
             "monotone_rows_lifted", "table_reversals", "worst_table_reversal_a", "zeros", "zeros_held_on_rail",
             "rail_hold", "reversal_share_of_floor", "terms")
-    return {k: r[k] for k in keys} | {"knots": [f.vin.intervals, f.vout.intervals]}
+    return {k: report[k] for k in keys} | {"knots": [f.vin.intervals, f.vout.intervals]}
 
 
 def stage_tables(cell, setup: Setup, net: Path, build_dir: Path, jobs) -> dict:
-    """The clock stages' tables and fits: what the report shows of them. A fit that fails is
-    recorded with its cause."""
-    f = stages.stages_netlist(net, cell)
-    s = dataclasses.replace(setup, netlist=Path("../../netlists") / f.name)
-    (o,) = run_all([stages.job(s, f)], build_dir, jobs, label=f"{cell.short} CSM clock stages")
+    """What the report shows of the clock stages' tables and fits; a fit that fails is recorded with
+    its cause."""
+    stages_file = stages.stages_netlist(net, cell)
+    s = dataclasses.replace(setup, netlist=Path("../../netlists") / stages_file.name)
+    (o,) = run_all([stages.job(s, stages_file)], build_dir, jobs, label=f"{cell.short} CSM clock stages")
     rows = []
-    for st in o.measures["stages"]:
-        rec = {"node": st["node"], "input": st["input"], "points": len(st["table"]) * len(st["table"][0])}
+    for stage in o.measures["stages"]:
+        record = {"node": stage["node"], "input": stage["input"],
+                  "points": len(stage["table"]) * len(stage["table"][0])}
         try:
-            rec["fit"] = fit_figures(stages.fits({**o.measures, "stages": [st]})[0])
+            record["fit"] = fit_figures(stages.fits({**o.measures, "stages": [stage]})[0])
         except (fit.FitError, MeasureError) as exc:
-            rec["error"] = str(exc)
-        rows.append(rec)
+            record["error"] = str(exc)
+        rows.append(record)
     return {"job": o.name, "dc_cpu_s": o.recorded_cpu_s, "stages": rows}
 
 
 def caps(res: dict, edge: str) -> tuple[dict, str]:
-    c = dict(res["caps"][edge])
+    """The edge's capacitances with Cm1 judged against CM1_FLOOR_F, and the judgement. Raises
+    ModelError on a negative capacitance."""
+
+    # Judge Cm1
+    caps_f = dict(res["caps"][edge])
     note = "kept"
-    if abs(c["cm1"]) < CM1_FLOOR_F:
-        note = f"set to 0: measured {c['cm1'] * 1e15:.4f} fF, below {CM1_FLOOR_F * 1e15:g} fF"
-        c["cm1"] = 0.0
-    for k, v in c.items():
+    if abs(caps_f["cm1"]) < CM1_FLOOR_F:
+        note = f"set to 0: measured {caps_f['cm1'] * 1e15:.4f} fF, below {CM1_FLOOR_F * 1e15:g} fF"
+        caps_f["cm1"] = 0.0
+    for k, v in caps_f.items():
         if v < 0:
             raise ModelError(f"{k} = {v * 1e15:.4f} fF is negative")
-    return c, note
+    return caps_f, note
 
 
 def training_delays(setup: Setup, build_dir: Path, jobs) -> dict[str, list[float]]:
     """Transistor CLK->Q delays at the training transitions into training.LOAD_F (s)."""
-    specs = [c2q.job(setup, f"csmtrain_{c2q.slew_tag(s)}", s, [training.LOAD_F]) for s in training.SLEWS_S]
+    specs = [clock_to_q.job(setup, f"csmtrain_{clock_to_q.slew_tag(s)}", s, [training.LOAD_F])
+             for s in training.SLEWS_S]
     outs = run_all(specs, build_dir, jobs, label=f"{setup.cell.short} CSM training")
     return {"rise": [o.measures["p0"]["cell_rise"] for o in outs],
             "fall": [o.measures["p0"]["cell_fall"] for o in outs]}
 
 
 def playback_delays(cell, model: playback.CsmModel, sp: Path, setup: Setup, work: Path) -> dict:
-    """Playback CLK->Q delays at the training ramps (no device models; not cached, DR1)."""
+    """Playback CLK->Q delays at the training ramps, from one uncached run without device models."""
     thr, vdd = setup.thr, setup.vdd
     recipes = [training.ramp_recipe(s, e, thr) for s in training.SLEWS_S for e in ("rise", "fall")]
-    pts = {r.name: waveforms.render(r, vdd) for r in recipes}
-    insts = bench.instances(cell, recipes, pts)
-    fr = bench.frame(insts)
-    d = bench.deck(cell, insts, fr, vdd, setup.maxstep_s, transistor=False,
-                   header=[decks.option_line(setup.reltol, setup.method)],
-                   netlist_inc=str(sp.resolve()),
-                   subckts={e: playback.subckt_name(model, e) for e in ("rise", "fall")}, ports=list(setup.ports))
-    ng_run(d, work, {"bench": None})
-    got = bench.measure(work, insts, fr, thr)
+    points = {recipe.name: waveforms.render(recipe, vdd) for recipe in recipes}
+    instances = bench.instances(cell, recipes, points)
+    frame = bench.frame(instances)
+    deck = bench.deck(cell, instances, frame, vdd, setup.maxstep_s, transistor=False,
+                      header=[decks.option_line(setup.reltol, setup.method)],
+                      netlist_inc=str(sp.resolve()),
+                      subckts={e: playback.subckt_name(model, e) for e in ("rise", "fall")},
+                      ports=list(setup.ports))
+    ng_run(deck, work, {"bench": None})
+    got = bench.measure(work, instances, frame, thr)
     out = {"rise": [], "fall": []}
     for s in training.SLEWS_S:
-        for i in insts:
+        for i in instances:
             if i.recipe.name.startswith(f"training_{s * 1e12:g}ps_"):
                 out[i.out_edge].append(got[i.k]["delay"])
     return out
@@ -119,10 +114,10 @@ def playback_file_text(model: playback.CsmModel, json_name: str) -> str:
 
 
 def write_model(cell, model: playback.CsmModel, out_dir: Path) -> tuple[Path, Path]:
-    js = playback.save_model(model, out_dir / f"{cell.name}.csm.json")
+    json_path = playback.save_model(model, out_dir / f"{cell.name}.csm.json")
     sp = out_dir / f"{cell.name}.csm.sp"
-    write_atomic(sp, playback_file_text(model, js.name))
-    return js, sp
+    write_atomic(sp, playback_file_text(model, json_path.name))
+    return json_path, sp
 
 
 def rewrite_playback(json_path: Path) -> Path:
@@ -141,11 +136,14 @@ def build(cell, setup: Setup, net: Path, build_dir: Path, out_dir: Path, jobs, p
     """Tables, fits and, with write, tau, <cell>.csm.json and <cell>.csm.sp. Without write a fit that
     fails is recorded with its cause and the rest goes on."""
     csm_net = dc.csm_netlist(net, cell.name, cell.x, held=cell.csm_held)
-    # The deck names the CSM netlist relative to its run folder; csm_net is read here.
+
+    # Run the tables
     s = dataclasses.replace(setup, netlist=Path("../../netlists") / csm_net.name)
     res, cost = dc.tables(s, csm_net, build_dir, jobs)
     tables = {"points": res["points"], "added_rows": res["added_rows"], "held": res["held"],
               "dc_cpu_s": cost["cpu_s"], "jobs": cost["jobs"]}
+
+    # Fit each edge
     edges, judged, figures = {}, {}, {}
     for e in ("rise", "fall"):
         try:
@@ -156,8 +154,8 @@ def build(cell, setup: Setup, net: Path, build_dir: Path, out_dir: Path, jobs, p
             figures[e] = {"error": str(exc)}
             continue
         figures[e] = {"f1": fit_figures(f1), "f2": fit_figures(f2)}
-        c, judged[e] = caps(res, e)
-        edges[e] = playback.EdgeModel(0.0, c, f1, f2)
+        caps_f, judged[e] = caps(res, e)
+        edges[e] = playback.EdgeModel(0.0, caps_f, f1, f2)
     out = {"tables": tables, "fits": figures}
     if cell.csm_stages:
         out["stages"] = stage_tables(cell, setup, net, build_dir, jobs)
@@ -166,7 +164,7 @@ def build(cell, setup: Setup, net: Path, build_dir: Path, out_dir: Path, jobs, p
     if not write:
         return out
 
-    # The capacitance matrix at the held levels the tables job found
+    # Run the capacitance matrix
     specs = cmatrix.jobs(s, csm_net, res["held"]["level_v"])
     cm_outs = run_all(specs, build_dir, jobs, label=f"{cell.short} CSM capacitance matrix")
     p = dc.plan(s, csm_net)
@@ -175,6 +173,7 @@ def build(cell, setup: Setup, net: Path, build_dir: Path, out_dir: Path, jobs, p
                       "points": {e: len(r["grid_v"]) ** 2 for e, r in cm.items()}}
     edges = {e: dataclasses.replace(m, cmatrix=cm[e]) for e, m in edges.items()}
 
+    # Assemble at tau = 0
     ports = tuple(setup.ports)
     arc = cell.arcs[0]
     ground = next(p["name"] for p in cell.pg_pins if p["pg_type"] == "primary_ground")
@@ -182,27 +181,31 @@ def build(cell, setup: Setup, net: Path, build_dir: Path, out_dir: Path, jobs, p
                 training_slews_s=list(training.SLEWS_S),
                 training_hashes=training.hashes(setup.vdd, setup.thr))
     model = playback.CsmModel(cell.name, ports, arc.related_pin, arc.pin, ground, setup.vdd, edges, prov)
+
+    # Fit tau
     tau = {"rise": 0.0, "fall": 0.0}
     if cell.csm_tau:
-        _, sp0 = write_model(cell, model, out_dir)
-        d_t = training_delays(setup, build_dir, jobs)
-        d_p = playback_delays(cell, model, sp0, setup, build_dir / "csm_tau" / cell.short)
+        _, sp_tau0 = write_model(cell, model, out_dir)
+        transistor_s = training_delays(setup, build_dir, jobs)
+        playback_s = playback_delays(cell, model, sp_tau0, setup, build_dir / "csm_tau" / cell.short)
         spread = {}
         for e in ("rise", "fall"):
-            if len(d_t[e]) != len(training.SLEWS_S) or len(d_p[e]) != len(training.SLEWS_S):
-                raise ModelError(f"{cell.name} {e}: {len(d_t[e])} and {len(d_p[e])} training delays, "
-                                 f"want {len(training.SLEWS_S)}")
+            if len(transistor_s[e]) != len(training.SLEWS_S) or len(playback_s[e]) != len(training.SLEWS_S):
+                raise ModelError(f"{cell.name} {e}: {len(transistor_s[e])} and {len(playback_s[e])} training "
+                                 f"delays, want {len(training.SLEWS_S)}")
             try:
-                tau[e], spread[e] = training.tau_fit(f"{cell.name} {e}", d_t[e], d_p[e])
+                tau[e], spread[e] = training.tau_fit(f"{cell.name} {e}", transistor_s[e], playback_s[e])
             except training.TauError as exc:
                 raise ModelError(str(exc)) from exc
             print(f"{cell.name} {e}: tau {tau[e] * 1e12:.2f} ps, spread {spread[e]['spread_s'] * 1e12:.2f} ps "
                   f"over the training ramps against {spread[e]['bound_s'] * 1e12:.2f} ps")
-        prov["tau_fit"] = {e: {"transistor_s": d_t[e], "playback_tau0_s": d_p[e], "tau_s": tau[e], **spread[e]}
-                           for e in tau}
+        prov["tau_fit"] = {e: {"transistor_s": transistor_s[e], "playback_tau0_s": playback_s[e],
+                               "tau_s": tau[e], **spread[e]} for e in tau}
+
+    # Write the model with tau
     edges = {e: dataclasses.replace(m, tau_s=tau[e]) for e, m in edges.items()}
     model = playback.CsmModel(cell.name, ports, arc.related_pin, arc.pin, ground, setup.vdd, edges, prov)
-    js, sp = write_model(cell, model, out_dir)
-    return out | {"json": str(js), "sp": str(sp), "tau_ps": {e: t * 1e12 for e, t in tau.items()},
+    json_path, sp = write_model(cell, model, out_dir)
+    return out | {"json": str(json_path), "sp": str(sp), "tau_ps": {e: t * 1e12 for e, t in tau.items()},
                   "caps_ff": {e: {k: v * 1e15 for k, v in m.caps_f.items()} for e, m in edges.items()},
                   "cm1": judged}

@@ -6,13 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import decks
+from .. import decks, netlist
 from ..cells import CellError
 from ..measure import MeasureError
 from ..jobspec import JobSpec, Setup
 from . import dc, fit
 
-STEP_V = dc.STEP_F2_V        # one inverter a stage, as the output stage's F2
+STEP_V = dc.STEP_F2_V        # as F2, one inverter a stage
 STAGES_SUFFIX = "_stages"
 
 
@@ -31,8 +31,8 @@ def stages_netlist(src: Path, cell, out: Path | None = None) -> Path:
 
 
 def plan(s: Setup, step: float = STEP_V) -> dict:
-    """Stage k: the current into its node with its input (CLK, else the stage before) and the node
-    forced, the rise edge's side state on the cell's other inputs."""
+    """Per stage k, the current into its node with its input (CLK, else the stage before) and the node
+    forced, at the rise edge's side state."""
     arc = dc.csm_arc(s.cell)
     g = dc.grid(s.vdd, step)
     nodes = list(s.cell.csm_stages)
@@ -46,21 +46,25 @@ def _instance(s: Setup, p: dict, k: int) -> tuple[list[str], str, str]:
     """Lines of stage k's instance, its input's source and its node's source."""
     arc = dc.csm_arc(s.cell)
     tag = f"s{k}"
-    conn, lines = dc._port_nodes(s, arc, tag, p["state"])
-    conn = conn[:-1]                                  # the stages netlist brings out no x
+
+    # Connect the ports but x
+    connections, lines = dc._port_nodes(s, arc, tag, p["state"])
+    connections = connections[:-1]
     names = [f"n{j}_s{k}" for j in range(len(p["stages"]))]
     clk = dc.charge.node("clk", tag)
-    lines = [f"Xs{k} {' '.join(conn + names)} {stages_name(s.cell.name)}"] + lines
-    node_src = f"vn_s{k}"
-    lines += [f"{node_src} ns_s{k} 0 dc 0", f"Rns_s{k} ns_s{k} {names[k]} {dc.RXS_OHM:g}"]
+    lines = [f"Xs{k} {' '.join(connections + names)} {stages_name(s.cell.name)}"] + lines
+
+    # Force node and input
+    node_source = f"vn_s{k}"
+    lines += [f"{node_source} ns_s{k} 0 dc 0", f"Rns_s{k} ns_s{k} {names[k]} {dc.RXS_OHM:g}"]
     if k == 0:
-        in_src = f"vclk_s{k}"
-        lines.append(f"{in_src} {clk} 0 dc 0")
+        input_source = f"vclk_s{k}"
+        lines.append(f"{input_source} {clk} 0 dc 0")
     else:
-        in_src = f"vi_s{k}"
-        lines += [f"{in_src} is_s{k} 0 dc 0", f"Ris_s{k} is_s{k} {names[k - 1]} {dc.RXS_OHM:g}",
+        input_source = f"vi_s{k}"
+        lines += [f"{input_source} is_s{k} 0 dc 0", f"Ris_s{k} is_s{k} {names[k - 1]} {dc.RXS_OHM:g}",
                   f"vclk_s{k} {clk} 0 dc 0"]
-    return lines, in_src, node_src
+    return lines, input_source, node_source
 
 
 def columns(p: dict, k: int) -> list[str]:
@@ -70,24 +74,28 @@ def columns(p: dict, k: int) -> list[str]:
 
 
 def job(s: Setup, stages_file: Path, tag: str = "csm") -> JobSpec:
-    """One job: a nested dc sweep a stage. s.netlist is the stages netlist as the deck includes it."""
-    got = dc.netmod._block(Path(stages_file).read_text(encoding="utf-8").splitlines(keepends=True),
-                           stages_name(s.cell.name), stages_file)[1]
+    """One job of a nested dc sweep a stage. s.netlist is the stages netlist as the deck includes it."""
+    got = netlist._block(Path(stages_file).read_text(encoding="utf-8").splitlines(keepends=True),
+                         stages_name(s.cell.name), stages_file)[1]
     if got != list(s.ports) + list(s.cell.csm_stages):
         raise CellError(f"{stages_file}: .subckt {stages_name(s.cell.name)} has ports {' '.join(got)}")
     p = plan(s)
     lo, hi, step, n = p["grid"]
+
+    # Sweep each stage
     lines, blocks, expects = dc._grounds(s), [dc.THREADS], {}
-    for k, st in enumerate(p["stages"]):
-        inst, in_src, node_src = _instance(s, p, k)
-        lines += inst
-        cols = columns(p, k)
+    for k, stage in enumerate(p["stages"]):
+        instance, input_source, node_source = _instance(s, p, k)
+        lines += instance
+        saved = columns(p, k)
         blocks.append(decks.render(
-            "csm_dc", what=f"F0 of stage {k}: current into {st['node']} from {st['input']} and itself",
-            saves=" ".join(cols), inner=node_src, lo=f"{lo:.12g}", hi=f"{hi:.12g}", step=f"{step:.12g}",
-            outer=f" {in_src} {lo:.12g} {hi:.12g} {step:.12g}", first=cols[0], id=st["id"],
-            columns=" ".join(cols), after=""))
-        expects[st["id"]] = n * n
+            "csm_dc", what=f"F0 of stage {k}: current into {stage['node']} from {stage['input']} and itself",
+            saves=" ".join(saved), inner=node_source, lo=f"{lo:.12g}", hi=f"{hi:.12g}", step=f"{step:.12g}",
+            outer=f" {input_source} {lo:.12g} {hi:.12g} {step:.12g}", first=saved[0], id=stage["id"],
+            columns=" ".join(saved), after=""))
+        expects[stage["id"]] = n * n
+
+    # Render the deck
     name = f"{s.cell.short}__{tag}_stages"
     arc = dc.csm_arc(s.cell)
     deck = decks.render(
@@ -102,9 +110,10 @@ def measure_job(run_dir: Path, *, plan: dict) -> dict:
     p = plan
     g = dc.grid(p["vdd"], p["grid"][2])
     out = {"cell": p["cell"], "vdd": p["vdd"], "grid_v": g.tolist(), "stages": []}
-    for k, st in enumerate(p["stages"]):
-        cur, vin, _ = dc._table(run_dir, st["id"], columns(p, k), g, f"stage {k}")
-        out["stages"].append({**st, "table": cur.tolist(), "zeros": [dc.zeros(v, row) for v, row in zip(vin, cur)]})
+    for k, stage in enumerate(p["stages"]):
+        current, vin, _ = dc._table(run_dir, stage["id"], columns(p, k), g, f"stage {k}")
+        out["stages"].append({**stage, "table": current.tolist(),
+                              "zeros": [dc.zeros(v, row) for v, row in zip(vin, current)]})
     return out
 
 
@@ -112,9 +121,9 @@ def fits(measures: dict) -> list[fit.Fit]:
     """Each stage's table fitted as F2 is, its zeros held."""
     g = np.asarray(measures["grid_v"], dtype=float)
     out = []
-    for st in measures["stages"]:
-        zeros = [(float(g[i]), float(z["v"])) for i, row in enumerate(st["zeros"]) for z in row]
+    for stage in measures["stages"]:
+        zeros = [(float(g[i]), float(z["v"])) for i, row in enumerate(stage["zeros"]) for z in row]
         if not zeros:
-            raise MeasureError(f"{measures['cell']} stage {st['node']}: no equilibrium in its table")
-        out.append(fit.fit_table(g, g, np.asarray(st["table"], dtype=float), zeros=zeros, vdd=measures["vdd"]))
+            raise MeasureError(f"{measures['cell']} stage {stage['node']}: no equilibrium in its table")
+        out.append(fit.fit_table(g, g, np.asarray(stage["table"], dtype=float), zeros=zeros, vdd=measures["vdd"]))
     return out
