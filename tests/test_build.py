@@ -28,7 +28,7 @@ def test_misses_just_past_each_limit(sim, e, ok):
 
 
 def test_worst_by_kind_both_orders():
-    # Give b the larger share of its bound (0.75 against 0.4), though its error in ps is smaller
+    # Give b the larger share
     a, b = between_error(300, 6.0), between_error(20, 1.5)
 
     for errors in ([a, b], [b, a]):
@@ -57,7 +57,7 @@ def fake_tables():
 
 @pytest.mark.parametrize("miss", [False, True])
 def test_cell_that_misses_is_left_out(tmp_path, monkeypatch, capsys, miss):
-    # Copy one cell and the signoff files
+    # Copy cell and signoff files
     root = tmp_path / "proj"
     (root / "cells").mkdir(parents=True)
     shutil.copy(ROOT / "cells" / "sky130_fd_sc_hd__dfxtp_1.toml", root / "cells")
@@ -99,7 +99,7 @@ def test_cell_that_misses_is_left_out(tmp_path, monkeypatch, capsys, miss):
     monkeypatch.setattr(build, "characterise_arc", fake_arc)
     monkeypatch.setattr(build, "csm_step", lambda *a, **k: {"kind": "tables", "written": False})
 
-    # Build and look for the library
+    # Build and find the library
     summary = build.run(root, root / "changes" / "reference.toml", None, tmp_path / "build")
     lib = tmp_path / "build" / "out" / "tt_027C_1v80" / "sky130_fd_sc_hd__dfxtp_1.lib"
     out = capsys.readouterr().out
@@ -109,7 +109,7 @@ def test_cell_that_misses_is_left_out(tmp_path, monkeypatch, capsys, miss):
         assert "left out: sky130_fd_sc_hd__dfxtp_1 tt_027C_1v80: CLK->Q cell_rise between points: +16.00 ps" in out
 
 
-# Run the CSM step on stand-ins
+# Run the CSM step
 
 class _Prepared:
     setups = [None]
@@ -121,7 +121,7 @@ def _csm_case(tmp_path, monkeypatch, shares, fit_error=None):
     out = tmp_path / "out"
     out.mkdir()
 
-    # Stand in for the fit and the playback
+    # Fake the fit and playback
     def fake_build(cell, setup, net, build_dir, out_dir, jobs, provenance, write=True):
         if fit_error:
             raise fit.FitError(fit_error)
@@ -134,7 +134,7 @@ def _csm_case(tmp_path, monkeypatch, shares, fit_error=None):
     monkeypatch.setattr(model, "build", fake_build)
     monkeypatch.setattr(bench, "run", lambda *a, **k: (rows, 1.0, 2.0, len(rows) // 2))
 
-    # Run the step and list what it wrote
+    # Run the step, list outputs
     got = build.csm_step(cell, _Prepared(), ROOT, ROOT / "changes" / "reference.toml", tmp_path, out, 1)
     return got, [p.name for p in out.iterdir()]
 

@@ -43,7 +43,7 @@ def tree(tmp_path, monkeypatch):
     (models / "sub" / "params.spice").write_text(".param vth0=0.40\n")
     (models / "sub" / "params_ss.spice").write_text(".param vth0=0.45\n")
 
-    # Write the netlist and the deck
+    # Write netlist and deck
     (tmp_path / "net").mkdir()
     (tmp_path / "net" / "cell.spice").write_text(".subckt cell a b\nR1 a b 1k\n.ends\n")
     run = tmp_path / "run"
@@ -60,7 +60,7 @@ def deck_key(tree, version=CODE_VERSION):
 
 
 def flip(path, old, new):
-    # Swap bytes of the same length, so the file size stays
+    # Keep the file size
     text = path.read_text()
     assert old in text and len(old) == len(new)
     path.write_text(text.replace(old, new))
@@ -88,8 +88,7 @@ def test_byte_in_lib_include_is_a_miss(tree):
 
 
 def test_memoised_file_change_is_a_miss(tree):
-    # Age the file first. An old file is memoised by (path, size, mtime_ns), and rewriting it moves
-    # mtime, which must make the memo miss.
+    # Age the file, as an old file is memoised by (path, size, mtime_ns)
     params = tree / "models" / "sub" / "params.spice"
     os.utime(params, (time.time() - 3600, time.time() - 3600))
     before = deck_key(tree)
@@ -122,7 +121,7 @@ def test_code_version_is_a_miss(tree):
 
 
 def test_key_does_not_depend_on_location(tree, tmp_path_factory, monkeypatch):
-    # Copy the tree to another place. The key must stay, because paths are resolved and not hashed.
+    # Copy the tree elsewhere
     before = deck_key(tree)
     other = tmp_path_factory.mktemp("copy") / "tree"
     shutil.copytree(tree, other)
@@ -161,7 +160,7 @@ def test_file_ref_in_comment_is_not_followed(tree):
 
 
 def test_kit_tt_section_keys(monkeypatch, tmp_path):
-    # Reach the kit's device models through $PDK_ROOT
+    # Include the kit through $PDK_ROOT
     run = tmp_path / "run"
     run.mkdir()
     (run / ".spiceinit").write_text("set ngbehavior=hsa\n")
@@ -212,7 +211,7 @@ def test_put_is_atomic_on_failure(tmp_path, monkeypatch):
     store = Cache(tmp_path)
     store.put(KEY, {"a": 1}, {})
 
-    # Fail the rename of a second put
+    # Fail a second put's rename
     def boom(source, destination):
         raise OSError("disk full")
 

@@ -46,9 +46,7 @@ def _pct(inputs, outputs, rise, fall):
     }
 
 
-# Use two headers. "even" has the shape of the kit's header (50 %, 20-80 %, derate 1). "skewed" has
-# rise and fall slew pairs of different width and a derate of 0.5, to make a swapped pair, a dropped
-# derate or a factor of 2 give a ramp of the wrong length.
+# Skew one header, so that a swapped slew pair, a dropped derate or a factor of 2 misplaces a ramp
 HEADERS = {
     "even": StubHeader(_pct((50, 50), (50, 50), (20, 80), (20, 80)), 1.0),
     "skewed": StubHeader(_pct((40, 60), (45, 55), (10, 90), (30, 70)), 0.5),
@@ -116,8 +114,7 @@ def _loads_cases(cell_file, header):
     cell = load(cell_file)
     slews, loads = clock_to_q.axes(cell, header)
 
-    # Pair each slew with every load, as a row job does, and with the lightest alone, which gives the
-    # shortest settle time
+    # Take every load, as a row job does, and the lightest alone, which settles soonest
     return [(slew, subset) for slew in slews for subset in (loads, loads[:1])]
 
 
@@ -166,7 +163,7 @@ def test_dfxtp_stimulus(header_name, slew, loads):
     rises = pwl_crossings(clk_t, clk_v, thresholds.input_level(RISE), +1)
     falls = pwl_crossings(clk_t, clk_v, thresholds.input_level(FALL), -1)
 
-    # Check one CLK rise per window
+    # Expect one rise per window
     for name, d_level in (("rise", 1), ("fall", 0)):
         w0, w1 = windows[name]
         inside = [tc for tc in rises if w0 <= tc <= w1]
@@ -174,10 +171,10 @@ def test_dfxtp_stimulus(header_name, slew, loads):
         assert not [tc for tc in falls if w0 <= tc <= w1], f"{name} window holds a CLK fall"
         tc = inside[0]
 
-        # Hold D from 0.5 ns before the edge
+        # Settle D 0.5 ns early
         assert held(sources["D"], tc - 0.5e-9, w1, d_level * VDD), f"{name}: D not at {d_level} from tc-0.5 ns"
 
-        # Start Q from the opposite rail
+        # Capture the opposite level first
         before = [t for t in rises if t < w0]
         assert before, f"{name}: no earlier CLK rise sets Q"
         tp = before[-1]
@@ -217,7 +214,7 @@ def test_dlclkp_stimulus(header_name, slew, loads):
     gate_t, gate_v = sources["GATE"]
     assert np.all(gate_v == VDD), "GATE not held at 1"
 
-    # Check one CLK edge per window
+    # Expect one edge per window
     clk_t, clk_v = sources["CLK"]
     assert np.all(np.diff(clk_t) > 0)
     rises = pwl_crossings(clk_t, clk_v, thresholds.input_level(RISE), +1)
@@ -255,7 +252,7 @@ def test_job_deck_one_tran_per_load():
     assert re.findall(r"^alterparam cl = (\S+)$", deck, re.M) == [f"{cl:.6e}" for cl in loads]
     assert len(re.findall(r"^tran 1p \S+ 0 1\.000000e-11$", deck, re.M)) == 3
 
-    # Leave only the load's own parameter in braces
+    # Leave only {cl} unrendered
     assert re.findall(r"\{[^{}\n]*\}|[{}]", deck) == ["{cl}"]
 
 
@@ -305,14 +302,14 @@ def test_off_dyadic_splits_874p5_and_560p5():
     assert added_b[0][1] == 0.0
     assert added_a == [pytest.approx((a2 - MAXSTEP / 3, VDD), rel=1e-12)]
 
-    # Expect a point on B's own 20 ps (2-step) ramp, on the ramp's line
+    # Split B's 2-step ramp too
     assert added_b[1][0] == pytest.approx(b0 + 20e-12 - MAXSTEP / 3, rel=1e-12)
     assert added_b[1][1] == pytest.approx(VDD * (20 - 10 / 3) / 20, rel=1e-12)
 
-    # Keep tstop, 100.3 steps after the last breakpoint
+    # Keep tstop, 100.3 steps late
     assert tstop2 == tstop
 
-    # Check the waveforms and every gap
+    # Check waveforms and gaps
     _same_waveform(sources, out, tstop)
     times, gaps = _gaps(out)
     assert not [g for g in gaps if g >= 1 and _dyadic(g)]
@@ -339,7 +336,7 @@ def test_off_dyadic_random_breakpoints():
     """Random breakpoints end with no dyadic gap of 1 step or more, tstop's included, and no waveform moved"""
     generator = random.Random(0)
     for _ in range(200):
-        # Draw three sources from a fixed seed
+        # Draw sources from seed 0
         sources = {}
         t = 0.0
         for name in ("A", "B", "C"):
@@ -389,14 +386,14 @@ def test_dyadic_case_has_the_gap():
 
 @pytest.mark.ngspice
 def test_dyadic_gap_aborts_ngspice_and_off_dyadic_fixes_it(tmp_path):
-    # Run the extracted dfxtp_1 on the dyadic gap, which aborts with "Timestep too small"
+    # Abort on the dyadic gap
     raw, sources = _dyadic_case()
     with pytest.raises(ngspice.JobError) as error:
         ngspice.run(_deck(raw, sources, raw["tstop_s"]), tmp_path / "before", {"p0": None})
     too_small = [line for line in error.value.lines if "Timestep too small" in line]
     assert too_small and "time = 5.625e-08" in too_small[0]
 
-    # Run it again off the dyadic gap
+    # Rerun off the gap
     fixed, tstop = jobspec.off_dyadic(sources, raw["tstop_s"], raw["maxstep_s"])
     result = ngspice.run(_deck(raw, fixed, tstop), tmp_path / "after", {"p0": None})
     t = np.loadtxt(tmp_path / "after" / "p0.dat", skiprows=1)[:, 0]
@@ -448,8 +445,7 @@ def test_between_errors():
 
 
 def bend_slew(size):
-    # Bend along slew by `size` a grid step. On the geometric axis this is a second difference of
-    # 0.6 x size.
+    # Bend along slew by `size` a grid step, a second difference of 0.6 x size
     return lambda sl, cl: bilinear(sl, cl) + size * math.log(sl / SL[0]) / math.log(4)
 
 
@@ -499,7 +495,7 @@ def test_tables_slew_on_index_1():
         assert list(table.index_1) == SL and list(table.index_2) == CL
         f = lambda a, b: (i + 1) * bilinear(a, b)
 
-        # Look up off the grid on both sides, and inside the last interval of both
+        # Look up beyond and inside
         for sl, cl in ((300e-12, 50e-15), (5e-12, 0.5e-15), (100e-12, 18e-15)):
             assert table.lookup(sl, cl) == pytest.approx(f(sl, cl), rel=1e-12)
 
@@ -521,8 +517,7 @@ def test_measure_job(tmp_path):
     clk = np.interp(t, [0, 1e-9, 1.1e-9, 3e-9, 3.1e-9, 5e-9, 5.1e-9], [0, 0, VDD, VDD, 0, 0, VDD])
     q = np.interp(t, [0, 1.2e-9, 1.4e-9, 5.3e-9, 5.7e-9], [0, 0, VDD, VDD, 0])
 
-    # Draw triangles of supply current from VPWR (negative branch current), 1 mA peak over 100 ps on
-    # the rise and 2 mA on the fall, and 1 uA steady from VPB.
+    # Draw 1 and 2 mA triangles over 100 ps from VPWR (negative current), 1 uA steady from VPB
     ipwr = np.interp(t, [0, 1.0e-9, 1.05e-9, 1.1e-9, 5.0e-9, 5.05e-9, 5.1e-9], [0, 0, -1e-3, 0, 0, -2e-3, 0])
     ipb = np.full_like(t, -1e-6)
     with open(tmp_path / "p0.dat", "w") as f:
@@ -540,8 +535,7 @@ def test_measure_job(tmp_path):
     assert got["fall_energy"] == pytest.approx(VDD * (0.5 * 2e-3 * 0.1e-9 + 1e-6 * 2.1e-9), rel=1e-6)
     assert (got["rise_window"], got["fall_window"]) == (pytest.approx(2.0e-9), pytest.approx(2.1e-9))
 
-    # Delays by hand take the input at 40 % of its 100 ps ramp, the output rise at 45 % and the fall
-    # at 55 %. Slews are scaled by the derate of 0.5.
+    # Take the input at 40 % of its ramp, the output at 45 % rising and 55 % falling, derate 0.5
     assert got["cell_rise"] == pytest.approx((1.2e-9 + 0.45 * 0.2e-9) - (1e-9 + 0.4 * 0.1e-9), abs=1e-15)
     assert got["cell_fall"] == pytest.approx((5.3e-9 + 0.45 * 0.4e-9) - (5e-9 + 0.4 * 0.1e-9), abs=1e-15)
     assert got["rise_transition"] == pytest.approx(0.8 * 0.2e-9 * 0.5, abs=1e-15)
@@ -560,7 +554,7 @@ def test_energy_tables_hand_calculation():
         clock_to_q.energy_tables({}, sl, cl, 0.0, VDD)
 
 
-# Refine the grid on analytic measures
+# Refine on analytic measures
 
 def _fake_run_all(f, log):
     def run_all(specs, build_dir, jobs=None, label="jobs"):
@@ -598,7 +592,7 @@ def test_characterise_arc_refines(monkeypatch, tmp_path, bend, added):
                                                           clock_to_q.REFINE_PS * 1e-12))
     assert clock_to_q.within(worst["err"], worst["sim"], clock_to_q.REFINE_PCT, clock_to_q.REFINE_PS), worst
 
-    # Add rows or columns only where bent
+    # Refine along the bent axis
     table = tables["cell_rise"]
     n1, n2 = len(table.index_1), len(table.index_2)
     if added is None:
@@ -608,7 +602,7 @@ def test_characterise_arc_refines(monkeypatch, tmp_path, bend, added):
     else:
         assert n2 > 7 and n1 == 7 and all(r["rows_ps"] == [] for r in report.refine)
 
-    # File every grid value at its own (slew, load)
+    # File values at their points
     for i, kind in enumerate(KINDS):
         values = tables[kind].values
         for a, sl in enumerate(tables[kind].index_1):

@@ -82,7 +82,7 @@ def _edge_at(level: float, t_cross: float, rising: bool, tr: float = TQ) -> list
     return _ramp(t0, v0, v1, tr)
 
 
-# Put each criterion just past its limit
+# Go just past each limit
 
 def _push_out_margin(search, out_points):
     d = _d_far(search)
@@ -117,7 +117,7 @@ def _bump(t_peak: float, rail: float, peak: float, w: float = 50 * PS):
 @pytest.mark.parametrize("dv", [-1 * MV, 1 * MV])
 def test_glitch_held_low(dv):
     """The window's maximum sits 1 mV either side of the rise's slew_lower level"""
-    # Put a full pulse before t_test, the first capture, which must not count
+    # Ignore the first capture's pulse
     points = [(0.0, 0.0)] + _bump(2 * H, 0.0, VDD, 200 * PS) + _bump(3.3 * H, 0.0, LO_R + dv) + [(FR.tstop, 0.0)]
     t = _grid(points)
     assert constraints.margin(GLITCH_LOW, t, _wave(t, points), FR, THR, VDD, None) == pytest.approx(-dv, abs=1e-9)
@@ -152,7 +152,7 @@ def test_pulse_late_rise(dt, sign):
 @pytest.mark.parametrize("dv", [-1 * MV, 1 * MV])
 def test_swing(dv):
     """The window's peak sits 1 mV either side of the rise's slew_upper level"""
-    # Put a full pulse before t_test, which must not count
+    # Ignore the pulse before t_test
     points = [(0.0, 0.0)] + _bump(2 * H, 0.0, VDD, 200 * PS) + _bump(3.3 * H, 0.0, HI_R + dv) + [(FR.tstop, 0.0)]
     t = _grid(points)
     assert constraints.margin(SWING, t, _wave(t, points), FR, THR, VDD, None) == pytest.approx(dv, abs=1e-9)
@@ -164,11 +164,11 @@ def test_push_out_without_reference_delay_fails():
         constraints.margin(SETUP_RISE, t, np.zeros_like(t), FR, THR, VDD, None)
 
 
-# Realise offsets at the header's input levels
+# Realise offsets at input levels
 
 def _pin_edge(search, t50: float):
     """The constrained edge crossing its own input level at t50, and an opposite edge 400 ps later"""
-    # Add the opposite edge as a trap. A swapped edge would pick it up as the last crossing in the window.
+    # Add the opposite edge, the last crossing a swapped edge would pick up
     rising = search.edge == "rise"
     level = IN_R if rising else IN_F
     v0, v1 = (0.0, VDD) if rising else (VDD, 0.0)
@@ -234,7 +234,7 @@ def test_settle_floor():
     with pytest.raises(MeasureError, match="no bracket"):
         constraints.settle([(100 * PS, True), (20 * PS, True), (floor + 2 * PS, True)], "mpw", floor)
 
-    # Fail at the floor, a normal bracket
+    # Fail at the floor
     value, resolution = constraints.settle([(20 * PS, True), (floor, False)], "mpw", floor)
     assert (value, resolution) == (pytest.approx(20 * PS, abs=1e-18), pytest.approx(20 * PS - floor, abs=1e-18))
 
@@ -257,11 +257,13 @@ def test_pulse_width_missing_point():
         constraints.pulse_width([], [5 * PS])
 
 
-# Check the offset range and clamps of every search
+# Check ranges and clamps
 
 def _setups():
     header = kit.header_for("sky130_fd_sc_hd", "tt", VDD, 27)
     thresholds = Thresholds.from_header(header, VDD)
+
+    # Set up both cells
     out = []
     for name in ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlclkp_2"):
         cell = cells.load(ROOT / "cells" / f"{name}.toml")
@@ -294,7 +296,7 @@ def _tokens(body: str) -> list[str]:
 
 
 def _eval_sources(text: str, env: dict) -> dict[str, list[tuple[float, float]]]:
-    # Evaluate braced expressions with no builtins
+    # Evaluate braces without builtins
     def value_of(token):
         if token[0] != "{":
             return float(token)
@@ -310,7 +312,8 @@ def _eval_sources(text: str, env: dict) -> dict[str, list[tuple[float, float]]]:
 def _points(csetup, slews, search):
     for i, j in constraints.points_of(search, slews):
         trc = ramp_full_time(slews[i], RISE, THR_KIT)
-        trd = trc if search.kind == "mpw" else ramp_full_time(slews[j], RISE if search.edge == "rise" else FALL, THR_KIT)
+        direction = RISE if search.edge == "rise" else FALL
+        trd = trc if search.kind == "mpw" else ramp_full_time(slews[j], direction, THR_KIT)
         frame = constraints.frame(csetup, [slews[i], slews[j]])
         yield (i, j), frame, trc, trd, constraints.x_range(search, frame, trc, trd)
 
@@ -380,7 +383,7 @@ _CLAMP = "if x gt xmax\n  let x = xmax\nend\nif x lt xmin\n  let x = xmin\nend\n
 
 @pytest.mark.parametrize("csetup, slews, search", ALL, ids=ALL_IDS)
 def test_deck_clamps_x_to_the_range(csetup, slews, search):
-    # Split the deck by grid point
+    # Split the deck by point
     deck = constraints.job(csetup, search, slews).deck
     blocks = re.split(r"^\* grid point ", deck, flags=re.M)[1:]
     points = list(_points(csetup, slews, search))
@@ -397,25 +400,26 @@ def test_deck_clamps_x_to_the_range(csetup, slews, search):
             assert step.count("alterparam x = $&x") == 1
             assert _CLAMP in step.split("alterparam x")[0], step[:40]
 
-    # Clamp before every step in the template
+    # Clamp before the template's step
     step_template = decks.template("constraint_step")
     assert step_template.index(_CLAMP) < step_template.index("alterparam x = $&x")
 
 
-# Refuse a run folder that cannot give a number
+# Refuse broken run folders
 
 NAMES = ["time", "v(clk)", "v(d)", "v(q)"]
 
 # Give each step as (x, margin of Q at tlim in V or None for no capture, ngspice's verdict)
 STEPS = {"g00": [(250 * PS, 0.1, 1), (50 * PS, None, 0), (150 * PS, 0.1, 1), (100 * PS, 0.1, 1)],
          "g10": [(250 * PS, 0.1, 1), (50 * PS, None, 0), (150 * PS, None, 0), (200 * PS, 0.1, 1)]}
+
 # Make row 1 faster, so that a stale row-0 dref would still pass
 DREFS = {"g00ref": 300 * PS, "g10ref": 250 * PS}
 ORDER = ((0, 0), (1, 0))
 
 
 def _write_dat(path: Path, d_points, q_points):
-    # Keep times distinct once printed to 13 digits
+    # Keep printed times distinct
     t = np.unique(np.round(_grid(CLK, d_points, q_points, n=821), 18))
     columns = [t, _wave(t, CLK), _wave(t, d_points), _wave(t, q_points)]
     with open(path, "w") as f:
@@ -527,7 +531,7 @@ def test_measure_job_tie_takes_python_verdict(tmp_path, x, m, ng_ok, value, reso
     assert (got["value"], got["resolution"]) == (pytest.approx(value, abs=1e-15), pytest.approx(resolution, abs=1e-15))
 
 
-# Check one setup_rising value in a second, separate ngspice run
+# Check setup_rising in ngspice
 
 def _last_cross(t, v, level: float, rising: bool, t0: float) -> float | None:
     above = v - level
@@ -545,7 +549,7 @@ def _pwl(points) -> str:
 
 @pytest.mark.ngspice
 def test_setup_value_second_simulation(tmp_path):
-    # Load the cell, the kit and the netlist
+    # Load cell, kit and netlist
     name = "sky130_fd_sc_hd__dfxtp_1"
     cell = cells.load(ROOT / "cells" / f"{name}.toml")
     header = kit.header_for(cell.kit, "tt", VDD, 27)
@@ -557,7 +561,7 @@ def test_setup_value_second_simulation(tmp_path):
     models = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
     assert models.is_file()
 
-    # Search the shipped grid's first point g00 alone, with the frame, seed and steps of the full job
+    # Search g00 alone
     build_dir = tmp_path / "build"
     build_dir.mkdir()
     (build_dir / "netlists").symlink_to(net.parent)
@@ -600,8 +604,9 @@ def test_setup_value_second_simulation(tmp_path):
     t = waves["time"]
     tc = _last_cross(t, waves["v(clk)"], thresholds.input_level(RISE), True, t3)
 
-    # Check D sits where the search's definition puts x (related 50 % less constrained 50 %)
-    assert tc - _last_cross(t, waves["v(drat)"], thresholds.input_level(RISE), True, t2) == pytest.approx(x, abs=0.5 * PS)
+    # Check D at offset x
+    td = _last_cross(t, waves["v(drat)"], thresholds.input_level(RISE), True, t2)
+    assert tc - td == pytest.approx(x, abs=0.5 * PS)
 
     def delay(q, rising):
         tq = _last_cross(t, waves[q], thresholds.output_level(RISE if rising else FALL), rising, t3)
@@ -629,5 +634,5 @@ def test_setup_value_second_simulation(tmp_path):
     assert meets("v(qrat)", True, dref_r)
     assert not meets("v(qr70)", True, dref_r)
 
-    # Fail the fall edge at the rise value, to catch a swapped edge
+    # Catch a swapped edge
     assert not meets("v(qfat)", False, dref_f)

@@ -65,7 +65,7 @@ def test_sources_in_time_order_and_the_case_last(cell, init):
             assert all(b > a for a, b in zip(t, t[1:]))
             assert t[-1] <= frame.tstop
 
-        # End the related pin's waveform with the case, from t_case on
+        # Append the case from t_case
         tail = [(t - frame.t_case, v) for t, v in sources["rel"] if t >= frame.t_case]
         assert tail == [(pytest.approx(t), pytest.approx(v)) for t, v in instance.points]
 
@@ -110,6 +110,7 @@ def test_fast_edges_by_the_header_slew_thresholds():
                     "slew_lower_threshold_pct_fall": 40,
                     "slew_upper_threshold_pct_fall": 60}.get(name, super().pct(name))
 
+    # Compare both headers
     instances = bench.instances(ICG, [RECIPES[0]], PWLS)
     results = {0: {"delay": 100e-12, "transition": 50e-12}}
     wide = bench.compare(instances, results, results, VDD, LIMITS, THR)
@@ -142,7 +143,7 @@ def test_measure_hand_case(tmp_path):
     instances = bench.instances(ICG, [RECIPES[0]], PWLS)      # CLK rise to GCLK rise
     frame = bench.frame(instances)
 
-    # Write edges whose delay and transition are known by hand
+    # Write hand-timed edges
     t = np.linspace(0, frame.tstop, 20001)
     t0 = frame.t_case + 200e-12
     vin = np.interp(t, [0, t0, t0 + 100e-12], [0, 0, VDD])             # 50 % at t0 + 50 ps
@@ -178,7 +179,7 @@ def test_playback_deck_starts_x_and_the_output_at_their_pre_edge_levels():
                    subckts={}, ports=ports + ["EXTRA"])
 
 
-# Take the whole corner from one place
+# Take the corner whole
 
 CHANGE = changes.load(ROOT / "changes" / "reference.toml")
 SS = {"SIGNOFF_CORNER": "ss_n40C_1v60", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "1.6", "SIGNOFF_TEMP": "-40"}
@@ -218,7 +219,7 @@ def test_corner_of_garbled_signoff_corner_fails(key, value, says):
         bench.corner_of(CHANGE, {**SS, key: value})
 
 
-# Refuse a model without its training hashes
+# Refuse models without training hashes
 
 @pytest.mark.parametrize("provenance, says", [
     ({"run": "x"}, "no training_hashes"),
@@ -279,7 +280,7 @@ def test_run_stopped_at_its_point_limit_is_a_missed_edge(tmp_path):
     vin, t_in = stimulus(instances[0], frame, t)
     vout = np.interp(t, [0, t_in + 250e-12, t_in + 350e-12], [0, 0, VDD])
 
-    # Cut the run short after the edge
+    # Cut the run short
     cut = t <= t_in + 400e-12
     write_dat(tmp_path / "bench.dat", t[cut], {"v(r0)": vin[cut], "v(o0)": vout[cut]})
     got = bench.measure_missed(tmp_path, instances, frame, THR)[0]
@@ -326,7 +327,7 @@ def test_by_kind_takes_the_worst_in_either_order():
         assert got == {"ramp light delay": 0.7, "rc heavy transition": 0.4}
 
 
-# Compare one played-back delay with the transistors
+# Play back against transistors
 
 @pytest.mark.built
 @pytest.mark.ngspice
@@ -353,7 +354,7 @@ def test_played_back_delay_against_the_transistors(tmp_path):
     frame = bench.frame(instances)
     ports = netlist.kit_ports(ICG.kit, ICG.name)
 
-    # Run the transistors and the playback in this test's own build folder
+    # Run transistors and playback
     header = [f".lib {build.models_path()} {change.process}", f".temp {change.temp:g}",
               f".option reltol={change.reltol:g} method={change.method}"]
     net = ROOT / "build" / "netlists" / f"{ICG.name}.spice"
@@ -365,8 +366,7 @@ def test_played_back_delay_against_the_transistors(tmp_path):
                                       {edge: playback.subckt_name(model, edge) for edge in ("rise", "fall")},
                                       ports, thresholds, build_dir, 2)
 
-    # Hold each delay to its bound, with the two edges more than twice the bound apart, so that a
-    # factor of 2 or a swapped edge fails
+    # Keep the edges twice the bound apart, so that a factor of 2 or a swapped edge fails
     for instance in instances:
         t, p = transistor[instance.k]["delay"], played[instance.k]["delay"]
         print(f"\n{instance.label}: transistor {t * 1e12:.2f} ps, playback {p * 1e12:.2f} ps")
@@ -374,7 +374,7 @@ def test_played_back_delay_against_the_transistors(tmp_path):
     bound = max(max(0.05 * transistor[instance.k]["delay"], 2e-12) for instance in instances)
     assert abs(transistor[0]["delay"] - transistor[1]["delay"]) > 2 * bound
 
-    # Measure the falling case's playback delay again in a deck of its own, by ngspice's meas
+    # Remeasure the fall by meas
     fall = next(instance for instance in instances if instance.out_edge == "fall")
     vin = " ".join(f"{t:.12e} {v:.9g}" for t, v in fall.points)
     mid = 0.5 * change.vdd

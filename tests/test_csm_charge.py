@@ -15,7 +15,7 @@ from test_csm_dc import CAPS_F, STANDIN, VDD, csm_run
 LEVELS = {"rise": charge.levels("rise", "rise", VDD), "fall": charge.levels("rise", "fall", VDD)}
 
 
-# Check the levels and the timeline
+# Check levels and timeline
 
 def test_levels():
     rise, fall = LEVELS["rise"], LEVELS["fall"]
@@ -35,7 +35,7 @@ def test_timeline_ramps_one_node_and_holds_the_others_after_the_edge():
     points, windows, end = charge.timeline(levels)
     assert len(windows) == 2 * 6                     # clk, x and out each way, per edge
 
-    # Ramp one node a window, holding the others
+    # Ramp one node a window
     for window in windows:
         level = levels[window["edge"]]
         mid = (window["ramp0"] + window["ramp1"]) / 2
@@ -50,14 +50,14 @@ def test_timeline_ramps_one_node_and_holds_the_others_after_the_edge():
                 assert (_level_at(p, window["t0"]) == held and _level_at(p, mid) == held
                         and _level_at(p, window["t1"]) == held)
 
-    # End in the state after the edge, having started with CLK low for one initial op
+    # End in the post-edge state
     for edge, level in levels.items():
         for node in charge.NODES:
             assert points[edge][node][-1][1] == level.of(node)[1] and points[edge][node][-1][0] < end
-        assert points[edge]["clk"][0] == (0.0, 0.0)
+        assert points[edge]["clk"][0] == (0.0, 0.0)          # CLK low for one initial op
 
 
-# Check the formulas on hand-made charges
+# Check formulas on hand charges
 
 def _charges(caps: dict, swing: dict) -> dict:
     """Qc of each source in each window for the model's capacitors (module docstring of charge)"""
@@ -101,7 +101,7 @@ def test_caps_of_hand_charges_abs0(swing):
     assert doubled["cx"] == pytest.approx(CAPS_F["cx"], rel=1e-12, abs=0)
     assert doubled["cout"] == pytest.approx(CAPS_F["cout"], rel=1e-12, abs=0)
 
-    # Flip the sign of x's charge while CLK ramps
+    # Flip x's charge sign
     flipped = _charges(CAPS_F, swing)
     flipped["clk"]["x"]["window"]["qc_c"] *= -1
     bad = charge.caps_of(flipped, swing)
@@ -123,14 +123,14 @@ def _written_run(path: Path, extra_a: float) -> tuple[list, dict]:
     t = np.linspace(0.0, end, 40001)
     v = {node: np.interp(t, *zip(*points["rise"][node])) for node in charge.NODES}
 
-    # Integrate the charge each source delivers, with the model's capacitors
+    # Sum each source's charge
     caps = CAPS_F
     q = {"clk": (caps["cin"] + caps["cm1"]) * v["clk"] - caps["cm1"] * v["x"],
          "x": (caps["cx"] + caps["cm1"] + caps["cm2"]) * v["x"] - caps["cm1"] * v["clk"] - caps["cm2"] * v["out"]
          + extra_a * t,
          "out": (caps["cout"] + caps["cm2"]) * v["out"] - caps["cm2"] * v["x"]}
 
-    # Write the node voltages and the integrators
+    # Write voltages and integrators
     columns = {"time": t}
     for node in charge.NODES:
         columns[f"v({charge.node(node, 'r')})"] = v[node]
@@ -167,11 +167,11 @@ def test_capacitances_refuse_a_static_current_the_table_lacks(tmp_path):
 @pytest.mark.parametrize("ramp_ps", [40, 100])
 def test_standin_capacitances_within_1pct(tmp_path_factory, ramp_ps):
     """Every capacitance of the stand-in lands within 1 % of its capacitor, with no CLK-out term"""
-    # Run the stand-in of B-sources and linear capacitors
+    # Run the linear stand-in
     _, measures, _ = csm_run(tmp_path_factory, "dfxtp_1", STANDIN, ramp_s=ramp_ps * 1e-12,
                              tag=f"csm_standin_{ramp_ps}ps")
 
-    # Check both output edges, both ramp directions and the second estimates of Cm1 and Cm2
+    # Check every edge and estimate
     for edge in ("rise", "fall"):
         for sense in ("edge", "reverse"):
             got = measures["caps"][edge][sense]
@@ -192,7 +192,7 @@ def test_extracted_capacitances(tmp_path_factory, short):
     # Reuse the jobs of test_csm_dc.py from the session's cache (tt, 27 C, 1.80 V)
     _, measures, out = csm_run(tmp_path_factory, short)
 
-    # Print every figure for the report
+    # Print figures for the report
     for edge in ("rise", "fall"):
         for sense in ("edge", "reverse"):
             caps = measures["caps"][edge][sense]

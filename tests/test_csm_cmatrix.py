@@ -24,7 +24,7 @@ ICG = cells.load(ROOT / "cells" / "sky130_fd_sc_hd__dlclkp_2.toml")
 THR = Thresholds(50, 50, 50, 50, 20, 20, 80, 80, 1.0, 0.0, VDD)
 LIMITS = {"arc_error_pct": 5.0, "arc_error_ps": 2.0}
 
-# Space the grid unevenly, so that thinning moves the intervals
+# Space the grid unevenly
 GRID_V = [-0.2, 0.3, 0.9, 1.6, 2.0]
 KEPT = {1: [0, 1, 2, 3, 4], 2: [0, 2, 4], 3: [0, 3, 4]}
 OFF_DIAGONAL = {"c_xc", "c_oc", "c_cx", "c_ox", "c_co", "c_xo"}
@@ -124,7 +124,7 @@ def test_read_grid_rows_are_the_first_axis(tmp_path):
 
 
 def garble(lines: list[str], how: str) -> list[str]:
-    # Damage one field of the fourth line
+    # Damage a field
     lines = list(lines)
     parts = lines[3].split()
     if how == "not numbers":
@@ -138,7 +138,7 @@ def garble(lines: list[str], how: str) -> list[str]:
     elif how == "point 2 nV off":
         parts[1] = repr(float(parts[1]) + 2e-9)
 
-    # Damage the lines, or put the line back
+    # Damage lines or rejoin
     if how == "line missing":
         del lines[5]
     elif how == "rows swapped":
@@ -164,7 +164,7 @@ def test_read_grid_missing_file_fails(tmp_path):
 
 
 def test_read_grid_point_half_a_nanovolt_off_reads(tmp_path):
-    # Move one point half a nanovolt
+    # Move a point 0.5 nV
     lines = grid_lines()
     parts = lines[3].split()
     parts[0] = repr(float(parts[0]) - 0.5e-9)
@@ -173,7 +173,7 @@ def test_read_grid_point_half_a_nanovolt_off_reads(tmp_path):
     assert got["c_cc"][0, 2] == pytest.approx(grid_value(0, 0, 2))
 
 
-# Merge the grids of each edge
+# Merge each edge's grids
 
 LEVELS = {"rise": {"clk": (0.0, VDD), "out": (0.0, VDD)}, "fall": {"clk": (0.0, VDD), "out": (VDD, 0.0)}}
 
@@ -209,7 +209,7 @@ def test_result_grids_on_different_points_fail():
         cmatrix.result([measures("rise", "cx"), measures("rise", "xo", other)], LEVELS)
 
 
-# Thin the grid and collect each node's terms
+# Thin and collect terms
 
 @pytest.mark.parametrize("n, thin, want", [
     (5, 2, [0, 2, 4]), (6, 2, [0, 2, 4, 5]), (7, 3, [0, 3, 6]), (8, 3, [0, 3, 6, 7]),
@@ -301,7 +301,7 @@ def test_cmatrix_lines_in_ngspice_draw_cmatrix_current(tmp_path):
                       f"echo ESCARP_END cm {len(AT_NS)}", ".endc", ".end"]) + "\n"
     ngspice.run(deck, tmp_path / "run", {"cm": len(AT_NS)})
 
-    # Compare each node at each time
+    # Compare every node and time
     rows = np.loadtxt(tmp_path / "run" / "cm.dat", skiprows=1, ndmin=2)
     slope = {node: s * 1e9 for node, (_, s) in RAMPS.items()}
     for row in rows:
@@ -313,7 +313,7 @@ def test_cmatrix_lines_in_ngspice_draw_cmatrix_current(tmp_path):
             assert -got == pytest.approx(float(want[node]), rel=1e-4)
 
 
-# Write and load a CSM file with a capacitance matrix
+# Round-trip the matrix file
 
 CAPS = {"cin": 0.0, "cm1": 0.0, "cx": 0.0, "cm2": 0.0, "cout": 0.0}
 
@@ -344,7 +344,7 @@ def test_csm_file_with_cmatrix_round_trip(tmp_path):
     for edge in ("rise", "fall"):
         assert playback.subcircuit(loaded, edge) == playback.subcircuit(model, edge)
 
-    # Draw the matrix current in place of the capacitors
+    # Replace the capacitors
     rise = playback.subcircuit(loaded, "rise")
     assert "Bcm_x x VGND I=" in rise and "Ccin " not in rise
     assert "Bcm_" not in playback.subcircuit(loaded, "fall")
@@ -410,12 +410,10 @@ def test_garbled_cmatrix_on_load_names_the_file(tmp_path):
         playback.load_model(path)
 
 
-# Run the AC job on linear capacitors
+# Run AC on linear capacitors
 
-# Use a stand-in for dfxtp_1 whose CLK, x and out meet only linear capacitors. The B-sources give the
-# DC a solution and carry no charge. Exy copies V(x) onto xcopy and Cnr ties that to Q, so out
-# sees 0.7 fF of x while x sees none of out. C_ox and C_xo then differ, which shows the order of m
-# and n.
+# Use linear capacitors, with B-sources for the DC only. Exy and Cnr give out 0.7 fF of x but x none
+# of out, so that C_ox and C_xo differ and show the order of m and n.
 STANDIN = """\
 * Stand-in for sky130_fd_sc_hd__dfxtp_1: linear capacitors between CLK, x and Q
 .subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q
@@ -457,7 +455,7 @@ def test_ac_job_on_linear_capacitors(tmp_path):
     assert len(specs) == 4
     outcomes = run_all(specs, tmp_path / "build", 2)
 
-    # Check every point of every grid
+    # Check every grid point
     n = dc.grid(VDD, cmatrix.STEP_V).size
     for outcome in outcomes:
         got_measures = outcome.measures
@@ -470,24 +468,23 @@ def test_ac_job_on_linear_capacitors(tmp_path):
                                        err_msg=f"{got_measures['edge']} {got_measures['grid']} {name}")
         print(f"{got_measures['edge']} {got_measures['grid']}: {n} x {n} points, worst {worst:.2e} off the capacitors")
 
-    # Merge both grids of each edge
-    plan = dc.plan(setup, csm)
+    # Merge each edge's grids
+    job_plan = dc.plan(setup, csm)
     merged = cmatrix.result([outcome.measures for outcome in outcomes],
-                            {edge: part["levels"] for edge, part in plan["edges"].items()})
+                            {edge: part["levels"] for edge, part in job_plan["edges"].items()})
     assert (merged["rise"]["vclk_ref"], merged["rise"]["vout_ref"]) == (VDD, VDD)
     assert (merged["fall"]["vclk_ref"], merged["fall"]["vout_ref"]) == (VDD, 0.0)
     playback._check_cmatrix("merged", merged["rise"])
 
 
-# Order the bench and stop at the first miss
+# Order and stop the bench
 
 def recipe(name, edge, ramp_ps, c_ff):
     return waveforms.recipe_from_dict(name, {"kind": "ramp", "edge": edge, "ramp_ps": ramp_ps,
                                              "load": {"kind": "c", "c_ff": c_ff}})
 
 
-# Give the fast cases heavy loads and the longest windows, so that an order by window alone would
-# run them last
+# Give the fast cases the longest windows, which an order by window alone would run last
 RECIPES = [recipe("wave_s1_rise", "rise", 100.0, 5.0), recipe("wave_f1_rise", "rise", 20.0, 200.0),
            recipe("wave_s2_fall", "fall", 150.0, 5.0), recipe("wave_s3_rise", "rise", 300.0, 5.0),
            recipe("wave_f2_fall", "fall", 30.0, 100.0), recipe("wave_s4_fall", "fall", 500.0, 5.0)]
@@ -525,8 +522,7 @@ def fake_playback(monkeypatch, figures: dict) -> list:
     return calls
 
 
-# The delay is 300 ps, so its bound is 15 ps. miss_at is the place of the late case in the
-# fast-first order.
+# Bound the 300 ps delay at 15 ps, with miss_at the late case's place in the fast-first order
 @pytest.mark.parametrize("miss_at, share, with_bound, calls", [
     (None, 0.0, True, 3), (1, 0.99, True, 3), (1, 1.01, True, 1), (3, 1.01, True, 2), (5, 1.01, True, 3),
     (1, 1.01, False, 1),

@@ -53,7 +53,7 @@ def csm_inputs(tmp_path_factory, short: str, source: Path | None = None, held: b
     cell = CELLS[short]
     base = tmp_path_factory.getbasetemp() / "csm_build"
 
-    # Take the extracted netlist with the kit's models, or a stand-in
+    # Pick the netlist and models
     if source is None:
         netlist_path = ROOT / "build" / "netlists" / f"{cell.name}.spice"
         assert netlist_path.is_file(), f"{netlist_path} missing: run `escarp build` first"
@@ -65,7 +65,7 @@ def csm_inputs(tmp_path_factory, short: str, source: Path | None = None, held: b
         netlist_path, models, thresholds = source, CASES / "no_models.lib", THR
         where = base / "netlists" / source.stem
 
-    # Leave the held net out where asked or where the stand-in has none (csm_standin_dfxtp_1.spice)
+    # Drop an absent held net
     if not held or cell.csm_held not in netlist.subckt_nodes(netlist_path, cell.name):
         cell = dataclasses.replace(cell, csm_held=None)
 
@@ -96,7 +96,7 @@ def refine_run(tmp_path_factory, short: str, first: dict, source: Path | None = 
     return spec, out.measures, out
 
 
-# Bring x out as a port
+# Bring x out
 
 def test_csm_netlist_adds_x_as_last_port(tmp_path):
     out = dc.csm_netlist(STANDIN, DFXTP.name, DFXTP.x, tmp_path / "v.csm.spice")
@@ -107,7 +107,7 @@ def test_csm_netlist_adds_x_as_last_port(tmp_path):
     assert all(line in text.splitlines() for line in body)
     assert netlist.subckt_nodes(out, f"{DFXTP.name}_csm") == netlist.subckt_nodes(STANDIN, DFXTP.name)
 
-    # Write it again, byte for byte
+    # Write it again identically
     again = dc.csm_netlist(STANDIN, DFXTP.name, DFXTP.x, tmp_path / "v.csm.spice")
     assert again.read_bytes() == text.encode()
 
@@ -163,7 +163,7 @@ def test_x_feeds_back_standin():
     assert dc.x_feeds_back(STANDIN, DFXTP.name, DFXTP.x, ["Q"]) is False
 
 
-# Check the grid, zeros and interpolation
+# Check grid, zeros and interpolation
 
 @pytest.mark.parametrize("vdd, step, n", [(1.8, 0.025, 89), (1.8, 0.05, 45), (1.6, 0.025, 81), (1.95, 0.025, 95)])
 def test_grid(vdd, step, n):
@@ -183,13 +183,13 @@ def test_zeros():
     assert [z["kind"] for z in found] == ["metastable", "stable"]
     assert found[0]["v"] == pytest.approx(0.5) and found[1]["v"] == pytest.approx(2.75)
 
-    # Find a zero on a grid point once
+    # Count a grid-point zero once
     found = dc.zeros(v, np.array([2.0, 1.0, 0.0, -1.0, -2.0]))
     assert len(found) == 1 and found[0]["v"] == pytest.approx(2.0) and found[0]["kind"] == "stable"
     assert dc.zeros(v, np.ones(5)) == []
 
 
-# Use a table whose four corners of every cell differ, on uneven axes
+# Vary every corner, axes uneven
 I1, I2 = [0.0, 1.0, 3.0], [0.0, 2.0, 5.0]
 VALS = [[1.0, 2.0, 4.0], [3.0, 7.0, 8.0], [5.0, 6.0, 13.0]]
 
@@ -203,9 +203,8 @@ VALS = [[1.0, 2.0, 4.0], [3.0, 7.0, 8.0], [5.0, 6.0, 13.0]]
 ])
 def test_surface_by_hand(x1, x2, want):
     """Bilinear interpolation, extended past the edge cells, matches a hand calculation"""
-    # Compute by hand with s, u the positions in the cell (the edge cell outside the table) and
-    # v = (1-s)(1-u)v00 + s(1-u)v10 + (1-s)u v01 + s u v11. At (3.5, 6), s = 1.25 and u = 4/3 on the
-    # cell [1,3] x [2,5].
+    # Interpolate by hand, v = (1-s)(1-u)v00 + s(1-u)v10 + (1-s)u v01 + s u v11 with s, u the positions in
+    # the cell (the edge cell outside). At (3.5, 6), s = 1.25 and u = 4/3 on the cell [1,3] x [2,5].
     surface = dc.Surface(I1, I2, VALS)
     assert float(surface(x1, x2)) == pytest.approx(want, rel=1e-12)
     assert Table(I1, I2, VALS).lookup(x1, x2) == pytest.approx(want, rel=1e-12)
@@ -329,7 +328,7 @@ def test_a_step_gets_rows_down_to_1_mv_about_it_and_none_elsewhere():
     table = _step(below, 0.3)
     assert dc.split_rows(GRID, table) == [below]
 
-    # Add rows and merge them into the grid
+    # Add and merge rows
     rows = dc.refine_rows(GRID, table)
     axis = dc.merged_axis(GRID, rows)
     pitch = np.diff(axis[(axis >= GRID[below]) & (axis <= GRID[below + 1])])
@@ -394,7 +393,7 @@ def _measures(table: np.ndarray) -> dict:
 
 
 def test_result_merges_the_added_rows_in_order():
-    # Add rows in two intervals, the later one first
+    # Add two intervals, later first
     vc, vx = np.meshgrid(GRID, GRID, indexing="ij")
     table = 1e-4 * (vc - vx)
     first = _measures(table)
@@ -440,14 +439,13 @@ def standin(tmp_path_factory):
 @pytest.mark.ngspice
 def test_standin_tables_are_the_known_currents(standin):
     """F1 (both side states) and F2 match the closed forms at every grid point"""
-    # Bound the error by the 1 mOhm in front of x and out. It moves a node by R*I <= 0.5 uV, that is
-    # by at most G2 * 0.5 uV = 1e-10 A.
+    # Bound by the 1 mOhm in front of x and out, R*I <= 0.5 uV, so G2 * 0.5 uV = 1e-10 A
     _, measures, _ = standin
     grid, grid_f2 = np.array(measures["grid_v"]), np.array(measures["grid_f2_v"])
     vc, vx = np.meshgrid(grid, grid, indexing="ij")
     assert grid.size == 89 and grid_f2.size == 45
 
-    # Check F1 for each side state
+    # Check F1 per side state
     for edge, d in (("rise", 1), ("fall", 0)):
         got = np.array(measures["f1"][edge])
         assert got.shape == (89, 89)
@@ -568,7 +566,7 @@ def test_standin_added_rows_are_the_known_currents(standin, standin_refined):
     print(f"stand-in added rows: {len(spec.expects)} sweeps, cpu {out.cpu_s:.1f} s, hit {out.hit}")
     assert ".nodeset v(x_r)=" in spec.deck and "vhd_" not in spec.deck
 
-    # Check each added row, with one zero where the closed form's zero lies inside the sweep
+    # Check each added row
     grid = np.array(measures["grid_v"])
     for edge, d in (("rise", 1), ("fall", 0)):
         rows = refined["rows"][measures["f1_id"][edge]]
@@ -603,7 +601,7 @@ def held_standin(tmp_path_factory):
 @pytest.mark.ngspice
 def test_held_standin_tables_are_the_known_currents(held_standin):
     """With a_634_159# held at its level after each edge, F1 and F2 still match the closed forms"""
-    # Check the levels are the rails that D sets
+    # Check the held levels
     spec, measures, _ = held_standin
     grid, grid_f2 = np.array(measures["grid_v"]), np.array(measures["grid_f2_v"])
     print(f"held stand-in: levels {measures['held']['level_v']}")
@@ -618,7 +616,7 @@ def test_held_standin_tables_are_the_known_currents(held_standin):
     vx2, vo2 = np.meshgrid(grid_f2, grid_f2, indexing="ij")
     assert np.max(np.abs(np.array(measures["f2"]) - f2_standin(vx2, vo2))) < 3e-10
 
-    # Hold the net behind 1 mOhm in the F1 sweeps only
+    # Hold only during F1
     deck = spec.deck
     held_on, f1, held_off, f2 = (deck.index(text) for text in ("alterparam rhd = 0.001", "dc vxs_r ",
                                                                "alterparam rhd = 1e+15", "dc vq_r "))
@@ -651,7 +649,7 @@ def test_held_net_off_the_rails_fails_the_job(tmp_path):
     csm = dc.csm_netlist(source, DFXTP.name, DFXTP.x, tmp_path / "netlists" / f"{DFXTP.name}.csm.spice",
                          held=DFXTP.csm_held)
 
-    # Run and expect no cache entry
+    # Run, cache nothing
     spec = dc.job(csm_setup(DFXTP, csm, CASES / "no_models.lib"), csm, tag="csm_divider")
     with pytest.raises(BuildError, match=r"rise edge, held net a_634_159#: settles at 0\.9\d* V"):
         run_all([spec], tmp_path, jobs=1)
@@ -692,7 +690,7 @@ def test_damaged_job_fails(tmp_path, damage, says):
         deck, n = re.subn(r"^(wrdata f2\.dat .*)$", r"\1\necho 1.0 garbled >> f2.dat", deck, flags=re.M)
     assert n == 1
 
-    # Run and expect no cache entry
+    # Run, cache nothing
     bad = jobspec.JobSpec(spec.name, deck, spec.expects, spec.measure, spec.points)
     with pytest.raises(BuildError, match=says):
         run_all([bad], tmp_path, jobs=1)
@@ -719,7 +717,7 @@ def test_damaged_refinement_job_fails(tmp_path, tmp_path_factory, standin, damag
         deck, n = re.subn(r"^(wrdata f1_f_87\.dat .*)$", r"\1\necho 1.0 garbled >> f1_f_87.dat", deck, flags=re.M)
     assert n == 1
 
-    # Run and expect no cache entry
+    # Run, cache nothing
     bad = jobspec.JobSpec(spec.name, deck, spec.expects, spec.measure, spec.points)
     with pytest.raises(BuildError, match=says):
         run_all([bad], tmp_path, jobs=1)
@@ -741,18 +739,18 @@ def test_refinement_measure_refuses_a_bad_table(tmp_path, kind):
     (tmp_path / "f1_r_40.dat").write_text("\n".join(lines) + "\n")
 
     # Measure it
-    plan = {"cell": DFXTP.name, "arc": "CLK->Q", "vdd": VDD, "grid": [-0.2, 2.0, 0.025, 89],
-            "refine": {"f1_r": [{"id": "f1_r_40", "below": 40, "vclk": vclk}]}}
+    refine_plan = {"cell": DFXTP.name, "arc": "CLK->Q", "vdd": VDD, "grid": [-0.2, 2.0, 0.025, 89],
+                   "refine": {"f1_r": [{"id": "f1_r_40", "below": 40, "vclk": vclk}]}}
     if kind == "whole":
-        got = dc.measure_refine(tmp_path, plan=plan)["rows"]["f1_r"]
+        got = dc.measure_refine(tmp_path, plan=refine_plan)["rows"]["f1_r"]
         assert got["vclk"] == vclk and np.array(got["f1"]).shape == (1, 89)
         assert got["zeros"][0][0]["v"] == pytest.approx(vclk[0], abs=1e-12)
         return
     with pytest.raises(MeasureError, match="f1_r_40.dat"):
-        dc.measure_refine(tmp_path, plan=plan)
+        dc.measure_refine(tmp_path, plan=refine_plan)
 
 
-# Run the extracted cells at tt, 27 C, 1.80 V
+# Run extracted cells at tt
 
 # Run one job a cell, which test_csm_charge.py finds again in the session's cache
 @pytest.fixture(scope="module")
@@ -775,7 +773,8 @@ def test_dfxtp_three_zeros_at_clk_low(dfxtp, edge):
     refined = hold["refined"]
     for zero in refined:
         print(f"dfxtp_1 {edge} CLK = 0 V: zero Vx = {zero['vx']:.9f} V ({zero['kind']}), "
-              f"|Ix| = {abs(zero['ix']):.3e} A, floor = {zero['floor']:.3e} A (I = {zero['i_supply']:.3e} A), table {zero['coarse_vx']:.6f} V, "
+              f"|Ix| = {abs(zero['ix']):.3e} A, floor = {zero['floor']:.3e} A (I = {zero['i_supply']:.3e} A), "
+              f"table {zero['coarse_vx']:.6f} V, "
               f"fine sweep {zero['fine_vx']:.6f} V")
     assert [zero["kind"] for zero in refined] == ["stable", "metastable", "stable"]
     assert len(hold["coarse"]) == 3 and len(hold["fine"]) == 3
@@ -784,7 +783,7 @@ def test_dfxtp_three_zeros_at_clk_low(dfxtp, edge):
     assert all(abs(zero["ix"]) <= zero["floor"] for zero in refined)
     assert 0.0 <= refined[0]["vx"] < 0.01 and 0.5 < refined[1]["vx"] < 1.3 and VDD - 0.01 < refined[2]["vx"] <= VDD
 
-    # Land the nodeset ops from each rail on the outer two within 1 mV
+    # Land nodesets on outer zeros
     nodesets = hold["nodeset"]
     print(f"dfxtp_1 {edge}: nodeset hi -> {nodesets['hi']['vx']:.9f} V, lo -> {nodesets['lo']['vx']:.9f} V "
           f"(cpu {out.cpu_s:.1f} s, hit {out.hit})")
@@ -804,8 +803,7 @@ def test_dfxtp_transfer_and_master_state(dfxtp):
         print(f"dfxtp_1 {edge}: 3 zeros up to VCLK = {grid[first_one - 1]:.3f} V, 1 from {grid[first_one]:.3f} V")
         assert set(counts[:first_one]) == {3} and set(counts[first_one:]) == {1}
 
-        # Drive x to the captured D on every row at CLK high. A row lost to the master's other state
-        # would show here, and the held net exists to prevent it.
+        # Drive x to D, CLK high
         f1 = np.array(measures["f1"][edge])
         high = grid >= 1.0
         if edge == "rise":      # D = 1, x pulled low
@@ -832,7 +830,7 @@ def test_dlclkp_one_zero_per_row(dlclkp):
     assert measures["f1_id"] == {"rise": "f1_r", "fall": "f1_r"}
     assert all(len(row) == 1 for row in measures["f1_zeros"]["rise"])
 
-    # Hold x high at CLK low, where the rise edge starts, and low at CLK high, where the fall edge starts
+    # Hold x where edges start
     for edge, want in (("rise", VDD), ("fall", 0.0)):
         hold = measures["hold"][edge]
         (zero,) = hold["refined"]
@@ -857,7 +855,7 @@ def test_result_shapes(dfxtp):
     assert result["held"]["net"] == "a_634_159#"
 
 
-# Compare F1 with and without the held net
+# Compare F1 held and free
 
 def switching_rows(*tables: np.ndarray) -> set[int]:
     """Rows that differ from a neighbour by more than 10 % of the table's max|I|, and one row each side"""
@@ -872,9 +870,8 @@ def switching_rows(*tables: np.ndarray) -> set[int]:
 def held_against_free(held: dict, free: dict, edge: str) -> tuple[float, float, list[int]]:
     """(worst |F1 held - F1 free| over the solve floor, the worst in A, the rows left out) off the
     switching rows"""
-    # Take the floor as abstol + reltol * I, with I the larger over the two tables of |Ix| plus the
-    # instance's supply current at the point. This bounds the current through x's driver, which with x
-    # forced comes from x's source as well as from the supply.
+    # Take the floor as abstol + reltol * I, with I the larger |Ix| plus the instance's supply current,
+    # which bounds the driver's current as a forced x feeds it too
     a, b = np.array(held["f1"][edge]), np.array(free["f1"][edge])
     supply = np.maximum(np.abs(a) + np.array(held["f1_supply"][edge]), np.abs(b) + np.array(free["f1_supply"][edge]))
     floor = dc.ABSTOL_A + RELTOL * supply
@@ -901,10 +898,13 @@ def dfxtp_free(tmp_path_factory):
 def test_f1_with_and_without_the_held_net(request, short):
     """Off the switching rows, F1 with the held net agrees with F1 from the nodesets alone within the
     solve floor, and the held net settles at a rail after each edge"""
+    # Take both runs
     fixtures = {"dlclkp_2": ("dlclkp", "dlclkp_free"), "dfxtp_1": ("dfxtp", "dfxtp_free")}[short]
     (_, held, held_out), (_, free, free_out) = (request.getfixturevalue(name) for name in fixtures)
     grid = np.array(held["grid_v"])
     assert free["held"] is None and held["held"]["net"] == CELLS[short].csm_held
+
+    # Compare off the switching rows
     worst_all = 0.0
     for edge in ("rise", "fall"):
         ratio, amps, skip = held_against_free(held, free, edge)
@@ -918,13 +918,13 @@ def test_f1_with_and_without_the_held_net(request, short):
     assert worst_all <= 1.0
 
 
-# Add rows to the extracted cells' F1
+# Add rows to extracted F1
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("short", ["dlclkp_2", "dfxtp_1"])
 def test_extracted_added_rows(tmp_path_factory, request, short):
     """Rows are added where F1's rows jump, with their zero counts, on a merged axis"""
-    # Run the added rows, where any
+    # Run any added rows
     _, measures, tables_out = request.getfixturevalue({"dlclkp_2": "dlclkp", "dfxtp_1": "dfxtp"}[short])
     grid = np.array(measures["grid_v"])
     _, csm, setup, tag, base = csm_inputs(tmp_path_factory, short)

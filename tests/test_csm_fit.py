@@ -12,8 +12,7 @@ import pytest
 from escarp.csm import fit as csm_fit
 from escarp.csm.invariants import check_fit, require, surface_of_fit
 
-# Load the analytic tables: a biquadratic surface the basis holds exactly, a square-law CMOS output
-# stage and a latch-like F1 with three zeros a row at CLK low
+# Load the analytic tables
 _spec = importlib.util.spec_from_file_location("csmfit_tables", Path(__file__).parent / "cases" / "csmfit_tables.py")
 tables = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(tables)
@@ -71,7 +70,7 @@ IPM_REASON = ("the QP is solved by an interior-point method to Clarabel's tolera
 @pytest.mark.parametrize("where", sorted(OFF_GRID))
 @pytest.mark.parametrize("how", ["fit", "text"])
 def test_exact_surface_off_grid(biquad, where, how):
-    # Evaluate the fit itself or its closed form, read back through the invariants' evaluator
+    # Evaluate fit or its text
     _, table, fit = biquad
     points = np.array(OFF_GRID[where])
     surface = fit if how == "fit" else surface_of_fit(fit)
@@ -148,14 +147,14 @@ def test_surface_clamped_outside_sweep(biquad, how):
     surface = fit if how == "fit" else surface_of_fit(fit)
     shoulder = fit.vin.shoulder
 
-    # Hold the surface flat beyond vin's shoulders
+    # Hold flat beyond vin's shoulders
     vo = np.linspace(-0.2, 2.0, 12)
     for edge in (fit.vin.hi + 2 * shoulder, fit.vin.lo - 2 * shoulder):
         far = edge + np.sign(edge) * np.array([0.1, 1.0, 10.0])[:, None]
         at_edge = surface(np.full_like(vo, edge), vo)
         assert np.allclose(surface(far + 0 * vo, vo + 0 * far), at_edge, rtol=0, atol=1e-18)
 
-    # Pull back with the restoring conductance beyond vout's shoulder
+    # Restore beyond vout's shoulder
     vi = np.linspace(-0.2, 2.0, 12)
     top = fit.vout.hi + 2 * shoulder
     for dv in (0.1, 1.0):
@@ -174,13 +173,11 @@ def test_surface_first_derivative_continuous_at_clamp(biquad):
         assert np.abs(left - right).max() <= 1e-4 * scale
 
 
-# Keep monotone in the driving voltage
+# Keep monotone in vin
 
 def test_one_point_against_the_sense_becomes_a_band():
     """A step against the sense above the solve floor is fitted as a band, not refused"""
-    # Reverse one step against the falling sense. Above the solve floor it is the cell's own, so its
-    # box is recorded as a band, the monotone rows there are lifted, and the surface stays monotone
-    # outside the lifted rows.
+    # Reverse one step
     a = tables.axis(0.1)
     table = tables.biquadratic(*mesh(a))
     i, j = 12, 7
@@ -194,8 +191,7 @@ def test_one_point_against_the_sense_becomes_a_band():
     assert fit.report["band_boxes"] == 1 and fit.report["monotone_rows_lifted"] > 0
     assert fit.reversal_share()[0] <= 1.0
 
-    # Climb part of the way on the lifted rows. 0.49 of the bump is left at its point, where a surface
-    # held monotone through it would keep the whole bump as its residual.
+    # Leave 0.49 of the bump at its point, where a surface held monotone would keep all of it
     assert abs(fit(a[i], a[j]) - table[i, j]) < 0.5 * bump
 
 
@@ -286,7 +282,7 @@ def test_knots_finer_than_the_table_are_refused():
         csm_fit.fit_table(a, a, tables.biquadratic(*mesh(a)), intervals=(22, 30))
 
 
-# Write and load the JSON dict
+# Round-trip the JSON dict
 
 def test_dict_round_trip_is_exact(square):
     a, _, _, fit = square
@@ -348,9 +344,8 @@ def test_garbled_dict_is_refused(square, how):
 ])
 def test_fit_is_the_constrained_optimum(request, case):
     """The fit meets the KKT conditions of its QP to rounding"""
-    # Take the gradient of the normalised objective |A c - y|^2 + |P c|^2, with P the third
-    # differences of PENALTY. It must be a combination of the equality rows and a non-negative one of
-    # the inequalities at their bound.
+    # Take the gradient of |A c - y|^2 + |P c|^2 (P the third differences of PENALTY), which must combine
+    # the equality rows and, non-negatively, the inequalities at their bound
     from scipy.optimize import lsq_linear
     if case == "latch":
         a, table, equilibria = tables.latch_table(0.1)
@@ -369,9 +364,8 @@ def test_fit_is_the_constrained_optimum(request, case):
     grad = 2 * A.T @ (A @ c - y) + 2 * P.T @ (P @ c)
     active = G @ c <= 1e-9 * np.abs(c).max()
 
-    # Check the constraints bite, with the gradient far above the KKT residual allowed below. The
-    # latch has bounds active. The square-law table on 0.1 V with aligned knots has the zeros alone,
-    # 2.5e-5 of the scale.
+    # Check the constraints bite. The latch has bounds active, the square-law table on 0.1 V only its
+    # zeros (2.5e-5 of the scale).
     assert np.linalg.norm(grad) > 1e-6 * np.linalg.norm(2 * A.T @ y)
     assert active.any() or case == "square"
     M = np.hstack([E.T, G[active].T])
@@ -383,7 +377,7 @@ def test_fit_is_the_constrained_optimum(request, case):
     assert fit.reversal_share()[0] <= 1.0
 
 
-# Fit the refined axis, rail zeros and reversal bands within the solver's limits
+# Fit refined axes and bands
 
 @pytest.fixture(scope="module")
 def clock_step():
@@ -401,8 +395,7 @@ def test_refined_axis_warps_to_every_table_point(clock_step):
 
 def test_one_millivolt_step_fitted_within_its_bound(clock_step):
     """The fit keeps the step's points within 1 % and its midpoint within 0.5 mV of the table's"""
-    # Check the midpoint along vclk at vx = 0.9 V, because a smear of 1 mV costs ~1.4 ps on the
-    # slowest clock edge
+    # Check the midpoint at vx = 0.9 V, as a 1 mV smear costs ~1.4 ps on the slowest clock edge
     a, g, table, equilibria, fit = clock_step
     near = np.abs(a - tables.STEP_AT_V) <= 0.01
     residual = np.abs(fit.grid(a, g) - table)[near]
@@ -480,11 +473,15 @@ def test_reversal_band_keeps_one_interior_zero_a_row(moving):
     """Every row with three zeros keeps exactly one zero between its outer ones, within 1 mV of the
     table's middle zero."""
     a, table, equilibria, fit = moving
+
+    # Group the zeros by row
     rows = {}
     for v, z in equilibria:
         rows.setdefault(v, []).append(z)
     three = {v: sorted(z) for v, z in rows.items() if len(z) == 3}
     assert any(0.6 <= v <= 0.65 for v in three)
+
+    # Cross once between outer zeros
     for v, (lo, mid, hi) in three.items():
         vx = np.linspace(lo + 5e-3, hi - 5e-3, 20001)
         y = fit(np.full_like(vx, v), vx)
@@ -511,7 +508,7 @@ def test_fit_past_its_cpu_limit_fails_before_a_second_solve():
         csm_fit.fit_table(a, a, table, equilibria, vdd=VDD, cpu_limit_s=0.0)
 
 
-# Go just past the rail hold and the sense limits
+# Go just past each limit
 
 def _rail_row(offset_v, rail_current):
     """A 3 x 5 table whose middle row reads rail_current at vout = 0 and has its zero offset_v above"""
@@ -549,7 +546,7 @@ def test_loader_sense_limit_just_past(biquad):
     base = fit.to_dict()
     i, j = 10, 12
 
-    # Push one coefficient against the sense
+    # Push a coefficient backwards
     def share_at(delta):
         data = copy.deepcopy(base)
         data["coef"][i][j] += fit.sign * -delta
@@ -557,7 +554,7 @@ def test_loader_sense_limit_just_past(biquad):
                              fit.report, fit.restore, fit.band)
         return pushed.reversal_share()[0], data
 
-    # Bisect for the floor, then for each share of it
+    # Bisect for each share
     lo, hi = 0.0, 1e-4
     for _ in range(200):
         mid = 0.5 * (lo + hi)

@@ -67,9 +67,8 @@ def test_current_direction_follows_the_source_nodes():
 
 # Check monotonic
 
-# Use I = k*|vin - 1| on vin 0, 0.5 .. 2 (refine 1), falling to vin = 1 and then rising. Against sign -1
-# the steps above 1 V reverse, each by 0.5*k. The worst share is the pair (1.0, 1.5) V, whose floor is
-# abstol + reltol*0.5*k, and k is set so that 0.5*k / floor = rho.
+# Use I = k*|vin - 1| on vin 0, 0.5 .. 2 (refine 1). Against sign -1 the steps above 1 V reverse by 0.5*k,
+# worst at (1.0, 1.5) V with floor abstol + reltol*0.5*k, and k sets 0.5*k / floor = rho.
 
 @pytest.mark.parametrize("rho", JUST)
 def test_monotonic_just_either_side(rho):
@@ -96,8 +95,7 @@ def test_monotonic_sign_must_be_given():
 
 # Check the zero contour
 
-# Use I = g*(vin + vout - 1). Its zero along vin at a given vout is 1 - vout, so a transfer point moved
-# by d in vin is d from the contour.
+# Use I = g*(vin + vout - 1), zero at vin = 1 - vout, so a point moved by d in vin is d off the contour
 
 @pytest.mark.parametrize("rho", JUST)
 @pytest.mark.parametrize("sign", [1, -1])
@@ -141,6 +139,7 @@ def test_equilibrium_just_either_side(rho):
 
 def test_equilibrium_against_a_given_supply_current():
     surface = closed_form("1e-3*(v(vin,ref)-v(vout,ref))")
+
     # Draw 2e-9 A at the point, past abstol alone but inside abstol + reltol * 5 uA
     point = [(0.5 + 2e-6, 0.5)]
     assert not invariants.equilibrium(surface, point).ok

@@ -31,7 +31,7 @@ def test_other_capacitances_pass_unchanged():
     assert caps == fit_result(0.5e-15)["caps"]["fall"]
 
 
-# Fit tau on the training ramps
+# Fit tau on training ramps
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_tau_is_the_mean_difference_and_its_spread(order):
@@ -42,8 +42,7 @@ def test_tau_is_the_mean_difference_and_its_spread(order):
     assert got["spread_s"] == pytest.approx(2e-12) and got["bound_s"] == pytest.approx(5e-12)
 
 
-# Fit two ramps each. The spread bound is 5 % of the shortest ramp (5 ps at 100 ps), or the 2 ps floor
-# where 5 % is less (1 ps at 20 ps).
+# Bound the spread at 5 % of the shortest ramp (5 ps at 100 ps), or at 2 ps where that is more
 @pytest.mark.parametrize("shortest_ps, spread_ps, fails", [
     (100, 4.99, False), (100, 5.01, True), (20, 1.99, False), (20, 2.01, True)])
 def test_tau_spread_just_past_its_bound(shortest_ps, spread_ps, fails):

@@ -27,16 +27,14 @@ PORTS = ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q")
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 G1 = 1e-2
 
-# Give the rise model G = 0.1 mS (T = 200 ps) and the fall model 0.2 mS (T = 100 ps), so that a swapped
-# edge or a factor of 2 in G, C or tau lands far outside 2 %
+# Give rise G = 0.1 mS (T = 200 ps) and fall 0.2 mS (T = 100 ps), so a swapped edge lands far outside 2 %
 G_EDGE = {"rise": 1e-4, "fall": 2e-4}
 C_LOAD = 20e-15
 TR = 100e-12
 TAU = 30e-12
 AGREE_A, AGREE_SHARE = 1e-12, 1e-10
 
-# Run ngspice without device models (seconds a run) through escarp.ngspice.run, so that every log rule
-# applies (no "singular", no gmin stepping failure, every sentinel and row)
+# Run without device models
 HEAD = "set wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
 
 
@@ -116,7 +114,7 @@ def test_delay_line_is_matched_and_absent_at_tau_0(hand_model):
     assert f"Tdly dly_i VGND dly_o VGND Z0=1000.0 TD={TAU!r}" in lines
     assert any("v(dly_o,VGND)" in line for line in lines if line.startswith("Bf1_il"))
 
-    # Drop the delay line at tau = 0
+    # Drop the delay line
     undelayed = playback.CsmModel(CELL, PORTS, "CLK", "Q", "VGND", VDD,
                                   {"rise": playback.EdgeModel(0.0, dict(CAPS_HAND), hand_model.edges["rise"].f1,
                                                               hand_model.edges["rise"].f2)})
@@ -185,13 +183,12 @@ def test_ngspice_value_equals_the_closed_form(tmp_path):
         assert vx.min() < tables.LO - 0.4 and vx.max() > tables.HI + 0.4        # beyond the clamp both ways
 
 
-# Compare one playback delay with the hand calculation
+# Check a delay by hand
 
 def hand(edge: str, g: float, tau: float = TAU, tr: float = TR, c: float = C_LOAD):
     """Delay (50 % to 50 %) and 20-80 % slew (s) of the follower + linear inverter for an output edge"""
-    # Take F1 as a follower, Ix = G1*(V(CLK, t - tau) - Vx), with G1 = 10 mS into Cx = 1 fF, so that x
-    # follows CLK tau later, lagging by Cx/G1 = 0.1 ps. Take F2 as a linear inverter,
-    # Iout = G*(VDD - Vx - Vout), into C = 20 fF. With a = VDD/tr and T = C/G, from the start of x's ramp:
+    # Take F1 as a follower, Ix = G1*(V(CLK, t - tau) - Vx), G1 = 10 mS into Cx = 1 fF (0.1 ps lag), and F2
+    # as a linear inverter, Iout = G*(VDD - Vx - Vout), into C = 20 fF. With a = VDD/tr and T = C/G:
     #     out falling: v(t) = VDD - a t + a T (1 - exp(-t/T)) for t <= tr, then v(tr) exp(-(t - tr)/T)
     #     out rising:  v(t) = a t - a T (1 - exp(-t/T)), then VDD - (VDD - v(tr)) exp(-(t - tr)/T)
     # The delay is tau + t50 - tr/2 and the slew |t80 - t20|, with the crossings found by brentq.
@@ -227,6 +224,7 @@ def test_hand_figures_differ_by_edge():
 @pytest.fixture(scope="module")
 def played(hand_model, tmp_path_factory):
     """Both edges in one run, 'rise' driven by a CLK fall (x falls, out rises) and 'fall' by a CLK rise"""
+    # Drive both edges together
     t0 = 100e-12
     subckts = playback.subcircuit(hand_model, "rise") + playback.subcircuit(hand_model, "fall")
     deck = (f"* CSM playback: follower + linear inverter, hand calculation\n{subckts}"
@@ -239,6 +237,8 @@ def played(hand_model, tmp_path_factory):
             f".control\n{HEAD}tran 1p 1.6n 0 1p\n"
             "wrdata tr.dat v(clkr) v(qr) v(clkf) v(qf)\nlet n = length(time)\necho ESCARP_END tr $&n\n"
             "destroy all\n.endc\n.end\n")
+
+    # Run and read
     run = tmp_path_factory.mktemp("hand") / "run"
     ngspice.run(deck, run, {"tr": None})
     return read_wrdata(run / "tr.dat", ["time", "v(clkr)", "v(qr)", "v(clkf)", "v(qf)"])
@@ -257,14 +257,14 @@ def test_playback_delay_and_slew_against_hand_calculation(played, edge):
     assert (q[-1] > 0.99 * VDD) if rising else (q[-1] < 0.01 * VDD)
 
 
-# Measure the Miller charge on a linear-capacitor circuit
+# Measure the Miller charge
 
 def miller_run(folder: Path, f2) -> tuple[dict, list]:
     f1 = zero_fit()
     csm_model = playback.CsmModel(CELL, PORTS, "CLK", "Q", "VGND", VDD,
                                   {"fall": playback.EdgeModel(0.0, dict(CAPS_MILLER), f1, f2)})
 
-    # Force complementary ramps of x and Q
+    # Force complementary x and Q
     ramps = [(100e-12, 200e-12), (500e-12, 600e-12)]
     x_source = f"PWL(0 0 {ramps[0][0]!r} 0 {ramps[0][1]!r} 1.8 {ramps[1][0]!r} 1.8 {ramps[1][1]!r} 0)"
     q_source = f"PWL(0 1.8 {ramps[0][0]!r} 1.8 {ramps[0][1]!r} 0 {ramps[1][0]!r} 0 {ramps[1][1]!r} 1.8)"
@@ -304,11 +304,11 @@ def test_miller_charge_is_twice_cm2_vdd(tmp_path, with_stage):
         qm = _window(data, lo, hi, into_q) + _window(data, lo, hi, static) - CAPS_MILLER["cout"] * dvout
         assert qm == pytest.approx(sign * want, rel=0.01)
         if with_stage:
-            # Check the subtraction matters. The static charge is 22 % of Q_M here (1.58 fC).
+            # Check the subtraction matters, as the static charge is 22 % of Q_M (1.58 fC)
             assert abs(_window(data, lo, hi, static)) > 0.1 * want
 
 
-# Save and load the CSM file
+# Round-trip the CSM file
 
 def test_csm_file_round_trip(hand_model, tmp_path):
     path = playback.save_model(hand_model, tmp_path / "cell.csm.json")
@@ -381,7 +381,7 @@ def test_unknown_key_in_csm_file_fails_on_load(hand_model, tmp_path, case):
     path = tmp_path / "cell.csm.json"
     path.write_text(json.dumps(data))
 
-    # Load and expect the accepted keys named
+    # Expect the accepted keys named
     with pytest.raises(playback.CsmError) as error:
         playback.load_model(path)
     assert str(error.value) == f"{path}: {label}unknown key {key!r}; accepted: {accepted}"
@@ -426,7 +426,7 @@ def test_playback_file_holds_every_edge(hand_model, tmp_path):
     assert text == playback.playback_text(hand_model)
 
 
-# Write the subcircuits again from the CSM file
+# Rewrite the playback subcircuits
 
 def test_rewrite_playback_writes_what_the_build_writes(hand_model, tmp_path):
     from types import SimpleNamespace

@@ -30,7 +30,7 @@ def f0(k, vin, vn):
 
 @pytest.fixture(scope="module")
 def stage_run(tmp_path_factory):
-    # Write the stages netlist and an empty model library
+    # Write netlist and empty library
     base = tmp_path_factory.mktemp("stages")
     (base / "netlists").mkdir()
     (base / "runs").mkdir()
@@ -121,7 +121,7 @@ def test_garbled_csm_stages_fails(tmp_path, value, says):
         load(path)
 
 
-# Drive the held net from the data pin
+# Drive held nets from D
 
 HELD_STANDIN = CASES / "csm_standin_held_dfxtp_1.spice"
 
@@ -151,7 +151,7 @@ def test_held_netlist_runs_and_follows_d(tmp_path):
     csm = dc.csm_netlist(HELD_STANDIN, DFXTP.name, DFXTP.x, out=tmp_path / "c.spice", held=DFXTP.csm_held)
     wrapper = held.held_netlist(csm, DFXTP, tmp_path / "h.spice")
 
-    # Run an op with D at 1.3 V
+    # Hold D at 1.3 V
     deck = tmp_path / "deck.sp"
     deck.write_text(f"* held wrapper\n.include {wrapper}\nVd d 0 1.3\nVp vpwr 0 1.8\nVc clk 0 0\n"
                     f"X1 clk d 0 0 vpwr vpwr q {DFXTP.name}\n.control\nop\nprint v(x1.held)\n.endc\n.end\n")

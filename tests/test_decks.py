@@ -44,7 +44,7 @@ def test_shipped_templates_load(name):
     assert decks.template(name).strip()
 
 
-# Run jobs on RC decks with no device models
+# Run RC decks, no models
 
 CLEAN = """* rc, clean
 V1 in 0 PWL(0 0 1n 0 1.1n 1.8)
@@ -63,8 +63,7 @@ destroy all
 .end
 """
 
-# Make B1 set x from its own value. Past v(y) = 0.25 V the loop has no solution, and ngspice 45 aborts
-# the tran ("Timestep too small", "tran simulation(s) aborted"), writes what it has and exits 0.
+# Make B1 set x from its own value. Past v(y) = 0.25 V ngspice 45 aborts the tran but exits 0.
 ABORT = """* tran aborts at 250 ps
 V1 in 0 PWL(0 0 1n 1)
 R1 in y 1k
@@ -168,7 +167,7 @@ def test_run_all_two_jobs_of_one_name(tmp_path):
     assert not (tmp_path / "runs").exists()
 
 
-# Stop a build by SIGTERM or SIGINT
+# Stop a build by signal
 
 SLOW = """* rc, about 5 s of repeated dc sweeps
 V1 in 0 1
@@ -210,6 +209,7 @@ print("hits", sum(outcome.hit for outcome in outcomes), flush=True)
 
 def _descendants(pid: int) -> set[int]:
     """Every process below pid, read from /proc"""
+    # Map each process to its parent
     parent = {}
     for entry in Path("/proc").iterdir():
         if entry.name.isdigit():
@@ -217,6 +217,8 @@ def _descendants(pid: int) -> set[int]:
                 parent[int(entry.name)] = int((entry / "stat").read_text().rsplit(")", 1)[1].split()[1])
             except (OSError, IndexError, ValueError):
                 pass
+
+    # Walk down from pid
     out, todo = set(), [pid]
     while todo:
         above = todo.pop()
@@ -240,8 +242,8 @@ def test_stopped_build_leaves_no_process_and_keeps_finished_jobs(tmp_path, sig):
     import subprocess
     import sys
     import time
-    # Start the build with the default SIGINT disposition, as a terminal would. A test run started in
-    # the background of a shell inherits SIGINT ignored, and Python then keeps it ignored.
+
+    # Restore SIGINT's default, which a test run in a shell's background inherits ignored
     build = tmp_path / "build"
     script = tmp_path / "stopped_build.py"
     script.write_text(KILLED)
@@ -249,7 +251,7 @@ def test_stopped_build_leaves_no_process_and_keeps_finished_jobs(tmp_path, sig):
     process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
                             preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
 
-    # Wait for two finished jobs and the third one's ngspice
+    # Wait for the third ngspice
     deadline = time.monotonic() + 60
     below: set[int] = set()
     while time.monotonic() < deadline:
@@ -267,7 +269,7 @@ def test_stopped_build_leaves_no_process_and_keeps_finished_jobs(tmp_path, sig):
     below = _descendants(process.pid)
     print(f"\n{sig} to the build (pid {process.pid}) with processes below it: {sorted(below)}")
 
-    # Stop the build and expect none of its processes left
+    # Stop and expect no processes
     process.send_signal(getattr(signal, sig))
     out, err = process.communicate(timeout=30)
     time.sleep(0.5)
@@ -276,7 +278,7 @@ def test_stopped_build_leaves_no_process_and_keeps_finished_jobs(tmp_path, sig):
     assert process.returncode != 0 and f"stopped by {sig}" in err, err
     assert not (build / "cache").is_dir() or len(list((build / "cache").glob("*/measures.json"))) == 2
 
-    # Rerun and take both finished jobs from the cache
+    # Rerun, hitting both jobs
     again = subprocess.run(command, capture_output=True, text=True, timeout=120)
     assert again.returncode == 0, again.stderr
     assert "hits 2" in again.stdout

@@ -92,7 +92,7 @@ def test_write_atomic_cut_short_leaves_the_old_file(tmp_path, monkeypatch, step)
     path = tmp_path / "a.lib"
     path.write_text("old\n")
 
-    # Interrupt the write at one step
+    # Interrupt one write step
     def cut(*args):
         raise KeyboardInterrupt
 

@@ -16,8 +16,7 @@ REFERENCE = ROOT / "changes" / "reference.toml"
 
 
 def mutate(tmp_path: Path, source: Path, old: str, new: str) -> Path:
-    # Change one thing in a committed file. The copy keeps the name, because a cell file's name must
-    # equal its stem.
+    # Copy with one change, keeping the name a cell file needs
     text = source.read_text()
     assert text.count(old) == 1, f"{old!r} not once in {source.name}"
     out = tmp_path / source.name

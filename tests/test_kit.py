@@ -151,8 +151,7 @@ def test_pct_rejects_other_names():
 # Refuse garbled headers
 
 def _case(name: str, text: str) -> Path:
-    # Write the case under tests/cases/kit/ at test time, from the real header (the text before the
-    # first cell group, a few kB), so that no full shipped Liberty is copied
+    # Write under tests/cases/kit/ from the real header only, copying no shipped Liberty
     CASES.mkdir(parents=True, exist_ok=True)
     path = CASES / f"{name}.lib"
     partial = path.with_suffix(".lib.tmp")
@@ -240,7 +239,7 @@ def test_limits(tt_head, name, value, ok):
     ("upper", +1e-4, True), ("upper", 0.0, False), ("upper", -1e-4, False),  # upper set to lower + delta
 ])
 def test_slew_lower_below_upper(tt_head, edge, moved, delta, ok):
-    # Move one slew threshold to the other plus delta
+    # Move a threshold by delta
     lib = liberty.parser.parse_liberty(tt_head + "}\n")
     lower, upper = f"slew_lower_threshold_pct_{edge}", f"slew_upper_threshold_pct_{edge}"
     name, other = (lower, upper) if moved == "lower" else (upper, lower)
@@ -278,7 +277,7 @@ def test_area_dfxtp_1():
 
 
 def test_area_missing_macro():
-    # Ask for a prefix of real macro names (dfxtp_1, _2, _4), which is not a macro
+    # Ask for a mere prefix
     with pytest.raises(KitError, match=f"no MACRO {KIT}__dfxtp"):
         cell_area_um2(KIT, f"{KIT}__dfxtp")
 

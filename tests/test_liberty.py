@@ -21,6 +21,7 @@ BUILT_CELLS = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlclkp_2")
 
 SLEWS = [10e-12, 100e-12, 1000e-12]                     # s
 LOADS = [0.5e-15, 5e-15, 20e-15, 80e-15]                # F
+
 # Give 48 distinct values in s, 300 ps + 1 ps*(12k + 4i + j) + 0.1 ps*j^2 for kind k, slew i and load j
 VALUES = {kind: [[(300 + 12 * n + 4 * i + j + 0.1 * j * j) * 1e-12 for j in range(4)] for i in range(3)]
           for n, kind in enumerate(TABLE_KINDS)}
@@ -70,11 +71,11 @@ def test_header_written_back_unchanged(header, lib):
 
 
 def test_units_convert(header, lib):
-    # Check the units the conversions below assume
+    # Check the assumed units
     assert str(lib["time_unit"]) == '"1ns"' and header.time_unit_s == 1e-9
     assert str(lib["capacitive_load_unit"]).lower() == '[1.0, "pf"]' and header.cap_unit_f == 1e-12
 
-    # Convert one delay and one load
+    # Convert a delay and load
     timing = lib.get_group("cell", "sky130_fd_sc_hd__dfxtp_1").get_group("pin", "Q").get_groups("timing")[0]
     cell_rise = timing.get_group("cell_rise")
     assert cell_rise.get_array("values")[0, 0] == pytest.approx(0.3, abs=1e-10)    # 300 ps
@@ -113,7 +114,7 @@ def test_pins_and_timing_attributes(lib):
         assert str(pin["related_power_pin"]).strip('"') == "VPWR", name
         assert str(pin["related_ground_pin"]).strip('"') == "VGND", name
 
-    # Check the arc and the flip-flop group
+    # Check arc and ff group
     timing = cell.get_group("pin", "Q").get_groups("timing")[0]
     assert str(timing["related_pin"]).strip('"') == "CLK"
     assert str(timing["timing_type"]).strip('"') == "rising_edge"
@@ -137,7 +138,7 @@ def test_built_library_parses(cell):
     lib = liberty.parser.parse_liberty(path.read_text())
     cell_group = lib.get_group("cell", cell)
 
-    # Take the delay groups, as constraints and pulse widths carry other tables
+    # Take delay groups only
     timing = [group for pin in cell_group.get_groups("pin") for group in pin.get_groups("timing")
               if str(group["timing_type"]).strip('"') in ("rising_edge", "combinational")]
     assert timing

@@ -1,12 +1,4 @@
-"""escarp.measure: thresholds, crossings, delay, transition, wrdata reader.
-
-The analytic case: a linear ramp 0 -> V in Tr into R-C (tau = RC), for t <= Tr
-    v_out(t) = V/Tr * (t - tau*(1 - exp(-t/tau)))
-and after it
-    v_out(t) = V - V*tau/Tr * (exp(Tr/tau) - 1) * exp(-t/tau),
-solved with brentq, against the same form sampled at 1 ps and against ngspice on
-tests/cases/wrdata_rc_ramp.sp (which also generated tests/cases/wrdata_rc_ramp.dat).
-"""
+"""Waveform measurement tests"""
 
 import os
 import re
@@ -36,23 +28,23 @@ HERE = Path(__file__).parent
 FIXTURE = HERE / "cases" / "wrdata_rc_ramp.dat"
 DECK = HERE / "cases" / "wrdata_rc_ramp.sp"
 COLUMNS = ["time", "v(inr)", "v(outr)", "v(inf)", "v(outf)"]
-FIXTURE_ROWS = 411  # ngspice 45: "No. of Data Rows : 411"
+FIXTURE_ROWS = 411  # ngspice 45, "No. of Data Rows : 411"
 PS = 1e-12
-EPS = 1e-6  # 1 uV past (or short of) a threshold
+EPS = 1e-6  # 1 uV past or short of a threshold
 
 
-def thr(**kw):
+def thresholds(**overrides):
     base = dict(
         input_rise=50, input_fall=50, output_rise=50, output_fall=50,
         slew_lower_rise=20, slew_lower_fall=20, slew_upper_rise=80, slew_upper_fall=80,
         derate=1.0, v_low=0.0, v_high=1.8,
     )
-    base.update(kw)
+    base.update(overrides)
     return Thresholds(**base)
 
 
 def pwl(points, step=1 * PS, stop=None):
-    """Sample a PWL given as (ps, V) pairs every `step`."""
+    """Sample a PWL given as (ps, V) pairs every `step`"""
     tp = np.array([p[0] for p in points]) * PS
     vp = np.array([p[1] for p in points], dtype=float)
     stop = tp[-1] if stop is None else stop
@@ -60,9 +52,9 @@ def pwl(points, step=1 * PS, stop=None):
     return t, np.interp(t, tp, vp)
 
 
-# --- Thresholds --------------------------------------------------------------------------------
+# Read the thresholds
 
-# eight distinct values and a swing off ground, so that any swapped field or level formula shows
+# Give eight distinct values and a swing off ground, so that any swapped field or level formula shows
 EIGHT = dict(
     input_rise=41, input_fall=57, output_rise=44, output_fall=53,
     slew_lower_rise=12, slew_lower_fall=23, slew_upper_rise=86, slew_upper_fall=74,
@@ -71,7 +63,7 @@ EIGHT = dict(
 
 
 class Header:
-    """Stands for the kit header object: pct(Liberty attribute name) and derate."""
+    """Stands for the kit header object, with pct(Liberty attribute name) and derate"""
 
     def __init__(self, pct, derate):
         self._pct, self.derate = pct, derate
@@ -89,21 +81,22 @@ HEADER_PCT = {
 
 
 def test_from_header_maps_rise_to_rise_and_fall_to_fall():
-    t = Thresholds.from_header(Header(HEADER_PCT, 0.6), vdd=1.8)
-    assert t == Thresholds(**{**EIGHT, "derate": 0.6, "v_low": 0.0, "v_high": 1.8})
-    assert t.input_level(RISE) == pytest.approx(0.41 * 1.8)
-    assert t.input_level(FALL) == pytest.approx(0.57 * 1.8)
-    assert t.output_level(RISE) == pytest.approx(0.44 * 1.8)
-    assert t.output_level(FALL) == pytest.approx(0.53 * 1.8)
-    assert t.slew_levels(RISE) == pytest.approx((0.12 * 1.8, 0.86 * 1.8))
-    assert t.slew_levels(FALL) == pytest.approx((0.23 * 1.8, 0.74 * 1.8))
-    # swing off ground: 0.2 V + 41% of 1.8 V
+    got = Thresholds.from_header(Header(HEADER_PCT, 0.6), vdd=1.8)
+    assert got == Thresholds(**{**EIGHT, "derate": 0.6, "v_low": 0.0, "v_high": 1.8})
+    assert got.input_level(RISE) == pytest.approx(0.41 * 1.8)
+    assert got.input_level(FALL) == pytest.approx(0.57 * 1.8)
+    assert got.output_level(RISE) == pytest.approx(0.44 * 1.8)
+    assert got.output_level(FALL) == pytest.approx(0.53 * 1.8)
+    assert got.slew_levels(RISE) == pytest.approx((0.12 * 1.8, 0.86 * 1.8))
+    assert got.slew_levels(FALL) == pytest.approx((0.23 * 1.8, 0.74 * 1.8))
+
+    # Swing off ground, 0.2 V + 41 % of 1.8 V
     assert Thresholds(**EIGHT).input_level(RISE) == pytest.approx(0.938)
 
 
 @pytest.mark.parametrize("missing", sorted(HEADER_PCT))
 def test_from_header_missing_attribute_fails_by_name(missing):
-    pct = {k: v for k, v in HEADER_PCT.items() if k != missing}
+    pct = {name: value for name, value in HEADER_PCT.items() if name != missing}
     with pytest.raises(MeasureError, match=missing):
         Thresholds.from_header(Header(pct, 1.0), vdd=1.8)
 
@@ -119,43 +112,45 @@ def test_from_header_missing_derate_fails():
 
 @pytest.mark.parametrize("field", ["input_rise", "output_fall", "slew_lower_rise", "slew_upper_fall"])
 def test_pct_limits(field):
-    # just inside passes; on or past a limit fails
+    # Fail on or past limits
     lo, hi = (0.001, 99.999)
     if field.startswith("slew_lower"):
-        thr(**{field: lo})
+        thresholds(**{field: lo})
         with pytest.raises(MeasureError, match="outside"):
-            thr(**{field: 0.0})
+            thresholds(**{field: 0.0})
     elif field.startswith("slew_upper"):
-        thr(**{field: hi})
+        thresholds(**{field: hi})
         with pytest.raises(MeasureError, match="outside"):
-            thr(**{field: 100.0})
+            thresholds(**{field: 100.0})
     else:
-        thr(**{field: lo})
-        thr(**{field: hi})
+        thresholds(**{field: lo})
+        thresholds(**{field: hi})
         for bad in (0.0, 100.0, -1.0, float("nan")):
             with pytest.raises(MeasureError):
-                thr(**{field: bad})
+                thresholds(**{field: bad})
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_slew_lower_must_be_below_upper(edge):
-    thr(**{f"slew_lower_{edge}": 49.999, f"slew_upper_{edge}": 50.0})
+    thresholds(**{f"slew_lower_{edge}": 49.999, f"slew_upper_{edge}": 50.0})
     with pytest.raises(MeasureError, match=f"slew_lower_threshold_pct_{edge}"):
-        thr(**{f"slew_lower_{edge}": 50.0, f"slew_upper_{edge}": 50.0})
+        thresholds(**{f"slew_lower_{edge}": 50.0, f"slew_upper_{edge}": 50.0})
     with pytest.raises(MeasureError, match=f"slew_lower_threshold_pct_{edge}"):
-        thr(**{f"slew_lower_{edge}": 80.0, f"slew_upper_{edge}": 20.0})
+        thresholds(**{f"slew_lower_{edge}": 80.0, f"slew_upper_{edge}": 20.0})
 
 
 def test_derate_and_swing_limits():
-    thr(derate=1e-9)
+    thresholds(derate=1e-9)
     for bad in (0.0, -1.0, float("nan"), float("inf")):
         with pytest.raises(MeasureError, match="slew_derate_from_library"):
-            thr(derate=bad)
-    thr(v_low=0.0, v_high=1e-9)
+            thresholds(derate=bad)
+
+    # Check the swing
+    thresholds(v_low=0.0, v_high=1e-9)
     with pytest.raises(MeasureError, match="v_high"):
-        thr(v_low=0.0, v_high=0.0)
+        thresholds(v_low=0.0, v_high=0.0)
     with pytest.raises(MeasureError, match="v_high"):
-        thr(v_low=1.8, v_high=0.0)
+        thresholds(v_low=1.8, v_high=0.0)
 
 
 def test_bad_direction_fails():
@@ -163,41 +158,41 @@ def test_bad_direction_fails():
     with pytest.raises(MeasureError, match="direction"):
         edge_time(t, v, 0.9, 0)
     with pytest.raises(MeasureError, match="direction"):
-        transition(t, v, 2, thr())
+        transition(t, v, 2, thresholds())
 
 
-# --- each of the eight thresholds, 1 uV either side ---------------------------------------------
+# Go 1 uV either side
 
 def _case(name, s):
-    """Waveforms and the call that uses threshold `name`; s=+1 just past it, s=-1 just short."""
-    T = Thresholds(**EIGHT)
+    """Waveforms and the call that uses threshold `name`, s=+1 just past it and s=-1 just short"""
+    eight = Thresholds(**EIGHT)
     lo, hi = EIGHT["v_low"], EIGHT["v_high"]
-    L = lo + EIGHT[name] / 100 * (hi - lo)  # the level, not taken from the code under test
+    level = lo + EIGHT[name] / 100 * (hi - lo)  # not taken from the code under test
     full_rise = pwl([(0, lo), (300, lo), (400, hi), (600, hi)])[1]
     full_fall = pwl([(0, hi), (300, hi), (400, lo), (600, lo)])[1]
-    t, peak = pwl([(0, lo), (100, L + s * EPS), (150, L + s * EPS), (250, lo), (600, lo)])
-    _, trough = pwl([(0, hi), (100, L - s * EPS), (150, L - s * EPS), (250, hi), (600, hi)])
-    late_peak = pwl([(0, lo), (300, lo), (400, L + s * EPS), (600, L + s * EPS)])[1]
-    late_trough = pwl([(0, hi), (300, hi), (400, L - s * EPS), (600, L - s * EPS)])[1]
+    t, peak = pwl([(0, lo), (100, level + s * EPS), (150, level + s * EPS), (250, lo), (600, lo)])
+    _, trough = pwl([(0, hi), (100, level - s * EPS), (150, level - s * EPS), (250, hi), (600, hi)])
+    late_peak = pwl([(0, lo), (300, lo), (400, level + s * EPS), (600, level + s * EPS)])[1]
+    late_trough = pwl([(0, hi), (300, hi), (400, level - s * EPS), (600, level - s * EPS)])[1]
     early_rise = pwl([(0, lo), (100, hi), (600, hi)])[1]
     early_fall = pwl([(0, hi), (100, lo), (600, lo)])[1]
-    from_below = pwl([(0, L - s * EPS), (100, L - s * EPS), (200, hi), (600, hi)])[1]
-    from_above = pwl([(0, L + s * EPS), (100, L + s * EPS), (200, lo), (600, lo)])[1]
-    # inverting arcs where the threshold is an input's or output's, so that a code that takes
-    # both thresholds from one pin's edge fails
+    from_below = pwl([(0, level - s * EPS), (100, level - s * EPS), (200, hi), (600, hi)])[1]
+    from_above = pwl([(0, level + s * EPS), (100, level + s * EPS), (200, lo), (600, lo)])[1]
+
+    # Use inverting arcs, so that code taking both thresholds from one pin's edge fails
     return {
-        "input_rise": lambda: delay(t, peak, full_fall, RISE, FALL, T),
-        "input_fall": lambda: delay(t, trough, full_rise, FALL, RISE, T),
-        "output_rise": lambda: delay(t, early_fall, late_peak, FALL, RISE, T),
-        "output_fall": lambda: delay(t, early_rise, late_trough, RISE, FALL, T),
-        "slew_lower_rise": lambda: transition(t, from_below, RISE, T),
-        "slew_upper_rise": lambda: transition(t, peak, RISE, T),
-        "slew_lower_fall": lambda: transition(t, trough, FALL, T),
-        "slew_upper_fall": lambda: transition(t, from_above, FALL, T),
+        "input_rise": lambda: delay(t, peak, full_fall, RISE, FALL, eight),
+        "input_fall": lambda: delay(t, trough, full_rise, FALL, RISE, eight),
+        "output_rise": lambda: delay(t, early_fall, late_peak, FALL, RISE, eight),
+        "output_fall": lambda: delay(t, early_rise, late_trough, RISE, FALL, eight),
+        "slew_lower_rise": lambda: transition(t, from_below, RISE, eight),
+        "slew_upper_rise": lambda: transition(t, peak, RISE, eight),
+        "slew_lower_fall": lambda: transition(t, trough, FALL, eight),
+        "slew_upper_fall": lambda: transition(t, from_above, FALL, eight),
     }[name]
 
 
-EIGHT_NAMES = [k for k in EIGHT if k not in ("derate", "v_low", "v_high")]
+EIGHT_NAMES = [name for name in EIGHT if name not in ("derate", "v_low", "v_high")]
 
 
 @pytest.mark.parametrize("name", EIGHT_NAMES)
@@ -211,7 +206,7 @@ def test_one_microvolt_short_of_threshold_fails(name):
         _case(name, -1)()
 
 
-# --- crossings ------------------------------------------------------------------------------------
+# Find crossings
 
 def test_crossings_interpolate_and_direction():
     assert crossings([0, 1, 2, 3], [0.0, 1.0, 1.0, 0.0], 0.25) == [(0.25, 1), (2.75, -1)]
@@ -220,7 +215,8 @@ def test_crossings_interpolate_and_direction():
 def test_sample_on_level_counts_once():
     assert crossings([0, 1, 2], [0.0, 0.9, 1.8], 0.9) == [(1.0, 1)]
     assert crossings([0, 1, 2], [1.8, 0.9, 0.0], 0.9) == [(1.0, -1)]
-    # a run on the level is one crossing, where the waveform leaves it
+
+    # Count a level run once
     assert crossings([0, 1, 2, 3], [0.0, 0.9, 0.9, 1.8], 0.9) == [(2.0, 1)]
 
 
@@ -244,9 +240,10 @@ def test_garbled_arrays_fail(t, v):
         crossings(t, v, 0.5)
 
 
-# --- non-monotonic edges: the last crossing, in both orders ------------------------------------
+# Take the last crossing
 
-# A: fast up (50% at 50 ps), down (250 ps), slow up (500 ps); B: slow up (100), down (350), fast up (525)
+# Rise fast (50 % at 50 ps), fall (250 ps) and rise slowly (500 ps), or rise slowly (100 ps), fall (350 ps)
+# and rise fast (525 ps)
 NONMONO = {
     "fast_then_slow": ([(0, 0), (100, 1.8), (200, 1.8), (300, 0), (400, 0), (600, 1.8), (700, 1.8)], 500.0),
     "slow_then_fast": ([(0, 0), (200, 1.8), (300, 1.8), (400, 0), (500, 0), (550, 1.8), (700, 1.8)], 525.0),
@@ -270,7 +267,7 @@ def test_delay_takes_last_crossings(case):
     t, vin = pwl(points)
     shifted = [(p + 30, x) for p, x in points]
     _, vout = pwl([(0, 0)] + shifted, stop=t[-1])
-    assert delay(t, vin, vout, RISE, RISE, thr()) == pytest.approx(30 * PS, abs=1e-6 * PS)
+    assert delay(t, vin, vout, RISE, RISE, thresholds()) == pytest.approx(30 * PS, abs=1e-6 * PS)
 
 
 @pytest.mark.parametrize("order", ["fast_then_slow", "slow_then_fast"])
@@ -278,59 +275,60 @@ def test_transition_takes_last_edge(order):
     fast, slow = 100, 300
     a, b = (fast, slow) if order == "fast_then_slow" else (slow, fast)
     t, v = pwl([(0, 0), (a, 1.8), (a + 100, 1.8), (a + 200, 0), (1000, 0), (1000 + b, 1.8), (1800, 1.8)])
-    assert transition(t, v, RISE, thr()) == pytest.approx(0.6 * b * PS, rel=1e-9)
+    assert transition(t, v, RISE, thresholds()) == pytest.approx(0.6 * b * PS, rel=1e-9)
 
 
 def test_transition_upper_before_lower_fails():
-    # rises fully, then falls through 20% and comes back only to 50%: last 20% is after last 80%
+    # Rise fully, then fall through 20 % and come back only to 50 %, so the last 20 % is after the last 80 %
     t, v = pwl([(0, 0), (100, 1.8), (200, 1.8), (300, 0), (400, 0.9), (500, 0.9)])
     with pytest.raises(MeasureError, match="not after"):
-        transition(t, v, RISE, thr())
+        transition(t, v, RISE, thresholds())
 
 
 def test_delay_output_before_input_fails():
     t, vin = pwl([(0, 0), (200, 0), (300, 1.8), (400, 1.8)])
     _, vout = pwl([(0, 0), (100, 1.8), (400, 1.8)])
     with pytest.raises(MeasureError, match="not after"):
-        delay(t, vin, vout, RISE, RISE, thr())
+        delay(t, vin, vout, RISE, RISE, thresholds())
 
 
-# --- derate and the ramp of an index transition -------------------------------------------------
+# Derate and ramp transitions
 
 def test_derate_multiplies_transition():
     t, v = pwl([(0, 0), (100, 1.8), (200, 1.8)])
-    assert transition(t, v, RISE, thr()) == pytest.approx(60 * PS, rel=1e-9)
-    assert transition(t, v, RISE, thr(derate=0.5)) == pytest.approx(30 * PS, rel=1e-9)
+    assert transition(t, v, RISE, thresholds()) == pytest.approx(60 * PS, rel=1e-9)
+    assert transition(t, v, RISE, thresholds(derate=0.5)) == pytest.approx(30 * PS, rel=1e-9)
 
 
 def test_ramp_full_time_per_edge_and_inverse():
-    T = thr(slew_lower_fall=10, slew_upper_fall=90, derate=0.5)
-    assert ramp_full_time(60 * PS, RISE, T) == pytest.approx(200 * PS)  # 60 / 0.5 / 0.6
-    assert ramp_full_time(60 * PS, FALL, T) == pytest.approx(150 * PS)  # 60 / 0.5 / 0.8
-    for d in (RISE, FALL):
-        assert ramp_transition(ramp_full_time(37 * PS, d, T), d, T) == pytest.approx(37 * PS)
+    wide_fall = thresholds(slew_lower_fall=10, slew_upper_fall=90, derate=0.5)
+    assert ramp_full_time(60 * PS, RISE, wide_fall) == pytest.approx(200 * PS)  # 60 / 0.5 / 0.6
+    assert ramp_full_time(60 * PS, FALL, wide_fall) == pytest.approx(150 * PS)  # 60 / 0.5 / 0.8
+    for direction in (RISE, FALL):
+        assert (ramp_transition(ramp_full_time(37 * PS, direction, wide_fall), direction, wide_fall)
+                == pytest.approx(37 * PS))
     for bad in (0.0, -1.0, float("nan")):
         with pytest.raises(MeasureError):
-            ramp_full_time(bad, RISE, T)
+            ramp_full_time(bad, RISE, wide_fall)
 
 
 @pytest.mark.parametrize("direction", [RISE, FALL])
 def test_ramp_of_index_measures_as_index(direction):
-    T = Thresholds(**{**EIGHT, "derate": 0.7})
-    full = ramp_full_time(80 * PS, direction, T)
-    a, b = (T.v_low, T.v_high) if direction == RISE else (T.v_high, T.v_low)
+    derated = Thresholds(**{**EIGHT, "derate": 0.7})
+    full = ramp_full_time(80 * PS, direction, derated)
+    a, b = (derated.v_low, derated.v_high) if direction == RISE else (derated.v_high, derated.v_low)
     t, v = pwl([(0, a), (100, a), (100 + full / PS, b), (100 + full / PS + 100, b)], step=0.1 * PS)
-    assert transition(t, v, direction, T) == pytest.approx(80 * PS, rel=1e-6)
+    assert transition(t, v, direction, derated) == pytest.approx(80 * PS, rel=1e-6)
 
 
-# --- wrdata ------------------------------------------------------------------------------------
+# Read wrdata files
 
 def test_read_fixture():
-    w = read_wrdata(FIXTURE, ["time", "V(OUTR)", "v(inf)"], rows=FIXTURE_ROWS)
-    assert list(w) == ["time", "V(OUTR)", "v(inf)"]
-    assert all(len(a) == FIXTURE_ROWS for a in w.values())
-    assert w["time"][0] == 0.0 and w["time"][-1] == pytest.approx(400 * PS)
-    assert w["V(OUTR)"][0] == 0.0 and w["v(inf)"][0] == 1.8
+    data = read_wrdata(FIXTURE, ["time", "V(OUTR)", "v(inf)"], rows=FIXTURE_ROWS)
+    assert list(data) == ["time", "V(OUTR)", "v(inf)"]
+    assert all(len(column) == FIXTURE_ROWS for column in data.values())
+    assert data["time"][0] == 0.0 and data["time"][-1] == pytest.approx(400 * PS)
+    assert data["V(OUTR)"][0] == 0.0 and data["v(inf)"][0] == 1.8
 
 
 def _garble(text, how):
@@ -384,12 +382,12 @@ GARBLED = [
 
 @pytest.mark.parametrize("how, message", GARBLED)
 def test_garbled_wrdata_fails(tmp_path, how, message):
-    p = tmp_path / "out.dat"
-    p.write_text(_garble(FIXTURE.read_text(), how))
+    path = tmp_path / "out.dat"
+    path.write_text(_garble(FIXTURE.read_text(), how))
     names = ["time", "v(inr)"] if how == "no singlescale" else ["time", "v(outr)"]
-    with pytest.raises(MeasureError, match=message) as err:
-        read_wrdata(p, names)
-    assert str(p) in str(err.value)
+    with pytest.raises(MeasureError, match=message) as error:
+        read_wrdata(path, names)
+    assert str(path) in str(error.value)
 
 
 def test_missing_wrdata_fails(tmp_path):
@@ -408,8 +406,12 @@ def test_row_count_fails(rows):
         read_wrdata(FIXTURE, ["time"], rows=rows)
 
 
-# --- analytic ramp into RC -----------------------------------------------------------------------
+# Drive a ramp into RC
 
+# Ramp 0 to V in Tr into R-C (tau = RC), for t <= Tr and after it
+#     v_out(t) = V/Tr * (t - tau*(1 - exp(-t/tau)))
+#     v_out(t) = V - V*tau/Tr * (exp(Tr/tau) - 1) * exp(-t/tau)
+# solved with brentq, against it sampled at 1 ps and ngspice on wrdata_rc_ramp.sp (the .dat's source)
 V, TR, TAU = 1.8, 100 * PS, 10e3 * 10e-15  # R = 10 kOhm, C = 10 fF
 
 
@@ -423,7 +425,7 @@ def t_at(share):
     return brentq(lambda t: v_rc(t) - share * V, 0.0, 20 * TAU, xtol=1e-20, rtol=1e-13)
 
 
-DELAY_50 = t_at(0.5) - TR / 2  # same for both edges: the fall is V minus the rise
+DELAY_50 = t_at(0.5) - TR / 2  # both edges, as the fall is V less the rise
 SLEW_2080 = t_at(0.8) - t_at(0.2)
 
 
@@ -436,26 +438,29 @@ def closed_form(direction):
 
 @pytest.fixture(scope="module")
 def ngspice_run(tmp_path_factory):
+    # Run the deck
     run = tmp_path_factory.mktemp("wrdata_rc_ramp")
     shutil.copy(DECK, run / DECK.name)
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice not on PATH"
-    proc = subprocess.run(
+    process = subprocess.run(
         [ngspice, "-b", DECK.name], cwd=run, capture_output=True, text=True, timeout=60,
         env={**os.environ, "OMP_NUM_THREADS": "1"},
     )
-    log = proc.stdout + proc.stderr
-    assert proc.returncode == 0, log
+
+    # Check the log
+    log = process.stdout + process.stderr
+    assert process.returncode == 0, log
     for bad in ("aborted", "failed!", "Timestep too small", "singular", "Error"):
         assert bad not in log, log
-    m = re.search(r"No\. of Data Rows : (\d+)", log)
-    assert m, log
-    return read_wrdata(run / "wrdata_rc_ramp.dat", COLUMNS, rows=int(m.group(1)))
+    match = re.search(r"No\. of Data Rows : (\d+)", log)
+    assert match, log
+    return read_wrdata(run / "wrdata_rc_ramp.dat", COLUMNS, rows=int(match.group(1)))
 
 
-def from_ngspice(w, direction):
-    i, o = ("v(inr)", "v(outr)") if direction == RISE else ("v(inf)", "v(outf)")
-    return w["time"], w[i], w[o]
+def from_ngspice(data, direction):
+    input_name, output_name = ("v(inr)", "v(outr)") if direction == RISE else ("v(inf)", "v(outf)")
+    return data["time"], data[input_name], data[output_name]
 
 
 def test_fixture_is_this_decks_output(ngspice_run):
@@ -467,14 +472,14 @@ def test_fixture_is_this_decks_output(ngspice_run):
 
 
 def test_hand_values():
-    # delay between the step's 0.69*tau and the slow ramp's tau; 20-80 of the step is 1.386*tau
+    # Expect the delay between the step's 0.69*tau and the slow ramp's tau. 20-80 of the step is 1.386*tau.
     assert 0.69 * TAU < DELAY_50 < TAU
     assert SLEW_2080 > 1.386 * TAU
 
 
-def _agrees(fn, expect):
+def _agrees(measure, expect):
     try:
-        return abs(fn() / expect - 1) <= 0.005
+        return abs(measure() / expect - 1) <= 0.005
     except MeasureError:
         return False
 
@@ -487,31 +492,33 @@ def test_rc_ramp_against_closed_form(request, direction, source):
     else:
         t, vin, vout = from_ngspice(request.getfixturevalue("ngspice_run"), direction)
     d, o = direction, -direction
-    # this edge at 20/80, the other at 10/90: a transition taken with the other edge's
-    # thresholds reads 10-90 and misses
+
+    # Put the other edge at 10/90, so that its thresholds read a transition that misses
     edge, other = ("rise", "fall") if d == RISE else ("fall", "rise")
-    good = thr(**{f"slew_lower_{other}": 10, f"slew_upper_{other}": 90})
-    swapped = thr(**{f"slew_lower_{edge}": 10, f"slew_upper_{edge}": 90})
+    good = thresholds(**{f"slew_lower_{other}": 10, f"slew_upper_{other}": 90})
+    swapped = thresholds(**{f"slew_lower_{edge}": 10, f"slew_upper_{edge}": 90})
 
     assert _agrees(lambda: delay(t, vin, vout, d, d, good), DELAY_50)
     assert _agrees(lambda: transition(t, vout, d, good), SLEW_2080)
 
+    # Miss with anything swapped
     assert not _agrees(lambda: delay(t, vin, vout, o, d, good), DELAY_50)
     assert not _agrees(lambda: delay(t, vin, vout, d, o, good), DELAY_50)
     assert not _agrees(lambda: delay(t, vin, vout, o, o, good), DELAY_50)
     assert not _agrees(lambda: delay(t, vout, vin, d, d, good), DELAY_50)
     assert not _agrees(lambda: transition(t, vout, o, good), SLEW_2080)
     assert not _agrees(lambda: transition(t, vout, d, swapped), SLEW_2080)
-    assert not _agrees(lambda: transition(t, vout, d, thr(derate=0.5)), SLEW_2080)
+    assert not _agrees(lambda: transition(t, vout, d, thresholds(derate=0.5)), SLEW_2080)
 
 
 def test_window_integral_hand_case_and_bounds():
-    """A triangle of 2 mA peak over 100 ps is 1e-13 C; the window's ends fall between samples."""
+    """A triangle of 2 mA peak over 100 ps is 1e-13 C, with the window's ends between samples"""
     from escarp.measure import window_integral
     t = np.array([0.0, 1e-10, 1.5e-10, 2e-10, 4e-10])
     y = np.array([0.0, 0.0, 2e-3, 0.0, 0.0])
     assert window_integral(t, y, 0.5e-10, 3e-10) == pytest.approx(0.5 * 2e-3 * 1e-10, rel=1e-12)
-    # half-way into the rising side: 1/8 of the triangle
+
+    # Stop half-way up the rising side, 1/8 of the triangle
     assert window_integral(t, y, 0.0, 1.25e-10) == pytest.approx(0.125 * 1e-13, rel=1e-12)
     for t0, t1 in ((-1e-12, 1e-10), (1e-10, 5e-10), (2e-10, 2e-10)):
         with pytest.raises(MeasureError):

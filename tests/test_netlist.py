@@ -1,5 +1,4 @@
-"""escarp.netlist: the kit's subcircuit, Magic extraction, port order, capacitors, nodes."""
-
+"""Netlist extraction tests"""
 from __future__ import annotations
 
 import os
@@ -24,28 +23,27 @@ CASES = Path(__file__).parent / "cases"
 
 def _subckt_line(path: Path, cell: str) -> list[str]:
     for line in path.read_text().splitlines():
-        tok = line.split()
-        if tok[:2] == [".subckt", cell]:
-            return tok[2:]
+        tokens = line.split()
+        if tokens[:2] == [".subckt", cell]:
+            return tokens[2:]
     raise AssertionError(f"no .subckt {cell} in {path}")
 
 
 def _caps(text: str) -> list[list[str]]:
-    return [l.split() for l in text.splitlines() if l[:1] in ("C", "c")]
+    return [line.split() for line in text.splitlines() if line[:1] in ("C", "c")]
 
 
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory) -> tuple[Path, Path]:
-    d = tmp_path_factory.mktemp("extract")
-    out = extract(KIT, DFF, d / f"{DFF}.spice", d / "work")
-    return out, d / "work"
+    folder = tmp_path_factory.mktemp("extract")
+    out = extract(KIT, DFF, folder / f"{DFF}.spice", folder / "work")
+    return out, folder / "work"
 
 
-# ---------------------------------------------------------------------------------------------
-# Kit subcircuit
+# Read the kit's subcircuit
 
 def test_kit_ports_continuation():
-    # sdfbbn_1's .subckt line continues on a `+` line holding Q Q_N
+    # Read sdfbbn_1, whose .subckt line continues on a `+` line holding Q Q_N
     ports = kit_ports(KIT, f"{KIT}__sdfbbn_1")
     assert ports[-2:] == ["Q", "Q_N"] and "VPWR" in ports
 
@@ -66,14 +64,13 @@ def test_plain(tmp_path):
     assert lines[0].startswith("*") and "escarp.netlist.plain" in lines[0]
     assert f"$PDK_ROOT/sky130A/libs.ref/{KIT}/spice/{KIT}.spice" in lines[0]
     assert os.environ["PDK_ROOT"] not in out.read_text()
-    assert sum(l.lower().startswith(".subckt") for l in lines) == 1
+    assert sum(line.lower().startswith(".subckt") for line in lines) == 1
     assert lines[-1].lower() == ".ends"
     assert _subckt_line(out, DFF) == kit_ports(KIT, DFF)
     check_node(out, DFF, X_DFF)
 
 
-# ---------------------------------------------------------------------------------------------
-# Magic extraction
+# Extract with Magic
 
 def test_extract_port_order(extracted):
     out, _ = extracted
@@ -86,7 +83,7 @@ def test_extract_x_node(extracted):
 
 def test_extract_header(extracted):
     out, _ = extracted
-    head = [l for l in out.read_text().splitlines()[:8] if l.startswith("*")]
+    head = [line for line in out.read_text().splitlines()[:8] if line.startswith("*")]
     text = "\n".join(head)
     assert "escarp.netlist.extract" in text
     assert re.search(r"Magic \d+\.\d+\.\d+", text)
@@ -99,16 +96,16 @@ def test_extract_zero_caps_dropped(extracted):
     out, work = extracted
     raw = _caps((work / f"{DFF}.magic.spice").read_text())
     kept = _caps(out.read_text())
-    zero = [c for c in raw if spice_number(c[3]) == 0.0]
-    assert all(spice_number(c[3]) > 0 for c in kept)
+    zero = [cap for cap in raw if spice_number(cap[3]) == 0.0]
+    assert all(spice_number(cap[3]) > 0 for cap in kept)
     assert len(kept) + len(zero) == len(raw)
-    assert sorted(c[1:] for c in kept) == sorted(c[1:] for c in raw if spice_number(c[3]) != 0.0)
-    m = re.search(r"capacitors: (\d+) of value 0 dropped", out.read_text())
-    assert m and int(m[1]) == len(zero)
+    assert sorted(cap[1:] for cap in kept) == sorted(cap[1:] for cap in raw if spice_number(cap[3]) != 0.0)
+    match = re.search(r"capacitors: (\d+) of value 0 dropped", out.read_text())
+    assert match and int(match[1]) == len(zero)
 
 
 def test_extract_same_bytes(extracted, tmp_path):
-    # Magic orders and names the capacitors differently run to run; the written file must not change
+    # Extract again, as Magic orders and names capacitors differently run to run
     again = extract(KIT, DFF, tmp_path / "again.spice", tmp_path / "work")
     assert again.read_bytes() == extracted[0].read_bytes()
 
@@ -138,13 +135,13 @@ def test_extract_magic_missing(tmp_path, monkeypatch):
 
 
 def _fake_magic(tmp_path, monkeypatch, body: str) -> None:
-    """A `magic` on PATH that answers --version and otherwise runs `body` (sh)."""
-    b = tmp_path / "bin"
-    b.mkdir()
-    m = b / "magic"
-    m.write_text('#!/bin/sh\nif [ "$1" = "--version" ]; then echo 8.3.629; exit 0; fi\n' + body + "\n")
-    m.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{b}{os.pathsep}{os.environ['PATH']}")
+    """A `magic` on PATH that answers --version and otherwise runs `body` (sh)"""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    magic = folder / "magic"
+    magic.write_text('#!/bin/sh\nif [ "$1" = "--version" ]; then echo 8.3.629; exit 0; fi\n' + body + "\n")
+    magic.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
 
 
 def test_extract_magic_nonzero_exit(tmp_path, monkeypatch):
@@ -160,7 +157,7 @@ def test_extract_magic_no_output(tmp_path, monkeypatch):
 
 
 def test_extract_port_mismatch(tmp_path, monkeypatch):
-    # Magic's output lacks VNB: a port mismatch, reported with Magic's log tail
+    # Leave VNB out of Magic's output, a port mismatch reported with Magic's log tail
     case = CASES / "netlist_ports_missing.spice"
     _fake_magic(tmp_path, monkeypatch,
                 f"echo 'exttospice finished.'; cp {case} {DFF}.magic.spice; exit 0")
@@ -168,8 +165,7 @@ def test_extract_port_mismatch(tmp_path, monkeypatch):
         extract(KIT, DFF, tmp_path / "x.spice", tmp_path / "work")
 
 
-# ---------------------------------------------------------------------------------------------
-# Port order, capacitors
+# Order ports, tidy capacitors
 
 def test_port_order_rewrite():
     case = CASES / "netlist_ports_shuffled.spice"
@@ -177,7 +173,7 @@ def test_port_order_rewrite():
     new = set_port_order(text, DFF, kit_ports(KIT, DFF), where=str(case))
     assert f".subckt {DFF} {' '.join(kit_ports(KIT, DFF))}\n" in new
     assert "\n+" not in new
-    body = lambda t: [l for l in t.splitlines() if l[:1] in ("X", "C") or l == ".ends"]
+    body = lambda netlist: [line for line in netlist.splitlines() if line[:1] in ("X", "C") or line == ".ends"]
     assert body(new) == body(text)
 
 
@@ -231,18 +227,17 @@ def test_spice_number_garbled():
         spice_number("f1")
 
 
-# ---------------------------------------------------------------------------------------------
-# Nodes
+# Check nodes
 
 def test_wrong_node(extracted):
     out, _ = extracted
-    with pytest.raises(NetlistError) as e:
+    with pytest.raises(NetlistError) as error:
         check_node(out, DFF, "a_1059_316#")
-    assert "a_1059_316#" in str(e.value) and DFF in str(e.value) and str(out) in str(e.value)
+    assert "a_1059_316#" in str(error.value) and DFF in str(error.value) and str(out) in str(error.value)
 
 
 def test_node_of_other_cell(extracted):
-    # the dlclkp_2 node is no net of dfxtp_1
+    # Ask for dlclkp_2's node
     with pytest.raises(NetlistError, match=re.escape(X_ICG)):
         check_node(extracted[0], DFF, X_ICG)
 
@@ -258,10 +253,10 @@ def test_nodes_missing_file(tmp_path):
 
 
 def test_nodes_unparsed_line(tmp_path):
-    p = tmp_path / "q.spice"
-    p.write_text(".subckt c a b\nQ1 a b 0 npn\n.ends\n")
+    path = tmp_path / "q.spice"
+    path.write_text(".subckt c a b\nQ1 a b 0 npn\n.ends\n")
     with pytest.raises(NetlistError, match="unparsed line: Q1"):
-        subckt_nodes(p, "c")
+        subckt_nodes(path, "c")
 
 
 def test_nodes_include_ports_and_internal(extracted):
@@ -269,8 +264,7 @@ def test_nodes_include_ports_and_internal(extracted):
     assert set(kit_ports(KIT, DFF)) <= nodes and X_DFF in nodes
 
 
-# ---------------------------------------------------------------------------------------------
-# ngspice smoke run (one, ~11 s: the model load)
+# Smoke-test ngspice (about 11 s)
 
 _DECK = """\
 * escarp smoke: the extracted {cell} captures D=1 on a CLK rise
@@ -295,6 +289,7 @@ meas tran qend FIND v(q) AT=4.4n
 
 @pytest.mark.ngspice
 def test_ngspice_smoke(extracted, tmp_path):
+    # Write the deck
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
     run = tmp_path / "run"
@@ -303,16 +298,20 @@ def test_ngspice_smoke(extracted, tmp_path):
     vdd = 1.8
     (run / "deck.sp").write_text(_DECK.format(cell=DFF, pdk=os.environ["PDK_ROOT"],
                                               netlist=extracted[0], vdd=vdd, half=vdd / 2))
+
+    # Run and read the log
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    r = subprocess.run([ngspice, "-b", "deck.sp"], cwd=run, env=env, stdin=subprocess.DEVNULL,
-                       capture_output=True, text=True, timeout=300)
-    log = r.stdout + r.stderr
+    result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=run, env=env, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
     (run / "ngspice.log").write_text(log)
-    assert r.returncode == 0, log[-3000:]
+    assert result.returncode == 0, log[-3000:]
     bad = re.findall(r"(?im)^.*(?:error|aborted|failed!|timestep too small|singular).*$", log)
     assert not bad, bad
-    meas = {m[1]: float(m[2]) for m in re.finditer(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", log)}
-    assert {"qlow", "tq", "qend"} <= meas.keys(), log[-3000:]
-    assert meas["qlow"] < 0.1 * vdd
-    assert 3.525e-9 < meas["tq"] < 3.525e-9 + 1e-9      # after the CLK edge's 50 % point, within 1 ns
-    assert meas["qend"] > 0.9 * vdd
+
+    # Check Q captures D
+    measures = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", log)}
+    assert {"qlow", "tq", "qend"} <= measures.keys(), log[-3000:]
+    assert measures["qlow"] < 0.1 * vdd
+    assert 3.525e-9 < measures["tq"] < 3.525e-9 + 1e-9      # within 1 ns of CLK's 50 % point
+    assert measures["qend"] > 0.9 * vdd

@@ -1,4 +1,4 @@
-"""escarp.ngspice: the pass rules of one job (architecture §4, design review DR2). Small RC decks only."""
+"""ngspice job pass rule tests"""
 
 import os
 import time
@@ -10,7 +10,7 @@ from escarp.ngspice import FAIL_PATTERNS, JobError, check_run, dat_rows, run
 
 HEAD = "set wr_singlescale\nset wr_vecnames\n"
 
-# dc V1 0 1.8 0.1: 19 points; tran rows depend on the timestep control and are read, not assumed.
+# Read the tran rows, which depend on the timestep control (dc V1 0 1.8 0.1 gives 19)
 RC = """* rc, clean
 V1 in 0 PWL(0 0 1n 0 1.1n 1.8)
 R1 in out 1k
@@ -36,9 +36,8 @@ def rc(dc_rows="$&n"):
     return RC.format(head=HEAD, dc_rows=dc_rows)
 
 
-# Mid-tran abort: B1 sets x from its own value (x = 2*v(y) unless x > 0.5, then 0): past v(y) = 0.25 V
-# the loop has no solution. ngspice 45 prints "Timestep too small ... trouble with node "x"" and
-# "tran simulation(s) aborted", writes the 288 rows it has, goes on to the clean dc and exits 0.
+# Abort mid-tran, B1 setting x from its own value. ngspice 45 reports "Timestep too small", writes the
+# 288 rows it has, runs the clean dc and exits 0.
 ABORT_TRAN = """* tran aborts at 250 ps, then a clean dc
 V1 in 0 PWL(0 0 1n 1)
 R1 in y 1k
@@ -59,9 +58,8 @@ destroy all
 .end
 """.format(head=HEAD)
 
-# Mid-sweep abort: the same loop with x = V1 + V2; the nested dc (V1 inner, 11 points; V2 outer,
-# 3 points: 33 rows) stops at V1 = 0.6, V2 = 0 with 6 rows written ("dc simulation(s) aborted");
-# reset + op then succeeds and ngspice exits 0.
+# Abort the nested dc (11 x 3 points, 33 rows) at V1 = 0.6, V2 = 0 with 6 rows written. reset and op
+# then succeed and ngspice exits 0.
 ABORT_SWEEP = """* nested dc aborts at V1 = 0.6 V, then a clean op
 V1 in 0 0
 V2 b 0 0
@@ -86,21 +84,22 @@ destroy all
 
 
 def test_clean_rc_passes(tmp_path):
-    res = run(rc(), tmp_path / "run", {"tr": None, "dc": 19})
-    assert res.rows["dc"] == 19
-    assert res.rows["tr"] == dat_rows(tmp_path / "run" / "tr.dat") > 100
-    assert res.peak_rss_kb > 1000
-    assert res.cpu_s > 0
-    assert (tmp_path / "run" / ".spiceinit").read_text() == "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-    assert "ESCARP_END dc 19" in res.log
+    result = run(rc(), tmp_path / "run", {"tr": None, "dc": 19})
+    assert result.rows["dc"] == 19
+    assert result.rows["tr"] == dat_rows(tmp_path / "run" / "tr.dat") > 100
+    assert result.peak_rss_kb > 1000
+    assert result.cpu_s > 0
+    assert ((tmp_path / "run" / ".spiceinit").read_text()
+            == "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    assert "ESCARP_END dc 19" in result.log
 
 
 def test_run_folder_is_emptied(tmp_path):
-    d = tmp_path / "run"
-    run(rc(), d, {"tr": None, "dc": 19})
-    (d / "stale.dat").write_text("x\n")
-    run(rc(), d, {"tr": None, "dc": 19})
-    assert not (d / "stale.dat").exists()
+    folder = tmp_path / "run"
+    run(rc(), folder, {"tr": None, "dc": 19})
+    (folder / "stale.dat").write_text("x\n")
+    run(rc(), folder, {"tr": None, "dc": 19})
+    assert not (folder / "stale.dat").exists()
 
 
 def test_refuses_to_empty_a_folder_that_is_not_a_run_folder(tmp_path):
@@ -111,29 +110,30 @@ def test_refuses_to_empty_a_folder_that_is_not_a_run_folder(tmp_path):
 
 
 def test_aborted_tran_exits_0_and_fails(tmp_path):
-    with pytest.raises(JobError) as e:
+    with pytest.raises(JobError) as error:
         run(ABORT_TRAN, tmp_path / "run", {"tr": None, "dc": 3})
-    # DR2: every sentinel is there, its rows match the .dat and the exit status is 0: only the log tells.
-    assert e.value.problems == ["2 failure line(s) in the log"]
-    assert any("Timestep too small" in ln for ln in e.value.lines)
-    assert any("tran simulation(s) aborted" in ln for ln in e.value.lines)
-    assert str(tmp_path / "run" / "deck.sp") in str(e.value)
+
+    # Fail on the log alone, as every sentinel is there, its rows match the .dat and the exit status is 0
+    assert error.value.problems == ["2 failure line(s) in the log"]
+    assert any("Timestep too small" in line for line in error.value.lines)
+    assert any("tran simulation(s) aborted" in line for line in error.value.lines)
+    assert str(tmp_path / "run" / "deck.sp") in str(error.value)
 
 
 def test_aborted_sweep_exits_0_and_fails(tmp_path):
-    with pytest.raises(JobError) as e:
+    with pytest.raises(JobError) as error:
         run(ABORT_SWEEP, tmp_path / "run", {"dc": 3 * 11, "op": 1})
-    assert "analysis 'dc': 6 rows, expected 33" in e.value.problems
-    assert not any("exited" in p for p in e.value.problems)
-    assert any("dc simulation(s) aborted" in ln for ln in e.value.lines)
+    assert "analysis 'dc': 6 rows, expected 33" in error.value.problems
+    assert not any("exited" in problem for problem in error.value.problems)
+    assert any("dc simulation(s) aborted" in line for line in error.value.lines)
 
 
 def test_nonzero_exit_fails(tmp_path):
-    # The aborting tran as the last analysis: ngspice 45 then exits 1.
+    # Make the aborting tran the last analysis, after which ngspice 45 exits 1
     deck = ABORT_TRAN.split("dc V1")[0] + ".endc\n.end\n"
-    with pytest.raises(JobError) as e:
+    with pytest.raises(JobError) as error:
         run(deck, tmp_path / "run", {"tr": None})
-    assert "ngspice exited with status 1" in e.value.problems
+    assert "ngspice exited with status 1" in error.value.problems
 
 
 @pytest.mark.parametrize("expected", [18, 20])
@@ -186,8 +186,8 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 
 
 def test_ngspice_from_a_second_path(tmp_path, monkeypatch):
-    """$NGSPICE names the simulator: a symlink to the same ngspice runs, resolves to the same binary
-    and so gives the same cache key; a name on PATH works alike."""
+    """$NGSPICE names the simulator, and a symlink to the same ngspice resolves to the same binary"""
+    # Link the default binary
     default = ngspice.ngspice_binary()
     link = tmp_path / "bin" / "ngspice-second"
     link.parent.mkdir()
@@ -197,6 +197,8 @@ def test_ngspice_from_a_second_path(tmp_path, monkeypatch):
     assert ngspice.ngspice_version() == "45"
     result = run(rc(), tmp_path / "run", {"tr": None, "dc": 19})
     assert result.rows["dc"] == 19
+
+    # Name it on PATH
     monkeypatch.setenv("PATH", f"{link.parent}:{os.environ['PATH']}")
     monkeypatch.setenv("NGSPICE", "ngspice-second")
     assert ngspice.ngspice_binary() == default
@@ -222,7 +224,7 @@ def test_bad_expects_rejected(tmp_path, expects):
         run(rc(), tmp_path / "run", expects)
 
 
-# check_run and dat_rows on written logs and files: no process.
+# Check logs without a process
 
 def _job(tmp_path, log_extra="", dat="h v\n1 2\n2 3\n", sentinel="ESCARP_END a 2"):
     (tmp_path / "a.dat").write_text(dat)
@@ -243,15 +245,15 @@ def test_check_run_clean(tmp_path):
     "parse error: unexpected token",
 ])
 def test_check_run_failure_line(tmp_path, line):
-    assert any(p in line for p in FAIL_PATTERNS)
+    assert any(pattern in line for pattern in FAIL_PATTERNS)
     deck, log = _job(tmp_path, log_extra=line)
-    with pytest.raises(JobError) as e:
+    with pytest.raises(JobError) as error:
         check_run(deck, log, 0, {"a": 2})
-    assert e.value.lines == [line]
+    assert error.value.lines == [line]
 
 
 @pytest.mark.parametrize("sentinel", [
-    "ESCARP_END a 1.23457E+06",  # ngspice's %G of a count above 999999: not exact
+    "ESCARP_END a 1.23457E+06",  # ngspice's %G of a count above 999999, not exact
     "ESCARP_END a",
     "ESCARP_END a 2 extra",
     "ESCARP_END a 0",

@@ -1,3 +1,4 @@
+"""Pending list tests"""
 from pathlib import Path
 
 import pytest
@@ -9,9 +10,9 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def write(tmp_path, text):
-    p = tmp_path / "pending"
-    p.write_text(text)
-    return p
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
 
 
 def test_project_list_reads_and_holds_no_accuracy_gate():
@@ -88,7 +89,7 @@ def test_brief_row_of_a_part_passes(tmp_path, row):
     assert ok, text
 
 
-# Strict xfails: every one on the list, none listed that is gone
+# Match xfails to the list
 
 XFAILS = '''import pytest
 
@@ -131,7 +132,7 @@ def test_project_xfails_all_listed():
 
 
 def _listed(names):
-    return "".join(f"brief:xfail:tests/test_x.py::{n} measured miss\n" for n in names)
+    return "".join(f"brief:xfail:tests/test_x.py::{name} measured miss\n" for name in names)
 
 
 def test_every_xfail_listed_passes(project):
@@ -164,7 +165,8 @@ def test_xfail_scan_of_garbled_test_file_fails(project):
 
 def test_xfail_case_without_plain_id_fails(project):
     (project / "tests" / "test_y.py").write_text(
-        "import pytest\nV = 1\n\n\n@pytest.mark.parametrize('a', [pytest.param(V, marks=pytest.mark.xfail(strict=True))])\n"
+        "import pytest\nV = 1\n\n\n"
+        "@pytest.mark.parametrize('a', [pytest.param(V, marks=pytest.mark.xfail(strict=True))])\n"
         "def test_v(a):\n    assert a\n")
     with pytest.raises(pending.PendingError, match="without a plain id"):
         pending.strict_xfails(project)
@@ -173,5 +175,7 @@ def test_xfail_case_without_plain_id_fails(project):
 def test_cli_checks_xfails_with_root(project, capsys):
     path = write(project, _listed(["test_whole"]))
     assert main(["pending", str(path)]) == 0
+
+    # Check xfails under root
     assert main(["pending", str(path), "--root", str(project)]) == 1
     assert "strict xfail not on the list" in capsys.readouterr().out

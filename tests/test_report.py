@@ -1,22 +1,25 @@
+"""Report writer tests"""
+import json
+
 import pytest
 
 from escarp import report
 
 
 def csv_file(tmp_path, rows):
-    p = tmp_path / "reference.tt_027C_1v80.csv"
-    p.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n" + "".join(
-        f"{c},CLK-Q,rising_edge,cell_rise,0 {i},{own},{kit}\n" for i, (c, own, kit) in enumerate(rows)))
-    return p
+    path = tmp_path / "reference.tt_027C_1v80.csv"
+    path.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n" + "".join(
+        f"{cell},CLK-Q,rising_edge,cell_rise,0 {i},{own},{kit}\n" for i, (cell, own, kit) in enumerate(rows)))
+    return path
 
 
 def test_kit_median_by_cell_hand_calculation(tmp_path):
-    # a: errors 10%, 20%, 50% -> median 20%; b: 5%, 15% -> median 10%
+    # Give cell a errors of 10, 20 and 50 % (median 20 %) and cell b 5 and 15 % (median 10 %)
     rows = [("a", 110, 100), ("a", 80, 100), ("a", 150, 100), ("b", 105, 100), ("b", 85, 100)]
     for order in (rows, rows[::-1]):
-        med = report.kit_median_by_cell(csv_file(tmp_path, order))
-        assert med["a"] == (pytest.approx(20.0), 3)
-        assert med["b"] == (pytest.approx(10.0), 2)
+        medians = report.kit_median_by_cell(csv_file(tmp_path, order))
+        assert medians["a"] == (pytest.approx(20.0), 3)
+        assert medians["b"] == (pytest.approx(10.0), 2)
 
 
 @pytest.mark.parametrize("rows", [[("a", "x", 100)], [("a", 100, 0)]])
@@ -36,13 +39,16 @@ def test_ci_wall(tmp_path):
     log = tmp_path / "ci.log"
     log.write_text("...\nci: make test exited 0 after 412 s on 2 cores\n")
     assert report.ci_wall(log) == (0, 412, 2)
+
+    # Cut the line short
     log.write_text("ci: make test exited\n")
     with pytest.raises(report.ReportError):
         report.ci_wall(log)
 
 
 def summary():
-    cell = {"transients": 100, "cost_cpu_s": 600.0, "cost_transients": 500, "jobs": 20, "hits": 3, "slews": 7, "loads": 7,
+    cell = {"transients": 100, "cost_cpu_s": 600.0, "cost_transients": 500, "jobs": 20, "hits": 3, "slews": 7,
+            "loads": 7,
             "constraints": [{"label": "D/CLK setup_rising rise", "criterion": "push-out", "degrade_pct": 10.0,
                              "transients": 80, "cpu_s": 120.0, "values_ps": {"g00": 60.0, "g22": 140.0},
                              "worst_resolution_ps": 1.5}],
@@ -60,9 +66,9 @@ def test_render_whole_summary():
 
 
 def test_render_leakage_by_state_table():
-    s = summary()
-    s["cells"]["sky130_fd_sc_hd__dfxtp_1"]["pins"]["leakage_pw"]["CLK|D"] = 12.25
-    text = report.render(s, {}, "run", "PASS", None, None)
+    figures = summary()
+    figures["cells"]["sky130_fd_sc_hd__dfxtp_1"]["pins"]["leakage_pw"]["CLK|D"] = 12.25
+    text = report.render(figures, {}, "run", "PASS", None, None)
     section = text.split("## Pin capacitance and leakage")[1].split("\n## ")[0]
     assert ("- sky130_fd_sc_hd__dfxtp_1: D 1.700/1.700 fF (rise/fall); cell_leakage_power 10.00 pW "
             "(op, gmin 1e-15 S)\n") in section
@@ -75,45 +81,51 @@ def test_render_leakage_by_state_table():
 
 @pytest.mark.parametrize("path", [("constraints",), ("pins",), ("pins", "transients"), ("pins", "cpu_s")])
 def test_render_missing_section_fails(path):
-    s = summary()
-    part = s["cells"]["sky130_fd_sc_hd__dfxtp_1"]
+    figures = summary()
+    part = figures["cells"]["sky130_fd_sc_hd__dfxtp_1"]
     for key in path[:-1]:
         part = part[key]
     del part[path[-1]]
     with pytest.raises(report.ReportError, match=f"cell sky130_fd_sc_hd__dfxtp_1 has no `{path[-1]}` section"):
-        report.render(s, {}, "run", "PASS", None, None)
+        report.render(figures, {}, "run", "PASS", None, None)
 
 
 def test_write_missing_entry_fails(tmp_path):
-    s = summary()
-    del s["cells"]["sky130_fd_sc_hd__dfxtp_1"]["pins"]["capacitance_ff"]
+    figures = summary()
+    del figures["cells"]["sky130_fd_sc_hd__dfxtp_1"]["pins"]["capacitance_ff"]
     out = tmp_path / "build" / "out" / "tt_027C_1v80"
     out.mkdir(parents=True)
-    (out / "summary.json").write_text(__import__("json").dumps(s))
-    sdir = tmp_path / "build" / "signoff" / "escarp"
-    (sdir / "models").mkdir(parents=True)
-    csv_file(sdir / "models", [("sky130_fd_sc_hd__dfxtp_1", 105, 100)])
-    (sdir / "report.json").write_text('{"verdict": "PASS", "figures": '
+    (out / "summary.json").write_text(json.dumps(figures))
+
+    # Write the signoff figures
+    signoff_dir = tmp_path / "build" / "signoff" / "escarp"
+    (signoff_dir / "models").mkdir(parents=True)
+    csv_file(signoff_dir / "models", [("sky130_fd_sc_hd__dfxtp_1", 105, 100)])
+    (signoff_dir / "report.json").write_text('{"verdict": "PASS", "figures": '
                                       '{"kit_median_error_tt_027C_1v80_extracted_pct": 5.0}}')
     with pytest.raises(report.ReportError, match="no 'capacitance_ff' entry"):
         report.write(tmp_path / "build", "tt_027C_1v80", tmp_path / "r.md", "run", None, None)
 
 
 def test_csm_section_of_a_left_out_model():
-    fitfig = {"knots": [88, 44], "solver": "Solved", "solver_iterations": 11, "fit_cpu_s": 4.5,
-              "max_abs_residual_a": 3.1e-8, "residual_share": 2.7e-4, "max_abs_residual_outside_band_a": 3.1e-8,
-              "max_abs_residual_in_band_a": 0.0, "band_boxes": 0, "monotone_rows_lifted": 0, "table_reversals": 0,
-              "worst_table_reversal_a": 0.0, "zeros": 89, "zeros_held_on_rail": 0}
+    # Describe a left-out model
+    fit_figures = {"knots": [88, 44], "solver": "Solved", "solver_iterations": 11, "fit_cpu_s": 4.5,
+                   "max_abs_residual_a": 3.1e-8, "residual_share": 2.7e-4,
+                   "max_abs_residual_outside_band_a": 3.1e-8, "max_abs_residual_in_band_a": 0.0, "band_boxes": 0,
+                   "monotone_rows_lifted": 0, "table_reversals": 0, "worst_table_reversal_a": 0.0, "zeros": 89,
+                   "zeros_held_on_rail": 0}
     csm = {"kind": "model", "written": False, "left_out": True,
            "tables": {"points": {"f1_rise": 7921, "f2": 2025}, "added_rows": {"rise": 0},
                       "held": {"net": "a_643_307#", "level_v": {"rise": 1.8}}, "dc_cpu_s": 66.1},
-           "fits": {"rise": {"f1": fitfig, "f2": fitfig}},
+           "fits": {"rise": {"f1": fit_figures, "f2": fit_figures}},
            "playback": {"worst_share": 7.65, "worst_case": "wave_clkbuf_long_fall_light -> fall transition",
                         "worst_err_ps": 15.31, "worst_pct": 38.6, "cpu_transistor_s": 131.0, "cpu_playback_s": 228.0,
                         "by_kind": {"clkbuf light transition": 7.65, "ramp heavy delay": 0.2}}}
-    s = summary()
-    s["cells"]["sky130_fd_sc_hd__dfxtp_1"]["csm"] = csm
-    text = report.render(s, {}, "run", "PASS", None, None)
+
+    # Render its section
+    figures = summary()
+    figures["cells"]["sky130_fd_sc_hd__dfxtp_1"]["csm"] = csm
+    text = report.render(figures, {}, "run", "PASS", None, None)
     assert "| sky130_fd_sc_hd__dfxtp_1 | f1_rise | 7921 | 0 | a_643_307# (rise 1.800) | 66.1 |" in text
     assert "| sky130_fd_sc_hd__dfxtp_1 | rise | F1 | 88 x 44 | Solved (11) | 4.5 |" in text
     assert "left out of the written library" in text and "| clkbuf light transition | 7.65 |" in text

@@ -16,8 +16,7 @@ CELLS = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlclkp_2"]
 CASE_LIBS = [CASES / "synth_dfxtp_1.lib", CASES / "synth_dlclkp_2.lib"]
 
 
-# Load check_mapped.py in process. A subprocess would pay liberty-parser's grammar build (1 to 2 s)
-# once per case.
+# Load check_mapped.py in process, sparing liberty-parser's 1 to 2 s grammar build a case
 _spec = importlib.util.spec_from_file_location("check_mapped", CHECK)
 check_mapped = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(check_mapped)
@@ -49,7 +48,7 @@ def test_good_netlist_passes(capsys):
     ("synth_mapped_good.json", [CASES / "synth_dfxtp_1.lib", CASES / "synth_none.lib"], "no such Liberty file"),
     ("synth_mapped_good.json", [CASES / "synth_dfxtp_1.lib", CASES / "synth_garbled.lib"],
      "liberty-parser failed"),
-    # Leave out the clock gate's library, so its one instance is a cell of no written library
+    # Drop the clock gate's library
     ("synth_mapped_good.json", [CASES / "synth_dfxtp_1.lib"],
      "cell type sky130_fd_sc_hd__dlclkp_2 is in none of the written Liberty files"),
 ])
@@ -61,7 +60,7 @@ def test_bad_input_fails_with_cause(netlist, libs, cause, capsys):
 
 @pytest.mark.built
 def test_yosys_maps_gated_shift_with_built_libraries(tmp_path):
-    # Find the built Liberty and Yosys
+    # Find built Liberty and Yosys
     libs = [BUILT / f"{cell}.lib" for cell in CELLS]
     missing = [str(p) for p in libs if not p.is_file()]
     if missing:
@@ -93,7 +92,7 @@ def test_missing_top_fails(capsys):
 
 
 def test_pin_not_in_liberty_fails(tmp_path, capsys):
-    # Rename the clock gate's GATE connection
+    # Rename the GATE connection
     data = json.loads((CASES / "synth_mapped_good.json").read_text())
     connections = data["modules"]["gated_shift"]["cells"]["icg"]["connections"]
     connections["SCE"] = connections.pop("GATE")
