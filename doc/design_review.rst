@@ -687,3 +687,15 @@ Building the changed CSM fit and the first model
        ``test_only_the_playback_deck_has_a_point_limit``; a run of one case with the limit at 0.3
        points a step ended as a missed edge.
      - done
+   * - C13
+     - A build over a warm cache ran dfxtp_1's added-row job again: the job's deck took its sweeps in
+       the key order of the tables job's measures, which a fresh run gives as rise, fall and the cache
+       (JSON with sorted keys) as fall, rise. The two runs of the style pass's check build differed
+       by up to 2.3e-11 A in the added rows, which moved the Q rise F1 fit's residual share from
+       0.76686 to 0.76686 (1.3e-6 relative) and its solver iterations from 120 to 115.
+     - low
+     - The added rows are split in the plan's edge order, so a fresh and a cached tables job give
+       the same deck. A fresh build's deck is unchanged byte for byte.
+     - ``tests/test_csm_dc.py`` ``test_refine_deck_does_not_depend_on_the_measures_key_order``
+       (fails on the old order).
+     - done

@@ -588,6 +588,20 @@ def test_standin_added_rows_are_the_known_currents(standin, standin_refined):
 
 
 @pytest.mark.ngspice
+def test_refine_deck_does_not_depend_on_the_measures_key_order(tmp_path_factory, standin):
+    """The added-row deck is the same whether the tables job's measures list rise or fall first"""
+    # A cached job's measures come back with their keys sorted (fall first), a fresh one's in plan order
+    _, csm, setup, tag, _ = csm_inputs(tmp_path_factory, "dfxtp_1", STANDIN)
+    first = standin[1]
+    decks = []
+    for order in (("rise", "fall"), ("fall", "rise")):
+        measures = {**first, "f1_id": {edge: first["f1_id"][edge] for edge in order}}
+        decks.append(dc.refine_job(setup, csm, measures, share=STANDIN_SHARE, min_step=STANDIN_MIN_STEP,
+                                   tag=tag).deck)
+    assert decks[0] == decks[1]
+
+
+@pytest.mark.ngspice
 def test_standin_gets_no_rows_at_the_default_share(tmp_path_factory, standin):
     _, csm, setup, _, _ = csm_inputs(tmp_path_factory, "dfxtp_1", STANDIN)
     assert dc.refine_job(setup, csm, standin[1]) is None

@@ -706,9 +706,11 @@ def refine_plan(s: Setup, csm_file: Path, first: dict, share: float, min_step: f
         raise MeasureError(f"{s.cell.name}: the tables job's measures are of {first['cell']} at {first['vdd']} V "
                            f"on {g.size} points, not of this cell and corner")
 
-    # Split each F1 sweep
+    # Split each F1 sweep in the plan's edge order, because a cached job's measures come back with
+    # their keys sorted and the deck must not depend on where they came from
     sweeps = {}
-    for e, sid in first["f1_id"].items():
+    for e in p["edges"]:
+        sid = first["f1_id"][e]
         if sid in sweeps:
             continue
         rows = [{"id": f"{sid}_{i}", "below": i, "vclk": added_rows(g[i], g[i + 1], min_step).tolist()}
