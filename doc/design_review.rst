@@ -690,9 +690,10 @@ Building the changed CSM fit and the first model
    * - C13
      - A build over a warm cache ran dfxtp_1's added-row job again: the job's deck took its sweeps in
        the key order of the tables job's measures, which a fresh run gives as rise, fall and the cache
-       (JSON with sorted keys) as fall, rise. The two runs of the style pass's check build differed
-       by up to 2.3e-11 A in the added rows, which moved the Q rise F1 fit's residual share from
-       0.76686 to 0.76686 (1.3e-6 relative) and its solver iterations from 120 to 115.
+       (JSON with sorted keys) as fall, rise. In a check build run twice over one cache, the second
+       run's added rows differed from the first's by up to 2.3e-11 A, and its Q rise F1 fit left a
+       residual share of 0.7668610 in 115 solver iterations, where the fresh CI build of f448c44
+       left 0.7668597 in 120.
      - low
      - The added rows are split in the plan's edge order, so a fresh and a cached tables job give
        the same deck. A fresh build's deck is unchanged byte for byte.
