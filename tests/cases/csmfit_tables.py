@@ -1,23 +1,10 @@
-"""Analytic DC tables for the CSM fit, playback and invariant tests (tests/test_csm_*.py).
-
-Every table is I(vin, vout) in A INTO the driven node, on -0.2 .. 2.0 V (VDD = 1.8 V), like the
-tables escarp.csm.dc writes; none comes from a simulator or a shipped file.
-
-- biquadratic: quadratic in each axis, falling in vin, corners all different: the fit's basis
-  holds it exactly.
-- square_law: a CMOS inverter output stage of square-law devices (k_n 400 uA/V^2, V_tn 0.45 V,
-  k_p 300 uA/V^2, |V_tp| 0.5 V, lambda 0.1 /V), each conducting backwards below 0 V (nMOS) or above
-  VDD (pMOS); its DC transfer points by brentq to 1e-15 V.
-- latch: (1 - w(vclk)) * H(vx) - w(vclk) * G * vx, w rising linearly over the sweep, H a cubic
-  with zeros at 0, 0.9 and 1.8 V (positive feedback, like dfxtp_1's slave latch at CLK low):
-  three zeros a row up to vclk = 0.044 V, one (vx = 0) above; falling in vclk everywhere.
-- follower / inverter: G*(vin - vout) and G*(VDD - vin - vout), exact in the basis.
-"""
+"""Analytic CSM test tables"""
 from __future__ import annotations
 
 import numpy as np
 from scipy.optimize import brentq
 
+# Tables are I(vin, vout) in A into the driven node, analytic, never from a simulator
 VDD = 1.8
 LO, HI = -0.2, VDD + 0.2
 
@@ -28,6 +15,7 @@ def axis(step: float) -> np.ndarray:
 
 
 def biquadratic(vin, vout):
+    """Quadratic in each axis, falling in vin, corners all different: the fit's basis holds it exactly"""
     vin, vout = np.asarray(vin, float), np.asarray(vout, float)
     return 1e-4 * (1.0 - 0.9 * vin - 0.5 * vout + 0.1 * vin * vout - 0.05 * vin ** 2
                    + 0.07 * vout ** 2 + 0.02 * vin * vout ** 2)
@@ -45,6 +33,8 @@ def _mos(vg, vd, k, vt, lam=0.1):
 
 
 def square_law(vin, vout):
+    """Inverter output stage of square-law devices (k_n 400 uA/V^2, V_tn 0.45 V, k_p 300 uA/V^2,
+    |V_tp| 0.5 V, lambda 0.1 /V), conducting backwards beyond the rails"""
     return _mos(VDD - np.asarray(vin, float), VDD - np.asarray(vout, float), 3e-4, 0.5) \
         - _mos(vin, vout, 4e-4, 0.45)
 
@@ -65,6 +55,8 @@ LATCH_G = 1.62 * LATCH_A     # A/V: H + G*vx = a*vx^2*(2.7 - vx) >= 0, so I fall
 
 
 def latch(vclk, vx):
+    """(1 - w) H(vx) - w G vx, w rising linearly, H a cubic with zeros at 0, 0.9 and 1.8 V: three zeros a row
+    up to vclk = 0.044 V, one above, falling in vclk everywhere"""
     vclk, vx = np.asarray(vclk, float), np.asarray(vx, float)
     w = (vclk - LO) / (HI - LO)
     h = LATCH_A * vx * (vx - 0.9) * (1.8 - vx)
