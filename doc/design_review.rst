@@ -121,9 +121,17 @@ yet. Their status says what the code already holds.
        finds the three CLK-low zeros of Ix of dfxtp_1 at the transistor level and confirms the two
        stable ones by ``.nodeset`` ops. ``escarp.csm.invariants`` checks monotonicity above the
        solve floor, the zero contour within 1 mV and the current at each equilibrium.
-     - ``tests/test_csm_fit.py``, ``tests/test_csm_invariants.py``, ``tests/test_csm_dc.py``
-     - partly done. Built and tested on analytic tables and on the DC tables of the cells, but not
-       yet run on the fits of the cells in the build (``brief:csm:invariants``).
+       ``escarp.csm.transfer`` runs the checks on a written model's B-source text, between the
+       rails on a grid four times finer than the tables, with the zero contour taken against a fresh
+       DC transfer of the netlist where its gain is 1 or more. The build leaves out a model that
+       misses one, and signoff holds dlclkp_2's to the spec rows ``csm_monotone``,
+       ``csm_zero_contour`` and ``csm_equilibrium``.
+     - ``tests/test_csm_fit.py``, ``tests/test_csm_invariants.py``, ``tests/test_csm_dc.py``,
+       ``tests/test_csm_transfer.py`` (the stand-in's transfer against its hand solution),
+       ``tests/test_build.py`` (a model just past an invariant is left out); the figures of
+       dlclkp_2 in reports/tt_027C_1v80.md.
+     - done for dlclkp_2, the one written model. dfxtp_1 has no model yet (C11), so its latch
+       equilibria are not judged.
    * - DR10
      - Doubling L of the output pull-down of dfrtp_4 moves every arc ending at Q (CLK->Q fall
        +56 ps, CLK->x +26 ps), so constraints judged at x are not immune. The expected text of the
@@ -700,3 +708,15 @@ Building the changed CSM fit and the first model
      - ``tests/test_csm_dc.py`` ``test_refine_deck_does_not_depend_on_the_measures_key_order``
        (fails on the old order).
      - done
+   * - C14
+     - With F2 swept at 50 mV, the fitted zero contour of dlclkp_2's output stage lay 2.17 mV
+       (input-referred, at Vx 0.875 V, Vout 0.048 V) from the netlist's DC transfer between table
+       points, against the invariant's 1 mV. The fit holds the zeros exactly at the table's Vx points
+       only, and the transfer climbs with a gain of about 10 across each 50 mV step.
+     - medium
+     - F2 is swept at 25 mV. In a check build of dlclkp_2 the offset fell to 0.27 mV, the playback's
+       worst share stayed 0.44 and its CPU grew from about 650 s to 856 s. The clock stages and the
+       capacitance matrix keep their 50 mV grids.
+     - ``escarp.csm.transfer`` in the build and signoff's ``csm_zero_contour``; reports/tt_027C_1v80.md.
+     - done
+

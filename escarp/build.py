@@ -7,7 +7,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import CODE_VERSION, cells, changes, kit, netlist
+from . import CODE_VERSION, cells, changes, kit, netlist, waveforms
 from .jobs import Outcome, run_all
 from .limits import spec_limits
 from .jobspec import Setup
@@ -189,7 +189,7 @@ def csm_step(cell: cells.Cell, prepared: Prepared, root: Path, change_file: Path
              out_dir: Path, jobs) -> dict:
     """Return the cell's CSM summary. A model that misses the bound or fails its fit is left out and
     its cause given; a failed run raises."""
-    from .csm import bench, fit as csm_fit, model as csm_model
+    from .csm import bench, crosscheck, fit as csm_fit, model as csm_model, transfer
     change = changes.load(change_file)
     write_model = cell.csm == "model"
     files = (out_dir / f"{cell.name}.csm.json", out_dir / f"{cell.name}.csm.sp")
@@ -214,7 +214,25 @@ def csm_step(cell: cells.Cell, prepared: Prepared, root: Path, change_file: Path
               "fast_worst_share": max((r["share"] for r in rows if r["fast"]), default=None),
               "cpu_transistor_s": cpu_transistor, "cpu_playback_s": cpu_playback, "by_kind": bench.by_kind(rows)}
 
+    # Judge the written F1 and F2 against the netlist's DC transfer
+    held = (got["tables"]["held"] or {}).get("level_v")
+    rows = transfer.run(root, cell.name, build_dir, change_file, None, None,
+                        build_dir / "csm_transfer" / cell.name, held=held)
+    played["invariants"] = transfer.figures(rows)
+    missed = [r for r in rows if not r["check"].ok]
+
+    # Cross-check the output stage at the heaviest load of the cases
+    heaviest = max(r.load.total_f for r in waveforms.load_all(root / "tests" / "cases"))
+    played["cross_checks"] = crosscheck.check(files[0], heaviest, build_dir / "csm_crosscheck" / cell.name)
+
     # Drop a model that misses
+    if missed:
+        for path in files:
+            path.unlink(missing_ok=True)
+        first = missed[0]
+        print(f"left out: {cell.name} {change.corner} CSM: {first['edge']} {first['table']} "
+              f"{first['check'].name} {first['check'].worst:.4g} {first['check'].unit}, past {first['check'].limit:g}")
+        return {"kind": cell.csm, "written": False, "left_out": True, **got, "playback": played}
     if worst["share"] > 1.0:
         for path in files:
             path.unlink(missing_ok=True)

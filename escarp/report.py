@@ -137,11 +137,46 @@ def csm_section(summary: dict) -> list[str]:
                          f"two grids an edge, {cmatrix['cpu_s']:.0f} CPU s.", ""] if cmatrix else [])
         out += ["", f"### {name}: playback against the transistor netlist ({verdict})", ""] + cmatrix_text + [
                 f"Worst share of max(5 %, 2 ps): {p['worst_share']:.2f}, {p['worst_case']} "
-                f"({p['worst_err_ps']:+.2f} ps, {p['worst_pct']:+.1f} %); CPU s: transistors "
-                f"{p['cpu_transistor_s']:.0f}, playback {p['cpu_playback_s']:.0f}.", "",
-                "| case kind, load, figure | worst share |", "|---|---|"]
+                f"({p['worst_err_ps']:+.2f} ps, {p['worst_pct']:+.1f} %).", "",
+                f"CPU s over every case: transistors {p['cpu_transistor_s']:.0f}, playback "
+                f"{p['cpu_playback_s']:.0f}, so the playback takes {speed_ratio(p):.2f} times the transistors' CPU.",
+                "", "| case kind, load, figure | worst share |", "|---|---|"]
         out += [f"| {k} | {v:.2f} |" for k, v in p["by_kind"].items()]
+
+        # Add the invariants
+        figures = p.get("invariants")
+        if figures:
+            out += ["", "Invariants of the written F1 and F2 (escarp.csm.transfer), worst over both edges:", "",
+                    "| check | worst | limit |", "|---|---|---|"]
+            out += [f"| {INVARIANT_ROWS[k][0]} | {v:.4g} {INVARIANT_ROWS[k][1]} | {INVARIANT_ROWS[k][2]} |"
+                    for k, v in figures.items()]
+
+        # Add the cross-checks
+        checks = p.get("cross_checks")
+        if checks:
+            load_ff = next(iter(checks.values()))["load_f"] * 1e15
+            out += ["", f"Cross-checks of the written output stage (escarp.csm.crosscheck), x at full drive, "
+                        f"into the heaviest case load of {load_ff:.4g} fF:", "",
+                    "| output edge | R_eq ohm | 0.75 VDD / I_DSAT ohm | 0.69 R_eq C_L ps | played-back t_p ps |",
+                    "|---|---|---|---|---|"]
+            out += [f"| {e} | {c['r_eq_ohm']:.0f} | {c['r_hand_ohm']:.0f} | {c['tp_hand_s'] * 1e12:.1f} | "
+                    f"{c['tp_played_s'] * 1e12:.1f} |" for e, c in checks.items()]
     return out
+
+
+INVARIANT_ROWS = {
+    "csm_monotone": ("step against the sense, outside recorded bands", "of the solve floor", "1"),
+    "csm_zero_contour_mv": ("zero contour to the netlist's DC transfer, input-referred", "mV", "1 mV"),
+    "csm_equilibrium": ("current at the transistor-level equilibria", "of the solve floor", "1"),
+    "csm_latch_missing": ("latch equilibria not found", "", "0"),
+}
+
+
+def speed_ratio(playback: dict) -> float:
+    """Playback CPU over transistor CPU for the same cases."""
+    if not playback["cpu_transistor_s"] > 0:
+        raise ValueError("no transistor CPU time to compare the playback with")
+    return playback["cpu_playback_s"] / playback["cpu_transistor_s"]
 
 
 def render(summary: dict, medians: dict, run_name: str, signoff_line: str,

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from escarp import build, cells, limits
-from escarp.csm import bench, fit, model
+from escarp.csm import bench, crosscheck, fit, invariants, model, transfer
 from escarp.jobs import BuildError
 from escarp.nldm import clock_to_q
 from escarp.table import Table
@@ -116,7 +116,15 @@ class _Prepared:
     net = Path("unused.spice")
 
 
-def _csm_case(tmp_path, monkeypatch, shares, fit_error=None):
+def _checks(monotone=0.25, contour_v=0.7e-3):
+    """Rows of escarp.csm.transfer.run with the given worst monotone share and zero contour offset"""
+    made = [invariants.Check("monotonic", monotone, 1.0, "of the solve floor", ()),
+            invariants.Check("zero_contour", contour_v, 1e-3, "V", ()),
+            invariants.Check("equilibrium", 1e-3, 1.0, "of the solve floor", ())]
+    return [{"edge": "rise", "table": "f2", "check": c, "bands_between_rails": []} for c in made]
+
+
+def _csm_case(tmp_path, monkeypatch, shares, fit_error=None, checks=None):
     cell = cells.load(ROOT / "cells" / "sky130_fd_sc_hd__dlclkp_2.toml")
     out = tmp_path / "out"
     out.mkdir()
@@ -127,12 +135,15 @@ def _csm_case(tmp_path, monkeypatch, shares, fit_error=None):
             raise fit.FitError(fit_error)
         for suffix in (".csm.json", ".csm.sp"):
             (out_dir / f"{cell.name}{suffix}").write_text("model\n")
-        return {"tables": {"points": {}}, "fits": {}}
+        return {"tables": {"points": {}, "held": {"net": "a_643_307#", "level_v": {"rise": 1.8, "fall": 1.8}}},
+                "fits": {}}
 
     rows = [{"case": f"wave_ramp_110ps_rise_light -> rise", "figure": figure, "fast": False, "share": share,
              "err_s": share * 2e-12, "pct": share * 5.0} for figure, share in zip(("delay", "transition"), shares)]
     monkeypatch.setattr(model, "build", fake_build)
     monkeypatch.setattr(bench, "run", lambda *a, **k: (rows, 1.0, 2.0, len(rows) // 2))
+    monkeypatch.setattr(transfer, "run", lambda *a, **k: checks if checks is not None else _checks())
+    monkeypatch.setattr(crosscheck, "check", lambda *a, **k: {"rise": {"r_eq_ohm": 1.0}})
 
     # Run the step, list outputs
     got = build.csm_step(cell, _Prepared(), ROOT, ROOT / "changes" / "reference.toml", tmp_path, out, 1)
@@ -152,6 +163,18 @@ def test_csm_model_just_past_its_bound_is_left_out(tmp_path, monkeypatch, capsys
     assert not got["written"] and got["left_out"] and files == []
     figure = "delay" if shares[0] > 1 else "transition"
     assert f"left out: sky130_fd_sc_hd__dlclkp_2 tt_027C_1v80 CSM: playback {figure}" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("monotone, contour_v, written", [(0.99, 0.99e-3, True), (1.01, 0.5e-3, False),
+                                                         (0.5, 1.01e-3, False)])
+def test_csm_model_past_an_invariant_is_left_out(tmp_path, monkeypatch, capsys, monotone, contour_v, written):
+    got, files = _csm_case(tmp_path, monkeypatch, (0.5, 0.5), checks=_checks(monotone, contour_v))
+    assert got["written"] is written and (files != []) is written
+    assert got["playback"]["invariants"]["csm_monotone"] == monotone
+    assert got["playback"]["invariants"]["csm_zero_contour_mv"] == pytest.approx(contour_v * 1e3)
+    if not written:
+        check = "monotonic" if monotone > 1 else "zero_contour"
+        assert f"left out: sky130_fd_sc_hd__dlclkp_2 tt_027C_1v80 CSM: rise f2 {check}" in capsys.readouterr().out
 
 
 def test_csm_fit_that_fails_leaves_the_model_out(tmp_path, monkeypatch, capsys):

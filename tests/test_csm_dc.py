@@ -443,7 +443,7 @@ def test_standin_tables_are_the_known_currents(standin):
     _, measures, _ = standin
     grid, grid_f2 = np.array(measures["grid_v"]), np.array(measures["grid_f2_v"])
     vc, vx = np.meshgrid(grid, grid, indexing="ij")
-    assert grid.size == 89 and grid_f2.size == 45
+    assert grid.size == 89 and grid_f2.size == 89
 
     # Check F1 per side state
     for edge, d in (("rise", 1), ("fall", 0)):
@@ -455,7 +455,7 @@ def test_standin_tables_are_the_known_currents(standin):
     # Check F2
     vx2, vo2 = np.meshgrid(grid_f2, grid_f2, indexing="ij")
     got = np.array(measures["f2"])
-    assert got.shape == (45, 45)
+    assert got.shape == (89, 89)
     assert np.max(np.abs(got - f2_standin(vx2, vo2))) < 3e-10
     assert measures["axis_dev_v"] < 1e-6
 
@@ -859,12 +859,12 @@ def test_dlclkp_one_zero_per_row(dlclkp):
 def test_result_shapes(dfxtp):
     _, measures, _ = dfxtp
     result = dc.result(measures)
-    assert result["grid_v"].shape == (89,) and result["grid_f2_v"].shape == (45,)
+    assert result["grid_v"].shape == (89,) and result["grid_f2_v"].shape == (89,)
     assert result["f1"]["rise"].shape == (89, 89) and result["f1"]["fall"].shape == (89, 89)
     assert (np.array_equal(result["f1_vin_v"]["rise"], result["grid_v"])
             and result["added_rows"] == {"rise": 0, "fall": 0})
-    assert result["f2"].shape == (45, 45)
-    assert len(result["transfer"]["rise"]) == 89 and len(result["f2_zeros"]) == 45
+    assert result["f2"].shape == (89, 89)
+    assert len(result["transfer"]["rise"]) == 89 and len(result["f2_zeros"]) == 89
     assert set(result["caps"]["rise"]) == set(charge.CAPS)
     assert result["held"]["net"] == "a_634_159#"
 

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import importlib.util
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -175,3 +176,137 @@ def test_text_and_fit_agree():
     grid = np.linspace(-0.6, 2.6, 97)
     VI, VO = np.meshgrid(grid, grid, indexing="ij")
     assert np.abs(invariants.surface_of_fit(fit)(VI, VO) - fit(VI, VO)).max() <= 1e-12 * np.abs(table).max()
+
+
+# Judge a written model
+
+VDD = tables.VDD
+PORTS = ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q")
+
+
+@pytest.fixture(scope="module")
+def written_model(tmp_path_factory):
+    """A follower F1 and a square-law inverter F2, written as <cell>.csm.json and .csm.sp"""
+    from escarp.csm import model as csm_model, playback
+
+    # Fit the two tables
+    a = tables.axis(0.1)
+    grid_in, grid_out = np.meshgrid(a, a, indexing="ij")
+    f1 = csm_fit.fit_table(a, a, tables.follower(grid_in, grid_out, 1e-2), [(float(v), float(v)) for v in a])
+    a2, table, equilibria = tables.square_law_table(0.1)
+    f2 = csm_fit.fit_table(a2, a2, table, equilibria, vdd=VDD)
+
+    # Write both files
+    caps = {"cin": 0.0, "cm1": 0.0, "cx": 1e-15, "cm2": 0.0, "cout": 0.0}
+    edges = {edge: playback.EdgeModel(0.0, dict(caps), f1, f2) for edge in ("rise", "fall")}
+    model = playback.CsmModel("handcell", PORTS, "CLK", "Q", "VGND", VDD, edges, {"run": "tests/test_csm_invariants.py"})
+    folder = tmp_path_factory.mktemp("written")
+    json_path = playback.save_model(model, folder / "handcell.csm.json")
+    (folder / "handcell.csm.sp").write_text(csm_model.playback_file_text(model, json_path.name))
+    return json_path
+
+
+def copy_model(json_path: Path, folder: Path, edit=None) -> Path:
+    """The model's two files copied into folder, the .csm.sp text passed through edit"""
+    sp = json_path.with_name("handcell.csm.sp").read_text()
+    (folder / "handcell.csm.json").write_text(json_path.read_text())
+    (folder / "handcell.csm.sp").write_text(edit(sp) if edit else sp)
+    return folder / "handcell.csm.json"
+
+
+def test_written_model_passes_and_prints_its_figures(written_model, capsys):
+    rows = invariants.model_checks(written_model)
+    assert {(r["edge"], r["table"]) for r in rows} == {(e, t) for e in ("rise", "fall") for t in ("f1", "f2")}
+    assert all(r["check"].ok for r in rows)
+    assert invariants.main([str(written_model)]) == 0
+    out = capsys.readouterr().out
+    for figure in ("csm_monotone", "csm_zero_contour_mv", "csm_equilibrium"):
+        assert re.search(rf"^{figure} = \S+$", out, re.M), figure
+    assert "* latch_equilibria: no table to judge" in out
+
+
+def test_written_model_with_f2_reversed_fails(written_model, tmp_path):
+    # Swap the nodes of F2's output source: the current runs the other way
+    json_path = copy_model(written_model, tmp_path, lambda sp: sp.replace("Bf2_cur VGND Q ", "Bf2_cur Q VGND "))
+    rows = invariants.model_checks(json_path)
+    bad = {r["check"].name for r in rows if r["table"] == "f2" and not r["check"].ok}
+    assert "monotonic" in bad
+
+
+@pytest.mark.parametrize("damage, says", [
+    ("no_sp", "playback subcircuit missing"),
+    ("no_json", "CSM file missing"),
+    ("garbled_json", "not JSON"),
+    ("garbled_sp", "not read"),
+])
+def test_missing_or_garbled_model_fails(written_model, tmp_path, capsys, damage, says):
+    json_path = copy_model(written_model, tmp_path)
+    if damage == "no_sp":
+        json_path.with_name("handcell.csm.sp").unlink()
+    elif damage == "no_json":
+        json_path.unlink()
+    elif damage == "garbled_json":
+        json_path.write_text(json_path.read_text()[:-200])
+    else:
+        sp = json_path.with_name("handcell.csm.sp")
+        sp.write_text(sp.read_text().replace("Bf2_cur VGND Q I=", "Bf2_cur VGND Q I=exp(1)+", 1))
+    assert invariants.main([str(json_path)]) == 1
+    assert says in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("inside", [True, False])
+def test_monotonic_leaves_out_a_recorded_band_only(inside):
+    # Reverse the surface by 0.1 mA a volt in vin 0.5..0.6 V, vout 0.9..1.0 V
+    def surface(vin, vout):
+        vin, vout = np.broadcast_arrays(np.asarray(vin, float), np.asarray(vout, float))
+        bump = np.where((vin > 0.5) & (vin < 0.6) & (vout >= 0.9) & (vout <= 1.0), 2e-4 * (vin - 0.5), 0.0)
+        return -1e-4 * vin + bump + 0.0 * vout
+    a = tables.axis(0.1)
+    band = (0.45, 0.65, 0.85, 1.05) if inside else (0.45, 0.65, 1.05, 1.25)
+    check = invariants.monotonic(surface, a, a, -1, (0.0, VDD), 4, (0.0, VDD), [band])
+    assert check.ok == inside
+
+
+def test_monotonic_vin_span_leaves_out_beyond_the_rails():
+    # Reverse the surface above vin = 1.9 V only
+    def surface(vin, vout):
+        vin = np.asarray(vin, float)
+        return np.where(vin > 1.9, 1e-4 * vin, -1e-4 * vin) + 0.0 * np.asarray(vout, float)
+    a = tables.axis(0.1)
+    assert invariants.monotonic(surface, a, a, -1, (0.0, VDD), 4, (0.0, VDD)).ok
+    assert not invariants.monotonic(surface, a, a, -1, (0.0, VDD), 4, None).ok
+
+
+def test_latch_equilibria_found_and_one_missing():
+    # Take a CLK-low row of the analytic latch, whose three zeros lie at 0, 0.9 and 1.8 V
+    a = tables.axis(0.1)
+    vclk = float(a[0])
+    zeros = [(vclk, z) for z in tables.latch_zeros(vclk)]
+    assert len(zeros) == 3
+    check = invariants.latch_equilibria(tables.latch, zeros, a, 4)
+    assert check.ok and check.worst == 0
+
+    # Move the middle zero where the surface has none
+    moved = [zeros[0], (vclk, 0.5), zeros[2]]
+    check = invariants.latch_equilibria(tables.latch, moved, a, 4)
+    assert not check.ok and check.worst == 1
+
+
+def test_latch_equilibria_needs_a_latch_row():
+    with pytest.raises(ValueError, match="no latch"):
+        invariants.latch_equilibria(tables.latch, [(0.0, 0.0), (0.0, 1.8)], tables.axis(0.1))
+
+
+def test_cell_option_finds_the_corner_model(written_model, tmp_path, capsys, monkeypatch):
+    folder = tmp_path / "out" / "tt_027C_1v80"
+    folder.mkdir(parents=True)
+    copy_model(written_model, folder)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_027C_1v80")
+    assert invariants.main(["--cell", "handcell", "--build", str(tmp_path)]) == 0
+    assert "csm_monotone = " in capsys.readouterr().out
+
+    # Refuse a missing corner or two models
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    assert invariants.main(["--cell", "handcell", "--build", str(tmp_path)]) == 1
+    assert invariants.main([str(written_model), "--cell", "handcell", "--corner", "tt_027C_1v80"]) == 1
+    assert invariants.main(["--cell", "handcell", "--corner", "nocorner", "--build", str(tmp_path)]) == 1

@@ -130,6 +130,28 @@ def test_csm_section_of_a_left_out_model():
     assert "| sky130_fd_sc_hd__dfxtp_1 | rise | F1 | 88 x 44 | Solved (11) | 4.5 |" in text
     assert "left out of the written library" in text and "| clkbuf light transition | 7.65 |" in text
 
+    # Check the speed ratio by hand: 228 s over 131 s
+    assert "transistors 131, playback 228, so the playback takes 1.74 times the transistors' CPU" in text
+    assert "Invariants" not in text
+
+
+def test_csm_section_gives_the_invariants_and_refuses_no_transistor_time():
+    playback = {"worst_share": 0.44, "worst_case": "ramp -> fall transition", "worst_err_ps": 0.88, "worst_pct": 3.2,
+                "cpu_transistor_s": 122.0, "cpu_playback_s": 651.0, "by_kind": {"ramp light transition": 0.44},
+                "invariants": {"csm_monotone": 0.25, "csm_zero_contour_mv": 0.71, "csm_equilibrium": 8e-4},
+                "cross_checks": {"rise": {"r_eq_ohm": 5444.0, "r_hand_ohm": 5034.0, "i_dsat_a": 2.68e-4,
+                                          "load_f": 75e-15, "tp_hand_s": 281.7e-12, "tp_played_s": 291.7e-12}}}
+    figures = summary()
+    figures["cells"]["sky130_fd_sc_hd__dfxtp_1"]["csm"] = {
+        "kind": "model", "written": True, "tables": {"points": {}, "added_rows": {}, "held": None, "dc_cpu_s": 1.0},
+        "fits": {}, "playback": playback}
+    text = report.render(figures, {}, "run", "PASS", None, None)
+    assert "| zero contour to the netlist's DC transfer, input-referred | 0.71 mV | 1 mV |" in text
+    assert "so the playback takes 5.34 times" in text
+    assert "into the heaviest case load of 75 fF" in text and "| rise | 5444 | 5034 | 281.7 | 291.7 |" in text
+    with pytest.raises(ValueError, match="no transistor CPU"):
+        report.speed_ratio({"cpu_transistor_s": 0.0, "cpu_playback_s": 651.0})
+
 
 def test_csm_section_absent_without_csm():
     assert "CSM" not in report.render(summary(), {}, "run", "PASS", None, None)

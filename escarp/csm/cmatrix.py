@@ -15,7 +15,7 @@ from . import charge, dc
 # Read at 1 MHz, far above the conductance's rounding, which the quasi-static models allow.
 FREQ_HZ = 1e6
 
-STEP_V = dc.STEP_F2_V        # divides the span at every corner
+STEP_V = 0.05                # divides the span at every corner
 
 # Name nodes, grids and columns
 NODES = ("c", "x", "o")

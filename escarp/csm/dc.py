@@ -24,8 +24,9 @@ V_MARGIN = 0.2               # V beyond each rail
 # F1's 25 mV resolves dfxtp_1's latch slope along Vx, and the added rows its step along VCLK.
 STEP_V = 0.025
 
-# F2's 50 mV missed the points of a 25 mV F2 between by 0.46 uA at most.
-STEP_F2_V = 0.05
+# Sweep F2 at 25 mV, because at 50 mV the fitted zero contour of dlclkp_2's output stage strayed
+# 2.17 mV (input-referred) from the netlist's DC transfer between table points.
+STEP_F2_V = 0.025
 
 FINE_STEP_V = 0.005          # the hold row's own sweep, where the zeros are bracketed
 RXS_OHM = 1e-3               # x's and out's sources behind this: at 0.3 mA, 0.3 uV off the grid

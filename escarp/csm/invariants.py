@@ -1,17 +1,22 @@
 """CSM surface invariants"""
 from __future__ import annotations
 
+import argparse
 import math
+import os
 import re
+import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
-from .fit import ABSTOL_A, RELTOL, Fit, closed_form
+from .fit import ABSTOL_A, KNOT_TABLE_STEPS, RELTOL, Fit, closed_form
 
 REFINE = 8                   # fine grid: the table's step / REFINE
 ZERO_LIMIT_V = 1e-3          # zero contour to the DC transfer point
 BISECT_STEPS = 60
+MODEL_REFINE = 4             # a written model is judged on a grid four times finer than its tables
 
 
 class ExprError(ValueError):
@@ -139,8 +144,9 @@ class BSource:
 _B_LINE = re.compile(r"^\s*(B\S*)\s+(\S+)\s+(\S+)\s+([VI])\s*=\s*(.*)$", re.I | re.S)
 
 
-def b_sources(netlist: str) -> list[BSource]:
-    """Every B element of a netlist text, continuation lines joined as ngspice joins them."""
+def b_sources(netlist: str, prefix: str = "") -> list[BSource]:
+    """Every B element of a netlist text whose name starts with `prefix` (any case), continuation
+    lines joined as ngspice joins them."""
     lines: list[str] = []
     for raw in netlist.splitlines():
         if raw.startswith("+"):
@@ -151,7 +157,7 @@ def b_sources(netlist: str) -> list[BSource]:
             lines.append(raw)
     out = []
     for ln in lines:
-        if not ln.lstrip()[:1] in ("B", "b"):
+        if not ln.lstrip()[:1] in ("B", "b") or not ln.lstrip().lower().startswith(prefix.lower()):
             continue
         m = _B_LINE.match(ln)
         if not m:
@@ -255,19 +261,27 @@ def _floor(i):
 
 
 def monotonic(surface, vin_axis, vout_axis, sign: int, span: tuple[float, float] | None = None,
-              refine: int = REFINE) -> Check:
-    """No step of I against `sign` along vin above its solve floor, on vout within span."""
+              refine: int = REFINE, vin_span: tuple[float, float] | None = None, bands=()) -> Check:
+    """No step of I against `sign` along vin above its solve floor, on vout within span and vin within
+    vin_span, outside the (vin_lo, vin_hi, vout_lo, vout_hi) boxes of `bands`."""
     if sign not in (1, -1):
         raise ValueError("sign: +1 or -1")
     vi = fine_axis(vin_axis, refine)
     vo = fine_axis(vout_axis, refine)
     if span is not None:
         vo = vo[(vo >= span[0] - 1e-12) & (vo <= span[1] + 1e-12)]
+    if vin_span is not None:
+        vi = vi[(vi >= vin_span[0] - 1e-12) & (vi <= vin_span[1] + 1e-12)]
     VI, VO = np.meshgrid(vi, vo, indexing="ij")
     cur = surface(VI, VO)
     di = np.diff(cur, axis=0)
     floor = _floor(np.maximum(np.abs(cur[:-1]), np.abs(cur[1:])))
     share = np.where(sign * di < 0, np.abs(di) / floor, 0.0)
+
+    # Leave out the steps that touch a recorded band
+    for lo, hi, out_lo, out_hi in bands:
+        inside = (VI[1:] >= lo) & (VI[:-1] <= hi) & (VO[1:] >= out_lo) & (VO[1:] <= out_hi)
+        share = np.where(inside, 0.0, share)
     k = np.unravel_index(int(np.argmax(share)), share.shape)
     worst = float(share[k])
     return Check("monotonic", worst, 1.0, "of the solve floor",
@@ -334,3 +348,141 @@ def check_fit(fit: Fit, vin_axis, vout_axis, transfer, equilibria=None, surface=
     return [monotonic(surface, vin_axis, vout_axis, fit.sign, fit.span),
             zero_contour(surface, transfer, vin_axis),
             equilibrium(surface, eq)]
+
+
+def latch_equilibria(surface, points, vout_axis, refine: int = REFINE) -> Check:
+    """Every zero that a row of the table holds along vout is also a zero of the surface there: the
+    count of missing ones, over the rows that hold three or more (a latch holding its node)."""
+    rows: dict[float, list[float]] = {}
+    for a, b in points:
+        rows.setdefault(float(a), []).append(float(b))
+    latch = {v: sorted(z) for v, z in rows.items() if len(z) >= 3}
+    if not latch:
+        raise ValueError("no row holds three zeros: no latch to check")
+    vo = fine_axis(vout_axis, refine)
+    worst, where = 0, ()
+    for v, zeros in sorted(latch.items()):
+        current = surface(np.full_like(vo, v), vo)
+        crossings = vo[:-1][np.sign(current[:-1]) * np.sign(current[1:]) < 0]
+        flat = vo[np.abs(current) <= _floor(current)]
+        found = np.concatenate([crossings, flat])
+        step = float(np.max(np.diff(vo)))
+        missing = sum(1 for z in zeros if found.size == 0 or np.min(np.abs(found - z)) > step)
+        if missing > worst:
+            worst, where = missing, (v, zeros[0])
+    return Check("latch_equilibria", float(worst), 0.0, "missing", where, f"({len(latch)} rows)")
+
+
+def table_axes(fit: Fit) -> tuple[np.ndarray, np.ndarray]:
+    """The table axes a fit was made on: a knot at every vin point, KNOT_TABLE_STEPS points a vout knot."""
+    return fit.vin.fine(1), fit.vout.fine(KNOT_TABLE_STEPS)
+
+
+def model_checks(json_path) -> list[dict]:
+    """Each edge's F1 and F2 as written in <cell>.csm.sp beside the CSM file, judged between the rails
+    on a grid MODEL_REFINE times finer than the tables: one row a table and check."""
+    from . import playback
+
+    json_path = Path(json_path)
+    model = playback.load_model(json_path)
+    sp = json_path.with_name(json_path.name.removesuffix(".csm.json") + ".csm.sp")
+    try:
+        text = sp.read_text(encoding="utf-8")
+    except (FileNotFoundError, UnicodeDecodeError) as exc:
+        raise playback.CsmError(f"{sp}: playback subcircuit missing or unreadable ({exc})") from None
+    rails = (0.0, float(model.vdd))
+    rows = []
+    for edge in playback.EDGES:
+        if edge not in model.edges:
+            continue
+        block = _subckt_block(text, playback.subckt_name(model, edge), sp)
+        m = model.edges[edge]
+        f1_in = "dly_o" if m.tau_s > 0 else model.clock
+        for tag, fit, vin, vout in (("f1", m.f1, f1_in, playback.X_NODE),
+                                    ("f2", m.f2, playback.X_NODE, model.output)):
+            own = b_sources(block, f"b{tag}_")
+            surface = Surface(own, vin, vout, model.ground, vout)
+            vin_axis, vout_axis = table_axes(fit)
+            inside = [b for b in fit.band if b[0] < rails[1] and b[1] > rails[0]
+                      and b[2] < rails[1] and b[3] > rails[0]]
+            checks = [monotonic(surface, vin_axis, vout_axis, fit.sign, rails, MODEL_REFINE, rails, fit.band),
+                      zero_contour(surface, fit.zeros, vin_axis, refine=MODEL_REFINE),
+                      equilibrium(surface, fit.zeros)]
+            try:
+                checks.append(latch_equilibria(surface, fit.zeros, vout_axis, MODEL_REFINE))
+            except ValueError:
+                pass
+            for c in checks:
+                rows.append({"edge": edge, "table": tag, "check": c, "bands_between_rails": inside})
+    if not rows:
+        raise playback.CsmError(f"{json_path}: no edge to judge")
+    return rows
+
+
+def _subckt_block(text: str, name: str, path: Path) -> str:
+    lines = text.splitlines()
+    start = [i for i, ln in enumerate(lines) if ln.split()[:2] == [".subckt", name]]
+    if len(start) != 1:
+        raise ExprError(f"{path}: .subckt {name} found {len(start)} times")
+    for k in range(start[0] + 1, len(lines)):
+        if lines[k].split()[:1] == [".ends"]:
+            return "\n".join(lines[start[0] + 1:k])
+    raise ExprError(f"{path}: .subckt {name} has no .ends")
+
+
+FIGURES = {"monotonic": "csm_monotone", "zero_contour": "csm_zero_contour_mv", "equilibrium": "csm_equilibrium",
+           "latch_equilibria": "csm_latch_missing"}
+
+
+def report(rows: list[dict]) -> str:
+    """The worst of each check as `name = number` (the zero contour in mV), then a line a table."""
+    lines = []
+    for check, figure in FIGURES.items():
+        mine = [r for r in rows if r["check"].name == check]
+        if not mine:
+            lines.append(f"* {check}: no table to judge")
+            continue
+        worst = max(mine, key=lambda r: r["check"].worst)["check"].worst
+        lines.append(f"{figure} = {worst * (1e3 if check == 'zero_contour' else 1.0):.6g}")
+    for r in rows:
+        c = r["check"]
+        where = ", ".join(f"{v:.4f}" for v in c.where)
+        lines.append(f"* {r['edge']} {r['table']} {c.name}: {c.worst:.4g} {c.unit} (limit {c.limit:g})"
+                     f"{' at (' + where + ') V' if where else ''} {c.detail}")
+    for r in rows:
+        for b in r["bands_between_rails"] if r["check"].name == "monotonic" else ():
+            lines.append(f"* exception: {r['edge']} {r['table']} band vin {b[0]:.4f}..{b[1]:.4f} V, "
+                         f"vout {b[2]:.4f}..{b[3]:.4f} V, where the cell's own table reverses")
+    return "\n".join(lines)
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m escarp.csm.invariants",
+                                 description="Judge a written CSM's F1 and F2 on their B-source text")
+    ap.add_argument("model", type=Path, nargs="?", help="<cell>.csm.json, with its .csm.sp beside it")
+    ap.add_argument("--cell", help="judge build/out/<corner>/<cell>.csm.json instead")
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"), help="default: $SIGNOFF_CORNER")
+    ap.add_argument("--build", type=Path, default=Path("build"))
+    args = ap.parse_args(argv)
+    from .playback import CsmError
+
+    # Find the model
+    if (args.model is None) == (args.cell is None):
+        print("csm invariants: give a CSM file or --cell, not both", file=sys.stderr)
+        return 1
+    if args.cell and not args.corner:
+        print("csm invariants: --cell needs --corner or $SIGNOFF_CORNER", file=sys.stderr)
+        return 1
+    path = args.model or args.build / "out" / args.corner / f"{args.cell}.csm.json"
+    try:
+        rows = model_checks(path)
+    except (CsmError, ExprError, ValueError) as exc:
+        print(f"csm invariants: {exc}", file=sys.stderr)
+        return 1
+    print(report(rows))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
+

@@ -12,7 +12,7 @@ from ..measure import MeasureError
 from ..jobspec import JobSpec, Setup
 from . import dc, fit
 
-STEP_V = dc.STEP_F2_V        # as F2, one inverter a stage
+STEP_V = 0.05                # one inverter a stage
 STAGES_SUFFIX = "_stages"
 
 

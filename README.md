@@ -37,8 +37,8 @@ clarabel, numpy, scipy, liberty-parser, tqdm and pytest). `make run JOBS=4` pass
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `signoff run signoff/escarp.toml`
 judges what `make run` wrote. It reads the Liberty files with OpenSTA and Yosys, checks logic, delay
 and slew on and between grid points against fresh ngspice runs, compares with the kit's own tables
-(the kit median), holds the committed samples in `lib/` to the fresh build, runs the CSM bench, and
-checks that its faults are caught. `signoff/escarp.limits.toml` is the specification's locked copy of
+(the kit median), holds the committed samples in `lib/` to the fresh build, runs the CSM playback
+and invariant benches, and checks that its faults are caught. `signoff/escarp.limits.toml` is the specification's locked copy of
 the limits, which `signoff/escarp.toml` includes. Never edit it.
 
 ## Other targets

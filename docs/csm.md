@@ -85,7 +85,7 @@ the node, read as the current of the node's forcing source. Every axis runs from
 | table | current | index_1 (outer sweep) | index_2 (inner sweep) | step | points at 1.80 V |
 |---|---|---|---|---|---|
 | F1 | Ix into x, one table a side state | VCLK | Vx | 25 mV, with added rows | 89 x 89 before added rows |
-| F2 | Iout into the output, one table for both edges | Vx | Vout | 50 mV | 45 x 45 |
+| F2 | Iout into the output, one table for both edges | Vx | Vout | 25 mV | 89 x 89 |
 | F0 of each clock stage | the current into the stage's net | the stage's input (CLK, else the stage before) | the stage's net | 50 mV | 45 x 45 |
 
 Each table is one nested `dc` sweep, and the job checks that it wrote exactly the expected number
@@ -100,9 +100,11 @@ meets only the drains of the output stage, whose gates are x. F2 is swept once, 
 output stage reaches the output. dfxtp_1 needs two F1 sweeps (D = 1 serves the Q rise, D = 0 the Q
 fall). dlclkp_2 needs one, because GATE = 1 serves both edges.
 
-F1 runs at the finer step because dfxtp_1's F1 holds two features that a coarse uniform step does
-not resolve. One is the latch's metastable slope along Vx, the other a step along VCLK with the
-gain of four stages. F2 is one stage and gains nothing from a finer step.
+F1 runs at 25 mV because dfxtp_1's F1 holds two features that a coarse uniform step does not
+resolve. One is the latch's metastable slope along Vx, the other a step along VCLK with the gain of
+four stages. F2 runs at 25 mV as well, because at 50 mV the fitted zero contour of dlclkp_2's output
+stage strayed 2.17 mV (input-referred) from the netlist's DC transfer between table points, against
+the invariant's 1 mV (the design review, finding C14).
 
 ### The held data-side net
 
@@ -586,22 +588,57 @@ writer, rebuilds with `make playback` and must fail its row.
 
 ## The invariants
 
-Three invariants of a fitted surface are judged on its closed form as written. A small evaluator
+Four invariants of a fitted surface are judged on its closed form as written. A small evaluator
 reads the B-source text back (numbers, `v(node[,node])`, `+ - * /`, `abs`, `uramp` and parentheses)
-and refuses anything else. The playback tests hold ngspice's own value at chosen points to it. The
-checks run on a grid eight times finer than the table in both axes.
+and refuses anything else. The playback tests hold ngspice's own value at chosen points to it.
 
 | check | figure | limit |
 |---|---|---|
 | monotonic | the worst step of I against the sense along vin, as a share of the solve floor abstol + reltol × max(\|I_a\|, \|I_b\|) of its pair | 1 |
 | zero contour | the worst input-referred offset from a DC transfer point (vin, vout) to the nearest zero of I along vin at that vout | 1 mV |
 | equilibrium | the worst \|I\| at an equilibrium, as a share of abstol + reltol × \|I\| | 1 |
+| latch equilibria | the zeros of a table row holding three or more (a latch that holds x) that the surface lacks | 0 |
 
 A zero of I along vin is a sign change (refined by bisection on the text) or a grid point where
 \|I\| is within abstol + reltol × \|I\| of 0, a current that the DC solve cannot tell from zero.
 
-The checks are tested on analytic tables, but the build does not run them on the cells' fits yet,
-and signoff has no row for them. signoff/pending carries this.
+For a written model, `escarp.csm.transfer` judges each edge's F1 and F2 as they stand in the
+`.csm.sp`, between the rails in both axes, on a grid four times finer than the tables. The
+monotonic check leaves out the bands that the CSM file records. The equilibria are the
+transistor-level zeros that the fit holds. The zero contour is taken against a fresh DC transfer of
+the netlist, one `dc` sweep a table and edge at 5 mV: F1 with CLK swept and x free, F2 with x swept
+and the output free, the held net at its level and the side inputs at the edge's state. Only the
+transfer points where |dVout/dVin| is 1 or more count, because an input-referred offset means
+nothing where the output hardly moves with the input. The latch check runs only where a row of the
+table holds three zeros, and dlclkp_2 has none.
+
+The build runs these checks after the playback bench and leaves out a model that misses one, and
+signoff runs the same command as `[[bench]] csm_invariants_dlclkp_2` on its own netlist and header,
+with the spec rows `csm_monotone`, `csm_zero_contour` and `csm_equilibrium`. You can run it yourself:
+
+```
+.venv/bin/python -m escarp.csm.transfer --cell sky130_fd_sc_hd__dlclkp_2
+```
+
+`python -m escarp.csm.invariants <cell>.csm.json` judges the text alone, with the zero contour taken
+against the fit's own zeros.
+
+## Cross-checks of the output stage
+
+The build also reports two figures of the written output stage, which gate nothing. Both follow
+*Lecture 2: Transient response of the CMOS inverter, P/N ratio optimisation and driver chains for
+large loads*, §1.3.
+
+| figure | how it is taken |
+|---|---|
+| R_eq | the mean of \|Vout - target\| / \|I\| of F2 over the output's half swing, with x at full drive (x low for a rising output, high for a falling one) |
+| 0.75 VDD / I_DSAT | I_DSAT is \|I\| of F2 at the start of the half swing, with x at full drive |
+| 0.69 R_eq C_L | the hand delay at the heaviest load of the bench's cases |
+| played-back t_p | the 50 %-to-50 % delay of the written subcircuit, x stepped in 1 ps through an exposed port, into the same load |
+
+The played-back t_p includes the output stage's Miller kick and its nonlinear current, so it is
+expected to differ from the hand delay by some percent. `escarp.csm.crosscheck` takes these figures,
+and the report gives them with the playback's CPU time against the transistors' over every case.
 
 ## Limits
 
@@ -610,7 +647,8 @@ and signoff has no row for them. signoff/pending carries this.
 | dlclkp_2's model | built, written and held by signoff |
 | dfxtp_1's tables, fits, stage tables and held shift | built and reported, no model |
 | dfxtp_1's model with its clock stages, a fitted tau, its bench, spec rows and faults | not built (design review, finding C11) |
-| the invariant checks on the cells' fits | not run by the build |
-| the Miller check of forced complementary ramps, the second simulation of tau, cross-checks against R_eq, the speed ratio of playback to transistors | not built |
+| the invariant checks on a written model | built: run by the build and by signoff |
+| the speed ratio of playback to transistors, R_eq and t_p | given in the report |
+| the Miller check of forced complementary ramps, the second simulation of tau | not built |
 
 signoff/pending lists each of these with its measured figures where there are any.
