@@ -108,3 +108,23 @@ def test_standin_transfer_points_against_the_hand_solution(tmp_path):
         want = x_of_clock(vin, 1 if edge == "rise" else 0) if table == "f1" else q_of_x(vin)
         print(f"{edge} {table}: at {vin:.4f} V, {vout:.9f} V against {want:.9f} V by hand")
         assert vout == pytest.approx(want, abs=1e-6)
+
+
+# Find the cell behind includes
+
+def test_subckt_file_follows_includes(tmp_path):
+    (tmp_path / "sub").mkdir()
+    cell = tmp_path / "sub" / "cell.spice"
+    cell.write_text(".subckt mycell A Y\nR1 A Y 1k\n.ends mycell\n")
+    wrapper = tmp_path / "cells.spice"
+    wrapper.write_text(f'* wrapper\n.include "{tmp_path / "missing.spice"}"\n.include "sub/cell.spice"\n')
+    assert transfer.subckt_file(cell, "mycell") == cell
+    assert transfer.subckt_file(wrapper, "mycell") == tmp_path / "sub" / "cell.spice"
+
+
+@pytest.mark.parametrize("text", ["* nothing\n", ".subckt othercell A\n.ends\n", '.include "cells.spice"\n'])
+def test_subckt_file_missing_cell_fails(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    with pytest.raises(transfer.TransferError, match="no .subckt mycell"):
+        transfer.subckt_file(path, "mycell")

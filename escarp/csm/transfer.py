@@ -39,6 +39,29 @@ def held_levels(summary_path: Path, cell: str) -> dict[str, float] | None:
     return {edge: float(v) for edge, v in held["level_v"].items()}
 
 
+def subckt_file(path: Path, cell: str, depth: int = 4) -> Path:
+    """The file that holds `.subckt <cell>`: path itself, or one it reaches through `.include` lines
+    (signoff's netlist is a file of includes)."""
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8", errors="replace")
+    except FileNotFoundError:
+        raise TransferError(f"{path}: netlist missing") from None
+    lines = [ln.split() for ln in text.splitlines()]
+    if any(len(w) > 1 and w[0].lower() == ".subckt" and w[1] == cell for w in lines):
+        return path
+    if depth > 0:
+        for w in lines:
+            if len(w) == 2 and w[0].lower() in (".include", ".inc"):
+                target = Path(w[1].strip("\"'"))
+                target = target if target.is_absolute() else path.parent / target
+                try:
+                    return subckt_file(target, cell, depth - 1)
+                except TransferError:
+                    continue
+    raise TransferError(f"{path}: no .subckt {cell}, nor in a file it includes")
+
+
 def plan(cell: cells.Cell, model: playback.CsmModel, held: dict | None, step: float = STEP_V) -> list[dict]:
     """One sweep a table and edge: F1 with the clock swept and x free, F2 with x swept and the output free."""
     arc = dc.csm_arc(cell)
@@ -154,6 +177,7 @@ def run(root: Path, cell_name: str, build_dir: Path, change_file: Path, header_f
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     source = Path(netlist_file) if netlist_file else build_dir / "netlists" / f"{cell.name}.spice"
+    source = subckt_file(source, cell.name)
     csm_net = dc.csm_netlist(source, cell.name, cell.x, out=work / f"{cell.name}.csm.spice", held=cell.csm_held)
 
     # Write and run the deck
