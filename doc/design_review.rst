@@ -714,9 +714,11 @@ Building the changed CSM fit and the first model
        points, against the invariant's 1 mV. The fit holds the zeros exactly at the table's Vx points
        only, and the transfer climbs with a gain of about 10 across each 50 mV step.
      - medium
-     - F2 is swept at 25 mV. In a check build of dlclkp_2 the offset fell to 0.27 mV, the playback's
-       worst share stayed 0.44 and its CPU grew from about 650 s to 856 s. The clock stages and the
-       capacitance matrix keep their 50 mV grids.
+     - F2 is swept at 25 mV. In a build of dlclkp_2 alone outside CI, F2's offset fell to 0.27 mV.
+       In the CI run of 35ace8e the worst offset over F1 and F2 is 0.71 mV (F1's), the playback's
+       worst share stays 0.44, and its CPU over every case is 844 s against 651 s in the CI run of
+       59886f7 (reports/tt_027C_1v80.md). The clock stages and the capacitance matrix keep their 50 mV
+       grids.
      - ``escarp.csm.transfer`` in the build and signoff's ``csm_zero_contour``; reports/tt_027C_1v80.md.
      - done
 
