@@ -711,7 +711,8 @@ Building the changed CSM fit and the first model
    * - C14
      - With F2 swept at 50 mV, the fitted zero contour of dlclkp_2's output stage lay 2.17 mV
        (input-referred, at Vx 0.875 V, Vout 0.048 V) from the netlist's DC transfer between table
-       points, against the invariant's 1 mV. The fit holds the zeros exactly at the table's Vx points
+       points, against the invariant's 1 mV (``escarp.csm.transfer`` on a clean build of 96b0aac,
+       outside CI). The fit holds the zeros exactly at the table's Vx points
        only, and the transfer climbs with a gain of about 10 across each 50 mV step.
      - medium
      - F2 is swept at 25 mV. In a build of dlclkp_2 alone outside CI, F2's offset fell to 0.27 mV.
