@@ -125,8 +125,8 @@ the cell. Up to three rounds are run.
 The specification's bound is max(5 %, 2 ps) of the simulated figure, read from the locked limits
 file `signoff/escarp.limits.toml`. A cell with a centre past that bound is left out of the written
 library, and the build prints a `left out:` line for each such centre. The report's section
-"Between-point error" gives the worst share of each table. In reports/tt_027C_1v80.md, from the CI
-run of 59886f7, the worst share is 0.46 (dlclkp_2's `cell_fall`), and dlclkp_2's grid grew to
+"Between-point error" gives the worst share of each table. In the CI run of 59886f7
+(reports/tt_027C_1v80.md as committed in eafc50a), the worst share is 0.46 (dlclkp_2's `cell_fall`), and dlclkp_2's grid grew to
 8 × 9 in one round while dfxtp_1's stayed 7 × 7.
 
 ### ngspice's breakpoint abort

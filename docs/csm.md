@@ -120,7 +120,7 @@ that its edge leads to (the transient ends with the edge repeated). In every oth
 source sits behind 10^15 Ω and the net is free. The level must lie within 10 % of VDD of a rail,
 else the job fails. With the net held, no loop is left in F1.
 
-The report gives the levels. In reports/tt_027C_1v80.md, from the CI run of 59886f7, dfxtp_1's
+The report gives the levels. In the CI run of 59886f7 (reports/tt_027C_1v80.md as committed in eafc50a), dfxtp_1's
 held net sits at 1.800 V after the Q rise and 0.000 V after the Q fall, and dlclkp_2's at 1.800 V
 after both edges.
 
@@ -149,7 +149,7 @@ net's levels or the nets' states as literal `.nodeset` lines), so both jobs stay
 interval is one nested `dc` whose outer sweep runs over its added rows. Their zeros are found as for
 the uniform rows, and the rows are merged into F1's VCLK axis.
 
-In reports/tt_027C_1v80.md, from the CI run of 59886f7, dfxtp_1's F1 gained 124 rows (Q rise) and
+In the CI run of 59886f7 (reports/tt_027C_1v80.md as committed in eafc50a), dfxtp_1's F1 gained 124 rows (Q rise) and
 155 rows (Q fall), and dlclkp_2's none.
 
 ### Equilibria
@@ -256,8 +256,8 @@ entries. There are two grids for each output edge, both at 50 mV over the table 
 | `xo` | Vx | Vout | CLK at its level after the edge | the output stage's terms |
 
 The held net sits at the level the tables job found (so the matrix needs `csm_held`), and the side
-pins sit at the edge's state. Each edge and grid is one cached job. In reports/tt_027C_1v80.md,
-from the CI run of 59886f7, dlclkp_2's grids hold 2025 points each and the four jobs took 113 s of
+pins sit at the edge's state. Each edge and grid is one cached job. In the CI run of 59886f7
+(reports/tt_027C_1v80.md as committed in eafc50a), dlclkp_2's grids hold 2025 points each and the four jobs took 113 s of
 CPU.
 
 The playback draws C(V) dV/dt from each node, so the non-reciprocal terms reach x and the output
@@ -368,7 +368,7 @@ The report gives these figures of each fit.
 | table reversals (worst A) | table steps against the sense above the solve floor, and the largest |
 | zeros (held on rail) | zeros held, and how many were moved onto a rail |
 
-In reports/tt_027C_1v80.md, from the CI run of 59886f7, dlclkp_2's F1 fits (88 × 44 knots) took
+In the CI run of 59886f7 (reports/tt_027C_1v80.md as committed in eafc50a), dlclkp_2's F1 fits (88 × 44 knots) took
 2.7 s (rise) and 2.5 s (fall) and leave 3.13e-08 A (0.027 %). dfxtp_1's F1 fits stay within the CPU
 limit (51.0 s rise, 16.2 s fall) but leave 76.7 % and 61.6 % of the largest current unexplained.
 The worst points sit just above the slave's metastable zero, where the table climbs steeply and
@@ -429,7 +429,7 @@ edge. CLK-to-Q transients of this held cell and of the free cell run on the trai
 5 fF and 50 fF.
 
 The held cell is faster by a shift. The shift's spread must meet tau's bound, taken over the free
-cell's delays. In reports/tt_027C_1v80.md, from the CI run of 59886f7, dfxtp_1's shift is 40.95 ps
+cell's delays. In the CI run of 59886f7 (reports/tt_027C_1v80.md as committed in eafc50a), dfxtp_1's shift is 40.95 ps
 (Q rise) and 14.60 ps (Q fall), with spreads of 1.33 ps and 0.41 ps against bounds of 15.96 ps and
 16.06 ps.
 
@@ -563,7 +563,7 @@ or transition misses max(5 %, 2 ps) on any case is left out. The build prints `l
 worst case and its error, and deletes both `<cell>.csm.json` and `<cell>.csm.sp`. The report's
 section "Left out" names it too.
 
-In reports/tt_027C_1v80.md, from the CI run of 59886f7, dlclkp_2's model was written. Its worst
+In the CI run of 59886f7 (reports/tt_027C_1v80.md as committed in eafc50a), dlclkp_2's model was written. Its worst
 share was 0.44 (wave_ramp_110ps_fall_light, fall transition, +0.88 ps or +3.2 %), and the bench took
 122 s of transistor CPU and 651 s of playback CPU.
 
