@@ -149,7 +149,11 @@ yet. Their status says what the code already holds.
      - The forced complementary-ramp case on the playback gives Q_M = ±7.2000 fC against
        2·Cm2·VDD = 7.2 fC on linear capacitors (``tests/test_csm_playback.py``).
      - partly done. The transistor side and the per-cell pass marks are not built yet
-       (``brief:csm:miller-mark``).
+       (``brief:csm:miller-mark``). A probe outside the project on the CSM netlist of dlclkp_2 from
+       the CI build of 35ace8e forced x and the output by complementary 100 ps ramps (gear, reltol
+       1e-4): |Q_M| came out at 5.45 fC, against 2·Cm2·VDD of 5.68 fC (Q rise, Cm2 1.578 fF) and
+       5.22 fC (Q fall, 1.450 fF), 0.23 fC past the 0.2 fC mark on each edge. By the plan, Cm2 then
+       becomes charge-based, Q(Vx, Vout), rather than the bound growing.
    * - DR12
      - The master latch stays bistable, so rows of the F1 sweeps switched between −295 µA and 0 and
        needed nodesets carried from a transient.
