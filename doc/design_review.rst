@@ -151,7 +151,7 @@ yet. Their status says what the code already holds.
      - partly done. The transistor side and the per-cell pass marks are not built yet
        (``brief:csm:miller-mark``). A probe outside the project on the CSM netlist of dlclkp_2 from
        the CI build of 35ace8e forced x and the output by complementary 100 ps ramps (gear, reltol
-       1e-4): |Q_M| came out at 5.45 fC, against 2·Cm2·VDD of 5.68 fC (Q rise, Cm2 1.578 fF) and
+       1e-4): the magnitude of Q_M came out at 5.45 fC, against 2·Cm2·VDD of 5.68 fC (Q rise, Cm2 1.578 fF) and
        5.22 fC (Q fall, 1.450 fF), 0.23 fC past the 0.2 fC mark on each edge. By the plan, Cm2 then
        becomes charge-based, Q(Vx, Vout), rather than the bound growing.
    * - DR12

@@ -70,6 +70,8 @@ def test_cli_exit_codes(tmp_path, capsys):
     "brief:csm:dlclkp_2-model the playback error reaches 1.4 share of its bound on the RC edge",
     "brief:csm:fit the kit median moved to 11.2 % after the refit",
     "brief:arcs:dfxtp_1 between-point slew off by 6.1 % at the last interval",
+    "brief:csm:dlclkp_2 csm_playback at 1.2 of max(5 %, 2 ps) on the RC edge",
+    "brief:csm:dlclkp_2 spec csm_fast_edges 1.1 share of its bound",
 ])
 def test_brief_row_of_a_gate_fails(tmp_path, row):
     text, ok = pending.report(write(tmp_path, row + "\n"))
@@ -83,6 +85,7 @@ def test_brief_row_of_a_gate_fails(tmp_path, row):
     "brief:sta:path-netlist not built yet: the netlist, SPEF and SDC",
     "brief:left-out:sky130_fd_sc_hd__dlclkp_2 playback error 1.4 share of its bound on the RC edge",
     "brief:xfail:tests/test_a.py::test_b[c] misses by 7 % against 5 %",
+    "brief:csm:miller-mark tested in tests/test_csm_playback.py only; 100 ps ramps miss by 0.23 fC",
 ])
 def test_brief_row_of_a_part_passes(tmp_path, row):
     text, ok = pending.report(write(tmp_path, row + "\n"))
