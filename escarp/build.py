@@ -189,7 +189,7 @@ def csm_step(cell: cells.Cell, prepared: Prepared, root: Path, change_file: Path
              out_dir: Path, jobs) -> dict:
     """Return the cell's CSM summary. A model that misses the bound or fails its fit is left out and
     its cause given; a failed run raises."""
-    from .csm import bench, crosscheck, fit as csm_fit, model as csm_model, transfer
+    from .csm import bench, crosscheck, fit as csm_fit, invariants, model as csm_model, transfer
     change = changes.load(change_file)
     write_model = cell.csm == "model"
     files = (out_dir / f"{cell.name}.csm.json", out_dir / f"{cell.name}.csm.sp")
@@ -218,7 +218,7 @@ def csm_step(cell: cells.Cell, prepared: Prepared, root: Path, change_file: Path
     held = (got["tables"]["held"] or {}).get("level_v")
     rows = transfer.run(root, cell.name, build_dir, change_file, None, None,
                         build_dir / "csm_transfer" / cell.name, held=held)
-    played["invariants"] = transfer.figures(rows)
+    played["invariants"] = invariants.figures(rows)
     missed = [r for r in rows if not r["check"].ok]
 
     # Cross-check the output stage at the heaviest load of the cases

@@ -297,16 +297,39 @@ def test_latch_equilibria_needs_a_latch_row():
         invariants.latch_equilibria(tables.latch, [(0.0, 0.0), (0.0, 1.8)], tables.axis(0.1))
 
 
-def test_cell_option_finds_the_corner_model(written_model, tmp_path, capsys, monkeypatch):
-    folder = tmp_path / "out" / "tt_027C_1v80"
-    folder.mkdir(parents=True)
-    copy_model(written_model, folder)
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt_027C_1v80")
-    assert invariants.main(["--cell", "handcell", "--build", str(tmp_path)]) == 0
-    assert "csm_monotone = " in capsys.readouterr().out
+def _row(check: str, worst: float) -> dict:
+    return {"edge": "rise", "table": "f1", "check": invariants.Check(check, worst, 1.0, "", ()),
+            "bands_between_rails": []}
 
-    # Refuse a missing corner or two models
-    monkeypatch.delenv("SIGNOFF_CORNER")
-    assert invariants.main(["--cell", "handcell", "--build", str(tmp_path)]) == 1
-    assert invariants.main([str(written_model), "--cell", "handcell", "--corner", "tt_027C_1v80"]) == 1
-    assert invariants.main(["--cell", "handcell", "--corner", "nocorner", "--build", str(tmp_path)]) == 1
+
+@pytest.mark.parametrize("order", [(0.3, 0.7), (0.7, 0.3)])
+def test_figures_take_the_worst_in_either_order(order):
+    rows = [_row("monotonic", v) for v in order] + [_row("zero_contour", v * 1e-3) for v in order]
+    got = invariants.figures(rows)
+    assert got == {"csm_monotone": 0.7, "csm_zero_contour_mv": pytest.approx(0.7)}
+    assert "csm_monotone = 0.7\n" in invariants.report(rows) + "\n"
+    assert "* equilibrium: no table to judge" in invariants.report(rows)
+
+
+def test_zero_contour_against_given_transfer_points(written_model):
+    # Take the fit's own zeros as the transfer, then move F2's by 1.01 mV along vin
+    from escarp.csm import playback
+    model = playback.load_model(written_model)
+    transfer = {(edge, tag): list(getattr(model.edges[edge], tag).zeros) for edge in ("rise", "fall")
+                for tag in ("f1", "f2")}
+    rows = invariants.model_checks(written_model, transfer)
+    assert all(r["check"].ok for r in rows)
+
+    # Shift one steep F2 point off its zero
+    steep = [(a, b) for a, b in transfer[("rise", "f2")] if 0.6 < a < 1.2 and 0.2 < b < 1.6]
+    moved = dict(transfer)
+    moved[("rise", "f2")] = [(steep[0][0] + 1.01e-3, steep[0][1])]
+    rows = invariants.model_checks(written_model, moved)
+    bad = [r for r in rows if not r["check"].ok]
+    assert [(r["edge"], r["table"], r["check"].name) for r in bad] == [("rise", "f2", "zero_contour")]
+
+
+def test_zero_contour_without_transfer_points_of_a_table_fails(written_model):
+    with pytest.raises(ValueError, match="fall f2: no DC transfer point"):
+        invariants.model_checks(written_model, {("rise", "f1"): [(0.5, 0.5)], ("rise", "f2"): [(0.5, 1.0)],
+                                                ("fall", "f1"): [(0.5, 0.5)]})

@@ -72,6 +72,7 @@ def played_tp(sp: Path, model: playback.CsmModel, edge: str, load_f: float, work
     ngspice_run(deck, run_dir, {"tp": None})
     out = model.output.lower()
     data = read_wrdata(run_dir / "tp.dat", ["time", "v(x)", f"v({out})"])
+    # Cross at 50 % whatever the header says, because 0.69 R C is the RC step's 50 % crossing (ln 2)
     thr = Thresholds(50, 50, 50, 50, 20, 20, 80, 80, 1.0, 0.0, model.vdd)
     x_sense, out_sense = (FALL, RISE) if edge == "rise" else (RISE, FALL)
     return delay(data["time"], data["v(x)"], data[f"v({out})"], x_sense, out_sense, thr, 0.0, tstop,

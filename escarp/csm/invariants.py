@@ -3,7 +3,6 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -378,9 +377,9 @@ def table_axes(fit: Fit) -> tuple[np.ndarray, np.ndarray]:
     return fit.vin.fine(1), fit.vout.fine(KNOT_TABLE_STEPS)
 
 
-def model_checks(json_path) -> list[dict]:
-    """Each edge's F1 and F2 as written in <cell>.csm.sp beside the CSM file, judged between the rails
-    on a grid MODEL_REFINE times finer than the tables: one row a table and check."""
+def written_surfaces(json_path) -> list[tuple[str, str, Fit, Surface, float]]:
+    """(edge, table, fit, surface, vdd) of each edge's F1 and F2 as written in the <cell>.csm.sp
+    beside the CSM file."""
     from . import playback
 
     json_path = Path(json_path)
@@ -390,8 +389,7 @@ def model_checks(json_path) -> list[dict]:
         text = sp.read_text(encoding="utf-8")
     except (FileNotFoundError, UnicodeDecodeError) as exc:
         raise playback.CsmError(f"{sp}: playback subcircuit missing or unreadable ({exc})") from None
-    rails = (0.0, float(model.vdd))
-    rows = []
+    out = []
     for edge in playback.EDGES:
         if edge not in model.edges:
             continue
@@ -400,22 +398,35 @@ def model_checks(json_path) -> list[dict]:
         f1_in = "dly_o" if m.tau_s > 0 else model.clock
         for tag, fit, vin, vout in (("f1", m.f1, f1_in, playback.X_NODE),
                                     ("f2", m.f2, playback.X_NODE, model.output)):
-            own = b_sources(block, f"b{tag}_")
-            surface = Surface(own, vin, vout, model.ground, vout)
-            vin_axis, vout_axis = table_axes(fit)
-            inside = [b for b in fit.band if b[0] < rails[1] and b[1] > rails[0]
-                      and b[2] < rails[1] and b[3] > rails[0]]
-            checks = [monotonic(surface, vin_axis, vout_axis, fit.sign, rails, MODEL_REFINE, rails, fit.band),
-                      zero_contour(surface, fit.zeros, vin_axis, refine=MODEL_REFINE),
-                      equilibrium(surface, fit.zeros)]
-            try:
-                checks.append(latch_equilibria(surface, fit.zeros, vout_axis, MODEL_REFINE))
-            except ValueError:
-                pass
-            for c in checks:
-                rows.append({"edge": edge, "table": tag, "check": c, "bands_between_rails": inside})
-    if not rows:
+            surface = Surface(b_sources(block, f"b{tag}_"), vin, vout, model.ground, vout)
+            out.append((edge, tag, fit, surface, float(model.vdd)))
+    if not out:
         raise playback.CsmError(f"{json_path}: no edge to judge")
+    return out
+
+
+def model_checks(json_path, transfer: dict | None = None) -> list[dict]:
+    """The checks of each written F1 and F2 between the rails, on a grid MODEL_REFINE times finer than
+    the tables: one row a table and check. The zero contour is taken against transfer[(edge, table)]
+    where given (every table must then have its points), else against the fit's own zeros."""
+    rows = []
+    for edge, tag, fit, surface, vdd in written_surfaces(json_path):
+        rails = (0.0, vdd)
+        vin_axis, vout_axis = table_axes(fit)
+        inside = [b for b in fit.band if b[0] < rails[1] and b[1] > rails[0] and b[2] < rails[1] and b[3] > rails[0]]
+        if transfer is None:
+            contour = zero_contour(surface, fit.zeros, vin_axis, refine=MODEL_REFINE)
+        elif (edge, tag) not in transfer or not transfer[(edge, tag)]:
+            raise ValueError(f"{edge} {tag}: no DC transfer point to judge the zero contour on")
+        else:
+            contour = zero_contour(surface, transfer[(edge, tag)], vin_axis, refine=MODEL_REFINE)
+        checks = [monotonic(surface, vin_axis, vout_axis, fit.sign, rails, MODEL_REFINE, rails, fit.band),
+                  contour, equilibrium(surface, fit.zeros)]
+        try:
+            checks.append(latch_equilibria(surface, fit.zeros, vout_axis, MODEL_REFINE))
+        except ValueError:
+            pass
+        rows += [{"edge": edge, "table": tag, "check": c, "bands_between_rails": inside} for c in checks]
     return rows
 
 
@@ -434,16 +445,21 @@ FIGURES = {"monotonic": "csm_monotone", "zero_contour": "csm_zero_contour_mv", "
            "latch_equilibria": "csm_latch_missing"}
 
 
+def figures(rows: list[dict]) -> dict[str, float]:
+    """The worst of each check by its figure name, the zero contour in mV."""
+    out = {}
+    for check, figure in FIGURES.items():
+        mine = [r["check"].worst for r in rows if r["check"].name == check]
+        if mine:
+            out[figure] = max(mine) * (1e3 if check == "zero_contour" else 1.0)
+    return out
+
+
 def report(rows: list[dict]) -> str:
     """The worst of each check as `name = number` (the zero contour in mV), then a line a table."""
-    lines = []
-    for check, figure in FIGURES.items():
-        mine = [r for r in rows if r["check"].name == check]
-        if not mine:
-            lines.append(f"* {check}: no table to judge")
-            continue
-        worst = max(mine, key=lambda r: r["check"].worst)["check"].worst
-        lines.append(f"{figure} = {worst * (1e3 if check == 'zero_contour' else 1.0):.6g}")
+    worst = figures(rows)
+    lines = [f"{figure} = {worst[figure]:.6g}" if figure in worst else f"* {check}: no table to judge"
+             for check, figure in FIGURES.items()]
     for r in rows:
         c = r["check"]
         where = ", ".join(f"{v:.4f}" for v in c.where)
@@ -459,23 +475,11 @@ def report(rows: list[dict]) -> str:
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m escarp.csm.invariants",
                                  description="Judge a written CSM's F1 and F2 on their B-source text")
-    ap.add_argument("model", type=Path, nargs="?", help="<cell>.csm.json, with its .csm.sp beside it")
-    ap.add_argument("--cell", help="judge build/out/<corner>/<cell>.csm.json instead")
-    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"), help="default: $SIGNOFF_CORNER")
-    ap.add_argument("--build", type=Path, default=Path("build"))
+    ap.add_argument("model", type=Path, help="<cell>.csm.json, with its .csm.sp beside it")
     args = ap.parse_args(argv)
     from .playback import CsmError
-
-    # Find the model
-    if (args.model is None) == (args.cell is None):
-        print("csm invariants: give a CSM file or --cell, not both", file=sys.stderr)
-        return 1
-    if args.cell and not args.corner:
-        print("csm invariants: --cell needs --corner or $SIGNOFF_CORNER", file=sys.stderr)
-        return 1
-    path = args.model or args.build / "out" / args.corner / f"{args.cell}.csm.json"
     try:
-        rows = model_checks(path)
+        rows = model_checks(args.model)
     except (CsmError, ExprError, ValueError) as exc:
         print(f"csm invariants: {exc}", file=sys.stderr)
         return 1

@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import argparse
-import dataclasses
 import json
 import os
 import sys
@@ -139,26 +138,14 @@ def steep_points(points: list[tuple[float, float]], vdd: float, min_gain: float 
 
 
 def judge(json_path: Path, points: dict) -> list[dict]:
-    """The model's own checks, with the zero contour taken against the fresh DC transfer points."""
-    rows = [r for r in invariants.model_checks(json_path) if r["check"].name != "zero_contour"]
-    model = playback.load_model(json_path)
-    text = Path(json_path).with_name(Path(json_path).name.removesuffix(".csm.json") + ".csm.sp").read_text()
-    for (edge, table), pts in sorted(points.items()):
-        m = model.edges[edge]
-        fit = m.f1 if table == "f1" else m.f2
-        vin = ("dly_o" if m.tau_s > 0 else model.clock) if table == "f1" else playback.X_NODE
-        vout = playback.X_NODE if table == "f1" else model.output
-        block = invariants._subckt_block(text, playback.subckt_name(model, edge), json_path)
-        surface = invariants.Surface(invariants.b_sources(block, f"b{table}_"), vin, vout, model.ground, vout)
-        steep = steep_points(pts, model.vdd)
-        if not steep:
-            raise TransferError(f"{edge} {table}: no transfer point between the rails with a gain of "
+    """The model's checks, with the zero contour taken against the steep fresh DC transfer points."""
+    steep = {}
+    for key, pts in points.items():
+        steep[key] = steep_points(pts, playback.load_model(json_path).vdd)
+        if not steep[key]:
+            raise TransferError(f"{key[0]} {key[1]}: no transfer point between the rails with a gain of "
                                 f"{MIN_GAIN:g} or more")
-        vin_axis, _ = invariants.table_axes(fit)
-        check = invariants.zero_contour(surface, steep, vin_axis, refine=invariants.MODEL_REFINE)
-        check = dataclasses.replace(check, detail=f"{check.detail} of {len(pts)} swept")
-        rows.append({"edge": edge, "table": table, "check": check, "bands_between_rails": []})
-    return rows
+    return invariants.model_checks(json_path, steep)
 
 
 def run(root: Path, cell_name: str, build_dir: Path, change_file: Path, header_file: str | None,
@@ -192,16 +179,6 @@ def run(root: Path, cell_name: str, build_dir: Path, change_file: Path, header_f
     n = int(round((model.vdd + 0.4) / STEP_V)) + 1
     ngspice_run(deck, work / "run", {sw["tag"]: n for sw in sweeps})
     return judge(json_path, points_of(work / "run", sweeps, model.vdd))
-
-
-def figures(rows: list[dict]) -> dict[str, float]:
-    """The worst of each check by its figure name, the zero contour in mV."""
-    out = {}
-    for check, figure in invariants.FIGURES.items():
-        mine = [r["check"].worst for r in rows if r["check"].name == check]
-        if mine:
-            out[figure] = max(mine) * (1e3 if check == "zero_contour" else 1.0)
-    return out
 
 
 def main(argv: list[str] | None = None) -> int:
