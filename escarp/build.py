@@ -314,10 +314,11 @@ def side_figures(prepared_cells: dict[str, Prepared], change, build_dir: Path, j
             "worst_resolution_ps": max(v["resolution"] for v in o.measures.values()) * 1e12,
             "values_ps": {g: round(v["value"] * 1e12, 3) for g, v in o.measures.items()}})
         if search.kind == "mpw":
-            constraint_tables[name].setdefault(("mpw", search.pin, search.edge), []).append(o.measures)
+            constraint_tables[name].setdefault(("mpw", search.pin, search.edge), []).append(
+                constraints.by_point(o.measures))
         else:
             key = (search.pin, search.related_pin, search.timing_type, search.edge)
-            constraint_tables[name][key] = constraints.table(o.measures, slews)
+            constraint_tables[name][key] = constraints.table(constraints.by_point(o.measures), slews, slews)
         constraint_tables[name].setdefault("slews", slews)
     return constraint_tables, pin_figures
 

@@ -10,15 +10,17 @@ from pathlib import Path
 ACCURACY = (
     re.compile(r":reference(:|$)"),
     re.compile(r":arcs:\S*/(delay|slew)(/|$)"),
-    re.compile(r":spec:(csm|path)"),
+    re.compile(r":spec:(csm|path|constraint_between)"),
 )
 
 # Match rows naming a gate
 GATE_KEY = re.compile(r"(^|[:/_-])(reference|median|kit-median|unseen|csm_playback|playback-errors?|"
-                      r"playback-bench|csm_fast_edges|fast-edges|paths|timed-paths?|path-errors?)([:/_-]|$)", re.I)
+                      r"playback-bench|csm_fast_edges|fast-edges|paths|timed-paths?|path-errors?|"
+                      r"constraint_between|constraints?-between)([:/_-]|$)", re.I)
 # A spec row's name counts, a file name that holds it (tests/test_csm_playback.py) does not
 GATE_WORDS = re.compile(r"kit median|median error|unseen (case|point|waveform)s?|playback (error|miss|delay)|"
-                        r"(?<![\w/.])(csm_playback|csm_fast_edges)(?![\w.])|timed paths?|path error|between[- ]points?",
+                        r"(?<![\w/.])(csm_playback|csm_fast_edges|constraint_between_\w+)(?![\w.])|timed paths?|"
+                        r"path error|between[- ]points?",
                         re.I)
 MEASURED = re.compile(r"\d(\.\d+)?\s*(%|ps\b|ns\b|fs\b)|share of (its |the )?bound|of max\(", re.I)
 LEFT_OUT = "brief:left-out:"

@@ -82,7 +82,7 @@ def test_cell_that_misses_is_left_out(tmp_path, monkeypatch, capsys, miss):
         constraints = {name: {(c["pin"], c["related_pin"], c["timing_type"], edge): fake_tables()["cell_rise"]
                               for c in prep.cell.constraints for edge in ("rise", "fall")}
                        for name, prep in prepared.items()}
-        pulse = {"g00": {"value": 1e-10}, "g10": {"value": 2e-10}}
+        pulse = {(1e-11, 1e-11): {"value": 1e-10}, (1e-10, 1e-10): {"value": 2e-10}}
         for name, prep in prepared.items():
             constraints[name]["slews"] = [1e-11, 1e-10]
             for width in prep.cell.pulse_widths:

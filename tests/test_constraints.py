@@ -242,17 +242,17 @@ def test_settle_floor():
 # Merge pulse widths
 
 def test_pulse_width_takes_the_larger():
-    first = {"g00": {"value": 90 * PS}, "g10": {"value": 200 * PS}}
-    second = {"g00": {"value": 110 * PS}, "g10": {"value": 150 * PS}}
     slews = [5 * PS, 80 * PS]
+    first = {(slews[0],) * 2: {"value": 90 * PS}, (slews[1],) * 2: {"value": 200 * PS}}
+    second = {(slews[0],) * 2: {"value": 110 * PS}, (slews[1],) * 2: {"value": 150 * PS}}
     for results in ([first, second], [second, first]):
         assert constraints.pulse_width(results, slews) == (slews, [110 * PS, 200 * PS])
 
 
 def test_pulse_width_missing_point():
-    with pytest.raises(MeasureError, match="g10"):
-        constraints.pulse_width([{"g00": {"value": 1e-10}, "g10": {"value": 2e-10}}, {"g00": {"value": 1e-10}}],
-                         [5 * PS, 80 * PS])
+    with pytest.raises(MeasureError, match="80 ps"):
+        constraints.pulse_width([{(5 * PS, 5 * PS): {"value": 1e-10}, (80 * PS, 80 * PS): {"value": 2e-10}},
+                                 {(5 * PS, 5 * PS): {"value": 1e-10}}], [5 * PS, 80 * PS])
     with pytest.raises(MeasureError):
         constraints.pulse_width([], [5 * PS])
 
@@ -385,7 +385,7 @@ _CLAMP = "if x gt xmax\n  let x = xmax\nend\nif x lt xmin\n  let x = xmin\nend\n
 def test_deck_clamps_x_to_the_range(csetup, slews, search):
     # Split the deck by point
     deck = constraints.job(csetup, search, slews).deck
-    blocks = re.split(r"^\* grid point ", deck, flags=re.M)[1:]
+    blocks = re.split(r"^\* search point ", deck, flags=re.M)[1:]
     points = list(_points(csetup, slews, search))
     assert len(blocks) == len(points)
     for block, ((i, j), frame, trc, trd, (xmin, xmax)) in zip(blocks, points):
@@ -415,7 +415,8 @@ STEPS = {"g00": [(250 * PS, 0.1, 1), (50 * PS, None, 0), (150 * PS, 0.1, 1), (10
 
 # Make row 1 faster, so that a stale row-0 dref would still pass
 DREFS = {"g00ref": 300 * PS, "g10ref": 250 * PS}
-ORDER = ((0, 0), (1, 0))
+ORDER = ("g00", "g10")
+COORDS = {"g00": (5 * PS, 5 * PS), "g10": (86.6 * PS, 5 * PS)}
 
 
 def _write_dat(path: Path, d_points, q_points):
@@ -455,7 +456,7 @@ def _measure(path: Path, steps=STEPS) -> dict:
     return constraints.measure_job(path, search=SETUP_RISE, frames={"g00": FR, "g10": FR}, thr=THR, vdd=VDD,
                                    output="Q", push=PUSH, related="CLK", order=ORDER, floors={},
                                    steps_of={point: len(rows) for point, rows in steps.items()},
-                                   refs=tuple(DREFS))
+                                   refs=tuple(DREFS), coords=COORDS)
 
 
 def test_measure_job_good_folder(tmp_path):

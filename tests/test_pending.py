@@ -28,6 +28,8 @@ def test_project_list_reads_and_holds_no_accuracy_gate():
     "escarp:spec:csm_playback",
     "escarp:spec:csm_fast_edges",
     "escarp:spec:paths",
+    "escarp:spec:constraint_between_dfxtp_1",
+    "escarp:spec:constraint_between_dlclkp_2",
 ])
 def test_accuracy_gate_fails(tmp_path, key):
     text, ok = pending.report(write(tmp_path, f"brief:cell:x not built\n{key} 7% off\n"))
@@ -72,6 +74,8 @@ def test_cli_exit_codes(tmp_path, capsys):
     "brief:arcs:dfxtp_1 between-point slew off by 6.1 % at the last interval",
     "brief:csm:dlclkp_2 csm_playback at 1.2 of max(5 %, 2 ps) on the RC edge",
     "brief:csm:dlclkp_2 spec csm_fast_edges 1.1 share of its bound",
+    "brief:constraints:constraint_between hold_rising fall 14.7 share of its bound",
+    "brief:constraints:refine spec constraint_between_dfxtp_1 at 1.3 of max(5 %, 2 ps)",
 ])
 def test_brief_row_of_a_gate_fails(tmp_path, row):
     text, ok = pending.report(write(tmp_path, row + "\n"))

@@ -299,7 +299,7 @@ def test_pulse_width_second_simulation(bench, tmp_path, edge, other_at, other_ok
     points, slew, cpu = first_point(bench, tmp_path, wanted)
 
     # Test the written data level
-    _, (written,) = constraints.pulse_width([{"g00": point} for point in points], [slew])
+    _, (written,) = constraints.pulse_width([constraints.by_point({"g00": point}) for point in points], [slew])
     index = [point["value"] for point in points].index(written)
     search, g00 = wanted[index], points[index]
     assert not g00["at_floor"]

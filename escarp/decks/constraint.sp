@@ -1,8 +1,7 @@
 * escarp deck constraint: {cell} {pin} {timing_type} {edge}_constraint ({criterion}), one search over the grid
 * Written by escarp.nldm.constraints from escarp/decks/constraint.sp; {job}
-.lib {models} {section}
+{library}
 .include {netlist}
-.temp {temp}
 {options}
 * Edge spacing h, 0-100 % ramps trc and trd, and the offset x between 50 % points
 .param h={h0} trc={trc0} trd={trd0} x={x0}

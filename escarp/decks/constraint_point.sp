@@ -1,4 +1,4 @@
-* grid point {gid}: trc {trc_ps} ps, trd {trd_ps} ps; x kept within [{xmin}, {xmax}]
+* search point {gid}: trc {trc_ps} ps, trd {trd_ps} ps; x kept within [{xmin}, {xmax}]
 alterparam h = {h}
 alterparam trc = {trc}
 alterparam trd = {trd}

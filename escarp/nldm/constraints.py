@@ -77,6 +77,8 @@ class CSetup:
     output: str
     load: float
     degrade_pct: float
+    header: str = ""   # signoff's model header, in place of the kit's section
+    netlist: str = ""  # signoff's netlist, in place of the build's
 
 
 def axis(cell: Cell, header) -> list[float]:
@@ -233,6 +235,18 @@ def gid(i: int, j: int) -> str:
     return f"g{i}{j}"
 
 
+@dataclass(frozen=True)
+class Point:
+    """One searched point of a job"""
+    pid: str               # a letter and digits
+    related: float         # related pin transition (s)
+    constrained: float     # constrained pin transition (s), the related one for a pulse width
+    seed: str              # ngspice expression of the bracket's centre
+    half: float            # half bracket (s)
+    steps: int
+    seed_out: str          # vector that keeps the result for later seeds
+
+
 def point_seed(i: int, j: int) -> tuple[str, float, int]:
     """Return (seed expression, half bracket s, steps) of a grid point's search."""
     # Seed from the neighbours
@@ -257,76 +271,115 @@ def points_of(s: Search, slews: list[float]) -> list[tuple[int, int]]:
     return grid_order(slews)
 
 
+def grid_points(s: Search, slews: list[float]) -> list[Point]:
+    """Return the first grid's points, each seeded from its searched neighbours."""
+    out = []
+    for i, j in points_of(s, slews):
+        seed, half, steps = point_seed(i, j)
+        constrained = slews[i] if s.kind == "mpw" else slews[j]
+        out.append(Point(gid(i, j), slews[i], constrained, seed, half, steps, f"r{i}c{j}"))
+    return out
+
+
+def transitions(cs: CSetup, s: Search, p: Point) -> tuple[float, float]:
+    """Return the 0-100 % ramps (s) of the related and constrained edges of a point."""
+    thr = cs.base.thr
+    trc = ramp_full_time(p.related, RISE, thr)
+    if s.kind == "mpw":
+        return trc, trc
+    return trc, ramp_full_time(p.constrained, RISE if s.edge == "rise" else FALL, thr)
+
+
 def job(cs: CSetup, s: Search, slews: list[float]) -> JobSpec:
+    """Return the search over the first grid, the same axis on both transitions."""
+    return points_job(cs, s, grid_points(s, slews), job_name(cs, s))
+
+
+def job_name(cs: CSetup, s: Search) -> str:
+    name = f"{cs.base.cell.short}__{s.pin}-{s.related_pin}__{s.timing_type}_{s.edge}"
+    if s.kind == "mpw":
+        name += f"_{s.data_pin}{s.data}"
+    return name
+
+
+def library_lines(cs: CSetup) -> str:
+    """Return the deck's model lines: the kit's section and temperature, or signoff's header."""
+    b = cs.base
+    if cs.header:
+        return f".include {cs.header}"
+    return f".lib {b.models} {b.section}\n.temp {b.temp}"
+
+
+def points_job(cs: CSetup, s: Search, points: list[Point], name: str) -> JobSpec:
+    """Return one ngspice job that searches the points in order, with a reference capture each time
+    the related transition changes."""
     thr, b = cs.base.thr, cs.base
+    if not points:
+        raise CellError(f"{s.label}: a search job needs a point")
+    if len({p.pid for p in points}) != len(points) or not all(re.fullmatch(r"[a-z]\d+", p.pid) for p in points):
+        raise CellError(f"{s.label}: point ids {[p.pid for p in points]} are not unique letters and digits")
     saves = f"v({s.related_pin.lower()}) v({watched(s).lower()}) v({cs.output.lower()})"
     needs_ref = s.criterion in ("push-out", "pulse")
     target = out_target(cs, s)
     out_edge = "rise" if target else "fall"
     v50 = thr.output_level(RISE if target else FALL)
     expects: dict[str, int | None] = {}
-    points = []
+    blocks = []
     frames = {}
     floors = {}
     steps_of = {}
-    last_i = None
+    last_related = None
     push = 1 + cs.degrade_pct / 100.0
-    order = points_of(s, slews)
 
-    # Render each grid point
-    for i, j in order:
-        trc = ramp_full_time(slews[i], RISE, thr)
-        trd = trc if s.kind == "mpw" else ramp_full_time(slews[j], RISE if s.edge == "rise" else FALL, thr)
-        fr = frame(cs, [slews[i], slews[j]])
+    # Render each point
+    for p in points:
+        trc, trd = transitions(cs, s, p)
+        fr = frame(cs, [p.related, p.constrained])
         xmin, xmax = x_range(s, fr, trc, trd)
         tc50 = fr.t_test + trc / 2
-        g = gid(i, j)
-        frames[g] = fr
+        frames[p.pid] = fr
         if s.kind == "mpw":
-            floors[g] = float(f"{xmin:.6e}")
+            floors[p.pid] = float(f"{xmin:.6e}")
         timing = dict(tstep="1p", tstop=f"{fr.tstop:.12e}", maxstep=f"{b.maxstep_s:.6e}", saves=saves)
         ref = ""
-        if needs_ref and i != last_i:       # one reference a related transition
-            rid = f"{g}ref"
+        if needs_ref and p.related != last_related:       # one reference a related transition
+            rid = f"{p.pid}ref"
             expects[rid] = None
             ref = decks.render("constraint_ref", xref=f"{xmax:.6e}", id=rid, output=cs.output.lower(),
                                v50=f"{v50:.6g}", out_edge=out_edge, t_test=f"{fr.t_test:.12e}",
                                tc50=f"{tc50:.12e}", **timing).rstrip()
-        last_i = i
-        seed, half, nsteps = point_seed(i, j)
-        steps_of[g] = nsteps
+        last_related = p.related
+        steps_of[p.pid] = p.steps
         steps = []
-        for k in range(nsteps):
-            sid = f"{g}s{k}"
+        for k in range(p.steps):
+            sid = f"{p.pid}s{k}"
             expects[sid] = None
             steps.append(decks.render("constraint_step", id=sid, tc50=f"{tc50:.12e}", push=f"{push:.6g}",
                                       check=check_text(cs, s, fr), **timing).rstrip())
-        points.append(decks.render("constraint_point", gid=g, trc_ps=f"{trc * 1e12:.4g}",
+        blocks.append(decks.render("constraint_point", gid=p.pid, trc_ps=f"{trc * 1e12:.4g}",
                                    trd_ps=f"{trd * 1e12:.4g}", h=f"{fr.h:.12e}", trc=f"{trc:.6e}",
-                                   trd=f"{trd:.6e}", xmin=f"{xmin:.6e}", xmax=f"{xmax:.6e}", d0=f"{half:.6e}",
-                                   seed=seed, seed_out=f"r{i}c{j}", ref=ref, steps="\n".join(steps)).rstrip())
+                                   trd=f"{trd:.6e}", xmin=f"{xmin:.6e}", xmax=f"{xmax:.6e}", d0=f"{p.half:.6e}",
+                                   seed=p.seed, seed_out=p.seed_out, ref=ref, steps="\n".join(steps)).rstrip())
 
     # Render the deck
-    name = f"{b.cell.short}__{s.pin}-{s.related_pin}__{s.timing_type}_{s.edge}"
-    if s.kind == "mpw":
-        name += f"_{s.data_pin}{s.data}"
-    fr0 = frames[gid(0, 0)]
-    trc0 = ramp_full_time(slews[0], RISE, thr)
+    first = points[0]
+    fr0 = frames[first.pid]
+    trc0, _ = transitions(cs, s, first)
     deck = decks.render(
         "constraint", cell=b.cell.name, pin=s.pin, timing_type=s.timing_type, edge=s.edge,
-        criterion=s.criterion, job=name, models=b.models, section=b.section, netlist=b.netlist,
-        temp=b.temp, options=decks.option_line(b.reltol, b.method), h0=f"{fr0.h:.12e}", trc0=f"{trc0:.6e}",
+        criterion=s.criterion, job=name, library=library_lines(cs), netlist=cs.netlist or b.netlist,
+        options=decks.option_line(b.reltol, b.method), h0=f"{fr0.h:.12e}", trc0=f"{trc0:.6e}",
         trd0=f"{trc0:.6e}", x0=f"{s.guess_s:.6e}", vdd=f"{b.vdd:g}", sources=sources(cs, s),
         ports=" ".join(b.ports), output=cs.output, load=f"{cs.load:.6e}", saves=saves,
-        seed=f"{s.guess_s:.6e}", points="\n".join(points))
+        seed=f"{s.guess_s:.6e}", points="\n".join(blocks))
     m = functools.partial(measure_job, search=s, frames=frames, thr=thr, vdd=b.vdd, output=cs.output,
-                          push=push, related=s.related_pin, order=tuple(order), floors=floors,
-                          steps_of=steps_of, refs=tuple(k for k in expects if k.endswith("ref")))
-    return JobSpec(name, deck, expects, m, tuple((slews[i], slews[j]) for i, j in order))
+                          push=push, related=s.related_pin, order=tuple(p.pid for p in points), floors=floors,
+                          steps_of=steps_of, refs=tuple(k for k in expects if k.endswith("ref")),
+                          coords={p.pid: (p.related, p.constrained) for p in points})
+    return JobSpec(name, deck, expects, m, tuple((p.related, p.constrained) for p in points))
 
 
-_STEP = re.compile(r"^ESCARP_STEP (g\d+s\d+) (\S+) (\S+)\s*$", re.M)
-_REF = re.compile(r"^ESCARP_REF (g\d+ref) (\S+)\s*$", re.M)
+_STEP = re.compile(r"^ESCARP_STEP ([a-z]\d+s\d+) (\S+) (\S+)\s*$", re.M)
 
 
 def verdict(search: Search, t, vrel, vpin, vout, fr: Frame, thr: Thresholds, vdd: float,
@@ -397,17 +450,16 @@ def settle(steps: list[tuple[float, bool]], label: str, floor: float | None = No
 
 def measure_job(run_dir: Path, *, search: Search, frames: dict, thr: Thresholds, vdd: float,
                 output: str, push: float, related: str, order: tuple, floors: dict,
-                steps_of: dict, refs: tuple) -> dict:
+                steps_of: dict, refs: tuple, coords: dict) -> dict:
     log = (Path(run_dir) / "ngspice.log").read_text(errors="replace")
     ng_steps = {m[1]: (float(m[2]), int(float(m[3]))) for m in _STEP.finditer(log)}
     names = ["time", f"v({related.lower()})", f"v({watched(search).lower()})", f"v({output.lower()})"]
     out = {}
     dref = None
-    for i, j in order:
+    for pid in order:
         # Measure the row's reference delay
-        g = gid(i, j)
-        fr = frames[g]
-        rid = f"{g}ref"
+        fr = frames[pid]
+        rid = f"{pid}ref"
         if rid in refs:
             w = read_wrdata(Path(run_dir) / f"{rid}.dat", names)
             tc50 = edge_time(w["time"], w[names[1]], thr.input_level(RISE), RISE, fr.t_test, fr.t_end,
@@ -419,8 +471,8 @@ def measure_job(run_dir: Path, *, search: Search, frames: dict, thr: Thresholds,
 
         # Measure every step again
         steps = []
-        for k in range(steps_of[g]):
-            sid = f"{g}s{k}"
+        for k in range(steps_of[pid]):
+            sid = f"{pid}s{k}"
             w = read_wrdata(Path(run_dir) / f"{sid}.dat", names)
             x, mv = verdict(search, w["time"], w[names[1]], w[names[2]], w[names[3]], fr, thr, vdd, push, dref)
             ok = mv > 0
@@ -434,10 +486,16 @@ def measure_job(run_dir: Path, *, search: Search, frames: dict, thr: Thresholds,
                 raise MeasureError(f"{sid}: Python's verdict {ok} (margin {mv * 1e3:+.2f} mV) differs from "
                                    f"ngspice's {bool(ok_ng)} at x = {x:.5e} s")
             steps.append((x, ok))
-        value, res = settle(steps, f"{search.label} {g}", floors.get(g))
-        out[g] = {"value": value, "resolution": res, "steps": len(steps), "dref": dref,
-                  "at_floor": g in floors and res == 0.0}
+        value, res = settle(steps, f"{search.label} {pid}", floors.get(pid))
+        related_s, constrained_s = coords[pid]
+        out[pid] = {"value": value, "resolution": res, "steps": len(steps), "dref": dref,
+                    "at_floor": pid in floors and res == 0.0, "related": related_s, "constrained": constrained_s}
     return out
+
+
+def by_point(result: dict) -> dict[tuple[float, float], dict]:
+    """Return a job's results keyed by (related, constrained) transition (s)."""
+    return {(m["related"], m["constrained"]): m for m in result.values()}
 
 
 def pulse_width(results: list[dict], slews: list[float]) -> tuple[list[float], list[float]]:
@@ -445,15 +503,18 @@ def pulse_width(results: list[dict], slews: list[float]) -> tuple[list[float], l
     if not results:
         raise MeasureError("no min_pulse_width search to take a value from")
     vals = []
-    for i in range(len(slews)):
+    for slew in slews:
         try:
-            vals.append(max(r[gid(i, 0)]["value"] for r in results))
-        except KeyError as exc:
-            raise MeasureError(f"min_pulse_width: no result for grid point {exc}") from exc
+            vals.append(max(r[(slew, slew)]["value"] for r in results))
+        except KeyError:
+            raise MeasureError(f"min_pulse_width: no result at {slew * 1e12:.4g} ps") from None
     return list(slews), vals
 
 
-def table(result: dict, slews: list[float]) -> Table:
+def table(result: dict, related: list[float], constrained: list[float]) -> Table:
     """Return the constraint table (s) over related and constrained pin transitions."""
-    vals = [[result[gid(i, j)]["value"] for j in range(len(slews))] for i in range(len(slews))]
-    return Table(slews, slews, vals)
+    try:
+        vals = [[result[(r, c)]["value"] for c in constrained] for r in related]
+    except KeyError as exc:
+        raise MeasureError(f"constraint table: no result at {exc}") from None
+    return Table(related, constrained, vals)
