@@ -522,14 +522,23 @@ def test_measure_job_verdict_differs(tmp_path, m, ng_ok):
 
 
 @pytest.mark.parametrize("x, m, ng_ok, value, resolution", [
-    (75 * PS, constraints.TIE_V - 2 * MV, 0, 75 * PS, 25 * PS),      # Python passes, value moves down
-    (95 * PS, -constraints.TIE_V + 2 * MV, 1, 100 * PS, 5 * PS),     # Python fails, bracket tightens
+    (75 * PS, constraints.TIE_V - 2 * MV, 0, 100 * PS, 25 * PS),     # Python passes, ngspice's failure stands
+    (95 * PS, -constraints.TIE_V + 2 * MV, 1, 95 * PS, 45 * PS),     # Python fails, ngspice's pass stands
 ])
-def test_measure_job_tie_takes_python_verdict(tmp_path, x, m, ng_ok, value, resolution):
+def test_measure_job_tie_takes_ngspice_verdict(tmp_path, x, m, ng_ok, value, resolution):
     steps = {point: list(rows) for point, rows in STEPS.items()}
     steps["g00"].append((x, m, ng_ok))
     got = _measure(_run_folder(tmp_path, steps=steps), steps=steps)["g00"]
     assert (got["value"], got["resolution"]) == (pytest.approx(value, abs=1e-15), pytest.approx(resolution, abs=1e-15))
+
+
+def test_measure_job_tie_as_the_only_pass(tmp_path):
+    # Pass only at a tie that Python fails: the search's bracket still stands
+    steps = {point: list(rows) for point, rows in STEPS.items()}
+    steps["g00"] = [(100 * PS, -constraints.TIE_V + 1 * MV, 1), (50 * PS, None, 0), (75 * PS, None, 0),
+                    (90 * PS, None, 0)]
+    got = _measure(_run_folder(tmp_path, steps=steps), steps=steps)["g00"]
+    assert (got["value"], got["resolution"]) == (pytest.approx(100 * PS, abs=1e-15), pytest.approx(10 * PS, abs=1e-15))
 
 
 # Check setup_rising in ngspice

@@ -22,7 +22,7 @@ ROW_HALF_S = 50e-12       # row 0 and column 0
 SEEDED_STEPS = 8          # points seeded from their neighbours
 SEEDED_HALF_S = 10e-12
 
-# Accept ngspice's verdict this near the limit, because it uses 6-digit printed times.
+# Accept ngspice's verdict this near the limit, because it decides from times printed to 6 digits.
 TIE_V = 5e-3
 MARGIN_S = 0.2e-9         # clearance of the constrained edge
 
@@ -481,11 +481,12 @@ def measure_job(run_dir: Path, *, search: Search, frames: dict, thr: Thresholds,
             x_ng, ok_ng = ng_steps[sid]
             if abs(x - x_ng) > 0.5e-12:
                 raise MeasureError(f"{sid}: realised offset {x:.5e} s, ngspice set {x_ng:.5e} s")
-            # Keep Python's verdict on a tie, because ngspice decides from times printed to 6 digits.
             if ok != bool(ok_ng) and abs(mv) > TIE_V:
                 raise MeasureError(f"{sid}: Python's verdict {ok} (margin {mv * 1e3:+.2f} mV) differs from "
                                    f"ngspice's {bool(ok_ng)} at x = {x:.5e} s")
-            steps.append((x, ok))
+            # Keep ngspice's verdict on a tie, because it steered the bracket; Python's alone can leave
+            # the search with no passing offset.
+            steps.append((x, bool(ok_ng)))
         value, res = settle(steps, f"{search.label} {pid}", floors.get(pid))
         related_s, constrained_s = coords[pid]
         out[pid] = {"value": value, "resolution": res, "steps": len(steps), "dref": dref,
