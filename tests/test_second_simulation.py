@@ -320,40 +320,45 @@ def test_pulse_width_second_simulation(bench, tmp_path, edge, other_at, other_ok
                  search.label, cpu)
 
 
-# Check Q's internal_power at g00
+# Check Q's internal_power at the fastest CLK
 
 
-@pytest.mark.ngspice
-def test_output_energy_second_simulation(bench, tmp_path):
+def output_energy(bench: Bench, tmp_path: Path, column: int, later: float, span: float) -> None:
+    """Hold the product's rise_power and fall_power at the fastest CLK and the first (0) or last (-1)
+    load to a second run whose test edge comes `later` and whose integral runs `span` past its ramp"""
     setup, build_dir = product_setup(bench, tmp_path)
     slews, loads = clock_to_q.axes(bench.cell, bench.header)
-    slew, load = slews[0], loads[0]
+    pair = loads[:2] if column == 0 else loads[-2:]
+    slew, load = slews[0], pair[column]
     vdd = bench.vdd
 
-    # Run the grid's first two rows and columns (a table needs two of each) and the leakage
-    print(f"\nCLK->Q rows at {slews[0] / PS:.3g} and {slews[1] / PS:.3g} ps, leakage")
+    # Run the grid's first two rows and the two loads at that end (a table needs two of each) and the
+    # leakage. The job's window follows its heaviest load, so the last two loads keep the build's window.
+    print(f"\nCLK->Q rows at {slews[0] / PS:.3g} and {slews[1] / PS:.3g} ps, loads "
+          f"{pair[0] / FJ:.3g} and {pair[1] / FJ:.3g} fF, leakage")
     nets = testbench.cell_nets(bench.net, NAME, setup.ports)
-    specs = clock_to_q.row_jobs(setup, slews[:2], loads[:2])
+    specs = clock_to_q.row_jobs(setup, slews[:2], pair)
     outcomes = jobs.run_all(specs + [power.leakage_job(setup, nets)], build_dir, 3)
     leak_w = power.leakage(outcomes[-1].measures)["cell_leakage_power"]
     points = clock_to_q.collect(specs, [outcome.measures for outcome in outcomes[:-1]])
-    tables = clock_to_q.energy_tables(points, slews[:2], loads[:2], leak_w, vdd)
-    product = {edge: tables[f"{edge}_power"].values[0][0] for edge in ("rise", "fall")}
+    tables = clock_to_q.energy_tables(points, slews[:2], pair, leak_w, vdd)
+    product = {edge: tables[f"{edge}_power"].values[0][column] for edge in ("rise", "fall")}
     window = points[(slew, load)]["rise_window"]
     cpu_product = sum(outcome.cpu_s for outcome in outcomes)
 
-    # Integrate from 250 ps before the CLK ramp to 2.4 ns after it, well past the product's window
+    # Integrate from 250 ps before the test edge's CLK ramp to `span` after it
     stimulus = Stimulus(bench, slew)
-    t0, t1 = T3 - 250 * PS, T3 + 2400 * PS
+    test_edge, data_edge = T3 + later, TD + later
+    t0, t1 = test_edge - 250 * PS, test_edge + span
     columns = ["v(clk)", "v(q_r)", "v(q_f)"] + [f"i({v}_{c})" for c in "rf" for v in ("vpwr", "vpb", "vload")]
     waves, cpu_own = own_run(bench, tmp_path, "internal_power_dfxtp_1.sp", {
-        "clk": pwl(stimulus.wave(0, (T1, 1), (T2, 0), (T3, 1))), "d_r": pwl(stimulus.wave(0, (TD, 1))),
-        "d_f": pwl(stimulus.wave(1, (TD, 0))), "cl": f"{load:.6e}", "tstop": f"{t1 + 100 * PS:.12e}"}, columns)
+        "clk": pwl(stimulus.wave(0, (T1, 1), (T2, 0), (test_edge, 1))), "d_r": pwl(stimulus.wave(0, (data_edge, 1))),
+        "d_f": pwl(stimulus.wave(1, (data_edge, 0))), "cl": f"{load:.6e}", "tstop": f"{t1 + 100 * PS:.12e}"}, columns)
     t = waves["time"]
     inside = (t >= t0) & (t <= t1)
     thresholds = bench.thresholds
-    assert last_cross(t, waves["v(q_r)"], thresholds.output_level(RISE), True, T3) is not None
-    assert last_cross(t, waves["v(q_f)"], thresholds.output_level(FALL), False, T3) is not None
+    assert last_cross(t, waves["v(q_r)"], thresholds.output_level(RISE), True, test_edge) is not None
+    assert last_cross(t, waves["v(q_f)"], thresholds.output_level(FALL), False, test_edge) is not None
 
     def integral(y):
         return float(np.trapezoid(y[inside], t[inside]))
@@ -367,16 +372,34 @@ def test_output_energy_second_simulation(bench, tmp_path):
         own[edge] = supply - to_load - leakage
         parts[edge] = (supply, to_load, leakage)
 
-    print(f"Q internal_power g00 (CLK {slew / PS:.3g} ps, Q {load / FJ:.3g} fF): product window "
+    print(f"Q internal_power (CLK {slew / PS:.3g} ps, Q {load / FJ:.3g} fF): product window "
           f"{window / PS:.1f} ps, leakage {leak_w * 1e12:.2f} pW, rise {product['rise'] / FJ:.4f} fJ, fall "
-          f"{product['fall'] / FJ:.4f} fJ; second run over {(t1 - t0) / PS:.0f} ps: " + "; ".join(
-              f"{edge} {own[edge] / FJ:.4f} fJ (supplies {parts[edge][0] / FJ:.4f} fJ, load "
-              f"{parts[edge][1] / FJ:.4f} fJ, leakage {parts[edge][2] / FJ:.2e} fJ)" for edge in ("rise", "fall"))
+          f"{product['fall'] / FJ:.4f} fJ; second run over {(t1 - t0) / PS:.0f} ps, Q (r) short of VDD by "
+          f"{(vdd - np.interp(test_edge + window, t, waves['v(q_r)'])) * 1e3:.2f} mV at the product's window length "
+          f"and {(vdd - waves['v(q_r)'][inside][-1]) * 1e3:.4f} mV at the end, Q (f) at "
+          f"{waves['v(q_f)'][inside][-1] * 1e3:.4f} mV: " + "; ".join(
+              f"{edge} {own[edge] / FJ:.4f} fJ ({(product[edge] / own[edge] - 1) * 100:+.2f} %; supplies "
+              f"{parts[edge][0] / FJ:.4f} fJ, load {parts[edge][1] / FJ:.4f} fJ, leakage {parts[edge][2] / FJ:.2e} fJ)"
+              for edge in ("rise", "fall"))
           + f"; CPU product {cpu_product:.1f} s, own run {cpu_own:.1f} s")
 
     # Compare edges within 1 %
     for edge in ("rise", "fall"):
-        assert own[edge] == pytest.approx(product[edge], rel=0.01)
+        assert own[edge] == pytest.approx(product[edge], rel=0.01, abs=0)
 
     # Hold the two edges further apart than twice the bound, so that a swap fails above
     assert abs(product["rise"] - product["fall"]) > 0.02 * max(abs(product["rise"]), abs(product["fall"]))
+
+
+@pytest.mark.ngspice
+def test_output_energy_second_simulation(bench, tmp_path):
+    output_energy(bench, tmp_path, 0, 0.0, 2400 * PS)
+
+
+# Move the test edge 12 ns later, so that the first capture's swing into 160 fF has settled before the
+# integral opens, and let the integral run 12 ns, so that it sees Q settle.
+@pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, reason="rise_power at 160 fF takes out the load's whole C*VDD^2 though the rise "
+                   "window closes with Q 9.44 mV short of VDD: 35.87 fJ against 38.65 fJ, 7.17 % low")
+def test_output_energy_heaviest_load_second_simulation(bench, tmp_path):
+    output_energy(bench, tmp_path, -1, 12000 * PS, 12000 * PS)
