@@ -531,9 +531,10 @@ def test_measure_job(tmp_path):
                                  rise_in="rise", fall_in="rise", thr=thresholds, vdd=VDD)["p0"]
 
     # Energy by hand is VDD x (triangle charge + 1 uA x window)
-    assert got["rise_energy"] == pytest.approx(VDD * (0.5 * 1e-3 * 0.1e-9 + 1e-6 * 2.0e-9), rel=1e-6)
-    assert got["fall_energy"] == pytest.approx(VDD * (0.5 * 2e-3 * 0.1e-9 + 1e-6 * 2.1e-9), rel=1e-6)
+    assert got["rise_energy"] == pytest.approx(VDD * (0.5 * 1e-3 * 0.1e-9 + 1e-6 * 2.0e-9), rel=1e-6, abs=0)
+    assert got["fall_energy"] == pytest.approx(VDD * (0.5 * 2e-3 * 0.1e-9 + 1e-6 * 2.1e-9), rel=1e-6, abs=0)
     assert (got["rise_window"], got["fall_window"]) == (pytest.approx(2.0e-9), pytest.approx(2.1e-9))
+    assert got["rise_swing"] == pytest.approx(VDD, abs=1e-12)
 
     # Take the input at 40 % of its ramp, the output at 45 % rising and 55 % falling, derate 0.5
     assert got["cell_rise"] == pytest.approx((1.2e-9 + 0.45 * 0.2e-9) - (1e-9 + 0.4 * 0.1e-9), abs=1e-15)
@@ -543,13 +544,19 @@ def test_measure_job(tmp_path):
 
 
 def test_energy_tables_hand_calculation():
-    """rise_power is supply energy less leakage over the window less C*VDD^2, fall_power less leakage"""
+    """rise_power is supply energy less leakage over the window less VDD * C * (Q's swing in the window),
+    fall_power less leakage"""
     sl, cl = [10e-12, 100e-12], [1e-15, 10e-15]
-    points = {(a, b): {"rise_energy": 50e-15 + 1e3 * a + b * VDD * VDD, "fall_energy": 30e-15 + 2e3 * a + 1e-3 * b,
-                       "rise_window": 2e-9, "fall_window": 3e-9} for a in sl for b in cl}
+
+    # Close the rise window 10 mV short of VDD at the heavier load
+    swing = {1e-15: VDD, 10e-15: VDD - 0.01}
+    points = {(a, b): {"rise_energy": 50e-15 + 1e3 * a + b * VDD * swing[b], "fall_energy": 30e-15 + 2e3 * a + 1e-3 * b,
+                       "rise_window": 2e-9, "fall_window": 3e-9, "rise_swing": swing[b]} for a in sl for b in cl}
     tables = clock_to_q.energy_tables(points, sl, cl, leak_w=1e-6, vdd=VDD)
-    assert tables["rise_power"].lookup(10e-12, 10e-15) == pytest.approx(50e-15 + 1e3 * 10e-12 - 2e-15)
-    assert tables["fall_power"].lookup(100e-12, 1e-15) == pytest.approx(30e-15 + 2e3 * 100e-12 + 1e-18 - 3e-15)
+    assert tables["rise_power"].lookup(10e-12, 10e-15) == pytest.approx(50e-15 + 1e3 * 10e-12 - 2e-15, rel=1e-9, abs=0)
+    assert tables["rise_power"].lookup(10e-12, 1e-15) == pytest.approx(50e-15 + 1e3 * 10e-12 - 2e-15, rel=1e-9, abs=0)
+    assert tables["fall_power"].lookup(100e-12, 1e-15) == pytest.approx(30e-15 + 2e3 * 100e-12 + 1e-18 - 3e-15,
+                                                                        rel=1e-9, abs=0)
     with pytest.raises(KeyError):
         clock_to_q.energy_tables({}, sl, cl, 0.0, VDD)
 

@@ -399,7 +399,5 @@ def test_output_energy_second_simulation(bench, tmp_path):
 # Move the test edge 12 ns later, so that the first capture's swing into 160 fF has settled before the
 # integral opens, and let the integral run 12 ns, so that it sees Q settle.
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="rise_power at 160 fF takes out the load's whole C*VDD^2 though the rise "
-                   "window closes with Q 9.44 mV short of VDD: 35.87 fJ against 38.65 fJ, 7.17 % low")
 def test_output_energy_heaviest_load_second_simulation(bench, tmp_path):
     output_energy(bench, tmp_path, -1, 12000 * PS, 12000 * PS)

@@ -132,6 +132,7 @@ def measure_job(run_dir: Path, *, related: str, pin: str, n: int, windows: dict,
             "fall_energy": vdd * window_integral(t, supply, f0, f1, name=f"{pid} supply"),
             "rise_window": r1 - r0,
             "fall_window": f1 - f0,
+            "rise_swing": float(np.interp(r1, t, vout) - np.interp(r0, t, vout)),
             "cell_rise": delay(t, vin, vout, DIR[rise_in], RISE, thr, r0, r1, in_name=rel, out_name=q),
             "rise_transition": transition(t, vout, RISE, thr, r0, r1, name=q),
             "cell_fall": delay(t, vin, vout, DIR[fall_in], FALL, thr, f0, f1, in_name=rel, out_name=q),
@@ -185,7 +186,7 @@ def tables(points: dict, slews: list[float], loads: list[float]) -> dict[str, Ta
 def energy_tables(points: dict, slews: list[float], loads: list[float], leak_w: float,
                   vdd: float) -> dict[str, Table]:
     """Return rise_power and fall_power (J), the supply energy of each window less leakage and, on the
-    rise, less the C*VDD^2 that the supply delivers to the load."""
+    rise, less the VDD * C * (output swing within the window) that the supply delivered to the load."""
     out = {}
     for kind, edge in (("rise_power", "rise"), ("fall_power", "fall")):
         vals = []
@@ -194,8 +195,11 @@ def energy_tables(points: dict, slews: list[float], loads: list[float], leak_w: 
             for cl in loads:
                 m = points[(sl, cl)]
                 e = m[f"{edge}_energy"] - leak_w * m[f"{edge}_window"]
+
+                # Take out only the swing that the window saw, because at the heaviest loads the
+                # window closes before the output reaches VDD
                 if edge == "rise":
-                    e -= cl * vdd * vdd
+                    e -= vdd * cl * m["rise_swing"]
                 row.append(e)
             vals.append(row)
         out[kind] = Table(slews, loads, vals)
