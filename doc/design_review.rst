@@ -726,4 +726,11 @@ Building the changed CSM fit and the first model
        grids.
      - ``escarp.csm.transfer`` in the build and signoff's ``csm_zero_contour``; reports/tt_027C_1v80.md.
      - done
+   * - C15
+     - dfxtp_1's Q ``rise_power`` at 160 fF was 7.17 % low. The rise took out C × VDD², but its
+       window closes 9.44 mV short of VDD.
+     - medium
+     - Take out VDD × C × (Q's swing in the window).
+     - ``tests/test_second_simulation.py`` ``test_output_energy_heaviest_load_second_simulation``
+     - done
 

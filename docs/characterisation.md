@@ -140,8 +140,22 @@ a step before it, and moves `tstop` a third of a step later. No waveform changes
 ### Output internal power
 
 The same transients give the output's `internal_power`. `rise_power` and `fall_power` are the energy
-drawn from VPWR and VPB over each window, less the cell's leakage over the window, and on the rise
-less the load's C × VDD², which the supply delivers to the load.
+drawn from VPWR and VPB over each window, less the cell's leakage over the window. The rise also
+leaves out the energy that the supply delivered to the load within the window, VDD × C × (the
+output's swing over the window), read from the output's voltage at the window's start and end. At
+the heaviest loads the window closes before the output reaches VDD, and the rest of the load's
+charge is drawn after it.
+
+The fall takes nothing out for the load. The falling load empties into VGND, so none of its charge
+passes the supplies, and taking out VDD × C × (the fall's swing) would add a C × VDD² that no
+supply delivered. Where the fall window follows the rise window directly (dlclkp_2), it can still
+draw the last of the rise's load charge.
+
+In a build of 63a5417 outside CI, dfxtp_1's Q ended the rise window of the 5 ps row 9.44 mV short
+of VDD at 160 fF, and `rise_power` there is 38.59 fJ. The second simulation of
+`tests/test_second_simulation.py` on the same commit integrates that edge over 12 ns, until Q has
+settled, and gives 38.65 fJ. dlclkp_2's GCLK started its fall window at most 0.018 mV short of VDD
+(at 300 fF), which leaves at most 0.01 fJ of the rise's load energy in `fall_power`.
 
 ## Constraints
 
