@@ -251,9 +251,9 @@ def test_measure_leakage(tmp_path):
     got = measure_leak(leak_files(tmp_path))
     assert [state["when"] for state in got["states"].values()] == WHENS
     for state in got["states"].values():
-        assert state["power_w"] == pytest.approx(VDD * 6e-12, rel=1e-9)
+        assert state["power_w"] == pytest.approx(VDD * 6e-12, rel=1e-9, abs=0)
     result = power.leakage(got)
-    assert result["cell_leakage_power"] == pytest.approx(VDD * 6e-12, rel=1e-9)
+    assert result["cell_leakage_power"] == pytest.approx(VDD * 6e-12, rel=1e-9, abs=0)
     assert result["gmin_s"] == 1e-15
 
 
@@ -333,7 +333,7 @@ def test_transient_average(tmp_path):
     """With hold_s, the supply power is averaged over the run's last hold_s / 2"""
     leak_files(tmp_path)
     got = measure_leak(tmp_path, hold_s=2e-9)
-    assert got["states"]["s0"]["power_tran_avg_w"] == pytest.approx(VDD * 6e-12, rel=1e-9)
+    assert got["states"]["s0"]["power_tran_avg_w"] == pytest.approx(VDD * 6e-12, rel=1e-9, abs=0)
     assert got["states"]["s0"]["tran_avg_window_s"] == pytest.approx([1e-9, 2e-9])
     with pytest.raises(MeasureError, match="outside the run"):
         measure_leak(tmp_path, hold_s=5e-9)
@@ -400,7 +400,7 @@ def measure_e(tmp_path, toggles):
 def test_measure_energy(tmp_path):
     got = measure_e(tmp_path, energy_files(tmp_path, 10e-15, 0.01e-15, 0.01e-15))
     (window,) = got["D"]["windows"]
-    assert window["energy_j"] == pytest.approx(10.02e-15, rel=1e-6)
+    assert window["energy_j"] == pytest.approx(10.02e-15, rel=1e-6, abs=0)
     assert got["D"]["when"] == "!CLK&!Q"
 
 
@@ -470,7 +470,7 @@ def test_input_power_less_leakage():
     # Take off 1 uW x 0.5 ns and 2 uW x 1.5 ns from the rise's 10 fJ, 2 uW x 0.5 ns and 1 uW x 1.5 ns
     # from the fall's
     assert got["rise_power"].index_1 == (50e-12,)
-    assert got["rise_power"].values[0] == pytest.approx(10e-15 - 0.5e-15 - 3e-15)
+    assert got["rise_power"].values[0] == pytest.approx(10e-15 - 0.5e-15 - 3e-15, abs=0)
     assert got["fall_power"].values[0] == pytest.approx(10e-15 - 1e-15 - 1.5e-15)
     assert got["when"] == "!CLK"
     with pytest.raises(MeasureError, match="no leakage for state"):
