@@ -126,7 +126,7 @@ def _ids(cases):
 
 def test_log_axis():
     axis = clock_to_q.log_axis(5e-12, 1.5e-9, 7)
-    assert axis[0] == pytest.approx(5e-12, rel=1e-12) and axis[-1] == pytest.approx(1.5e-9, rel=1e-12)
+    assert axis[0] == pytest.approx(5e-12, rel=1e-12, abs=0) and axis[-1] == pytest.approx(1.5e-9, rel=1e-12, abs=0)
     ratios = np.diff(np.log(axis))
     assert np.allclose(ratios, ratios[0], rtol=1e-9)
     for bad in ((0, 1, 3), (2, 1, 3), (1, 2, 1)):
@@ -137,8 +137,8 @@ def test_log_axis():
 def test_axes_top_slew_is_default_max_transition():
     slews, loads = clock_to_q.axes(load(DFXTP), HEADERS["even"])
     assert len(slews) == 7 and len(loads) == 7
-    assert slews[0] == pytest.approx(5e-12) and slews[-1] == pytest.approx(1.5e-9)
-    assert loads[0] == pytest.approx(0.5e-15) and loads[-1] == pytest.approx(160e-15)
+    assert slews[0] == pytest.approx(5e-12, rel=1e-6, abs=0) and slews[-1] == pytest.approx(1.5e-9, rel=1e-6, abs=0)
+    assert loads[0] == pytest.approx(0.5e-15, rel=1e-6, abs=0) and loads[-1] == pytest.approx(160e-15, rel=1e-6, abs=0)
 
 
 # Check the stimulus
@@ -190,15 +190,16 @@ def test_dfxtp_stimulus(header_name, slew, loads):
         t_hi = np.interp(hi, rv, rt) if direction == RISE else np.interp(hi, rv[::-1], rt[::-1])
 
         # PWL times are printed to 12 significant digits, far below the 1e-6 relative tolerance
-        assert rt[-1] - rt[0] == pytest.approx(ramp_full_time(slew, direction, thresholds), rel=1e-6)
-        assert abs(t_hi - t_lo) * thresholds.derate == pytest.approx(slew, rel=1e-6)
+        assert rt[-1] - rt[0] == pytest.approx(ramp_full_time(slew, direction, thresholds), rel=1e-6, abs=0)
+        assert abs(t_hi - t_lo) * thresholds.derate == pytest.approx(slew, rel=1e-6, abs=0)
 
 
 def test_skewed_header_ramps_differ():
     """The skewed header's 0-100 % times differ by 2x, so the ramp check can tell rise from fall"""
     thresholds = Thresholds.from_header(HEADERS["skewed"], VDD)
-    assert ramp_full_time(100e-12, FALL, thresholds) == pytest.approx(2 * ramp_full_time(100e-12, RISE, thresholds))
-    assert ramp_full_time(100e-12, RISE, thresholds) == pytest.approx(100e-12 / 0.5 / 0.8)
+    assert (ramp_full_time(100e-12, FALL, thresholds)
+            == pytest.approx(2 * ramp_full_time(100e-12, RISE, thresholds), rel=1e-6, abs=0))
+    assert ramp_full_time(100e-12, RISE, thresholds) == pytest.approx(100e-12 / 0.5 / 0.8, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("header_name", sorted(HEADERS))
@@ -228,7 +229,7 @@ def test_dlclkp_stimulus(header_name, slew, loads):
     # Time every CLK ramp
     for rt, rv in ramps(clk_t, clk_v):
         direction = RISE if rv[-1] > rv[0] else FALL
-        assert rt[-1] - rt[0] == pytest.approx(ramp_full_time(slew, direction, thresholds), rel=1e-6)
+        assert rt[-1] - rt[0] == pytest.approx(ramp_full_time(slew, direction, thresholds), rel=1e-6, abs=0)
 
 
 def test_input_without_level_fails():
@@ -300,10 +301,10 @@ def test_off_dyadic_splits_874p5_and_560p5():
     # Expect B to own the breakpoint 874.5 steps after A's ramp end, and A the one 560.5 steps after B's
     assert added_b[0][0] == pytest.approx(b0 - MAXSTEP / 3, rel=1e-12, abs=0)
     assert added_b[0][1] == 0.0
-    assert added_a == [pytest.approx((a2 - MAXSTEP / 3, VDD), rel=1e-12)]
+    assert added_a == [pytest.approx((a2 - MAXSTEP / 3, VDD), rel=1e-12, abs=0)]
 
     # Split B's 2-step ramp too
-    assert added_b[1][0] == pytest.approx(b0 + 20e-12 - MAXSTEP / 3, rel=1e-12)
+    assert added_b[1][0] == pytest.approx(b0 + 20e-12 - MAXSTEP / 3, rel=1e-12, abs=0)
     assert added_b[1][1] == pytest.approx(VDD * (20 - 10 / 3) / 20, rel=1e-12)
 
     # Keep tstop, 100.3 steps late
@@ -328,7 +329,7 @@ def test_off_dyadic_moves_tstop():
     last = a2 + 25.3e-12
     for steps in (100.0, 100.5, 64.25):
         out, tstop = jobspec.off_dyadic(sources, last + steps * MAXSTEP, MAXSTEP)
-        assert tstop == pytest.approx(last + (steps + 1 / 3) * MAXSTEP, rel=1e-12)
+        assert tstop == pytest.approx(last + (steps + 1 / 3) * MAXSTEP, rel=1e-12, abs=0)
         assert not _dyadic((tstop - last) / MAXSTEP)
 
 
@@ -397,7 +398,7 @@ def test_dyadic_gap_aborts_ngspice_and_off_dyadic_fixes_it(tmp_path):
     fixed, tstop = jobspec.off_dyadic(sources, raw["tstop_s"], raw["maxstep_s"])
     result = ngspice.run(_deck(raw, fixed, tstop), tmp_path / "after", {"p0": None})
     t = np.loadtxt(tmp_path / "after" / "p0.dat", skiprows=1)[:, 0]
-    assert result.rows["p0"] == len(t) and t[-1] == pytest.approx(tstop, rel=1e-9)
+    assert result.rows["p0"] == len(t) and t[-1] == pytest.approx(tstop, rel=1e-9, abs=0)
 
 
 # Judge errors between grid points
@@ -440,7 +441,7 @@ def test_between_errors():
     by_kind = {r["kind"]: r for r in rows}
     assert by_kind["cell_rise"]["err"] == pytest.approx(-1e-12, abs=1e-18)    # interp - sim
     assert by_kind["cell_fall"]["err"] == pytest.approx(3e-12, abs=1e-18)
-    assert by_kind["cell_rise"]["interp"] == pytest.approx(bilinear(*centre), rel=1e-12)
+    assert by_kind["cell_rise"]["interp"] == pytest.approx(bilinear(*centre), rel=1e-12, abs=0)
     assert (by_kind["cell_rise"]["slew"], by_kind["cell_rise"]["load"]) == centre
 
 
@@ -497,7 +498,7 @@ def test_tables_slew_on_index_1():
 
         # Look up beyond and inside
         for sl, cl in ((300e-12, 50e-15), (5e-12, 0.5e-15), (100e-12, 18e-15)):
-            assert table.lookup(sl, cl) == pytest.approx(f(sl, cl), rel=1e-12)
+            assert table.lookup(sl, cl) == pytest.approx(f(sl, cl), rel=1e-12, abs=0)
 
 
 def test_tables_missing_point_named():
@@ -533,7 +534,8 @@ def test_measure_job(tmp_path):
     # Energy by hand is VDD x (triangle charge + 1 uA x window)
     assert got["rise_energy"] == pytest.approx(VDD * (0.5 * 1e-3 * 0.1e-9 + 1e-6 * 2.0e-9), rel=1e-6, abs=0)
     assert got["fall_energy"] == pytest.approx(VDD * (0.5 * 2e-3 * 0.1e-9 + 1e-6 * 2.1e-9), rel=1e-6, abs=0)
-    assert (got["rise_window"], got["fall_window"]) == (pytest.approx(2.0e-9), pytest.approx(2.1e-9))
+    assert (got["rise_window"], got["fall_window"]) == (pytest.approx(2.0e-9, rel=1e-6, abs=0),
+                                                         pytest.approx(2.1e-9, rel=1e-6, abs=0))
     assert got["rise_swing"] == pytest.approx(VDD, abs=1e-12)
 
     # Take the input at 40 % of its ramp, the output at 45 % rising and 55 % falling, derate 0.5

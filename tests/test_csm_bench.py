@@ -67,7 +67,7 @@ def test_sources_in_time_order_and_the_case_last(cell, init):
 
         # Append the case from t_case
         tail = [(t - frame.t_case, v) for t, v in sources["rel"] if t >= frame.t_case]
-        assert tail == [(pytest.approx(t), pytest.approx(v)) for t, v in instance.points]
+        assert tail == [(pytest.approx(t, rel=1e-6, abs=0), pytest.approx(v)) for t, v in instance.points]
 
 
 def test_flop_sides_set_the_other_state_first_then_this_one():
@@ -314,7 +314,7 @@ def test_playback_frame_is_the_instance_own():
     for instance in instances:
         frame = bench.playback_frame(instance)
         assert (frame.t_case == bench.PLAYBACK_LEAD_S
-                and frame.tstop == pytest.approx(frame.t_case + bench.frame([instance]).h))
+                and frame.tstop == pytest.approx(frame.t_case + bench.frame([instance]).h, rel=1e-6, abs=0))
         assert frame.tstop < whole.tstop
 
 

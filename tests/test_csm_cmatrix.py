@@ -170,7 +170,7 @@ def test_read_grid_point_half_a_nanovolt_off_reads(tmp_path):
     parts[0] = repr(float(parts[0]) - 0.5e-9)
     lines[3] = " ".join(parts)
     got = cmatrix.read_grid(write_grid(tmp_path / "cm.dat", lines), READ_G)
-    assert got["c_cc"][0, 2] == pytest.approx(grid_value(0, 0, 2))
+    assert got["c_cc"][0, 2] == pytest.approx(grid_value(0, 0, 2), rel=1e-6, abs=0)
 
 
 # Merge each edge's grids
@@ -259,7 +259,7 @@ def test_cmatrix_current_against_hand_bilinear(thin, where):
     got = playback.cmatrix_current(cm, v, SLOPE, thin=thin)
     want = hand_current(cm, KEPT[thin], v, SLOPE)
     for node in ("clk", "x", "out"):
-        assert float(got[node]) == pytest.approx(want[node], rel=1e-12), node
+        assert float(got[node]) == pytest.approx(want[node], rel=1e-12, abs=0), node
 
 
 def test_cmatrix_current_beyond_the_grid_holds_the_end_values():
@@ -267,7 +267,7 @@ def test_cmatrix_current_beyond_the_grid_holds_the_end_values():
     beyond = playback.cmatrix_current(cm, POINTS["beyond"], SLOPE)
     at_end = playback.cmatrix_current(cm, {"clk": -0.2, "x": 2.0, "out": 2.0}, SLOPE)
     assert ({node: float(v) for node, v in beyond.items()}
-            == pytest.approx({node: float(v) for node, v in at_end.items()}, rel=1e-12))
+            == pytest.approx({node: float(v) for node, v in at_end.items()}, rel=1e-12, abs=0))
 
 
 def test_cmatrix_current_thins_by_default():

@@ -72,7 +72,7 @@ def test_played_tp_of_a_linear_stage_by_hand(stage_fit, tmp_path):
         print(f"{edge}: played {got[edge]['tp_played_s'] * 1e12:.3f} ps, ln 2 R C {want * 1e12:.3f} ps, "
               f"0.69 R_eq C {got[edge]['tp_hand_s'] * 1e12:.3f} ps")
         assert got[edge]["tp_played_s"] == pytest.approx(want, abs=1e-12)
-        assert got[edge]["tp_hand_s"] == pytest.approx(0.69 * LOAD_F / g, rel=1e-3)
+        assert got[edge]["tp_hand_s"] == pytest.approx(0.69 * LOAD_F / g, rel=1e-3, abs=0)
 
 
 def test_check_refuses_a_model_without_its_subcircuit(tmp_path):

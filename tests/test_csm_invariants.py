@@ -53,7 +53,7 @@ def test_evaluator_refuses_what_it_does_not_read(text):
 def test_sources_join_continuation_lines_and_need_their_nodes_defined():
     text = "* a comment\nBg g ref\n+ V=2*v(vin,ref)\nBcur ref out I=1e-3*\n+ v(g,ref)*v(vout,ref)\n"
     surface = invariants.Surface(invariants.b_sources(text), "vin", "vout", "ref", "out")
-    assert float(surface(np.array(0.5), np.array(2.0))) == pytest.approx(2e-3, rel=1e-15)
+    assert float(surface(np.array(0.5), np.array(2.0))) == pytest.approx(2e-3, rel=1e-15, abs=0)
     with pytest.raises(invariants.ExprError, match="before they are defined"):
         invariants.Surface(invariants.b_sources("Bh h ref V=v(g,ref)\nBg g ref V=v(vin,ref)\n"
                                                 "Bcur ref out I=v(h,ref)\n"),

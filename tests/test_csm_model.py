@@ -38,8 +38,9 @@ def test_tau_is_the_mean_difference_and_its_spread(order):
     t = [100e-12, 150e-12, 300e-12][::order]
     p = [60e-12, 111e-12, 259e-12][::order]
     tau, got = training.tau_fit("c rise", t, p)
-    assert tau == pytest.approx(sum(a - b for a, b in zip(t, p)) / 3)
-    assert got["spread_s"] == pytest.approx(2e-12) and got["bound_s"] == pytest.approx(5e-12)
+    assert tau == pytest.approx(sum(a - b for a, b in zip(t, p)) / 3, rel=1e-6, abs=0)
+    assert got["spread_s"] == pytest.approx(2e-12, rel=1e-6, abs=0)
+    assert got["bound_s"] == pytest.approx(5e-12, rel=1e-6, abs=0)
 
 
 # Bound the spread at 5 % of the shortest ramp (5 ps at 100 ps), or at 2 ps where that is more
@@ -52,7 +53,7 @@ def test_tau_spread_just_past_its_bound(shortest_ps, spread_ps, fails):
         with pytest.raises(training.TauError, match="spreads"):
             training.tau_fit("c", t, p)
     else:
-        assert training.tau_fit("c", t, p)[1]["spread_s"] == pytest.approx(spread_ps * 1e-12)
+        assert training.tau_fit("c", t, p)[1]["spread_s"] == pytest.approx(spread_ps * 1e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("t, p, says", [

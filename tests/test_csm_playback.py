@@ -252,8 +252,8 @@ def test_playback_delay_and_slew_against_hand_calculation(played, edge):
     delay = crossing(t, q, 0.5 * VDD, rising) - crossing(t, clk, 0.5 * VDD, not rising)
     slew = abs(crossing(t, q, 0.8 * VDD, rising) - crossing(t, q, 0.2 * VDD, rising))
     want_delay, want_slew = hand(edge, G_EDGE[edge])
-    assert delay == pytest.approx(want_delay, rel=0.02)
-    assert slew == pytest.approx(want_slew, rel=0.02)
+    assert delay == pytest.approx(want_delay, rel=0.02, abs=0)
+    assert slew == pytest.approx(want_slew, rel=0.02, abs=0)
     assert (q[-1] > 0.99 * VDD) if rising else (q[-1] < 0.01 * VDD)
 
 
@@ -302,7 +302,7 @@ def test_miller_charge_is_twice_cm2_vdd(tmp_path, with_stage):
         lo, hi = r0 - 50e-12, r1 + 150e-12
         dvout = sign * VDD
         qm = _window(data, lo, hi, into_q) + _window(data, lo, hi, static) - CAPS_MILLER["cout"] * dvout
-        assert qm == pytest.approx(sign * want, rel=0.01)
+        assert qm == pytest.approx(sign * want, rel=0.01, abs=0)
         if with_stage:
             # Check the subtraction matters, as the static charge is 22 % of Q_M (1.58 fC)
             assert abs(_window(data, lo, hi, static)) > 0.1 * want

@@ -139,7 +139,7 @@ def test_liberty_lines_round_trip(tt_head):
 ])
 def test_units(tt_head, name, prop, text, si):
     header = read_header(_case(f"unit_{name}_{text}", _set(tt_head, name, f'"{text}"')))
-    assert getattr(header, prop) == pytest.approx(si, rel=1e-12)
+    assert getattr(header, prop) == pytest.approx(si, rel=1e-12, abs=0)
 
 
 def test_pct_rejects_other_names():
@@ -258,7 +258,7 @@ def test_capacitive_load_unit(tt_head, value, ok):
     text = re.sub(r"capacitive_load_unit\s*\([^)]*\)", f"capacitive_load_unit {value}", tt_head, count=1)
     path = _case(re.sub(r"[^\w.]", "", f"cap_unit_{value}"), text + "}\n")
     if ok:
-        assert read_header(path).cap_unit_f == pytest.approx(1e-15, rel=1e-12)
+        assert read_header(path).cap_unit_f == pytest.approx(1e-15, rel=1e-12, abs=0)
     else:
         with pytest.raises(KitError, match="capacitive_load_unit"):
             read_header(path)

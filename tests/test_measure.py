@@ -275,7 +275,7 @@ def test_transition_takes_last_edge(order):
     fast, slow = 100, 300
     a, b = (fast, slow) if order == "fast_then_slow" else (slow, fast)
     t, v = pwl([(0, 0), (a, 1.8), (a + 100, 1.8), (a + 200, 0), (1000, 0), (1000 + b, 1.8), (1800, 1.8)])
-    assert transition(t, v, RISE, thresholds()) == pytest.approx(0.6 * b * PS, rel=1e-9)
+    assert transition(t, v, RISE, thresholds()) == pytest.approx(0.6 * b * PS, rel=1e-9, abs=0)
 
 
 def test_transition_upper_before_lower_fails():
@@ -296,17 +296,17 @@ def test_delay_output_before_input_fails():
 
 def test_derate_multiplies_transition():
     t, v = pwl([(0, 0), (100, 1.8), (200, 1.8)])
-    assert transition(t, v, RISE, thresholds()) == pytest.approx(60 * PS, rel=1e-9)
-    assert transition(t, v, RISE, thresholds(derate=0.5)) == pytest.approx(30 * PS, rel=1e-9)
+    assert transition(t, v, RISE, thresholds()) == pytest.approx(60 * PS, rel=1e-9, abs=0)
+    assert transition(t, v, RISE, thresholds(derate=0.5)) == pytest.approx(30 * PS, rel=1e-9, abs=0)
 
 
 def test_ramp_full_time_per_edge_and_inverse():
     wide_fall = thresholds(slew_lower_fall=10, slew_upper_fall=90, derate=0.5)
-    assert ramp_full_time(60 * PS, RISE, wide_fall) == pytest.approx(200 * PS)  # 60 / 0.5 / 0.6
-    assert ramp_full_time(60 * PS, FALL, wide_fall) == pytest.approx(150 * PS)  # 60 / 0.5 / 0.8
+    assert ramp_full_time(60 * PS, RISE, wide_fall) == pytest.approx(200 * PS, rel=1e-6, abs=0)  # 60 / 0.5 / 0.6
+    assert ramp_full_time(60 * PS, FALL, wide_fall) == pytest.approx(150 * PS, rel=1e-6, abs=0)  # 60 / 0.5 / 0.8
     for direction in (RISE, FALL):
         assert (ramp_transition(ramp_full_time(37 * PS, direction, wide_fall), direction, wide_fall)
-                == pytest.approx(37 * PS))
+                == pytest.approx(37 * PS, rel=1e-6, abs=0))
     for bad in (0.0, -1.0, float("nan")):
         with pytest.raises(MeasureError):
             ramp_full_time(bad, RISE, wide_fall)
@@ -318,7 +318,7 @@ def test_ramp_of_index_measures_as_index(direction):
     full = ramp_full_time(80 * PS, direction, derated)
     a, b = (derated.v_low, derated.v_high) if direction == RISE else (derated.v_high, derated.v_low)
     t, v = pwl([(0, a), (100, a), (100 + full / PS, b), (100 + full / PS + 100, b)], step=0.1 * PS)
-    assert transition(t, v, direction, derated) == pytest.approx(80 * PS, rel=1e-6)
+    assert transition(t, v, direction, derated) == pytest.approx(80 * PS, rel=1e-6, abs=0)
 
 
 # Read wrdata files
@@ -327,7 +327,7 @@ def test_read_fixture():
     data = read_wrdata(FIXTURE, ["time", "V(OUTR)", "v(inf)"], rows=FIXTURE_ROWS)
     assert list(data) == ["time", "V(OUTR)", "v(inf)"]
     assert all(len(column) == FIXTURE_ROWS for column in data.values())
-    assert data["time"][0] == 0.0 and data["time"][-1] == pytest.approx(400 * PS)
+    assert data["time"][0] == 0.0 and data["time"][-1] == pytest.approx(400 * PS, rel=1e-6, abs=0)
     assert data["V(OUTR)"][0] == 0.0 and data["v(inf)"][0] == 1.8
 
 
@@ -516,10 +516,10 @@ def test_window_integral_hand_case_and_bounds():
     from escarp.measure import window_integral
     t = np.array([0.0, 1e-10, 1.5e-10, 2e-10, 4e-10])
     y = np.array([0.0, 0.0, 2e-3, 0.0, 0.0])
-    assert window_integral(t, y, 0.5e-10, 3e-10) == pytest.approx(0.5 * 2e-3 * 1e-10, rel=1e-12)
+    assert window_integral(t, y, 0.5e-10, 3e-10) == pytest.approx(0.5 * 2e-3 * 1e-10, rel=1e-12, abs=0)
 
     # Stop half-way up the rising side, 1/8 of the triangle
-    assert window_integral(t, y, 0.0, 1.25e-10) == pytest.approx(0.125 * 1e-13, rel=1e-12)
+    assert window_integral(t, y, 0.0, 1.25e-10) == pytest.approx(0.125 * 1e-13, rel=1e-12, abs=0)
     for t0, t1 in ((-1e-12, 1e-10), (1e-10, 5e-10), (2e-10, 2e-10)):
         with pytest.raises(MeasureError):
             window_integral(t, y, t0, t1)

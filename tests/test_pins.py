@@ -62,7 +62,7 @@ def test_cap_side_from_the_cell_file():
 
 def test_cap_slew_is_the_axis_middle():
     slews, _ = clock_to_q.axes(DFXTP, StubHeader)
-    assert pins.cap_slew(DFXTP, StubHeader) == slews[3] == pytest.approx((5e-12 * 1.5e-9) ** 0.5)
+    assert pins.cap_slew(DFXTP, StubHeader) == slews[3] == pytest.approx((5e-12 * 1.5e-9) ** 0.5, rel=1e-6, abs=0)
 
 
 def _pwl(deck: str, name: str):
@@ -90,7 +90,7 @@ def test_cap_stimulus_ramps():
         for window in toggle["windows"]:
             direction = RISE if window["edge"] == "rise" else FALL
             assert (window["ramp1"] - window["ramp0"]
-                    == pytest.approx(ramp_full_time(window["slew"], direction, THR), rel=1e-9))
+                    == pytest.approx(ramp_full_time(window["slew"], direction, THR), rel=1e-9, abs=0))
             lo, hi = (0.0, VDD) if direction == RISE else (VDD, 0.0)
             assert np.interp([window["t0"], window["ramp0"]], t, v) == pytest.approx([lo, lo], abs=1e-9)
             assert np.interp([window["ramp1"], window["t1"]], t, v) == pytest.approx([hi, hi], abs=1e-9)
@@ -140,7 +140,8 @@ def measure_q(tmp_path, toggles):
 def test_measure_charge(tmp_path):
     got = measure_q(tmp_path, charge_files(tmp_path, 4.5, 0.0))
     (window,) = got["D"]["windows"]
-    assert window["charge_c"] == pytest.approx(4.5e-15) and window["cap_f"] == pytest.approx(2.5e-15)
+    assert window["charge_c"] == pytest.approx(4.5e-15, rel=1e-6, abs=0)
+    assert window["cap_f"] == pytest.approx(2.5e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("edge, q, ok", [
@@ -209,7 +210,7 @@ def test_capacitances_mean_and_slew():
                                                 _rec("rise", 2e-11, 4e-15), _rec("fall", 2e-11, 4e-15)]}}
     got = pins.capacitances(measures, 1e-11)["D"]
     assert (got["rise_capacitance"], got["fall_capacitance"]) == (2e-15, 3e-15)
-    assert got["capacitance"] == pytest.approx(2.5e-15)
+    assert got["capacitance"] == pytest.approx(2.5e-15, rel=1e-6, abs=0)
 
     # Refuse unnamed or missing slews
     with pytest.raises(MeasureError, match="name the one"):
@@ -237,8 +238,8 @@ def test_linear_capacitors_against_their_sum(tmp_path):
     print(f"linear: D rise {d_pin['rise_capacitance'] * 1e15:.5f} fF, fall {d_pin['fall_capacitance'] * 1e15:.5f} fF; "
           f"CLK {got['CLK']['capacitance'] * 1e15:.5f} fF")
     for edge in ("rise_capacitance", "fall_capacitance", "capacitance"):
-        assert got["D"][edge] == pytest.approx(2.500e-15, rel=0.005)
-        assert got["CLK"][edge] == pytest.approx(1.000e-15, rel=0.005)
+        assert got["D"][edge] == pytest.approx(2.500e-15, rel=0.005, abs=0)
+        assert got["CLK"][edge] == pytest.approx(1.000e-15, rel=0.005, abs=0)
 
 
 @pytest.mark.ngspice
@@ -258,4 +259,4 @@ def test_dfxtp_d_capacitance_at_two_slews(tmp_path):
         print(f"dfxtp_1 D {kind}: {at_mid[kind] * 1e15:.4f} fF at {mid * 1e12:.4g} ps, "
               f"{at_slowest[kind] * 1e15:.4f} fF at {slews[-1] * 1e12:.4g} ps "
               f"({100 * (at_mid[kind] / at_slowest[kind] - 1):+.3f} %)")
-        assert at_mid[kind] == pytest.approx(at_slowest[kind], rel=0.01)
+        assert at_mid[kind] == pytest.approx(at_slowest[kind], rel=0.01, abs=0)

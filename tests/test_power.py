@@ -334,7 +334,7 @@ def test_transient_average(tmp_path):
     leak_files(tmp_path)
     got = measure_leak(tmp_path, hold_s=2e-9)
     assert got["states"]["s0"]["power_tran_avg_w"] == pytest.approx(VDD * 6e-12, rel=1e-9, abs=0)
-    assert got["states"]["s0"]["tran_avg_window_s"] == pytest.approx([1e-9, 2e-9])
+    assert got["states"]["s0"]["tran_avg_window_s"] == pytest.approx([1e-9, 2e-9], rel=1e-6, abs=0)
     with pytest.raises(MeasureError, match="outside the run"):
         measure_leak(tmp_path, hold_s=5e-9)
 
@@ -471,7 +471,7 @@ def test_input_power_less_leakage():
     # from the fall's
     assert got["rise_power"].index_1 == (50e-12,)
     assert got["rise_power"].values[0] == pytest.approx(10e-15 - 0.5e-15 - 3e-15, abs=0)
-    assert got["fall_power"].values[0] == pytest.approx(10e-15 - 1e-15 - 1.5e-15)
+    assert got["fall_power"].values[0] == pytest.approx(10e-15 - 1e-15 - 1.5e-15, rel=1e-6, abs=0)
     assert got["when"] == "!CLK"
     with pytest.raises(MeasureError, match="no leakage for state"):
         power.input_power(measures, {"leakage_power": [{"when": "A", "value": 1e-6}]})
@@ -512,9 +512,9 @@ def test_energy_against_closed_form(tmp_path):
     want = C_RC * VDD ** 2
     print(f"rc_switch: rise {[f'{v * 1e15:.4f}' for v in got['rise_power'].values]} fJ, "
           f"fall {[f'{v * 1e15:.5f}' for v in got['fall_power'].values]} fJ, C VDD^2 = {want * 1e15:.4f} fJ")
-    assert got["rise_power"].index_1 == pytest.approx(slews)
+    assert got["rise_power"].index_1 == pytest.approx(slews, rel=1e-6, abs=0)
     for value in got["rise_power"].values:
-        assert value == pytest.approx(want, rel=0.005)
+        assert value == pytest.approx(want, rel=0.005, abs=0)
     for value in got["fall_power"].values:
         assert abs(value) < 0.005 * want
     raw = [window["energy_j"] for window in energy_out.measures["D"]["windows"] if window["edge"] == "rise"]
@@ -566,7 +566,7 @@ def test_dfxtp_leakage_every_state_both_orders(dfxtp_runs):
     power.check_states(DFXTP, result)
     for when in forward:
         print(f"dfxtp_1 {when:12s} {forward[when] * 1e12:8.3f} pW (reversed order {backward[when] * 1e12:8.3f} pW)")
-        assert backward[when] == pytest.approx(forward[when], rel=1e-3)
+        assert backward[when] == pytest.approx(forward[when], rel=1e-3, abs=0)
     print(f"dfxtp_1 cell_leakage_power {result['cell_leakage_power'] * 1e12:.3f} pW at gmin 1e-15 S")
 
 
@@ -580,7 +580,7 @@ def test_dfxtp_leakage_gmin(dfxtp_runs):
     print(f"dfxtp_1 {when}: gmin 1e-12 S {at_1e12 * 1e12:.3f} pW, 1e-15 S {at_1e15 * 1e12:.3f} pW, "
           f"1e-16 S {at_1e16 * 1e12:.3f} pW")
     assert at_1e12 - at_1e15 > at_1e15
-    assert at_1e16 == pytest.approx(at_1e15, rel=0.01)
+    assert at_1e16 == pytest.approx(at_1e15, rel=0.01, abs=0)
 
 
 @pytest.mark.ngspice
@@ -589,5 +589,5 @@ def test_dfxtp_leakage_op_against_transient_average(dfxtp_runs):
     (state,) = dfxtp_runs["leak_hold"]["states"].values()
     op, average = state["power_w"], state["power_tran_avg_w"]
     print(f"dfxtp_1 {state['when']}: op {op * 1e12:.4f} pW, 1 ms transient average {average * 1e12:.4f} pW")
-    assert average == pytest.approx(op, rel=0.01)
-    assert op == pytest.approx(_by_when(dfxtp_runs["leak_fwd"])[state["when"]], rel=1e-3)
+    assert average == pytest.approx(op, rel=0.01, abs=0)
+    assert op == pytest.approx(_by_when(dfxtp_runs["leak_fwd"])[state["when"]], rel=1e-3, abs=0)

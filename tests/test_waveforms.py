@@ -201,9 +201,9 @@ def test_closed_form_edges(name, edge):
 def test_ramp_times():
     for ps in (16, 110, 700):
         points = waveforms.render(one(f"wave_ramp_{ps:03d}ps_rise_light"), VDD)
-        assert waveforms.share_time(points, VDD, RISE) == pytest.approx(0.6 * ps * 1e-12, rel=1e-9)
+        assert waveforms.share_time(points, VDD, RISE) == pytest.approx(0.6 * ps * 1e-12, rel=1e-9, abs=0)
         assert (waveforms.crossing(points, 0.5, VDD, RISE)
-                == pytest.approx(waveforms.LEAD_S + 0.5 * ps * 1e-12, rel=1e-9))
+                == pytest.approx(waveforms.LEAD_S + 0.5 * ps * 1e-12, rel=1e-9, abs=0))
 
 
 # Find the last 50 % crossing by hand, from the start of the edge (LEAD_S)
@@ -222,7 +222,7 @@ def test_plateau_last_crossing(tag, edge):
     points = waveforms.render(recipe, VDD)
     t, v = arrays(points)
     assert (waveforms.crossing(points, 0.5, VDD, recipe.direction)
-            == pytest.approx(waveforms.LEAD_S + PLATEAU_T50_PS[tag] * 1e-12, rel=1e-9))
+            == pytest.approx(waveforms.LEAD_S + PLATEAU_T50_PS[tag] * 1e-12, rel=1e-9, abs=0))
     crossings = int(np.sum(np.diff(np.sign(v - 0.5 * VDD)) != 0))
     assert crossings == PLATEAU_CROSSINGS[tag]
 
@@ -394,7 +394,7 @@ def test_clkbuf_edges_at_tt(tt_run):
         assert monotonic(v[extreme:], recipe.edge), recipe.name
         measured = measures[waveforms.clkbuf_key(recipe)]
         assert (waveforms.share_time(waveforms.render(recipe, VDD, edges), VDD, recipe.direction)
-                == pytest.approx(measured["t2080_s"], rel=0.01))
+                == pytest.approx(measured["t2080_s"], rel=0.01, abs=0))
 
 
 @pytest.mark.ngspice
@@ -415,10 +415,10 @@ def test_clkbuf_2080_against_a_finer_step(tt_run, tmp_path):
     change, _, edges, measures, _ = tt_run
     fine, fine_measures = waveforms.clkbuf_edges(CLKBUF, change, tmp_path, maxstep_s=waveforms.STIM_MAXSTEP_S / 2)
     for key, measured in measures.items():
-        assert fine_measures[key]["t2080_s"] == pytest.approx(measured["t2080_s"], rel=0.01), key
+        assert fine_measures[key]["t2080_s"] == pytest.approx(measured["t2080_s"], rel=0.01, abs=0), key
         direction = RISE if key.startswith("rise") else FALL
         assert waveforms.share_time(fine.waves[key], VDD, direction) == pytest.approx(
-            waveforms.share_time(edges.waves[key], VDD, direction), rel=0.01), key
+            waveforms.share_time(edges.waves[key], VDD, direction), rel=0.01, abs=0), key
 
 
 @pytest.mark.ngspice
