@@ -206,8 +206,8 @@ def test_surface_by_hand(x1, x2, want):
     # Interpolate by hand, v = (1-s)(1-u)v00 + s(1-u)v10 + (1-s)u v01 + s u v11 with s, u the positions in
     # the cell (the edge cell outside). At (3.5, 6), s = 1.25 and u = 4/3 on the cell [1,3] x [2,5].
     surface = dc.Surface(I1, I2, VALS)
-    assert float(surface(x1, x2)) == pytest.approx(want, rel=1e-12)
-    assert Table(I1, I2, VALS).lookup(x1, x2) == pytest.approx(want, rel=1e-12)
+    assert float(surface(x1, x2)) == pytest.approx(want, rel=1e-12, abs=0)
+    assert Table(I1, I2, VALS).lookup(x1, x2) == pytest.approx(want, rel=1e-12, abs=0)
 
 
 def test_surface_matches_table_lookup_everywhere():

@@ -92,7 +92,7 @@ def test_general_surface_states_its_residual(square):
     a, table, _, fit = square
     residual = np.abs(fit.grid(a, a) - table)
     assert fit.report["max_abs_residual_a"] == pytest.approx(float(residual.max()), rel=1e-12, abs=0)
-    assert fit.report["residual_share"] == pytest.approx(float(residual.max() / np.abs(table).max()), rel=1e-12)
+    assert fit.report["residual_share"] == pytest.approx(float(residual.max() / np.abs(table).max()), rel=1e-12, abs=0)
     assert fit.report["residual_share"] < 1e-3       # 0.0154 % on this table, in the report
 
 

@@ -41,7 +41,7 @@ def closed_form(expr: str) -> invariants.Surface:
     ("1.5e+2*.5", 75.0),
 ])
 def test_evaluator_arithmetic(text, want):
-    assert invariants.Expr(text)({"a": 0.7, "b": 0.3}) == pytest.approx(want, rel=1e-15)
+    assert invariants.Expr(text)({"a": 0.7, "b": 0.3}) == pytest.approx(want, rel=1e-15, abs=0)
 
 
 @pytest.mark.parametrize("text", ["exp(1)", "v(a)^2", "v(a) ? 1 : 0", "1+", "(1", "abs 1", "pwl(v(a),0,0,1,1)", "1k"])

@@ -41,7 +41,7 @@ def test_on_grid_exact(table):
     ],
 )
 def test_off_grid_both_axes_closed_form(table, x1, x2):
-    assert table.lookup(x1, x2) == pytest.approx(f(x1, x2), rel=1e-12)
+    assert table.lookup(x1, x2) == pytest.approx(f(x1, x2), rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize(
@@ -58,7 +58,7 @@ def test_off_grid_both_axes_closed_form(table, x1, x2):
     ],
 )
 def test_extrapolation_each_side(table, x1, x2):
-    assert table.lookup(x1, x2) == pytest.approx(f(x1, x2), rel=1e-12)
+    assert table.lookup(x1, x2) == pytest.approx(f(x1, x2), rel=1e-12, abs=0)
 
 
 # Use values = x1^2 * x2, not bilinear, on index_1 = [1, 2, 4] and index_2 = [10, 20, 40]
