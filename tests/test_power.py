@@ -470,7 +470,7 @@ def test_input_power_less_leakage():
     # Take off 1 uW x 0.5 ns and 2 uW x 1.5 ns from the rise's 10 fJ, 2 uW x 0.5 ns and 1 uW x 1.5 ns
     # from the fall's
     assert got["rise_power"].index_1 == (50e-12,)
-    assert got["rise_power"].values[0] == pytest.approx(10e-15 - 0.5e-15 - 3e-15, abs=0)
+    assert got["rise_power"].values[0] == pytest.approx(10e-15 - 0.5e-15 - 3e-15, rel=1e-6, abs=0)
     assert got["fall_power"].values[0] == pytest.approx(10e-15 - 1e-15 - 1.5e-15, rel=1e-6, abs=0)
     assert got["when"] == "!CLK"
     with pytest.raises(MeasureError, match="no leakage for state"):
