@@ -726,11 +726,31 @@ Building the changed CSM fit and the first model
        grids.
      - ``escarp.csm.transfer`` in the build and signoff's ``csm_zero_contour``; reports/tt_027C_1v80.md.
      - done
-   * - C15
+
+Findings on the written Liberty files
+=====================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 25 20 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - L1
      - dfxtp_1's Q ``rise_power`` at 160 fF was 7.17 % low. The rise took out C × VDD², but its
        window closes 9.44 mV short of VDD.
      - medium
      - Take out VDD × C × (Q's swing in the window).
      - ``tests/test_second_simulation.py`` ``test_output_energy_heaviest_load_second_simulation``
      - done
-
+   * - L2
+     - Setup, hold and min_pulse_width tables missed max(5 %, 2 ps) between grid points by up to
+       16.4 times (signoff on a build of 740680e); nothing judged them there.
+     - high
+     - Centre searches refine each table's axes; the build leaves out a miss.
+     - signoff ``constraint_between_*``; ``tests/test_between.py``
+     - done

@@ -13,7 +13,7 @@ from .limits import spec_limits
 from .jobspec import Setup
 from .measure import Thresholds
 from .ngspice import ngspice_version
-from .nldm import clock_to_q, constraints, pins, power, testbench
+from .nldm import between, clock_to_q, constraints, pins, power, testbench
 from .nldm.liberty import CellView, ConstraintGroup, PulseWidthGroup, TimingGroup, write
 from .folder import write_atomic
 
@@ -36,6 +36,7 @@ class CellReport:
     constraints: list = field(default_factory=list)  # cost and resolution by search
     pins: dict = field(default_factory=dict)         # capacitance and leakage figures
     refine: list = field(default_factory=list)       # rows and columns added by round
+    constraint_between: list = field(default_factory=list)   # worst centre and axes by constraint table
 
     def add(self, outcomes: list[Outcome]) -> None:
         for o in outcomes:
@@ -259,8 +260,10 @@ def prepare(all_cells, change, models, build_dir: Path) -> dict[str, Prepared]:
     return prepared_cells
 
 
-def side_figures(prepared_cells: dict[str, Prepared], change, build_dir: Path, jobs: int | None):
-    """Return the constraint tables and pin figures of every cell, run in one pool."""
+def side_figures(prepared_cells: dict[str, Prepared], change, build_dir: Path, jobs: int | None,
+                 limits: dict):
+    """Return the constraint tables, their centre errors and the pin figures of every cell, the first
+    grids and the pin jobs run in one pool."""
     constraint_specs, constraint_meta, pin_specs = [], [], []
     for name, prepared in prepared_cells.items():
         cell, first_setup = prepared.cell, prepared.setups[0]
@@ -273,7 +276,7 @@ def side_figures(prepared_cells: dict[str, Prepared], change, build_dir: Path, j
             slews = constraints.axis(cell, prepared.header)
             for search in constraints.searches(cell):
                 constraint_specs.append(constraints.job(constraint_setup, search, slews))
-                constraint_meta.append((name, search, slews, pct))
+                constraint_meta.append((name, search, slews, pct, constraint_setup))
 
         # Queue pin and power jobs
         nets = testbench.cell_nets(prepared.net, name, first_setup.ports)
@@ -303,24 +306,67 @@ def side_figures(prepared_cells: dict[str, Prepared], change, build_dir: Path, j
             "transients": leak_out.transients + cap_out.transients + energy_out.transients,
             "cpu_s": leak_out.recorded_cpu_s + cap_out.recorded_cpu_s + energy_out.recorded_cpu_s}
 
+    # Refine every table between its points
+    grids, setups, first_outcomes = [], {}, {}
+    for name in prepared_cells:
+        meta = [(m, o) for m, o in zip(constraint_meta, constraint_outs) if m[0] == name]
+        if not meta:
+            continue
+        cell_grids = between.grids_of(prepared_cells[name].cell, [m[1] for m, _ in meta],
+                                      [o.measures for _, o in meta], meta[0][0][2])
+        for g in cell_grids:
+            setups[id(g)] = meta[0][0][4]
+            first_outcomes[id(g)] = [o for m, o in meta if m[1] in g.searches]
+        grids += [(name, g) for g in cell_grids]
+    refined = between.refine([g for _, g in grids], setups, build_dir, jobs, limits["arc_error_pct"],
+                             limits["arc_error_ps"])
+
     # Collect the constraint tables
     constraint_tables: dict[str, dict] = {name: {} for name in prepared_cells}
-    for (name, search, slews, pct), o in zip(constraint_meta, constraint_outs):
+    for (name, g), r in zip(grids, refined):
         report = prepared_cells[name].report
-        report.add([o])
-        report.constraints.append({
-            "label": search.label, "criterion": search.criterion, "degrade_pct": pct,
-            "transients": o.transients, "cpu_s": o.recorded_cpu_s, "hit": o.hit,
-            "worst_resolution_ps": max(v["resolution"] for v in o.measures.values()) * 1e12,
-            "values_ps": {g: round(v["value"] * 1e12, 3) for g, v in o.measures.items()}})
-        if search.kind == "mpw":
-            constraint_tables[name].setdefault(("mpw", search.pin, search.edge), []).append(
-                constraints.by_point(o.measures))
+        degrade_pct = next(m[3] for m in constraint_meta if m[0] == name)
+        for k, search in enumerate(g.searches):
+            first = first_outcomes[id(g)][k]
+            report.add([first] + r.costs[k].outcomes)
+            points = g.points[k]
+            report.constraints.append({
+                "label": search.label, "criterion": search.criterion, "degrade_pct": degrade_pct,
+                "transients": first.transients + r.costs[k].transients,
+                "cpu_s": first.recorded_cpu_s + r.costs[k].cpu_s,
+                "hit": first.hit and r.costs[k].hits == r.costs[k].jobs,
+                "worst_resolution_ps": max(points[key]["resolution"] for key in g.grid_keys()) * 1e12,
+                "grid": f"{len(g.related)}" if g.pulse else f"{len(g.related)} x {len(g.constrained)}",
+                "values_ps": {f"{key[0] * 1e12:.4g}/{key[1] * 1e12:.4g}": round(points[key]["value"] * 1e12, 3)
+                              for key in g.grid_keys()},
+                "centres": [[key[0], key[1], m["value"], m["resolution"]] for key, m in sorted(g.centres[k].items())]})
+        w = between.worst(r.errors)
+        report.constraint_between.append({
+            "table": g.label, "share": w["share"], "err_ps": w["err"] * 1e12, "worst_ps": w["worst"] * 1e12,
+            "value_ps": w["value"] * 1e12, "related_ps": w["related"] * 1e12,
+            "constrained_ps": None if w["constrained"] is None else w["constrained"] * 1e12,
+            "related_axis_ps": [round(x * 1e12, 3) for x in g.related],
+            "constrained_axis_ps": None if g.pulse else [round(x * 1e12, 3) for x in g.constrained],
+            "rounds": r.rounds})
+        if g.pulse:
+            constraint_tables[name][g.key] = (list(g.related), g.written())
         else:
-            key = (search.pin, search.related_pin, search.timing_type, search.edge)
-            constraint_tables[name][key] = constraints.table(constraints.by_point(o.measures), slews, slews)
-        constraint_tables[name].setdefault("slews", slews)
+            constraint_tables[name][g.key] = g.written()
+        constraint_tables[name].setdefault("errors", []).extend(r.errors)
     return constraint_tables, pin_figures
+
+
+def constraint_misses(errors: list[dict]) -> list[str]:
+    """Return a line for every centre of a constraint table past the specification's bound."""
+    out = []
+    for e in errors:
+        if e["share"] > 1.0:
+            at = f"{e['related'] * 1e12:.4g} ps" + ("" if e["constrained"] is None
+                                                     else f", {e['constrained'] * 1e12:.4g} ps")
+            out.append(f"{e['table']} between points: table {e['interp'] * 1e12:.2f} ps, search "
+                       f"{e['value'] * 1e12:.2f} ps (resolution {(e['value'] - e['low']) * 1e12:.2f} ps), "
+                       f"{e['share']:.3f} of the bound at {at}")
+    return out
 
 
 def run(root: Path, change_file: Path, cell_names: list[str] | None, build_dir: Path,
@@ -336,7 +382,7 @@ def run(root: Path, change_file: Path, cell_names: list[str] | None, build_dir: 
     summary = {"corner": corner, "change_set": change.name, "ngspice": ngspice_version(),
                "code_version": CODE_VERSION, "cells": {}}
     prepared_cells = prepare(all_cells, change, models, build_dir)
-    constraint_tables, pin_figures = side_figures(prepared_cells, change, build_dir, jobs)
+    constraint_tables, pin_figures = side_figures(prepared_cells, change, build_dir, jobs, limits)
     for cell in all_cells:
         prepared = prepared_cells[cell.name]
         header, net, report = prepared.header, prepared.net, prepared.report
@@ -347,19 +393,17 @@ def run(root: Path, change_file: Path, cell_names: list[str] | None, build_dir: 
                                      for p, d in figures["input_power"].items()})
 
         # Add constraints and pulse widths
+        cell_tables = constraint_tables[cell.name]
         for c in cell.constraints:
             key = (c["pin"], c["related_pin"], c["timing_type"])
-            cell_tables = constraint_tables[cell.name]
             view.constraints.append(ConstraintGroup(c["pin"], c["related_pin"], c["timing_type"],
                                                     cell_tables[key + ("rise",)], cell_tables[key + ("fall",)]))
         for pulse in cell.pulse_widths:
-            cell_tables = constraint_tables[cell.name]
-            view.pulse_widths.append(PulseWidthGroup(
-                pulse["pin"], constraints.pulse_width(cell_tables[("mpw", pulse["pin"], "rise")], cell_tables["slews"]),
-                constraints.pulse_width(cell_tables[("mpw", pulse["pin"], "fall")], cell_tables["slews"])))
+            view.pulse_widths.append(PulseWidthGroup(pulse["pin"], cell_tables[("mpw", pulse["pin"], "rise")],
+                                                     cell_tables[("mpw", pulse["pin"], "fall")]))
 
         # Characterise every arc
-        missed: list[str] = []
+        missed = constraint_misses(cell_tables.get("errors", []))
         for setup in prepared.setups:
             arc = setup.arc
             tables, errors, points, slews, loads = characterise_arc(setup, header, build_dir, jobs, report)

@@ -179,6 +179,12 @@ def _command(args) -> int:
             for kind, w in b["worst"].items():
                 print(f"  between points {b['arc']} {kind}: worst {w['share']:.2f} of the bound, {w['err_ps']:+.2f} ps ({w['pct']:+.2f}%)"
                       f" at slew {w['slew_ps']:.4g} ps, load {w['load_ff']:.4g} fF")
+        for b in c.get("constraint_between", []):
+            at = f"{b['related_ps']:.4g} ps" + ("" if b["constrained_ps"] is None else f", {b['constrained_ps']:.4g} ps")
+            grid = str(len(b["related_axis_ps"])) + ("" if b["constrained_axis_ps"] is None
+                                                     else f"x{len(b['constrained_axis_ps'])}")
+            print(f"  between points {b['table']}: worst {b['share']:.2f} of the bound, {b['err_ps']:+.2f} ps at {at}"
+                  f" (grid {grid})")
     if left_out:
         print(f"{left_out} cell(s) left out of the written library (see `left out:` above)")
     return 0

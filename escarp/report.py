@@ -218,13 +218,29 @@ def render(summary: dict, medians: dict, run_name: str, signoff_line: str,
 
     # Add the constraint searches
     out += ["", "## Constraint searches (value at the fastest and slowest transitions; worst resolution reached)", "",
-            "| cell | search | criterion | push-out % | transients | CPU s | values ps (g00 .. last) | worst resolution ps |",
-            "|---|---|---|---|---|---|---|---|"]
+            "| cell | search | criterion | push-out % | grid | transients | CPU s | values ps (first .. last) | worst resolution ps |",
+            "|---|---|---|---|---|---|---|---|---|"]
     for name, c in summary["cells"].items():
         for x in _need(c, name, "constraints"):
             vals = list(x["values_ps"].values())
-            out.append(f"| {name} | {x['label']} | {x['criterion']} | {x['degrade_pct']:g} | {x['transients']} | "
-                       f"{x['cpu_s']:.0f} | {vals[0]:.1f} .. {vals[-1]:.1f} | {x['worst_resolution_ps']:.2f} |")
+            out.append(f"| {name} | {x['label']} | {x['criterion']} | {x['degrade_pct']:g} | {x['grid']} | "
+                       f"{x['transients']} | {x['cpu_s']:.0f} | {vals[0]:.1f} .. {vals[-1]:.1f} | "
+                       f"{x['worst_resolution_ps']:.2f} |")
+
+    # Add the constraint tables between their points
+    out += ["", "## Constraint tables between points (own check: the search at every interval's geometric centre "
+            "against the bilinear table there, the worse end of its bracket)", "",
+            "| cell | table | worst share of max(5%, 2 ps) | table ps | search ps | at related ps | at constrained ps "
+            "| points added (related / constrained ps) | related axis ps | constrained axis ps |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
+    for name, c in summary["cells"].items():
+        for b in _need(c, name, "constraint_between"):
+            added = "; ".join(f"round {r['round']}: {r['related_ps']} / {r['constrained_ps']}" for r in b["rounds"])
+            at = "" if b["constrained_ps"] is None else f"{b['constrained_ps']:.4g}"
+            axis = "" if b["constrained_axis_ps"] is None else ", ".join(f"{x:.4g}" for x in b["constrained_axis_ps"])
+            out.append(f"| {name} | {b['table']} | {b['share']:.2f} | {b['value_ps'] + b['err_ps']:.2f} | "
+                       f"{b['value_ps']:.2f} | {b['related_ps']:.4g} | {at} | {added or 'none'} | "
+                       f"{', '.join(f'{x:.4g}' for x in b['related_axis_ps'])} | {axis} |")
 
     # Add pin capacitance and leakage
     out += ["", "## Pin capacitance and leakage", ""]

@@ -1,6 +1,7 @@
 """Constraint tables between grid points"""
 from __future__ import annotations
 
+import json
 import math
 from pathlib import Path
 
@@ -23,6 +24,8 @@ SETUP_RISE = Search("D", "CLK", "setup_rising", "rise", "push-out", 150 * PS)
 MPW_0 = Search("CLK", "CLK", "min_pulse_width", "rise", "push-out", 150 * PS, "D", 0)
 MPW_1 = Search("CLK", "CLK", "min_pulse_width", "rise", "push-out", 150 * PS, "D", 1)
 AXIS = [5 * PS, 86.6 * PS, 1500 * PS]
+AXIS4 = [5 * PS, 30 * PS, 200 * PS, 1500 * PS]
+AXIS5 = [5 * PS, 20 * PS, 86.6 * PS, 360 * PS, 1500 * PS]
 
 
 def result(value: float, resolution: float = 0.0) -> dict:
@@ -185,12 +188,85 @@ def test_by_row_splits_on_the_related_transition():
     assert between.by_row(keys) == [[(1.0, 1.0), (1.0, 3.0)], [(2.0, 0.5), (2.0, 1.0)]]
 
 
-def test_split_takes_both_axes_of_each_failing_centre():
-    grid = grid_of(setup_like)
-    rows = [{"related": 360 * PS, "constrained": 20 * PS}, {"related": 20 * PS, "constrained": 20 * PS}]
-    assert between.split(grid, rows) == ([20 * PS, 360 * PS], [20 * PS])
+def _error_rows(errors, related=AXIS4, constrained=AXIS5, bound=2 * PS):
+    """Centre rows with the given signed errors (ps) by related and constrained centre"""
+    rows = []
+    for i, r in enumerate(between.centres(related)):
+        for j, c in enumerate(between.centres(constrained)):
+            err = errors[i][j] * PS
+            rows.append({"related": r, "constrained": c, "err": err, "worst": abs(err), "share": abs(err) / bound})
+    return rows
+
+
+
+def test_axis_terms_of_a_sum():
+    related_terms, constrained_terms = [0.0, 10.0, 0.0], [0.0, 0.0, -6.0, 0.0]
+    rows = _error_rows([[a + b for b in constrained_terms] for a in related_terms])
+    got_related, got_constrained = between.axis_terms(rows, AXIS4, AXIS5)
+    assert [got_related[r] / PS for r in between.centres(AXIS4)] == pytest.approx(related_terms, abs=1e-9)
+    assert [got_constrained[c] / PS for c in between.centres(AXIS5)] == pytest.approx(constrained_terms, abs=1e-9)
+
+
+def test_axis_terms_missing_centre_fails():
+    rows = _error_rows([[1.0] * 4] * 3)[:-1]
+    with pytest.raises(MeasureError, match="missing"):
+        between.axis_terms(rows, AXIS4, AXIS5)
+
+
+def _split(errors, failing_at):
+    grid = between.Grid(("D", "CLK", "hold_rising", "rise"), [SETUP_RISE], list(AXIS4), list(AXIS5))
+    rows = _error_rows(errors)
+    failing = [r for r in rows if r["share"] > 0.9]
+    assert {(between.centres(AXIS4).index(r["related"]), between.centres(AXIS5).index(r["constrained"]))
+            for r in failing} == failing_at
+    return between.split(grid, failing, rows, 0.9)
+
+
+def test_split_takes_the_axis_that_explains_the_error():
+    # Bend the related axis in its middle interval only
+    related, constrained = _split([[0.0] * 4, [3.0] * 4, [0.0] * 4], {(1, j) for j in range(4)})
+    assert related == [between.centres(AXIS4)[1]] and constrained == []
+
+    # Bend the constrained axis in its third interval only
+    related, constrained = _split([[0.0, 0.0, -3.0, 0.0]] * 3, {(i, 2) for i in range(3)})
+    assert related == [] and constrained == [between.centres(AXIS5)[2]]
+
+
+def test_split_takes_both_axes_when_both_bend():
+    related, constrained = _split([[0.0, 0.0, 1.5, 0.0], [1.5, 1.5, 3.0, 1.5], [0.0, 0.0, 1.5, 0.0]], {(1, 2)})
+    assert related == [between.centres(AXIS4)[1]] and constrained == [between.centres(AXIS5)[2]]
+
+
+def test_split_takes_both_axes_where_the_terms_leave_the_error():
+    # Place one lone error that no sum of axis terms explains
+    related, constrained = _split([[0.0] * 4, [0.0, 0.0, 0.0, 4.0], [0.0] * 4], {(1, 3)})
+    assert related == [between.centres(AXIS4)[1]] and constrained == [between.centres(AXIS5)[3]]
+
+
+def test_split_of_a_pulse_takes_the_centre():
     pulse = between.Grid(("mpw", "CLK", "rise"), [MPW_0], list(AXIS), None)
-    assert between.split(pulse, [{"related": 360 * PS, "constrained": None}]) == ([360 * PS], [])
+    row = {"related": 360 * PS, "constrained": None, "err": 5 * PS, "worst": 5 * PS, "share": 1.2}
+    assert between.split(pulse, [row], [row], 0.9) == ([360 * PS], [])
+
+
+def test_polish_points_start_on_their_bracket():
+    results = {(20 * PS, 360 * PS): result(150 * PS, 12 * PS), (20 * PS, 1500 * PS): result(200 * PS, 0.75 * PS)}
+    first, second = between.polish_points(results, sorted(results))
+    assert float(first.seed) == pytest.approx(144 * PS, rel=1e-6) and first.half == pytest.approx(6 * PS, rel=1e-12)
+    assert first.steps == 2 + 5                    # 12 ps halved five times is 0.375 ps
+    assert float(second.seed) + second.half == pytest.approx(200 * PS, rel=1e-6)
+    assert second.steps == 2 + 1
+
+
+def test_refine_narrows_coarse_brackets(monkeypatch, csetup, tmp_path):
+    calls = []
+    monkeypatch.setattr(between, "run_all", _fake_run(setup_like, calls))
+    grid = grid_of(setup_like)
+    key = (AXIS[1], AXIS[2])
+    grid.points[0][key] = result(setup_like(*key) + 10 * PS, 12 * PS)
+    between.refine([grid], {id(grid): csetup}, tmp_path, 1, PCT, BOUND_PS, rounds=0)
+    assert calls[0] == ("constraint grid narrowed", 1)
+    assert grid.points[0][key]["value"] == pytest.approx(setup_like(*key), rel=1e-12)
 
 
 # Refine on an analytic setup time
@@ -322,3 +398,84 @@ def test_bench_report_names_the_worst():
         text = between_bench.report(order)
         assert text.splitlines()[0] == "constraint_between = 1.3"
         assert "constraint_between_ps = 5" in text
+
+
+def test_axis_terms_keep_a_straight_axis_at_zero():
+    # Give the constrained axis all the error, with two middle terms that tie about zero
+    rows = _error_rows([[2.0, -3.0, 0.0], [2.0, -3.0, 0.0]], related=[5 * PS, 30 * PS, 200 * PS],
+                       constrained=AXIS4)
+    got_related, got_constrained = between.axis_terms(rows, [5 * PS, 30 * PS, 200 * PS], AXIS4)
+    assert list(got_related.values()) == pytest.approx([0.0, 0.0], abs=1e-21)
+    assert [got_constrained[c] / PS for c in between.centres(AXIS4)] == pytest.approx([2.0, -3.0, 0.0], abs=1e-9)
+
+
+# Seed the bench from the build's centres
+
+def test_build_seeds_match_the_centres(tmp_path):
+    grid = grid_of(setup_like)
+    keys = grid.centre_keys()
+    summary = tmp_path / "summary.json"
+    centres = [[key[0] * (1 + 1e-9), key[1] * (1 - 1e-9), setup_like(*key), 0.3 * PS] for key in keys[:3]]
+    summary.write_text(json.dumps({"cells": {"c": {"constraints": [{"label": SETUP_RISE.label, "centres": centres}]}}}))
+    (got,) = between_bench.build_seeds(summary, "c", [grid]).values()
+    assert got == [{key: (pytest.approx(setup_like(*key), rel=1e-12), pytest.approx(0.3 * PS, rel=1e-12, abs=0))
+                    for key in keys[:3]}]
+    assert between_bench.build_seeds(tmp_path / "none.json", "c", [grid]) == {}
+
+
+def test_build_seeds_garbled_summary_fails(tmp_path):
+    summary = tmp_path / "summary.json"
+    summary.write_text('{"cells": {"c": {"constraints": [{"label": "x"}]}}}')
+    with pytest.raises(between_bench.BenchError, match="no constraint centres"):
+        between_bench.build_seeds(summary, "c", [grid_of(setup_like)])
+
+
+def test_confirm_points_start_on_the_build_bracket():
+    (point,) = between.confirm_points([(20 * PS, 360 * PS)], {(20 * PS, 360 * PS): (150 * PS, 0.4 * PS)})
+    assert float(point.seed) == pytest.approx(149.8 * PS, rel=1e-6)
+    assert point.half == pytest.approx(0.2 * PS + between.CONFIRM_MARGIN_S, rel=1e-12)
+    assert point.steps == between.CONFIRM_STEPS
+
+
+def test_refine_confirms_seeded_rows(monkeypatch, csetup, tmp_path):
+    calls = []
+    seen = []
+    fake = _fake_run(setup_like, calls)
+
+    def run(specs, build_dir, jobs, label=""):
+        seen.extend(spec.deck.count("* search step ") for spec in specs)
+        return fake(specs, build_dir, jobs, label)
+
+    monkeypatch.setattr(between, "run_all", run)
+    grid = grid_of(setup_like)
+    seeds = {id(grid): [{key: (setup_like(*key), 0.4 * PS) for key in grid.centre_keys()}]}
+    between.refine([grid], {id(grid): csetup}, tmp_path, 1, PCT, BOUND_PS, rounds=0, seeds=seeds)
+    assert seen == [2 * between.CONFIRM_STEPS, 2 * between.CONFIRM_STEPS]
+
+
+# Take the limits just past and just short
+
+@pytest.mark.parametrize("share, refined", [(0.89, False), (0.91, True)])
+def test_refine_share_just_past(monkeypatch, csetup, tmp_path, share, refined):
+    # Give the centre a measured error of the chosen share of 0.05 x 166.67 ps
+    grid = between.Grid(("mpw", "CLK", "rise"), [MPW_1], [100 * PS, 400 * PS, 1600 * PS], None)
+    grid.points = [{(r, r): result(v) for r, v in ((100 * PS, 100 * PS), (400 * PS, 300 * PS),
+                                                    (1600 * PS, 400 * PS))}]
+    low, high = between.centres(grid.related)
+    interp = (100 + 200 / 3) * PS
+    grid.centres = [{(low, low): result(interp / (1 + 0.05 * share)), (high, high): result(between.interp_1d(
+        grid.related, [100 * PS, 300 * PS, 400 * PS], high))}]
+    calls = []
+    monkeypatch.setattr(between, "run_all", _fake_run(lambda r, c: 0.0, calls))
+    (got,) = between.refine([grid], {id(grid): csetup}, tmp_path, 1, PCT, BOUND_PS, rounds=1)
+    assert bool(got.rounds) is refined
+
+
+@pytest.mark.parametrize("resolution, narrowed", [(0.49 * PS, False), (0.51 * PS, True)])
+def test_resolution_just_past(monkeypatch, csetup, tmp_path, resolution, narrowed):
+    calls = []
+    monkeypatch.setattr(between, "run_all", _fake_run(setup_like, calls))
+    grid = grid_of(setup_like)
+    grid.points[0][(AXIS[1], AXIS[1])]["resolution"] = resolution
+    between.refine([grid], {id(grid): csetup}, tmp_path, 1, PCT, BOUND_PS, rounds=0)
+    assert (calls[0][0] == "constraint grid narrowed") is narrowed

@@ -55,7 +55,7 @@ def fake_tables():
     return {kind: table for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
 
 
-@pytest.mark.parametrize("miss", [False, True])
+@pytest.mark.parametrize("miss", ["", "clock_to_q", "constraint"])
 def test_cell_that_misses_is_left_out(tmp_path, monkeypatch, capsys, miss):
     # Copy cell and signoff files
     root = tmp_path / "proj"
@@ -74,20 +74,24 @@ def test_cell_that_misses_is_left_out(tmp_path, monkeypatch, capsys, miss):
     def fake_arc(setup, header, build_dir, jobs, report):
         report.between.append({"arc": setup.arc.label, "worst": {}, "refine_misses": 0})
         report.slews = report.loads = 2
-        return fake_tables(), [between_error(300, 16.0 if miss else 1.0)], {}, [], []
+        return fake_tables(), [between_error(300, 16.0 if miss == "clock_to_q" else 1.0)], {}, [], []
 
-    def fake_side(prepared, change, build_dir, jobs):
+    def fake_side(prepared, change, build_dir, jobs, limits):
         leakage = {"cell_leakage_power": 1e-11, "leakage_power": [{"when": "!CLK", "value": 1e-11}],
                    "gmin_s": 1e-15}
         constraints = {name: {(c["pin"], c["related_pin"], c["timing_type"], edge): fake_tables()["cell_rise"]
                               for c in prep.cell.constraints for edge in ("rise", "fall")}
                        for name, prep in prepared.items()}
-        pulse = {(1e-11, 1e-11): {"value": 1e-10}, (1e-10, 1e-10): {"value": 2e-10}}
+        pulse = ([1e-11, 1e-10], [1e-10, 2e-10])
         for name, prep in prepared.items():
-            constraints[name]["slews"] = [1e-11, 1e-10]
             for width in prep.cell.pulse_widths:
-                constraints[name][("mpw", width["pin"], "rise")] = [pulse]
-                constraints[name][("mpw", width["pin"], "fall")] = [pulse]
+                constraints[name][("mpw", width["pin"], "rise")] = pulse
+                constraints[name][("mpw", width["pin"], "fall")] = pulse
+            # Place one centre just past or within the bound
+            share = 1.001 if miss == "constraint" else 0.999
+            constraints[name]["errors"] = [{"table": "D/CLK hold_rising fall", "related": 360.4e-12,
+                                            "constrained": 20.8e-12, "interp": 11.7e-12, "value": 9.7e-12,
+                                            "low": 9.4e-12, "share": share}]
         return constraints, {name: {"leakage": leakage, "capacitance": {}, "input_power": {}} for name in prepared}
 
     def fake_energy(points, slews, loads, leak_w, vdd):
@@ -105,8 +109,11 @@ def test_cell_that_misses_is_left_out(tmp_path, monkeypatch, capsys, miss):
     out = capsys.readouterr().out
     assert lib.exists() is (not miss)
     assert summary["cells"]["sky130_fd_sc_hd__dfxtp_1"]["written"] is (not miss)
-    if miss:
+    if miss == "clock_to_q":
         assert "left out: sky130_fd_sc_hd__dfxtp_1 tt_027C_1v80: CLK->Q cell_rise between points: +16.00 ps" in out
+    if miss == "constraint":
+        assert ("left out: sky130_fd_sc_hd__dfxtp_1 tt_027C_1v80: D/CLK hold_rising fall between points: table "
+                "11.70 ps, search 9.70 ps (resolution 0.30 ps), 1.001 of the bound at 360.4 ps, 20.8 ps") in out
 
 
 # Run the CSM step

@@ -123,6 +123,20 @@ def test_glitch_held_low(dv):
     assert constraints.margin(GLITCH_LOW, t, _wave(t, points), FR, THR, VDD, None) == pytest.approx(-dv, abs=1e-9)
 
 
+def test_glitch_window_starts_after_t_test():
+    """An output still falling through t_test, above the limit at t_test only, passes as in ngspice"""
+    # Take an h whose 3h falls an ulp short of the time the deck prints
+    h = 7.673333333333e-09
+    frame = constraints.Frame(h=h, t_init=h, t_test=3 * h, t_end=3.9 * h, tstop=4.1 * h)
+    start = float(f"{frame.t_test:.12e}")
+    assert frame.t_test < start
+    points = [(0.0, VDD), (start - 5 * PS, VDD), (start, LO_R + 20 * MV), (start + 1 * PS, LO_R - 2 * MV),
+              (start + 5 * PS, 0.0), (frame.tstop, 0.0)]
+    coarse = np.linspace(0.0, frame.tstop, 4001)
+    t = np.unique(np.concatenate([coarse[(coarse < start) | (coarse > start + 5 * PS)], [p[0] for p in points]]))
+    assert constraints.margin(GLITCH_LOW, t, _wave(t, points), frame, THR, VDD, None) == pytest.approx(2 * MV, abs=1e-9)
+
+
 @pytest.mark.parametrize("dv", [-1 * MV, 1 * MV])
 def test_glitch_held_high(dv):
     """The window's minimum sits 1 mV either side of VDD less the fall's slew_lower share (1.26 V)"""

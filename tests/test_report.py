@@ -50,8 +50,14 @@ def summary():
     cell = {"transients": 100, "cost_cpu_s": 600.0, "cost_transients": 500, "jobs": 20, "hits": 3, "slews": 7,
             "loads": 7,
             "constraints": [{"label": "D/CLK setup_rising rise", "criterion": "push-out", "degrade_pct": 10.0,
-                             "transients": 80, "cpu_s": 120.0, "values_ps": {"g00": 60.0, "g22": 140.0},
-                             "worst_resolution_ps": 1.5}],
+                             "transients": 80, "cpu_s": 120.0, "values_ps": {"5/5": 60.0, "1500/1500": 140.0},
+                             "worst_resolution_ps": 1.5, "grid": "4 x 5"}],
+            "constraint_between": [{"table": "D/CLK setup_rising rise", "share": 0.42, "err_ps": -1.25,
+                                    "worst_ps": 1.5, "value_ps": 71.0, "related_ps": 20.81, "constrained_ps": 360.4,
+                                    "related_axis_ps": [5.0, 86.6, 1500.0],
+                                    "constrained_axis_ps": [5.0, 20.81, 86.6, 360.4, 1500.0],
+                                    "rounds": [{"round": 1, "failing": 4, "related_ps": [],
+                                                "constrained_ps": [20.81, 360.4]}]}],
             "pins": {"transients": 12, "cpu_s": 30.0, "capacitance_ff": {"D": {"rise_capacitance": 1.7,
                                                                                "fall_capacitance": 1.7}},
                      "cell_leakage_power_pw": 10.0, "gmin_s": 1e-15, "leakage_pw": {"D&Q": 9.0, "!D&!Q": 11.0}},
@@ -79,7 +85,7 @@ def test_render_leakage_by_state_table():
                     "| sky130_fd_sc_hd__dfxtp_1 | CLK\\|D | 12.25 |"]
 
 
-@pytest.mark.parametrize("path", [("constraints",), ("pins",), ("pins", "transients"), ("pins", "cpu_s")])
+@pytest.mark.parametrize("path", [("constraints",), ("constraint_between",), ("pins",), ("pins", "transients"), ("pins", "cpu_s")])
 def test_render_missing_section_fails(path):
     figures = summary()
     part = figures["cells"]["sky130_fd_sc_hd__dfxtp_1"]
@@ -155,3 +161,10 @@ def test_csm_section_gives_the_invariants_and_refuses_no_transistor_time():
 
 def test_csm_section_absent_without_csm():
     assert "CSM" not in report.render(summary(), {}, "run", "PASS", None, None)
+
+
+def test_render_constraint_between_row():
+    text = report.render(summary(), {}, "run", "PASS", None, None)
+    assert ("| sky130_fd_sc_hd__dfxtp_1 | D/CLK setup_rising rise | 0.42 | 69.75 | 71.00 | 20.81 | 360.4 | "
+            "round 1: [] / [20.81, 360.4] | 5, 86.6, 1500 | 5, 20.81, 86.6, 360.4, 1500 |") in text
+    assert "| sky130_fd_sc_hd__dfxtp_1 | D/CLK setup_rising rise | push-out | 10 | 4 x 5 | 80 | 120 | 60.0 .. 140.0 |" in text

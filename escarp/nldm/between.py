@@ -20,11 +20,16 @@ CENTRE_HALF_S = 5e-12             # later centres, seeded from the one searched 
 CENTRE_STEPS = 7
 ADDED_HALF_S = 3e-12              # added grid points, seeded from the centres beside them
 ADDED_STEPS = 6
+CONFIRM_MARGIN_S = 0.1e-12        # centres seeded from a build's own bracket there
+CONFIRM_STEPS = 4
+
+# Narrow every bracket wider than this, because a coarse value reads as a bend between points
+RESOLUTION_S = 0.5e-12
 
 # Refine below 0.9 of the bound, so that signoff's run of the same centres, whose header differs,
 # keeps a margin.
 REFINE_SHARE = 0.9
-REFINE_ROUNDS = 4
+REFINE_ROUNDS = 5
 
 
 def centres(axis: list[float]) -> list[float]:
@@ -156,6 +161,17 @@ def centre_points(grid: Grid, k: int, keys: list[tuple[float, float]]) -> list[P
                     FIRST_CENTRE_STEPS, CENTRE_HALF_S, CENTRE_STEPS)
 
 
+def confirm_points(keys: list[tuple[float, float]], seeds: dict[tuple[float, float], tuple[float, float]]) -> list[Point]:
+    """Return the search points of centres seeded from the (value, resolution) of a search already
+    run there: the bracket is that search's own, widened by CONFIRM_MARGIN_S each side."""
+    out = []
+    for n, key in enumerate(sorted(keys)):
+        value, resolution = seeds[key]
+        out.append(Point(f"c{n}", key[0], key[1], f"{value - resolution / 2:.6e}",
+                         resolution / 2 + CONFIRM_MARGIN_S, CONFIRM_STEPS, f"cv{n}"))
+    return out
+
+
 def added_points(grid: Grid, k: int, keys: list[tuple[float, float]]) -> list[Point]:
     """Return the search points of added grid points for search k, each seeded from the table and the
     error of the centres searched nearest to it."""
@@ -182,11 +198,60 @@ def added_points(grid: Grid, k: int, keys: list[tuple[float, float]]) -> list[Po
     return out
 
 
-def split(grid: Grid, failing: list[dict]) -> tuple[list[float], list[float]]:
-    """Return the related and constrained transitions to add: both of each failing centre's own."""
-    new_related = sorted({row["related"] for row in failing})
-    new_constrained = [] if grid.pulse else sorted({row["constrained"] for row in failing})
-    return new_related, new_constrained
+def axis_terms(rows: list[dict], related: list[float], constrained: list[float]) -> tuple[dict, dict]:
+    """Return the centre errors (s) as a related term by related centre plus a constrained term by
+    constrained centre, the bilinear error of a sum f(related) + g(constrained): least squares, with
+    the constant that both sides share placed where the terms add up to least."""
+    r_keys, c_keys = centres(related), centres(constrained)
+    error = np.full((len(r_keys), len(c_keys)), np.nan)
+    for row in rows:
+        error[r_keys.index(row["related"]), c_keys.index(row["constrained"])] = row["err"]
+    if np.isnan(error).any():
+        raise MeasureError("axis terms: a centre error is missing")
+
+    # Fit row and column terms
+    grand = error.mean()
+    a = error.mean(axis=1) - grand
+    b = error.mean(axis=0)
+
+    # Move the shared constant to the median, the one nearest zero where two middle values tie
+    both = np.sort(np.concatenate((-a, b)))
+    low, high = both[(both.size - 1) // 2], both[both.size // 2]
+    shift = float(min(max(0.0, low), high))
+    return dict(zip(r_keys, a + shift)), dict(zip(c_keys, b - shift))
+
+
+def polish_points(results: dict[tuple[float, float], dict], keys: list[tuple[float, float]]) -> list[Point]:
+    """Return searches that narrow the brackets of the given points past RESOLUTION_S: each starts
+    on its own bracket, which it proves again, and halves it down to the width."""
+    out = []
+    for n, key in enumerate(keys):
+        m = results[key]
+        width = m["resolution"]
+        steps = 2 + math.ceil(math.log2(width / RESOLUTION_S))
+        out.append(Point(f"p{n}", key[0], key[1], f"{m['value'] - width / 2:.6e}", width / 2, steps, f"pv{n}"))
+    return out
+
+
+def split(grid: Grid, failing: list[dict], rows: list[dict], share: float) -> tuple[list[float], list[float]]:
+    """Return the related and constrained transitions to add at failing centres. A setup or hold
+    table splits the axis whose term explains more of the centre's error, and the other too where its
+    term exceeds half of `share` of the bound or both terms together leave most of it unexplained."""
+    new_related = {row["related"] for row in failing}
+    if grid.pulse:
+        return sorted(new_related), []
+    terms_related, terms_constrained = axis_terms(rows, grid.related, grid.constrained)
+    new_related, new_constrained = set(), set()
+    for row in failing:
+        allowed = share * row["worst"] / row["share"]
+        on_related = abs(terms_related[row["related"]])
+        on_constrained = abs(terms_constrained[row["constrained"]])
+        unexplained = abs(row["err"]) - on_related - on_constrained > allowed / 2
+        if on_related >= on_constrained or on_related > allowed / 2 or unexplained:
+            new_related.add(row["related"])
+        if on_constrained >= on_related or on_constrained > allowed / 2 or unexplained:
+            new_constrained.add(row["constrained"])
+    return sorted(new_related), sorted(new_constrained)
 
 
 @dataclass
@@ -216,6 +281,8 @@ class Refined:
 def _run(work: list[tuple[Grid, int, list[Point], str]], setups: dict, build_dir, jobs, label: str,
          costs: dict, suffix: str) -> list[dict]:
     """Run one job per (grid, search, points) and return their results keyed by point."""
+    if not work:
+        return []
     specs = [constraints.points_job(setups[id(g)], g.searches[k], points,
                                     f"{constraints.job_name(setups[id(g)], g.searches[k])}__{suffix}{part}")
              for g, k, points, part in work]
@@ -233,36 +300,60 @@ def by_row(keys: list[tuple[float, float]]) -> list[list[tuple[float, float]]]:
     return list(rows.values())
 
 
+def _polish(grids: list[Grid], store: str, setups: dict, build_dir, jobs, label: str, costs: dict,
+            suffix: str) -> None:
+    """Search again, row by row, every point of the grids' `store` (points or centres) whose bracket
+    is wider than RESOLUTION_S, and keep the narrower result."""
+    work = []
+    for g in grids:
+        for k in range(len(g.searches)):
+            results = getattr(g, store)[k]
+            coarse = [key for key, m in results.items() if m["resolution"] > RESOLUTION_S]
+            for n, row in enumerate(by_row(coarse)):
+                work.append((g, k, polish_points(results, row), f"{label.replace(' ', '')}_{n}"))
+    for (g, k, _, _), got in zip(work, _run(work, setups, build_dir, jobs, f"constraint {label}", costs, suffix)):
+        getattr(g, store)[k].update(got)
+
+
 def refine(grids: list[Grid], setups: dict, build_dir, jobs, pct: float, ps: float,
-           refine_share: float = REFINE_SHARE, rounds: int = REFINE_ROUNDS, suffix: str = "") -> list[Refined]:
+           refine_share: float = REFINE_SHARE, rounds: int = REFINE_ROUNDS, suffix: str = "",
+           seeds: dict | None = None) -> list[Refined]:
     """Search every grid's centres and add the centres' transitions where the table misses
     refine_share of the bound max(pct, ps), for at most `rounds` rounds. Each row of related
-    transition is a job of its own.
+    transition is a job of its own, and every bracket is narrowed to RESOLUTION_S.
 
-    setups maps id(grid) to its CSetup; each grid's points hold its first grid's results."""
+    setups maps id(grid) to its CSetup; each grid's points hold its first grid's results. seeds
+    maps id(grid) to a {centre: (value, resolution)} for each search, and a row whose centres all
+    have one starts from them."""
     costs = {id(g): [Cost() for _ in g.searches] for g in grids}
     history: dict[int, list[dict]] = {id(g): [] for g in grids}
+    _polish(grids, "points", setups, build_dir, jobs, "grid narrowed", costs, suffix)
     for refine_round in range(rounds + 1):
         # Search the centres not searched yet
         work = []
         for g in grids:
             for k in range(len(g.searches)):
                 todo = [key for key in g.centre_keys() if key not in g.centres[k]]
+                known = (seeds or {}).get(id(g), [{}] * len(g.searches))[k]
                 for n, row in enumerate(by_row(todo)):
-                    work.append((g, k, centre_points(g, k, row), f"centres{refine_round}_{n}"))
+                    points = (confirm_points(row, known) if all(key in known for key in row)
+                              else centre_points(g, k, row))
+                    work.append((g, k, points, f"centres{refine_round}_{n}"))
         for (g, k, _, _), got in zip(work, _run(work, setups, build_dir, jobs,
                                                  f"constraint centres round {refine_round}", costs, suffix)):
             g.centres[k].update(got)
+        _polish(grids, "centres", setups, build_dir, jobs, f"centres narrowed {refine_round}", costs, suffix)
 
         # Find tables that miss
         if refine_round == rounds:
             break
         work = []
         for g in grids:
-            failing = [r for r in centre_errors(g, pct, ps) if r["share"] > refine_share]
+            rows = centre_errors(g, pct, ps)
+            failing = [r for r in rows if r["share"] > refine_share]
             if not failing:
                 continue
-            new_related, new_constrained = split(g, failing)
+            new_related, new_constrained = split(g, failing, rows, refine_share)
             history[id(g)].append({"round": refine_round + 1, "failing": len(failing),
                                    "related_ps": [round(x * 1e12, 3) for x in new_related],
                                    "constrained_ps": [round(x * 1e12, 3) for x in new_constrained]})
@@ -283,6 +374,7 @@ def refine(grids: list[Grid], setups: dict, build_dir, jobs, pct: float, ps: flo
         for (g, k, _, _), got in zip(work, _run(work, setups, build_dir, jobs,
                                                  f"constraint rows added round {refine_round + 1}", costs, suffix)):
             g.points[k].update(got)
+        _polish(grids, "points", setups, build_dir, jobs, f"rows narrowed {refine_round + 1}", costs, suffix)
 
         # Grow each grid and drop the centres it split
         for g in grids:

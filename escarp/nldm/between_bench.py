@@ -2,6 +2,8 @@
 from __future__ import annotations
 
 import argparse
+import json
+import math
 import os
 import sys
 from pathlib import Path
@@ -82,6 +84,30 @@ def grids_of(cell: cells.Cell, written: dict[tuple, tuple]) -> list[between.Grid
     return list(grids.values())
 
 
+def build_seeds(summary: Path, cell_name: str, grids: list[between.Grid]) -> dict:
+    """Return the build's own centre values and resolutions as seeds, matched to the grids' centres
+    within 1e-6; a build without them gives none, and the searches then start from the tables."""
+    if not summary.is_file():
+        return {}
+    try:
+        cell = json.loads(summary.read_text())["cells"][cell_name]
+        by_label = {c["label"]: c["centres"] for c in cell["constraints"]}
+    except (json.JSONDecodeError, KeyError, TypeError) as exc:
+        raise BenchError(f"{summary}: no constraint centres for {cell_name} ({exc})") from None
+    seeds = {}
+    for g in grids:
+        per_search = []
+        for s in g.searches:
+            found = {}
+            for related, constrained, value, resolution in by_label.get(s.label, []):
+                for key in g.centre_keys():
+                    if math.isclose(key[0], related, rel_tol=1e-6) and math.isclose(key[1], constrained, rel_tol=1e-6):
+                        found[key] = (value, resolution)
+            per_search.append(found)
+        seeds[id(g)] = per_search
+    return seeds
+
+
 def run(root: Path, cell_name: str, build_dir: Path, change_file: Path, header_file: str | None,
         netlist_file: str | None, jobs: int | None) -> list[dict]:
     """Return the centre rows of every constraint and pulse-width table of the cell's written Liberty."""
@@ -109,8 +135,9 @@ def run(root: Path, cell_name: str, build_dir: Path, change_file: Path, header_f
     # Search every centre once
     grids = grids_of(cell, read_tables(lib, cell))
     setups = {id(g): csetup for g in grids}
+    seeds = build_seeds(build_dir / "out" / change.corner / "summary.json", cell.name, grids)
     refined = between.refine(grids, setups, build_dir, jobs, limits["arc_error_pct"],
-                             limits["arc_error_ps"], rounds=0, suffix="bench")
+                             limits["arc_error_ps"], rounds=0, suffix="bench", seeds=seeds)
     return [row for r in refined for row in r.errors]
 
 

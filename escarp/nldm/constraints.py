@@ -404,7 +404,9 @@ def margin(search: Search, t, vout, fr: Frame, thr: Thresholds, vdd: float, tlim
     """Return how far (V) the step is from its criterion's limit, > 0 passing."""
     lo_r, hi_r, lo_f, hi_f = _levels(thr)
     target = search.captured
-    window = (t >= fr.t_test) & (t <= fr.t_end)
+    # Start the window after t_test as printed in the deck, as ngspice's `meas ... from=` does,
+    # because an output still falling from the last pulse crosses the limit there within a few ps.
+    window = (t > float(f"{fr.t_test:.12e}")) & (t <= fr.t_end)
     if search.criterion == "swing":
         return float(np.max(vout[window])) - hi_r
     if search.criterion == "glitch":

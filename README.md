@@ -38,7 +38,8 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `signoff run si
 judges what `make run` wrote. It reads the Liberty files with OpenSTA and Yosys, checks logic, delay
 and slew on and between grid points against fresh ngspice runs, compares with the kit's own tables
 (the kit median), holds the committed samples in `lib/` to the fresh build, runs the CSM playback
-and invariant benches, and checks that its faults are caught. `signoff/escarp.limits.toml` is the specification's locked copy of
+and invariant benches and the search at every centre of the constraint and pulse-width tables, and
+checks that its faults are caught. `signoff/escarp.limits.toml` is the specification's locked copy of
 the limits, which `signoff/escarp.toml` includes. Never edit it.
 
 ## Other targets
@@ -76,8 +77,10 @@ The targets call `escarp`, which you can also run yourself from the virtual envi
 the kit median per cell, and `escarp report` writes `reports/<corner>.md`.
 
 The build prints a line for each cell (transients, CPU, jobs, cache hits, grid, written or not) and
-the worst between-point error of each table. A cell or CSM model that misses the specification's
-bound of max(5 %, 2 ps) is not written, and the build prints a `left out:` line with its error.
+the worst between-point error of each table, the constraint and pulse-width tables included. A cell
+whose CLK-to-Q, constraint or pulse-width tables miss the specification's bound of max(5 %, 2 ps)
+between their points, or a CSM model that misses it, is not written, and the build prints a
+`left out:` line with its error.
 
 `NGSPICE` picks the simulator, a path or a name on `PATH` (default `ngspice`). A path that does not
 run, or does not print an ngspice version, fails the build. The cache key holds the binary's bytes,

@@ -160,9 +160,9 @@ settled, and gives 38.65 fJ. dlclkp_2's GCLK started its fall window at most 0.0
 ## Constraints
 
 `setup_rising` and `hold_rising` are searched over the offset x between the related and the
-constrained pin, at every point of a grid of related × constrained transitions. The grid has
-`[constraints] slews` points, log-spaced over the NLDM slew range, and the output drives
-`[constraints] load_ff`.
+constrained pin, at every point of a grid of related × constrained transitions. The grid starts
+with `[constraints] slews` points on each axis, log-spaced over the NLDM slew range, and gains
+points where a table misses between them (see below). The output drives `[constraints] load_ff`.
 
 | constraint | offset x |
 |---|---|
@@ -175,7 +175,7 @@ file.
 | criterion | a step passes when |
 |---|---|
 | `push-out` | the output reaches the captured level, its 50 % crossing no later than (1 + p/100) times the reference delay after the related edge, and stands past the far slew threshold at the end of the window |
-| `glitch` | an output that must not switch stays within the `slew_lower` threshold of its rail |
+| `glitch` | an output that must not switch stays within the `slew_lower` threshold of its rail after the start of the window (the sample at its start is not judged, as in ngspice's `meas ... from=`) |
 | `pulse` | the output pulse that the related edge starts is not cut before the related pin returns (it stays past 50 % from the push-out limit to the end of the window) |
 | `swing` | the output rises past the upper slew threshold in the window |
 
@@ -183,7 +183,7 @@ p is the `violation_delay_degrade_pct` of the cell's own constraint groups in th
 and every such group must give the same value. The reference delay comes from a run at the largest
 offset the window allows, one for each related transition.
 
-One job covers one constrained pin, timing type and edge over its whole grid, in one ngspice
+One job covers one constrained pin, timing type and edge over its first grid, in one ngspice
 process. The search runs in the deck's `.control` script. It proves a passing offset, then a failing
 one, widening the bracket by a factor of four at each step, and then halves the bracket. The first point
 starts from the cell's `guess_ps`, the rest of the first row and column from a neighbour, and every
@@ -192,18 +192,67 @@ columns. The count of steps is fixed (ten for the first row and column, eight el
 
 Every step writes its waveforms. Python measures each step again by the header's levels and refuses
 a step whose verdict differs from ngspice's, except within 5 mV of the limit, where ngspice's
-6-digit printed times can tip it. The constraint is the smallest passing offset with every tested
-offset below it failing, and its resolution is the gap to the largest failing one. A failing offset
-above a passing one fails the job, because the criterion is then not monotonic.
+6-digit printed times can tip it. There ngspice's verdict stands, because it steered the bracket.
+The constraint is the smallest passing offset with every tested offset below it failing, and its
+resolution is the gap to the largest failing one. A failing offset above a passing one fails the
+job, because the criterion is then not monotonic.
+
+### Between-point refinement of the constraints
+
+The search is run again at the geometric centre of every grid cell, that is at the geometric mean
+of the two related transitions and of the two constrained transitions around it (a pulse width has
+one axis, so its centres are those of the intervals). The table's bilinear value there is compared
+with the search. Because the true constraint lies above the highest failing offset and at or below
+the value, the error is the larger of the table's distances from the two ends of that bracket, and
+it is judged against the specification's bound max(5 %, 2 ps) of the searched value.
+
+Where a centre misses 0.9 of the bound, the table gains points for the next round. A pulse width's
+axis takes the centre's transition. A setup or hold table first splits its centre errors into a
+term for each related interval and a term for each constrained interval, as the bilinear error of a
+sum f(related) + g(constrained) would split (least squares, with the constant that both sides share
+placed at the median of the terms, nearest zero). A failing centre adds its related transition as
+a new row where the related term is the larger, or exceeds half of 0.9 of the bound, and its
+constrained transition as a new column on the same terms. Where the two terms leave more than that
+half of the error unexplained, both are added. The new points and the centres of the new cells are
+then searched, for up to five rounds. The margin of 0.9 leaves room for signoff's run of the same
+centres, whose model header is a different file. Each table grows its own axes, so the
+`rise_constraint` and `fall_constraint` of one group can have different index values.
+
+A centre's search starts from the table's value there, shifted by the error of the centre searched
+just before it in the same row, with a bracket of ±5 ps and seven steps (the first centre of a row
+starts ±50 ps from the table's value, with ten steps). A new grid point starts from the table's value
+shifted by the mean error of the centres beside it along its new row or column, with a bracket of
+±3 ps and six steps. One job covers one row of related transition.
+
+Every bracket is narrowed to 0.5 ps, because a coarse value reads as a bend between points. A
+point of the first grid, an added point or a centre whose bracket ends wider is searched again from
+its own bracket, which the new search proves again before it halves it.
+
+signoff runs the same search at every centre of the written tables, with its own header and netlist
+(`[[bench]] constraints_<cell>` in `signoff/escarp.toml`, spec row `constraint_between_<cell>`, at
+most 1). Its searches start from the build's own bracket at each centre, which `summary.json`
+records, widened by 0.1 ps on each side, with four steps, and fall back to the chained seeds above
+where the build left none. Its brackets are narrowed in the same way.
+
+A cell with a constraint or pulse-width centre past the bound after the last round is left out of
+the written library, and the build prints a `left out:` line for each such centre.
 
 ### Minimum pulse width
 
 `min_pulse_width` of the clock is searched the same way over the pulse's 50 % width. A high pulse
 gives `rise_constraint` and a low pulse `fall_constraint`. Each pulse is searched at every data
 level the cell file lists for it, each with its own criterion, and the largest width is written. The
-axis is the clock's transition alone. Below half a ramp time a pulse of two ramps no longer crosses
-50 %, so where that narrowest pulse passes and no step failed, it is the value, with a resolution
-of 0.
+axis is the clock's transition alone.
+
+The pulse of 50 % width x rises at the slope of the clock transition for x, holds the level that it
+reached until one full ramp time has passed, and falls at the same slope for x. A pulse wider than
+one ramp time is a plain trapezoid with full ramps. Below half a ramp time such a pulse no longer
+crosses 50 %, so where that narrowest pulse passes and no step failed, it is the value, with a
+resolution of 0. Each step is judged from the start of the clock's rising ramp in the pulse, half a
+ramp time before its 50 % crossing: the pulse's first crossing for a high pulse and its second for a
+low pulse. Under a glitch criterion the output must therefore already lie within the `slew_lower`
+threshold of its rail from then on. At slow clock transitions the value is thus the narrowest pulse
+of this shape that works, not the narrowest pulse that the cell can take.
 
 ## Pin capacitance
 
