@@ -151,10 +151,10 @@ passes the supplies, and taking out VDD × C × (the fall's swing) would add a C
 supply delivered. Where the fall window follows the rise window directly (dlclkp_2), it can still
 draw the last of the rise's load charge.
 
-In a build of 63a5417 outside CI, dfxtp_1's Q ended the rise window of the 5 ps row 9.44 mV short
+In a build of 5c0dbaa outside CI, dfxtp_1's Q ended the rise window of the 5 ps row 9.44 mV short
 of VDD at 160 fF, and `rise_power` there is 38.59 fJ. The second simulation of
-`tests/test_second_simulation.py` on the same commit integrates that edge over 12 ns, until Q has
-settled, and gives 38.65 fJ. dlclkp_2's GCLK started its fall window at most 0.018 mV short of VDD
+`tests/test_second_simulation.py`, run on the same build, integrates that edge over 12 ns, until Q
+has settled, and gives 38.65 fJ (-0.14 %). dlclkp_2's GCLK started its fall window at most 0.018 mV short of VDD
 (at 300 fF), which leaves at most 0.01 fJ of the rise's load energy in `fall_power`.
 
 ## Constraints
@@ -237,6 +237,12 @@ where the build left none. Its brackets are narrowed in the same way.
 A cell with a constraint or pulse-width centre past the bound after the last round is left out of
 the written library, and the build prints a `left out:` line for each such centre.
 
+In a build of 5c0dbaa outside CI (reports/tt_027C_1v80.md), the setup and hold grids grew from
+3 × 3 to between 7 × 8 and 12 × 13, mostly above 100 ps on both axes, and the worst centre ended at
+0.89 of the bound (dlclkp_2's `setup_rising` rise). signoff's run of the same centres gave 0.83
+(dfxtp_1) and 0.86 (dlclkp_2). The constraint and pulse-width tables took 9,127 of dfxtp_1's 9,216
+transients and 5,872 of dlclkp_2's 6,020.
+
 ### Minimum pulse width
 
 `min_pulse_width` of the clock is searched the same way over the pulse's 50 % width. A high pulse
@@ -253,6 +259,11 @@ ramp time before its 50 % crossing: the pulse's first crossing for a high pulse 
 low pulse. Under a glitch criterion the output must therefore already lie within the `slew_lower`
 threshold of its rail from then on. At slow clock transitions the value is thus the narrowest pulse
 of this shape that works, not the narrowest pulse that the cell can take.
+
+The pulse-width axes gain points between their points as the constraint tables do. In the build of
+5c0dbaa above, dfxtp_1's high and low pulses grew to 5 points (5, 86.6, 176.7, 360.4 and 1500 ps),
+dlclkp_2's high pulse to 4 and its low pulse kept 3, and the worst centre was 0.71 of the bound
+(dfxtp_1's high pulse at 123.7 ps).
 
 ## Pin capacitance
 
