@@ -147,7 +147,7 @@ def test_centre_points_chain_their_seeds():
     points = between.centre_points(grid, 0, keys)
     table = grid.values(0)
     assert [p.pid for p in points] == ["c0", "c1", "c2", "c3"]
-    assert float(points[0].seed) == pytest.approx(table.lookup(*keys[0]), rel=1e-6)
+    assert float(points[0].seed) == pytest.approx(table.lookup(*keys[0]), rel=1e-6, abs=0)
     assert points[0].half == between.FIRST_CENTRE_HALF_S and points[0].steps == between.FIRST_CENTRE_STEPS
 
     # Take the left neighbour in a row, the one above at a row's start
@@ -156,7 +156,7 @@ def test_centre_points_chain_their_seeds():
     assert points[3].seed.startswith("cv2 ")
     delta = table.lookup(*keys[3]) - table.lookup(*keys[2])
     sign, magnitude = points[3].seed.split()[1:]
-    assert (1 if sign == "+" else -1) * float(magnitude) == pytest.approx(delta, rel=1e-6)
+    assert (1 if sign == "+" else -1) * float(magnitude) == pytest.approx(delta, rel=1e-6, abs=0)
 
 
 def test_added_points_take_the_centres_error():
@@ -170,11 +170,11 @@ def test_added_points_take_the_centres_error():
     (point,) = between.added_points(grid, 0, [key])
     near = [k for k in grid.centre_keys() if k[0] == centre[0]]
     shift = sum(setup_like(*k) - table.lookup(*k) for k in near) / 2
-    assert float(point.seed) == pytest.approx(table.lookup(*key) + shift, rel=1e-6)
+    assert float(point.seed) == pytest.approx(table.lookup(*key) + shift, rel=1e-6, abs=0)
 
     # Seed a point on a centre from its result
     (point,) = between.added_points(grid, 0, [centre])
-    assert float(point.seed) == pytest.approx(setup_like(*centre), rel=1e-6)
+    assert float(point.seed) == pytest.approx(setup_like(*centre), rel=1e-6, abs=0)
 
 
 def test_added_point_without_a_centre_beside_fails():
@@ -252,9 +252,9 @@ def test_split_of_a_pulse_takes_the_centre():
 def test_polish_points_start_on_their_bracket():
     results = {(20 * PS, 360 * PS): result(150 * PS, 12 * PS), (20 * PS, 1500 * PS): result(200 * PS, 0.75 * PS)}
     first, second = between.polish_points(results, sorted(results))
-    assert float(first.seed) == pytest.approx(144 * PS, rel=1e-6) and first.half == pytest.approx(6 * PS, rel=1e-12)
+    assert float(first.seed) == pytest.approx(144 * PS, rel=1e-6, abs=0) and first.half == pytest.approx(6 * PS, rel=1e-12, abs=0)
     assert first.steps == 2 + 5                    # 12 ps halved five times is 0.375 ps
-    assert float(second.seed) + second.half == pytest.approx(200 * PS, rel=1e-6)
+    assert float(second.seed) + second.half == pytest.approx(200 * PS, rel=1e-6, abs=0)
     assert second.steps == 2 + 1
 
 
@@ -266,7 +266,7 @@ def test_refine_narrows_coarse_brackets(monkeypatch, csetup, tmp_path):
     grid.points[0][key] = result(setup_like(*key) + 10 * PS, 12 * PS)
     between.refine([grid], {id(grid): csetup}, tmp_path, 1, PCT, BOUND_PS, rounds=0)
     assert calls[0] == ("constraint grid narrowed", 1)
-    assert grid.points[0][key]["value"] == pytest.approx(setup_like(*key), rel=1e-12)
+    assert grid.points[0][key]["value"] == pytest.approx(setup_like(*key), rel=1e-12, abs=0)
 
 
 # Refine on an analytic setup time
@@ -361,16 +361,16 @@ def test_read_tables_round_trip(tmp_path):
     cell = load(ROOT / "cells" / "sky130_fd_sc_hd__dfxtp_1.toml")
     got = between_bench.read_tables(_written(tmp_path), cell)
     index_1, index_2, values = got[("D", "CLK", "setup_rising", "fall")]
-    assert index_1 == pytest.approx([5 * PS, 86.6 * PS, 1500 * PS], rel=1e-9)
-    assert index_2 == pytest.approx([5 * PS, 20 * PS, 86.6 * PS, 1500 * PS], rel=1e-9)
-    assert values[2][1] == pytest.approx(221 * PS, rel=1e-9)
-    assert got[("D", "CLK", "hold_rising", "rise")][2][1][3] == pytest.approx(-37 * PS, rel=1e-9)
-    assert got[("mpw", "CLK", "fall")][2] == pytest.approx([110 * PS, 160 * PS, 950 * PS], rel=1e-9)
+    assert index_1 == pytest.approx([5 * PS, 86.6 * PS, 1500 * PS], rel=1e-9, abs=0)
+    assert index_2 == pytest.approx([5 * PS, 20 * PS, 86.6 * PS, 1500 * PS], rel=1e-9, abs=0)
+    assert values[2][1] == pytest.approx(221 * PS, rel=1e-9, abs=0)
+    assert got[("D", "CLK", "hold_rising", "rise")][2][1][3] == pytest.approx(-37 * PS, rel=1e-9, abs=0)
+    assert got[("mpw", "CLK", "fall")][2] == pytest.approx([110 * PS, 160 * PS, 950 * PS], rel=1e-9, abs=0)
 
     # Seed every search of the cell file from them
     grids = between_bench.grids_of(cell, got)
     assert [len(g.searches) for g in grids] == [1, 1, 1, 1, 2, 2]
-    assert grids[0].values(0).values[1][2] == pytest.approx(112 * PS, rel=1e-9)
+    assert grids[0].values(0).values[1][2] == pytest.approx(112 * PS, rel=1e-9, abs=0)
 
 
 def test_read_tables_garbled_fails(tmp_path):
@@ -432,8 +432,8 @@ def test_build_seeds_garbled_summary_fails(tmp_path):
 
 def test_confirm_points_start_on_the_build_bracket():
     (point,) = between.confirm_points([(20 * PS, 360 * PS)], {(20 * PS, 360 * PS): (150 * PS, 0.4 * PS)})
-    assert float(point.seed) == pytest.approx(149.8 * PS, rel=1e-6)
-    assert point.half == pytest.approx(0.2 * PS + between.CONFIRM_MARGIN_S, rel=1e-12)
+    assert float(point.seed) == pytest.approx(149.8 * PS, rel=1e-6, abs=0)
+    assert point.half == pytest.approx(0.2 * PS + between.CONFIRM_MARGIN_S, rel=1e-12, abs=0)
     assert point.steps == between.CONFIRM_STEPS
 
 
