@@ -237,8 +237,8 @@ where the build left none. Its brackets are narrowed in the same way.
 A cell with a constraint or pulse-width centre past the bound after the last round is left out of
 the written library, and the build prints a `left out:` line for each such centre.
 
-In a build of 5c0dbaa outside CI (reports/tt_027C_1v80.md), the setup and hold grids grew from
-3 × 3 to between 7 × 8 and 12 × 13, mostly above 100 ps on both axes, and the worst centre ended at
+In a build of 5c0dbaa outside CI, and again in the CI run of 97dc9bc (reports/tt_027C_1v80.md),
+the setup and hold grids grew from 3 × 3 to between 7 × 8 and 12 × 13, and the worst centre ended at
 0.89 of the bound (dlclkp_2's `setup_rising` rise). signoff's run of the same centres gave 0.83
 (dfxtp_1) and 0.86 (dlclkp_2). The constraint and pulse-width tables took 9,127 of dfxtp_1's 9,216
 transients and 5,872 of dlclkp_2's 6,020.
